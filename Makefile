@@ -1,0 +1,55 @@
+# ==============================================================================
+# Makefile    Builds, checks and long sweeps of sirel-lock
+# ==============================================================================
+
+VENV    := .venv
+PYTHON  := $(VENV)/bin/python
+CONFIG  := signoff/pll.toml
+CORNER  ?= tt
+
+# Benches run under signoff call python3, which must be the project's own.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all setup cosim tables check loop dco spe duty signoff clean
+
+all: cosim
+
+# ------------------------------------------------------------------------------
+# Set-up and builds
+# ------------------------------------------------------------------------------
+
+setup: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet -e ".[test]"
+	touch $@
+
+cosim: build/cosim/pll_ctrl_cosim.so
+
+build/cosim/pll_ctrl_cosim.so: rtl/*.sv benches/cosim/*.sv benches/cosim/build.sh
+	bash benches/cosim/build.sh build/cosim
+
+tables: setup
+	$(PYTHON) sizing/gmid.py build/sizing
+	$(PYTHON) sizing/delay.py build/sizing
+	$(PYTHON) sizing/npn.py build/sizing
+
+# ------------------------------------------------------------------------------
+# Tests and benches
+# ------------------------------------------------------------------------------
+
+check: setup cosim
+	$(PYTHON) -m pytest -q
+
+loop: setup cosim
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+dco spe duty: setup
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+signoff: setup cosim
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build $(VENV)

@@ -1,0 +1,40 @@
+* ==============================================================================
+* pll_analog.spice    Analog half of the PLL, every leaf block
+* ==============================================================================
+* Parent level, not a leaf cell. The leaf subcircuits come from the netlist that
+* the deck includes; this file adds only instances and estimated wire loads.
+
+.subckt pll_analog ref early tap c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7
++ dco_en bias_en div_rst clk_out vdda vdd vss
+
+* bias
+xbias  bias_en ibias_dco ibias_cml ibias_conv vdda vdd vss bias_gen
+
+* oscillator
+xdco   tankp tankn c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 dco_en ibias_dco
++      vdda vdd vss dco
+
+* output path
+xdiv2  tankp tankn divp divn ibias_cml vdd vss cml_div2
+xconv  divp divn clk2g ibias_conv vdd vss cml_to_cmos
+xbuf   clk2g clk_out vdd vss clk_buffer
+
+* feedback path
+xdiv16 clk2g div_rst fb fbb tap vdd vss tspc_div16
+xpd    ref fb fbb early vdd vss bbpd
+
+* wire loads
+* Estimated from a floorplan with the DCO, dividers and detector about
+* 100 um apart: 0.1 fF/um on Metal3 for the clock and feedback routes.
+xw_div  divp vss cparasitic c=5f
+xw_divn divn vss cparasitic c=5f
+xw_clk  clk2g vss cparasitic c=10f
+xw_fb   fb vss cparasitic c=10f
+xw_fbb  fbb vss cparasitic c=10f
+xw_tap  tap vss cparasitic c=10f
+xw_ref  ref vss cparasitic c=10f
+xw_dco  ibias_dco vss cparasitic c=10f
+xw_cml  ibias_cml vss cparasitic c=10f
+xw_conv ibias_conv vss cparasitic c=10f
+
+.ends pll_analog

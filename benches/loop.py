@@ -1,0 +1,297 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# loop.py    Closed-loop PLL bench on transistors
+# ==============================================================================
+"""Characterise the DCO codes for 4.000 GHz, then run the whole transistor loop.
+
+Run by the sign-off tool from the project root with SIGNOFF_HEADER,
+SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_CORNER set. `make loop` runs it at tt.
+"""
+
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from measure import edges, raw  # noqa: E402
+import warm_start  # noqa: E402
+
+# ------------------------------------------------------------------------------
+# Run settings
+# ------------------------------------------------------------------------------
+
+F_TARGET     = 4.000e9
+F_REF        = 125e6
+T_REF        = 1 / F_REF
+MAX_STEP     = 5e-12       # 50 steps a DCO cycle, the same in every run here
+PHASE_ERROR  = 50e-12      # ref leads fb at the first acting edge
+FIRST_REF    = 24e-9       # bias, DCO and divider settle before the first ref edge
+STOP         = 2.0e-6
+LOCK_WINDOW  = 32          # reference cycles judged at the end
+LOCK_LIMIT   = 20e-12
+HIGH_WINDOW  = 32          # high-gear test window, so the shift comes near cycle 40
+CHAR_STOP    = 12e-9
+CHAR_SETTLE  = 4e-9
+COARSE_START = 32
+SEARCH_TRIES = 4
+
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
+    "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+COSIM = ROOT / "build/cosim/pll_ctrl_cosim.so"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def setting(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set; run this bench through signoff or make loop")
+    return value
+
+
+# ------------------------------------------------------------------------------
+# Deck text
+# ------------------------------------------------------------------------------
+
+def includes():
+    files = [setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST"), KIT_CELLS,
+             ROOT / "analog/coil.spice", ROOT / "analog/dco.spice", ROOT / "analog/pll_analog.spice"]
+    for path in files:
+        if not Path(path).is_file():
+            raise BenchError(f"missing file {path}")
+    return "\n".join(f'.include "{path}"' for path in files)
+
+
+def supplies():
+    return """
+* supplies
+vvdda   vdda   0 {vdda}
+vvdd    vdd    0 {vdd}
+vbench  vbench 0 {vdd}
+"""
+
+
+def analog_top(code_nets):
+    """The IP's analog half, its bank drivers and its loads."""
+    bits = " ".join(code_nets)
+    return f"""
+* bank and control drivers, kit cells as in the logic's output stage
+{drivers(code_nets)}
+* analog half
+xpll ref_pin early tap {bits} clk_out vdda vdd 0 pll_analog
+cload clk_out 0 200f
+"""
+
+
+def drivers(code_nets):
+    lines = []
+    for net in code_nets:
+        lines.append(f"xdrv_{net} {net}_logic {net} vdd 0 sg13g2_buf_1")
+    return "\n".join(lines)
+
+
+CODE_NETS = [f"c{bit}" for bit in range(6)] + [f"f{bit}" for bit in range(8)] + ["dco_en", "bias_en", "div_rst"]
+
+
+def static_codes(coarse, fine):
+    """DC levels on the drivers' inputs for an open-loop run."""
+    level = {f"c{bit}": (coarse >> bit) & 1 for bit in range(6)}
+    level.update({f"f{bit}": (fine >> bit) & 1 for bit in range(8)})
+    level.update(dco_en=1, bias_en=1, div_rst=0)
+    return "\n".join(f"vset_{net} {net}_logic 0 {'{vdd}' if level[net] else 0}" for net in CODE_NETS)
+
+
+def tank_preset():
+    # Start the tank with a differential kick so the oscillator needs no noise to start.
+    return ".ic v(xpll.tankp)={vdda+0.3} v(xpll.tankn)={vdda-0.3}"
+
+
+# ------------------------------------------------------------------------------
+# ngspice
+# ------------------------------------------------------------------------------
+
+def ngspice(deck, name):
+    folder = Path(setting("SIGNOFF_DIR"))
+    path = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    path.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
+    log.write_text(done.stdout + done.stderr)
+    bad = [line for line in (done.stdout + done.stderr).splitlines()
+           if line.lstrip().lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line
+           or "Timestep too small" in line or "doAnalyses" in line]
+    if done.returncode != 0 or bad:
+        shown = "; ".join(bad[:3]) or f"exit code {done.returncode}"
+        raise BenchError(f"ngspice failed in {name}: {shown} (see {log})")
+    return log
+
+
+def frequency_at(coarse, fine, name):
+    """DCO frequency with the whole analog half running open loop at fixed codes."""
+    folder = Path(setting("SIGNOFF_DIR"))
+    deck = f"""* DCO characterisation at coarse {coarse}, fine {fine}
+{includes()}
+{supplies()}
+{static_codes(coarse, fine)}
+{analog_top(CODE_NETS)}
+vref ref_pin 0 0
+{tank_preset()}
+.control
+set filetype=binary
+save v(xpll.tankp) v(xpll.tankn)
+tran 1p {CHAR_STOP} 0 {MAX_STEP}
+write {folder / name}.raw v(xpll.tankp) v(xpll.tankn)
+.endc
+.end
+"""
+    ngspice(deck, name)
+    waves = raw.read(folder / f"{name}.raw")
+    tank = waves["v(xpll.tankp)"] - waves["v(xpll.tankn)"]
+    return edges.frequency(waves["time"], tank, 0.0, start=CHAR_SETTLE)
+
+
+def find_codes():
+    """Coarse code whose band holds 4.000 GHz near mid fine range, the fine code for it and the step."""
+    f_mid = frequency_at(COARSE_START, 128, "char_c32_f128")
+    f_next = frequency_at(COARSE_START + 4, 128, "char_c36_f128")
+    coarse_step = (f_mid - f_next) / 4
+    if coarse_step <= 0:
+        raise BenchError(f"coarse bank is not monotonic: {f_mid:.4e} Hz at 32, {f_next:.4e} Hz at 36")
+    coarse = int(round(COARSE_START + (f_mid - F_TARGET) / coarse_step))
+
+    for attempt in range(SEARCH_TRIES):
+        coarse = min(63, max(0, coarse))
+        f_low = frequency_at(coarse, 64, f"char_c{coarse}_f64")
+        f_high = frequency_at(coarse, 192, f"char_c{coarse}_f192")
+        fine_step = (f_low - f_high) / 128
+        if fine_step <= 0:
+            raise BenchError(f"fine bank is not monotonic at coarse {coarse}")
+        fine = int(round(64 + (f_low - F_TARGET) / fine_step))
+        if 32 <= fine <= 223:
+            return coarse, fine, fine_step, coarse_step
+        coarse += 1 if fine > 223 else -1
+    raise BenchError(f"no coarse band holds 4.000 GHz within fine 32..223 after {SEARCH_TRIES} tries")
+
+
+# ------------------------------------------------------------------------------
+# Closed loop
+# ------------------------------------------------------------------------------
+
+def loop_deck(coarse, fine, first_ref, stop, name):
+    folder = Path(setting("SIGNOFF_DIR"))
+    stimulus = folder / f"{name}.boot"
+    warm_start.write_stimulus(stimulus, coarse=coarse, integrator=fine * 256, gear_high=True,
+                              window=HIGH_WINDOW)
+    saved = ["v(ref_pin)", "v(xpll.fb)", "v(xpll.fbb)", "v(early)", "i(vvdda)", "i(vvdd)",
+             "v(gear_probe)"] + [f"v(f{bit})" for bit in range(8)]
+    return f"""* Closed loop on transistors, warm start at coarse {coarse}, fine {fine}
+{includes()}
+{supplies()}
+{analog_top(CODE_NETS)}
+
+* reference: a pulse source through 50 ohm into a kit buffer, first edge at {first_ref:.4e} s
+vref_src ref_src 0 pulse(0 {{vdd}} {first_ref - 60e-12:.6e} 50p 50p {T_REF / 2 - 50e-12:.6e} {T_REF:.6e})
+rref_src ref_src ref_in 50
+xref_drv ref_in ref_pin vbench 0 sg13g2_buf_4
+
+{warm_start.cosim_lines(COSIM, stimulus)}
+{tank_preset()}
+.control
+set filetype=binary
+save {" ".join(saved)}
+tran 1p {stop} 0 {MAX_STEP}
+write {folder / name}.raw {" ".join(saved)}
+.endc
+.end
+"""
+
+
+def detector_error(waves, start=None):
+    """fb minus ref at the detector pins, one value per ref edge."""
+    t = waves["time"]
+    ref = edges.crossings(t, waves["v(ref_pin)"], float(os.environ.get("SIGNOFF_VDD", 1.2)) / 2, "rise")
+    fb = edges.crossings(t, waves["v(xpll.fb)"] - waves["v(xpll.fbb)"], 0.0, "rise")
+    if start is not None:
+        ref = ref[ref >= start]
+    return ref, edges.phase_error(ref, fb)
+
+
+def main():
+    started = time.process_time()
+    corner = setting("SIGNOFF_CORNER")
+    if not COSIM.is_file():
+        raise BenchError(f"missing {COSIM}; build it with make cosim")
+    folder = Path(setting("SIGNOFF_DIR"))
+
+    coarse, fine, fine_step, coarse_step = find_codes()
+    print(f"coarse_code = {coarse}")
+    print(f"fine_code = {fine}")
+    print(f"fine_step_khz = {fine_step / 1e3:.2f}")
+    print(f"coarse_step_mhz = {coarse_step / 1e6:.3f}")
+
+    # open-loop run: where the fb edges fall before any ref edge acts
+    probe_ref = FIRST_REF + 3 * T_REF
+    ngspice(loop_deck(coarse, fine, probe_ref, probe_ref + 1e-9, "phase"), "phase")
+    waves = raw.read(folder / "phase.raw")
+    t = waves["time"]
+    fb = edges.crossings(t, waves["v(xpll.fb)"] - waves["v(xpll.fbb)"], 0.0, "rise")
+    ref = edges.crossings(t, waves["v(ref_pin)"], float(setting("SIGNOFF_VDD")) / 2, "rise")
+    if len(ref) == 0:
+        raise BenchError("the reference driver gave no edge in the open-loop run")
+    driver_delay = ref[0] - (probe_ref - 60e-12 + 25e-12)
+    target = fb[fb >= FIRST_REF]
+    if len(target) == 0:
+        raise BenchError("no fb edge after the settling time in the open-loop run")
+    first_ref = target[0] - PHASE_ERROR - driver_delay + 60e-12 - 25e-12 + 60e-12
+
+    # closed loop
+    ngspice(loop_deck(coarse, fine, first_ref, STOP, "loop"), "loop")
+    waves = raw.read(folder / "loop.raw")
+    ref_times, error = detector_error(waves)
+    if len(error) < LOCK_WINDOW + 8:
+        raise BenchError(f"only {len(error)} reference edges in the loop run")
+    last = error[-LOCK_WINDOW:]
+    worst = edges.worst_abs(last)
+    locked = int(np.all(np.abs(last) <= LOCK_LIMIT))
+
+    t = waves["time"]
+    window = (t >= ref_times[-LOCK_WINDOW]) & (t <= ref_times[-1])
+    vdda = float(setting("SIGNOFF_VDDA"))
+    vdd = float(setting("SIGNOFF_VDD"))
+    power = -(vdda * np.trapezoid(waves["i(vvdda)"][window], t[window])
+              + vdd * np.trapezoid(waves["i(vvdd)"][window], t[window])) / (t[window][-1] - t[window][0])
+
+    gear = waves["v(gear_probe)"]
+    ref_index = np.searchsorted(t, ref_times)
+    low = np.nonzero(gear[np.minimum(ref_index, len(t) - 1)] < vdd / 2)[0]
+    np.savetxt(folder / "phase_error.txt", np.column_stack([ref_times, error]), header="ref_s fb_minus_ref_s")
+
+    print(f"first_error_ps = {error[0] * 1e12:.2f}")
+    print(f"shift_cycle = {int(low[0]) if len(low) else -1}")
+    print(f"worst_error_ps = {worst * 1e12:.2f}")
+    print(f"power_mw = {power * 1e3:.3f}")
+    print(f"cpu_minutes = {(time.process_time() - started + child_cpu()) / 60:.2f}")
+    print(f"locked = {locked}")
+    print(f"corner {corner}: {len(error)} reference edges, shift at edge {low[0] if len(low) else 'none'}")
+
+
+def child_cpu():
+    usage = os.times()
+    return usage.children_user + usage.children_system
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ValueError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -32,11 +32,15 @@ F_REF        = 125e6
 T_REF        = 1 / F_REF
 MAX_STEP     = 5e-12       # 50 steps a DCO cycle, the same in every run here
 PHASE_ERROR  = 50e-12      # ref leads fb at the first acting edge
-FIRST_REF    = 24e-9       # bias, DCO and divider settle before the first ref edge
+FIRST_REF    = 80e-9       # bias_gen starts in about 45 ns after bias_en at tt
+REF_EDGE     = 50e-12
+LOGIC_DELAY  = 100e-12
 STOP         = 2.0e-6
 LOCK_WINDOW  = 32          # reference cycles judged at the end
 LOCK_LIMIT   = 20e-12
-HIGH_WINDOW  = 32          # high-gear test window, so the shift comes near cycle 40
+# A 32-cycle window shifts while the integrator still unwinds the pull-in and
+# loads it about 2 codes low, so low gear then rings past 20 ps.
+HIGH_WINDOW  = 48
 CHAR_STOP    = 12e-9
 CHAR_SETTLE  = 4e-9
 COARSE_START = 32
@@ -186,10 +190,36 @@ def find_codes():
 # Closed loop
 # ------------------------------------------------------------------------------
 
-def loop_deck(coarse, fine, first_ref, stop, name):
+def node(column):
+    return column.replace("[", "").replace("]", "")
+
+
+def logic_lines(stimulus):
+    """pll_ctrl through d_cosim, its boot stimulus and the bridges to the drivers."""
+    boot = [node(column) for column in warm_start.COLUMNS]
+    outputs = [f"c{bit}" for bit in range(5, -1, -1)] + [f"f{bit}" for bit in range(7, -1, -1)] + \
+        ["dco_en", "bias_en", "div_rst", "lock", "cal_fail", "gear"]
+    digital = " ".join(f"{name}_d" for name in outputs)
+    analog = " ".join(f"{name}_logic" if name in CODE_NETS else f"{name}_probe" for name in outputs)
+    return f"""
+* logic, cosimulated
+ain [ref_pin early tap] [ref_d early_d tap_d] logic_in
+.model logic_in adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1e-12 fall_delay=1e-12)
+aboot [{" ".join(boot)}] boot
+.model boot d_source(input_file="{stimulus}")
+alogic [ref_d rst_n early_d tap_d {" ".join(boot[1:])}]
++      [{digital}] logic
+.model logic d_cosim(simulation="{COSIM}" delay={LOGIC_DELAY:.3e})
+aout [{digital}]
++    [{analog}] logic_out
+.model logic_out dac_bridge(out_low=0 out_high={{vdd}} t_rise=20e-12 t_fall=20e-12)
+"""
+
+
+def loop_deck(coarse, fine, ref_delay, stop, name):
     folder = Path(setting("SIGNOFF_DIR"))
     stimulus = folder / f"{name}.boot"
-    warm_start.write_stimulus(stimulus, coarse=coarse, integrator=fine * 256, gear_high=True,
+    warm_start.write_stimulus(stimulus, coarse=coarse, integrator=float(fine), gear="high",
                               window=HIGH_WINDOW)
     saved = ["v(ref_pin)", "v(xpll.fb)", "v(xpll.fbb)", "v(early)", "i(vvdda)", "i(vvdd)",
              "v(gear_probe)"] + [f"v(f{bit})" for bit in range(8)]
@@ -197,31 +227,27 @@ def loop_deck(coarse, fine, first_ref, stop, name):
 {includes()}
 {supplies()}
 {analog_top(CODE_NETS)}
-
-* reference: a pulse source through 50 ohm into a kit buffer, first edge at {first_ref:.4e} s
-vref_src ref_src 0 pulse(0 {{vdd}} {first_ref - 60e-12:.6e} 50p 50p {T_REF / 2 - 50e-12:.6e} {T_REF:.6e})
+* reference, a pulse source through 50 ohm into a kit buffer
+vref_src ref_src 0 pulse(0 {{vdd}} {ref_delay:.6e} {REF_EDGE:.3e} {REF_EDGE:.3e} {T_REF / 2 - REF_EDGE:.6e} {T_REF:.6e})
 rref_src ref_src ref_in 50
 xref_drv ref_in ref_pin vbench 0 sg13g2_buf_4
-
-{warm_start.cosim_lines(COSIM, stimulus)}
+{logic_lines(stimulus)}
 {tank_preset()}
 .control
 set filetype=binary
 save {" ".join(saved)}
-tran 1p {stop} 0 {MAX_STEP}
+tran 1p {stop:.6e} 0 {MAX_STEP}
 write {folder / name}.raw {" ".join(saved)}
 .endc
 .end
 """
 
 
-def detector_error(waves, start=None):
+def detector_error(waves):
     """fb minus ref at the detector pins, one value per ref edge."""
     t = waves["time"]
-    ref = edges.crossings(t, waves["v(ref_pin)"], float(os.environ.get("SIGNOFF_VDD", 1.2)) / 2, "rise")
+    ref = edges.crossings(t, waves["v(ref_pin)"], float(setting("SIGNOFF_VDD")) / 2, "rise")
     fb = edges.crossings(t, waves["v(xpll.fb)"] - waves["v(xpll.fbb)"], 0.0, "rise")
-    if start is not None:
-        ref = ref[ref >= start]
     return ref, edges.phase_error(ref, fb)
 
 
@@ -238,50 +264,62 @@ def main():
     print(f"fine_step_khz = {fine_step / 1e3:.2f}")
     print(f"coarse_step_mhz = {coarse_step / 1e6:.3f}")
 
-    # open-loop run: where the fb edges fall before any ref edge acts
-    probe_ref = FIRST_REF + 3 * T_REF
-    ngspice(loop_deck(coarse, fine, probe_ref, probe_ref + 1e-9, "phase"), "phase")
-    waves = raw.read(folder / "phase.raw")
+    # placement run: the codes hold until the first ref edge acts, so one
+    # late ref edge shows the fb edges and the reference driver's delay
+    probe_edge = FIRST_REF + 2 * T_REF
+    ngspice(loop_deck(coarse, fine, probe_edge, probe_edge + 1e-9, "placement"), "placement")
+    waves = raw.read(folder / "placement.raw")
     t = waves["time"]
+    vdd = float(setting("SIGNOFF_VDD"))
     fb = edges.crossings(t, waves["v(xpll.fb)"] - waves["v(xpll.fbb)"], 0.0, "rise")
-    ref = edges.crossings(t, waves["v(ref_pin)"], float(setting("SIGNOFF_VDD")) / 2, "rise")
-    if len(ref) == 0:
-        raise BenchError("the reference driver gave no edge in the open-loop run")
-    driver_delay = ref[0] - (probe_ref - 60e-12 + 25e-12)
+    ref = edges.crossings(t, waves["v(ref_pin)"], vdd / 2, "rise")
+    driver_delay = ref[0] - (probe_edge + REF_EDGE / 2)
     target = fb[fb >= FIRST_REF]
     if len(target) == 0:
-        raise BenchError("no fb edge after the settling time in the open-loop run")
-    first_ref = target[0] - PHASE_ERROR - driver_delay + 60e-12 - 25e-12 + 60e-12
+        raise BenchError("no fb edge after the settling time in the placement run")
+    ref_delay = target[0] - PHASE_ERROR - driver_delay - REF_EDGE / 2
+    print(f"ref_driver_ps = {driver_delay * 1e12:.1f}")
 
     # closed loop
-    ngspice(loop_deck(coarse, fine, first_ref, STOP, "loop"), "loop")
+    ngspice(loop_deck(coarse, fine, ref_delay, STOP, "loop"), "loop")
     waves = raw.read(folder / "loop.raw")
     ref_times, error = detector_error(waves)
     if len(error) < LOCK_WINDOW + 8:
         raise BenchError(f"only {len(error)} reference edges in the loop run")
+    t = waves["time"]
+    vdda = float(setting("SIGNOFF_VDDA"))
+
+    # gear and fine code as the drivers saw them just before each ref edge
+    at_edge = np.minimum(np.searchsorted(t, ref_times) - 1, len(t) - 1)
+    low_gear = waves["v(gear_probe)"][at_edge] < vdd / 2
+    fine_code = sum((waves[f"v(f{bit})"][at_edge] > vdd / 2).astype(int) << bit for bit in range(8))
+    shift = int(np.argmax(low_gear)) if np.any(low_gear) else -1
+
+    # High gear alone can stay within 20 ps, so lock also needs low gear
+    # over the whole window.
     last = error[-LOCK_WINDOW:]
     worst = edges.worst_abs(last)
-    locked = int(np.all(np.abs(last) <= LOCK_LIMIT))
+    locked = int(np.all(np.abs(last) <= LOCK_LIMIT) and np.all(low_gear[-LOCK_WINDOW:]))
 
-    t = waves["time"]
+    # supplies over the lock window
     window = (t >= ref_times[-LOCK_WINDOW]) & (t <= ref_times[-1])
-    vdda = float(setting("SIGNOFF_VDDA"))
-    vdd = float(setting("SIGNOFF_VDD"))
+    span = t[window][-1] - t[window][0]
     power = -(vdda * np.trapezoid(waves["i(vvdda)"][window], t[window])
-              + vdd * np.trapezoid(waves["i(vvdd)"][window], t[window])) / (t[window][-1] - t[window][0])
+              + vdd * np.trapezoid(waves["i(vvdd)"][window], t[window])) / span
 
-    gear = waves["v(gear_probe)"]
-    ref_index = np.searchsorted(t, ref_times)
-    low = np.nonzero(gear[np.minimum(ref_index, len(t) - 1)] < vdd / 2)[0]
-    np.savetxt(folder / "phase_error.txt", np.column_stack([ref_times, error]), header="ref_s fb_minus_ref_s")
+    with open(folder / "phase_error.txt", "w") as trace:
+        trace.write("# cycle  ref_ns  error_ps  fine  gear\n")
+        for cycle, (when, value, code, low) in enumerate(zip(ref_times, error, fine_code, low_gear)):
+            trace.write(f"{cycle:6d}  {when * 1e9:9.3f}  {value * 1e12:8.2f}  {code:4d}  {'low' if low else 'high'}\n")
 
     print(f"first_error_ps = {error[0] * 1e12:.2f}")
-    print(f"shift_cycle = {int(low[0]) if len(low) else -1}")
+    print(f"shift_cycle = {shift}")
     print(f"worst_error_ps = {worst * 1e12:.2f}")
+    print(f"mean_error_ps = {np.mean(last) * 1e12:.2f}")
+    print(f"ref_cycles = {len(error)}")
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"cpu_minutes = {(time.process_time() - started + child_cpu()) / 60:.2f}")
     print(f"locked = {locked}")
-    print(f"corner {corner}: {len(error)} reference edges, shift at edge {low[0] if len(low) else 'none'}")
 
 
 def child_cpu():

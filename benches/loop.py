@@ -9,6 +9,7 @@ SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_CORNER set. `make loop` runs it at tt.
 """
 
 import os
+import re
 import subprocess
 import sys
 import time
@@ -32,19 +33,31 @@ F_REF        = 125e6
 T_REF        = 1 / F_REF
 MAX_STEP     = 5e-12       # 50 steps a DCO cycle, the same in every run here
 PHASE_ERROR  = 50e-12      # ref leads fb at the first acting edge
-FIRST_REF    = 80e-9       # bias_gen starts in about 45 ns after bias_en at tt
+FIRST_REF    = 64e-9       # bias_gen starts in about 45 ns after bias_en at tt
 REF_EDGE     = 50e-12
 LOGIC_DELAY  = 100e-12
-STOP         = 2.0e-6
+# The whole transistor deck costs about 3.4 CPU-s a simulated ns, so the run
+# stops 50 cycles after the shift to low gear. `make loop-long` runs 2.0 us.
+STOP         = float(os.environ.get("LOOP_STOP", 0.9e-6))
 LOCK_WINDOW  = 32          # reference cycles judged at the end
 LOCK_LIMIT   = 20e-12
 # A 32-cycle window shifts while the integrator still unwinds the pull-in and
 # loads it about 2 codes low, so low gear then rings past 20 ps.
 HIGH_WINDOW  = 48
-CHAR_STOP    = 12e-9
+CHAR_STOP    = 10e-9
 CHAR_SETTLE  = 4e-9
 COARSE_START = 32
 SEARCH_TRIES = 4
+
+# Blocks taken from benches/behavioural in place of their transistors, for the
+# one-at-a-time swap and for the behavioural settling run
+BEHAVIOURAL_BLOCKS = {
+    "dco":         ["dco_core", "dco_coarse", "dco_fine"],
+    "cml_div2":    ["cml_div2"],
+    "cml_to_cmos": ["cml_to_cmos"],
+    "tspc_div16":  ["tspc_div16"],
+    "bbpd":        ["bbpd"],
+}
 
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
     "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -66,13 +79,43 @@ def setting(name):
 # Deck text
 # ------------------------------------------------------------------------------
 
+def behavioural():
+    names = [name for name in os.environ.get("LOOP_BEHAVIOURAL", "").split(",") if name]
+    for name in names:
+        if name not in BEHAVIOURAL_BLOCKS:
+            raise BenchError(f"LOOP_BEHAVIOURAL names {name}, which has no behavioural model")
+    return names
+
+
+def netlist_without(cells):
+    """The leaf netlist less the subcircuits that behavioural models replace."""
+    text = Path(setting("SIGNOFF_NETLIST")).read_text()
+    for cell in cells:
+        text, count = re.subn(rf"(?ims)^\.subckt\s+{cell}\b.*?^\.ends\b[^\n]*\n?", "", text)
+        if count != 1:
+            raise BenchError(f"{cell} appears {count} times in the netlist")
+    path = Path(setting("SIGNOFF_DIR")) / "cells_mixed.spice"
+    path.write_text(text)
+    return path
+
+
 def includes():
-    files = [setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST"), KIT_CELLS,
-             ROOT / "analog/coil.spice", ROOT / "analog/dco.spice", ROOT / "analog/pll_analog.spice"]
+    swapped = behavioural()
+    netlist = setting("SIGNOFF_NETLIST")
+    if swapped:
+        netlist = netlist_without([cell for name in swapped for cell in BEHAVIOURAL_BLOCKS[name]])
+    files = [setting("SIGNOFF_HEADER"), netlist, KIT_CELLS]
+    if "dco" not in swapped:
+        files += [ROOT / "analog/coil.spice", ROOT / "analog/dco.spice"]
+    files += [ROOT / f"benches/behavioural/{name}_behavioural.spice" for name in swapped]
+    files += [ROOT / "analog/pll_analog.spice"]
     for path in files:
         if not Path(path).is_file():
             raise BenchError(f"missing file {path}")
-    return "\n".join(f'.include "{path}"' for path in files)
+    lines = [f'.include "{path}"' for path in files]
+    if "dco" in swapped:
+        lines.append(".param dco_f_center=4.0e9 dco_coarse_step=13e6 dco_fine_step=200e3 dco_amplitude=0.4")
+    return "\n".join(lines)
 
 
 def supplies():
@@ -99,7 +142,7 @@ cload clk_out 0 200f
 def drivers(code_nets):
     lines = []
     for net in code_nets:
-        lines.append(f"xdrv_{net} {net}_logic {net} vdd 0 sg13g2_buf_1")
+        lines.append(f"xdrv_{net} {net} {net}_logic vdd 0 sg13g2_buf_1")
     return "\n".join(lines)
 
 
@@ -116,6 +159,8 @@ def static_codes(coarse, fine):
 
 def tank_preset():
     # Start the tank with a differential kick so the oscillator needs no noise to start.
+    if "dco" in behavioural():
+        return ""
     return ".ic v(xpll.tankp)={vdda+0.3} v(xpll.tankn)={vdda-0.3}"
 
 
@@ -230,7 +275,7 @@ def loop_deck(coarse, fine, ref_delay, stop, name):
 * reference, a pulse source through 50 ohm into a kit buffer
 vref_src ref_src 0 pulse(0 {{vdd}} {ref_delay:.6e} {REF_EDGE:.3e} {REF_EDGE:.3e} {T_REF / 2 - REF_EDGE:.6e} {T_REF:.6e})
 rref_src ref_src ref_in 50
-xref_drv ref_in ref_pin vbench 0 sg13g2_buf_4
+xref_drv ref_pin ref_in vbench 0 sg13g2_buf_4
 {logic_lines(stimulus)}
 {tank_preset()}
 .control
@@ -266,7 +311,7 @@ def main():
 
     # placement run: the codes hold until the first ref edge acts, so one
     # late ref edge shows the fb edges and the reference driver's delay
-    probe_edge = FIRST_REF + 2 * T_REF
+    probe_edge = FIRST_REF + T_REF + 1e-9
     ngspice(loop_deck(coarse, fine, probe_edge, probe_edge + 1e-9, "placement"), "placement")
     waves = raw.read(folder / "placement.raw")
     t = waves["time"]

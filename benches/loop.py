@@ -217,6 +217,7 @@ def find_codes():
         raise BenchError(f"coarse bank is not monotonic: {f_mid:.4e} Hz at 32, {f_next:.4e} Hz at 36")
     coarse = int(round(COARSE_START + (f_mid - F_TARGET) / coarse_step))
 
+    best = None
     for attempt in range(SEARCH_TRIES):
         coarse = min(63, max(0, coarse))
         f_low = frequency_at(coarse, 64, f"char_c{coarse}_f64")
@@ -225,9 +226,15 @@ def find_codes():
         if fine_step <= 0:
             raise BenchError(f"fine bank is not monotonic at coarse {coarse}")
         fine = int(round(64 + (f_low - F_TARGET) / fine_step))
-        if 32 <= fine <= 223:
-            return coarse, fine, fine_step, coarse_step
-        coarse += 1 if fine > 223 else -1
+        if 0 <= fine <= 255 and (best is None or abs(fine - 128) < abs(best[1] - 128)):
+            best = (coarse, fine, fine_step, coarse_step)
+        if 96 <= fine <= 160:
+            break
+
+        # Another band puts the fine code nearer mid-range, so the loop has room both ways.
+        coarse += int(round((fine - 128) * fine_step / coarse_step)) or (1 if fine > 128 else -1)
+    if best is not None and 32 <= best[1] <= 223:
+        return best
     raise BenchError(f"no coarse band holds 4.000 GHz within fine 32..223 after {SEARCH_TRIES} tries")
 
 

@@ -1,0 +1,26 @@
+* ==============================================================================
+* dco.spice    DCO parent, coil with core and both banks
+* ==============================================================================
+* Parent level, not a leaf cell. The leaf subcircuits come from the netlist
+* that the deck includes, and the deck also includes coil.spice.
+
+.subckt dco tankp tankn c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 en ibias
++ vdda vdd vss
+
+* transformer, primary centre tap on vdda
+xcoil    tankp tankn vdda secp secn cts coil
+
+* pair and bias
+xcore    tankp tankn secp secn vdda cts en ibias vdda vss dco_core
+
+* banks
+xcoarse  tankp tankn c0 c1 c2 c3 c4 c5 vdd vss dco_coarse
+xfine    tankp tankn f0 f1 f2 f3 f4 f5 f6 f7 vdd vss dco_fine
+
+* wire loads
+* Estimated for banks placed beside the coil with about 50 um of Metal5
+* tank route a side at 0.1 fF/um.
+xwp      tankp vss cparasitic c=5f
+xwn      tankn vss cparasitic c=5f
+
+.ends dco

@@ -10,7 +10,7 @@ CORNER  ?= tt
 # Benches run under signoff call python3, which must be the project's own.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup cosim tables check loop dco spe duty signoff clean
+.PHONY: all setup cosim tables check loop loop-long dco spe duty signoff clean
 
 all: cosim
 
@@ -44,6 +44,10 @@ check: setup cosim
 
 loop: setup cosim
 	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# The planned 2.0 us run, about two CPU-hours at tt, kept out of CI
+loop-long: setup cosim
+	LOOP_STOP=2.0e-6 signoff sim $(CONFIG) loop --corner $(CORNER)
 
 dco spe duty: setup
 	signoff sim $(CONFIG) $@ --corner $(CORNER)

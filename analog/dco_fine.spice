@@ -14,12 +14,16 @@
 * stays in strong inversion. At a vdd/2 bias the swing reached weak
 * inversion, and the channel resistance cut the tank amplitude by a third.
 * The 2 pF MIM is ten times the bank's gate capacitance, so the divider
-* keeps about 85% of each unit's step. The 59 kohm gate feeds dissipate
-* under 1 uW each.
+* keeps about 85% of each unit's step.
 xcgp    tankp   gatep   cap_cmim  w=36.5u  l=36.5u
 xcgn    tankn   gaten   cap_cmim  w=36.5u  l=36.5u
-xrgp    gatep   vgate   vss  rhigh  w=0.5u  l=20u
-xrgn    gaten   vgate   vss  rhigh  w=0.5u  l=20u
+
+* A code step kicks the gate nodes through the units' gate capacitance, and
+* the gate bias then relaxes with R times 2 pF. At 54 kohm that took 110 ns
+* and the DCO kept a slow memory of past codes, which the loop integrator
+* chased. 5.4 kohm settles in about 11 ns for 2% less tank amplitude.
+xrgp    gatep   vgate   vss  rhigh  w=0.5u  l=2u
+xrgn    gaten   vgate   vss  rhigh  w=0.5u  l=2u
 xrvt    vdd     vgate   vss  rhigh  w=0.5u  l=10u
 xrvb    vgate   vss     vss  rhigh  w=0.5u  l=20u
 xcvg    vgate   vss     cap_cmim  w=20u  l=20u

@@ -47,7 +47,7 @@ loop: setup cosim
 
 # The planned 2.0 us run, about two CPU-hours at tt, kept out of CI
 loop-long: setup cosim
-	LOOP_STOP=2.0e-6 signoff sim $(CONFIG) loop --corner $(CORNER)
+	LOOP_STOP=2.0e-6 signoff sim $(CONFIG) loop --corner $(CORNER) --out build/signoff/loop_long
 
 dco spe duty: setup
 	signoff sim $(CONFIG) $@ --corner $(CORNER)

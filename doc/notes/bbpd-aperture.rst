@@ -1,0 +1,13 @@
+==========================================
+Detector balanced 60 ps away from the edge
+==========================================
+
+Cause
+=====
+
+With fb and fbb straight into the StrongARM input pair, balance fell at +60 ps (tt), +98 ps (slow) and +46 ps (fast), because the comparator's decision window runs about 55 ps past the ref crossing.
+
+Fix
+===
+
+Two inverters on fb and fbb inside the detector match the aperture delay, with the tail resized. The offset is now -6.0, -4.1 and -4.1 ps.

@@ -3,15 +3,14 @@
 # delay.py    SG13G2 inverter delay and slew versus load
 # ==============================================================================
 
-import os
-import shutil
-import subprocess
 import sys
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
+
+from kit import fail, kit_paths, run_ngspice, write_spiceinit
 
 # ------------------------------------------------------------------------------
 # Sweep plan
@@ -34,47 +33,6 @@ CORNERS = [
     ("slow", "mos_ss", 125, 1.14),
     ("fast", "mos_ff", -40, 1.26),
 ]
-
-# ------------------------------------------------------------------------------
-# Kit and simulator
-# ------------------------------------------------------------------------------
-
-
-def fail(message):
-    print(f"delay.py: error: {message}", file=sys.stderr)
-    sys.exit(1)
-
-
-def kit_paths():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        fail("PDK_ROOT is not set")
-    ngspice_dir = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    models = ngspice_dir / "models"
-    osdi = ngspice_dir / "osdi"
-    for path in (models / "cornerMOSlv.lib", osdi / "psp103.osdi"):
-        if not path.is_file():
-            fail(f"kit file not found: {path}")
-    if shutil.which("ngspice") is None:
-        fail("ngspice is not on PATH")
-    return models, osdi
-
-
-def write_spiceinit(folder, osdi):
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10",
-             f"osdi {osdi / 'psp103.osdi'}"]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
-def run_ngspice(folder, deck_name, log_name):
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    with open(folder / log_name, "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, env=env,
-                                stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / log_name).read_text(errors="replace")
-    if result.returncode != 0 or "simulation(s) aborted" in text or "Error" in text:
-        fail(f"ngspice failed on {deck_name}, see log below\n{text[-3000:]}")
-
 
 # ------------------------------------------------------------------------------
 # Deck per corner
@@ -158,9 +116,9 @@ def sweep_corner(models, osdi, corner, workdir):
     name, _, temperature, vdd = corner
     folder = workdir / name
     folder.mkdir()
-    write_spiceinit(folder, osdi)
+    write_spiceinit(folder, [osdi / "psp103.osdi"], digits=10)
     (folder / "delay.sp").write_text(corner_deck(models, corner))
-    run_ngspice(folder, "delay.sp", "ngspice.log")
+    run_ngspice(folder, "delay.sp")
 
     waves = folder / "waves.txt"
     if not waves.is_file():
@@ -199,7 +157,7 @@ def main():
         fail("usage: python3 sizing/delay.py OUTDIR")
     outdir = Path(sys.argv[1])
     outdir.mkdir(parents=True, exist_ok=True)
-    models, osdi = kit_paths()
+    models, osdi = kit_paths("models/cornerMOSlv.lib", "osdi/psp103.osdi")
 
     with tempfile.TemporaryDirectory(prefix="delay_") as scratch:
         with ThreadPoolExecutor(max_workers=MAX_NGSPICE) as pool:

@@ -3,15 +3,14 @@
 # gmid.py    gm/ID, ft and gds/ID tables of the SG13G2 MOS devices
 # ==============================================================================
 
-import os
-import shutil
-import subprocess
 import sys
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
+
+from kit import fail, kit_paths, run_ngspice, write_spiceinit
 
 # ------------------------------------------------------------------------------
 # Sweep plan
@@ -35,48 +34,6 @@ TT_LIBS = [
     ("cornerMOShv.lib", "mos_tt"),
 ]
 TEMPERATURE = 27
-
-# ------------------------------------------------------------------------------
-# Kit and simulator
-# ------------------------------------------------------------------------------
-
-
-def fail(message):
-    print(f"gmid.py: error: {message}", file=sys.stderr)
-    sys.exit(1)
-
-
-def kit_paths():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        fail("PDK_ROOT is not set")
-    ngspice_dir = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    models = ngspice_dir / "models"
-    osdi = ngspice_dir / "osdi"
-    for path in (models / "cornerMOSlv.lib", osdi / "psp103.osdi"):
-        if not path.is_file():
-            fail(f"kit file not found: {path}")
-    if shutil.which("ngspice") is None:
-        fail("ngspice is not on PATH")
-    return models, osdi
-
-
-def write_spiceinit(folder, osdi):
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
-    for name in ("psp103.osdi", "r3_cmc.osdi"):
-        lines.append(f"osdi {osdi / name}")
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
-def run_ngspice(folder, deck_name, log_name):
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    with open(folder / log_name, "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, env=env,
-                                stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / log_name).read_text(errors="replace")
-    if result.returncode != 0 or "simulation(s) aborted" in text or "Error" in text:
-        fail(f"ngspice failed on {deck_name}, see log below\n{text[-3000:]}")
-
 
 # ------------------------------------------------------------------------------
 # Deck per device type
@@ -186,9 +143,9 @@ def sweep_device(models, osdi, spec, workdir):
     device, polarity, lengths, vds, vgs_top = spec
     folder = workdir / device
     folder.mkdir()
-    write_spiceinit(folder, osdi)
+    write_spiceinit(folder, [osdi / "psp103.osdi", osdi / "r3_cmc.osdi"], digits=10)
     (folder / "sweep.sp").write_text(device_deck(models, device, polarity, lengths, vds, vgs_top))
-    run_ngspice(folder, "sweep.sp", "ngspice.log")
+    run_ngspice(folder, "sweep.sp")
     vgs, per_length = read_sweep(folder / "sweep.txt", lengths)
     text = ""
     for length, op in zip(lengths, per_length):
@@ -201,7 +158,7 @@ def main():
         fail("usage: python3 sizing/gmid.py OUTDIR")
     outdir = Path(sys.argv[1])
     outdir.mkdir(parents=True, exist_ok=True)
-    models, osdi = kit_paths()
+    models, osdi = kit_paths("models/cornerMOSlv.lib", "osdi/psp103.osdi")
 
     with tempfile.TemporaryDirectory(prefix="gmid_") as scratch:
         with ThreadPoolExecutor(max_workers=MAX_NGSPICE) as pool:

@@ -3,14 +3,13 @@
 # npn.py    npn13G2 ic, gm, ft and V_BE tables
 # ==============================================================================
 
-import os
-import shutil
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
 import numpy as np
+
+from kit import fail, kit_paths, run_ngspice, write_spiceinit
 
 # ------------------------------------------------------------------------------
 # Sweep plan
@@ -30,37 +29,8 @@ IC_POINTS_MA = (0.1, 0.25, 0.5, 1.0, 1.5, 2.0, 2.5)
 HBT_LIB = ("cornerHBT.lib", "hbt_typ")
 
 # ------------------------------------------------------------------------------
-# Kit and simulator
+# Sweep files
 # ------------------------------------------------------------------------------
-
-
-def fail(message):
-    print(f"npn.py: error: {message}", file=sys.stderr)
-    sys.exit(1)
-
-
-def kit_models():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        fail("PDK_ROOT is not set")
-    models = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-    if not (models / HBT_LIB[0]).is_file():
-        fail(f"kit file not found: {models / HBT_LIB[0]}")
-    if shutil.which("ngspice") is None:
-        fail("ngspice is not on PATH")
-    return models
-
-
-def run_ngspice(folder, deck_name):
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n")
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    log_path = folder / (deck_name + ".log")
-    with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, env=env,
-                                stdout=log, stderr=subprocess.STDOUT)
-    text = log_path.read_text(errors="replace")
-    if result.returncode != 0 or "simulation(s) aborted" in text:
-        fail(f"ngspice failed on {deck_name}, see log below\n{text[-3000:]}")
 
 
 def read_columns(path, count):
@@ -166,10 +136,11 @@ def main():
         fail("usage: python3 sizing/npn.py OUTDIR")
     outdir = Path(sys.argv[1])
     outdir.mkdir(parents=True, exist_ok=True)
-    models = kit_models()
+    models, _ = kit_paths("models/" + HBT_LIB[0])
 
     with tempfile.TemporaryDirectory(prefix="npn_") as scratch:
         folder = Path(scratch)
+        write_spiceinit(folder)
 
         by_temperature = {}
         for temperature in TEMPERATURES:

@@ -61,11 +61,14 @@ this project and was run. The others name the test that is planned for them.
        settled at its end, and a run from reset is still searching. Presets
        from a bench at another time step are 5.3 MHz off.
      - Warm start from registers in high gear at a 50 ps error, at codes
-       that the loop bench finds at the same time step, shift near cycle 40,
-       2.0 us in all.
+       that the loop bench finds at the same time step. The shift comes at
+       cycle 48 (high-gear window 48), because a window of 32 loaded the
+       integrator 2.4 codes low. The CI run stops at 0.9 us, 50 cycles
+       after the shift, because the whole deck costs 3.4 CPU-s a simulated
+       ns. The 2.0 us run is the make target loop-long.
      - Covered at tt: lock_on_transistors_typical by the loop bench.
-       lock_on_transistors at slow and fast and model_agreement are listed
-       in signoff/pending.
+       lock_on_transistors at slow and fast and model_agreement stand in
+       signoff/pending where they fail.
    * - R5
      - medium
      - A small frequency step in low gear trips a 64-decision loss of lock,
@@ -95,9 +98,11 @@ this project and was run. The others name the test that is planned for them.
      - medium
      - Benches and faults add up to about 250 CPU-minutes, over the
        30-minute aim of CI, and a long loop run came near the run limit.
-     - The loop bench characterises only the codes and gains that it
-       needs. spe is held to 1 minute a sample. Faults aim at short benches.
-     - The CI wall time on 8 cores is stated in the README at each landing.
+     - The loop bench characterises only the codes that it needs. spe is
+       held to 1 minute a sample by starting each step from a preset divider
+       state. Faults aim at short benches.
+     - The CI wall time on 8 cores is stated in the README. The loop bench
+       itself is over its 20-minute budget (signoff/pending).
 
 2. Findings of the Second Review
 ================================

@@ -10,4 +10,4 @@ The amplitude at mid-code ran from 0.30 V at slow to 0.53 V at fast, and grows w
 Fix
 ===
 
-A 900 ohm rppd across the tank, a 3.75 mA tail and a base bias at 0.82 vdda hold the spread near plus or minus 10%. The tank amplitude at tt is 0.35 V rather than 0.4 V. At fast, V_BC still reaches 0.34 V at the top coarse codes near 4.6 GHz (listed in signoff/pending).
+A 900 ohm rppd across the tank, a 3.75 mA tail and a base bias at 0.82 vdda hold the spread near plus or minus 10%. The tank amplitude at tt is 0.35 V rather than 0.4 V. At fast, V_BC still reaches 0.33 V at the top coarse codes near 4.6 GHz (listed in signoff/pending).

@@ -36,7 +36,62 @@ ref_clk ------>| bbpd     |--------->| pll_ctrl (logic)     |<--> cfg port, lock
 
 ## 2. Results
 
-RESULTS_TABLE
+Every figure below comes from a simulation of the schematic netlists (no layout
+is drawn yet) with the IHP SG13G2 models. The block rows come from one run of
+`signoff sim signoff/pll.toml dco spe duty` at the three corners of the
+specification (tt: 1.20/1.80 V, 27 C; slow: ss, 1.14/1.71 V, 125 C; fast: ff,
+1.26/1.89 V, -40 C), with 25 mismatch samples at tt where a row asks for them.
+The loop rows come from the loop bench, `make loop`, at tt. Rows that the
+model or the logic flow must give are not built yet and stand in
+`signoff/pending`.
+
+The specification rows and their results are listed in the table below.
+
+| row | limit | tt | slow | fast | source |
+|---|---|---|---|---|---|
+| lowest DCO frequency | at most 3.90 GHz | 3.572 | 3.414 | 3.750 | dco bench, schematic |
+| highest DCO frequency | at least 4.10 GHz | 4.419 | 4.234 | 4.625 | dco bench, schematic |
+| band overlap | at least 30% of the fine range | 66.9 | 62.4 | 72.8 | dco bench, schematic |
+| fine step at 4.0 GHz | near 200 kHz | 215.7 | 205.2 | 237.4 | dco bench, schematic |
+| tank THD (stretch) | at most 2% | 1.09 | 0.66 | 1.27 | dco bench, schematic |
+| static phase error | within 20 ps | -6.0 | -4.1 | -4.1 | spe bench, schematic |
+| static phase error, 3 sigma of 25 samples | within 20 ps | -14.8 to 3.7 | | | spe bench, schematic |
+| output duty | 47 to 53% | 49.50 | 50.48 | 49.68 | duty bench, schematic |
+| output duty, 3 sigma of 25 samples | 47 to 53% | 47.83 to 50.90 | | | duty bench, schematic |
+| lock on transistors, typical | locked = 1 | 1 | | | loop bench, schematic |
+| total power, both supplies, locked | at most 40 mW | 14.06 | | | loop bench, schematic |
+
+The loop bench row comes from a run of `benches/loop.py` at tt with the
+committed netlists, the same script that `make loop` and CI run. It finds
+coarse 23 and fine 115 for 4.000 GHz (fine step 209 kHz at its 5 ps time step),
+starts in high gear at a 50 ps phase error, and shifts to low gear at cycle 58.
+Over the last 32 of its 105 reference cycles the detector phase error stays
+between -9.6 and -12.4 ps (worst -12.4 ps, mean -8.4 ps, of which about -6 ps
+is the detector's own offset). In low gear the error still drifts by about
+-0.2 ps a cycle at the end of the run, because the integrator loaded at the
+shift sits about one code from the static code that the DCO needs, and low
+gear corrects that at 1/64 code a cycle. The run took 72.6 CPU-minutes on one
+core against a 20-minute budget (`signoff/pending`), so CI stops the run at
+0.9 us rather than the planned 2.0 us. The 2.0 us run is `make loop-long`.
+The loop at slow and fast is run by CI and not recorded here. Power counts the
+analog blocks and the 17 kit buffers that drive the banks and controls, not
+the synthesised logic.
+
+The DCO bench also prints the device stress of finding R7 at the codes that
+give 4.0 GHz. These figures are listed in the table below.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| tank amplitude, single-ended (V) | 0.345 | 0.289 | 0.368 |
+| peak V_CE (V) | 1.472 | 1.404 | 1.511 |
+| peak forward V_BC (V) | 0.234 | 0.193 | 0.232 |
+| peak V_CE / V_BC over all codes (V) | 1.515 / 0.281 | 1.448 / 0.189 | 1.564 / 0.330 |
+| largest thin-oxide stress (V) | 1.267 | 1.202 | 1.325 |
+| DCO core power (mW) | 7.50 | 6.74 | 8.07 |
+
+The forward V_BC at the top coarse codes at fast and the thin-oxide stress at
+fast exceed their limits and stand in `signoff/pending`.
+
 
 ## 3. Use
 

@@ -36,8 +36,8 @@ PHASE_ERROR  = 50e-12      # ref leads fb at the first acting edge
 FIRST_REF    = 64e-9       # bias_gen starts in about 45 ns after bias_en at tt
 REF_EDGE     = 50e-12
 LOGIC_DELAY  = 100e-12
-# The whole transistor deck costs about 3.4 CPU-s a simulated ns, so the run
-# stops 50 cycles after the shift to low gear. `make loop-long` runs 2.0 us.
+# The whole transistor deck costs about 4.3 CPU-s a simulated ns, so the run
+# stops about 46 cycles after the shift to low gear. `make loop-long` runs 2.0 us.
 STOP         = float(os.environ.get("LOOP_STOP", 0.9e-6))
 LOCK_WINDOW  = 32          # reference cycles judged at the end
 LOCK_LIMIT   = 20e-12

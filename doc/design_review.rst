@@ -61,11 +61,12 @@ this project and was run. The others name the test that is planned for them.
        settled at its end, and a run from reset is still searching. Presets
        from a bench at another time step are 5.3 MHz off.
      - Warm start from registers in high gear at a 50 ps error, at codes
-       that the loop bench finds at the same time step. The shift comes at
-       cycle 48 (high-gear window 48), because a window of 32 loaded the
-       integrator 2.4 codes low. The CI run stops at 0.9 us, 50 cycles
-       after the shift, because the whole deck costs 3.4 CPU-s a simulated
-       ns. The 2.0 us run is the make target loop-long.
+       that the loop bench finds at the same time step. The high-gear
+       window is 48 cycles, because a window of 32 loaded the integrator 2.4
+       codes low, and the shift came at cycle 58 at tt. The CI run stops at
+       0.9 us, 46 cycles after the shift, because the whole deck costs about
+       4.3 CPU-s a simulated ns. The 2.0 us run is the make target
+       loop-long.
      - Covered at tt: lock_on_transistors_typical by the loop bench.
        lock_on_transistors at slow and fast and model_agreement stand in
        signoff/pending where they fail.
@@ -139,8 +140,10 @@ the part exists.
      - The integrator is loaded with its mean over the last 16 cycles of the
        clean stretch, while the run test keeps its full window.
      - Covered: the gear-shift case of the filter testbench in tests/rtl,
-       and the transistor loop run at tt. The band hop part of the case
-       comes with the sequencer (signoff/pending).
+       and the transistor loop run at tt. That run still starts low gear
+       about one code off, for a reason of its own (doc/notes,
+       low-gear-offset). The band hop part of the case comes with the
+       sequencer (signoff/pending).
    * - S3
      - medium
      - After a warm start the band step was never measured and is zero, so

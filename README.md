@@ -59,21 +59,36 @@ The specification rows and their results are listed in the table below.
 | output duty | 47 to 53% | 49.50 | 50.48 | 49.68 | duty bench, schematic |
 | output duty, 3 sigma of 25 samples | 47 to 53% | 47.83 to 50.90 | | | duty bench, schematic |
 | lock on transistors, typical | locked = 1 | 1 | | | loop bench, schematic |
+| lock on transistors, every corner | locked = 1 | 1 | stops early | stops early | loop bench, schematic |
 | total power, both supplies, locked | at most 40 mW | 14.06 | | | loop bench, schematic |
 
-The loop bench row comes from a run of `benches/loop.py` at tt with the
-committed netlists, the same script that `make loop` and CI run. It finds
-coarse 23 and fine 115 for 4.000 GHz (fine step 209 kHz at its 5 ps time step),
-starts in high gear at a 50 ps phase error, and shifts to low gear at cycle 58.
-Over the last 32 of its 105 reference cycles the detector phase error stays
-between -9.6 and -12.4 ps (worst -12.4 ps, mean -8.4 ps, of which about -6 ps
-is the detector's own offset). In low gear the error still drifts by about
--0.2 ps a cycle at the end of the run, because the integrator loaded at the
-shift sits about one code from the static code that the DCO needs, and low
-gear corrects that at 1/64 code a cycle. The run took 72.6 CPU-minutes on one
-core against a 20-minute budget (`signoff/pending`), so CI stops the run at
-0.9 us rather than the planned 2.0 us. The 2.0 us run is `make loop-long`.
-The loop at slow and fast is run by CI and not recorded here. Power counts the
+The loop bench rows come from the CI run of `benches/loop.py` at tt (the same
+script that `make loop` runs) on the committed netlists. It finds coarse 23 and
+fine 115 for 4.000 GHz (fine step 209 kHz at its 5 ps time step), starts in
+high gear at a 50 ps phase error, and shifts to low gear at cycle 58. Over the
+last 32 of its 105 reference cycles the detector phase error stays between
+-3.3 and -12.4 ps (mean -8.4 ps, of which about -6 ps is the detector's own
+offset). The run took 61.6 CPU-minutes on one core in CI, against a 20-minute
+budget (`signoff/pending`), so CI stops the run at 0.9 us rather than the
+planned 2.0 us.
+
+The planned 2.0 us run, `make loop-long`, was run once at tt outside CI (141
+CPU-minutes). It follows the same path to cycle 105. In low gear the error
+keeps drifting, because the integrator loaded at the shift sits about one code
+from the static code that the DCO needs and low gear corrects that at 1/64
+code a cycle (`doc/notes/low-gear-offset.rst`). The error peaks at -16.1 ps at
+cycle 145 and settles at +2.1 to +2.6 ps over the last 32 of its 242 cycles,
+so locked = 1 there too. The figure below shows that run's detector phase
+error and fine code at each reference edge, with the shift to low gear dashed
+and the 32 judged cycles shaded. It was drawn by `doc/plots/lock_transient.py`
+from the bench's `phase_error.txt` (with the `plot` extra of the Python
+package installed).
+
+![Lock transient at tt, 2.0 us loop bench run, schematic](doc/plots/lock_tt_long.png)
+
+At slow and fast the loop bench stops in its characterisation, because its
+tank preset stores too much coil current at the operating point
+(`doc/notes/loop-tank-preset.rst`), so no loop has run there yet. Power counts the
 analog blocks and the 17 kit buffers that drive the banks and controls, not
 the synthesised logic.
 
@@ -116,7 +131,10 @@ under `$PDK_ROOT`.
 
 CI (`.ci/run`) builds the cosimulation library from source, runs `make check`,
 then `signoff run` on every configuration in `signoff/`, and prints
-`signoff/pending`.
+`signoff/pending`. On a clean clone with an empty HOME it took 3,939 s
+(66 minutes) of wall time on 8 cores and ended SIGNOFF OPEN. The loop bench
+at tt is the longest item, and the runs at slow and fast stop early (see
+above).
 
 ## 4. Layout of the Repository
 

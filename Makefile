@@ -45,7 +45,7 @@ check: setup cosim
 loop: setup cosim
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
-# The planned 2.0 us run, about two CPU-hours at tt, kept out of CI
+# The planned 2.0 us run, 141 CPU-minutes at tt, kept out of CI
 loop-long: setup cosim
 	LOOP_STOP=2.0e-6 signoff sim $(CONFIG) loop --corner $(CORNER) --out build/signoff/loop_long
 

@@ -10,7 +10,7 @@ CORNER  ?= tt
 # Benches run under signoff call python3, which must be the project's own.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup cosim tables check loop loop-long dco spe duty signoff clean
+.PHONY: all setup cosim tables check loop loop-long loop-whole loop-behavioural dco spe duty signoff clean
 
 all: cosim
 
@@ -45,9 +45,17 @@ check: setup cosim
 loop: setup cosim
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
-# The planned 2.0 us run, 141 CPU-minutes at tt, kept out of CI
+# Long and whole runs, kept out of CI, each recorded in the README with its result
 loop-long: setup cosim
-	LOOP_STOP=2.0e-6 signoff sim $(CONFIG) loop --corner $(CORNER) --out build/signoff/loop_long
+	LOOP_CYCLES=240 signoff sim $(CONFIG) loop --corner $(CORNER) --out build/signoff/loop_long
+
+loop-whole: setup cosim
+	LOOP_WHOLE=1 signoff sim $(CONFIG) loop --corner $(CORNER) --out build/signoff/loop_whole_$(CORNER)
+
+# The same bench with the oscillator and dividers behavioural, at CORNER
+loop-behavioural: setup cosim
+	LOOP_BEHAVIOURAL=dco,cml_div2,tspc_div16 signoff sim $(CONFIG) loop --corner $(CORNER) \
+	    --out build/signoff/loop_behavioural_$(CORNER)
 
 dco spe duty: setup
 	signoff sim $(CONFIG) $@ --corner $(CORNER)

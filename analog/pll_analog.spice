@@ -4,15 +4,17 @@
 * Parent level, not a leaf cell. The leaf subcircuits come from the netlist that
 * the deck includes; this file adds only instances and estimated wire loads.
 
-.subckt pll_analog ref early tap c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7
+.subckt pll_analog ref early tap c0 c1 c2 c3 c4 c5
++ fl0 fl1 fl2 fl3 fu1 fu2 fu3 fu4 fu5 fu6 fu7 fu8 fu9 fu10 fu11 fu12 fu13 fu14 fu15
 + dco_en bias_en div_rst clk_out vdda vdd vss
 
 * bias
 xbias  bias_en ibias_dco ibias_cml ibias_conv vdda vdd vss bias_gen
 
 * oscillator
-xdco   tankp tankn c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 dco_en ibias_dco
-+      vdda vdd vss dco
+xdco   tankp tankn c0 c1 c2 c3 c4 c5
++      fl0 fl1 fl2 fl3 fu1 fu2 fu3 fu4 fu5 fu6 fu7 fu8 fu9 fu10 fu11 fu12 fu13 fu14 fu15
++      dco_en ibias_dco vdda vdd vss dco
 
 * output path
 xdiv2  tankp tankn divp divn ibias_cml vdd vss cml_div2

@@ -2,10 +2,13 @@
 # ==============================================================================
 # loop.py    Closed-loop PLL bench on transistors
 # ==============================================================================
-"""Characterise the DCO codes for 4.000 GHz, then run the whole transistor loop.
+"""Characterise the codes for 4.000 GHz, then close the loop on transistors.
 
-Run by the sign-off tool from the project root with SIGNOFF_HEADER,
-SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_CORNER set. `make loop` runs it at tt.
+At tt the whole transistor deck runs from a warm start. At slow and fast a
+behavioural settling run and ten transistor cycles from lock take its place
+(LOOP_WHOLE=1 runs the whole deck there too). Run by signoff with
+SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_CORNER set;
+LOOP_BEHAVIOURAL=dco,tspc_div16,... swaps blocks for their models.
 """
 
 import os
@@ -21,36 +24,36 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from measure import edges, raw  # noqa: E402
+from measure import edges, lock, raw  # noqa: E402
 import warm_start  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Run settings
 # ------------------------------------------------------------------------------
 
-F_TARGET     = 4.000e9
-F_REF        = 125e6
-T_REF        = 1 / F_REF
-MAX_STEP     = 5e-12       # 50 steps a DCO cycle, the same in every run here
-PHASE_ERROR  = 50e-12      # ref leads fb at the first acting edge
-FIRST_REF    = 64e-9       # bias_gen starts in about 45 ns after bias_en at tt
-REF_EDGE     = 50e-12
-LOGIC_DELAY  = 100e-12
-# The whole transistor deck costs about 4.3 CPU-s a simulated ns, so the run
-# stops about 46 cycles after the shift to low gear. `make loop-long` runs 2.0 us.
-STOP         = float(os.environ.get("LOOP_STOP", 0.9e-6))
-LOCK_WINDOW  = 32          # reference cycles judged at the end
-LOCK_LIMIT   = 20e-12
-# A 32-cycle window shifts while the integrator still unwinds the pull-in and
-# loads it about 2 codes low, so low gear then rings past 20 ps.
-HIGH_WINDOW  = 48
-CHAR_STOP    = 10e-9
-CHAR_SETTLE  = 4e-9
-COARSE_START = 32
-SEARCH_TRIES = 4
+F_TARGET      = 4.000e9
+F_REF         = 125e6
+T_REF         = 1 / F_REF
+MAX_STEP      = 5e-12       # 50 steps a DCO cycle, the same in every run here
+PHASE_ERROR   = 50e-12      # fb lags ref at the first acting edge
+PHASE_STEP    = 30e-12      # fb lag at the start of the short run from lock
+FIRST_ERROR_TOLERANCE = 10e-12
+REF_EDGE      = 50e-12
+PLACEMENT     = 40e-9       # the DCO starts from its operating point, so fb runs by 20 ns
+WHOLE_CYCLES  = int(os.environ.get("LOOP_CYCLES", 84))
+SETTLE_CYCLES = 240
+SHORT_CYCLES  = 10
+CHAR_STOP     = 10e-9
+CHAR_SETTLE   = 4e-9
+COARSE_START  = 32
+SEARCH_TRIES  = 4
+SHIFT_WINDOW  = 16
+BAND_STEP     = 64
+# The synthesised logic is not simulated at transistor level. Its share of
+# the power is the plan's budget until the implementation flow reports it.
+LOGIC_POWER_ESTIMATE = 2.0e-3
 
-# Blocks taken from benches/behavioural in place of their transistors, for the
-# one-at-a-time swap and for the behavioural settling run
+# Blocks taken from benches/behavioural in place of their transistors
 BEHAVIOURAL_BLOCKS = {
     "dco":         ["dco_core", "dco_coarse", "dco_fine"],
     "cml_div2":    ["cml_div2"],
@@ -58,6 +61,13 @@ BEHAVIOURAL_BLOCKS = {
     "tspc_div16":  ["tspc_div16"],
     "bbpd":        ["bbpd"],
 }
+SETTLING_BLOCKS = ["dco", "cml_div2", "tspc_div16"]
+# A fixed delay of the behavioural divider only moves the locked phase, which
+# the settling run does not judge, so it is not fitted.
+DIVIDER_DELAY = 80e-12
+
+FINE_NETS = [f"fl{bit}" for bit in range(4)] + [f"fu{line}" for line in range(1, 16)]
+CODE_NETS = [f"c{bit}" for bit in range(6)] + FINE_NETS + ["dco_en", "bias_en", "div_rst"]
 
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
     "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -75,6 +85,19 @@ def setting(name):
     return value
 
 
+def folder():
+    return Path(setting("SIGNOFF_DIR"))
+
+
+def fine_levels(code):
+    """Fine code to its 4 binary and 15 unary lines."""
+    if not 0 <= code <= 255:
+        raise BenchError(f"fine code {code} is outside 0 .. 255")
+    levels = {f"fl{bit}": (code >> bit) & 1 for bit in range(4)}
+    levels.update({f"fu{line}": int((code >> 4) >= line) for line in range(1, 16)})
+    return levels
+
+
 # ------------------------------------------------------------------------------
 # Deck text
 # ------------------------------------------------------------------------------
@@ -87,23 +110,23 @@ def behavioural():
     return names
 
 
-def netlist_without(cells):
+def netlist_without(cells, name):
     """The leaf netlist less the subcircuits that behavioural models replace."""
     text = Path(setting("SIGNOFF_NETLIST")).read_text()
     for cell in cells:
         text, count = re.subn(rf"(?ims)^\.subckt\s+{cell}\b.*?^\.ends\b[^\n]*\n?", "", text)
         if count != 1:
             raise BenchError(f"{cell} appears {count} times in the netlist")
-    path = Path(setting("SIGNOFF_DIR")) / "cells_mixed.spice"
+    path = folder() / f"cells_{name}.spice"
     path.write_text(text)
     return path
 
 
-def includes():
-    swapped = behavioural()
+def includes(swapped, fit=None):
     netlist = setting("SIGNOFF_NETLIST")
     if swapped:
-        netlist = netlist_without([cell for name in swapped for cell in BEHAVIOURAL_BLOCKS[name]])
+        netlist = netlist_without([cell for name in swapped for cell in BEHAVIOURAL_BLOCKS[name]],
+                                  "_".join(swapped))
     files = [setting("SIGNOFF_HEADER"), netlist, KIT_CELLS]
     if "dco" not in swapped:
         files += [ROOT / "analog/coil.spice", ROOT / "analog/dco.spice"]
@@ -114,12 +137,17 @@ def includes():
             raise BenchError(f"missing file {path}")
     lines = [f'.include "{path}"' for path in files]
     if "dco" in swapped:
-        lines.append(".param dco_f_center=4.0e9 dco_coarse_step=13e6 dco_fine_step=200e3 dco_amplitude=0.4")
+        if fit is None:
+            raise BenchError("a behavioural DCO needs its fit to the corner's characterisation")
+        lines.append(f".param dco_f_ref={fit['frequency']:.9e} dco_coarse_ref={fit['coarse']}"
+                     f" dco_fine_ref={fit['fine']} dco_coarse_step={fit['coarse_step']:.6e}"
+                     f" dco_fine_step={fit['fine_step']:.6e} dco_amplitude={fit['amplitude']:.4f}")
+    if "tspc_div16" in swapped:
+        lines.append(f".param div16_delay={DIVIDER_DELAY:.4e}")
     return "\n".join(lines)
 
 
-def supplies():
-    return """
+SUPPLIES = """
 * supplies
 vvdda   vdda   0 {vdda}
 vvdd    vdd    0 {vdd}
@@ -127,41 +155,65 @@ vbench  vbench 0 {vdd}
 """
 
 
-def analog_top(code_nets):
-    """The IP's analog half, its bank drivers and its loads."""
-    bits = " ".join(code_nets)
+def analog_top():
+    """The analog half with its bank drivers, the logic's input pins and the wire loads."""
+    fine = " ".join(FINE_NETS)
+    drivers = "\n".join(f"xdrv_{net} {net} {net}_logic vdd 0 sg13g2_buf_1" for net in CODE_NETS)
+    wires = "\n".join(f"xw_{net} {net} 0 cparasitic c=10f" for net in CODE_NETS)
     return f"""
 * bank and control drivers, kit cells as in the logic's output stage
-{drivers(code_nets)}
+{drivers}
+
+* code routes from the logic to the banks, about 100 um of Metal2
+{wires}
+
 * analog half
-xpll ref_pin early tap {bits} clk_out vdda vdd 0 pll_analog
+xpll ref_pin early tap c0 c1 c2 c3 c4 c5
++    {fine}
++    dco_en bias_en div_rst clk_out vdda vdd 0 pll_analog
 cload clk_out 0 200f
+
+* logic inputs: clock-tree root on ref, synchroniser flops on early and both tap edges
+xref_root ref_tree ref_pin vdd 0 sg13g2_buf_8
+cref_tree ref_tree 0 150f
+xearly_ff early_q early_qb ref_tree early vdd vdd 0 sg13g2_dfrbp_1
+xtap_ff tap_q tap_qb tap tap_q vdd vdd 0 sg13g2_dfrbp_1
+xtap_inv tap_b tap vdd 0 sg13g2_inv_1
+xtapb_ff tapb_q tapb_qb tap_b tapb_q vdd vdd 0 sg13g2_dfrbp_1
+xw_early early 0 cparasitic c=10f
+xw_tap tap 0 cparasitic c=10f
 """
-
-
-def drivers(code_nets):
-    lines = []
-    for net in code_nets:
-        lines.append(f"xdrv_{net} {net} {net}_logic vdd 0 sg13g2_buf_1")
-    return "\n".join(lines)
-
-
-CODE_NETS = [f"c{bit}" for bit in range(6)] + [f"f{bit}" for bit in range(8)] + ["dco_en", "bias_en", "div_rst"]
 
 
 def static_codes(coarse, fine):
     """DC levels on the drivers' inputs for an open-loop run."""
     level = {f"c{bit}": (coarse >> bit) & 1 for bit in range(6)}
-    level.update({f"f{bit}": (fine >> bit) & 1 for bit in range(8)})
+    level.update(fine_levels(fine))
     level.update(dco_en=1, bias_en=1, div_rst=0)
     return "\n".join(f"vset_{net} {net}_logic 0 {'{vdd}' if level[net] else 0}" for net in CODE_NETS)
 
 
-def tank_preset():
-    # Start the tank with a differential kick so the oscillator needs no noise to start.
-    if "dco" in behavioural():
+def tank_preset(swapped):
+    # A small kick of 0.4 V / coil_q. A larger one stores coil current at the
+    # operating point and stops the slow and fast corners.
+    if "dco" in swapped:
         return ""
-    return ".ic v(xpll.tankp)={vdda+0.3} v(xpll.tankn)={vdda-0.3}"
+    return ".ic v(xpll.tankp)={vdda+0.4/coil_q} v(xpll.tankn)={vdda-0.4/coil_q}"
+
+
+def operating_point(values, swapped):
+    """.ic lines that start the bias and the DCO from their running state."""
+    if not values:
+        return ""
+    # Bias and core only, because bank and divider nodes follow the codes and
+    # the divider state, which differ from the characterisation's.
+    kept = ("xpll.xbias.", "xpll.ibias_", "xpll.xdco.xcore.", "xpll.xdco.secp", "xpll.xdco.secn",
+            "xpll.xdco.cts")
+    lines = []
+    for name, value in sorted(values.items()):
+        if name.startswith(kept) and not ("dco" in swapped and name.startswith("xpll.xdco.")):
+            lines.append(f".ic v({name})={value:.6g}")
+    return "\n".join(lines)
 
 
 # ------------------------------------------------------------------------------
@@ -169,11 +221,10 @@ def tank_preset():
 # ------------------------------------------------------------------------------
 
 def ngspice(deck, name):
-    folder = Path(setting("SIGNOFF_DIR"))
-    path = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
+    path = folder() / f"{name}.sp"
+    log = folder() / f"{name}.log"
     path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
+    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder(), capture_output=True, text=True)
     log.write_text(done.stdout + done.stderr)
     bad = [line for line in (done.stdout + done.stderr).splitlines()
            if line.lstrip().lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line
@@ -181,59 +232,99 @@ def ngspice(deck, name):
     if done.returncode != 0 or bad:
         shown = "; ".join(bad[:3]) or f"exit code {done.returncode}"
         raise BenchError(f"ngspice failed in {name}: {shown} (see {log})")
-    return log
+    return done.stdout
 
 
-def frequency_at(coarse, fine, name):
-    """DCO frequency with the whole analog half running open loop at fixed codes."""
-    folder = Path(setting("SIGNOFF_DIR"))
-    deck = f"""* DCO characterisation at coarse {coarse}, fine {fine}
-{includes()}
-{supplies()}
-{static_codes(coarse, fine)}
-{analog_top(CODE_NETS)}
-vref ref_pin 0 0
-{tank_preset()}
+def clock_to_q():
+    """Kit flop clock-to-Q at the corner, into a buffer input, as the logic's output delay."""
+    deck = f"""* kit flop clock-to-Q at the corner
+.include "{setting('SIGNOFF_HEADER')}"
+.include "{KIT_CELLS}"
+vvdd vdd 0 {{vdd}}
+vclk clk 0 pulse(0 {{vdd}} 1n 50p 50p 2n 4n)
+vd d 0 pulse(0 {{vdd}} 0 50p 50p 4n 8n)
+xff q qb clk d vdd vdd 0 sg13g2_dfrbp_1
+xload q_load q vdd 0 sg13g2_buf_1
 .control
+set num_threads=1
+tran 1p 8n
+meas tran delay trig v(clk) val={{vdd/2}} rise=1 targ v(q) val={{vdd/2}} rise=1
+.endc
+.end
+"""
+    text = ngspice(deck, "clock_to_q")
+    found = re.search(r"^delay\s*=\s*([-+0-9.eE]+)", text, re.MULTILINE)
+    if not found or not 10e-12 < float(found.group(1)) < 1e-9:
+        raise BenchError("kit flop clock-to-Q not measured (see clock_to_q.log)")
+    return float(found.group(1))
+
+
+def characterise(coarse, fine, name, operating=False):
+    """DCO frequency and tank amplitude with the whole analog half open loop at fixed codes."""
+    path = folder() / name
+    op_lines = f"op\nwrite {path}_op.raw all\n" if operating else ""
+    deck = f"""* DCO characterisation at coarse {coarse}, fine {fine}
+{includes([])}
+{SUPPLIES}
+{static_codes(coarse, fine)}
+{analog_top()}
+vref ref_pin 0 0
+{tank_preset([])}
+.control
+set num_threads=1
 set filetype=binary
-save v(xpll.tankp) v(xpll.tankn)
+{op_lines}save v(xpll.tankp) v(xpll.tankn) v(xpll.fb) v(xpll.fbb)
 tran 1p {CHAR_STOP} 0 {MAX_STEP}
-write {folder / name}.raw v(xpll.tankp) v(xpll.tankn)
+write {path}.raw v(xpll.tankp) v(xpll.tankn) v(xpll.fb) v(xpll.fbb)
 .endc
 .end
 """
     ngspice(deck, name)
-    waves = raw.read(folder / f"{name}.raw")
+    waves = raw.read(f"{path}.raw")
+    t = waves["time"]
     tank = waves["v(xpll.tankp)"] - waves["v(xpll.tankn)"]
-    return edges.frequency(waves["time"], tank, 0.0, start=CHAR_SETTLE)
+    settled = t >= CHAR_SETTLE
+    result = {"frequency": edges.frequency(t, tank, 0.0, start=CHAR_SETTLE),
+              "amplitude": 0.25 * (np.max(tank[settled]) - np.min(tank[settled]))}
+    if operating:
+        point = raw.read(f"{path}_op.raw")
+        result["operating"] = {column[2:-1]: float(point[column][0]) for column in point
+                               if column.startswith("v(xpll.")}
+        if not result["operating"]:
+            raise BenchError(f"no node voltages in {path}_op.raw")
+    return result
 
 
 def find_codes():
-    """Coarse code whose band holds 4.000 GHz near mid fine range, the fine code for it and the step."""
-    f_mid = frequency_at(COARSE_START, 128, "char_c32_f128")
-    f_next = frequency_at(COARSE_START + 4, 128, "char_c36_f128")
-    coarse_step = (f_mid - f_next) / 4
+    """Coarse band holding 4.000 GHz near mid fine range, the fine code for it and the steps."""
+    middle = characterise(COARSE_START, 128, "char_c32_f128", operating=True)
+    f_next = characterise(COARSE_START + 4, 128, "char_c36_f128")["frequency"]
+    coarse_step = (middle["frequency"] - f_next) / 4
     if coarse_step <= 0:
-        raise BenchError(f"coarse bank is not monotonic: {f_mid:.4e} Hz at 32, {f_next:.4e} Hz at 36")
-    coarse = int(round(COARSE_START + (f_mid - F_TARGET) / coarse_step))
+        raise BenchError(f"coarse bank is not monotonic: {middle['frequency']:.4e} Hz at 32, "
+                         f"{f_next:.4e} Hz at 36")
+    coarse = int(round(COARSE_START + (middle["frequency"] - F_TARGET) / coarse_step))
 
     best = None
     for attempt in range(SEARCH_TRIES):
         coarse = min(63, max(0, coarse))
-        f_low = frequency_at(coarse, 64, f"char_c{coarse}_f64")
-        f_high = frequency_at(coarse, 192, f"char_c{coarse}_f192")
-        fine_step = (f_low - f_high) / 128
+        low = characterise(coarse, 64, f"char_c{coarse}_f64")
+        high = characterise(coarse, 192, f"char_c{coarse}_f192")
+        fine_step = (low["frequency"] - high["frequency"]) / 128
         if fine_step <= 0:
             raise BenchError(f"fine bank is not monotonic at coarse {coarse}")
-        fine = int(round(64 + (f_low - F_TARGET) / fine_step))
-        if 0 <= fine <= 255 and (best is None or abs(fine - 128) < abs(best[1] - 128)):
-            best = (coarse, fine, fine_step, coarse_step)
+        fine = int(round(64 + (low["frequency"] - F_TARGET) / fine_step))
+        if 0 <= fine <= 255 and (best is None or abs(fine - 128) < abs(best["fine"] - 128)):
+            best = {"coarse": coarse, "fine": fine, "fine_step": fine_step, "coarse_step": coarse_step,
+                    "frequency": low["frequency"] - fine_step * (fine - 64),
+                    "amplitude": 0.5 * (low["amplitude"] + high["amplitude"]),
+                    "operating": middle["operating"]}
         if 96 <= fine <= 160:
             break
 
         # Another band puts the fine code nearer mid-range, so the loop has room both ways.
         coarse += int(round((fine - 128) * fine_step / coarse_step)) or (1 if fine > 128 else -1)
-    if best is not None and 32 <= best[1] <= 223:
+    if best is not None and 32 <= best["fine"] <= 223:
         return best
     raise BenchError(f"no coarse band holds 4.000 GHz within fine 32..223 after {SEARCH_TRIES} tries")
 
@@ -246,13 +337,16 @@ def node(column):
     return column.replace("[", "").replace("]", "")
 
 
-def logic_lines(stimulus):
+LOGIC_OUTPUTS = ([f"c{bit}" for bit in range(5, -1, -1)] + [f"fl{bit}" for bit in range(3, -1, -1)]
+                 + [f"fu{line}" for line in range(15, 0, -1)]
+                 + ["dco_en", "bias_en", "div_rst", "lock", "cal_fail", "gear1", "gear0"])
+
+
+def logic_lines(stimulus, delay):
     """pll_ctrl through d_cosim, its boot stimulus and the bridges to the drivers."""
     boot = [node(column) for column in warm_start.COLUMNS]
-    outputs = [f"c{bit}" for bit in range(5, -1, -1)] + [f"f{bit}" for bit in range(7, -1, -1)] + \
-        ["dco_en", "bias_en", "div_rst", "lock", "cal_fail", "gear"]
-    digital = " ".join(f"{name}_d" for name in outputs)
-    analog = " ".join(f"{name}_logic" if name in CODE_NETS else f"{name}_probe" for name in outputs)
+    digital = " ".join(f"{name}_d" for name in LOGIC_OUTPUTS)
+    analog = " ".join(f"{name}_logic" if name in CODE_NETS else f"{name}_probe" for name in LOGIC_OUTPUTS)
     return f"""
 * logic, cosimulated
 ain [ref_pin early tap] [ref_d early_d tap_d] logic_in
@@ -261,46 +355,211 @@ aboot [{" ".join(boot)}] boot
 .model boot d_source(input_file="{stimulus}")
 alogic [ref_d rst_n early_d tap_d {" ".join(boot[1:])}]
 +      [{digital}] logic
-.model logic d_cosim(simulation="{COSIM}" delay={LOGIC_DELAY:.3e})
+.model logic d_cosim(simulation="{COSIM}" delay={delay:.4e})
 aout [{digital}]
 +    [{analog}] logic_out
 .model logic_out dac_bridge(out_low=0 out_high={{vdd}} t_rise=20e-12 t_fall=20e-12)
 """
 
 
-def loop_deck(coarse, fine, ref_delay, stop, name):
-    folder = Path(setting("SIGNOFF_DIR"))
-    stimulus = folder / f"{name}.boot"
-    warm_start.write_stimulus(stimulus, coarse=coarse, integrator=float(fine), gear="high",
-                              window=HIGH_WINDOW)
-    saved = ["v(ref_pin)", "v(xpll.fb)", "v(xpll.fbb)", "v(early)", "i(vvdda)", "i(vvdd)",
-             "v(gear_probe)"] + [f"v(f{bit})" for bit in range(8)]
-    return f"""* Closed loop on transistors, warm start at coarse {coarse}, fine {fine}
-{includes()}
-{supplies()}
-{analog_top(CODE_NETS)}
+SAVED = (["v(ref_pin)", "v(xpll.fb)", "v(xpll.fbb)", "v(early)", "v(xpll.tankp)", "v(xpll.tankn)",
+          "i(vvdda)", "i(vvdd)", "v(gear1_probe)", "v(gear0_probe)", "v(lock_probe)"]
+         + [f"v({net})" for net in FINE_NETS])
+
+
+def loop_deck(start, ref_delay, stop, name, swapped=(), gear="high", fit=None):
+    stimulus = folder() / f"{name}.boot"
+    warm_start.write_stimulus(stimulus, coarse=start["coarse"], integrator=start["integrator"],
+                              gear=gear, window=SHIFT_WINDOW, band_step=BAND_STEP)
+    saved = [column for column in SAVED if "dco" not in swapped or "tank" not in column]
+    return f"""* Closed loop, warm start at coarse {start['coarse']}, integrator {start['integrator']}, {gear} gear
+{includes(list(swapped), fit)}
+{SUPPLIES}
+{analog_top()}
 * reference, a pulse source through 50 ohm into a kit buffer
 vref_src ref_src 0 pulse(0 {{vdd}} {ref_delay:.6e} {REF_EDGE:.3e} {REF_EDGE:.3e} {T_REF / 2 - REF_EDGE:.6e} {T_REF:.6e})
 rref_src ref_src ref_in 50
 xref_drv ref_pin ref_in vbench 0 sg13g2_buf_4
-{logic_lines(stimulus)}
-{tank_preset()}
+{logic_lines(stimulus, start["logic_delay"])}
+{operating_point(start.get("operating"), swapped)}
+{tank_preset(swapped)}
 .control
+set num_threads=1
 set filetype=binary
 save {" ".join(saved)}
 tran 1p {stop:.6e} 0 {MAX_STEP}
-write {folder / name}.raw {" ".join(saved)}
+write {folder() / name}.raw {" ".join(saved)}
 .endc
 .end
 """
 
 
-def detector_error(waves):
-    """fb minus ref at the detector pins, one value per ref edge."""
+def place_reference(start, lag, name, swapped=(), fit=None):
+    """Delay of the first reference edge that puts it lag ahead of an fb edge.
+
+    The codes hold until the first reference edge acts, so a run with one
+    late reference edge shows where the fb edges fall and the driver's delay.
+    """
+    probe = PLACEMENT - 2e-9
+    ngspice(loop_deck(start, probe, PLACEMENT, name, swapped, fit=fit), name)
+    waves = raw.read(folder() / f"{name}.raw")
     t = waves["time"]
-    ref = edges.crossings(t, waves["v(ref_pin)"], float(setting("SIGNOFF_VDD")) / 2, "rise")
+    vdd = float(setting("SIGNOFF_VDD"))
     fb = edges.crossings(t, waves["v(xpll.fb)"] - waves["v(xpll.fbb)"], 0.0, "rise")
-    return ref, edges.phase_error(ref, fb)
+    ref = edges.crossings(t, waves["v(ref_pin)"], vdd / 2, "rise")
+    driver = ref[0] - (probe + REF_EDGE / 2)
+
+    # the first fb edge after two periods within 1% of the reference period
+    periods = np.diff(fb)
+    steady = np.flatnonzero((np.abs(periods[1:] / T_REF - 1) < 0.01) & (np.abs(periods[:-1] / T_REF - 1) < 0.01))
+    if len(steady) == 0:
+        raise BenchError(f"fb is not running at the reference period by {probe * 1e9:.0f} ns in {name}")
+    target = fb[steady[0] + 2]
+    if target > probe - 1e-9:
+        raise BenchError(f"fb settles only at {target * 1e9:.1f} ns in {name}")
+    return target - lag - driver - REF_EDGE / 2, driver
+
+
+def trace(waves):
+    """Per reference edge: error, early, fine code, low gear, fb edges and time."""
+    t = waves["time"]
+    vdd = float(setting("SIGNOFF_VDD"))
+    ref = edges.crossings(t, waves["v(ref_pin)"], vdd / 2, "rise")
+    fb = edges.crossings(t, waves["v(xpll.fb)"] - waves["v(xpll.fbb)"], 0.0, "rise")
+    ref = ref[ref + 0.8 * T_REF < t[-1]]
+    error = edges.phase_error(ref, fb)
+
+    # lines just before each ref edge, and early once retimed on the falling edge
+    before = np.maximum(np.searchsorted(t, ref) - 1, 0)
+    after = np.minimum(np.searchsorted(t, ref + 0.75 * T_REF), len(t) - 1)
+    high = {net: waves[f"v({net})"][before] > vdd / 2 for net in FINE_NETS}
+    fine = sum(high[f"fl{bit}"].astype(int) << bit for bit in range(4)) + \
+        16 * sum(high[f"fu{line}"].astype(int) for line in range(1, 16))
+    gear = 2 * (waves["v(gear1_probe)"][before] > vdd / 2) + (waves["v(gear0_probe)"][before] > vdd / 2)
+    early = waves["v(early)"][after] > vdd / 2
+    counts = lock.fb_per_period(ref, fb)
+    return {"time": ref, "error": error, "early": early, "fine": fine, "gear": gear, "fb_counts": counts}
+
+
+def write_trace(columns, name):
+    with open(folder() / name, "w") as handle:
+        handle.write("# cycle  ref_ns  error_ps  early  fine  gear  fb_edges\n")
+        for cycle in range(len(columns["time"])):
+            handle.write(f"{cycle:6d}  {columns['time'][cycle] * 1e9:9.3f}  {columns['error'][cycle] * 1e12:8.2f}"
+                         f"  {int(columns['early'][cycle]):5d}  {columns['fine'][cycle]:4d}"
+                         f"  {columns['gear'][cycle]:4d}  {columns['fb_counts'][cycle]:8d}\n")
+
+
+def check_first_error(columns, preset, name):
+    first = columns["error"][0]
+    if abs(first - preset) > FIRST_ERROR_TOLERANCE:
+        raise BenchError(f"first error in {name} is {first * 1e12:.1f} ps against a preset of "
+                         f"{preset * 1e12:.1f} ps")
+
+
+def supply_power(waves, start, stop):
+    t = waves["time"]
+    window = (t >= start) & (t <= stop)
+    span = t[window][-1] - t[window][0]
+    vdda = float(setting("SIGNOFF_VDDA"))
+    vdd = float(setting("SIGNOFF_VDD"))
+    return -(vdda * np.trapezoid(waves["i(vvdda)"][window], t[window])
+             + vdd * np.trapezoid(waves["i(vvdd)"][window], t[window])) / span
+
+
+def print_verdict(verdict, prefix=""):
+    print(f"{prefix}worst_error_ps = {verdict.worst * 1e12:.2f}")
+    print(f"{prefix}slope_ps_per_cycle = {verdict.slope * 1e12:.4f}")
+    print(f"{prefix}early_pct = {100 * verdict.early_share:.1f}")
+    print(f"{prefix}fine_span = {verdict.fine_span}")
+    for reason in verdict.reasons():
+        print(f"{prefix}not locked: {reason}")
+
+
+def model_gap(start, columns, gear, fit):
+    """Largest gap between the model's and the transistors' error response, in % of the step."""
+    from model import compare
+    modelled = compare.warm_start_response(fit, coarse=start["coarse"], integrator=start["integrator"],
+                                           gear=gear, phase_error=columns["error"][0],
+                                           cycles=len(columns["error"]), window=SHIFT_WINDOW,
+                                           band_step=BAND_STEP)
+    return compare.gap_pct(modelled, columns["error"])
+
+
+# ------------------------------------------------------------------------------
+# Bench forms
+# ------------------------------------------------------------------------------
+
+def whole_run(start, fit):
+    """The whole transistor deck from a warm start in high gear."""
+    swapped = behavioural()
+    ref_delay, driver = place_reference(start, PHASE_ERROR, "placement", swapped, fit)
+    print(f"ref_driver_ps = {driver * 1e12:.1f}")
+    stop = ref_delay + (WHOLE_CYCLES + 0.9) * T_REF
+    ngspice(loop_deck(start, ref_delay, stop, "loop", swapped, fit=fit), "loop")
+    waves = raw.read(folder() / "loop.raw")
+    columns = trace(waves)
+    write_trace(columns, "phase_error.txt")
+    check_first_error(columns, PHASE_ERROR, "the loop run")
+
+    verdict = lock.judge(columns["error"], columns["early"], columns["fine"], columns["gear"] == 3,
+                         columns["fb_counts"])
+    in_low = np.flatnonzero(columns["gear"] == 3)
+    print(f"first_error_ps = {columns['error'][0] * 1e12:.2f}")
+    print(f"shift_cycle = {int(in_low[0]) if len(in_low) else -1}")
+    print(f"ref_cycles = {len(columns['error'])}")
+    print_verdict(verdict)
+    print(f"mean_error_ps = {np.mean(columns['error'][-lock.WINDOW:]) * 1e12:.2f}")
+
+    analog = supply_power(waves, columns["time"][-lock.WINDOW], columns["time"][-1])
+    print(f"analog_power_mw = {analog * 1e3:.3f}")
+    print(f"logic_power_estimate_mw = {LOGIC_POWER_ESTIMATE * 1e3:.3f}")
+    print(f"power_mw = {(analog + LOGIC_POWER_ESTIMATE) * 1e3:.3f}")
+    print(f"model_gap_pct = {model_gap(start, columns, 'high', fit):.2f}")
+    return int(verdict.locked)
+
+
+def two_run(start, fit):
+    """Behavioural settling run, then ten transistor cycles from its lock."""
+    # settling run, oscillator and dividers fitted to this corner
+    ref_delay, _ = place_reference(start, PHASE_ERROR, "settle_placement", SETTLING_BLOCKS, fit)
+    stop = ref_delay + (SETTLE_CYCLES + 0.9) * T_REF
+    ngspice(loop_deck(start, ref_delay, stop, "settle", SETTLING_BLOCKS, fit=fit), "settle")
+    settle = trace(raw.read(folder() / "settle.raw"))
+    write_trace(settle, "settle_phase_error.txt")
+    check_first_error(settle, PHASE_ERROR, "the settling run")
+    verdict = lock.judge(settle["error"], settle["early"], settle["fine"], settle["gear"] == 3,
+                         settle["fb_counts"])
+    print("settle: behavioural DCO and dividers fitted to this corner's characterisation")
+    print_verdict(verdict, "settle_")
+
+    # ten transistor cycles at the settled codes, from a phase step
+    locked_start = dict(start, integrator=round(float(np.mean(settle["fine"][-lock.WINDOW:])) * 4) / 4)
+    ref_delay, _ = place_reference(locked_start, PHASE_STEP, "short_placement")
+    stop = ref_delay + (SHORT_CYCLES + 0.9) * T_REF
+    ngspice(loop_deck(locked_start, ref_delay, stop, "short", gear="high"), "short")
+    waves = raw.read(folder() / "short.raw")
+    short = trace(waves)
+    write_trace(short, "short_phase_error.txt")
+    check_first_error(short, PHASE_STEP, "the short run")
+
+    # 32 DCO cycles between fb edges, and the error driven towards zero
+    t = waves["time"]
+    tank = edges.crossings(t, waves["v(xpll.tankp)"] - waves["v(xpll.tankn)"], 0.0, "rise")
+    fb = edges.crossings(t, waves["v(xpll.fb)"] - waves["v(xpll.fbb)"], 0.0, "rise")
+    fb = fb[(fb > short["time"][0] - T_REF / 2) & (fb < short["time"][-1] + T_REF / 2)]
+    counts = np.diff(np.searchsorted(tank, fb))
+    count_ok = bool(len(counts) >= SHORT_CYCLES - 1 and np.all(counts == 32))
+    errors = short["error"]
+    corrected = bool(np.mean(np.abs(errors[-4:])) < 0.5 * abs(errors[0])
+                     and np.all(short["fine"][2:5] < locked_start["integrator"]))
+    print(f"short_dco_cycles_min = {int(counts.min())}")
+    print(f"short_dco_cycles_max = {int(counts.max())}")
+    print(f"short_first_error_ps = {errors[0] * 1e12:.2f}")
+    print(f"short_last_error_ps = {errors[-1] * 1e12:.2f}")
+    print(f"short_correction_right_sign = {int(corrected)}")
+    print(f"model_gap_pct = {model_gap(locked_start, short, 'high', fit):.2f}")
+    return int(verdict.locked and count_ok and corrected)
 
 
 def main():
@@ -308,68 +567,24 @@ def main():
     corner = setting("SIGNOFF_CORNER")
     if not COSIM.is_file():
         raise BenchError(f"missing {COSIM}; build it with make cosim")
-    folder = Path(setting("SIGNOFF_DIR"))
 
-    coarse, fine, fine_step, coarse_step = find_codes()
-    print(f"coarse_code = {coarse}")
-    print(f"fine_code = {fine}")
-    print(f"fine_step_khz = {fine_step / 1e3:.2f}")
-    print(f"coarse_step_mhz = {coarse_step / 1e6:.3f}")
+    fit = find_codes()
+    delay = clock_to_q()
+    print(f"coarse_code = {fit['coarse']}")
+    print(f"fine_code = {fit['fine']}")
+    print(f"fine_step_khz = {fit['fine_step'] / 1e3:.2f}")
+    print(f"coarse_step_mhz = {fit['coarse_step'] / 1e6:.3f}")
+    print(f"tank_amplitude_v = {fit['amplitude']:.3f}")
+    print(f"logic_delay_ps = {delay * 1e12:.1f}")
+    start = {"coarse": fit["coarse"], "integrator": float(fit["fine"]), "logic_delay": delay,
+             "operating": fit["operating"]}
 
-    # placement run: the codes hold until the first ref edge acts, so one
-    # late ref edge shows the fb edges and the reference driver's delay
-    probe_edge = FIRST_REF + T_REF + 1e-9
-    ngspice(loop_deck(coarse, fine, probe_edge, probe_edge + 1e-9, "placement"), "placement")
-    waves = raw.read(folder / "placement.raw")
-    t = waves["time"]
-    vdd = float(setting("SIGNOFF_VDD"))
-    fb = edges.crossings(t, waves["v(xpll.fb)"] - waves["v(xpll.fbb)"], 0.0, "rise")
-    ref = edges.crossings(t, waves["v(ref_pin)"], vdd / 2, "rise")
-    driver_delay = ref[0] - (probe_edge + REF_EDGE / 2)
-    target = fb[fb >= FIRST_REF]
-    if len(target) == 0:
-        raise BenchError("no fb edge after the settling time in the placement run")
-    ref_delay = target[0] - PHASE_ERROR - driver_delay - REF_EDGE / 2
-    print(f"ref_driver_ps = {driver_delay * 1e12:.1f}")
-
-    # closed loop
-    ngspice(loop_deck(coarse, fine, ref_delay, STOP, "loop"), "loop")
-    waves = raw.read(folder / "loop.raw")
-    ref_times, error = detector_error(waves)
-    if len(error) < LOCK_WINDOW + 8:
-        raise BenchError(f"only {len(error)} reference edges in the loop run")
-    t = waves["time"]
-    vdda = float(setting("SIGNOFF_VDDA"))
-
-    # gear and fine code as the drivers saw them just before each ref edge
-    at_edge = np.minimum(np.searchsorted(t, ref_times) - 1, len(t) - 1)
-    low_gear = waves["v(gear_probe)"][at_edge] < vdd / 2
-    fine_code = sum((waves[f"v(f{bit})"][at_edge] > vdd / 2).astype(int) << bit for bit in range(8))
-    shift = int(np.argmax(low_gear)) if np.any(low_gear) else -1
-
-    # High gear alone can stay within 20 ps, so lock also needs low gear
-    # over the whole window.
-    last = error[-LOCK_WINDOW:]
-    worst = edges.worst_abs(last)
-    locked = int(np.all(np.abs(last) <= LOCK_LIMIT) and np.all(low_gear[-LOCK_WINDOW:]))
-
-    # supplies over the lock window
-    window = (t >= ref_times[-LOCK_WINDOW]) & (t <= ref_times[-1])
-    span = t[window][-1] - t[window][0]
-    power = -(vdda * np.trapezoid(waves["i(vvdda)"][window], t[window])
-              + vdd * np.trapezoid(waves["i(vvdd)"][window], t[window])) / span
-
-    with open(folder / "phase_error.txt", "w") as trace:
-        trace.write("# cycle  ref_ns  error_ps  fine  gear\n")
-        for cycle, (when, value, code, low) in enumerate(zip(ref_times, error, fine_code, low_gear)):
-            trace.write(f"{cycle:6d}  {when * 1e9:9.3f}  {value * 1e12:8.2f}  {code:4d}  {'low' if low else 'high'}\n")
-
-    print(f"first_error_ps = {error[0] * 1e12:.2f}")
-    print(f"shift_cycle = {shift}")
-    print(f"worst_error_ps = {worst * 1e12:.2f}")
-    print(f"mean_error_ps = {np.mean(last) * 1e12:.2f}")
-    print(f"ref_cycles = {len(error)}")
-    print(f"power_mw = {power * 1e3:.3f}")
+    if corner == "tt" or os.environ.get("LOOP_WHOLE") == "1":
+        print("run: whole transistor deck")
+        locked = whole_run(start, fit)
+    else:
+        print("run: two-run form, behavioural settling run and ten transistor cycles from lock")
+        locked = two_run(start, fit)
     print(f"cpu_minutes = {(time.process_time() - started + child_cpu()) / 60:.2f}")
     print(f"locked = {locked}")
 
@@ -382,6 +597,6 @@ def child_cpu():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, ValueError) as error:
+    except (BenchError, ValueError, KeyError, raw.RawError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -76,17 +76,42 @@ def test_boot_refuses_bad_presets(tmp_path, arguments):
 # Loop bench
 # ------------------------------------------------------------------------------
 
-def test_static_codes_put_each_bit_on_its_driver():
+def test_static_codes_put_each_line_on_its_driver():
     lines = loop.static_codes(coarse=22, fine=183).splitlines()
     high = {line.split()[0].removeprefix("vset_") for line in lines if line.endswith("{vdd}")}
     assert {"c1", "c2", "c4"} <= high and not {"c0", "c3", "c5"} & high
-    assert {"f0", "f1", "f2", "f4", "f5", "f7"} <= high and not {"f3", "f6"} & high
+    # 183 is 11 unary units and binary 0111
+    assert {"fl0", "fl1", "fl2"} <= high and "fl3" not in high
+    assert {f"fu{line}" for line in range(1, 12)} <= high
+    assert not {f"fu{line}" for line in range(12, 16)} & high
     assert {"dco_en", "bias_en"} <= high and "div_rst" not in high
 
 
+@pytest.mark.parametrize("code", [0, 15, 16, 128, 183, 255])
+def test_fine_lines_add_up_to_the_code(code):
+    levels = loop.fine_levels(code)
+    total = sum(levels[f"fl{bit}"] << bit for bit in range(4)) + \
+        16 * sum(levels[f"fu{line}"] for line in range(1, 16))
+    assert total == code
+    unary = [levels[f"fu{line}"] for line in range(1, 16)]
+    assert unary == sorted(unary, reverse=True)
+
+
+def test_fine_code_out_of_range_is_refused():
+    with pytest.raises(loop.BenchError):
+        loop.fine_levels(256)
+
+
 def test_drivers_take_logic_nets_into_kit_buffers():
-    line = loop.drivers(["f3"])
-    assert line.split() == ["xdrv_f3", "f3", "f3_logic", "vdd", "0", "sg13g2_buf_1"]
+    line = next(line for line in loop.analog_top().splitlines() if line.startswith("xdrv_fl3 "))
+    assert line.split() == ["xdrv_fl3", "fl3", "fl3_logic", "vdd", "0", "sg13g2_buf_1"]
+
+
+def test_logic_outputs_match_the_cosimulation_vector():
+    # 6 coarse, 4 binary, 15 unary, 3 controls, lock, cal_fail and 2 gear bits
+    assert len(loop.LOGIC_OUTPUTS) == 32
+    assert loop.LOGIC_OUTPUTS[:7] == ["c5", "c4", "c3", "c2", "c1", "c0", "fl3"]
+    assert loop.LOGIC_OUTPUTS[10:12] == ["fu15", "fu14"]
 
 
 def test_netlist_without_drops_exactly_the_named_cells(tmp_path, monkeypatch):
@@ -96,7 +121,7 @@ def test_netlist_without_drops_exactly_the_named_cells(tmp_path, monkeypatch):
                        ".subckt tspc_div16 clk rst fb fbb tap vdd vss\n.ends tspc_div16\n")
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    text = loop.netlist_without(["bbpd"]).read_text()
+    text = loop.netlist_without(["bbpd"], "test").read_text()
     assert ".subckt bbpd " not in text
     assert ".subckt bbpd_spare" in text and ".subckt tspc_div16" in text
 

@@ -20,7 +20,7 @@ atoggle1 high clock null reset_sync q1 q1b toggle
 atoggle2 high q1    null reset_sync q2 q2b toggle
 atoggle3 high q2    null reset_sync q3 q3b toggle
 atoggle4 high q3    null reset_sync q4 q4b toggle
-.model toggle d_tff(clk_delay=20e-12 set_delay=20e-12 reset_delay=20e-12 ic=0
+.model toggle d_tff(clk_delay={div16_delay/4} set_delay=20e-12 reset_delay=20e-12 ic=0
 +                   rise_delay=1e-12 fall_delay=1e-12)
 
 * Outputs

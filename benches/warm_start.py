@@ -25,6 +25,18 @@ ADDR_KI_HIGH    = 0x5
 ADDR_KP_LOW     = 0x6
 ADDR_KI_LOW     = 0x7
 ADDR_WINDOW     = 0x8
+ADDR_KP_MIDDLE  = 0x9
+ADDR_KI_MIDDLE  = 0xA
+ADDR_BAND_STEP  = 0xB
+
+GEARS = {"high": 1, "middle": 2, "low": 3}
+
+# CTRL bits: enable and warm start
+CTRL_WARM_START = 0x3
+
+# Nominal coarse step in fine codes (13.5 MHz over 215 kHz a code). A warm
+# start with a band step of 0 would run the whole search instead.
+NOMINAL_BAND_STEP = 64.0
 
 # d_source handles each line 100 ps ahead of its time and delays the output by
 # 100 ps, so a line earlier than that is lost. The boot starts at 150 ps.
@@ -40,30 +52,38 @@ def fixed_8_8(name, value):
     return int(round(raw))
 
 
-def register_writes(coarse, integrator, gear, kp_high, ki_high, kp_low, ki_low, window):
+def register_writes(coarse, integrator, gear, kp_high, ki_high, kp_middle, ki_middle,
+                    kp_low, ki_low, window, band_step):
     if not 0 <= coarse <= 63:
         raise ValueError(f"coarse = {coarse} is outside 0 .. 63")
-    if gear not in ("high", "low"):
-        raise ValueError(f"gear = {gear!r} is neither high nor low")
+    if gear not in GEARS:
+        raise ValueError(f"gear = {gear!r} is not high, middle or low")
     if not 16 <= window <= 255:
         raise ValueError(f"window = {window} is outside 16 .. 255")
+    if not band_step > 0:
+        raise ValueError(f"band_step = {band_step} must be above 0, or the warm start runs the search")
     return [
         (ADDR_COARSE,     coarse),
         (ADDR_INTEGRATOR, fixed_8_8("integrator", integrator)),
-        (ADDR_GEAR,       1 if gear == "high" else 0),
+        (ADDR_GEAR,       GEARS[gear]),
         (ADDR_KP_HIGH,    fixed_8_8("kp_high", kp_high)),
         (ADDR_KI_HIGH,    fixed_8_8("ki_high", ki_high)),
+        (ADDR_KP_MIDDLE,  fixed_8_8("kp_middle", kp_middle)),
+        (ADDR_KI_MIDDLE,  fixed_8_8("ki_middle", ki_middle)),
         (ADDR_KP_LOW,     fixed_8_8("kp_low", kp_low)),
         (ADDR_KI_LOW,     fixed_8_8("ki_low", ki_low)),
         (ADDR_WINDOW,     window),
-        (ADDR_CTRL,       0x3),
+        (ADDR_BAND_STEP,  fixed_8_8("band_step", band_step)),
+        (ADDR_CTRL,       CTRL_WARM_START),
     ]
 
 
 def write_stimulus(path, coarse=32, integrator=128.0, gear="high", kp_high=16.0, ki_high=1.0,
-                   kp_low=5 / 32, ki_low=1 / 64, window=64, tick=4e-12):
+                   kp_middle=2.0, ki_middle=1 / 8, kp_low=5 / 32, ki_low=1 / 64, window=64,
+                   band_step=NOMINAL_BAND_STEP, tick=4e-12):
     """Write the boot stimulus and return the time at which boot falls."""
-    writes = register_writes(coarse, integrator, gear, kp_high, ki_high, kp_low, ki_low, window)
+    writes = register_writes(coarse, integrator, gear, kp_high, ki_high, kp_middle, ki_middle,
+                             kp_low, ki_low, window, band_step)
 
     state = dict.fromkeys(COLUMNS, 0)
     state["boot"] = 1
@@ -121,8 +141,9 @@ def write_stimulus(path, coarse=32, integrator=128.0, gear="high", kp_high=16.0,
     lines = [
         "* warm start boot stimulus for pll_ctrl_cosim",
         "* columns: " + " ".join(COLUMNS),
-        f"* coarse {coarse}, integrator {integrator}, gear {gear}, window {window}",
-        f"* kp_high {kp_high}, ki_high {ki_high}, kp_low {kp_low}, ki_low {ki_low}",
+        f"* coarse {coarse}, integrator {integrator}, gear {gear}, window {window}, band_step {band_step}",
+        f"* kp_high {kp_high}, ki_high {ki_high}, kp_middle {kp_middle}, ki_middle {ki_middle}",
+        f"* kp_low {kp_low}, ki_low {ki_low}",
     ]
     for time, values in events:
         lines.append(f"{time:.6e} " + " ".join(f"{value}s" for value in values))
@@ -135,19 +156,23 @@ def main(argv=None):
     parser.add_argument("output", help="stimulus file to write")
     parser.add_argument("--coarse", type=int, default=32)
     parser.add_argument("--integrator", type=float, default=128.0, help="fine code, multiple of 1/256")
-    parser.add_argument("--gear", choices=("high", "low"), default="high")
+    parser.add_argument("--gear", choices=tuple(GEARS), default="high")
     parser.add_argument("--kp-high", type=float, default=16.0)
     parser.add_argument("--ki-high", type=float, default=1.0)
+    parser.add_argument("--kp-middle", type=float, default=2.0)
+    parser.add_argument("--ki-middle", type=float, default=1 / 8)
     parser.add_argument("--kp-low", type=float, default=5 / 32)
     parser.add_argument("--ki-low", type=float, default=1 / 64)
     parser.add_argument("--window", type=int, default=64, help="high-gear test window in cycles")
+    parser.add_argument("--band-step", type=float, default=NOMINAL_BAND_STEP,
+                        help="fine codes per coarse code, multiple of 1/256")
     parser.add_argument("--tick", type=float, default=4e-12, help="boot_clk period in seconds")
     args = parser.parse_args(argv)
 
     try:
         boot_end = write_stimulus(args.output, args.coarse, args.integrator, args.gear,
-                                  args.kp_high, args.ki_high, args.kp_low, args.ki_low,
-                                  args.window, args.tick)
+                                  args.kp_high, args.ki_high, args.kp_middle, args.ki_middle,
+                                  args.kp_low, args.ki_low, args.window, args.band_step, args.tick)
     except ValueError as error:
         print(f"warm_start.py: {error}", file=sys.stderr)
         return 1

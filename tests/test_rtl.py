@@ -8,12 +8,9 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-SOURCES = [
-    ROOT / "rtl" / "loop_filter.sv",
-    ROOT / "rtl" / "pll_ctrl.sv",
-    ROOT / "tests" / "rtl" / "rtl_tb.sv",
-]
-MINIMUM_CASES = 35
+RTL = sorted((ROOT / "rtl").glob("*.sv"))
+SOURCES = [*RTL, ROOT / "tests" / "rtl" / "rtl_tb.sv"]
+MINIMUM_CASES = 45
 
 
 def test_rtl_testbench(tmp_path):
@@ -41,4 +38,29 @@ def test_rtl_testbench(tmp_path):
 
     assert failed == 0, run.stdout
     assert passed >= MINIMUM_CASES, run.stdout
+    assert run.returncode == 0, run.stdout + run.stderr
+
+
+def test_rtl_lints_clean():
+    assert shutil.which("verilator"), "verilator is not on PATH"
+    lint = subprocess.run(
+        ["verilator", "--lint-only", "-Wall", "--top-module", "pll_ctrl", *map(str, RTL)],
+        capture_output=True, text=True, timeout=120,
+    )
+    assert lint.returncode == 0, lint.stdout + lint.stderr
+    assert "%Warning" not in lint.stderr, lint.stderr
+
+
+def test_rtl_synthesises_without_latches(tmp_path):
+    assert shutil.which("yosys"), "yosys is not on PATH"
+    script = (
+        f"read_slang {' '.join(map(str, RTL))} --top pll_ctrl; "
+        "synth -top pll_ctrl; "
+        "select -assert-none t:$dlatch* t:$_DLATCH*; "
+        "select -assert-min 1 t:$_DFF*"
+    )
+    run = subprocess.run(
+        ["yosys", "-q", "-l", str(tmp_path / "yosys.log"), "-p", script],
+        capture_output=True, text=True, timeout=300, cwd=tmp_path,
+    )
     assert run.returncode == 0, run.stdout + run.stderr

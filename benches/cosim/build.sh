@@ -20,7 +20,13 @@ done
 sources=(
     "$root/benches/cosim/pll_ctrl_cosim.sv"
     "$root/rtl/pll_ctrl.sv"
+    "$root/rtl/pll_regs.sv"
+    "$root/rtl/pll_sequencer.sv"
+    "$root/rtl/band_search.sv"
+    "$root/rtl/fb_counter.sv"
     "$root/rtl/loop_filter.sv"
+    "$root/rtl/fine_decoder.sv"
+    "$root/rtl/lock_detector.sv"
 )
 for source in "${sources[@]}"; do
     if [ ! -f "$source" ]; then

@@ -8,22 +8,25 @@
 //
 //   pin  in bit   signal            pin  out bit  signal
 //   ---  -------  ---------------   ---  -------  ---------------
-//   0    27       ref_clk           0    19       coarse[5]
-//   1    26       rst_n             5    14       coarse[0]
-//   2    25       early             6    13       fine[7]
-//   3    24       tap               13   6        fine[0]
-//   4    23       boot              14   5        dco_en
-//   5    22       boot_clk          15   4        bias_en
-//   6    21       cfg_sel           16   3        div_rst
-//   7    20       cfg_write         17   2        lock
-//   8    19       cfg_addr[3]       18   1        cal_fail
-//   11   16       cfg_addr[0]       19   0        gear (1 = high)
-//   12   15       cfg_wdata[15]
-//   27   0        cfg_wdata[0]
+//   0    27       ref_clk           0    31       coarse[5]
+//   1    26       rst_n             5    26       coarse[0]
+//   2    25       early             6    25       fine_bin[3]
+//   3    24       tap               9    22       fine_bin[0]
+//   4    23       boot              10   21       fine_unary[15]
+//   5    22       boot_clk          24   7        fine_unary[1]
+//   6    21       cfg_sel           25   6        dco_en
+//   7    20       cfg_write         26   5        bias_en
+//   8    19       cfg_addr[3]       27   4        div_rst
+//   11   16       cfg_addr[0]       28   3        lock
+//   12   15       cfg_wdata[15]     29   2        cal_fail
+//   27   0        cfg_wdata[0]      30   1        gear[1]
+//                                   31   0        gear[0]
+//
+// gear is 0 while idle or calibrating, 1 high, 2 middle and 3 low.
 
 module pll_ctrl_cosim (
     input  logic [27:0] in_bits,
-    output logic [19:0] out_bits
+    output logic [31:0] out_bits
 );
 
     logic        ref_clk;
@@ -51,38 +54,40 @@ module pll_ctrl_cosim (
     logic        lock;
     logic        cal_fail;
     logic [5:0]  coarse;
-    logic [7:0]  fine;
+    logic [3:0]  fine_bin;
+    logic [15:1] fine_unary;
     logic        dco_en;
     logic        bias_en;
     logic        div_rst;
 
     pll_ctrl dut (
-        .ref_clk   (clock),
-        .rst_n     (rst_n),
-        .cfg_sel   (cfg_sel),
-        .cfg_write (cfg_write),
-        .cfg_addr  (cfg_addr),
-        .cfg_wdata (cfg_wdata),
-        .cfg_rdata (cfg_rdata),
-        .lock      (lock),
-        .cal_fail  (cal_fail),
-        .early     (early),
-        .tap       (tap),
-        .coarse    (coarse),
-        .fine      (fine),
-        .dco_en    (dco_en),
-        .bias_en   (bias_en),
-        .div_rst   (div_rst)
+        .ref_clk    (clock),
+        .rst_n      (rst_n),
+        .cfg_sel    (cfg_sel),
+        .cfg_write  (cfg_write),
+        .cfg_addr   (cfg_addr),
+        .cfg_wdata  (cfg_wdata),
+        .cfg_rdata  (cfg_rdata),
+        .lock       (lock),
+        .cal_fail   (cal_fail),
+        .early      (early),
+        .tap        (tap),
+        .coarse     (coarse),
+        .fine_bin   (fine_bin),
+        .fine_unary (fine_unary),
+        .dco_en     (dco_en),
+        .bias_en    (bias_en),
+        .div_rst    (div_rst)
     );
 
     // Gear for the plots, read across the hierarchy
-    logic gear;
+    logic [1:0] gear;
 
-    assign gear = (dut.state == dut.HIGH);
+    assign gear = dut.gear;
 
     logic [15:0] unused_rdata;
     assign unused_rdata = cfg_rdata;
 
-    assign out_bits = {coarse, fine, dco_en, bias_en, div_rst, lock, cal_fail, gear};
+    assign out_bits = {coarse, fine_bin, fine_unary, dco_en, bias_en, div_rst, lock, cal_fail, gear};
 
 endmodule

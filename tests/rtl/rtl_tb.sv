@@ -33,15 +33,19 @@ module rtl_tb;
     logic        loop_rst_n = 1'b0;
     logic        loop_enable = 1'b0;
     logic        loop_early = 1'b0;
-    logic        loop_gear = 1'b1;
+    logic [1:0]  loop_gear = 2'd1;
     logic [15:0] loop_kp_high = 16'h1000;
     logic [15:0] loop_ki_high = 16'h0100;
+    logic [15:0] loop_kp_middle = 16'h0200;
+    logic [15:0] loop_ki_middle = 16'h0020;
     logic [15:0] loop_kp_low = 16'h0028;
     logic [15:0] loop_ki_low = 16'h0004;
     logic        loop_load = 1'b0;
     logic [15:0] loop_load_value = 16'h0000;
     logic [15:0] loop_integrator;
+    logic [15:0] loop_applied;
     logic [7:0]  loop_fine;
+    logic [7:0]  loop_fine_next;
 
     loop_filter filter (
         .clk        (clk),
@@ -51,12 +55,16 @@ module rtl_tb;
         .gear       (loop_gear),
         .kp_high    (loop_kp_high),
         .ki_high    (loop_ki_high),
+        .kp_middle  (loop_kp_middle),
+        .ki_middle  (loop_ki_middle),
         .kp_low     (loop_kp_low),
         .ki_low     (loop_ki_low),
         .load       (loop_load),
         .load_value (loop_load_value),
         .integrator (loop_integrator),
-        .fine       (loop_fine)
+        .applied    (loop_applied),
+        .fine       (loop_fine),
+        .fine_next  (loop_fine_next)
     );
 
     // Inputs change on the falling edge, outputs are read 1 ns after the rising edge
@@ -80,6 +88,22 @@ module rtl_tb;
     endtask
 
     // ==========================================================================
+    // fine_decoder instance
+    // ==========================================================================
+
+    logic [7:0]  decoder_code = 8'd0;
+    logic [3:0]  decoder_bin;
+    logic [15:1] decoder_unary;
+
+    fine_decoder decoder (
+        .clk        (clk),
+        .rst_n      (loop_rst_n),
+        .code_next  (decoder_code),
+        .fine_bin   (decoder_bin),
+        .fine_unary (decoder_unary)
+    );
+
+    // ==========================================================================
     // pll_ctrl instance
     // ==========================================================================
 
@@ -92,30 +116,56 @@ module rtl_tb;
     logic        lock;
     logic        cal_fail;
     logic        early = 1'b0;
+    logic        tap = 1'b0;
     logic [5:0]  coarse;
-    logic [7:0]  fine;
+    logic [3:0]  fine_bin;
+    logic [15:1] fine_unary;
     logic        dco_en;
     logic        bias_en;
     logic        div_rst;
 
     pll_ctrl dut (
-        .ref_clk   (clk),
-        .rst_n     (rst_n),
-        .cfg_sel   (cfg_sel),
-        .cfg_write (cfg_write),
-        .cfg_addr  (cfg_addr),
-        .cfg_wdata (cfg_wdata),
-        .cfg_rdata (cfg_rdata),
-        .lock      (lock),
-        .cal_fail  (cal_fail),
-        .early     (early),
-        .tap       (1'b0),
-        .coarse    (coarse),
-        .fine      (fine),
-        .dco_en    (dco_en),
-        .bias_en   (bias_en),
-        .div_rst   (div_rst)
+        .ref_clk    (clk),
+        .rst_n      (rst_n),
+        .cfg_sel    (cfg_sel),
+        .cfg_write  (cfg_write),
+        .cfg_addr   (cfg_addr),
+        .cfg_wdata  (cfg_wdata),
+        .cfg_rdata  (cfg_rdata),
+        .lock       (lock),
+        .cal_fail   (cal_fail),
+        .early      (early),
+        .tap        (tap),
+        .coarse     (coarse),
+        .fine_bin   (fine_bin),
+        .fine_unary (fine_unary),
+        .dco_en     (dco_en),
+        .bias_en    (bias_en),
+        .div_rst    (div_rst)
     );
+
+    // Fine code from the bank lines
+    function automatic integer code_of(input logic [3:0] bin, input logic [15:1] unary);
+        integer total;
+        total = bin;
+        for (int line = 1; line <= 15; line++)
+            total = total + (unary[line] ? 16 : 0);
+        return total;
+    endfunction
+
+    integer fine;
+    assign fine = code_of(fine_bin, fine_unary);
+
+    // Tap at 250 MHz while enabled, edges 1 ns off the ref edges
+    logic tap_run = 1'b0;
+    always begin
+        #1;
+        while (1) begin
+            #2;
+            if (tap_run)
+                tap = ~tap;
+        end
+    end
 
     task automatic reg_write(input logic [3:0] addr, input logic [15:0] data);
         @(negedge clk);
@@ -147,68 +197,51 @@ module rtl_tb;
         repeat (3) @(negedge clk);
     endtask
 
+    // Presets, then enable with warm start. The write leaves the bus on the
+    // falling edge after the enable, so the next rising edge is the first
+    // (discarded) decision.
     task automatic warm_start(input logic [5:0] coarse_code, input logic [15:0] integrator,
-                              input logic gear, input logic [7:0] window);
+                              input logic [1:0] gear, input logic [7:0] window);
         reg_write(4'h1, {10'd0, coarse_code});
         reg_write(4'h2, integrator);
-        reg_write(4'h3, {15'd0, gear});
+        reg_write(4'h3, {14'd0, gear});
         reg_write(4'h8, {8'd0, window});
+        reg_write(4'hB, 16'h4000);
         reg_write(4'h0, 16'h0003);
     endtask
 
-    // Independent model of the shift rule: runs, clean stretch and tail mean
-    integer        model_run;
-    integer        model_clean;
-    logic          model_last;
-    logic [15:0]   model_history [0:15];
-    integer        model_fill;
-
-    task automatic model_clear();
-        model_run   = 0;
-        model_clean = 0;
-        model_fill  = 0;
+    // Decision at the next rising edge, sampled 1 ns after it
+    task automatic decide(input logic decision);
+        early = decision;
+        @(posedge clk);
+        #1;
+        @(negedge clk);
     endtask
 
-    // Returns 1 when this decision completes a clean window of the given length
-    function automatic bit model_decide(input logic decision, input logic [15:0] integrator,
-                                        input integer window);
-        if (model_run != 0 && decision == model_last)
-            model_run = model_run + 1;
-        else
-            model_run = 1;
-        model_last = decision;
+    // Applied code of a high-gear decision, and the mean of the last 16
+    integer      model_integrator;
+    integer      model_applied [0:15];
+    integer      model_count;
 
-        if (model_run > 8)
-            model_clean = 0;
-        else
-            model_clean = model_clean + 1;
+    task automatic model_clear(input integer start);
+        model_integrator = start;
+        model_count      = 0;
+    endtask
 
-        model_history[model_fill % 16] = integrator;
-        model_fill = model_fill + 1;
-        return model_clean == window;
-    endfunction
+    task automatic model_decide(input logic decision);
+        integer value;
+        model_integrator = model_integrator + (decision ? 256 : -256);
+        value            = model_integrator + (decision ? 4096 : -4096);
+        model_applied[model_count % 16] = value;
+        model_count      = model_count + 1;
+    endtask
 
-    function automatic logic [15:0] model_mean();
-        integer     i;
-        logic [19:0] total;
-        total = 20'd0;
-        for (i = 0; i < 16; i = i + 1)
-            total = total + {4'd0, model_history[i]};
-        return total[19:4];
-    endfunction
-
-    // Open-loop decisions: blocks of equal decisions separated by 20 alternating ones
-    function automatic logic pattern(input integer index, input integer block);
-        integer period;
-        integer position;
-        integer half;
-        period   = block + 20;
-        position = index % period;
-        half     = (index / period) % 2;
-        if (position < block)
-            return half == 0;
-        else
-            return ((position - block) % 2 == 0) ? (half != 0) : (half == 0);
+    function automatic integer model_mean();
+        integer total;
+        total = 0;
+        for (int i = 0; i < 16; i++)
+            total = total + model_applied[i];
+        return total / 16;
     endfunction
 
     // ==========================================================================
@@ -216,27 +249,30 @@ module rtl_tb;
     // ==========================================================================
 
     integer      i;
+    integer      code;
     integer      count_high;
     integer      count_low;
     integer      count_other;
     integer      shift_cycle;
-    integer      expected_cycle;
-    logic [15:0] expected_mean;
-    logic [15:0] held;
+    integer      low_cycle;
+    integer      expected_mean;
     logic [15:0] value;
+    logic [15:0] expected [0:15];
     logic        group_ok;
     logic        seen;
     real         phase_ps;
     real         lock_code;
     real         worst_ps;
+    real         low_start;
     logic        decision;
+    integer      edge_total;
 
     initial begin
         repeat (2) @(negedge clk);
         loop_rst_n = 1'b1;
 
         // Sign: early raises the code
-        loop_gear = 1'b1;
+        loop_gear = 2'd1;
         filter_load(16'h8000);
         filter_step(1'b1);
         check(loop_integrator == 16'h8100 && loop_fine == 8'd145, "sign, early raises integrator and fine");
@@ -244,7 +280,7 @@ module rtl_tb;
         check(loop_integrator == 16'h8000 && loop_fine == 8'd112, "sign, late lowers integrator and fine");
 
         // Fractional ki of 1/64 with kp at 0
-        loop_gear   = 1'b0;
+        loop_gear   = 2'd3;
         loop_kp_low = 16'h0000;
         loop_ki_low = 16'h0004;
         filter_load(16'h6400);
@@ -309,7 +345,7 @@ module rtl_tb;
         loop_ki_low = 16'h0004;
 
         // Saturation at the top
-        loop_gear = 1'b1;
+        loop_gear = 2'd1;
         filter_load(16'hFF00);
         for (i = 0; i < 3; i = i + 1)
             filter_step(1'b1);
@@ -327,86 +363,204 @@ module rtl_tb;
         filter_step(1'b1);
         check(loop_integrator == 16'h0100 && loop_fine == 8'd17, "saturation, first early decision leaves the bottom");
 
-        // Register defaults and warm start
-        ctrl_reset();
-        reg_read(4'h4, value);
-        check(value == 16'h1000, "registers, kp high default 16");
-        reg_read(4'h7, value);
-        check(value == 16'h0004, "registers, ki low default 1/64");
-        reg_read(4'h8, value);
-        check(value == 16'h0040, "registers, window default 64");
-        check(dco_en == 1'b0 && bias_en == 1'b0 && div_rst == 1'b1, "warm start, idle after reset");
-        check(lock == 1'b0 && cal_fail == 1'b0, "status, lock and cal_fail low");
+        // Decoder lines for every code
+        group_ok = 1'b1;
+        for (code = 0; code < 256; code = code + 1) begin
+            @(negedge clk);
+            decoder_code = code[7:0];
+            @(posedge clk);
+            #1;
+            if (code_of(decoder_bin, decoder_unary) != code)
+                group_ok = 1'b0;
+            for (int line = 1; line <= 15; line++)
+                if (decoder_unary[line] != (code[7:4] >= line))
+                    group_ok = 1'b0;
+        end
+        check(group_ok, "decoder, every code gives its binary and unary lines");
 
-        warm_start(6'd40, 16'h7A80, 1'b1, 8'd64);
-        check(coarse == 6'd40 && fine == 8'd122, "warm start, preset codes applied");
+        // Register reset values
+        ctrl_reset();
+        expected[0]  = 16'h0000;  expected[1]  = 16'h0020;  expected[2]  = 16'h8000;
+        expected[3]  = 16'h0001;  expected[4]  = 16'h1000;  expected[5]  = 16'h0100;
+        expected[6]  = 16'h0028;  expected[7]  = 16'h0004;  expected[8]  = 16'h0040;
+        expected[9]  = 16'h0200;  expected[10] = 16'h0020;  expected[11] = 16'h0000;
+        expected[12] = 16'h8020;  expected[13] = 16'h0100;  expected[14] = 16'h2000;
+        expected[15] = 16'h8000;
+        group_ok = 1'b1;
+        for (i = 0; i < 16; i = i + 1) begin
+            reg_read(i[3:0], value);
+            if (value !== expected[i]) begin
+                group_ok = 1'b0;
+                $display("register %0d reads %h after reset, expected %h", i, value, expected[i]);
+            end
+        end
+        check(group_ok, "registers, every reset value");
+        check(dco_en == 1'b0 && bias_en == 1'b0 && div_rst == 1'b1, "reset, idle with the divider held");
+        check(lock == 1'b0 && cal_fail == 1'b0, "reset, lock and cal_fail low");
+        check(coarse == 6'd32 && fine == 128, "reset, codes at mid-scale");
+
+        // Readback of every writable bit, and read-only status
+        group_ok = 1'b1;
+        for (i = 1; i < 14; i = i + 1) begin
+            reg_write(i[3:0], 16'hFFFF);
+            reg_read(i[3:0], value);
+            if (value !== (i == 1 ? 16'h003F : i == 3 ? 16'h0003 : i == 8 ? 16'h00FF :
+                           i == 13 ? 16'h03FF : 16'hFFFF))
+                group_ok = 1'b0;
+            reg_write(i[3:0], 16'h0000);
+            reg_read(i[3:0], value);
+            if (value !== 16'h0000)
+                group_ok = 1'b0;
+        end
+        reg_write(4'hE, 16'hFFFF);
+        reg_read(4'hE, value);
+        if (value !== 16'h2000)
+            group_ok = 1'b0;
+        check(group_ok, "registers, readback of every writable bit, status read only");
+        check(coarse == 6'd32 && fine == 128 && !dco_en, "registers, writes leave the controller idle");
+
+        // Manual overrides reach the lines
+        reg_write(4'hC, {8'd77, 1'b1, 1'b1, 6'd9});
+        repeat (2) @(negedge clk);
+        check(coarse == 6'd9 && fine == 77, "manual, coarse and fine overrides drive the lines");
+        reg_write(4'hC, 16'h8020);
+        repeat (2) @(negedge clk);
+        check(coarse == 6'd32 && fine == 128, "manual, override off returns the codes");
+
+        // Warm start
+        ctrl_reset();
+        warm_start(6'd40, 16'h7A80, 2'd1, 8'd64);
+        check(coarse == 6'd40 && fine == 122, "warm start, preset codes applied");
         check(dco_en && bias_en && !div_rst, "warm start, DCO enabled and divider released");
-        reg_read(4'hA, value);
-        check(value == 16'h0011, "warm start, state reads high gear");
-        reg_read(4'h9, value);
-        check(value == {fine, 2'd0, coarse}, "warm start, codes read back");
+        check(dut.integrator === 16'h7A80, "warm start, integrator loaded with the preset");
+        early = 1'bx;
+        @(posedge clk);
+        #1;
+        check(dut.integrator === 16'h7A80 && fine == 122, "warm start, the first decision is discarded");
+        @(negedge clk);
+        decide(1'b1);
+        check(dut.integrator === 16'h7B80, "warm start, the second decision acts");
+        reg_read(4'hE, value);
+        check(value == {2'd0, 6'd40, 2'd1, 1'b0, 1'b0, 4'd5}, "warm start, status reads high gear");
+        reg_read(4'hF, value);
+        check(value == dut.integrator, "warm start, live integrator reads back");
         reg_write(4'h0, 16'h0000);
         check(!dco_en && !bias_en && div_rst, "stop, DCO disabled and divider reset");
 
-        // Gear shift on runs of 8, never longer
+        // Warm start without a band step runs the search
         ctrl_reset();
-        warm_start(6'd32, 16'h8000, 1'b1, 8'd64);
-        model_clear();
-        shift_cycle    = -1;
-        expected_cycle = -1;
+        reg_write(4'h1, 16'd40);
+        reg_write(4'h0, 16'h0003);
+        check(bias_en && !dco_en && div_rst && dut.state == 4'd1, "warm start, zero band step starts the bias settle");
+        reg_write(4'h0, 16'h0000);
+
+        // Gear shift on runs of 8, integrator moved under 2 codes
+        ctrl_reset();
+        warm_start(6'd32, 16'h8000, 2'd1, 8'd64);
+        decide(1'b0);
+        model_clear(32768);
+        shift_cycle = -1;
         for (i = 0; i < 200 && shift_cycle < 0; i = i + 1) begin
-            early  = pattern(i, 8);
-            held = dut.integrator;
-            if (model_decide(early, held, 64) && expected_cycle < 0) begin
-                expected_cycle = i;
-                expected_mean  = model_mean();
-            end
-            @(posedge clk);
-            #1;
-            if (dut.state != dut.HIGH)
+            model_decide((i % 16) < 8);
+            if (i == 63)
+                expected_mean = model_mean();
+            decide((i % 16) < 8);
+            if (dut.gear != 2'd1)
                 shift_cycle = i;
-            @(negedge clk);
         end
-        check(shift_cycle == 63 && expected_cycle == 63, "gear shift, runs of 8 shift at decision 64");
-        check(shift_cycle >= 0 && dut.integrator == expected_mean, "gear shift, integrator loaded with its last-16 mean");
-        check(dut.state == dut.LOW, "gear shift, low gear after the shift");
+        check(shift_cycle == 63, "gear shift, runs of 8 shift at decision 64");
+        check(dut.gear == 2'd2, "gear shift, middle gear after high gear");
+        check(dut.integrator == expected_mean[15:0], "gear shift, integrator loaded with the last-16 applied mean");
 
         // No shift with a run of 9
         ctrl_reset();
-        warm_start(6'd32, 16'h8000, 1'b1, 8'd64);
+        warm_start(6'd32, 16'h8000, 2'd1, 8'd64);
+        decide(1'b0);
         seen = 1'b0;
         for (i = 0; i < 400; i = i + 1) begin
-            early = pattern(i, 9);
-            @(posedge clk);
-            #1;
-            if (dut.state != dut.HIGH)
+            decide((i % 18) < 9);
+            if (dut.gear != 2'd1)
                 seen = 1'b1;
-            @(negedge clk);
         end
         check(!seen, "gear shift, a run of 9 in every window holds high gear");
 
-        // Closed loop: pull-in from 50 ps, then shift and settle
+        // No shift while the integrator moves
         ctrl_reset();
-        warm_start(6'd32, 16'h8000, 1'b1, 8'd64);
-        model_clear();
-        phase_ps       = 50.0;
-        lock_code      = 126.3;
-        early          = 1'b0;
-        shift_cycle    = -1;
-        expected_cycle = -1;
-        worst_ps       = 0.0;
+        warm_start(6'd32, 16'h8000, 2'd1, 8'd64);
+        decide(1'b0);
+        seen = 1'b0;
+        for (i = 0; i < 200; i = i + 1) begin
+            decide((i % 4) != 3);
+            if (dut.gear != 2'd1)
+                seen = 1'b1;
+        end
+        check(!seen, "gear shift, 75% early with a moving integrator holds high gear");
+
+        // A window written below the count ends the window at once
+        ctrl_reset();
+        warm_start(6'd32, 16'h8000, 2'd1, 8'd200);
+        decide(1'b0);
+        for (i = 0; i < 100; i = i + 1)
+            decide(i % 2 == 0);
+        @(negedge clk);
+        cfg_sel   = 1'b1;
+        cfg_write = 1'b1;
+        cfg_addr  = 4'h8;
+        cfg_wdata = 16'd32;
+        early     = 1'b1;
+        @(posedge clk);
+        #1;
+        @(negedge clk);
+        cfg_sel   = 1'b0;
+        cfg_write = 1'b0;
+        shift_cycle = -1;
+        for (i = 0; i < 300 && shift_cycle < 0; i = i + 1) begin
+            decide(i % 2 == 1);
+            if (dut.gear != 2'd1)
+                shift_cycle = i;
+        end
+        check(shift_cycle >= 0 && shift_cycle <= 1, "gear shift, WINDOW written below the count shifts at once");
+
+        // Middle gear lasts 16 to 32 decisions
+        low_cycle = -1;
+        for (i = 0; i < 40 && low_cycle < 0; i = i + 1) begin
+            decide((i % 8) < 4);
+            if (dut.gear == 2'd3)
+                low_cycle = i;
+        end
+        check(low_cycle >= 15 && low_cycle <= 31, "middle gear, low gear after 16 to 32 decisions");
+
+        // Tap counter
+        ctrl_reset();
+        tap_run = 1'b1;
+        repeat (8) @(posedge clk);
+        edge_total = 0;
+        for (i = 0; i < 64; i = i + 1) begin
+            @(posedge clk);
+            #1;
+            edge_total = edge_total + dut.edges;
+        end
+        check(edge_total == 256, "tap counter, both edges of 250 MHz give 4 a cycle");
+        tap_run = 1'b0;
+
+        // Closed loop: pull-in from 50 ps, middle gear, low gear within 0.25 code
+        ctrl_reset();
+        warm_start(6'd32, 16'h8000, 2'd1, 8'd64);
+        phase_ps    = 50.0;
+        lock_code   = 126.3;
+        shift_cycle = -1;
+        low_cycle   = -1;
+        low_start   = 0.0;
+        worst_ps    = 0.0;
         for (i = 0; i < 600; i = i + 1) begin
-            held = dut.integrator;
-            if (dut.state == dut.HIGH && model_decide(early, held, 64) && expected_cycle < 0) begin
-                expected_cycle = i;
-                expected_mean  = model_mean();
-            end
             decision = phase_ps < 0.0;
             @(posedge clk);
             #1;
-            if (dut.state == dut.LOW && shift_cycle < 0) begin
+            if (dut.gear == 2'd2 && shift_cycle < 0)
                 shift_cycle = i;
-                check(dut.integrator == expected_mean, "closed loop, shift loads the last-16 mean");
+            if (dut.gear == 2'd3 && low_cycle < 0) begin
+                low_cycle = i;
+                low_start = $itor(dut.integrator) / 256.0;
             end
             early    = decision;
             phase_ps = phase_ps + 0.4 * ($itor(fine) - lock_code);
@@ -414,10 +568,11 @@ module rtl_tb;
                 worst_ps = phase_ps > 0.0 ? phase_ps : -phase_ps;
             @(negedge clk);
         end
-        $display("closed loop: shift at cycle %0d, integrator %0.3f, worst error over last 32 cycles %0.2f ps",
-                 shift_cycle, $itor(dut.integrator) / 256.0, worst_ps);
-        check(shift_cycle > 0 && shift_cycle == expected_cycle, "closed loop, shift at the cycle the rule predicts");
-        check(shift_cycle > 0 && shift_cycle < 100, "closed loop, shift within 100 cycles");
+        $display("closed loop: middle gear at cycle %0d, low gear at %0d from %0.3f, worst error over last 32 cycles %0.2f ps",
+                 shift_cycle, low_cycle, low_start, worst_ps);
+        check(shift_cycle > 0 && shift_cycle < 200, "closed loop, shift to middle gear within 200 cycles");
+        check(low_cycle > shift_cycle && low_cycle <= shift_cycle + 33, "closed loop, low gear 16 to 32 cycles later");
+        check(low_start - lock_code <= 0.25 && lock_code - low_start <= 0.25, "closed loop, low gear starts within 0.25 code");
         check(worst_ps < 5.0, "closed loop, error within 5 ps over the last 32 cycles");
 
         $display("%0d passed, %0d failed", passed, failed);

@@ -1,0 +1,183 @@
+// ==============================================================================
+// band_search.sv    Coarse band search, correction and fine set
+// ==============================================================================
+
+module band_search (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        start,
+    input  logic        stop,
+    input  logic [2:0]  edges,
+    output logic        done,
+    output logic        fail,
+    output logic [5:0]  coarse,
+    output logic [15:0] fine_value,
+    output logic [15:0] band_step
+);
+
+    // ==========================================================================
+    // Constants
+    // ==========================================================================
+
+    localparam int SETTLE_CYCLES = 8;
+    localparam int SHORT_WINDOW  = 64;
+    localparam int LONG_WINDOW   = 256;
+    localparam int MAX_STEPS     = 3;
+
+    // Nominal fine codes per count of a 256-cycle window, 8.8 format. One count
+    // is 3.906 MHz and one fine code near 200 kHz, so 19.5 codes.
+    localparam logic [15:0] FINE_PER_COUNT = 16'd4992;
+
+    // Times 4992 as shifts, to keep a multiplier out of the netlist
+    function automatic logic signed [25:0] fine_codes(input logic signed [11:0] counts);
+        logic signed [25:0] wide;
+        wide = 26'(counts);
+        return (wide <<< 12) + (wide <<< 9) + (wide <<< 8) + (wide <<< 7);
+    endfunction
+
+    localparam logic [10:0] SHORT_TARGET = 11'd256;
+    localparam logic [10:0] LONG_TARGET  = 11'd1024;
+
+    // ==========================================================================
+    // Measurement
+    // ==========================================================================
+
+    typedef enum logic [1:0] {
+        IDLE    = 2'd0,
+        SEARCH  = 2'd1,
+        CORRECT = 2'd2
+    } phase_t;
+
+    phase_t      phase;
+    logic [2:0]  bit_index;
+    logic [1:0]  steps;
+    logic [8:0]  cycle;
+    logic [10:0] count;
+    logic [10:0] count_bit1;
+    logic [7:0]  step_counts;
+
+    logic        long_window;
+    logic [8:0]  last_cycle;
+    logic        counting;
+    logic        window_end;
+    logic [10:0] total;
+    logic [10:0] target;
+
+    assign long_window = (phase == CORRECT) || (bit_index < 3'd2);
+    assign last_cycle  = long_window ? 9'(SETTLE_CYCLES + LONG_WINDOW - 1)
+                                     : 9'(SETTLE_CYCLES + SHORT_WINDOW - 1);
+    assign counting    = (phase != IDLE) && (cycle >= 9'(SETTLE_CYCLES));
+    assign window_end  = (phase != IDLE) && (cycle == last_cycle);
+    assign total       = count + {8'd0, edges};
+    assign target      = long_window ? LONG_TARGET : SHORT_TARGET;
+
+    // ==========================================================================
+    // Decisions
+    // ==========================================================================
+
+    // Search: a count above target means the trial band is fast, so the bit
+    // stays set (a higher coarse code is a lower frequency).
+    logic        keep;
+    logic [5:0]  bit_mask;
+    logic [5:0]  search_next;
+    logic [10:0] bit_difference;
+
+    assign keep           = total > target;
+    assign bit_mask       = 6'd1 << bit_index;
+    assign search_next    = (keep ? coarse : (coarse & ~bit_mask)) | (bit_mask >> 1);
+    assign bit_difference = (total > count_bit1) ? total - count_bit1 : count_bit1 - total;
+
+    // Correction
+    logic signed [11:0] error;
+    logic [10:0]        miss;
+    logic               step_needed;
+    logic signed [25:0] fine_set;
+    logic [15:0]        step_set;
+
+    assign error       = $signed({1'b0, total}) - $signed({1'b0, LONG_TARGET});
+    assign miss        = error[11] ? 11'(-error) : error[10:0];
+    assign step_needed = (miss > {3'd0, step_counts}) && (steps < 2'(MAX_STEPS));
+    assign fine_set    = 26'sh8000 + fine_codes(error);
+    assign step_set    = ({12'd0, bit_difference[3:0]} << 12) + ({12'd0, bit_difference[3:0]} << 9)
+                       + ({12'd0, bit_difference[3:0]} << 8) + ({12'd0, bit_difference[3:0]} << 7);
+
+    // ==========================================================================
+    // Sequence
+    // ==========================================================================
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            phase       <= IDLE;
+            bit_index   <= 3'd5;
+            steps       <= 2'd0;
+            cycle       <= 9'd0;
+            count       <= 11'd0;
+            count_bit1  <= 11'd0;
+            step_counts <= 8'd1;
+            coarse      <= 6'd32;
+            fine_value  <= 16'h8000;
+            band_step   <= 16'd0;
+            done        <= 1'b0;
+            fail        <= 1'b0;
+        end else begin
+            done <= 1'b0;
+            fail <= 1'b0;
+
+            if (stop) begin
+                phase <= IDLE;
+            end else if (start) begin
+                phase     <= SEARCH;
+                bit_index <= 3'd5;
+                steps     <= 2'd0;
+                cycle     <= 9'd0;
+                count     <= 11'd0;
+                coarse    <= 6'd32;
+            end else if (phase != IDLE) begin
+                cycle <= window_end ? 9'd0 : cycle + 9'd1;
+                count <= window_end ? 11'd0 : (counting ? total : count);
+
+                // No tap edge in a whole window
+                if (window_end && total == 11'd0) begin
+                    phase <= IDLE;
+                    fail  <= 1'b1;
+
+                end else if (window_end && phase == SEARCH) begin
+                    coarse <= search_next;
+                    if (bit_index == 3'd1)
+                        count_bit1 <= total;
+                    if (bit_index == 3'd0) begin
+                        step_counts <= (bit_difference == 11'd0) ? 8'd1 :
+                                       (bit_difference > 11'd255) ? 8'd255 : bit_difference[7:0];
+                        band_step   <= (bit_difference == 11'd0) ? FINE_PER_COUNT :
+                                       (bit_difference > 11'd13) ? 16'hFFFF :
+                                       step_set;
+                        phase       <= CORRECT;
+                    end else begin
+                        bit_index <= bit_index - 3'd1;
+                    end
+
+                end else if (window_end && phase == CORRECT) begin
+                    if (step_needed) begin
+                        // Running out of bands at either end is a calibration failure
+                        if ((!error[11] && coarse == 6'd63) || (error[11] && coarse == 6'd0)) begin
+                            phase <= IDLE;
+                            fail  <= 1'b1;
+                        end else begin
+                            coarse <= error[11] ? coarse - 6'd1 : coarse + 6'd1;
+                            steps  <= steps + 2'd1;
+                        end
+                    end else begin
+                        phase <= IDLE;
+                        if (fine_set < 0 || fine_set > 26'sh00FFFF) begin
+                            fail <= 1'b1;
+                        end else begin
+                            fine_value <= fine_set[15:0];
+                            done       <= 1'b1;
+                        end
+                    end
+                end
+            end
+        end
+    end
+
+endmodule

@@ -1,0 +1,376 @@
+// ==============================================================================
+// pll_sequencer.sv    Start-up, gear shift, band hop and restart
+// ==============================================================================
+
+module pll_sequencer (
+    input  logic        clk,
+    input  logic        rst_n,
+
+    input  logic        start,
+    input  logic        warm,
+    input  logic        stop,
+    input  logic        restart,
+    input  logic [5:0]  preset_coarse,
+    input  logic [15:0] preset_integrator,
+    input  logic [1:0]  preset_gear,
+    input  logic [15:0] band_step,
+    input  logic [7:0]  shift_window,
+
+    input  logic        early,
+    input  logic [15:0] integrator,
+    input  logic [15:0] applied,
+    input  logic        lock,
+    input  logic        loss,
+
+    input  logic        search_done,
+    input  logic        search_fail,
+    input  logic [5:0]  search_coarse,
+    input  logic [15:0] search_fine,
+    output logic        search_start,
+    output logic        search_stop,
+
+    output logic [3:0]  state,
+    output logic [1:0]  gear,
+    output logic        take,
+    output logic        filter_load,
+    output logic [15:0] filter_load_value,
+    output logic        evaluate,
+    output logic        mask,
+    output logic        lock_clear,
+
+    output logic [5:0]  coarse,
+    output logic        dco_en,
+    output logic        bias_en,
+    output logic        div_rst,
+    output logic        cal_fail
+);
+
+    // ==========================================================================
+    // States and constants
+    // ==========================================================================
+
+    localparam logic [3:0] IDLE   = 4'd0;
+    localparam logic [3:0] BIAS   = 4'd1;
+    localparam logic [3:0] DCO    = 4'd2;
+    localparam logic [3:0] SEARCH = 4'd3;
+    localparam logic [3:0] ALIGN  = 4'd4;
+    localparam logic [3:0] HIGH   = 4'd5;
+    localparam logic [3:0] MIDDLE = 4'd6;
+    localparam logic [3:0] LOW    = 4'd7;
+    localparam logic [3:0] HOP    = 4'd8;
+    localparam logic [3:0] FAIL   = 4'd9;
+
+    localparam logic [1:0] GEAR_HIGH   = 2'd1;
+    localparam logic [1:0] GEAR_MIDDLE = 2'd2;
+    localparam logic [1:0] GEAR_LOW    = 2'd3;
+
+    localparam logic [6:0] BIAS_CYCLES     = 7'd64;
+    localparam logic [6:0] DCO_CYCLES      = 7'd32;
+    localparam logic [6:0] ALIGN_CYCLES    = 7'd2;
+    localparam logic [6:0] HOP_CYCLES      = 7'd64;
+    localparam logic [5:0] MIDDLE_SHORTEST = 6'd16;
+    localparam logic [5:0] MIDDLE_LONGEST  = 6'd32;
+    localparam logic [3:0] RUN_LIMIT       = 4'd8;
+    localparam logic [15:0] MOVE_LIMIT     = 16'h0200;
+
+    logic [6:0] timer;
+    logic       first;
+    logic       hopped;
+
+    logic tracking;
+
+    assign tracking = (state == HIGH) || (state == MIDDLE) || (state == LOW) || (state == HOP);
+    assign take     = tracking && !first;
+    assign evaluate = (state == LOW);
+    assign mask     = hopped;
+
+    always_comb begin
+        case (state)
+            HIGH, HOP: gear = GEAR_HIGH;
+            MIDDLE:    gear = GEAR_MIDDLE;
+            LOW:       gear = GEAR_LOW;
+            default:   gear = 2'd0;
+        endcase
+    end
+
+    // ==========================================================================
+    // High-gear shift test
+    // ==========================================================================
+
+    logic [7:0]  window;
+    logic [7:0]  window_count;
+    logic [7:0]  window_next;
+    logic [7:0]  window_early;
+    logic [7:0]  window_early_next;
+    logic [3:0]  run;
+    logic [3:0]  run_next;
+    logic        long_run;
+    logic        last_early;
+    logic [15:0] window_start;
+    logic [15:0] movement;
+    logic        window_full;
+    logic        balanced;
+    logic        shift;
+
+    assign window            = (shift_window < 8'd16) ? 8'd16 : shift_window;
+    assign window_next       = window_count + 8'd1;
+    assign window_early_next = window_early + {7'd0, early};
+    assign run_next          = (run != 4'd0 && early == last_early) ?
+                               ((run == 4'd15) ? 4'd15 : run + 4'd1) : 4'd1;
+    assign movement          = (integrator > window_start) ? integrator - window_start
+                                                           : window_start - integrator;
+
+    // Greater-or-equal, so a window written below the count ends at once
+    assign window_full = take && (state == HIGH) && (window_next >= window);
+    assign balanced    = ({window_early_next, 2'b00} >= {2'b00, window_next})
+                      && ({window_early_next, 2'b00} <= {1'b0, window_next, 1'b0} + {2'b00, window_next});
+    assign shift       = window_full && balanced && !long_run && (run_next <= RUN_LIMIT)
+                      && (movement < MOVE_LIMIT);
+
+    // Mean applied code of the last whole 16-decision block
+    logic [3:0]  block_count;
+    logic [19:0] block_sum;
+    logic [19:0] block_total;
+    logic [15:0] block_mean;
+    logic        block_valid;
+    logic [15:0] shift_value;
+
+    assign block_total = block_sum + {4'd0, applied};
+    assign shift_value = (block_count == 4'd15) ? block_total[19:4] :
+                         block_valid            ? block_mean        : integrator;
+
+    // ==========================================================================
+    // Middle gear and band hop
+    // ==========================================================================
+
+    logic [5:0] middle_count;
+    logic       middle_done;
+
+    assign middle_done = take && (state == MIDDLE)
+                      && ((middle_count + 6'd1 >= MIDDLE_LONGEST)
+                          || (middle_count + 6'd1 >= MIDDLE_SHORTEST && early != last_early));
+
+    logic        hop_down;
+    logic        hop_up;
+    logic [16:0] raised;
+    logic [16:0] lowered;
+
+    assign hop_down = lock && (state == LOW) && (integrator[15:8] < 8'd8)
+                   && (coarse != 6'd0) && (band_step != 16'd0);
+    assign hop_up   = lock && (state == LOW) && (integrator[15:8] >= 8'd248)
+                   && (coarse != 6'd63) && (band_step != 16'd0);
+    assign raised   = {1'b0, integrator} + {1'b0, band_step};
+    assign lowered  = {1'b0, integrator} - {1'b0, band_step};
+
+    // ==========================================================================
+    // Filter loads
+    // ==========================================================================
+
+    logic warm_start;
+    logic cold_start;
+
+    // A warm start without a measured band step runs the whole search, because
+    // a later band hop would offset the integrator by nothing.
+    assign warm_start = start && (state == IDLE) && warm && (band_step != 16'd0);
+    assign cold_start = (start && (state == IDLE) && !warm_start) || restart;
+
+    always_comb begin
+        filter_load       = 1'b0;
+        filter_load_value = integrator;
+        if (stop) begin
+            filter_load       = 1'b0;
+        end else if (warm_start) begin
+            filter_load       = 1'b1;
+            filter_load_value = preset_integrator;
+        end else if (state == DCO && timer == DCO_CYCLES - 7'd1) begin
+            filter_load       = 1'b1;
+            filter_load_value = 16'h8000;
+        end else if (state == SEARCH && search_done) begin
+            filter_load       = 1'b1;
+            filter_load_value = search_fine;
+        end else if (shift) begin
+            filter_load       = 1'b1;
+            filter_load_value = shift_value;
+        end else if (hop_down) begin
+            filter_load       = 1'b1;
+            filter_load_value = raised[16] ? 16'hFFFF : raised[15:0];
+        end else if (hop_up) begin
+            filter_load       = 1'b1;
+            filter_load_value = lowered[16] ? 16'h0000 : lowered[15:0];
+        end
+    end
+
+    assign search_start = !stop && !restart && (state == DCO) && (timer == DCO_CYCLES - 7'd1);
+    assign search_stop  = stop || restart;
+    assign lock_clear   = stop || start || restart || (state == IDLE);
+
+    // ==========================================================================
+    // State
+    // ==========================================================================
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state    <= IDLE;
+            timer    <= 7'd0;
+            first    <= 1'b0;
+            hopped   <= 1'b0;
+            coarse   <= 6'd32;
+            dco_en   <= 1'b0;
+            bias_en  <= 1'b0;
+            div_rst  <= 1'b1;
+            cal_fail <= 1'b0;
+        end else if (stop) begin
+            state    <= IDLE;
+            first    <= 1'b0;
+            hopped   <= 1'b0;
+            dco_en   <= 1'b0;
+            bias_en  <= 1'b0;
+            div_rst  <= 1'b1;
+            cal_fail <= 1'b0;
+        end else if (warm_start) begin
+            case (preset_gear)
+                GEAR_MIDDLE: state <= MIDDLE;
+                GEAR_LOW:    state <= LOW;
+                default:     state <= HIGH;
+            endcase
+            first    <= 1'b1;
+            hopped   <= 1'b0;
+            coarse   <= preset_coarse;
+            dco_en   <= 1'b1;
+            bias_en  <= 1'b1;
+            div_rst  <= 1'b0;
+            cal_fail <= 1'b0;
+        end else if (cold_start) begin
+            state    <= BIAS;
+            timer    <= 7'd0;
+            first    <= 1'b0;
+            hopped   <= 1'b0;
+            dco_en   <= 1'b0;
+            bias_en  <= 1'b1;
+            div_rst  <= 1'b1;
+            cal_fail <= 1'b0;
+        end else begin
+            first <= 1'b0;
+            timer <= timer + 7'd1;
+
+            case (state)
+                BIAS: if (timer == BIAS_CYCLES - 7'd1) begin
+                    state  <= DCO;
+                    timer  <= 7'd0;
+                    dco_en <= 1'b1;
+                end
+
+                // The divider runs from the search on, so that tap can be counted
+                DCO: if (timer == DCO_CYCLES - 7'd1) begin
+                    state   <= SEARCH;
+                    div_rst <= 1'b0;
+                end
+
+                SEARCH: begin
+                    coarse <= search_coarse;
+                    if (search_fail) begin
+                        state    <= FAIL;
+                        cal_fail <= 1'b1;
+                    end else if (search_done) begin
+                        state   <= ALIGN;
+                        timer   <= 7'd0;
+                        div_rst <= 1'b1;
+                    end
+                end
+
+                // div_rst falls on a ref edge, so fb restarts in phase with it
+                ALIGN: if (timer == ALIGN_CYCLES - 7'd1) begin
+                    state   <= HIGH;
+                    div_rst <= 1'b0;
+                    first   <= 1'b1;
+                end
+
+                HIGH: if (shift) begin
+                    state <= MIDDLE;
+                end
+
+                MIDDLE: if (middle_done) begin
+                    state  <= LOW;
+                    hopped <= 1'b0;
+                end
+
+                LOW: begin
+                    if (loss) begin
+                        state <= HIGH;
+                    end else if (hop_down || hop_up) begin
+                        state  <= HOP;
+                        timer  <= 7'd0;
+                        hopped <= 1'b1;
+                        coarse <= hop_down ? coarse - 6'd1 : coarse + 6'd1;
+                    end
+                end
+
+                HOP: if (timer == HOP_CYCLES - 7'd1) begin
+                    state <= MIDDLE;
+                end
+
+                default: ;
+            endcase
+        end
+    end
+
+    // ==========================================================================
+    // Decision statistics
+    // ==========================================================================
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            window_count <= 8'd0;
+            window_early <= 8'd0;
+            window_start <= 16'h8000;
+            run          <= 4'd0;
+            long_run     <= 1'b0;
+            last_early   <= 1'b0;
+            block_count  <= 4'd0;
+            block_sum    <= 20'd0;
+            block_mean   <= 16'h8000;
+            block_valid  <= 1'b0;
+            middle_count <= 6'd0;
+        end else if (!take || state != HIGH) begin
+            window_count <= 8'd0;
+            window_early <= 8'd0;
+            window_start <= integrator;
+            long_run     <= 1'b0;
+            block_count  <= 4'd0;
+            block_sum    <= 20'd0;
+            block_valid  <= 1'b0;
+            if (take) begin
+                run        <= run_next;
+                last_early <= early;
+            end else begin
+                run        <= 4'd0;
+            end
+            middle_count <= (take && state == MIDDLE) ? middle_count + 6'd1 : 6'd0;
+        end else begin
+            run          <= run_next;
+            last_early   <= early;
+            middle_count <= 6'd0;
+
+            if (window_full) begin
+                window_count <= 8'd0;
+                window_early <= 8'd0;
+                window_start <= integrator;
+                long_run     <= 1'b0;
+            end else begin
+                window_count <= window_next;
+                window_early <= window_early_next;
+                long_run     <= long_run || (run_next > RUN_LIMIT);
+            end
+
+            block_count <= block_count + 4'd1;
+            if (block_count == 4'd15) begin
+                block_sum   <= 20'd0;
+                block_mean  <= block_total[19:4];
+                block_valid <= 1'b1;
+            end else begin
+                block_sum   <= block_total;
+            end
+        end
+    end
+
+endmodule

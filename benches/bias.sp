@@ -31,13 +31,13 @@ vmdco  ibias_dco  dco_load   0
 xqdco  dco_load   dco_load   dco_emit  0  npn13G2  Nx=1
 xredco dco_emit   0          0          rppd  w=1u  l=2.5u
 
-* divider and converter references at 0.55 to 0.59 V
+* divider and converter bias diodes, 4/0.26 um in two fingers
 vmcml  ibias_cml  cml_load   0
-xncml  cml_load   cml_load   0  0  sg13_lv_nmos  w=4u  l=0.13u  ng=1
-+      ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
+xncml  cml_load   cml_load   0  0  sg13_lv_nmos  w=4u  l=0.26u  ng=2
++      ad=0.6p  as=1.2p  pd=0.6u  ps=5.2u
 vmconv ibias_conv conv_load  0
-xnconv conv_load  conv_load  0  0  sg13_lv_nmos  w=4u  l=0.13u  ng=1
-+      ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
+xnconv conv_load  conv_load  0  0  sg13_lv_nmos  w=4u  l=0.26u  ng=2
++      ad=0.6p  as=1.2p  pd=0.6u  ps=5.2u
 
 xwdco  ibias_dco  0  cparasitic c=10f
 xwcml  ibias_cml  0  cparasitic c=10f
@@ -52,24 +52,27 @@ xwconv ibias_conv 0  cparasitic c=10f
 .option method=gear
 .tran 0.1n 5u 0 0.5n
 
-* steady currents and power, enabled
+* steady currents, ripple and power, enabled
 .meas tran idco_avg   avg i(vmdco)  from=2.5u to=3u
 .meas tran icml_avg   avg i(vmcml)  from=2.5u to=3u
 .meas tran iconv_avg  avg i(vmconv) from=2.5u to=3u
+.meas tran idco_pp    pp  i(vmdco)  from=2.5u to=3u
 .meas tran ivdda_avg  avg i(vvdda)  from=2.5u to=3u
 .meas tran ivdd_avg   avg i(vvdd)   from=2.5u to=3u
 .meas tran ibias_dco_ua  param='idco_avg*1e6'
 .meas tran ibias_cml_ua  param='icml_avg*1e6'
 .meas tran ibias_conv_ua param='iconv_avg*1e6'
+.meas tran ripple_ua     param='idco_pp*1e6'
 .meas tran power_mw      param='-(ivdda_avg*vdda+ivdd_avg*vdd)*1e3'
 
-* Start-up is the time until every output has reached 80 % of its nominal
-* current (160 uA, 80 uA, 80 uA). ramp_ns counts from the start of the supply
-* ramp and start_ns from en at 0.6 V. A block that does not start fails the
-* measure, which voids the run.
-.meas tran ramp_dco   when i(vmdco)=160u  rise=1
-.meas tran ramp_cml   when i(vmcml)=80u   rise=1
-.meas tran ramp_conv  when i(vmconv)=80u  rise=1
+* Start-up is the time until every output has reached 75% of its design
+* current (150 uA, 75 uA, 75 uA), which lies under the steady current of every
+* corner and crossing. ramp_ns counts from the start of the supply ramp and
+* start_ns from en at 0.6 V. A block that does not start fails the measure,
+* which voids the run.
+.meas tran ramp_dco   when i(vmdco)=150u rise=1
+.meas tran ramp_cml   when i(vmcml)=75u  rise=1
+.meas tran ramp_conv  when i(vmconv)=75u  rise=1
 .meas tran ramp_ns    param='max(max(ramp_dco,ramp_cml),ramp_conv)*1e9'
 
 * supply current while disabled
@@ -77,11 +80,13 @@ xwconv ibias_conv 0  cparasitic c=10f
 .meas tran ioff_vdd   find i(vvdd)  at=3.9u
 .meas tran off_ua     param='-(ioff_vdda+ioff_vdd)*1e6'
 
-* restart on en
+* restart on en, and the largest overshoot of ibias_dco after it
 .meas tran en_rise    when v(en)=0.6      rise=1 td=3.5u
-.meas tran start_dco  when i(vmdco)=160u  rise=1 td=3.5u
-.meas tran start_cml  when i(vmcml)=80u   rise=1 td=3.5u
-.meas tran start_conv when i(vmconv)=80u  rise=1 td=3.5u
+.meas tran start_dco  when i(vmdco)=150u rise=1 td=3.5u
+.meas tran start_cml  when i(vmcml)=75u  rise=1 td=3.5u
+.meas tran start_conv when i(vmconv)=75u  rise=1 td=3.5u
 .meas tran start_ns   param='(max(max(start_dco,start_cml),start_conv)-en_rise)*1e9'
+.meas tran idco_peak  max i(vmdco)  from=4u to=5u
+.meas tran overshoot_pct param='100*(idco_peak/idco_avg-1)'
 
 .end

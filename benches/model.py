@@ -1,0 +1,108 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# model.py    Block runs, then the edge-by-edge model around the RTL
+# ==============================================================================
+
+import math
+import os
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import blocks, harness, loop  # noqa: E402
+from model.parameters import ParameterError  # noqa: E402
+
+START_PHASES = [index / 8 for index in range(8)]
+BANK_SCALES = [1.0, 0.9, 1.1]
+DETECTOR_JITTER = 0.5e-12
+
+
+def cpu_minutes():
+    usage = os.times()
+    return (usage.user + usage.system + usage.children_user + usage.children_system) / 60
+
+
+def show(name, value, digits=4):
+    if not math.isfinite(value):
+        raise loop.LoopError(f"{name} could not be formed ({value})")
+    print(f"{name} = {value:.{digits}g}")
+
+
+def main():
+    folder = Path(blocks.setting("SIGNOFF_DIR"))
+    corner = blocks.setting("SIGNOFF_CORNER")
+    started = time.time()
+
+    # ------------------------------------------------------------------------------
+    # Block runs
+    # ------------------------------------------------------------------------------
+    parameters = blocks.measure(folder)
+    parameters.save(folder / "parameters.json")
+    tuning = parameters.tuning
+    coarse, integrator = loop.static_code(tuning)
+    detector = parameters.source["detector"]
+    print(f"* corner {corner}, parameters from block runs in {time.time() - started:.0f} s")
+    print(f"* 4.000 GHz at coarse {coarse}, fine {integrator:.3f}")
+    show("fine_step_khz", tuning.fine_step(coarse) / 1e3)
+    show("coarse_step_mhz", (tuning.frequency(coarse, 128) - tuning.frequency(coarse + 1, 128)) / 1e6)
+    show("table_miss_mhz", parameters.source["table_miss_hz"] / 1e6)
+    show("fb_count", parameters.fb_count)
+    show("fb_delay_ps", parameters.fb_delay_s * 1e12)
+    show("tap_count", parameters.tap_count)
+    show("tap_delay_ps", parameters.tap_delay_s * 1e12)
+    show("detector_offset_ps", detector["offset_ps"])
+    show("detector_hysteresis_ps", detector["hysteresis_ps"])
+
+    # ------------------------------------------------------------------------------
+    # Cold starts, nominal banks first
+    # ------------------------------------------------------------------------------
+    bound = loop.run_bound()
+    worst, where, missing = 0.0, "", []
+    for scale in BANK_SCALES:
+        cases = [(parameters.with_changes(bank_scale=scale), phase) for phase in START_PHASES]
+        results = loop.cold_starts(cases, folder / f"cold_{scale:.1f}")
+        for phase, result in zip(START_PHASES, results):
+            lock_time = result["lock_time"]
+            state = "cal_fail" if result["cal_fail"] else ("no lock" if math.isnan(lock_time) else "lock")
+            shown = f"{lock_time * 1e6:.2f} us" if math.isfinite(lock_time) else f"none in {bound * 1e6:.1f} us"
+            print(f"* bank x{scale:.1f}, start phase {phase:.3f}: {state}, lock time {shown}, "
+                  f"coarse {result['coarse']}, fine {result['fine']}")
+            if result["cal_fail"] or math.isnan(lock_time):
+                missing.append((scale, phase, state))
+            elif lock_time > worst:
+                worst, where = lock_time, f"bank x{scale:.1f}, start phase {phase:.3f}"
+        if missing:
+            break
+
+    if missing:
+        # A start without lock is beyond any lock time this run can show.
+        skipped = [f"x{scale:.1f}" for scale in BANK_SCALES[BANK_SCALES.index(missing[0][0]) + 1:]]
+        print(f"* {len(missing)} starts ended without lock (first: bank x{missing[0][0]:.1f}, "
+              f"start phase {missing[0][1]:.3f}, {missing[0][2]}); the lock time shown is the run length")
+        if skipped:
+            print(f"* banks {', '.join(skipped)} not run, because a start has already failed")
+        show("lock_time_us", bound * 1e6)
+    else:
+        print(f"* worst lock time at {where}")
+        show("lock_time_us", worst * 1e6)
+
+    # ------------------------------------------------------------------------------
+    # Low gear, nominal banks
+    # ------------------------------------------------------------------------------
+    limit_cycle, bandwidth, _ = loop.low_gear(parameters, DETECTOR_JITTER, folder / "low_gear")
+    print("* limit cycle from a noiseless low-gear run, bandwidth from the jitter transfer")
+    show("dj_pp_ps", limit_cycle * 1e12)
+    show("detector_jitter_ps", DETECTOR_JITTER * 1e12)
+    show("bandwidth_mhz", bandwidth / 1e6)
+    show("cpu_minutes", cpu_minutes(), 3)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (blocks.BlockError, harness.HarnessError, loop.LoopError, ParameterError, ValueError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

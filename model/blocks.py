@@ -1,0 +1,347 @@
+# ==============================================================================
+# blocks.py    Block simulations that give the model its parameters
+# ==============================================================================
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from measure import edges, raw
+
+from .parameters import Parameters, ParameterError, Tuning
+
+ROOT = Path(__file__).resolve().parent.parent
+RAMP_DECK = ROOT / "benches/bbpd_ramp.sp"
+
+# Trap with 50 steps a DCO cycle, as in the dco and loop benches
+MAX_STEP = 5e-12
+
+# Each table point is its own run from the DC point, so the fine bank's gate
+# bias starts settled and carries no memory of an earlier code.
+TABLE_STOP = 2.2e-9
+TABLE_WINDOW = 0.7e-9
+TANK_PRESET = "{vdda + 0.4/coil_q}", "{vdda - 0.4/coil_q}"
+
+# (coarse, fine) points: coarse bits at mid-scale fine, where the search
+# looks, fine groups at coarse 0, then band edges that check the table.
+COARSE_POINTS = [(0, 128)] + [(1 << bit, 128) for bit in range(6)]
+FINE_POINTS = [(0, 0), (0, 15), (0, 16), (0, 255)]
+CHECK_POINTS = [(63, 128), (63, 0), (63, 255), (31, 0), (31, 255)]
+TABLE_LIMIT_HZ = 20e6
+
+# divider run: release, then two fb periods
+RELEASE = 1.0e-9
+DIVIDER_STOP = 18e-9
+
+REF_JITTER = 0.5e-12
+LOGIC_DELAY = 100e-12
+DCO_START = 20e-9
+
+RAMP_FIGURES = ("flip_up_ps", "flip_down_ps", "offset_ps", "hysteresis_ps")
+FAILURE_MARKERS = ("error", "fatal")
+FAILURE_TEXT = ("simulation(s) aborted", "Timestep too small", "doAnalyses", "no such vector")
+
+
+class BlockError(RuntimeError):
+    pass
+
+
+def setting(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BlockError(f"{name} is not set; run this bench through signoff")
+    return value
+
+
+# ------------------------------------------------------------------------------
+# ngspice
+# ------------------------------------------------------------------------------
+
+def ngspice(deck, name, folder):
+    folder = Path(folder).resolve()
+    path = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    path.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    bad = [line for line in text.splitlines()
+           if line.lstrip().lower().startswith(FAILURE_MARKERS) or any(part in line for part in FAILURE_TEXT)]
+    if done.returncode != 0 or bad:
+        shown = "; ".join(bad[:3]) or f"exit code {done.returncode}"
+        raise BlockError(f"ngspice failed in {name}: {shown} (see {log})")
+    return text
+
+
+def subckt_ports(path, name):
+    text = Path(path).read_text()
+    match = re.search(rf"(?im)^\.subckt\s+{name}\s+(.*(?:\n\+.*)*)", text)
+    if not match:
+        raise BlockError(f"{path} holds no subcircuit {name}")
+    return [token for token in match.group(1).replace("\n+", " ").split() if "=" not in token]
+
+
+def fine_lines(ports):
+    """Fine line names of the DCO and the level of each for a fine code."""
+    binary = [port for port in ports if re.fullmatch(r"fl[0-3]", port)]
+    unary = [port for port in ports if re.fullmatch(r"fu([1-9]|1[0-5])", port)]
+    if len(binary) == 4 and len(unary) == 15:
+        def levels(code):
+            state = {f"fl{bit}": (code >> bit) & 1 for bit in range(4)}
+            state.update({f"fu{line}": int((code >> 4) >= line) for line in range(1, 16)})
+            return state
+        return binary + unary, levels
+    plain = [port for port in ports if re.fullmatch(r"f[0-7]", port)]
+    if len(plain) == 8:
+        return plain, lambda code: {f"f{bit}": (code >> bit) & 1 for bit in range(8)}
+    raise BlockError(f"the dco ports {' '.join(ports)} hold neither fl0..fl3 with fu1..fu15 nor f0..f7")
+
+
+# ------------------------------------------------------------------------------
+# Deck text
+# ------------------------------------------------------------------------------
+
+def includes():
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
+        "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    files = [Path(setting("SIGNOFF_HEADER")), Path(setting("SIGNOFF_NETLIST")), kit,
+             ROOT / "analog/coil.spice", ROOT / "analog/dco.spice"]
+    for path in files:
+        if not path.is_file():
+            raise BlockError(f"missing file {path}")
+    return "\n".join(f'.include "{path}"' for path in files)
+
+
+def oscillator(with_dividers):
+    """Bias, DCO and its loads as in pll_analog, with kit buffers on every control."""
+    ports = subckt_ports(ROOT / "analog/dco.spice", "dco")
+    lines, _ = fine_lines(ports)
+    controls = [f"c{bit}" for bit in range(6)] + lines + ["dco_en", "bias_en", "div_rst"]
+    nets = {"en": "dco_en", "ibias": "ibias_dco", "vss": "0"}
+    instance = " ".join(nets.get(port, port) for port in ports)
+    text = ["* supplies",
+            "vvdda  vdda  0  {vdda}",
+            "vvdd   vdd   0  {vdd}",
+            "",
+            "* controls through kit buffers"]
+    for net in controls:
+        text.append(f"vset_{net}  {net}_logic  0  dc 0")
+        text.append(f"xdrv_{net}  {net}  {net}_logic  vdd  0  sg13g2_buf_1")
+    text += ["",
+             "* bias, oscillator and divide-by-2",
+             "xbias   bias_en ibias_dco ibias_cml ibias_conv vdda vdd 0 bias_gen",
+             f"xdco    {instance} dco",
+             "xdiv2   tankp tankn divp divn ibias_cml vdd 0 cml_div2",
+             "xconv   divp divn clk2g ibias_conv vdd 0 cml_to_cmos",
+             "xw_div  divp 0 cparasitic c=5f",
+             "xw_divn divn 0 cparasitic c=5f",
+             "xw_clk  clk2g 0 cparasitic c=10f",
+             "xw_dco  ibias_dco 0 cparasitic c=10f",
+             "xw_cml  ibias_cml 0 cparasitic c=10f",
+             "xw_conv ibias_conv 0 cparasitic c=10f"]
+    if with_dividers:
+        text += ["",
+                 "* output buffer and feedback divider",
+                 "xbuf    clk2g clk_out vdd 0 clk_buffer",
+                 "cload   clk_out 0 200f",
+                 "xdiv16  clk2g div_rst fb fbb tap vdd 0 tspc_div16",
+                 "xw_fb   fb 0 cparasitic c=10f",
+                 "xw_fbb  fbb 0 cparasitic c=10f",
+                 "xw_tap  tap 0 cparasitic c=10f"]
+    text += ["", f".ic v(tankp)={TANK_PRESET[0]} v(tankn)={TANK_PRESET[1]}"]
+    return "\n".join(text), ports
+
+
+def code_levels(coarse, fine, ports, vdd):
+    _, levels = fine_lines(ports)
+    state = {f"c{bit}": (coarse >> bit) & 1 for bit in range(6)}
+    state.update(levels(fine))
+    state.update(dco_en=1, bias_en=1, div_rst=1)
+    return {net: vdd if level else 0.0 for net, level in state.items()}
+
+
+# ------------------------------------------------------------------------------
+# Tuning table
+# ------------------------------------------------------------------------------
+
+def table_deck(points, folder, vdd):
+    body, ports = oscillator(with_dividers=False)
+    control = ["set num_threads=1", "option method=trap", "set filetype=binary",
+               "save v(tankp) v(tankn)"]
+    for index, (coarse, fine) in enumerate(points):
+        if index:
+            control.append("reset")
+        for net, level in code_levels(coarse, fine, ports, vdd).items():
+            control.append(f"alter vset_{net} dc = {level:g}")
+        control += [f"tran {MAX_STEP:g} {TABLE_STOP:g} 0 {MAX_STEP:g}",
+                    f"write {folder / f'table_{index:02d}.raw'} v(tankp) v(tankn)",
+                    "destroy all"]
+    return "\n".join([f"* model bench, DCO tuning table at {len(points)} codes", includes(), body,
+                      ".control", *control, ".endc", ".end", ""])
+
+
+def tank_frequency(path, start):
+    waves = raw.read(path)
+    return edges.frequency(waves["time"], waves["v(tankp)"] - waves["v(tankn)"], 0.0, start=start)
+
+
+def measure_table(folder, vdd):
+    folder = Path(folder).resolve()
+    points = COARSE_POINTS + FINE_POINTS + CHECK_POINTS
+    ngspice(table_deck(points, folder, vdd), "table", folder)
+    measured = {}
+    for index, point in enumerate(points):
+        try:
+            measured[point] = tank_frequency(folder / f"table_{index:02d}.raw", TABLE_WINDOW)
+        except (ValueError, raw.RawError) as error:
+            raise BlockError(f"table point {point}: {error}") from None
+    return fit_table(measured)
+
+
+def fit_table(measured):
+    """Tank weights in 1/f^2 from the measured points, and the worst check miss in Hz."""
+    for point in COARSE_POINTS + FINE_POINTS:
+        if point not in measured:
+            raise ParameterError(f"the tuning table lacks coarse {point[0]}, fine {point[1]}")
+    for point, value in measured.items():
+        if not (np.isfinite(value) and 1e9 < value < 10e9):
+            raise ParameterError(f"f{point} = {value!r} Hz is not a DCO frequency")
+    inverse = {point: 1 / value ** 2 for point, value in measured.items()}
+
+    base = inverse[(0, 0)]
+    binary_total = inverse[(0, 15)] - base
+    first_unary = inverse[(0, 16)] - base
+    lower_unary = (inverse[(0, 128)] - base - first_unary) / 7
+    upper_unary = (inverse[(0, 255)] - inverse[(0, 128)] - binary_total) / 7
+    tuning = Tuning(
+        base=base,
+        coarse_weights=[inverse[(1 << bit, 128)] - inverse[(0, 128)] for bit in range(6)],
+        binary_weights=[binary_total * (1 << bit) / 15 for bit in range(4)],
+        unary_weights=[first_unary] + [lower_unary] * 7 + [upper_unary] * 7,
+    ).check()
+
+    misses = [abs(tuning.frequency(*point) - measured[point]) for point in CHECK_POINTS if point in measured]
+    worst = max(misses) if misses else float("nan")
+    return tuning, worst, measured
+
+
+# ------------------------------------------------------------------------------
+# Divider delays
+# ------------------------------------------------------------------------------
+
+def divider_deck(coarse, fine, folder, vdd):
+    body, ports = oscillator(with_dividers=True)
+    release = f"pwl(0 {vdd:g} {RELEASE:g} {vdd:g} {RELEASE + 30e-12:g} 0)"
+    control = ["set num_threads=1", "option method=trap", "set filetype=binary",
+               "save v(tankp) v(tankn) v(fb) v(tap) v(div_rst)"]
+    for net, level in code_levels(coarse, fine, ports, vdd).items():
+        if net != "div_rst":
+            control.append(f"alter vset_{net} dc = {level:g}")
+    control += [f"tran {MAX_STEP:g} {DIVIDER_STOP:g} 0 {MAX_STEP:g}",
+                f"write {folder / 'divider.raw'} v(tankp) v(tankn) v(fb) v(tap) v(div_rst)"]
+    body = body.replace("vset_div_rst  div_rst_logic  0  dc 0", f"vset_div_rst  div_rst_logic  0  {release}")
+    return "\n".join([f"* model bench, divider delays at coarse {coarse}, fine {fine}", includes(), body,
+                      ".control", *control, ".endc", ".end", ""])
+
+
+def count_and_delay(tank_rises, release, edge):
+    """Tank rises from release to the one before edge, and the time from that rise to edge."""
+    counted = tank_rises[(tank_rises > release) & (tank_rises < edge)]
+    if len(counted) == 0:
+        raise BlockError("no tank rise between the divider release and its first edge")
+    return len(counted), float(edge - counted[-1])
+
+
+def measure_dividers(coarse, fine, folder, vdd):
+    folder = Path(folder).resolve()
+    ngspice(divider_deck(coarse, fine, folder, vdd), "divider", folder)
+    try:
+        waves = raw.read(folder / "divider.raw")
+        t = waves["time"]
+        tank = edges.crossings(t, waves["v(tankp)"] - waves["v(tankn)"], 0.0, "rise")
+        release = edges.crossings(t, waves["v(div_rst)"], vdd / 2, "fall")[0]
+        fb = edges.crossings(t, waves["v(fb)"], vdd / 2, "rise")
+        tap = edges.crossings(t, waves["v(tap)"], vdd / 2, "both")
+    except (ValueError, raw.RawError) as error:
+        raise BlockError(f"divider run: {error}") from None
+    fb, tap = fb[fb > release], tap[tap > release]
+    if len(fb) < 2 or len(tap) < 4:
+        raise BlockError(f"divider run: {len(fb)} fb rises and {len(tap)} tap edges after the release")
+
+    fb_count, fb_delay = count_and_delay(tank, release, fb[0])
+    tap_count, tap_delay = count_and_delay(tank, release, tap[0])
+
+    # Later edges must follow every 32 (fb) and 8 (tap) tank cycles.
+    for name, times, step in (("fb", fb[:2], 32), ("tap", tap[:4], 8)):
+        counts = [np.count_nonzero((tank > release) & (tank < when)) for when in times]
+        if np.any(np.diff(counts) != step):
+            raise BlockError(f"divider run: {name} edges come after {counts} tank cycles, not every {step}")
+    return {"fb_count": fb_count, "fb_delay_s": fb_delay, "tap_count": tap_count, "tap_delay_s": tap_delay,
+            "release_s": float(release)}
+
+
+# ------------------------------------------------------------------------------
+# Detector
+# ------------------------------------------------------------------------------
+
+def ramp_deck_text():
+    """The hysteresis bench deck, with the corner's header and netlist after its title."""
+    if not RAMP_DECK.is_file():
+        raise BlockError(f"missing {RAMP_DECK}, the detector ramp deck")
+    title, _, rest = RAMP_DECK.read_text().partition("\n")
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
+        "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    head = [f'.include "{setting("SIGNOFF_HEADER")}"', f'.include "{setting("SIGNOFF_NETLIST")}"',
+            f'.include "{kit}"']
+    return "\n".join([title, *head, rest])
+
+
+def measure_detector(folder):
+    text = ngspice(ramp_deck_text(), "bbpd_ramp", folder)
+    figures = {}
+    for name in RAMP_FIGURES:
+        found = re.findall(rf"^\s*{name}\s*=\s*(\S+)", text, re.MULTILINE)
+        if len(found) != 1:
+            raise BlockError(f"the ramp deck printed {name} {len(found)} times, expected once")
+        try:
+            figures[name] = float(found[0])
+        except ValueError:
+            raise BlockError(f"the ramp deck printed {name} = {found[0]}, not a number") from None
+    if abs(figures["flip_up_ps"] - figures["flip_down_ps"] - figures["hysteresis_ps"]) > 0.05 or \
+            abs(0.5 * (figures["flip_up_ps"] + figures["flip_down_ps"]) - figures["offset_ps"]) > 0.05:
+        raise BlockError(f"the ramp deck's figures do not agree with each other: {figures}")
+    return figures
+
+
+# ------------------------------------------------------------------------------
+# Whole set
+# ------------------------------------------------------------------------------
+
+def measure(folder, target=4.0e9):
+    """Every model parameter from block runs at the corner in SIGNOFF_HEADER."""
+    folder = Path(folder)
+    vdd = float(setting("SIGNOFF_VDD"))
+    tuning, table_miss, measured = measure_table(folder, vdd)
+    coarse = tuning.nearest_coarse(target)
+    dividers = measure_dividers(coarse, 128, folder, vdd)
+    detector = measure_detector(folder)
+
+    # Hysteresis below zero means the flips crossed, which the model reads as none.
+    parameters = Parameters(
+        tuning=tuning,
+        fb_count=dividers["fb_count"], fb_delay_s=dividers["fb_delay_s"],
+        tap_count=dividers["tap_count"], tap_delay_s=dividers["tap_delay_s"],
+        offset_s=detector["offset_ps"] * 1e-12,
+        hysteresis_s=max(detector["hysteresis_ps"], 0.0) * 1e-12,
+        metastable_s=0.0,
+        ref_jitter_s=REF_JITTER,
+        logic_delay_s=LOGIC_DELAY,
+        dco_start_s=DCO_START,
+        source={"corner": setting("SIGNOFF_CORNER"), "table_miss_hz": table_miss,
+                "measured": {f"{c},{f}": value for (c, f), value in measured.items()},
+                "detector": detector},
+    ).check()
+    return parameters

@@ -1,0 +1,230 @@
+# ==============================================================================
+# plant.py    DCO, dividers and detector, edge by edge
+# ==============================================================================
+
+import math
+
+import numpy as np
+from numba import njit
+
+from .parameters import T_REF, TANK_PER_FB, TANK_PER_TAP_EDGE
+
+# ------------------------------------------------------------------------------
+# DCO
+# ------------------------------------------------------------------------------
+
+
+@njit(cache=False)
+def tank_frequency(coarse, fine_bin, unary_mask, base, coarse_w, binary_w, unary_w):
+    """f = 1 / sqrt(base + sum of the weights of the lines that are high)."""
+    inverse_square = base
+    for bit in range(6):
+        if (coarse >> bit) & 1:
+            inverse_square += coarse_w[bit]
+    for bit in range(4):
+        if (fine_bin >> bit) & 1:
+            inverse_square += binary_w[bit]
+    for line in range(15):
+        if (unary_mask >> line) & 1:
+            inverse_square += unary_w[line]
+    return 1.0 / math.sqrt(inverse_square)
+
+
+def unary_mask_of(fine):
+    """Thermometer lines fu1..fu15 (bit k-1 for fu k) of a fine code 0..255."""
+    return (1 << (fine >> 4)) - 1
+
+
+# ------------------------------------------------------------------------------
+# Phase over one reference cycle
+# ------------------------------------------------------------------------------
+
+
+@njit(cache=False)
+def crossing_time(target, phase_start, t_start, t_switch, phase_switch, f_old, f_new):
+    """Time at which the tank phase (in cycles) reaches target."""
+    if target <= phase_switch:
+        return t_start + (target - phase_start) / f_old
+    return t_switch + (target - phase_switch) / f_new
+
+
+@njit(cache=False)
+def cycle_crossings(phase_start, t_start, t_end, t_switch, f_old, f_new, target, step, out):
+    """Fill out with the times at which the phase passes target, target + step, ...
+
+    The tank runs at f_old until t_switch and at f_new after it. Returns the
+    number of crossings before t_end, the next target and the phase at t_end.
+    """
+    if t_switch < t_start:
+        t_switch = t_start
+    if t_switch > t_end:
+        t_switch = t_end
+    phase_switch = phase_start + f_old * (t_switch - t_start)
+    phase_end = phase_switch + f_new * (t_end - t_switch)
+    count = 0
+    while target < phase_end and count < out.shape[0]:
+        out[count] = crossing_time(target, phase_start, t_start, t_switch, phase_switch, f_old, f_new)
+        target += step
+        count += 1
+    return count, target, phase_end
+
+
+# ------------------------------------------------------------------------------
+# Detector
+# ------------------------------------------------------------------------------
+
+
+@njit(cache=False)
+def decide(error, last_early, offset, hysteresis, metastable, coin):
+    """Early (fb ahead of ref) for a skew error = fb - ref.
+
+    The balance point sits half the hysteresis above the offset after an early
+    decision and half below after a late one. Inside the metastable band the
+    decision follows the coin, a uniform number in 0..1.
+    """
+    threshold = offset + (0.5 * hysteresis if last_early else -0.5 * hysteresis)
+    if abs(error - threshold) < 0.5 * metastable:
+        return coin < 0.5
+    return error < threshold
+
+
+# ------------------------------------------------------------------------------
+# Plant state
+# ------------------------------------------------------------------------------
+
+class Plant:
+    """DCO phase, divider state and the edges it has produced but not yet given out."""
+
+    def __init__(self, parameters, start_phase=0.0, seed=1, modulation=()):
+        self.parameters = parameters
+        self.modulation = [tuple(tone) for tone in modulation]
+        base, coarse_w, binary_w, unary_w = parameters.tuning.arrays()
+        self.weights = (base, coarse_w, binary_w, unary_w)
+        self.random = np.random.default_rng(seed)
+        self.running = False
+        self.enable_time = None
+        self.start_phase = start_phase
+        self.held = True
+        self.phase = 0.0
+        self.frequency = 0.0
+        self.fb_target = math.inf
+        self.tap_target = math.inf
+        self.fb_edges = []
+        self.tap_edges = []
+        self.last_early = False
+        self.jitter = 0.0
+        self.phase_time = 0.0
+        self.buffer = np.zeros(64)
+
+    def frequency_of(self, coarse, fine_bin, unary_mask):
+        return tank_frequency(coarse, fine_bin, unary_mask, *self.weights)
+
+    def preset(self, time, codes, fb_edge):
+        """Running tank and dividers with the next fb rise at fb_edge (warm start)."""
+        p = self.parameters
+        self.running = True
+        self.held = False
+        self.frequency = self.frequency_of(*codes)
+        self.phase = 0.0
+        self.phase_time = time
+        self.fb_target = self.frequency * (fb_edge - p.fb_delay_s - time)
+        if self.fb_target < 0:
+            self.fb_edges.append(fb_edge)
+            self.fb_target += TANK_PER_FB
+
+        # tap edges keep the divider's own relation to fb
+        offset = (p.tap_count - p.fb_count) % TANK_PER_TAP_EDGE
+        target = self.fb_target + offset - TANK_PER_FB
+        while target < 0:
+            edge = time + target / self.frequency + p.tap_delay_s
+            if edge >= time:
+                self.tap_edges.append(edge)
+            target += TANK_PER_TAP_EDGE
+        self.tap_target = target
+
+    def advance(self, t_start, codes, dco_en, div_rst):
+        """Run one reference cycle from t_start with the logic's new outputs."""
+        p = self.parameters
+        t_end = t_start + T_REF
+        t_switch = t_start + p.logic_delay_s
+
+        # enable and start
+        if dco_en and self.enable_time is None:
+            self.enable_time = t_switch + p.dco_start_s + self.start_phase * T_REF
+        if not dco_en:
+            self.enable_time = None
+            self.running = False
+        f_new = self.frequency_of(*codes)
+        if not self.running:
+            if self.enable_time is not None and self.enable_time < t_end:
+                self.running = True
+                self.phase = 0.0
+                self.phase_time = self.enable_time
+                self.frequency = f_new
+            else:
+                self.held = bool(div_rst)
+                return
+        start = max(t_start, self.phase_time)
+        f_old = self.frequency
+
+        # divider reset, released with the new outputs
+        if div_rst:
+            self.held = True
+            self.fb_target = math.inf
+            self.tap_target = math.inf
+            self.fb_edges = [edge for edge in self.fb_edges if edge < t_switch]
+            self.tap_edges = [edge for edge in self.tap_edges if edge < t_switch]
+        elif self.held:
+            self.held = False
+            release = max(t_switch, start)
+            phase_release = self.phase + f_old * (release - start)
+            self.fb_target = math.floor(phase_release) + p.fb_count
+            self.tap_target = math.floor(phase_release) + p.tap_count
+
+        # fb and tap crossings this cycle
+        phase = self.phase
+        if math.isfinite(self.fb_target):
+            count, self.fb_target, _ = cycle_crossings(phase, start, t_end, t_switch, f_old, f_new,
+                                                       self.fb_target, float(TANK_PER_FB), self.buffer)
+            self.fb_edges += [float(edge) + p.fb_delay_s for edge in self.buffer[:count]]
+        if math.isfinite(self.tap_target):
+            count, self.tap_target, _ = cycle_crossings(phase, start, t_end, t_switch, f_old, f_new,
+                                                        self.tap_target, float(TANK_PER_TAP_EDGE),
+                                                        self.buffer)
+            self.tap_edges += [float(edge) + p.tap_delay_s for edge in self.buffer[:count]]
+
+        # Phase is kept relative to the next targets so it never grows large.
+        switch = min(max(t_switch, start), t_end)
+        phase_end = phase + f_old * (switch - start) + f_new * (t_end - switch)
+        shift = math.floor(phase_end)
+        self.phase = phase_end - shift
+        self.fb_target -= shift
+        self.tap_target -= shift
+        self.phase_time = t_end
+        self.frequency = f_new
+
+    def take_taps(self, t_end):
+        """Tap edges before t_end, removed from the queue."""
+        due = [edge for edge in self.tap_edges if edge < t_end]
+        self.tap_edges = [edge for edge in self.tap_edges if edge >= t_end]
+        return due
+
+    def detect(self, t_ref):
+        """Detector decision at the ref edge t_ref and the skew it saw (nan without fb)."""
+        p = self.parameters
+        self.jitter = p.ref_jitter_s * self.random.standard_normal()
+        for frequency, amplitude, phase in self.modulation:
+            self.jitter += amplitude * math.sin(2 * math.pi * frequency * t_ref + phase)
+        coin = self.random.random()
+        ref = t_ref + self.jitter
+        self.fb_edges = [edge for edge in self.fb_edges if edge > t_ref - T_REF]
+        near = [edge for edge in self.fb_edges if abs(edge - t_ref) <= 0.5 * T_REF]
+        if not near:
+            # fb held low reads as fb late
+            self.last_early = False
+            return False, math.nan
+        edge = min(near, key=lambda value: abs(value - t_ref))
+        error = edge - ref
+        early = bool(decide(error, self.last_early, p.offset_s, p.hysteresis_s, p.metastable_s, coin))
+        self.last_early = early
+        return early, edge - t_ref

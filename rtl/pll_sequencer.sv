@@ -68,8 +68,8 @@ module pll_sequencer (
     localparam logic [6:0] DCO_CYCLES      = 7'd32;
     localparam logic [6:0] ALIGN_CYCLES    = 7'd2;
     localparam logic [6:0] HOP_CYCLES      = 7'd64;
-    localparam logic [5:0] MIDDLE_SHORTEST = 6'd16;
-    localparam logic [5:0] MIDDLE_LONGEST  = 6'd32;
+    localparam logic [6:0] MIDDLE_SHORTEST = 7'd32;
+    localparam logic [6:0] MIDDLE_LONGEST  = 7'd64;
     localparam logic [3:0] RUN_LIMIT       = 4'd8;
     localparam logic [15:0] MOVE_LIMIT     = 16'h0200;
 
@@ -94,38 +94,8 @@ module pll_sequencer (
     end
 
     // ==========================================================================
-    // High-gear shift test
+    // Applied-code mean
     // ==========================================================================
-
-    logic [7:0]  window;
-    logic [7:0]  window_count;
-    logic [7:0]  window_next;
-    logic [7:0]  window_early;
-    logic [7:0]  window_early_next;
-    logic [3:0]  run;
-    logic [3:0]  run_next;
-    logic        long_run;
-    logic        last_early;
-    logic [15:0] window_start;
-    logic [15:0] movement;
-    logic        window_full;
-    logic        balanced;
-    logic        shift;
-
-    assign window            = (shift_window < 8'd16) ? 8'd16 : shift_window;
-    assign window_next       = window_count + 8'd1;
-    assign window_early_next = window_early + {7'd0, early};
-    assign run_next          = (run != 4'd0 && early == last_early) ?
-                               ((run == 4'd15) ? 4'd15 : run + 4'd1) : 4'd1;
-    assign movement          = (integrator > window_start) ? integrator - window_start
-                                                           : window_start - integrator;
-
-    // Greater-or-equal, so a window written below the count ends at once
-    assign window_full = take && (state == HIGH) && (window_next >= window);
-    assign balanced    = ({window_early_next, 2'b00} >= {2'b00, window_next})
-                      && ({window_early_next, 2'b00} <= {1'b0, window_next, 1'b0} + {2'b00, window_next});
-    assign shift       = window_full && balanced && !long_run && (run_next <= RUN_LIMIT)
-                      && (movement < MOVE_LIMIT);
 
     // Mean applied code of the last whole 16-decision block
     logic [3:0]  block_count;
@@ -140,15 +110,87 @@ module pll_sequencer (
                          block_valid            ? block_mean        : integrator;
 
     // ==========================================================================
+    // High-gear shift test
+    // ==========================================================================
+
+    logic [7:0]  window;
+    logic [7:0]  window_count;
+    logic [7:0]  window_next;
+    logic [7:0]  window_early;
+    logic [7:0]  window_early_next;
+    logic [3:0]  run;
+    logic [3:0]  run_next;
+    logic        long_run;
+    logic        last_early;
+    logic [15:0] window_start;
+    logic        start_valid;
+    logic [15:0] movement;
+    logic        window_full;
+    logic        balanced;
+    logic        window_pass;
+    logic        flip;
+    logic        ready;
+    logic        shift;
+
+    assign window            = (shift_window < 8'd16) ? 8'd16 : shift_window;
+    assign window_next       = window_count + 8'd1;
+    assign window_early_next = window_early + {7'd0, early};
+    assign run_next          = (run != 4'd0 && early == last_early) ?
+                               ((run == 4'd15) ? 4'd15 : run + 4'd1) : 4'd1;
+    // Movement is taken between 16-decision means of the applied code, which
+    // the high-gear limit cycle (4 codes of integrator swing) leaves alone.
+    assign movement          = (shift_value > window_start) ? shift_value - window_start
+                                                            : window_start - shift_value;
+
+    // Greater-or-equal, so a window written below the count ends at once
+    assign window_full = take && (state == HIGH) && (window_next >= window);
+    assign balanced    = ({window_early_next, 2'b00} >= {2'b00, window_next})
+                      && ({window_early_next, 2'b00} <= {1'b0, window_next, 1'b0} + {2'b00, window_next});
+    assign flip        = (run != 4'd0) && (early != last_early);
+    assign window_pass = window_full && balanced && !long_run && (run_next <= RUN_LIMIT)
+                      && start_valid && (movement < MOVE_LIMIT);
+
+    // Integrator centre of the last limit cycle
+    // A change of decision finds the integrator at a peak or a trough. Their
+    // mean is the static code within ki/2, where a mean of the applied code
+    // over a part cycle can be a whole code off.
+    logic [15:0] peak;
+    logic [15:0] trough;
+    logic        peak_valid;
+    logic        trough_valid;
+    logic        centre_valid;
+    logic [16:0] centre_sum;
+    logic [15:0] centre;
+
+    assign centre_valid = last_early ? trough_valid : peak_valid;
+    assign centre_sum   = {1'b0, integrator} + {1'b0, last_early ? trough : peak};
+    assign centre       = 16'(centre_sum >> 1);
+
+    // A gear change comes half a run after a change of decision. The logic
+    // sees the change two cycles after the phase crossed the balance point,
+    // when the phase is at its far end, and it is back at the balance point
+    // half a run later. Middle gear cannot pull a 14 ps phase error in
+    // without moving the integrator off the static code.
+    logic [6:0]  middle_count;
+    logic        pending;
+    logic [2:0]  countdown;
+    logic        arm;
+    logic        change;
+    logic [15:0] centre_hold;
+
+    assign arm    = take && flip && centre_valid && !pending
+                 && (((state == HIGH) && (window_pass || ready))
+                     || ((state == MIDDLE) && (middle_count + 7'd1 >= MIDDLE_SHORTEST)));
+    assign change = take && pending && (countdown <= 3'd1);
+    assign shift  = (state == HIGH) && change;
+
+    // ==========================================================================
     // Middle gear and band hop
     // ==========================================================================
 
-    logic [5:0] middle_count;
     logic       middle_done;
 
-    assign middle_done = take && (state == MIDDLE)
-                      && ((middle_count + 6'd1 >= MIDDLE_LONGEST)
-                          || (middle_count + 6'd1 >= MIDDLE_SHORTEST && early != last_early));
+    assign middle_done = take && (state == MIDDLE) && (change || middle_count + 7'd1 >= MIDDLE_LONGEST);
 
     logic        hop_down;
     logic        hop_up;
@@ -188,9 +230,9 @@ module pll_sequencer (
         end else if (state == SEARCH && search_done) begin
             filter_load       = 1'b1;
             filter_load_value = search_fine;
-        end else if (shift) begin
+        end else if (shift || middle_done) begin
             filter_load       = 1'b1;
-            filter_load_value = shift_value;
+            filter_load_value = change ? centre_hold : integrator;
         end else if (hop_down) begin
             filter_load       = 1'b1;
             filter_load_value = raised[16] ? 16'hFFFF : raised[15:0];
@@ -320,49 +362,103 @@ module pll_sequencer (
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
+            run          <= 4'd0;
+            last_early   <= 1'b0;
+        end else if (take) begin
+            run          <= run_next;
+            last_early   <= early;
+        end else begin
+            run          <= 4'd0;
+        end
+    end
+
+    // Gear change half a run after its arming
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            pending     <= 1'b0;
+            countdown   <= 3'd0;
+            centre_hold <= 16'h8000;
+        end else if (!take || (state != HIGH && state != MIDDLE) || shift || middle_done) begin
+            pending     <= 1'b0;
+        end else if (arm) begin
+            pending     <= 1'b1;
+            countdown   <= run[3:1];
+            centre_hold <= centre;
+        end else if (pending) begin
+            countdown   <= countdown - 3'd1;
+        end
+    end
+
+    // Peaks and troughs within one gear
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            peak         <= 16'h8000;
+            trough       <= 16'h8000;
+            peak_valid   <= 1'b0;
+            trough_valid <= 1'b0;
+        end else if (!take || (state != HIGH && state != MIDDLE) || shift || middle_done) begin
+            peak_valid   <= 1'b0;
+            trough_valid <= 1'b0;
+        end else if (flip && last_early) begin
+            peak         <= integrator;
+            peak_valid   <= 1'b1;
+        end else if (flip) begin
+            trough       <= integrator;
+            trough_valid <= 1'b1;
+        end
+    end
+
+    // High-gear window, from the first whole block in it
+    logic block_end;
+
+    assign block_end = (block_count == 4'd15);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
             window_count <= 8'd0;
             window_early <= 8'd0;
             window_start <= 16'h8000;
-            run          <= 4'd0;
+            start_valid  <= 1'b0;
             long_run     <= 1'b0;
-            last_early   <= 1'b0;
+            ready        <= 1'b0;
+        end else if (!take || state != HIGH || shift) begin
+            window_count <= 8'd0;
+            window_early <= 8'd0;
+            start_valid  <= 1'b0;
+            long_run     <= 1'b0;
+            ready        <= 1'b0;
+        end else if (window_full) begin
+            window_count <= 8'd0;
+            window_early <= 8'd0;
+            start_valid  <= 1'b0;
+            long_run     <= 1'b0;
+            ready        <= ready || window_pass;
+        end else begin
+            window_count <= window_next;
+            window_early <= window_early_next;
+            long_run     <= long_run || (run_next > RUN_LIMIT);
+            if (block_end && !start_valid) begin
+                window_start <= shift_value;
+                start_valid  <= 1'b1;
+            end
+        end
+    end
+
+    // Applied-code blocks in high and middle gear, and the middle-gear count
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
             block_count  <= 4'd0;
             block_sum    <= 20'd0;
             block_mean   <= 16'h8000;
             block_valid  <= 1'b0;
-            middle_count <= 6'd0;
-        end else if (!take || state != HIGH) begin
-            window_count <= 8'd0;
-            window_early <= 8'd0;
-            window_start <= integrator;
-            long_run     <= 1'b0;
+            middle_count <= 7'd0;
+        end else if (!take || (state != HIGH && state != MIDDLE) || shift || middle_done) begin
             block_count  <= 4'd0;
             block_sum    <= 20'd0;
             block_valid  <= 1'b0;
-            if (take) begin
-                run        <= run_next;
-                last_early <= early;
-            end else begin
-                run        <= 4'd0;
-            end
-            middle_count <= (take && state == MIDDLE) ? middle_count + 6'd1 : 6'd0;
+            middle_count <= 7'd0;
         end else begin
-            run          <= run_next;
-            last_early   <= early;
-            middle_count <= 6'd0;
-
-            if (window_full) begin
-                window_count <= 8'd0;
-                window_early <= 8'd0;
-                window_start <= integrator;
-                long_run     <= 1'b0;
-            end else begin
-                window_count <= window_next;
-                window_early <= window_early_next;
-                long_run     <= long_run || (run_next > RUN_LIMIT);
-            end
-
-            block_count <= block_count + 4'd1;
+            block_count  <= block_count + 4'd1;
             if (block_count == 4'd15) begin
                 block_sum   <= 20'd0;
                 block_mean  <= block_total[19:4];
@@ -370,6 +466,8 @@ module pll_sequencer (
             end else begin
                 block_sum   <= block_total;
             end
+            if (state == MIDDLE)
+                middle_count <= middle_count + 7'd1;
         end
     end
 

@@ -218,32 +218,6 @@ module rtl_tb;
         @(negedge clk);
     endtask
 
-    // Applied code of a high-gear decision, and the mean of the last 16
-    integer      model_integrator;
-    integer      model_applied [0:15];
-    integer      model_count;
-
-    task automatic model_clear(input integer start);
-        model_integrator = start;
-        model_count      = 0;
-    endtask
-
-    task automatic model_decide(input logic decision);
-        integer value;
-        model_integrator = model_integrator + (decision ? 256 : -256);
-        value            = model_integrator + (decision ? 4096 : -4096);
-        model_applied[model_count % 16] = value;
-        model_count      = model_count + 1;
-    endtask
-
-    function automatic integer model_mean();
-        integer total;
-        total = 0;
-        for (int i = 0; i < 16; i++)
-            total = total + model_applied[i];
-        return total / 16;
-    endfunction
-
     // ==========================================================================
     // Cases
     // ==========================================================================
@@ -255,7 +229,6 @@ module rtl_tb;
     integer      count_other;
     integer      shift_cycle;
     integer      low_cycle;
-    integer      expected_mean;
     logic [15:0] value;
     logic [15:0] expected [0:15];
     logic        group_ok;
@@ -454,23 +427,20 @@ module rtl_tb;
         check(bias_en && !dco_en && div_rst && dut.state == 4'd1, "warm start, zero band step starts the bias settle");
         reg_write(4'h0, 16'h0000);
 
-        // Gear shift on runs of 8, integrator moved under 2 codes
+        // Gear shift on runs of 8, half a run after the first change of
+        // decision that follows a passing window, to the limit-cycle centre
         ctrl_reset();
         warm_start(6'd32, 16'h8000, 2'd1, 8'd64);
         decide(1'b0);
-        model_clear(32768);
         shift_cycle = -1;
         for (i = 0; i < 200 && shift_cycle < 0; i = i + 1) begin
-            model_decide((i % 16) < 8);
-            if (i == 63)
-                expected_mean = model_mean();
             decide((i % 16) < 8);
             if (dut.gear != 2'd1)
                 shift_cycle = i;
         end
-        check(shift_cycle == 63, "gear shift, runs of 8 shift at decision 64");
+        check(shift_cycle == 68, "gear shift, runs of 8 shift 4 decisions after decision 64");
         check(dut.gear == 2'd2, "gear shift, middle gear after high gear");
-        check(dut.integrator == expected_mean[15:0], "gear shift, integrator loaded with the last-16 applied mean");
+        check(dut.integrator == 16'h8400, "gear shift, integrator loaded with the peak and trough mean");
 
         // No shift with a run of 9
         ctrl_reset();
@@ -521,14 +491,14 @@ module rtl_tb;
         end
         check(shift_cycle >= 0 && shift_cycle <= 1, "gear shift, WINDOW written below the count shifts at once");
 
-        // Middle gear lasts 16 to 32 decisions
+        // Middle gear lasts 32 to 64 decisions
         low_cycle = -1;
-        for (i = 0; i < 40 && low_cycle < 0; i = i + 1) begin
+        for (i = 0; i < 80 && low_cycle < 0; i = i + 1) begin
             decide((i % 8) < 4);
             if (dut.gear == 2'd3)
                 low_cycle = i;
         end
-        check(low_cycle >= 15 && low_cycle <= 31, "middle gear, low gear after 16 to 32 decisions");
+        check(low_cycle >= 31 && low_cycle <= 63, "middle gear, low gear after 32 to 64 decisions");
 
         // Tap counter
         ctrl_reset();
@@ -571,7 +541,7 @@ module rtl_tb;
         $display("closed loop: middle gear at cycle %0d, low gear at %0d from %0.3f, worst error over last 32 cycles %0.2f ps",
                  shift_cycle, low_cycle, low_start, worst_ps);
         check(shift_cycle > 0 && shift_cycle < 200, "closed loop, shift to middle gear within 200 cycles");
-        check(low_cycle > shift_cycle && low_cycle <= shift_cycle + 33, "closed loop, low gear 16 to 32 cycles later");
+        check(low_cycle > shift_cycle + 31 && low_cycle <= shift_cycle + 65, "closed loop, low gear 32 to 64 cycles later");
         check(low_start - lock_code <= 0.25 && lock_code - low_start <= 0.25, "closed loop, low gear starts within 0.25 code");
         check(worst_ps < 5.0, "closed loop, error within 5 ps over the last 32 cycles");
 

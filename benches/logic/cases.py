@@ -1,0 +1,647 @@
+# ==============================================================================
+# cases.py    Logic bench cases around the loop model
+# ==============================================================================
+
+import json
+import math
+import os
+import sys
+import traceback
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from model.parameters import T_REF, Parameters  # noqa: E402
+from model.plant import Plant  # noqa: E402
+
+# ------------------------------------------------------------------------------
+# Register map and codes
+# ------------------------------------------------------------------------------
+
+ADDR_CTRL        = 0x0
+ADDR_COARSE      = 0x1
+ADDR_INTEGRATOR  = 0x2
+ADDR_GEAR        = 0x3
+ADDR_WINDOW      = 0x8
+ADDR_BAND_STEP   = 0xB
+ADDR_MANUAL      = 0xC
+ADDR_STATUS      = 0xE
+ADDR_LIVE        = 0xF
+
+# Reset value and writable bits of each address
+REGISTERS = {
+    0x0: ("CTRL",        0x0000, 0x0003),
+    0x1: ("COARSE",      0x0020, 0x003F),
+    0x2: ("INTEGRATOR",  0x8000, 0xFFFF),
+    0x3: ("GEAR",        0x0001, 0x0003),
+    0x4: ("KP_HIGH",     0x1000, 0xFFFF),
+    0x5: ("KI_HIGH",     0x0100, 0xFFFF),
+    0x6: ("KP_LOW",      0x0028, 0xFFFF),
+    0x7: ("KI_LOW",      0x0004, 0xFFFF),
+    0x8: ("WINDOW",      0x0040, 0x00FF),
+    0x9: ("KP_MIDDLE",   0x0200, 0xFFFF),
+    0xA: ("KI_MIDDLE",   0x0020, 0xFFFF),
+    0xB: ("BAND_STEP",   0x0000, 0xFFFF),
+    0xC: ("MANUAL",      0x8020, 0xFFFF),
+    0xD: ("LOCK_WINDOW", 0x0100, 0x03FF),
+    0xE: ("STATUS",      0x2000, 0x0000),
+    0xF: ("LIVE",        0x8000, 0x0000),
+}
+
+GEAR_HIGH   = 1
+GEAR_MIDDLE = 2
+GEAR_LOW    = 3
+
+STATE_BIAS   = 1
+STATE_SEARCH = 3
+STATE_ALIGN  = 4
+STATE_FAIL   = 9
+
+F_TARGET     = 4.0e9
+LOCK_LIMIT   = 3750      # 30 us of reference cycles
+SLIP_JUMP    = 0.5 * T_REF
+NEAR_TAP     = 3e-12
+
+
+class CaseError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Static codes of a parameter set
+# ------------------------------------------------------------------------------
+
+def coarse_terms(parameters, coarse):
+    _, coarse_weights, _, _ = parameters.tuning.arrays()
+    return sum(coarse_weights[bit] for bit in range(6) if (coarse >> bit) & 1)
+
+
+def static_fine(parameters, coarse, target=F_TARGET):
+    """Fractional fine code that holds the target, with linear fine weights."""
+    base, _, binary_weights, _ = parameters.tuning.arrays()
+    return (1 / target ** 2 - base - coarse_terms(parameters, coarse)) / binary_weights[0]
+
+
+def centred_coarse(parameters, fine=128.0):
+    return min(range(64), key=lambda code: abs(static_fine(parameters, code) - fine))
+
+
+def with_static(parameters, coarse, fine):
+    """The parameter set with its fixed tank moved so that fine holds 4.0 GHz at coarse."""
+    data = parameters.to_dict()
+    _, _, binary_weights, _ = parameters.tuning.arrays()
+    data["tuning"]["base"] = 1 / F_TARGET ** 2 - coarse_terms(parameters, coarse) - fine * binary_weights[0]
+    return Parameters.from_dict(data)
+
+
+def fine_weight(parameters):
+    return parameters.tuning.arrays()[2][0]
+
+
+# ------------------------------------------------------------------------------
+# Loop around the RTL
+# ------------------------------------------------------------------------------
+
+class Loop:
+    """pll_ctrl on a ref_clk that the bench drives, with the plant closing the loop."""
+
+    def __init__(self, dut, parameters, start_phase=0.0, seed=1):
+        self.dut = dut
+        self.parameters = parameters
+        self.plant = Plant(parameters, start_phase, seed)
+        self.active = False
+        self.origin = 0
+        self.cycle = 0
+        self.operations = []
+        self.read_value = None
+        self.force_early = None
+        self.hooks = []
+        self.tap_level = 0
+        self.near_taps = 0
+        self.slips = 0
+        self.last_skew = math.nan
+        self.outputs = {}
+        self.history = []
+
+    # Time
+    async def until(self, time_s):
+        from cocotb.triggers import Timer
+        from cocotb.utils import get_sim_time
+
+        target = self.origin + int(round(time_s * 1e12))
+        now = get_sim_time(unit="ps")
+        if target > now:
+            await Timer(target - now, unit="ps")
+
+    # Signals
+    def value(self, handle, name):
+        value = handle.value
+        if not value.is_resolvable:
+            raise CaseError(f"{name} holds X or Z at cycle {self.cycle}: {value}")
+        return int(value)
+
+    def read_outputs(self):
+        dut = self.dut
+        outputs = {name: self.value(getattr(dut, name), name)
+                   for name in ("coarse", "fine_bin", "fine_unary", "dco_en", "bias_en",
+                                "div_rst", "lock", "cal_fail")}
+        outputs["gear"] = self.value(dut.gear, "gear")
+        outputs["state"] = self.value(dut.state, "state")
+        outputs["integrator"] = self.value(dut.integrator, "integrator")
+        outputs["fine"] = outputs["fine_bin"] + 16 * bin(outputs["fine_unary"]).count("1")
+        return outputs
+
+    async def start(self):
+        """Hold reset for two cycles, then give the synchroniser three."""
+        from cocotb.triggers import Timer
+        from cocotb.utils import get_sim_time
+
+        dut = self.dut
+        dut.rst_n.value = 0
+        dut.ref_clk.value = 0
+        dut.cfg_sel.value = 0
+        dut.cfg_write.value = 0
+        dut.cfg_addr.value = 0
+        dut.cfg_wdata.value = 0
+        dut.early.value = 0
+        dut.tap.value = 0
+        await Timer(1000, unit="ps")
+        self.origin = get_sim_time(unit="ps") + 1000
+        for _ in range(2):
+            await self.step()
+        dut.rst_n.value = 1
+        for _ in range(3):
+            await self.step()
+
+    # One reference cycle
+    async def step(self):
+        from cocotb.triggers import Timer
+
+        dut = self.dut
+        edge = self.cycle * T_REF
+        await self.until(edge)
+        dut.ref_clk.value = 1
+        await Timer(1, unit="ps")
+        outputs = self.read_outputs()
+        self.outputs = outputs
+
+        skew = math.nan
+        early = False
+        if self.active:
+            for hook in self.hooks:
+                hook(self)
+            codes = (outputs["coarse"], outputs["fine_bin"], outputs["fine_unary"])
+            self.plant.advance(edge, codes, outputs["dco_en"], outputs["div_rst"])
+            early, skew = self.plant.detect(edge)
+            if math.isfinite(skew) and math.isfinite(self.last_skew) \
+                    and abs(skew - self.last_skew) > SLIP_JUMP:
+                self.slips += 1
+            self.last_skew = skew
+        self.history.append((self.cycle, outputs["gear"], outputs["lock"], outputs["cal_fail"],
+                             outputs["coarse"], outputs["fine"], outputs["integrator"], skew))
+
+        events = [(edge + 0.5 * T_REF, 1, "fall")]
+        if self.active:
+            events += [(when, 0, "tap") for when in self.plant.take_taps(edge + T_REF)]
+        for when, _, kind in sorted(events):
+            await self.until(when)
+            if kind == "tap":
+                self.tap_level ^= 1
+                dut.tap.value = self.tap_level
+                offset = when - round(when / T_REF) * T_REF
+                if abs(offset) < NEAR_TAP:
+                    self.near_taps += 1
+            else:
+                await self.fall(early)
+        self.cycle += 1
+        return outputs
+
+    async def fall(self, early):
+        from cocotb.triggers import Timer
+        from cocotb.types import Logic
+
+        dut = self.dut
+        dut.ref_clk.value = 0
+        if self.force_early is not None:
+            dut.early.value = Logic(self.force_early)
+            self.force_early = None
+        else:
+            dut.early.value = int(early)
+        if self.operations:
+            kind, address, data = self.operations.pop(0)
+            dut.cfg_sel.value = 1
+            dut.cfg_write.value = int(kind == "write")
+            dut.cfg_addr.value = address
+            dut.cfg_wdata.value = data
+            if kind == "read":
+                await Timer(1, unit="ps")
+                self.read_value = self.value(dut.cfg_rdata, "cfg_rdata")
+        else:
+            dut.cfg_sel.value = 0
+            dut.cfg_write.value = 0
+
+    # Register port
+    async def write(self, address, data):
+        self.operations.append(("write", address, data))
+        while self.operations:
+            await self.step()
+
+    async def read(self, address):
+        self.read_value = None
+        self.operations.append(("read", address, 0))
+        while self.operations:
+            await self.step()
+        return self.read_value
+
+    # Starts
+    async def cold_start(self):
+        await self.start()
+        self.active = True
+        await self.write(ADDR_CTRL, 0x0001)
+
+    async def warm_start(self, coarse, integrator, gear=GEAR_HIGH, error_s=50e-12, window=64,
+                         band_step=64.0):
+        """Presets, then enable with warm start, with the plant started at the preset phase."""
+        await self.start()
+        for address, data in ((ADDR_COARSE, coarse), (ADDR_INTEGRATOR, int(round(integrator * 256))),
+                              (ADDR_GEAR, gear), (ADDR_WINDOW, window),
+                              (ADDR_BAND_STEP, int(round(band_step * 256)))):
+            await self.write(address, data)
+        await self.write(ADDR_CTRL, 0x0003)
+        await self.step()
+        outputs = self.outputs
+        edge = self.cycle * T_REF
+        codes = (outputs["coarse"], outputs["fine_bin"], outputs["fine_unary"])
+        self.plant.preset(edge, codes, edge + error_s)
+        self.active = True
+
+    async def run(self, cycles, stop=None):
+        """Up to cycles more cycles, or until stop(outputs) holds; returns the stopping cycle."""
+        for _ in range(cycles):
+            outputs = await self.step()
+            if stop is not None and stop(outputs):
+                return self.cycle - 1
+        return None
+
+    # Trace
+    def since(self, cycle):
+        return [row for row in self.history if row[0] >= cycle]
+
+
+# ------------------------------------------------------------------------------
+# Cases
+# ------------------------------------------------------------------------------
+
+async def lock_and_hold(loop, limit, hold):
+    """Cycle of the first lock within limit cycles, and whether lock then held for hold cycles."""
+    locked = await loop.run(limit, lambda outputs: outputs["lock"] == 1)
+    if locked is None:
+        return None, False
+    held = await loop.run(hold, lambda outputs: outputs["lock"] == 0)
+    return locked, held is None
+
+
+async def case_cold_start(dut, parameters):
+    loop = Loop(dut, parameters)
+    await loop.cold_start()
+    release = 2
+    locked, held = await lock_and_hold(loop, LOCK_LIMIT, 256)
+    failed = any(row[3] for row in loop.history)
+    if locked is None:
+        return False, f"no lock in {LOCK_LIMIT} cycles, cal_fail {int(failed)}"
+    time_us = (locked - release) * T_REF * 1e6
+    return (held and not failed and locked - release <= LOCK_LIMIT,
+            f"lock at {time_us:.2f} us from reset, coarse {loop.outputs['coarse']}, "
+            f"held {int(held)}, cal_fail {int(failed)}")
+
+
+async def case_warm_start(dut, parameters):
+    coarse = centred_coarse(parameters)
+    static = static_fine(parameters, coarse)
+    loop = Loop(dut, parameters)
+    await loop.warm_start(coarse, round(static), GEAR_HIGH, 50e-12)
+    begin = loop.cycle
+    locked, held = await lock_and_hold(loop, 1200, 256)
+    gears = [row[1] for row in loop.since(begin)]
+    order = [gear for index, gear in enumerate(gears) if index == 0 or gear != gears[index - 1]]
+    if locked is None:
+        return False, f"no lock in 1200 cycles, gears {order}"
+    return (held and order[:3] == [GEAR_HIGH, GEAR_MIDDLE, GEAR_LOW],
+            f"lock {locked - begin} cycles after enable, gears {order}, held {int(held)}")
+
+
+async def case_no_band(dut, parameters):
+    # Every band is below the target: the fixed tank alone gives 3.85 GHz
+    data = parameters.to_dict()
+    data["tuning"]["base"] = 1 / 3.85e9 ** 2
+    loop = Loop(dut, Parameters.from_dict(data))
+    await loop.cold_start()
+    failed = await loop.run(2400, lambda outputs: outputs["cal_fail"] == 1)
+    if failed is None:
+        return False, "cal_fail not set in 2400 cycles"
+    await loop.run(300)
+    locked = any(row[2] for row in loop.history)
+    return (not locked and loop.outputs["cal_fail"] == 1 and loop.outputs["state"] == STATE_FAIL,
+            f"cal_fail at cycle {failed}, coarse {loop.outputs['coarse']}, lock seen {int(locked)}")
+
+
+async def case_dead_oscillator(dut, parameters):
+    loop = Loop(dut, parameters.with_changes(dco_start_s=1e-3))
+    await loop.cold_start()
+    failed = await loop.run(400, lambda outputs: outputs["cal_fail"] == 1)
+    locked = any(row[2] for row in loop.history)
+    if failed is None:
+        return False, "cal_fail not set in 400 cycles without tap edges"
+    return not locked, f"cal_fail at cycle {failed} with no tap edge"
+
+
+async def search_outcome(dut, parameters, start_phase):
+    loop = Loop(dut, parameters, start_phase=start_phase)
+    await loop.cold_start()
+    done = await loop.run(2200, lambda outputs: outputs["state"] in (STATE_ALIGN, STATE_FAIL)
+                          or outputs["cal_fail"] == 1)
+    outputs = loop.outputs
+    if done is None or outputs["cal_fail"]:
+        return None, f"phase {start_phase:.2f}: search did not end (cal_fail {outputs['cal_fail']})"
+    # Frequency of the codes that the search leaves, fine included
+    await loop.run(2)
+    outputs = loop.outputs
+    frequency = parameters.tuning.frequency(outputs["coarse"], outputs["fine"])
+    return (frequency - F_TARGET, outputs["coarse"], outputs["fine"], done), ""
+
+
+async def case_search_sweep(dut, parameters):
+    worst = 0.0
+    notes = []
+    ok = True
+    for scale in (0.9, 1.1):
+        scaled = parameters.with_changes(bank_scale=scale)
+        for start_phase in (0.0, 0.37, 0.71):
+            outcome, problem = await search_outcome(dut, scaled, start_phase)
+            if outcome is None:
+                ok = False
+                notes.append(f"scale {scale}: {problem}")
+                continue
+            error, coarse, fine, _ = outcome
+            worst = max(worst, abs(error))
+            if abs(error) > 20e6 or not 8 <= fine <= 247:
+                ok = False
+                notes.append(f"scale {scale} phase {start_phase}: coarse {coarse} fine {fine} "
+                             f"error {error / 1e6:.1f} MHz")
+    detail = f"6 searches, worst residual {worst / 1e6:.2f} MHz"
+    return ok, detail + ("; " + "; ".join(notes) if notes else "")
+
+
+async def case_residual_error(dut, parameters):
+    coarse = centred_coarse(parameters)
+    static = static_fine(parameters, coarse)
+    codes = 20e6 / parameters.tuning.fine_step(coarse)
+    ok = True
+    notes = []
+    for sign, error_s in ((+1, 0.5e-9), (-1, -0.5e-9)):
+        loop = Loop(dut, parameters)
+        await loop.warm_start(coarse, round(static + sign * codes), GEAR_HIGH, error_s)
+        begin = loop.cycle
+        locked, held = await lock_and_hold(loop, 1500, 128)
+        result = locked is not None and held and loop.slips == 0
+        ok = ok and result
+        notes.append(f"{sign * 20:+d} MHz: lock {'none' if locked is None else locked - begin} cycles, "
+                     f"slips {loop.slips}")
+    return ok, ", ".join(notes)
+
+
+async def case_band_hop(dut, parameters):
+    # Static code 10.3 at the chosen band, then a drift of -4 codes in lock
+    coarse = centred_coarse(parameters)
+    placed = with_static(parameters, coarse, 10.3)
+    band_step = static_fine(placed, coarse - 1) - static_fine(placed, coarse)
+    loop = Loop(dut, placed)
+    await loop.warm_start(coarse, 10.0, GEAR_HIGH, 50e-12, band_step=64.0)
+    locked = await loop.run(1500, lambda outputs: outputs["lock"] == 1)
+    if locked is None:
+        return False, "no lock before the drift"
+
+    base, *rest = loop.plant.weights
+    weight = fine_weight(placed)
+    drift_start = loop.cycle
+
+    def drift(current):
+        codes = min(current.cycle - drift_start, 400) * 0.01
+        current.plant.weights = (base + codes * weight, *rest)
+
+    loop.hooks.append(drift)
+    hopped = await loop.run(700, lambda outputs: outputs["coarse"] != coarse)
+    if hopped is None:
+        return False, f"no hop, integrator {loop.outputs['integrator'] / 256:.2f}"
+    await loop.run(600)
+    after = loop.since(locked)
+    dropped = any(row[2] == 0 for row in after)
+    final = loop.outputs
+    target = static_fine(placed, coarse - 1) - 4.0
+    settled = abs(final["integrator"] / 256 - target) < 2.0
+    return (not dropped and final["coarse"] == coarse - 1 and final["gear"] == GEAR_LOW and settled
+            and loop.slips == 0,
+            f"hop {coarse} to {final['coarse']} at cycle {hopped}, band step {band_step:.1f} codes, "
+            f"lock dropped {int(dropped)}, integrator {final['integrator'] / 256:.2f} against "
+            f"{target:.2f}, slips {loop.slips}")
+
+
+async def case_step_in_lock(dut, parameters):
+    coarse = centred_coarse(parameters)
+    static = static_fine(parameters, coarse)
+    loop = Loop(dut, parameters)
+    await loop.warm_start(coarse, round(static), GEAR_HIGH, 50e-12)
+    locked = await loop.run(1500, lambda outputs: outputs["lock"] == 1)
+    if locked is None:
+        return False, "no lock before the step"
+    base, *rest = loop.plant.weights
+    loop.plant.weights = (base + 0.75 * fine_weight(parameters), *rest)
+    step = loop.cycle
+    dropped = await loop.run(1400, lambda outputs: outputs["lock"] == 0)
+    return dropped is None, (f"0.75-code step at cycle {step}, lock "
+                             f"{'held for 1400 cycles' if dropped is None else f'dropped at {dropped}'}")
+
+
+async def case_slipping_loop(dut, parameters):
+    # The band cannot reach the target, so the loop slips with the fine code railed
+    coarse = centred_coarse(parameters)
+    placed = with_static(parameters, coarse, 255 + 40e6 / parameters.tuning.fine_step(coarse))
+    loop = Loop(dut, placed)
+    await loop.warm_start(coarse, 250.0, GEAR_LOW, 0.0)
+    begin = loop.cycle
+    await loop.run(1500)
+    rows = loop.since(begin)
+    locked = any(row[2] for row in rows)
+    early = sum(1 for row in rows if math.isfinite(row[7]) and row[7] < placed.offset_s)
+    share = early / max(1, len(rows))
+    return (not locked and loop.slips >= 3,
+            f"{loop.slips} slips in 1500 cycles, skew early {100 * share:.0f}%, lock seen {int(locked)}")
+
+
+async def case_tap_near_ref(dut, parameters):
+    # tap edges on the fb edges, and fb sits on ref in lock
+    near = parameters.with_changes(tap_count=parameters.fb_count + 8,
+                                   tap_delay_s=parameters.fb_delay_s - parameters.offset_s)
+    coarse = centred_coarse(near)
+    static = static_fine(near, coarse)
+    loop = Loop(dut, near)
+    await loop.warm_start(coarse, round(static), GEAR_HIGH, 50e-12)
+    locked, held = await lock_and_hold(loop, 1500, 1280)
+    if locked is None:
+        return False, f"no lock, {loop.near_taps} tap edges within 3 ps of a ref edge"
+    return (held and loop.near_taps >= 100,
+            f"lock held {int(held)} for 1280 cycles, {loop.near_taps} tap edges within 3 ps of a ref edge")
+
+
+async def case_zero_band_step(dut, parameters):
+    coarse = centred_coarse(parameters)
+    loop = Loop(dut, parameters)
+    await loop.warm_start(coarse, 128.0, GEAR_HIGH, 50e-12, band_step=0.0)
+    first = loop.outputs
+    if first["state"] != STATE_BIAS or first["dco_en"]:
+        return False, f"warm start with band step 0 went to state {first['state']}"
+    done = await loop.run(2200, lambda outputs: outputs["state"] == STATE_ALIGN or outputs["cal_fail"] == 1)
+    step = await loop.read(ADDR_BAND_STEP)
+    if done is None or loop.outputs["cal_fail"]:
+        return False, "search did not end"
+    return step != 0, f"search ran and stored band step {step / 256:.2f} codes"
+
+
+async def case_stale_decision(dut, parameters):
+    coarse = centred_coarse(parameters)
+    static = static_fine(parameters, coarse)
+    loop = Loop(dut, parameters)
+    await loop.start()
+    preset = int(round(static * 256))
+    for address, data in ((ADDR_COARSE, coarse), (ADDR_INTEGRATOR, preset), (ADDR_GEAR, GEAR_HIGH),
+                          (ADDR_BAND_STEP, 64 * 256)):
+        await loop.write(address, data)
+
+    # The enable goes out with early unknown, as from a retiming flop that
+    # last sampled a stopped divider.
+    loop.operations.append(("write", ADDR_CTRL, 0x0003))
+    await loop.step()
+    loop.force_early = "X"
+    await loop.step()
+    first = loop.outputs
+    edge = loop.cycle * T_REF
+    loop.plant.preset(edge, (first["coarse"], first["fine_bin"], first["fine_unary"]), edge + 50e-12)
+    loop.active = True
+    outputs = await loop.step()
+    kept = outputs["integrator"] == preset
+    await loop.run(40)
+    return kept, (f"integrator {outputs['integrator']:#06x} after the first edge against preset "
+                  f"{preset:#06x}, no X in 40 more cycles")
+
+
+async def case_window_write(dut, parameters):
+    coarse = centred_coarse(parameters)
+    static = static_fine(parameters, coarse)
+    loop = Loop(dut, parameters)
+    await loop.warm_start(coarse, round(static), GEAR_HIGH, 20e-12, window=200)
+    await loop.run(120)
+    count = loop.value(dut.sequencer.window_count, "window_count")
+    if loop.outputs["gear"] != GEAR_HIGH or count < 40:
+        return False, f"not in a long high-gear window before the write (count {count})"
+    written = loop.cycle
+    await loop.write(ADDR_WINDOW, 32)
+    shifted = await loop.run(60, lambda outputs: outputs["gear"] != GEAR_HIGH)
+    if shifted is None:
+        return False, f"no shift within 60 cycles of writing 32 at window count {count}"
+    return (shifted - written <= 48,
+            f"WINDOW 32 written at window count {count}, shift {shifted - written} cycles later")
+
+
+async def case_registers(dut, parameters):
+    loop = Loop(dut, parameters)
+    await loop.start()
+    wrong = []
+    for address, (name, reset, writable) in REGISTERS.items():
+        value = await loop.read(address)
+        if value != reset:
+            wrong.append(f"{name} resets to {value:#06x}, not {reset:#06x}")
+    for address, (name, reset, writable) in REGISTERS.items():
+        if address == ADDR_CTRL:
+            continue
+        for pattern in (0xFFFF, 0x5A5A, 0x0000):
+            await loop.write(address, pattern)
+            value = await loop.read(address)
+            expected = pattern & writable if writable else reset
+            if value != expected:
+                wrong.append(f"{name} reads {value:#06x} after {pattern:#06x}, not {expected:#06x}")
+        if writable:
+            await loop.write(address, reset)
+    await loop.write(ADDR_CTRL, 0x0002)
+    ctrl = await loop.read(ADDR_CTRL)
+    if ctrl != 0x0002:
+        wrong.append(f"CTRL reads {ctrl:#06x} after 0x0002")
+    return not wrong, "16 addresses: " + ("; ".join(wrong) if wrong else "every reset value and readback")
+
+
+async def case_low_gear_start(dut, parameters):
+    # Fractional parts of the static code in eighths, from presets above and below
+    coarse = centred_coarse(parameters)
+    worst = 0.0
+    notes = []
+    for index in range(8):
+        fraction = index / 8
+        offset = 3 if index % 2 == 0 else -2
+        static = math.floor(static_fine(parameters, coarse)) + fraction
+        placed = with_static(parameters, coarse, static)
+        loop = Loop(dut, placed, seed=index + 1)
+        await loop.warm_start(coarse, round(static) + offset, GEAR_HIGH, 50e-12)
+        low = await loop.run(800, lambda outputs: outputs["gear"] == GEAR_LOW)
+        if low is None:
+            notes.append(f"{fraction}: no low gear")
+            worst = math.inf
+            continue
+        miss = loop.outputs["integrator"] / 256 - static
+        worst = max(worst, abs(miss))
+        notes.append(f"{fraction}: {miss:+.3f}")
+    return worst <= 0.25, "integrator minus static code at the start of low gear " + ", ".join(notes)
+
+
+CASES = [
+    ("cold_start_lock",      case_cold_start),
+    ("warm_start_lock",      case_warm_start),
+    ("no_band_cal_fail",     case_no_band),
+    ("dead_oscillator",      case_dead_oscillator),
+    ("search_phase_banks",   case_search_sweep),
+    ("residual_error_20mhz", case_residual_error),
+    ("band_hop_in_lock",     case_band_hop),
+    ("step_in_lock",         case_step_in_lock),
+    ("slipping_loop",        case_slipping_loop),
+    ("tap_next_to_ref",      case_tap_near_ref),
+    ("zero_band_step",       case_zero_band_step),
+    ("stale_first_decision", case_stale_decision),
+    ("window_write_high",    case_window_write),
+    ("registers",            case_registers),
+    ("low_gear_start",       case_low_gear_start),
+]
+
+
+# ------------------------------------------------------------------------------
+# cocotb entry
+# ------------------------------------------------------------------------------
+
+try:
+    import cocotb
+
+    @cocotb.test()
+    async def logic_cases(dut):
+        parameters = Parameters.load(os.environ["LOGIC_PARAMETERS"])
+        chosen = os.environ.get("LOGIC_CASES")
+        selected = [case for case in CASES if not chosen or case[0] in chosen.split(",")]
+        results = []
+        for name, case in selected:
+            try:
+                passed, detail = await case(dut, parameters)
+            except Exception as error:  # a crashed case is a failed case
+                passed, detail = False, f"crashed: {error!r}"
+                traceback.print_exc()
+            results.append({"case": name, "passed": bool(passed), "detail": detail})
+            Path(os.environ["LOGIC_RESULTS"]).write_text(json.dumps(results, indent=1))
+except ImportError:
+    pass

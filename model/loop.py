@@ -58,10 +58,11 @@ def cold_starts(cases, folder):
     traces = harness.simulate(jobs, folder)
     results = []
     for trace in traces:
+        cycles = int(np.count_nonzero(trace["time"] > 0))
         results.append({"lock_time": harness.lock_time(trace, harness.RESET_RELEASE),
                         "cal_fail": bool(np.any(trace["cal_fail"] == 1)),
-                        "coarse": int(trace["coarse"][-1]), "fine": int(trace["fine"][-1]),
-                        "cycles": int(np.count_nonzero(trace["time"] > 0))})
+                        "coarse": int(trace["coarse"][cycles - 1]), "fine": int(trace["fine"][cycles - 1]),
+                        "cycles": cycles})
     return results
 
 

@@ -420,6 +420,19 @@ module rtl_tb;
         reg_write(4'h0, 16'h0000);
         check(!dco_en && !bias_en && div_rst, "stop, DCO disabled and divider reset");
 
+        // Restart from high gear runs the whole sequence
+        ctrl_reset();
+        warm_start(6'd40, 16'h7A80, 2'd1, 8'd64);
+        repeat (4) decide(1'b1);
+        reg_write(4'h0, 16'h0005);
+        check(dut.state == 4'd1 && bias_en && !dco_en && div_rst && !lock,
+              "restart, bias settle with the DCO off from high gear");
+        reg_read(4'h0, value);
+        check(value == 16'h0001, "restart, CTRL reads enable with the restart bit clear");
+        repeat (64) @(negedge clk);
+        check(dut.state == 4'd2 && dco_en, "restart, DCO settle after 64 cycles");
+        reg_write(4'h0, 16'h0000);
+
         // Warm start without a band step runs the search
         ctrl_reset();
         reg_write(4'h1, 16'd40);

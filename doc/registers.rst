@@ -1,0 +1,201 @@
+.. ==============================================================================
+.. registers.rst    Register map of pll_ctrl
+.. ==============================================================================
+
+============
+Register Map
+============
+
+1. Register Port
+================
+
+pll_ctrl holds sixteen 16-bit registers behind a port that is synchronous to
+ref_clk. A register is written on the rising edge of ref_clk while cfg_sel and
+cfg_write are high, and cfg_rdata shows the addressed register while cfg_sel
+is high (it reads 0 otherwise). Bits that a register does not hold read 0, and
+writes to the read-only addresses 0xE and 0xF are ignored. Gains, the
+integrator and the band step are unsigned fine codes with 8 fractional bits
+(8.8 format), so 0x0100 is one fine code.
+
+2. Registers
+============
+
+The registers, their fields and their reset values are listed in the table
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 14 22 6 8 44
+
+   * - addr
+     - name
+     - bits
+     - access
+     - reset
+     - function
+   * - 0x0
+     - CTRL
+     - [0] enable, [1] warm start, [2] restart
+     - rw
+     - 0x0000
+     - start, stop and restart commands (section 3); bit 2 reads 0
+   * - 0x1
+     - COARSE
+     - [5:0]
+     - rw
+     - 0x0020
+     - coarse code of a warm start
+   * - 0x2
+     - INTEGRATOR
+     - [15:0], 8.8
+     - rw
+     - 0x8000
+     - integrator of a warm start
+   * - 0x3
+     - GEAR
+     - [1:0]
+     - rw
+     - 0x0001
+     - gear of a warm start: 1 high, 2 middle, 3 low (0 acts as high)
+   * - 0x4
+     - KP_HIGH
+     - [15:0], 8.8
+     - rw
+     - 0x1000
+     - high-gear proportional gain, 16 codes
+   * - 0x5
+     - KI_HIGH
+     - [15:0], 8.8
+     - rw
+     - 0x0100
+     - high-gear integral gain, 1 code
+   * - 0x6
+     - KP_LOW
+     - [15:0], 8.8
+     - rw
+     - 0x0028
+     - low-gear proportional gain, 5/32 code
+   * - 0x7
+     - KI_LOW
+     - [15:0], 8.8
+     - rw
+     - 0x0004
+     - low-gear integral gain, 1/64 code
+   * - 0x8
+     - WINDOW
+     - [7:0]
+     - rw
+     - 0x0040
+     - high-gear test window in decisions (values below 16 act as 16)
+   * - 0x9
+     - KP_MIDDLE
+     - [15:0], 8.8
+     - rw
+     - 0x0200
+     - middle-gear proportional gain, 2 codes
+   * - 0xA
+     - KI_MIDDLE
+     - [15:0], 8.8
+     - rw
+     - 0x0020
+     - middle-gear integral gain, 1/8 code
+   * - 0xB
+     - BAND_STEP
+     - [15:0], 8.8
+     - rw
+     - 0x0000
+     - fine codes per coarse code, written by the band search when it ends
+   * - 0xC
+     - MANUAL
+     - [5:0] coarse, [6] coarse on, [7] fine on, [15:8] fine
+     - rw
+     - 0x8020
+     - manual codes, which drive the bank lines while their enable is set
+   * - 0xD
+     - LOCK_WINDOW
+     - [9:0]
+     - rw
+     - 0x0100
+     - lock test window in decisions (values below 16 act as 16)
+   * - 0xE
+     - STATUS
+     - [3:0] state, [4] lock, [5] cal_fail, [7:6] gear, [13:8] coarse
+     - r
+     - 0x2000
+     - sequencer state (section 4), status outputs, gear (0 while idle or
+       calibrating) and the coarse code on the bank
+   * - 0xF
+     - LIVE
+     - [15:0], 8.8
+     - r
+     - 0x8000
+     - integrator, whose upper byte is the fine code without the proportional
+       kick
+
+3. Commands
+===========
+
+A write to CTRL with enable set starts the sequence when the sequencer is
+idle, and a write with enable clear stops it at once (DCO and bias off,
+divider held in reset, lock and cal_fail cleared). The command acts on the
+edge of the write itself, so a boot clock may stop right after it.
+
+A start without warm start runs the whole sequence: bias settle (64 cycles),
+DCO settle (32 cycles), the coarse search with the fine code at mid-scale, up
+to three one-band corrections, the fine set, alignment of the divider and the
+three gears. The search writes BAND_STEP when it ends.
+
+A start with warm start loads COARSE, INTEGRATOR and GEAR, enables the DCO and
+bias, releases the divider and enters the preset gear on the same edge. The
+first decision after it is discarded. A warm start with BAND_STEP at 0 runs
+the whole sequence instead, because a later band hop would offset the
+integrator by nothing. To store a lock for a later warm start, the coarse
+field of STATUS, LIVE and BAND_STEP are read and written back to COARSE,
+INTEGRATOR and BAND_STEP.
+
+A write with enable and restart set runs the whole sequence again from the
+bias settle, from any state.
+
+4. States
+=========
+
+The state codes of STATUS are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 20 72
+
+   * - code
+     - state
+     - meaning
+   * - 0
+     - idle
+     - DCO and bias off, divider held in reset
+   * - 1
+     - bias settle
+     - bias_en high for 64 cycles
+   * - 2
+     - DCO settle
+     - dco_en high for 32 cycles
+   * - 3
+     - search
+     - coarse search, corrections and fine set, divider running
+   * - 4
+     - align
+     - divider held in reset for two cycles and released on a ref_clk edge
+   * - 5
+     - high gear
+     - kp 16, ki 1, until a window of balanced decisions with a settled
+       integrator
+   * - 6
+     - middle gear
+     - kp 2, ki 1/8, for 32 to 64 decisions
+   * - 7
+     - low gear
+     - kp 5/32, ki 1/64, lock detection and band hops
+   * - 8
+     - band hop
+     - 64 cycles of high gear after a coarse step in lock, loss of lock masked
+   * - 9
+     - calibration failed
+     - cal_fail high until a stop or restart

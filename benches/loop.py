@@ -21,10 +21,13 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+# The project root goes first, because benches/model.py would hide the model package.
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
 
 from measure import edges, lock, raw  # noqa: E402
+from model import compare  # noqa: E402
+from model.blocks import measure_detector  # noqa: E402
 import warm_start  # noqa: E402
 
 # ------------------------------------------------------------------------------
@@ -43,6 +46,7 @@ PLACEMENT     = 40e-9       # the DCO starts from its operating point, so fb run
 WHOLE_CYCLES  = int(os.environ.get("LOOP_CYCLES", 84))
 SETTLE_CYCLES = 240
 SHORT_CYCLES  = 10
+RESPONSE_CYCLES = 16        # the phase-step response that the model must follow
 CHAR_STOP     = 10e-9
 CHAR_SETTLE   = 4e-9
 COARSE_START  = 32
@@ -477,13 +481,15 @@ def print_verdict(verdict, prefix=""):
 
 
 def model_gap(start, columns, gear, fit):
-    """Largest gap between the model's and the transistors' error response, in % of the step."""
-    from model import compare
+    """Largest gap between the model's and the transistors' response to the phase step, in % of the step."""
+    measured = columns["error"][:RESPONSE_CYCLES]
+    if len(measured) < SHORT_CYCLES:
+        raise BenchError(f"{len(measured)} cycles of phase-step response, fewer than {SHORT_CYCLES}")
     modelled = compare.warm_start_response(fit, coarse=start["coarse"], integrator=start["integrator"],
-                                           gear=gear, phase_error=columns["error"][0],
-                                           cycles=len(columns["error"]), window=SHIFT_WINDOW,
-                                           band_step=BAND_STEP)
-    return compare.gap_pct(modelled, columns["error"])
+                                           gear=gear, phase_error=measured[0], cycles=len(measured),
+                                           window=SHIFT_WINDOW, band_step=BAND_STEP,
+                                           folder=folder() / f"model_{gear}")
+    return compare.gap_pct(modelled, measured)
 
 
 # ------------------------------------------------------------------------------
@@ -569,6 +575,9 @@ def main():
         raise BenchError(f"missing {COSIM}; build it with make cosim")
 
     fit = find_codes()
+    detector = measure_detector(folder())
+    fit["offset_s"] = detector["offset_ps"] * 1e-12
+    fit["hysteresis_s"] = max(detector["hysteresis_ps"], 0.0) * 1e-12
     delay = clock_to_q()
     print(f"coarse_code = {fit['coarse']}")
     print(f"fine_code = {fit['fine']}")
@@ -576,6 +585,8 @@ def main():
     print(f"coarse_step_mhz = {fit['coarse_step'] / 1e6:.3f}")
     print(f"tank_amplitude_v = {fit['amplitude']:.3f}")
     print(f"logic_delay_ps = {delay * 1e12:.1f}")
+    print(f"detector_offset_ps = {detector['offset_ps']:.2f}")
+    print(f"detector_hysteresis_ps = {detector['hysteresis_ps']:.2f}")
     start = {"coarse": fit["coarse"], "integrator": float(fit["fine"]), "logic_delay": delay,
              "operating": fit["operating"]}
 
@@ -597,6 +608,6 @@ def child_cpu():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, ValueError, KeyError, raw.RawError) as error:
+    except (RuntimeError, ValueError, KeyError, raw.RawError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

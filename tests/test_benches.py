@@ -66,7 +66,7 @@ def test_boot_has_no_clock_after_enable(tmp_path):
 
 
 @pytest.mark.parametrize("arguments", [dict(coarse=64), dict(coarse=-1), dict(integrator=128.001),
-                                       dict(integrator=256.0), dict(gear="middle"), dict(window=8)])
+                                       dict(integrator=256.0), dict(gear="top"), dict(window=8)])
 def test_boot_refuses_bad_presets(tmp_path, arguments):
     with pytest.raises(ValueError):
         warm_start.write_stimulus(tmp_path / "boot.stim", **arguments)

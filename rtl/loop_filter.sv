@@ -17,7 +17,6 @@ module loop_filter (
     input  logic        load,
     input  logic [15:0] load_value,
     output logic [15:0] integrator,
-    output logic [15:0] applied,
     output logic [7:0]  fine,
     output logic [7:0]  fine_next
 );
@@ -65,9 +64,6 @@ module loop_filter (
 
     assign sum     = decision ? $signed({2'b00, integrator_next}) + $signed({2'b00, kp})
                               : $signed({2'b00, integrator_next}) - $signed({2'b00, kp});
-    assign applied = sum[17] ? 16'h0000 :
-                     sum[16] ? 16'hFFFF :
-                               sum[15:0];
     assign target  = load ? $signed({2'b00, load_value}) : sum;
 
     // First-order sigma-delta on the top 5 fraction bits

@@ -154,7 +154,6 @@ module pll_ctrl (
     logic        mask;
     logic        lock_clear;
     logic        loss;
-    logic [15:0] applied;
 
     pll_sequencer sequencer (
         .clk               (ref_clk),
@@ -170,7 +169,6 @@ module pll_ctrl (
         .shift_window      (shift_window),
         .early             (early),
         .integrator        (integrator),
-        .applied           (applied),
         .lock              (lock),
         .loss              (loss),
         .search_done       (search_done),
@@ -217,7 +215,6 @@ module pll_ctrl (
         .load       (filter_load),
         .load_value (filter_load_value),
         .integrator (integrator),
-        .applied    (applied),
         .fine       (fine),
         .fine_next  (fine_next)
     );

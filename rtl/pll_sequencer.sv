@@ -18,7 +18,6 @@ module pll_sequencer (
 
     input  logic        early,
     input  logic [15:0] integrator,
-    input  logic [15:0] applied,
     input  logic        lock,
     input  logic        loss,
 
@@ -94,20 +93,38 @@ module pll_sequencer (
     end
 
     // ==========================================================================
-    // Applied-code mean
+    // Decision runs and limit-cycle centre
     // ==========================================================================
 
-    // Mean applied code of the last whole 16-decision block
-    logic [3:0]  block_count;
-    logic [19:0] block_sum;
-    logic [19:0] block_total;
-    logic [15:0] block_mean;
-    logic        block_valid;
-    logic [15:0] shift_value;
+    logic [3:0]  run;
+    logic [3:0]  run_next;
+    logic        last_early;
+    logic        flip;
 
-    assign block_total = block_sum + {4'd0, applied};
-    assign shift_value = (block_count == 4'd15) ? block_total[19:4] :
-                         block_valid            ? block_mean        : integrator;
+    assign run_next = (run != 4'd0 && early == last_early) ?
+                      ((run == 4'd15) ? 4'd15 : run + 4'd1) : 4'd1;
+    assign flip     = (run != 4'd0) && (early != last_early);
+
+    // A change of decision finds the integrator at a peak or a trough of its
+    // limit cycle, and their mean is the static code within ki/2. A mean of
+    // the applied code over part of a cycle can be a whole code off.
+    logic [15:0] peak;
+    logic [15:0] trough;
+    logic        peak_valid;
+    logic        trough_valid;
+    logic [16:0] last_sum;
+    logic [15:0] centre_last;
+    logic        centre_ready;
+    logic [16:0] centre_sum;
+    logic [15:0] centre;
+    logic        centre_valid;
+
+    assign last_sum     = {1'b0, peak} + {1'b0, trough};
+    assign centre_last  = 16'(last_sum >> 1);
+    assign centre_ready = peak_valid && trough_valid;
+    assign centre_sum   = {1'b0, integrator} + {1'b0, last_early ? trough : peak};
+    assign centre       = 16'(centre_sum >> 1);
+    assign centre_valid = last_early ? trough_valid : peak_valid;
 
     // ==========================================================================
     // High-gear shift test
@@ -118,53 +135,34 @@ module pll_sequencer (
     logic [7:0]  window_next;
     logic [7:0]  window_early;
     logic [7:0]  window_early_next;
-    logic [3:0]  run;
-    logic [3:0]  run_next;
     logic        long_run;
-    logic        last_early;
     logic [15:0] window_start;
     logic        start_valid;
     logic [15:0] movement;
     logic        window_full;
     logic        balanced;
     logic        window_pass;
-    logic        flip;
     logic        ready;
-    logic        shift;
 
     assign window            = (shift_window < 8'd16) ? 8'd16 : shift_window;
     assign window_next       = window_count + 8'd1;
     assign window_early_next = window_early + {7'd0, early};
-    assign run_next          = (run != 4'd0 && early == last_early) ?
-                               ((run == 4'd15) ? 4'd15 : run + 4'd1) : 4'd1;
-    // Movement is taken between 16-decision means of the applied code, which
-    // the high-gear limit cycle (4 codes of integrator swing) leaves alone.
-    assign movement          = (shift_value > window_start) ? shift_value - window_start
-                                                            : window_start - shift_value;
+
+    // Movement is taken between limit-cycle centres, which the high-gear
+    // swing of the integrator (4 codes peak to peak) leaves alone.
+    assign movement = (centre_last > window_start) ? centre_last - window_start
+                                                   : window_start - centre_last;
 
     // Greater-or-equal, so a window written below the count ends at once
     assign window_full = take && (state == HIGH) && (window_next >= window);
     assign balanced    = ({window_early_next, 2'b00} >= {2'b00, window_next})
                       && ({window_early_next, 2'b00} <= {1'b0, window_next, 1'b0} + {2'b00, window_next});
-    assign flip        = (run != 4'd0) && (early != last_early);
     assign window_pass = window_full && balanced && !long_run && (run_next <= RUN_LIMIT)
                       && start_valid && (movement < MOVE_LIMIT);
 
-    // Integrator centre of the last limit cycle
-    // A change of decision finds the integrator at a peak or a trough. Their
-    // mean is the static code within ki/2, where a mean of the applied code
-    // over a part cycle can be a whole code off.
-    logic [15:0] peak;
-    logic [15:0] trough;
-    logic        peak_valid;
-    logic        trough_valid;
-    logic        centre_valid;
-    logic [16:0] centre_sum;
-    logic [15:0] centre;
-
-    assign centre_valid = last_early ? trough_valid : peak_valid;
-    assign centre_sum   = {1'b0, integrator} + {1'b0, last_early ? trough : peak};
-    assign centre       = 16'(centre_sum >> 1);
+    // ==========================================================================
+    // Gear changes
+    // ==========================================================================
 
     // A gear change comes half a run after a change of decision. The logic
     // sees the change two cycles after the phase crossed the balance point,
@@ -177,20 +175,19 @@ module pll_sequencer (
     logic        arm;
     logic        change;
     logic [15:0] centre_hold;
+    logic        shift;
+    logic        middle_done;
 
-    assign arm    = take && flip && centre_valid && !pending
-                 && (((state == HIGH) && (window_pass || ready))
-                     || ((state == MIDDLE) && (middle_count + 7'd1 >= MIDDLE_SHORTEST)));
-    assign change = take && pending && (countdown <= 3'd1);
-    assign shift  = (state == HIGH) && change;
-
-    // ==========================================================================
-    // Middle gear and band hop
-    // ==========================================================================
-
-    logic       middle_done;
-
+    assign arm         = take && flip && centre_valid && !pending
+                      && (((state == HIGH) && (window_pass || ready))
+                          || ((state == MIDDLE) && (middle_count + 7'd1 >= MIDDLE_SHORTEST)));
+    assign change      = take && pending && (countdown <= 3'd1);
+    assign shift       = (state == HIGH) && change;
     assign middle_done = take && (state == MIDDLE) && (change || middle_count + 7'd1 >= MIDDLE_LONGEST);
+
+    // ==========================================================================
+    // Band hop
+    // ==========================================================================
 
     logic        hop_down;
     logic        hop_up;
@@ -408,11 +405,7 @@ module pll_sequencer (
         end
     end
 
-    // High-gear window, from the first whole block in it
-    logic block_end;
-
-    assign block_end = (block_count == 4'd15);
-
+    // High-gear window, with its start taken at the first limit-cycle centre
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             window_count <= 8'd0;
@@ -430,45 +423,29 @@ module pll_sequencer (
         end else if (window_full) begin
             window_count <= 8'd0;
             window_early <= 8'd0;
-            start_valid  <= 1'b0;
+            window_start <= centre_last;
+            start_valid  <= centre_ready;
             long_run     <= 1'b0;
             ready        <= ready || window_pass;
         end else begin
             window_count <= window_next;
             window_early <= window_early_next;
             long_run     <= long_run || (run_next > RUN_LIMIT);
-            if (block_end && !start_valid) begin
-                window_start <= shift_value;
+            if (!start_valid && centre_ready) begin
+                window_start <= centre_last;
                 start_valid  <= 1'b1;
             end
         end
     end
 
-    // Applied-code blocks in high and middle gear, and the middle-gear count
+    // Middle-gear count
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            block_count  <= 4'd0;
-            block_sum    <= 20'd0;
-            block_mean   <= 16'h8000;
-            block_valid  <= 1'b0;
+        if (!rst_n)
             middle_count <= 7'd0;
-        end else if (!take || (state != HIGH && state != MIDDLE) || shift || middle_done) begin
-            block_count  <= 4'd0;
-            block_sum    <= 20'd0;
-            block_valid  <= 1'b0;
+        else if (!take || state != MIDDLE || middle_done)
             middle_count <= 7'd0;
-        end else begin
-            block_count  <= block_count + 4'd1;
-            if (block_count == 4'd15) begin
-                block_sum   <= 20'd0;
-                block_mean  <= block_total[19:4];
-                block_valid <= 1'b1;
-            end else begin
-                block_sum   <= block_total;
-            end
-            if (state == MIDDLE)
-                middle_count <= middle_count + 7'd1;
-        end
+        else
+            middle_count <= middle_count + 7'd1;
     end
 
 endmodule

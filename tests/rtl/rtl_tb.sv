@@ -43,7 +43,6 @@ module rtl_tb;
     logic        loop_load = 1'b0;
     logic [15:0] loop_load_value = 16'h0000;
     logic [15:0] loop_integrator;
-    logic [15:0] loop_applied;
     logic [7:0]  loop_fine;
     logic [7:0]  loop_fine_next;
 
@@ -62,7 +61,6 @@ module rtl_tb;
         .load       (loop_load),
         .load_value (loop_load_value),
         .integrator (loop_integrator),
-        .applied    (loop_applied),
         .fine       (loop_fine),
         .fine_next  (loop_fine_next)
     );

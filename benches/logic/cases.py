@@ -418,7 +418,10 @@ async def case_band_hop(dut, parameters):
     placed = with_static(parameters, coarse, 10.3)
     band_step = static_fine(placed, coarse - 1) - static_fine(placed, coarse)
     loop = Loop(dut, placed)
-    await loop.warm_start(coarse, 10.0, GEAR_HIGH, 50e-12, band_step=64.0)
+    # The stored band step is one 256-cycle count (19.5 codes) above the true
+    # one, as the search leaves it at these parameters
+    stored = round(band_step + 19.5)
+    await loop.warm_start(coarse, 10.0, GEAR_HIGH, 50e-12, band_step=stored)
     locked = await loop.run(1500, lambda outputs: outputs["lock"] == 1)
     if locked is None:
         return False, "no lock before the drift"
@@ -443,7 +446,8 @@ async def case_band_hop(dut, parameters):
     settled = abs(final["integrator"] / 256 - target) < 2.0
     return (not dropped and final["coarse"] == coarse - 1 and final["gear"] == GEAR_LOW and settled
             and loop.slips == 0,
-            f"hop {coarse} to {final['coarse']} at cycle {hopped}, band step {band_step:.1f} codes, "
+            f"hop {coarse} to {final['coarse']} at cycle {hopped}, band step {band_step:.1f} codes "
+            f"stored as {stored}, "
             f"lock dropped {int(dropped)}, integrator {final['integrator'] / 256:.2f} against "
             f"{target:.2f}, slips {loop.slips}")
 

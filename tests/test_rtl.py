@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_rtl.py    Icarus run of the loop filter and gear-shift testbench
+# test_rtl.py    RTL testbench, lint and latch-free synthesis
 # ==============================================================================
 
 import re

@@ -1,5 +1,5 @@
 // ==============================================================================
-// rtl_tb.sv    Self-checking testbench for loop_filter and pll_ctrl
+// rtl_tb.sv    Self-checking testbench of the PLL logic
 // ==============================================================================
 
 `timescale 1ns / 1ps

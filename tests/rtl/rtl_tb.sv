@@ -533,6 +533,7 @@ module rtl_tb;
         low_cycle   = -1;
         low_start   = 0.0;
         worst_ps    = 0.0;
+        group_ok    = 1'b1;
         for (i = 0; i < 600; i = i + 1) begin
             decision = phase_ps < 0.0;
             @(posedge clk);
@@ -543,12 +544,15 @@ module rtl_tb;
                 low_cycle = i;
                 low_start = $itor(dut.integrator) / 256.0;
             end
+            if (fine != dut.filter.fine)
+                group_ok = 1'b0;
             early    = decision;
             phase_ps = phase_ps + 0.4 * ($itor(fine) - lock_code);
             if (i >= 568 && (phase_ps > worst_ps || -phase_ps > worst_ps))
                 worst_ps = phase_ps > 0.0 ? phase_ps : -phase_ps;
             @(negedge clk);
         end
+        check(group_ok, "closed loop, bank lines carry the filter's fine code in the same cycle");
         $display("closed loop: middle gear at cycle %0d, low gear at %0d from %0.3f, worst error over last 32 cycles %0.2f ps",
                  shift_cycle, low_cycle, low_start, worst_ps);
         check(shift_cycle > 0 && shift_cycle < 200, "closed loop, shift to middle gear within 200 cycles");

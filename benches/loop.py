@@ -266,7 +266,9 @@ meas tran delay trig v(clk) val={{vdd/2}} rise=1 targ v(q) val={{vdd/2}} rise=1
 def characterise(coarse, fine, name, operating=False):
     """DCO frequency and tank amplitude with the whole analog half open loop at fixed codes."""
     path = folder() / name
-    op_lines = f"op\nwrite {path}_op.raw all\n" if operating else ""
+    # A plain op does not converge on the cross-coupled pair, so the state at
+    # t = 0 of a 2 ps transient, with the tank preset, serves as the point.
+    op_lines = f"tran 1p 2p\nwrite {path}_op.raw all\n" if operating else ""
     deck = f"""* DCO characterisation at coarse {coarse}, fine {fine}
 {includes([])}
 {SUPPLIES}

@@ -149,21 +149,12 @@ IN_BITS.update({f"cfg_wdata[{bit}]": bit for bit in range(16)})
 
 
 def decode(width, word):
-    """Outputs of the wrapper's out_bits, in the 32-bit or the earlier 20-bit layout."""
-    if width == 32:
-        unary = (word >> 7) & 0x7FFF
-        return {"coarse": (word >> 26) & 0x3F, "fine_bin": (word >> 22) & 0xF, "unary": unary,
-                "dco_en": (word >> 6) & 1, "bias_en": (word >> 5) & 1, "div_rst": (word >> 4) & 1,
-                "lock": (word >> 3) & 1, "cal_fail": (word >> 2) & 1, "gear": word & 3}
-    if width == 20:
-        fine = (word >> 6) & 0xFF
-        dco_en = (word >> 5) & 1
-        high = word & 1
-        return {"coarse": (word >> 14) & 0x3F, "fine_bin": fine & 0xF, "unary": (1 << (fine >> 4)) - 1,
-                "dco_en": dco_en, "bias_en": (word >> 4) & 1, "div_rst": (word >> 3) & 1,
-                "lock": (word >> 2) & 1, "cal_fail": (word >> 1) & 1,
-                "gear": 1 if high else (3 if dco_en else 0)}
-    raise HarnessError(f"out_bits is {width} bits wide, expected 32 (or 20 before the fine lines)")
+    """Outputs of the wrapper's out_bits."""
+    if width != 32:
+        raise HarnessError(f"out_bits is {width} bits wide, expected 32")
+    return {"coarse": (word >> 26) & 0x3F, "fine_bin": (word >> 22) & 0xF, "unary": (word >> 7) & 0x7FFF,
+            "dco_en": (word >> 6) & 1, "bias_en": (word >> 5) & 1, "div_rst": (word >> 4) & 1,
+            "lock": (word >> 3) & 1, "cal_fail": (word >> 2) & 1, "gear": word & 3}
 
 
 def fine_code(outputs):
@@ -274,7 +265,8 @@ async def run_job(dut, job, folder):
         await Timer(1, unit="ps")
         outputs = driver.read()
         codes = (outputs["coarse"], outputs["fine_bin"], outputs["unary"])
-        plant.advance(edge, codes, outputs["dco_en"], outputs["div_rst"])
+        # The DCO has no tail current until bias_en is high.
+        plant.advance(edge, codes, outputs["dco_en"] and outputs["bias_en"], outputs["div_rst"])
         early, error = plant.detect(edge)
 
         for name, value in (("time", edge), ("error", error), ("jitter", plant.jitter),

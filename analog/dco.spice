@@ -4,8 +4,9 @@
 * Parent level, not a leaf cell. The leaf subcircuits come from the netlist
 * that the deck includes, and the deck also includes coil.spice.
 
-.subckt dco tankp tankn c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 en ibias
-+ vdda vdd vss
+.subckt dco tankp tankn c0 c1 c2 c3 c4 c5 fl0 fl1 fl2 fl3
++ fu1 fu2 fu3 fu4 fu5 fu6 fu7 fu8 fu9 fu10 fu11 fu12 fu13 fu14 fu15
++ en ibias vdda vdd vss
 
 * transformer, primary centre tap on vdda
 xcoil    tankp tankn vdda secp secn cts coil
@@ -15,7 +16,9 @@ xcore    tankp tankn secp secn vdda cts en ibias vdda vss dco_core
 
 * banks
 xcoarse  tankp tankn c0 c1 c2 c3 c4 c5 vdd vss dco_coarse
-xfine    tankp tankn f0 f1 f2 f3 f4 f5 f6 f7 vdd vss dco_fine
+xfine    tankp tankn fl0 fl1 fl2 fl3
++        fu1 fu2 fu3 fu4 fu5 fu6 fu7 fu8 fu9 fu10 fu11 fu12 fu13 fu14 fu15
++        vdd vss dco_fine
 
 * wire loads
 * Estimated for banks placed beside the coil with about 50 um of Metal5

@@ -17,11 +17,13 @@ xq2    tankn  basen  tail  vss  npn13G2  Nx=2
 * Tank damping
 * ------------------------------------------------------------------------------
 
-* About 900 ohm differential, half the coil loss at 4.0 GHz. Without it the
-* amplitude at mid-code went from 0.30 V (slow) to 0.53 V (fast), and it
-* also grows with f squared across the band, past the V_CE and V_BC limits.
-* rppd also falls at the fast corner, where the coil Q rises.
-xrdamp tankp  tankn  vss  rppd  w=1u  l=3.1u
+* About 830 ohm differential. With the fine bank's 2 kohm gate bias it
+* brings the tank from the coil's 442 ohm to about 250 ohm at 4.0 GHz, an
+* estimated 2.5 dB of phase noise. Without it the amplitude at mid-code ran
+* from 0.30 V (slow) to 0.53 V (fast) and grows with f squared across the
+* band, past the V_CE and V_BC limits. rppd also falls at the fast corner,
+* where the coil Q rises.
+xrdamp tankp  tankn  vss  rppd  w=1u  l=2.95u
 
 * ------------------------------------------------------------------------------
 * RC base network
@@ -46,15 +48,22 @@ xrsn   coupn  basen  vss  rppd  w=1u  l=0.7u
 * Base bias at the secondary centre tap
 * ------------------------------------------------------------------------------
 
-* cts is 0.82 vdda from a 16 kohm rhigh divider (110 uA). At the swing peak
-* the off device's V_CE and the on device's V_BC add to 2A + V_BE, so the
-* base bias only splits that sum. This ratio puts V_BC near +0.2 V at the
-* fast corner, where V_BE and the amplitude are largest.
-xrtop  vdda   cts    vss  rhigh  w=2u  l=4.3u
-xrbot  cts    biasx  vss  rhigh  w=2u  l=19.2u
+* cts is a V_BE multiplier, 1.68 V_BE of xqvm above biasx, so that it
+* follows the V_BE of the pair and the tail over temperature and process.
+* The tail's forward V_BC then sits at +0.10 V (slow) to +0.22 V (fast) at
+* the operating point, where a fixed 0.82 vdda gave +0.45 V at slow and cold.
+* At 1.71 V and -40 C the multiplier runs short of headroom and the tail
+* still reaches +0.34 V. xrtop is 2.3 kohm and passes about 130 uA at tt.
+xrtop  vdda   cts    vss  rhigh  w=2u  l=3u
 
-* en switch, hv because biasx reaches vdda when off. W=4u passes the 110 uA
-* of the divider in triode (60 uA/um at 1.2 V, gmid_sg13_hv_nmos.txt).
+* Nx=1, with 24 and 36 kohm setting the ratio at about 20 uA in the string
+xqvm   cts    vmul   biasx  vss  npn13G2  Nx=1
+xrvm1  cts    vmul   vss  rhigh  w=0.5u  l=7.4u
+xrvm2  vmul   biasx  vss  rhigh  w=0.5u  l=11u
+
+* en switch, hv because biasx reaches vdda when off. Note that it drops
+* 0.13 V (fast) to 0.33 V (slow) at the multiplier's 130 uA, and that drop
+* is part of the cts level.
 xmen   biasx  en     vss  vss    sg13_hv_nmos  w=4u  l=0.45u  ng=1
 +      ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
 

@@ -2,7 +2,8 @@
 * dco_fine.spice    8-bit switched MOS capacitor bank of the DCO
 * ==============================================================================
 
-.subckt dco_fine tankp tankn f0 f1 f2 f3 f4 f5 f6 f7 vdd vss
+.subckt dco_fine tankp tankn fl0 fl1 fl2 fl3
++ fu1 fu2 fu3 fu4 fu5 fu6 fu7 fu8 fu9 fu10 fu11 fu12 fu13 fu14 fu15 vdd vss
 
 * ------------------------------------------------------------------------------
 * Coupling and gate bias
@@ -10,23 +11,49 @@
 
 * The tank sits at vdda, so the thin-oxide gates hang behind one MIM per side
 * and rest at 2/3 vdd. A unit is on (inverted) with its drain and source at
-* vss and off (depleted) at vdd. The gate swings about 0.3 V, so an on unit
-* stays in strong inversion. At a vdd/2 bias the swing reached weak
-* inversion, and the channel resistance cut the tank amplitude by a third.
-* The 2 pF MIM is ten times the bank's gate capacitance, so the divider
-* keeps about 85% of each unit's step.
+* vss and off (depleted) at vdd, and an on unit stays in strong inversion over
+* the 0.3 V gate swing. The 2 pF MIM is ten times the bank's gate
+* capacitance, so the divider keeps about 85% of each unit's step.
 xcgp    tankp   gatep   cap_cmim  w=36.5u  l=36.5u
 xcgn    tankn   gaten   cap_cmim  w=36.5u  l=36.5u
 
-* A code step kicks the gate nodes through the units' gate capacitance, and
-* the gate bias then relaxes with R times 2 pF. At 54 kohm that took 110 ns
-* and the DCO kept a slow memory of past codes, which the loop integrator
-* chased. 5.4 kohm settles in about 11 ns for 2% less tank amplitude.
-xrgp    gatep   vgate   vss  rhigh  w=0.5u  l=2u
-xrgn    gaten   vgate   vss  rhigh  w=0.5u  l=2u
-xrvt    vdd     vgate   vss  rhigh  w=0.5u  l=10u
-xrvb    vgate   vss     vss  rhigh  w=0.5u  l=20u
+* A code step kicks both gate nodes the same way through the units' gate
+* capacitance, and the kick then relaxes through Rg/2 plus the divider's
+* Thevenin resistance into the 4.6 pF of both nodes. 1.0 kohm Rg and a
+* 0.6 kohm divider give about 5 ns. Rg also loads the tank by 2 kohm
+* differential, which dco_core counts in its damping.
+xrgp    gatep   vgate   vss  rhigh  w=1u  l=0.55u
+xrgn    gaten   vgate   vss  rhigh  w=1u  l=0.55u
+
+* 0.86 and 1.8 kohm, 450 uA from vdd
+xrvt    vdd     vgate   vss  rhigh  w=2u  l=1.1u
+xrvb    vgate   vss     vss  rhigh  w=2u  l=2.35u
 xcvg    vgate   vss     cap_cmim  w=20u  l=20u
+
+* ------------------------------------------------------------------------------
+* Line inverters
+* ------------------------------------------------------------------------------
+
+* A line high drives its units' drain and source low and turns them on
+xil0    lsb0     fl0     vdd  vss  sg13g2_inv_1
+xil1    lsb1     fl1     vdd  vss  sg13g2_inv_1
+xil2    lsb2     fl2     vdd  vss  sg13g2_inv_1
+xil3    lsb3     fl3     vdd  vss  sg13g2_inv_1
+xiu1    unit1    fu1     vdd  vss  sg13g2_inv_1
+xiu2    unit2    fu2     vdd  vss  sg13g2_inv_1
+xiu3    unit3    fu3     vdd  vss  sg13g2_inv_1
+xiu4    unit4    fu4     vdd  vss  sg13g2_inv_1
+xiu5    unit5    fu5     vdd  vss  sg13g2_inv_1
+xiu6    unit6    fu6     vdd  vss  sg13g2_inv_1
+xiu7    unit7    fu7     vdd  vss  sg13g2_inv_1
+xiu8    unit8    fu8     vdd  vss  sg13g2_inv_1
+xiu9    unit9    fu9     vdd  vss  sg13g2_inv_1
+xiu10   unit10   fu10    vdd  vss  sg13g2_inv_1
+xiu11   unit11   fu11    vdd  vss  sg13g2_inv_1
+xiu12   unit12   fu12    vdd  vss  sg13g2_inv_1
+xiu13   unit13   fu13    vdd  vss  sg13g2_inv_1
+xiu14   unit14   fu14    vdd  vss  sg13g2_inv_1
+xiu15   unit15   fu15    vdd  vss  sg13g2_inv_1
 
 * ------------------------------------------------------------------------------
 * Binary LSBs
@@ -34,11 +61,6 @@ xcvg    vgate   vss     cap_cmim  w=20u  l=20u
 
 * Unit W=0.37u L=0.13u swings 0.6 fF/um small-signal, about 0.2 fF a side
 * after the MIM divider, near 200 kHz at 4.0 GHz
-
-xinv0   lsb0    f0      vdd  vss  sg13g2_inv_1
-xinv1   lsb1    f1      vdd  vss  sg13g2_inv_1
-xinv2   lsb2    f2      vdd  vss  sg13g2_inv_1
-xinv3   lsb3    f3      vdd  vss  sg13g2_inv_1
 xvp0    lsb0    gatep   lsb0    vss  sg13_lv_nmos  w=0.37u  l=0.13u  ng=1  m=1
 +        ad=0.126p  as=0.126p  pd=1.42u  ps=1.42u
 xvn0    lsb0    gaten   lsb0    vss  sg13_lv_nmos  w=0.37u  l=0.13u  ng=1  m=1
@@ -55,35 +77,6 @@ xvp3    lsb3    gatep   lsb3    vss  sg13_lv_nmos  w=0.37u  l=0.13u  ng=1  m=8
 +        ad=0.126p  as=0.126p  pd=1.42u  ps=1.42u
 xvn3    lsb3    gaten   lsb3    vss  sg13_lv_nmos  w=0.37u  l=0.13u  ng=1  m=8
 +        ad=0.126p  as=0.126p  pd=1.42u  ps=1.42u
-
-* ------------------------------------------------------------------------------
-* Thermometer decoder, f7..f4 to unit drives
-* ------------------------------------------------------------------------------
-
-* high3_j is asserted when f7 f6 f5 >= j; unit j is on when f7..f4 >= j and
-* its drive unit_j is then low
-xor76   high2_1 f7      f6      vdd  vss  sg13g2_or2_1
-xand76  high2_3 f7      f6      vdd  vss  sg13g2_and2_1
-xor765  high3_1 high2_1 f5      vdd  vss  sg13g2_or2_1
-xao3    high3_3 high2_1 f5      f7   vdd  vss  sg13g2_a21o_1
-xao5    high3_5 f7      f5      high2_3  vdd  vss  sg13g2_a21o_1
-xand765 high3_7 high2_3 f5      vdd  vss  sg13g2_and2_1
-
-xdec1   unit1   high3_1 f4      vdd  vss  sg13g2_nor2_1
-xdec2   unit2   high3_1 vdd     vss  sg13g2_inv_1
-xdec3   unit3   high3_1 f4      high2_1  vdd  vss  sg13g2_a21oi_1
-xdec4   unit4   high2_1 vdd     vss  sg13g2_inv_1
-xdec5   unit5   high2_1 f4      high3_3  vdd  vss  sg13g2_a21oi_1
-xdec6   unit6   high3_3 vdd     vss  sg13g2_inv_1
-xdec7   unit7   high3_3 f4      f7       vdd  vss  sg13g2_a21oi_1
-xdec8   unit8   f7      vdd     vss  sg13g2_inv_1
-xdec9   unit9   f7      f4      high3_5  vdd  vss  sg13g2_a21oi_1
-xdec10  unit10  high3_5 vdd     vss  sg13g2_inv_1
-xdec11  unit11  high3_5 f4      high2_3  vdd  vss  sg13g2_a21oi_1
-xdec12  unit12  high2_3 vdd     vss  sg13g2_inv_1
-xdec13  unit13  high2_3 f4      high3_7  vdd  vss  sg13g2_a21oi_1
-xdec14  unit14  high3_7 vdd     vss  sg13g2_inv_1
-xdec15  unit15  high3_7 f4      vdd  vss  sg13g2_nand2_1
 
 * ------------------------------------------------------------------------------
 * Unary units, 16 LSB each
@@ -154,56 +147,33 @@ xun15   unit15  gaten   unit15  vss  sg13_lv_nmos  w=0.37u  l=0.13u  ng=1  m=16
 * Drive loads
 * ------------------------------------------------------------------------------
 
-* A fast edge on f0..f7 couples through the cells' C_GD and pushes a lightly
-* loaded net 50 to 80 mV past a rail, enough to put 1.34 V across a decoder
-* cell at the fast corner. Each drive and decoder net carries 6 fF, which
-* brings that to 1.325 V. More load slows the decoder, which already takes
-* up to 0.9 ns to settle a code at the slow corner.
-xcehigh2_1 high2_1 vss  cap_cmim  w=2u  l=2u
-xcehigh2_3 high2_3 vss  cap_cmim  w=2u  l=2u
-xcehigh3_1 high3_1 vss  cap_cmim  w=2u  l=2u
-xcehigh3_3 high3_3 vss  cap_cmim  w=2u  l=2u
-xcehigh3_5 high3_5 vss  cap_cmim  w=2u  l=2u
-xcehigh3_7 high3_7 vss  cap_cmim  w=2u  l=2u
-xcelsb0    lsb0    vss  cap_cmim  w=2u  l=2u
-xcelsb1    lsb1    vss  cap_cmim  w=2u  l=2u
-xcelsb2    lsb2    vss  cap_cmim  w=2u  l=2u
-xcelsb3    lsb3    vss  cap_cmim  w=2u  l=2u
-xceunit1   unit1   vss  cap_cmim  w=2u  l=2u
-xceunit2   unit2   vss  cap_cmim  w=2u  l=2u
-xceunit3   unit3   vss  cap_cmim  w=2u  l=2u
-xceunit4   unit4   vss  cap_cmim  w=2u  l=2u
-xceunit5   unit5   vss  cap_cmim  w=2u  l=2u
-xceunit6   unit6   vss  cap_cmim  w=2u  l=2u
-xceunit7   unit7   vss  cap_cmim  w=2u  l=2u
-xceunit8   unit8   vss  cap_cmim  w=2u  l=2u
-xceunit9   unit9   vss  cap_cmim  w=2u  l=2u
-xceunit10  unit10  vss  cap_cmim  w=2u  l=2u
-xceunit11  unit11  vss  cap_cmim  w=2u  l=2u
-xceunit12  unit12  vss  cap_cmim  w=2u  l=2u
-xceunit13  unit13  vss  cap_cmim  w=2u  l=2u
-xceunit14  unit14  vss  cap_cmim  w=2u  l=2u
-xceunit15  unit15  vss  cap_cmim  w=2u  l=2u
+* A fast edge on a line couples through the inverter's C_GD and pushes its
+* lightly loaded output past a rail. The four binary nets carry 6 fF each
+* to hold that under the thin-oxide limit at the fast corner.
+xcelsb0  lsb0    vss  cap_cmim  w=2u  l=2u
+xcelsb1  lsb1    vss  cap_cmim  w=2u  l=2u
+xcelsb2  lsb2    vss  cap_cmim  w=2u  l=2u
+xcelsb3  lsb3    vss  cap_cmim  w=2u  l=2u
 
 * wire loads, about 30 um of Metal2 across the varactor array
-xwlsb0    lsb0    vss  cparasitic c=3f
-xwlsb1    lsb1    vss  cparasitic c=3f
-xwlsb2    lsb2    vss  cparasitic c=3f
-xwlsb3    lsb3    vss  cparasitic c=3f
-xwunit1   unit1   vss  cparasitic c=3f
-xwunit2   unit2   vss  cparasitic c=3f
-xwunit3   unit3   vss  cparasitic c=3f
-xwunit4   unit4   vss  cparasitic c=3f
-xwunit5   unit5   vss  cparasitic c=3f
-xwunit6   unit6   vss  cparasitic c=3f
-xwunit7   unit7   vss  cparasitic c=3f
-xwunit8   unit8   vss  cparasitic c=3f
-xwunit9   unit9   vss  cparasitic c=3f
-xwunit10  unit10  vss  cparasitic c=3f
-xwunit11  unit11  vss  cparasitic c=3f
-xwunit12  unit12  vss  cparasitic c=3f
-xwunit13  unit13  vss  cparasitic c=3f
-xwunit14  unit14  vss  cparasitic c=3f
-xwunit15  unit15  vss  cparasitic c=3f
+xwlsb0     lsb0     vss  cparasitic c=3f
+xwlsb1     lsb1     vss  cparasitic c=3f
+xwlsb2     lsb2     vss  cparasitic c=3f
+xwlsb3     lsb3     vss  cparasitic c=3f
+xwunit1    unit1    vss  cparasitic c=3f
+xwunit2    unit2    vss  cparasitic c=3f
+xwunit3    unit3    vss  cparasitic c=3f
+xwunit4    unit4    vss  cparasitic c=3f
+xwunit5    unit5    vss  cparasitic c=3f
+xwunit6    unit6    vss  cparasitic c=3f
+xwunit7    unit7    vss  cparasitic c=3f
+xwunit8    unit8    vss  cparasitic c=3f
+xwunit9    unit9    vss  cparasitic c=3f
+xwunit10   unit10   vss  cparasitic c=3f
+xwunit11   unit11   vss  cparasitic c=3f
+xwunit12   unit12   vss  cparasitic c=3f
+xwunit13   unit13   vss  cparasitic c=3f
+xwunit14   unit14   vss  cparasitic c=3f
+xwunit15   unit15   vss  cparasitic c=3f
 
 .ends dco_fine

@@ -61,18 +61,19 @@ def stop_after_lock(job, cycles):
 
 
 def warm_start(parameters, cycles, coarse, integrator, gear="high", error_s=50e-12,
-               window=64, band_step=None, seed=1):
+               window=64, band_step=None, seed=1, gains=None):
     """A run from the warm-start registers, the transistor loop's own start.
 
     The first fb rise comes error_s after the first acting ref edge (positive
-    when fb lags).
+    when fb lags). gains may name register values of write_stimulus
+    (kp_low=, ki_low=, ...) in fine codes.
     """
     if gear not in ("high", "middle", "low"):
         raise HarnessError(f"gear {gear!r} is not high, middle or low")
     return {"kind": "warm", "parameters": parameters.to_dict(), "cycles": int(cycles),
             "coarse": int(coarse), "integrator": float(integrator), "gear": gear,
             "error_s": float(error_s), "window": int(window), "band_step": band_step,
-            "seed": int(seed)}
+            "gains": dict(gains or {}), "seed": int(seed)}
 
 
 def sources():
@@ -208,7 +209,7 @@ async def boot(driver, job, origin_ps, folder):
 
     path = Path(folder) / "warm.boot"
     options = {"coarse": job["coarse"], "integrator": job["integrator"], "gear": job["gear"],
-               "window": job["window"]}
+               "window": job["window"], **job.get("gains", {})}
     if job["band_step"] is not None:
         if "band_step" not in inspect.signature(stimulus.write_stimulus).parameters:
             raise HarnessError("warm_start.write_stimulus takes no band_step yet")

@@ -177,13 +177,13 @@ xpll ref_pin early tap c0 c1 c2 c3 c4 c5
 +    dco_en bias_en div_rst clk_out vdda vdd 0 pll_analog
 cload clk_out 0 200f
 
-* logic inputs: clock-tree root on ref, synchroniser flops on early and both tap edges
+* logic inputs: clock-tree root on ref, synchroniser flop on early, counter flops on both tap edges
 xref_root ref_tree ref_pin vdd 0 sg13g2_buf_8
 cref_tree ref_tree 0 150f
 xearly_ff early_q early_qb ref_tree early vdd vdd 0 sg13g2_dfrbp_1
-xtap_ff tap_q tap_qb tap tap_q vdd vdd 0 sg13g2_dfrbp_1
+xtap_ff tap_q tap_qb tap tap_qb vdd vdd 0 sg13g2_dfrbp_1
 xtap_inv tap_b tap vdd 0 sg13g2_inv_1
-xtapb_ff tapb_q tapb_qb tap_b tapb_q vdd vdd 0 sg13g2_dfrbp_1
+xtapb_ff tapb_q tapb_qb tap_b tapb_qb vdd vdd 0 sg13g2_dfrbp_1
 xw_early early 0 cparasitic c=10f
 xw_tap tap 0 cparasitic c=10f
 """

@@ -25,35 +25,50 @@ MAX_STEP = 5e-12
 COARSE_CODES = 64
 FINE_TOP = 255
 TARGET_HZ = 4.0e9
-IBIAS = 200e-6
 INPUT_OHMS = 1e3
+FINE_LINES = [f"fl{k}" for k in range(4)] + [f"fu{k}" for k in range(1, 16)]
+
+# tank start, 36 mA for 20 ps
+KICK_AMPS = 36e-3
 
 # bank inputs switch like a kit buffer driving the pins and their wiring
 EDGE = 50e-12
 
-# Sweep run: settle, fine 0 window, step to fine 255, settle, fine 255 window.
-# Each window holds two periods at 3.4 GHz. The base network is still
-# settling in the first window, which reads up to 4 MHz low, so the fine
-# range and the overlap read slightly low. The decoder takes up to 0.9 ns to
-# settle a code at the slow corner.
-SWEEP_STOP = 2.7e-9
-FINE_SWITCH = 1.1e-9
-HIGH_WINDOW = (0.45e-9, 1.08e-9)
-LOW_WINDOW = (2.05e-9, 2.7e-9)
+# Sweep runs, fine 0 and fine 255 at each coarse code, each from its own
+# operating point. A full-scale step inside one run kicks the gate common
+# mode by about 80 mV, which takes 20 ns to settle and cut the fine 255
+# amplitude by up to a third. The tank starts from the kick's swing and
+# settles to its own in about 1 ns at tt, but much more slowly where the
+# oscillator is short of current, so the amplitude is also read in an early
+# window and the largest fall between the two is printed. Each window holds
+# two periods at 3.4 GHz.
+SWEEP_STOP = 3.0e-9
+EARLY_WINDOW = (0.45e-9, 1.08e-9)
+WINDOW = (2.2e-9, 3.0e-9)
 
-# centre run at the codes for 4.0 GHz
+# Centre run at the codes for 4.0 GHz, then a step of 16 fine codes whose
+# gate common-mode kick must settle within 5% in under 20 ns
 CENTRE_STOP = 8e-9
 CENTRE_WINDOW = (4e-9, 8e-9)
+SETTLE_STEP = 16
+SETTLE_STOP = 36e-9
+SETTLE_SHARE = 0.05
 
-# the first part of each run is the release from the preset
+# the first part of each run is the start from the kick
 STRESS_START = 0.3e-9
 
-LEAF_CELLS = ("dco_core", "dco_coarse", "dco_fine")
+DCO_CELLS = ("dco_core", "dco_coarse", "dco_fine")
+LEAF_CELLS = DCO_CELLS + ("cml_div2", "bias_gen")
 LV_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 CELL_PREFIX = "sg13g2_"
 NPN_MODEL = "npn13g2"
-DCO_PORTS = ("tankp tankn c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 en ibias "
-             "vdda vdd vss").split()
+DCO_PORTS = ["tankp", "tankn", "c0", "c1", "c2", "c3", "c4", "c5", *FINE_LINES,
+             "en", "ibias", "vdda", "vdd", "vss"]
+
+# the divider loads the tank as in pll_analog, and its lv devices see the
+# tank through its input MIMs
+DIVIDER = ("xdiv", {"inp": "tankp", "inn": "tankn", "outp": "divp", "outn": "divn",
+                    "ibias": "ibias_cml", "vdd": "vdd", "vss": None})
 
 
 def fail(message):
@@ -147,27 +162,35 @@ def devices(netlist_text, dco_text):
             return node
         return f"xdco.{node}"
 
-    lv, npn = [], []
+    placed = []
     for tokens in parent["instances"]:
-        cell = next((t for t in tokens[1:] if t in LEAF_CELLS), None)
+        cell = next((t for t in tokens[1:] if t in DCO_CELLS), None)
         if cell is None:
             continue
-        instance = tokens[0]
         nets = tokens[1:tokens.index(cell)]
-        ports = dict(zip(cells[cell]["ports"], nets))
+        ports = {port: top_name(net) for port, net in zip(cells[cell]["ports"], nets)}
+        placed.append((f"xdco.{tokens[0]}", cell, ports))
+    divider, ports = DIVIDER
+    if list(ports) != cells["cml_div2"]["ports"]:
+        fail(f"cml_div2 ports are {cells['cml_div2']['ports']}, the bench expects {list(ports)}")
+    placed.append((divider, "cml_div2", ports))
+
+    lv, npn = [], []
+    for prefix, cell, ports in placed:
 
         def net(node):
             if node in ports:
-                return top_name(ports[node])
-            return None if node == "0" else f"xdco.{instance}.{node}"
+                return ports[node]
+            return None if node == "0" else f"{prefix}.{node}"
 
         for device in cells[cell]["instances"]:
+            name = f"{prefix}.{device[0]}".removeprefix("xdco.")
             model, nodes = instance_nodes(device, is_lv)
             if model:
-                lv.append((f"{instance}.{device[0]}", [net(n) for n in nodes]))
+                lv.append((name, [net(n) for n in nodes]))
             model, nodes = instance_nodes(device, lambda t: t == NPN_MODEL)
             if model:
-                npn.append((f"{instance}.{device[0]}", [net(n) for n in nodes[:3]]))
+                npn.append((name, [net(n) for n in nodes[:3]]))
     if not lv or len(npn) < 2:
         fail("found no lv devices or fewer than two npn13G2 in the leaf cells")
     return lv, npn
@@ -200,6 +223,13 @@ def bits(code, count):
     return [(code >> k) & 1 for k in range(count)]
 
 
+def fine_levels(code):
+    """Levels of fl0..fl3 and fu1..fu15 for a fine code, as the logic drives them."""
+    if not 0 <= code <= FINE_TOP:
+        raise ValueError(f"fine code {code} outside 0..{FINE_TOP}")
+    return bits(code, 4) + [1 if code >> 4 >= k else 0 for k in range(1, 16)]
+
+
 def deck(values, workdir, saved, kit_cells):
     root = Path.cwd()
     lines = [
@@ -210,29 +240,30 @@ def deck(values, workdir, saved, kit_cells):
         f".include {root / 'analog/coil.spice'}",
         f".include {root / 'analog/dco.spice'}",
         "",
-        "* supplies and reference",
+        "* supplies, bias and enable",
         "vdda   vdda  0  {vdda}",
-        "vddc   vddc  0  {vdda}",
         "vdd    vdd   0  {vdd}",
-        f"iref   vddc  ibias  {IBIAS}",
         "ven    enin  0  {vdd}",
         f"ren    enin  en  {INPUT_OHMS}",
+        "xbias  en ibias ibias_cml ibias_conv vdda vdd 0 bias_gen",
         "",
         "* bank inputs through a source resistance",
     ]
     for k in range(6):
         lines.append(f"vc{k}    cin{k}  0  dc 0")
         lines.append(f"rc{k}    cin{k}  c{k}  {INPUT_OHMS}")
-    for k in range(8):
-        lines.append(f"vf{k}    fin{k}  0  pulse(0 {{vdd}} {FINE_SWITCH} {EDGE} {EDGE} 1 2)")
-        lines.append(f"rf{k}    fin{k}  f{k}  {INPUT_OHMS}")
+    for line in FINE_LINES:
+        lines.append(f"v{line:<6} in{line:<5} 0  pulse(0 0 {CENTRE_STOP} {EDGE} {EDGE} 1 2)")
+        lines.append(f"r{line:<6} in{line:<5} {line:<5} {INPUT_OHMS}")
+    divider, ports = DIVIDER
     lines += [
         "",
-        "xdco tankp tankn c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 en ibias vdda vdd 0 dco",
+        "xdco tankp tankn c0 c1 c2 c3 c4 c5 " + " ".join(FINE_LINES) + " en ibias vdda vdd 0 dco",
+        f"{divider} " + " ".join(net or "0" for net in ports.values()) + " cml_div2",
         "",
-        "* Preset the coil current near its steady peak so that the tank starts at",
-        "* full swing. The DC solve forces 0.8 V / coil_q across the primary.",
-        ".ic v(tankp)={vdda + 0.4/coil_q} v(tankn)={vdda - 0.4/coil_q}",
+        "* A 20 ps current kick starts the tank near 0.3 V. A preset by .ic made",
+        "* the operating point fail at slow, where it forced the primary.",
+        f"ikick  tankn tankp pulse(0 {KICK_AMPS} 0 1p 1p 20p 1)",
         ".option method=trap",
         "",
         ".control",
@@ -245,38 +276,47 @@ def deck(values, workdir, saved, kit_cells):
         "set bestlo = 4e9",
     ]
 
-    # Band sweep, one run a coarse code. Each run starts with reset because a
-    # second tran after alter starts from stale charge states of the kit's
+    # Band sweep, two runs a coarse code. Each run starts with reset because
+    # a second tran after alter starts from stale charge states of the kit's
     # OSDI devices and the tank does not restart.
     for code in range(COARSE_CODES):
-        lines.append("reset")
-        for k, bit in enumerate(bits(code, 6)):
-            lines.append(f"alter vc{k} dc = {values['vdd'] if bit else 0}")
-        lines += [
-            f"tran {MAX_STEP:g} {SWEEP_STOP:g} 0 {MAX_STEP:g}",
-            f"write {workdir / f'band_{code:02d}.raw'} {' '.join(saved)}",
-            "let ta = 0",
-            "let tb = 0",
-            "let tc = 0",
-            "let td = 0",
-            f"meas tran ta when v(tankp)=v(tankn) rise=1 td={HIGH_WINDOW[0]:g}",
-            f"meas tran tb when v(tankp)=v(tankn) rise=2 td={HIGH_WINDOW[0]:g}",
-            f"meas tran tc when v(tankp)=v(tankn) rise=1 td={LOW_WINDOW[0]:g}",
-            f"meas tran td when v(tankp)=v(tankn) rise=2 td={LOW_WINDOW[0]:g}",
-            "if (tb > ta) & (td > tc)",
-            "  let fhi = 1 / (tb - ta)",
-            "  let flo = 1 / (td - tc)",
-            f"  let dist = abs((fhi + flo) / 2 - {TARGET_HZ:g})",
-            "  let bd = $bestd",
-            "  if dist < bd",
-            "    set bestd = \"$&dist\"",
-            f"    set bestc = {code}",
-            "    set besthi = \"$&fhi\"",
-            "    set bestlo = \"$&flo\"",
-            "  end",
-            "end",
-            "destroy all",
-        ]
+        for fine in (0, FINE_TOP):
+            level = values["vdd"] if fine else 0
+            lines.append("reset")
+            for k, bit in enumerate(bits(code, 6)):
+                lines.append(f"alter vc{k} dc = {values['vdd'] if bit else 0}")
+            for line in FINE_LINES:
+                lines.append(f"alter @v{line}[pulse] = [ {level} {level} {CENTRE_STOP:g} {EDGE:g} {EDGE:g} 1 2 ]")
+            lines += [
+                f"tran {MAX_STEP:g} {SWEEP_STOP:g} 0 {MAX_STEP:g}",
+                f"write {workdir / f'band_{code:02d}_{fine}.raw'} {' '.join(saved)}",
+                "let ta = 0",
+                "let tb = 0",
+                f"meas tran ta when v(tankp)=v(tankn) rise=1 td={WINDOW[0]:g}",
+                f"meas tran tb when v(tankp)=v(tankn) rise=2 td={WINDOW[0]:g}",
+                "let fnow = 0",
+                "if tb > ta",
+                "  let fnow = 1 / (tb - ta)",
+                "end",
+            ]
+            if fine == 0:
+                lines.append("set fzero = \"$&fnow\"")
+            else:
+                lines += [
+                    "let fhi = $fzero",
+                    "let flo = fnow",
+                    "if (fhi > 0) & (flo > 0)",
+                    f"  let dist = abs((fhi + flo) / 2 - {TARGET_HZ:g})",
+                    "  let bd = $bestd",
+                    "  if dist < bd",
+                    "    set bestd = \"$&dist\"",
+                    f"    set bestc = {code}",
+                    "    set besthi = \"$&fhi\"",
+                    "    set bestlo = \"$&flo\"",
+                    "  end",
+                    "end",
+                ]
+            lines.append("destroy all")
 
     # centre run: coarse code nearest 4.0 GHz, fine code by interpolation
     lines += [
@@ -299,14 +339,29 @@ def deck(values, workdir, saved, kit_cells):
                   f"let rest = rest - {2 ** k} * bit",
                   f"let level = bit * {values['vdd']}",
                   f"alter vc{k} dc = $&level"]
-    lines.append("let rest = fc")
-    for k in reversed(range(8)):
-        lines += [f"let bit = floor(rest / {2 ** k})",
-                  f"let rest = rest - {2 ** k} * bit",
-                  f"let level = bit * {values['vdd']}",
-                  f"alter @vf{k}[pulse] = [ $&level $&level {FINE_SWITCH:g} {EDGE:g} {EDGE:g} 1 2 ]"]
+    # fine lines before and after the settle step, decoded as the logic does
+    lines += [f"let fs = fc + {SETTLE_STEP}",
+              f"if fs > {FINE_TOP}",
+              f"  let fs = fc - {SETTLE_STEP}",
+              "end",
+              "echo settle_codes $&fc $&fs"]
+    for name, code in (("before", "fc"), ("after", "fs")):
+        lines.append(f"let rest = {code} - 16 * floor({code} / 16)")
+        for k in reversed(range(4)):
+            lines += [f"let bit = floor(rest / {2 ** k})",
+                      f"let rest = rest - {2 ** k} * bit",
+                      f"let {name}{k} = bit * {values['vdd']}"]
+        for k in range(1, 16):
+            lines += [f"let {name}u{k} = 0",
+                      f"if floor({code} / 16) >= {k}",
+                      f"  let {name}u{k} = {values['vdd']}",
+                      "end"]
+    for k in range(4):
+        lines.append(f"alter @vfl{k}[pulse] = [ $&before{k} $&after{k} {CENTRE_STOP:g} {EDGE:g} {EDGE:g} 1 2 ]")
+    for k in range(1, 16):
+        lines.append(f"alter @vfu{k}[pulse] = [ $&beforeu{k} $&afteru{k} {CENTRE_STOP:g} {EDGE:g} {EDGE:g} 1 2 ]")
     lines += [
-        f"tran {MAX_STEP:g} {CENTRE_STOP:g} 0 {MAX_STEP:g}",
+        f"tran {MAX_STEP:g} {SETTLE_STOP:g} 0 {MAX_STEP:g}",
         f"write {workdir / 'centre.raw'} {' '.join(saved)} i(vdda)",
         ".endc",
         ".end",
@@ -353,16 +408,54 @@ def worst_stress(data, path, lv):
     return worst, where
 
 
-def npn_peaks(data, path, npn, start):
-    keep = data["time"] >= start
-    vce, vbc = -np.inf, -np.inf
-    for _, (collector, base, emitter) in npn:
+def npn_peaks(data, path, npn, start, stop=None):
+    """Largest V_CE and forward V_BC of the npn13G2 devices, and where they fall."""
+    time = data["time"]
+    keep = (time >= start) & (time <= (np.inf if stop is None else stop))
+    vce, vbc = (-np.inf, ""), (-np.inf, "")
+    for name, (collector, base, emitter) in npn:
         c = node(data, collector, path)[keep]
         b = node(data, base, path)[keep]
         e = node(data, emitter, path)[keep]
-        vce = max(vce, float(np.max(c - e)))
-        vbc = max(vbc, float(np.max(b - c)))
+        vce = max(vce, (float(np.max(c - e)), name))
+        vbc = max(vbc, (float(np.max(b - c)), name))
     return vce, vbc
+
+
+def amplitude(time, diff, start, stop):
+    """Single-ended tank amplitude, a quarter of the differential peak-to-peak."""
+    keep = (time >= start) & (time <= stop)
+    if np.count_nonzero(keep) < 2:
+        raise ValueError(f"no samples between {start:g} and {stop:g} s")
+    return 0.25 * float(np.max(diff[keep]) - np.min(diff[keep]))
+
+
+def settle_time(time, diff, common, step, share):
+    """Time from the code step until the cycle-averaged gate common mode stays
+    within share of its largest excursion from the final value."""
+    rises = edges.crossings(time, diff, 0.0, "rise")
+    centres, means = [], []
+    for start, stop in zip(rises[:-1], rises[1:]):
+        keep = (time >= start) & (time <= stop)
+        if np.count_nonzero(keep) < 3:
+            raise ValueError(f"too few samples in the cycle at {start:g} s")
+        centres.append(0.5 * (start + stop))
+        means.append(np.trapezoid(common[keep], time[keep]) / (time[keep][-1] - time[keep][0]))
+    centres, means = np.array(centres), np.array(means)
+    after = centres > step
+    tail = centres > centres[-1] - 2e-9
+    if np.count_nonzero(after) < 20 or np.count_nonzero(tail) < 4:
+        raise ValueError("the run after the code step is too short")
+    error = np.abs(means[after] - np.mean(means[tail]))
+    kick = float(np.max(error))
+    outside = np.flatnonzero(error > share * kick)
+    settle = float(centres[after][outside[-1] + 1] - step) if outside[-1] + 1 < len(error) else np.inf
+
+    # The final value is the mean of the last 2 ns, so a run that ends still
+    # drifting would seem to settle just before its end.
+    if step + settle > centres[-1] - 4e-9:
+        raise ValueError("the gate common mode has not settled 4 ns before the end of the run")
+    return settle, kick
 
 
 def read_raw(path):
@@ -381,7 +474,7 @@ def main():
     netlist_text = Path(values["SIGNOFF_NETLIST"]).read_text().lower()
     lv, npn = devices(netlist_text, Path("analog/dco.spice").read_text().lower())
     kit_cells = kit_cells_include(netlist_text)
-    saved = {"tankp", "tankn"}
+    saved = {"tankp", "tankn", "xdco.xfine.gatep", "xdco.xfine.gaten"}
     for _, nodes in lv + npn:
         saved.update(n for n in nodes if n)
     saved = [f"v({n})" for n in sorted(saved)]
@@ -403,26 +496,40 @@ def main():
         fail(f"the deck chose no centre codes, see {log_path}")
     centre_coarse, centre_fine = int(float(match.group(1))), int(float(match.group(2)))
 
-    # band edges
+    match = re.search(r"^settle_codes\s+(\S+)\s+(\S+)", log_text, re.MULTILINE)
+    if not match:
+        fail(f"the deck printed no settle codes, see {log_path}")
+    settle_from, settle_to = int(float(match.group(1))), int(float(match.group(2)))
+
+    # band edges, amplitude and stress at every code of the sweep
     high = np.zeros(COARSE_CODES)
     low = np.zeros(COARSE_CODES)
-    stress, stress_device = 0.0, ""
-    band_vce, band_vbc = -np.inf, -np.inf
+    amplitudes = np.zeros((COARSE_CODES, 2))
+    decay, decay_where = 0.0, ""
+    stress, stress_where = 0.0, ""
+    vce, vbc = (-np.inf, ""), (-np.inf, "")
     for code in range(COARSE_CODES):
-        path = workdir / f"band_{code:02d}.raw"
-        data = read_raw(path)
-        t = data["time"]
-        diff = vector(data, "tankp", path) - vector(data, "tankn", path)
-        try:
-            high[code] = edges.frequency(t, diff, 0.0, *HIGH_WINDOW)
-            low[code] = edges.frequency(t, diff, 0.0, *LOW_WINDOW)
-        except ValueError as error:
-            fail(f"coarse code {code}: {error}")
-        value, device = worst_stress(data, path, lv)
-        if value > stress:
-            stress, stress_device = value, device
-        vce, vbc = npn_peaks(data, path, npn, HIGH_WINDOW[0])
-        band_vce, band_vbc = max(band_vce, vce), max(band_vbc, vbc)
+        for column, fine in enumerate((0, FINE_TOP)):
+            path = workdir / f"band_{code:02d}_{fine}.raw"
+            data = read_raw(path)
+            t = data["time"]
+            diff = vector(data, "tankp", path) - vector(data, "tankn", path)
+            try:
+                frequency = edges.frequency(t, diff, 0.0, *WINDOW)
+                amplitudes[code, column] = amplitude(t, diff, *WINDOW)
+                early = amplitude(t, diff, *EARLY_WINDOW)
+            except ValueError as error:
+                fail(f"coarse code {code}, fine code {fine}: {error}")
+            (high if fine == 0 else low)[code] = frequency
+            where = f"coarse {code} fine {fine}"
+            if 1 - amplitudes[code, column] / early > decay:
+                decay, decay_where = 1 - amplitudes[code, column] / early, where
+            value, device = worst_stress(data, path, lv)
+            if value > stress:
+                stress, stress_where = value, f"{device} at {where}"
+            peak_vce, peak_vbc = npn_peaks(data, path, npn, EARLY_WINDOW[0])
+            vce = max(vce, (peak_vce[0], f"{peak_vce[1]} at {where}"))
+            vbc = max(vbc, (peak_vbc[0], f"{peak_vbc[1]} at {where}"))
 
     fine_range = high - low
     if np.any(fine_range <= 0):
@@ -433,25 +540,41 @@ def main():
     overlap = (high[1:] - low[:-1]) / (0.5 * (fine_range[1:] + fine_range[:-1])) * 100
     worst_pair = int(np.argmin(overlap))
 
-    # centre run
+    # centre run, then the settle step
     path = workdir / "centre.raw"
     data = read_raw(path)
     t = data["time"]
     diff = vector(data, "tankp", path) - vector(data, "tankn", path)
-    keep = t >= CENTRE_WINDOW[0]
+    keep = (t >= CENTRE_WINDOW[0]) & (t <= CENTRE_WINDOW[1])
     try:
         centre_hz = edges.frequency(t, diff, 0.0, *CENTRE_WINDOW)
         thd = spectrum.thd(t[keep], diff[keep], centre_hz)
+        centre_amplitude = amplitude(t, diff, *CENTRE_WINDOW)
     except ValueError as error:
         fail(f"centre run: {error}")
     if "i(vdda)" not in data:
         fail(f"{path.name} lacks i(vdda)")
     power = -vdda * float(np.mean(data["i(vdda)"][keep]))
-    amplitude = 0.25 * float(np.max(diff[keep]) - np.min(diff[keep]))
-    vce, vbc = npn_peaks(data, path, npn, CENTRE_WINDOW[0])
+    peak_vce, peak_vbc = npn_peaks(data, path, npn, CENTRE_WINDOW[0])
+    where = f"coarse {centre_coarse} fine {settle_from} to {settle_to}"
+    vce = max(vce, (peak_vce[0], f"{peak_vce[1]} at {where}"))
+    vbc = max(vbc, (peak_vbc[0], f"{peak_vbc[1]} at {where}"))
     value, device = worst_stress(data, path, lv)
     if value > stress:
-        stress, stress_device = value, device
+        stress, stress_where = value, f"{device} in the centre run"
+
+    # the deck decodes the lines itself, so check them against the logic's rule
+    for code, moment in ((settle_from, CENTRE_STOP - 1e-9), (settle_to, SETTLE_STOP)):
+        index = min(int(np.searchsorted(t, moment)), len(t) - 1)
+        levels = [int(vector(data, line, path)[index] > 0.5 * values["vdd"]) for line in FINE_LINES]
+        if levels != fine_levels(code):
+            fail(f"centre run: fine lines at {moment:g} s are {levels}, code {code} needs {fine_levels(code)}")
+
+    common = 0.5 * (vector(data, "xdco.xfine.gatep", path) + vector(data, "xdco.xfine.gaten", path))
+    try:
+        settle, kick = settle_time(t, diff, common, CENTRE_STOP, SETTLE_SHARE)
+    except ValueError as error:
+        fail(f"settle step: {error}")
 
     figures = [
         ("fmin_ghz", float(np.min(low)) / 1e9),
@@ -459,26 +582,35 @@ def main():
         ("overlap_pct", float(overlap[worst_pair])),
         ("fine_step_khz", fine_range[centre_coarse] / FINE_TOP / 1e3),
         ("thd_pct", thd),
-        ("vce_peak_v", vce),
-        ("vbc_peak_v", vbc),
+        ("vce_peak_v", vce[0]),
+        ("vbc_peak_v", vbc[0]),
         ("lv_stress_v", stress),
         ("power_mw", power * 1e3),
         ("centre_coarse", centre_coarse),
         ("centre_fine", centre_fine),
         ("centre_ghz", centre_hz / 1e9),
-        ("amplitude_v", amplitude),
-        ("vce_band_peak_v", band_vce),
-        ("vbc_band_peak_v", band_vbc),
+        ("amplitude_v", centre_amplitude),
+        ("amplitude_high_end_v", float(amplitudes[0, 0])),
+        ("amplitude_low_end_v", float(amplitudes[COARSE_CODES - 1, 1])),
+        ("amplitude_min_v", float(np.min(amplitudes))),
+        ("amplitude_max_v", float(np.max(amplitudes))),
+        ("amplitude_fall_pct", decay * 100),
+        ("fine_kick_mv", kick * 1e3),
+        ("fine_settle_ns", settle * 1e9),
     ]
     for name, number in figures:
         if not np.isfinite(number):
             fail(f"figure {name} could not be measured")
     print(f"* corner {values['SIGNOFF_CORNER']}, trap with {MAX_STEP * 1e12:g} ps maximum step")
-    print(f"* least overlap between coarse codes {worst_pair} and {worst_pair + 1}, "
-          f"largest lv stress on {stress_device}")
-    print("* code  f(fine 0) GHz  f(fine 255) GHz")
+    print(f"* least overlap between coarse codes {worst_pair} and {worst_pair + 1}")
+    print(f"* largest lv stress on {stress_where}")
+    print(f"* largest V_CE on {vce[1]}, largest V_BC on {vbc[1]}")
+    print(f"* settle step from fine {settle_from} to {settle_to} at coarse {centre_coarse}")
+    print(f"* largest amplitude fall from the early to the late window at {decay_where}")
+    print("* code  f(fine 0) GHz  f(fine 255) GHz  A(fine 0) V  A(fine 255) V")
     for code in range(COARSE_CODES):
-        print(f"* {code:4d}  {high[code] / 1e9:13.5f}  {low[code] / 1e9:15.5f}")
+        print(f"* {code:4d}  {high[code] / 1e9:13.5f}  {low[code] / 1e9:15.5f}"
+              f"  {amplitudes[code, 0]:11.4f}  {amplitudes[code, 1]:13.4f}")
     for name, number in figures:
         print(f"{name} = {number:.6g}")
 

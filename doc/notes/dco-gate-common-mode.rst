@@ -1,0 +1,13 @@
+=============================================
+Fine bank gate bias held a common-mode memory
+=============================================
+
+Cause
+=====
+
+A code step kicks both varactor gate nodes the same way, and that common-mode kick relaxed through half a gate resistor plus the Thevenin resistance of the 2/3 vdd divider, about 25 kohm in all, into the 4.6 pF of both gate nodes, about 110 ns. The 11 ns found earlier was the differential path only. After a 16-code step about 0.55 code remained for 12 reference cycles.
+
+Fix
+===
+
+The gate resistors are 1.0 kohm and the divider is 0.86 and 1.8 kohm (450 uA from vdd), so the common mode relaxes with about 5 ns. A first cut with 1.2 kohm and a 0.8 kohm divider settled in 19.3 ns in the dco bench at tt (schematic), too close to the 20 ns budget. The dco bench steps 16 fine codes at the 4.0 GHz codes and prints fine_settle_ns, the time until the cycle-averaged gate common mode stays within 5% of its kick. The gate resistors now load the tank by 2 kohm differential, which dco_core counts in its damping.

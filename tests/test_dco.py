@@ -1,0 +1,125 @@
+# ==============================================================================
+# test_dco.py    DCO netlists and dco bench helpers
+# ==============================================================================
+
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import dco  # noqa: E402
+
+FINE_PORTS = ["tankp", "tankn", *[f"fl{k}" for k in range(4)], *[f"fu{k}" for k in range(1, 16)],
+              "vdd", "vss"]
+OWN_FILES = ["dco_core", "dco_coarse", "dco_fine", "dco", "coil"]
+
+
+def netlist(*names):
+    return "\n".join((ROOT / "analog" / f"{name}.spice").read_text() for name in names).lower()
+
+
+def leaf_netlist():
+    text = netlist("dco_core", "dco_coarse", "dco_fine", "bias_gen")
+    divider = (ROOT / "analog/cml_div2.spice").read_text().lower()
+    return text + "\n" + re.sub(r";.*", "", divider)
+
+
+# ------------------------------------------------------------------------------
+# Fine code and lines
+# ------------------------------------------------------------------------------
+
+def test_fine_lines_follow_the_code():
+    for code in range(256):
+        levels = dco.fine_levels(code)
+        binary, unary = levels[:4], levels[4:]
+        assert sum(bit << k for k, bit in enumerate(binary)) + 16 * sum(unary) == code
+        assert unary == sorted(unary, reverse=True)
+
+
+def test_fine_code_out_of_range():
+    with pytest.raises(ValueError):
+        dco.fine_levels(256)
+    with pytest.raises(ValueError):
+        dco.fine_levels(-1)
+
+
+def test_fine_bank_has_one_inverter_a_line():
+    cell = dco.subcircuits(netlist("dco_fine"))["dco_fine"]
+    assert cell["ports"] == FINE_PORTS
+    cells = [tokens for tokens in cell["instances"] if any(t.startswith("sg13g2_") for t in tokens)]
+    assert all("sg13g2_inv_1" in tokens for tokens in cells)
+    inputs = sorted(tokens[2] for tokens in cells)
+    assert inputs == sorted(FINE_PORTS[2:-2])
+
+
+def test_dco_ports_match_the_bench():
+    cell = dco.subcircuits(netlist("dco"))["dco"]
+    assert cell["ports"] == dco.DCO_PORTS
+
+
+def test_no_multiplier_on_own_subcircuits():
+    own = set(dco.subcircuits(netlist(*OWN_FILES)))
+    for tokens in (t for cell in dco.subcircuits(netlist(*OWN_FILES)).values() for t in cell["instances"]):
+        if own & set(tokens):
+            assert not any(t.startswith("m=") for t in tokens), tokens
+
+
+# ------------------------------------------------------------------------------
+# Device lists
+# ------------------------------------------------------------------------------
+
+def test_devices_cover_pair_tail_and_divider():
+    lv, npn = dco.devices(leaf_netlist(), netlist("dco"))
+    names = [name for name, _ in npn]
+    for device in ("xcore.xq1", "xcore.xq2", "xcore.xqt1", "xcore.xqvm"):
+        assert device in names
+    pair = dict(npn)["xcore.xq1"]
+    assert pair[0] == "tankp" and pair[2] == "xdco.xcore.tail"
+    lv_names = [name for name, _ in lv]
+    assert any(name.startswith("xdiv.") for name in lv_names)
+    assert any(name.startswith("xfine.xil") for name in lv_names)
+    clock = dict(lv)["xdiv.xmckt"]
+    assert clock[1] == "xdiv.ckp"
+
+
+def test_devices_fail_without_a_leaf_cell():
+    text = netlist("dco_core", "dco_coarse")
+    with pytest.raises(SystemExit):
+        dco.devices(text, netlist("dco"))
+
+
+# ------------------------------------------------------------------------------
+# Waveform figures
+# ------------------------------------------------------------------------------
+
+def test_amplitude_of_a_sine():
+    time = np.linspace(0, 2e-9, 4001)
+    diff = 0.7 * np.sin(2 * np.pi * 4e9 * time)
+    assert dco.amplitude(time, diff, 0.5e-9, 2e-9) == pytest.approx(0.35, rel=1e-3)
+    with pytest.raises(ValueError):
+        dco.amplitude(time, diff, 3e-9, 4e-9)
+
+
+def settle_case(tau, stop=40e-9):
+    time = np.arange(0, stop, 2e-12)
+    diff = np.sin(2 * np.pi * 4e9 * time)
+    step = 8e-9
+    common = 0.8 - 0.005 * np.exp(-(time - step) / tau) * (time > step)
+    return time, diff, common, step
+
+
+def test_settle_time_of_a_known_decay():
+    tau = 6e-9
+    settle, kick = dco.settle_time(*settle_case(tau), 0.05)
+    assert kick == pytest.approx(0.005, rel=0.05)
+    assert settle == pytest.approx(tau * np.log(20), abs=0.5e-9)
+
+
+def test_settle_time_fails_when_unsettled():
+    with pytest.raises(ValueError):
+        dco.settle_time(*settle_case(100e-9), 0.05)

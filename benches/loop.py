@@ -268,7 +268,9 @@ def characterise(coarse, fine, name, operating=False):
     path = folder() / name
     # A plain op does not converge on the cross-coupled pair, so the state at
     # t = 0 of a 2 ps transient, with the tank preset, serves as the point.
-    op_lines = f"tran 1p 2p\nwrite {path}_op.raw all\n" if operating else ""
+    # The reset clears the kit's OSDI charge states, without which the second
+    # transient stops at its first steps.
+    op_lines = f"tran 1p 2p\nwrite {path}_op.raw all\nreset\n" if operating else ""
     deck = f"""* DCO characterisation at coarse {coarse}, fine {fine}
 {includes([])}
 {SUPPLIES}

@@ -14,9 +14,13 @@ module loop_filter (
     input  logic [15:0] ki_middle,
     input  logic [15:0] kp_low,
     input  logic [15:0] ki_low,
+    input  logic        hold,
+    input  logic        kick,
+    input  logic [15:0] kick_value,
     input  logic        load,
     input  logic [15:0] load_value,
     output logic [15:0] integrator,
+    output logic [15:0] applied,
     output logic [7:0]  fine,
     output logic [7:0]  fine_next
 );
@@ -36,7 +40,8 @@ module loop_filter (
         endcase
     end
 
-    // Integrator step, saturated to 0.0 .. 255.996
+    // Integrator step, saturated to 0.0 .. 255.996, or held while the
+    // proportional path alone pulls in a phase error
     // The decision passes an if, so an unknown early in simulation counts as
     // late and never reaches the integrator as X.
     logic decision;
@@ -55,16 +60,29 @@ module loop_filter (
     assign integrator_step = decision ? $signed({2'b00, integrator}) + $signed({2'b00, ki})
                                       : $signed({2'b00, integrator}) - $signed({2'b00, ki});
 
-    assign integrator_next = integrator_step[17] ? 16'h0000 :
-                             integrator_step[16] ? 16'hFFFF :
+    assign integrator_next = hold                ? integrator :
+                             integrator_step[17] ? 16'h0000   :
+                             integrator_step[16] ? 16'hFFFF   :
                                                    integrator_step[15:0];
 
-    // Proportional kick around the integrator, or the loaded value
+    // Proportional kick around the integrator, or the loaded value. On a gear
+    // change the code of that cycle is the sequencer's landing code with half
+    // a kick.
+    logic signed [17:0] kicked;
     logic signed [17:0] target;
 
     assign sum     = decision ? $signed({2'b00, integrator_next}) + $signed({2'b00, kp})
                               : $signed({2'b00, integrator_next}) - $signed({2'b00, kp});
-    assign target  = load ? $signed({2'b00, load_value}) : sum;
+    assign kicked  = decision ? $signed({2'b00, kick_value}) + $signed({3'b000, kp[15:1]})
+                              : $signed({2'b00, kick_value}) - $signed({3'b000, kp[15:1]});
+    assign target  = !load ? sum    :
+                     kick  ? kicked :
+                             $signed({2'b00, load_value});
+
+    // Code before the dither, as the fine lines carry it on average
+    assign applied = target[17] ? 16'h0000 :
+                     target[16] ? 16'hFFFF :
+                                  target[15:0];
 
     // First-order sigma-delta on the top 5 fraction bits
     // The 3 lowest fraction bits are below the dither resolution and are dropped.

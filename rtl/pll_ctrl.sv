@@ -148,6 +148,10 @@ module pll_ctrl (
     // ==========================================================================
 
     logic        take;
+    logic        hold;
+    logic        kick;
+    logic [15:0] kick_value;
+    logic [15:0] applied;
     logic        filter_load;
     logic [15:0] filter_load_value;
     logic        evaluate;
@@ -169,6 +173,7 @@ module pll_ctrl (
         .shift_window      (shift_window),
         .early             (early),
         .integrator        (integrator),
+        .applied           (applied),
         .lock              (lock),
         .loss              (loss),
         .search_done       (search_done),
@@ -180,6 +185,9 @@ module pll_ctrl (
         .state             (state),
         .gear              (gear),
         .take              (take),
+        .hold              (hold),
+        .kick              (kick),
+        .kick_value        (kick_value),
         .filter_load       (filter_load),
         .filter_load_value (filter_load_value),
         .evaluate          (evaluate),
@@ -212,9 +220,13 @@ module pll_ctrl (
         .ki_middle  (ki_middle),
         .kp_low     (kp_low),
         .ki_low     (ki_low),
+        .hold       (hold),
+        .kick       (kick),
+        .kick_value (kick_value),
         .load       (filter_load),
         .load_value (filter_load_value),
         .integrator (integrator),
+        .applied    (applied),
         .fine       (fine),
         .fine_next  (fine_next)
     );

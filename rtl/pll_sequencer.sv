@@ -18,6 +18,7 @@ module pll_sequencer (
 
     input  logic        early,
     input  logic [15:0] integrator,
+    input  logic [15:0] applied,
     input  logic        lock,
     input  logic        loss,
 
@@ -31,6 +32,9 @@ module pll_sequencer (
     output logic [3:0]  state,
     output logic [1:0]  gear,
     output logic        take,
+    output logic        hold,
+    output logic        kick,
+    output logic [15:0] kick_value,
     output logic        filter_load,
     output logic [15:0] filter_load_value,
     output logic        evaluate,
@@ -67,16 +71,22 @@ module pll_sequencer (
     localparam logic [6:0] DCO_CYCLES      = 7'd32;
     localparam logic [6:0] ALIGN_CYCLES    = 7'd2;
     localparam logic [6:0] HOP_CYCLES      = 7'd64;
-    localparam logic [6:0] MIDDLE_SHORTEST = 7'd32;
+    localparam logic [6:0] MIDDLE_SHORTEST = 7'd8;
     localparam logic [6:0] MIDDLE_LONGEST  = 7'd64;
     localparam logic [3:0] RUN_LIMIT       = 4'd8;
     localparam logic [15:0] MOVE_LIMIT     = 16'h0200;
+    localparam logic [4:0]  HOLD_LONGEST   = 5'd16;
+    localparam logic [4:0]  CYCLE_SHORTEST = 5'd8;
+    localparam logic [4:0]  CYCLE_LONG     = 5'd24;
 
     logic [6:0] timer;
     logic       first;
     logic       hopped;
 
-    logic tracking;
+    logic       tracking;
+    logic       holding;
+    logic [4:0] hold_count;
+    logic [6:0] middle_count;
 
     assign tracking = (state == HIGH) || (state == MIDDLE) || (state == LOW) || (state == HOP);
     assign take     = tracking && !first;
@@ -135,6 +145,10 @@ module pll_sequencer (
     logic [7:0]  window_next;
     logic [7:0]  window_early;
     logic [7:0]  window_early_next;
+    logic [7:0]  window_taken;
+    logic [7:0]  window_taken_next;
+    logic        turned;
+    logic        counted;
     logic        long_run;
     logic [15:0] window_start;
     logic        start_valid;
@@ -145,8 +159,12 @@ module pll_sequencer (
     logic        ready;
 
     assign window            = (shift_window < 8'd16) ? 8'd16 : shift_window;
+    // The pull-in run before the first change of decision is one-sided by
+    // design, so the balance and run tests count only the decisions after it.
+    assign counted           = turned || flip;
     assign window_next       = window_count + 8'd1;
-    assign window_early_next = window_early + {7'd0, early};
+    assign window_taken_next = window_taken + {7'd0, counted};
+    assign window_early_next = window_early + {7'd0, counted && early};
 
     // Movement is taken between limit-cycle centres, which the high-gear
     // swing of the integrator (4 codes peak to peak) leaves alone.
@@ -155,10 +173,76 @@ module pll_sequencer (
 
     // Greater-or-equal, so a window written below the count ends at once
     assign window_full = take && (state == HIGH) && (window_next >= window);
-    assign balanced    = ({window_early_next, 2'b00} >= {2'b00, window_next})
-                      && ({window_early_next, 2'b00} <= {1'b0, window_next, 1'b0} + {2'b00, window_next});
+    assign balanced    = (window_taken_next != 8'd0)
+                      && ({window_early_next, 2'b00} >= {2'b00, window_taken_next})
+                      && ({window_early_next, 2'b00} <= {1'b0, window_taken_next, 1'b0} + {2'b00, window_taken_next});
+    // An integrator held through the window has not moved
     assign window_pass = window_full && balanced && !long_run && (run_next <= RUN_LIMIT)
-                      && start_valid && (movement < MOVE_LIMIT);
+                      && (holding || (start_valid && (movement < MOVE_LIMIT)));
+
+    // ==========================================================================
+    // Middle-gear mean over a whole limit cycle
+    // ==========================================================================
+
+    // The mean applied code between two changes of decision of the same kind
+    // is the static code within one middle-gear phase step over the span
+    // (2/N code). The integrator centre is off by kp times the run
+    // imbalance, 0.29 code for runs of 3 and 4. One sum runs from changes to
+    // early and one from changes to late, so a span closes at whichever kind
+    // comes first. Terms are kept in 1/32 code against the integrator at the
+    // first change, and a span over 30 decisions or a term beyond 16 codes
+    // gives no estimate.
+    logic [1:0]         cycle_open;
+    logic [1:0]         cycle_fault;
+    logic signed [14:0] cycle_sum [0:1];
+    logic [4:0]         cycle_length [0:1];
+    logic               reference_set;
+    logic [15:0]        cycle_reference;
+    logic [15:0]        reference;
+    logic               trusted;
+    logic [4:0]         span;
+    logic signed [17:0] term_wide;
+    logic               term_fits;
+    logic signed [9:0]  term;
+    logic [2:0]         unused_term;
+    logic               clean;
+    logic               cycle_close;
+    logic signed [14:0] closing_sum;
+    logic [4:0]         closing_length;
+    logic [13:0]        magnitude;
+    logic [13:0]        divisor;
+    logic [13:0]        quotient;
+    logic signed [17:0] estimate_wide;
+    logic [15:0]        estimate;
+    logic               estimate_ok;
+
+    assign reference   = reference_set ? cycle_reference : integrator;
+    assign term_wide   = $signed({2'b00, applied}) - $signed({2'b00, reference});
+    assign term_fits   = (term_wide[17:12] == 6'b000000) || (term_wide[17:12] == 6'b111111);
+    assign term        = term_wide[12:3];
+    assign unused_term = term_wide[2:0];
+
+    // A change on the first middle-gear decision comes from the gear-change
+    // kick, not from a middle-gear step, so it opens no span.
+    assign clean       = middle_count >= 7'd2;
+
+    // Detector jitter blurs the ends of a span by about one decision. The
+    // span is short only after a high gear that held a warm-start preset,
+    // where the lock time is short, and three times as long otherwise.
+    assign span           = trusted ? CYCLE_SHORTEST : CYCLE_LONG;
+    assign closing_sum    = cycle_sum[early];
+    assign closing_length = cycle_length[early];
+    assign cycle_close    = take && (state == MIDDLE) && flip && cycle_open[early] && (closing_length >= span);
+
+    assign magnitude     = closing_sum[14] ? 14'(-closing_sum) : 14'(closing_sum);
+    assign divisor       = (closing_length == 5'd0) ? 14'd1 : {9'd0, closing_length};
+    assign quotient      = magnitude / divisor;
+    assign estimate_wide = closing_sum[14] ? $signed({2'b00, cycle_reference}) - $signed({1'b0, quotient, 3'b000})
+                                           : $signed({2'b00, cycle_reference}) + $signed({1'b0, quotient, 3'b000});
+    assign estimate      = estimate_wide[17] ? 16'h0000 :
+                           estimate_wide[16] ? 16'hFFFF :
+                                               estimate_wide[15:0];
+    assign estimate_ok   = cycle_close && !cycle_fault[early];
 
     // ==========================================================================
     // Gear changes
@@ -169,21 +253,61 @@ module pll_sequencer (
     // when the phase is at its far end, and it is back at the balance point
     // half a run later. Middle gear cannot pull a 14 ps phase error in
     // without moving the integrator off the static code.
-    logic [6:0]  middle_count;
     logic        pending;
     logic [2:0]  countdown;
+    logic        prompt;
     logic        arm;
     logic        change;
     logic [15:0] centre_hold;
     logic        shift;
     logic        middle_done;
+    logic        stale;
 
-    assign arm         = take && flip && centre_valid && !pending
-                      && (((state == HIGH) && (window_pass || ready))
-                          || ((state == MIDDLE) && (middle_count + 7'd1 >= MIDDLE_SHORTEST)));
+    assign arm         = take && flip && !pending
+                      && (((state == HIGH) && centre_valid && (window_pass || ready))
+                          || ((state == MIDDLE) && estimate_ok && (middle_count + 7'd1 >= MIDDLE_SHORTEST)));
     assign change      = take && pending && (countdown <= 3'd1);
+
+    // A change on the edge after the arming one finds the phase back within
+    // one step of the balance point, on the side of the latest decision. Half
+    // a proportional step of the old gear on that edge centres it, which
+    // spares the new gear most of its pull-in.
+    assign kick        = change && prompt;
+
+    // The phase on the change edge has also moved by the last two applied
+    // codes against the estimate, so the code of that one cycle takes their
+    // excess back: 3 x estimate minus the two codes.
+    logic [15:0]        applied_last;
+    logic [15:0]        applied_before;
+    logic signed [18:0] landing;
+
+    assign landing    = 19'($signed({2'b00, centre_hold, 1'b0}) + $signed({3'b000, centre_hold})
+                      - $signed({3'b000, applied_last}) - $signed({3'b000, applied_before}));
+    assign kick_value = landing[18] ? 16'h0000 :
+                        (landing[17:16] != 2'b00) ? 16'hFFFF :
+                                                    landing[15:0];
     assign shift       = (state == HIGH) && change;
-    assign middle_done = take && (state == MIDDLE) && (change || middle_count + 7'd1 >= MIDDLE_LONGEST);
+    assign middle_done = take && (state == MIDDLE) && !stale
+                      && (change || middle_count + 7'd1 >= MIDDLE_LONGEST);
+
+    // A middle gear whose phase has not turned within the hold found the code
+    // more than kp off, so high gear takes over again with its integrator free.
+    assign stale       = take && (state == MIDDLE) && holding && !flip && (hold_count == HOLD_LONGEST - 5'd1);
+
+    // ==========================================================================
+    // Phase pull-in
+    // ==========================================================================
+
+    // A warm start and every entry to middle gear leave a phase error that the
+    // proportional path pulls in alone, with the integrator held. Integrating
+    // the pull-in would move the code by ki for each decision of the first run
+    // and take kp/ki decisions to unwind. Middle gear holds until its first
+    // change of decision. High gear after a warm start holds its preset while
+    // the windows pass, because its own limit-cycle centre is up to 2 codes
+    // off, and frees the integrator at a failing window. Either hold ends
+    // after 16 decisions without a change, in case the code is off by more
+    // than kp and the phase never turns.
+    assign hold = holding && ((state == HIGH) || ((state == MIDDLE) && !flip));
 
     // ==========================================================================
     // Band hop
@@ -328,7 +452,9 @@ module pll_sequencer (
                     state <= MIDDLE;
                 end
 
-                MIDDLE: if (middle_done) begin
+                MIDDLE: if (stale) begin
+                    state  <= HIGH;
+                end else if (middle_done) begin
                     state  <= LOW;
                     hopped <= 1'b0;
                 end
@@ -369,18 +495,31 @@ module pll_sequencer (
         end
     end
 
-    // Gear change half a run after its arming
+    // Last two applied codes
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            applied_last   <= 16'h8000;
+            applied_before <= 16'h8000;
+        end else begin
+            applied_last   <= applied;
+            applied_before <= applied_last;
+        end
+    end
+
+    // Gear change half a run after its arming, on the next edge in middle gear
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             pending     <= 1'b0;
             countdown   <= 3'd0;
+            prompt      <= 1'b0;
             centre_hold <= 16'h8000;
         end else if (!take || (state != HIGH && state != MIDDLE) || shift || middle_done) begin
             pending     <= 1'b0;
         end else if (arm) begin
             pending     <= 1'b1;
-            countdown   <= run[3:1];
-            centre_hold <= centre;
+            countdown   <= (state == MIDDLE) ? 3'd0 : run[3:1];
+            prompt      <= (state == MIDDLE) || (run[3:1] <= 3'd1);
+            centre_hold <= (state == MIDDLE) ? estimate : centre;
         end else if (pending) begin
             countdown   <= countdown - 3'd1;
         end
@@ -410,6 +549,8 @@ module pll_sequencer (
         if (!rst_n) begin
             window_count <= 8'd0;
             window_early <= 8'd0;
+            window_taken <= 8'd0;
+            turned       <= 1'b0;
             window_start <= 16'h8000;
             start_valid  <= 1'b0;
             long_run     <= 1'b0;
@@ -417,12 +558,16 @@ module pll_sequencer (
         end else if (!take || state != HIGH || shift) begin
             window_count <= 8'd0;
             window_early <= 8'd0;
+            window_taken <= 8'd0;
+            turned       <= 1'b0;
             start_valid  <= 1'b0;
             long_run     <= 1'b0;
             ready        <= 1'b0;
         end else if (window_full) begin
             window_count <= 8'd0;
             window_early <= 8'd0;
+            window_taken <= 8'd0;
+            turned       <= counted;
             window_start <= centre_last;
             start_valid  <= centre_ready;
             long_run     <= 1'b0;
@@ -430,11 +575,74 @@ module pll_sequencer (
         end else begin
             window_count <= window_next;
             window_early <= window_early_next;
-            long_run     <= long_run || (run_next > RUN_LIMIT);
+            window_taken <= window_taken_next;
+            turned       <= counted;
+            long_run     <= long_run || (counted && run_next > RUN_LIMIT);
             if (!start_valid && centre_ready) begin
                 window_start <= centre_last;
                 start_valid  <= 1'b1;
             end
+        end
+    end
+
+    // Middle-gear span sums, index 1 from changes to early
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            cycle_open      <= 2'b00;
+            cycle_fault     <= 2'b00;
+            reference_set   <= 1'b0;
+            cycle_reference <= 16'h8000;
+            for (int kind = 0; kind < 2; kind++) begin
+                cycle_sum[kind]    <= 15'sd0;
+                cycle_length[kind] <= 5'd0;
+            end
+        end else if (!take || state != MIDDLE || middle_done) begin
+            cycle_open      <= 2'b00;
+            reference_set   <= 1'b0;
+        end else begin
+            if (flip && clean && !reference_set) begin
+                reference_set   <= 1'b1;
+                cycle_reference <= integrator;
+            end
+            for (int kind = 0; kind < 2; kind++) begin
+                if (flip && (early == kind[0]) && (cycle_open[kind] ? cycle_length[kind] >= span : clean)) begin
+                    cycle_open[kind]   <= 1'b1;
+                    cycle_fault[kind]  <= !term_fits;
+                    cycle_sum[kind]    <= 15'(term);
+                    cycle_length[kind] <= 5'd1;
+                end else if (cycle_open[kind]) begin
+                    cycle_fault[kind]  <= cycle_fault[kind] || !term_fits || (cycle_length[kind] == 5'd30);
+                    cycle_sum[kind]    <= cycle_sum[kind] + 15'(term);
+                    cycle_length[kind] <= (cycle_length[kind] == 5'd31) ? 5'd31 : cycle_length[kind] + 5'd1;
+                end
+            end
+        end
+    end
+
+    // Integrator hold
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            holding    <= 1'b0;
+            hold_count <= 5'd0;
+            trusted    <= 1'b0;
+        end else if (stop || cold_start) begin
+            holding    <= 1'b0;
+        end else if (warm_start) begin
+            holding    <= (preset_gear != GEAR_LOW);
+            hold_count <= 5'd0;
+            trusted    <= (preset_gear == GEAR_MIDDLE);
+        end else if (shift || (state == HOP && timer == HOP_CYCLES - 7'd1)) begin
+            holding    <= 1'b1;
+            hold_count <= 5'd0;
+            trusted    <= shift && holding;
+        end else if (state != HIGH && state != MIDDLE) begin
+            holding    <= 1'b0;
+        end else if (take && holding && state == MIDDLE) begin
+            holding    <= !flip && (hold_count != HOLD_LONGEST - 5'd1);
+            hold_count <= hold_count + 5'd1;
+        end else if (take && holding) begin
+            holding    <= (counted || hold_count != HOLD_LONGEST - 5'd1) && !(window_full && !window_pass && counted);
+            hold_count <= counted ? hold_count : hold_count + 5'd1;
         end
     end
 

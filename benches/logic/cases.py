@@ -63,6 +63,7 @@ F_TARGET     = 4.0e9
 LOCK_LIMIT   = 3750      # 30 us of reference cycles
 SLIP_JUMP    = 0.5 * T_REF
 NEAR_TAP     = 3e-12
+WARM_SETTLE_CYCLES = 70  # reference cycles from a warm start to a judged lock
 
 
 class CaseError(RuntimeError):
@@ -607,6 +608,39 @@ async def case_low_gear_start(dut, parameters):
     return worst <= 0.25, "integrator minus static code at the start of low gear " + ", ".join(notes)
 
 
+async def case_warm_start_settling(dut, parameters):
+    # The loop bench's start: preset at the nearest whole code, window 16.
+    # The transistor run has no noise sources, so the reference is clean here.
+    from measure import lock
+
+    parameters = parameters.with_changes(ref_jitter_s=0.0)
+    coarse = centred_coarse(parameters)
+    static = static_fine(parameters, coarse)
+    notes = []
+    ok = True
+    for error_s in (30e-12, 50e-12):
+        loop = Loop(dut, parameters)
+        await loop.warm_start(coarse, round(static), GEAR_HIGH, error_s, window=16)
+        begin = loop.cycle
+        early = []
+        for _ in range(WARM_SETTLE_CYCLES):
+            await loop.step()
+            early.append(loop.plant.last_early)
+        rows = loop.since(begin)
+        skew = [row[7] for row in rows]
+        if not all(math.isfinite(value) for value in skew):
+            return False, f"{error_s * 1e12:.0f} ps: cycle without an fb edge"
+        verdict = lock.judge(skew, early, [row[5] for row in rows], [row[1] == GEAR_LOW for row in rows],
+                             [1] * len(rows))
+        low = next((row[0] - begin for row in rows if row[1] == GEAR_LOW), None)
+        passed = verdict.locked and loop.slips == 0
+        ok = ok and passed
+        notes.append(f"{error_s * 1e12:.0f} ps: low gear at {low}, "
+                     + ("judged locked" if passed else "not locked: " + ", ".join(verdict.reasons()
+                                                                                  or [f"{loop.slips} slips"])))
+    return ok, f"over the first {WARM_SETTLE_CYCLES} cycles, " + "; ".join(notes)
+
+
 CASES = [
     ("cold_start_lock",      case_cold_start),
     ("warm_start_lock",      case_warm_start),
@@ -623,6 +657,7 @@ CASES = [
     ("window_write_high",    case_window_write),
     ("registers",            case_registers),
     ("low_gear_start",       case_low_gear_start),
+    ("warm_start_settling",  case_warm_start_settling),
 ]
 
 

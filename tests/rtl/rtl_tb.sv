@@ -43,6 +43,10 @@ module rtl_tb;
     logic        loop_load = 1'b0;
     logic [15:0] loop_load_value = 16'h0000;
     logic [15:0] loop_integrator;
+    logic [15:0] loop_applied;
+    logic        loop_hold = 1'b0;
+    logic        loop_kick = 1'b0;
+    logic [15:0] loop_kick_value = 16'h0000;
     logic [7:0]  loop_fine;
     logic [7:0]  loop_fine_next;
 
@@ -58,9 +62,13 @@ module rtl_tb;
         .ki_middle  (loop_ki_middle),
         .kp_low     (loop_kp_low),
         .ki_low     (loop_ki_low),
+        .hold       (loop_hold),
+        .kick       (loop_kick),
+        .kick_value (loop_kick_value),
         .load       (loop_load),
         .load_value (loop_load_value),
         .integrator (loop_integrator),
+        .applied    (loop_applied),
         .fine       (loop_fine),
         .fine_next  (loop_fine_next)
     );
@@ -235,6 +243,7 @@ module rtl_tb;
     real         lock_code;
     real         worst_ps;
     real         low_start;
+    real         centre_code;
     logic        decision;
     integer      edge_total;
 
@@ -334,6 +343,35 @@ module rtl_tb;
         filter_step(1'b1);
         check(loop_integrator == 16'h0100 && loop_fine == 8'd17, "saturation, first early decision leaves the bottom");
 
+        // Held integrator, proportional path alone
+        loop_gear = 2'd1;
+        filter_load(16'h8000);
+        loop_hold = 1'b1;
+        filter_step(1'b1);
+        check(loop_integrator == 16'h8000 && loop_fine == 8'd144 && loop_applied == 16'h9000,
+              "hold, early kicks the code with the integrator held");
+        filter_step(1'b0);
+        check(loop_integrator == 16'h8000 && loop_fine == 8'd112, "hold, late kicks the code with the integrator held");
+        loop_hold = 1'b0;
+
+        // Gear-change load with half a kick around the landing code
+        @(negedge clk);
+        loop_enable     = 1'b1;
+        loop_early      = 1'b0;
+        loop_load       = 1'b1;
+        loop_kick       = 1'b1;
+        loop_load_value = 16'h7A00;
+        loop_kick_value = 16'h7C00;
+        @(posedge clk);
+        #1;
+        check(loop_integrator == 16'h7A00 && loop_fine == 8'd116,
+              "kick, integrator loaded and the code of that cycle at the landing code less half of kp");
+        loop_enable = 1'b0;
+        loop_load   = 1'b0;
+        loop_kick   = 1'b0;
+        filter_step(1'b1);
+        check(loop_integrator == 16'h7B00 && loop_fine == 8'd139, "kick, next decision acts from the loaded integrator");
+
         // Decoder lines for every code
         group_ok = 1'b1;
         for (code = 0; code < 256; code = code + 1) begin
@@ -410,7 +448,8 @@ module rtl_tb;
         check(dut.integrator === 16'h7A80 && fine == 122, "warm start, the first decision is discarded");
         @(negedge clk);
         decide(1'b1);
-        check(dut.integrator === 16'h7B80, "warm start, the second decision acts");
+        check(dut.integrator === 16'h7A80 && fine == 139,
+              "warm start, the second decision kicks with the integrator held");
         reg_read(4'hE, value);
         check(value == {2'd0, 6'd40, 2'd1, 1'b0, 1'b0, 4'd5}, "warm start, status reads high gear");
         reg_read(4'hF, value);
@@ -443,13 +482,15 @@ module rtl_tb;
         ctrl_reset();
         warm_start(6'd32, 16'h8000, 2'd1, 8'd64);
         decide(1'b0);
+        repeat (16) decide(1'b0);
+        check(!dut.hold, "warm start, 16 decisions without a turn free the integrator");
         shift_cycle = -1;
         for (i = 0; i < 200 && shift_cycle < 0; i = i + 1) begin
             decide((i % 16) < 8);
             if (dut.gear != 2'd1)
                 shift_cycle = i;
         end
-        check(shift_cycle == 68, "gear shift, runs of 8 shift 4 decisions after decision 64");
+        check(shift_cycle == 52, "gear shift, runs of 8 shift 4 decisions after the first change past decision 64");
         check(dut.gear == 2'd2, "gear shift, middle gear after high gear");
         check(dut.integrator == 16'h8400, "gear shift, integrator loaded with the peak and trough mean");
 
@@ -457,6 +498,7 @@ module rtl_tb;
         ctrl_reset();
         warm_start(6'd32, 16'h8000, 2'd1, 8'd64);
         decide(1'b0);
+        repeat (16) decide(1'b0);
         seen = 1'b0;
         for (i = 0; i < 400; i = i + 1) begin
             decide((i % 18) < 9);
@@ -469,6 +511,7 @@ module rtl_tb;
         ctrl_reset();
         warm_start(6'd32, 16'h8000, 2'd1, 8'd64);
         decide(1'b0);
+        repeat (16) decide(1'b0);
         seen = 1'b0;
         for (i = 0; i < 200; i = i + 1) begin
             decide((i % 4) != 3);
@@ -502,14 +545,18 @@ module rtl_tb;
         end
         check(shift_cycle >= 0 && shift_cycle <= 1, "gear shift, WINDOW written below the count shifts at once");
 
-        // Middle gear lasts 32 to 64 decisions
+        // Middle gear ends after one whole cycle of 8 decisions, loaded with
+        // its mean, which equal runs place at the limit-cycle centre
         low_cycle = -1;
         for (i = 0; i < 80 && low_cycle < 0; i = i + 1) begin
+            centre_code = ($itor(dut.sequencer.peak) + $itor(dut.sequencer.trough)) / 512.0;
             decide((i % 8) < 4);
             if (dut.gear == 2'd3)
                 low_cycle = i;
         end
-        check(low_cycle >= 31 && low_cycle <= 63, "middle gear, low gear after 32 to 64 decisions");
+        check(low_cycle >= 8 && low_cycle <= 24, "middle gear, low gear after one whole 8-decision cycle");
+        check($itor(dut.integrator) / 256.0 - centre_code <= 0.0625 && centre_code - $itor(dut.integrator) / 256.0 <= 0.0625,
+              "middle gear, low gear loaded with the cycle mean");
 
         // Tap counter
         ctrl_reset();
@@ -534,12 +581,15 @@ module rtl_tb;
         low_start   = 0.0;
         worst_ps    = 0.0;
         group_ok    = 1'b1;
+        seen        = 1'b0;
         for (i = 0; i < 600; i = i + 1) begin
             decision = phase_ps < 0.0;
             @(posedge clk);
             #1;
             if (dut.gear == 2'd2 && shift_cycle < 0)
                 shift_cycle = i;
+            if (dut.gear == 2'd1 && shift_cycle >= 0 && low_cycle < 0)
+                seen = 1'b1;
             if (dut.gear == 2'd3 && low_cycle < 0) begin
                 low_cycle = i;
                 low_start = $itor(dut.integrator) / 256.0;
@@ -556,9 +606,41 @@ module rtl_tb;
         $display("closed loop: middle gear at cycle %0d, low gear at %0d from %0.3f, worst error over last 32 cycles %0.2f ps",
                  shift_cycle, low_cycle, low_start, worst_ps);
         check(shift_cycle > 0 && shift_cycle < 200, "closed loop, shift to middle gear within 200 cycles");
-        check(low_cycle > shift_cycle + 31 && low_cycle <= shift_cycle + 65, "closed loop, low gear 32 to 64 cycles later");
+        check(seen, "closed loop, a middle gear that does not turn with a preset 1.7 codes off hands back to high gear");
+        check(low_cycle > 0 && low_cycle <= 600, "closed loop, low gear reached");
         check(low_start - lock_code <= 0.25 && lock_code - low_start <= 0.25, "closed loop, low gear starts within 0.25 code");
         check(worst_ps < 5.0, "closed loop, error within 5 ps over the last 32 cycles");
+
+        // Closed loop from the loop bench's start: preset 0.3 code off, window
+        // 16, 50 ps, integrator held through high gear
+        ctrl_reset();
+        warm_start(6'd32, 16'h7E00, 2'd1, 8'd16);
+        phase_ps    = 50.0;
+        lock_code   = 126.3;
+        shift_cycle = -1;
+        low_cycle   = -1;
+        low_start   = 0.0;
+        seen        = 1'b0;
+        for (i = 0; i < 200; i = i + 1) begin
+            decision = phase_ps < 0.0;
+            @(posedge clk);
+            #1;
+            if (dut.gear == 2'd1 && dut.integrator != 16'h7E00)
+                seen = 1'b1;
+            if (dut.gear == 2'd2 && shift_cycle < 0)
+                shift_cycle = i;
+            if (dut.gear == 2'd3 && low_cycle < 0) begin
+                low_cycle = i;
+                low_start = $itor(dut.integrator) / 256.0;
+            end
+            early    = decision;
+            phase_ps = phase_ps + 0.4 * ($itor(fine) - lock_code);
+            @(negedge clk);
+        end
+        $display("warm start: middle gear at cycle %0d, low gear at %0d from %0.3f", shift_cycle, low_cycle, low_start);
+        check(!seen && shift_cycle > 0, "warm start, integrator held at the preset through high gear");
+        check(low_cycle > shift_cycle && low_cycle <= 40, "warm start, low gear by cycle 40");
+        check(low_start - lock_code <= 0.25 && lock_code - low_start <= 0.25, "warm start, low gear starts within 0.25 code");
 
         $display("%0d passed, %0d failed", passed, failed);
         $finish_and_return(failed != 0);

@@ -147,7 +147,9 @@ three gears. The search writes BAND_STEP when it ends.
 
 A start with warm start loads COARSE, INTEGRATOR and GEAR, enables the DCO and
 bias, releases the divider and enters the preset gear on the same edge. The
-first decision after it is discarded. A warm start with BAND_STEP at 0 runs
+first decision after it is discarded. In high or middle gear the integrator is
+then held at the preset while the proportional path pulls the phase in
+(section 5). A warm start with BAND_STEP at 0 runs
 the whole sequence instead, because a later band hop would offset the
 integrator by nothing. To store a lock for a later warm start, the coarse
 field of STATUS, LIVE and BAND_STEP are read and written back to COARSE,
@@ -186,10 +188,11 @@ The state codes of STATUS are listed in the table below.
    * - 5
      - high gear
      - kp 16, ki 1, until a window of balanced decisions with a settled
-       integrator
+       integrator; the integrator is held after a warm start
    * - 6
      - middle gear
-     - kp 2, ki 1/8, for 32 to 64 decisions
+     - kp 2, ki 1/8, until the mean applied code over a whole limit cycle is
+       known, 8 to 64 decisions
    * - 7
      - low gear
      - kp 5/32, ki 1/64, lock detection and band hops
@@ -199,3 +202,50 @@ The state codes of STATUS are listed in the table below.
    * - 9
      - calibration failed
      - cal_fail high until a stop or restart
+
+5. Gear Changes
+===============
+
+High gear shifts when a window of WINDOW decisions (at least 16) ends with 25%
+to 75% of its decisions early, no run longer than 8 and an integrator that has
+moved less than 2 codes between limit-cycle centres. The run that pulls the
+phase in before the first change of decision is left out of the balance and
+run tests. After a warm start the integrator is held at the preset through
+high gear, so a window passes without the movement test. A window that fails
+after the first change, or 16 decisions without a change, frees the integrator.
+
+A passing window arms the shift at the next change of decision, and the shift
+follows half a run later. Every gear change loads the integrator with the
+estimate of the static code. On a change that falls on the edge after the
+arming one, the code of that single cycle is three times the estimate less the
+last two applied codes, with half a proportional step of the old gear in the
+direction of the latest decision, which returns the phase to the balance point.
+
+Middle gear holds its integrator until its first change of decision. It sums
+the applied code between two changes of decision of the same kind, in separate
+sums for changes to early and to late, and leaves on the edge after the first
+sum that spans enough decisions, loading its mean. A middle gear whose phase
+has not turned after 16 decisions returns to high gear with the integrator
+free, because the code is then more than kp off. The limits are listed in the
+table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 48
+
+   * - limit
+     - value
+     - applies to
+   * - hold without a change of decision
+     - 16
+     - high gear after a warm start, middle gear
+   * - span of the middle-gear mean
+     - 8
+     - middle gear after a high gear that held a warm-start preset, or a warm
+       start in middle gear
+   * - span of the middle-gear mean
+     - 24
+     - every other middle gear
+   * - middle-gear length
+     - 8 to 64
+     - decisions, low gear with the integrator as it stands at 64

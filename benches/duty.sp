@@ -3,25 +3,48 @@ duty cycle of clk_out through cml_div2, cml_to_cmos and clk_buffer
 * duty.sp    Output duty cycle of the 2 GHz clock path
 * ==============================================================================
 
-.param fdco = 4.0g
-.param rtank = 200
-.param atank = 0.4
-.param vmid = {vdd/2}
+* ------------------------------------------------------------------------------
+* Tank drive
+* ------------------------------------------------------------------------------
+
+* Single-ended tank amplitude at each corner, from the dco bench at the codes
+* that give 4.0 GHz (tt 0.345 V, slow 0.289 V, fast 0.368 V). coil_q tells
+* the corners apart. A crossing sets atank with --at from its own dco run.
+.param atank = {coil_q < 10.5 ? 0.289 : (coil_q > 11.5 ? 0.368 : 0.345)}
+.param fdco  = 4.0g
+
+* Each side of the tank is 0.8 nH, 148 ohm (half of the 296 ohm differential
+* Rp) and the capacitance that resonates at fdco less the 38 fF that the
+* divider input adds.
+.param ltank = 0.8n
+.param rtank = 148
+.param ctank = {1/((6.2831853*fdco)**2*ltank) - 38f}
+.param itank = {atank/rtank}
+.param vmid  = {vdd/2}
 
 * ------------------------------------------------------------------------------
-* Supplies and bias currents
+* Supplies and bias
 * ------------------------------------------------------------------------------
+vsupa   vdda  0     {vdda}
 vsup    vdd   0     {vdd}
-ibcml   vdd   ibias_cml  dc 100u
-ibconv  vdd   ibias_conv dc 100u
+xbias   vdd   ibias_dco bias_cml ibias_conv vdda vdd 0 bias_gen
+vmcml   bias_cml ibias_cml 0
+
+* DCO tail reference, as in dco_core
+xqdco   ibias_dco ibias_dco 0 0 npn13G2 Nx=1
 
 * ------------------------------------------------------------------------------
-* Tank, differential at the centre-tap common mode
+* Tank, differential about the centre tap at vdda
 * ------------------------------------------------------------------------------
-vtankp  srcp  0     sin({vdda} {atank}  {fdco})
-vtankn  srcn  0     sin({vdda} {-atank} {fdco})
-rtankp  srcp  tankp {rtank}
-rtankn  srcn  tankn {rtank}
+* The tank current builds up from zero, so the first 2 ns are not measured.
+itankp  vdda  tankp sin(0 {itank}  {fdco})
+itankn  vdda  tankn sin(0 {-itank} {fdco})
+ltankp  tankp vdda  {ltank}
+ltankn  tankn vdda  {ltank}
+rtankp  tankp vdda  {rtank}
+rtankn  tankn vdda  {rtank}
+ctankp  tankp 0     {ctank}
+ctankn  tankn 0     {ctank}
 
 * ------------------------------------------------------------------------------
 * Clock path
@@ -41,14 +64,22 @@ cout    clk_out 0   200f
 * clk route to clk_buffer and tspc_div16
 xwclk   clk     0   cparasitic c=5f
 
-* A symmetric divider has a balanced equilibrium, so the outputs start apart.
-.ic v(divp)={vdd} v(divn)={vdd-0.4}
+* A symmetric divider has a balanced equilibrium that a noiseless simulator
+* never leaves. A 1 fC kick into divp at 3 ns, once the tank has settled,
+* stands in for noise. A divider that stays balanced after it fails the run.
+ikick   0       divp pulse(0 20u 3n 10p 10p 30p 1)
 
 * ------------------------------------------------------------------------------
 * Analysis
 * ------------------------------------------------------------------------------
 .options method=trap
 .tran 1p 14.5n 0 5p
+
+* tank amplitude at the divider input and the bias currents
+.meas tran tank_pp    pp  v(tankp) from=4n to=8n
+.meas tran tank_amp_v param='tank_pp/2'
+.meas tran icml_avg   avg i(vmcml) from=4n to=8n
+.meas tran ibias_cml_ua param='icml_avg*1e6'
 
 * high time of eight whole periods from 8 ns, negative when a fall comes first
 .meas tran high1 trig v(clk_out) val=vmid td=8n rise=1 targ v(clk_out) val=vmid td=8n fall=1
@@ -61,5 +92,8 @@ xwclk   clk     0   cparasitic c=5f
 .meas tran high8 trig v(clk_out) val=vmid td=8n rise=8 targ v(clk_out) val=vmid td=8n fall=8
 .meas tran period8 trig v(clk_out) val=vmid td=8n rise=1 targ v(clk_out) val=vmid td=8n rise=9
 .meas tran duty_pct param='100*((high1+high2+high3+high4+high5+high6+high7+high8)/8 + (high1 < 0)*period8/8)/(period8/8)'
+
+* 2 when clk_out runs at half the tank frequency
+.meas tran div_ratio  param='period8/8*fdco'
 
 .end

@@ -60,6 +60,11 @@ loop-behavioural: setup cosim
 dco spe duty: setup
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
+# Block benches at the six crossings of benches/crossings.toml, kept out of CI
+.PHONY: crossings
+crossings: setup
+	bash benches/crossings.sh
+
 signoff: setup cosim
 	signoff run $(CONFIG)
 

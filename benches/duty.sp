@@ -7,11 +7,23 @@ duty cycle of clk_out through cml_div2, cml_to_cmos and clk_buffer
 * Tank drive
 * ------------------------------------------------------------------------------
 
-* Single-ended tank amplitude at each corner, from the dco bench at the codes
-* that give 4.0 GHz (tt 0.345 V, slow 0.289 V, fast 0.368 V). coil_q tells
-* the corners apart. A crossing sets atank with --at from its own dco run.
-.param atank = {coil_q < 10.5 ? 0.289 : (coil_q > 11.5 ? 0.368 : 0.345)}
+* Single-ended tank amplitude (V) from the dco bench, loaded by cml_div2, at the
+* lowest code, the 4.0 GHz codes and the highest code. coil_q tells the
+* corners apart, fdco picks the band end, and a crossing sets alow, amid and
+* ahigh with --at from its own dco run.
+*
+*   corner   alow    amid    ahigh
+*   tt       0.250   0.305   0.348
+*   slow     0.120   0.204   0.239
+*   fast     0.337   0.369   0.433
 .param fdco  = 4.0g
+.param alow  = {coil_q < 10.5 ? 0.120 : (coil_q > 11.5 ? 0.337 : 0.250)}
+.param amid  = {coil_q < 10.5 ? 0.204 : (coil_q > 11.5 ? 0.369 : 0.305)}
+.param ahigh = {coil_q < 10.5 ? 0.239 : (coil_q > 11.5 ? 0.433 : 0.348)}
+.param tlow  = {alow}
+.param tmid  = {amid}
+.param thigh = {ahigh}
+.param atank = {fdco < 3.7g ? tlow : (fdco > 4.3g ? thigh : tmid)}
 
 * Each side of the tank is 0.8 nH, 148 ohm (half of the 296 ohm differential
 * Rp) and the capacitance that resonates at fdco less the 38 fF that the

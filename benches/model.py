@@ -53,6 +53,7 @@ def main():
     show("fb_delay_ps", parameters.fb_delay_s * 1e12)
     show("tap_count", parameters.tap_count)
     show("tap_delay_ps", parameters.tap_delay_s * 1e12)
+    print(f"* detector offset and hysteresis from the {detector['deck']}")
     show("detector_offset_ps", detector["offset_ps"])
     show("detector_hysteresis_ps", detector["hysteresis_ps"])
 
@@ -92,11 +93,18 @@ def main():
     # ------------------------------------------------------------------------------
     # Low gear, nominal banks
     # ------------------------------------------------------------------------------
-    limit_cycle, bandwidth, _ = loop.low_gear(parameters, DETECTOR_JITTER, folder / "low_gear")
+    limit_cycle, bandwidth, reason, (frequency, magnitude) = loop.low_gear(
+        parameters, DETECTOR_JITTER, folder / "low_gear")
     print("* limit cycle from a noiseless low-gear run, bandwidth from the jitter transfer")
+    print("* transfer " + " ".join(f"{tone / 1e6:.2f}:{value:.2f}" for tone, value in zip(frequency, magnitude)))
     show("dj_pp_ps", limit_cycle * 1e12)
     show("detector_jitter_ps", DETECTOR_JITTER * 1e12)
-    show("bandwidth_mhz", bandwidth / 1e6)
+
+    # A transfer that is no lowpass leaves the row unmeasured, so it fails.
+    if math.isnan(bandwidth):
+        print(f"* bandwidth_mhz not formed: {reason}")
+    else:
+        show("bandwidth_mhz", bandwidth / 1e6)
     show("cpu_minutes", cpu_minutes(), 3)
 
 

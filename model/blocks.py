@@ -11,7 +11,7 @@ import numpy as np
 
 from measure import edges, raw
 
-from .parameters import Parameters, ParameterError, Tuning
+from .parameters import T_REF, Parameters, ParameterError, Tuning
 
 ROOT = Path(__file__).resolve().parent.parent
 RAMP_DECK = ROOT / "benches/bbpd_ramp.sp"
@@ -317,6 +317,132 @@ def measure_detector(folder):
 
 
 # ------------------------------------------------------------------------------
+# Detector, temporary ramp
+# ------------------------------------------------------------------------------
+
+# Used until the hysteresis bench deck prints its figures within this bench's
+# budget. fb and fbb come from sources through kit buffers, not from
+# tspc_div16, so the ramp costs seconds rather than minutes. The skew is read
+# at the detector pins.
+RAMP_SPAN = 12e-12
+RAMP_STEP = 0.5e-12
+RAMP_LEAD = 3
+RAMP_EDGE = 30e-12
+RAMP_START = 2e-9
+
+# Between edges nothing moves, so the step may grow. The PWL corners and the
+# truncation error set it near the edges.
+RAMP_PRINT = 10e-12
+RAMP_MAX_STEP = 20e-12
+
+
+def ramp_skews():
+    count = int(round(2 * RAMP_SPAN / RAMP_STEP))
+    up = [-RAMP_SPAN + index * RAMP_STEP for index in range(count + 1)]
+    return [-RAMP_SPAN] * RAMP_LEAD + up + up[-2::-1]
+
+
+def ramp_sources(skews, shift, vdd):
+    """PWL text of ref, fb and fbb for source skews fb minus ref."""
+    ref, fb, fbb = [(0.0, 0.0)], [(0.0, 0.0)], [(0.0, vdd)]
+    for cycle, skew in enumerate(skews):
+        edge = RAMP_START + cycle * T_REF
+        fall = edge + 0.5 * T_REF
+        ref += [(edge, 0.0), (edge + RAMP_EDGE, vdd), (fall, vdd), (fall + RAMP_EDGE, 0.0)]
+        rise = edge + skew + shift
+        fb += [(rise, 0.0), (rise + RAMP_EDGE, vdd), (rise + 0.5 * T_REF, vdd), (rise + 0.5 * T_REF + RAMP_EDGE, 0.0)]
+        fbb += [(rise, vdd), (rise + RAMP_EDGE, 0.0), (rise + 0.5 * T_REF, 0.0),
+                (rise + 0.5 * T_REF + RAMP_EDGE, vdd)]
+
+    def pwl(points):
+        return "pwl(" + " ".join(f"{time:.6e} {level:g}" for time, level in points) + ")"
+    return pwl(ref), pwl(fb), pwl(fbb)
+
+
+def ramp_deck(skews, shift, folder, vdd, name):
+    ref, fb, fbb = ramp_sources(skews, shift, vdd)
+    stop = RAMP_START + (len(skews) + 0.9) * T_REF
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
+        "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    return "\n".join([
+        f"* model bench, temporary detector ramp ({name})",
+        f'.include "{setting("SIGNOFF_HEADER")}"',
+        f'.include "{setting("SIGNOFF_NETLIST")}"',
+        f'.include "{kit}"',
+        "vdd    vdd   0  {vdd}",
+        "",
+        "* reference through 50 ohm and a kit buffer, fb and fbb as from the divider",
+        f"vref   refs  0  {ref}",
+        "rref   refs  ref0  50",
+        "xref   ref   ref0  vdd  0  sg13g2_buf_4",
+        f"vfb    fbs   0  {fb}",
+        "xfb    fb    fbs   vdd  0  sg13g2_buf_2",
+        f"vfbb   fbbs  0  {fbb}",
+        "xfbb   fbb   fbbs  vdd  0  sg13g2_buf_2",
+        "xw_ref ref   0  cparasitic c=10f",
+        "xw_fb  fb    0  cparasitic c=10f",
+        "xw_fbb fbb   0  cparasitic c=10f",
+        "",
+        "* detector and the logic flop it drives",
+        "xpd    ref   fb  fbb  early  vdd  0  bbpd",
+        "xlog   eq    eqn ref  early  vdd  vdd  0  sg13g2_dfrbp_1",
+        ".control",
+        "set num_threads=1",
+        "option method=trap",
+        "set filetype=binary",
+        "save v(ref) v(fb) v(early)",
+        f"tran {RAMP_PRINT:g} {stop:.6e} 0 {RAMP_MAX_STEP:g}",
+        f"write {folder / name}.raw v(ref) v(fb) v(early)",
+        ".endc",
+        ".end",
+        ""])
+
+
+def ramp_run(skews, shift, folder, vdd, name):
+    """Pin skews fb minus ref and the early decision after each ref edge."""
+    ngspice(ramp_deck(skews, shift, folder, vdd, name), name, folder)
+    try:
+        waves = raw.read(folder / f"{name}.raw")
+        t = waves["time"]
+        ref = edges.crossings(t, waves["v(ref)"], vdd / 2, "rise")
+        fb = edges.crossings(t, waves["v(fb)"], vdd / 2, "rise")
+    except (ValueError, raw.RawError) as error:
+        raise BlockError(f"{name}: {error}") from None
+    if len(ref) != len(skews) or len(fb) != len(skews):
+        raise BlockError(f"{name}: {len(ref)} ref and {len(fb)} fb edges for {len(skews)} cycles")
+    early = np.interp(ref + 0.75 * T_REF, t, waves["v(early)"]) > vdd / 2
+    return fb - ref, early
+
+
+def flip(skews, early, before):
+    """Mean skew of the two cycles where early leaves the level before."""
+    changes = [index for index in range(1, len(early)) if early[index] != early[index - 1]]
+    if len(changes) != 1 or early[changes[0] - 1] != before:
+        raise BlockError(f"the decision changed {len(changes)} times on one ramp, expected once")
+    index = changes[0]
+    return 0.5 * (skews[index - 1] + skews[index])
+
+
+def measure_detector_ramp(folder):
+    folder = Path(folder).resolve()
+    vdd = float(setting("SIGNOFF_VDD"))
+
+    # Alignment, source skew against pin skew
+    skew, _ = ramp_run([0.0] * 2, 0.0, folder, vdd, "detector_align")
+    shift = -float(np.mean(skew))
+
+    skews = ramp_skews()
+    pins, early = ramp_run(skews, shift, folder, vdd, "detector_ramp")
+    turn = RAMP_LEAD + len(skews[RAMP_LEAD:]) // 2
+    up = flip(pins[RAMP_LEAD - 1:turn + 1], early[RAMP_LEAD - 1:turn + 1], True)
+    down = flip(pins[turn:], early[turn:], False)
+    figures = {"flip_up_ps": up * 1e12, "flip_down_ps": down * 1e12}
+    figures["offset_ps"] = 0.5 * (figures["flip_up_ps"] + figures["flip_down_ps"])
+    figures["hysteresis_ps"] = figures["flip_up_ps"] - figures["flip_down_ps"]
+    return figures
+
+
+# ------------------------------------------------------------------------------
 # Whole set
 # ------------------------------------------------------------------------------
 
@@ -327,7 +453,8 @@ def measure(folder, target=4.0e9):
     tuning, table_miss, measured = measure_table(folder, vdd)
     coarse = tuning.nearest_coarse(target)
     dividers = measure_dividers(coarse, 128, folder, vdd)
-    detector = measure_detector(folder)
+    detector = measure_detector_ramp(folder)
+    detector["deck"] = "temporary ramp of the model bench"
 
     # Hysteresis below zero means the flips crossed, which the model reads as none.
     parameters = Parameters(

@@ -30,6 +30,10 @@ class LoopError(RuntimeError):
     pass
 
 
+class ShapeError(LoopError):
+    """A response whose shape does not define the figure asked of it."""
+
+
 # ------------------------------------------------------------------------------
 # Static code
 # ------------------------------------------------------------------------------
@@ -118,11 +122,13 @@ def bandwidth(frequency, magnitude):
     """First frequency at which |H| falls below 1/sqrt(2), by log interpolation."""
     low = np.mean(magnitude[:2])
     if not 0.7 < low < 1.4:
-        raise LoopError(f"the jitter transfer starts at {low:.2f}, not near 1, so it is not a lowpass")
+        raise ShapeError(f"the jitter transfer starts at {low:.2f}, not near 1, so it is not a lowpass")
     below = np.flatnonzero(magnitude < 1 / math.sqrt(2))
     if len(below) == 0 or below[0] == 0:
-        raise LoopError("the jitter transfer has no -3 dB point within the reference band")
+        raise ShapeError("the jitter transfer has no -3 dB point within the reference band")
     k = below[0]
+    if np.any(magnitude[k:] >= 1 / math.sqrt(2)):
+        raise ShapeError("the jitter transfer rises above -3 dB again after its first -3 dB point")
     f0, f1 = math.log(frequency[k - 1]), math.log(frequency[k])
     m0, m1 = magnitude[k - 1], magnitude[k]
     share = (m0 - 1 / math.sqrt(2)) / (m0 - m1)
@@ -130,11 +136,18 @@ def bandwidth(frequency, magnitude):
 
 
 def low_gear(parameters, jitter, folder):
-    """Limit cycle (noiseless) and bandwidth (at the given detector jitter) in low gear."""
+    """Limit cycle (noiseless) and bandwidth (at the given detector jitter) in low gear.
+
+    The bandwidth is nan, with the reason, where the transfer is not a lowpass.
+    """
     modulation = tones()
     jobs = [low_gear_jobs(parameters, 0.0, SETTLE_CYCLES + LIMIT_CYCLE_WINDOW),
             harness.modulated(low_gear_jobs(parameters, jitter, TRANSFER_CYCLES + SETTLE_CYCLES, seed=7),
                               modulation)]
     quiet, noisy = harness.simulate(jobs, folder)
     frequency, magnitude = jitter_transfer(noisy, modulation)
-    return limit_cycle(quiet), bandwidth(frequency, magnitude), (frequency, magnitude)
+    try:
+        corner, reason = bandwidth(frequency, magnitude), ""
+    except ShapeError as error:
+        corner, reason = math.nan, str(error)
+    return limit_cycle(quiet), corner, reason, (frequency, magnitude)

@@ -219,6 +219,23 @@ def test_missing_ramp_deck_fails(tmp_path, monkeypatch):
         blocks.measure_detector(tmp_path)
 
 
+def test_ramp_flip_points():
+    skews = np.array([-2.0, -1.0, 0.0, 1.0, 2.0])
+    assert blocks.flip(skews, np.array([True, True, False, False, False]), True) == pytest.approx(-0.5)
+    assert blocks.flip(skews[::-1], np.array([False, False, False, True, True]), False) == pytest.approx(-0.5)
+    with pytest.raises(blocks.BlockError):
+        blocks.flip(skews, np.array([True, False, True, False, False]), True)
+    with pytest.raises(blocks.BlockError):
+        blocks.flip(skews, np.array([True] * 5), True)
+
+
+def test_ramp_returns_to_its_start():
+    skews = blocks.ramp_skews()
+    assert skews[0] == skews[-1] == -blocks.RAMP_SPAN
+    assert max(skews) == pytest.approx(blocks.RAMP_SPAN)
+    assert np.allclose(np.abs(np.diff(skews[blocks.RAMP_LEAD:])), blocks.RAMP_STEP)
+
+
 def test_divider_without_tank_rise_fails():
     with pytest.raises(blocks.BlockError):
         blocks.count_and_delay(np.array([0.1e-9, 0.35e-9]), 1e-9, 2e-9)
@@ -227,6 +244,18 @@ def test_divider_without_tank_rise_fails():
 # ------------------------------------------------------------------------------
 # Loop around the RTL
 # ------------------------------------------------------------------------------
+
+def test_bandwidth_of_a_lowpass_only():
+    frequency = np.array([0.25e6, 0.5e6, 1e6, 2e6, 4e6, 8e6])
+    first_order = 1 / np.sqrt(1 + (frequency / 2e6) ** 2)
+    assert loop.bandwidth(frequency, first_order) == pytest.approx(2e6, rel=0.1)
+    with pytest.raises(loop.ShapeError):
+        loop.bandwidth(frequency, first_order * 1.7)
+    with pytest.raises(loop.ShapeError):
+        loop.bandwidth(frequency, np.array([1.0, 1.0, 0.6, 1.2, 0.3, 0.1]))
+    with pytest.raises(loop.ShapeError):
+        loop.bandwidth(frequency, np.ones(6))
+
 
 def test_twice_the_fine_step_doubles_the_bandwidth(tmp_path):
     assert shutil.which("iverilog"), "iverilog is not on PATH"

@@ -68,9 +68,11 @@ are listed in the table below.
      - the same run
      - the same for the first tap edge
    * - offset, hysteresis
-     - the hysteresis bench deck (bbpd_ramp.sp), run with the same header
-       and netlist
-     - a negative hysteresis is taken as none
+     - a ramp of the detector alone, with ref, fb and fbb from sources
+       through kit buffers, the skew stepped by 0.5 ps from -12 to +12 ps
+       and back, one step a reference cycle
+     - temporary, until the hysteresis bench deck fits this bench's CPU
+       budget, a negative hysteresis is taken as none
    * - metastable window
      - none
      - taken as zero, because the retiming flop has half a ref period to

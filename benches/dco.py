@@ -40,8 +40,11 @@ EDGE = 50e-12
 # amplitude by up to a third. The tank starts from the kick's swing and
 # settles to its own in about 1 ns at tt, but much more slowly where the
 # oscillator is short of current, so the amplitude is also read in an early
-# window and the largest fall between the two is printed. Each window holds
-# two periods at 3.4 GHz.
+# window and the largest fall between the two is printed. Stress is read in
+# the late window only, because the base bias lags the growing swing after
+# the kick and put up to 0.07 V more forward V_BC on the pair than the
+# steady tank does. The peaks from the early window on are printed apart.
+# Each window holds two periods at 3.4 GHz.
 SWEEP_STOP = 3.0e-9
 EARLY_WINDOW = (0.45e-9, 1.08e-9)
 WINDOW = (2.2e-9, 3.0e-9)
@@ -53,9 +56,6 @@ CENTRE_WINDOW = (4e-9, 8e-9)
 SETTLE_STEP = 16
 SETTLE_STOP = 36e-9
 SETTLE_SHARE = 0.05
-
-# the first part of each run is the start from the kick
-STRESS_START = 0.3e-9
 
 DCO_CELLS = ("dco_core", "dco_coarse", "dco_fine")
 LEAF_CELLS = DCO_CELLS + ("cml_div2", "bias_gen")
@@ -394,9 +394,9 @@ def node(data, name, path):
     return vector(data, name, path)
 
 
-def worst_stress(data, path, lv):
+def worst_stress(data, path, lv, start):
     # Kit cells are judged at their pins only, their inner nets are not saved.
-    keep = data["time"] >= STRESS_START
+    keep = data["time"] >= start
     worst, where = 0.0, ""
     for name, nodes in lv:
         waves = [node(data, n, path)[keep] for n in nodes]
@@ -506,6 +506,7 @@ def main():
     low = np.zeros(COARSE_CODES)
     amplitudes = np.zeros((COARSE_CODES, 2))
     decay, decay_where = 0.0, ""
+    start_vce, start_vbc = -np.inf, -np.inf
     stress, stress_where = 0.0, ""
     vce, vbc = (-np.inf, ""), (-np.inf, "")
     for code in range(COARSE_CODES):
@@ -524,12 +525,14 @@ def main():
             where = f"coarse {code} fine {fine}"
             if 1 - amplitudes[code, column] / early > decay:
                 decay, decay_where = 1 - amplitudes[code, column] / early, where
-            value, device = worst_stress(data, path, lv)
+            value, device = worst_stress(data, path, lv, WINDOW[0])
             if value > stress:
                 stress, stress_where = value, f"{device} at {where}"
-            peak_vce, peak_vbc = npn_peaks(data, path, npn, EARLY_WINDOW[0])
+            peak_vce, peak_vbc = npn_peaks(data, path, npn, WINDOW[0])
             vce = max(vce, (peak_vce[0], f"{peak_vce[1]} at {where}"))
             vbc = max(vbc, (peak_vbc[0], f"{peak_vbc[1]} at {where}"))
+            peak_vce, peak_vbc = npn_peaks(data, path, npn, EARLY_WINDOW[0])
+            start_vce, start_vbc = max(start_vce, peak_vce[0]), max(start_vbc, peak_vbc[0])
 
     fine_range = high - low
     if np.any(fine_range <= 0):
@@ -559,7 +562,7 @@ def main():
     where = f"coarse {centre_coarse} fine {settle_from} to {settle_to}"
     vce = max(vce, (peak_vce[0], f"{peak_vce[1]} at {where}"))
     vbc = max(vbc, (peak_vbc[0], f"{peak_vbc[1]} at {where}"))
-    value, device = worst_stress(data, path, lv)
+    value, device = worst_stress(data, path, lv, CENTRE_WINDOW[0])
     if value > stress:
         stress, stress_where = value, f"{device} in the centre run"
 
@@ -595,6 +598,8 @@ def main():
         ("amplitude_min_v", float(np.min(amplitudes))),
         ("amplitude_max_v", float(np.max(amplitudes))),
         ("amplitude_fall_pct", decay * 100),
+        ("vce_start_v", start_vce),
+        ("vbc_start_v", start_vbc),
         ("fine_kick_mv", kick * 1e3),
         ("fine_settle_ns", settle * 1e9),
     ]

@@ -10,4 +10,4 @@ The amplitude of the transformer-feedback pair is set by the tail current and th
 Fix
 ===
 
-The resistor stays at every code. It is about 830 ohm of rppd, and with the fine bank's 2 kohm gate bias and the divider input it brings the tank's parallel resistance at 4.0 GHz and tt from 354 to 248 ohm. That costs an estimated 1.5 dB of phase noise (10 log of the ratio), and 2.5 dB against the coil's own 442 ohm for every added loss together. The figures are hand estimates from the resistor values at tt and leave out the coarse bank and the base network. Even with the resistor, V_BC at the top of the band at fast is over 0.3 V with the flat bias_gen, and the low end of the band at slow is short of current, so a flat tail current cannot hold both (listed in signoff/pending).
+The resistor stays at every code. It is about 830 ohm of rppd, and with the fine bank's 2 kohm gate bias and the divider input it brings the tank's parallel resistance at 4.0 GHz and tt from 354 to 248 ohm. That costs an estimated 1.5 dB of phase noise (10 log of the ratio), and 2.5 dB against the coil's own 442 ohm for every added loss together. The figures are hand estimates from the resistor values at tt and leave out the coarse bank and the base network. Even with the resistor, the pair's forward V_BC at the top of the band at fast is within a few millivolts of 0.3 V with the flat bias_gen, while the low end of the band at slow is short of current, so a flat tail current cannot hold both.

@@ -39,7 +39,7 @@ bias_gen holds ibias_dco flat over temperature, but it gives 181 uA at slow and 
      - 0.436 V
      - +0.30 V
 
-At slow the oscillator runs close to its start-up limit at the low end of the band, where the coil Q is lowest, while at fast the top of the band needs less current than bias_gen gives.
+At slow the oscillator runs close to its start-up limit at the low end of the band, where the coil Q is lowest. A free decay of the tank there with the pair disabled gave a loaded Q of 6.1, about 211 ohm differential, and with the pair's emitter and base resistance a hand estimate of the small-signal loop gain at 181 uA is only about 1.3. At fast the top of the band needs less current than bias_gen gives.
 
 Fix
 ===

@@ -56,6 +56,7 @@ def main():
     print(f"* detector offset and hysteresis from the {detector['deck']}")
     show("detector_offset_ps", detector["offset_ps"])
     show("detector_hysteresis_ps", detector["hysteresis_ps"])
+    show("detector_toggle_ps", detector["toggled_ps"])
 
     # ------------------------------------------------------------------------------
     # Cold starts, nominal banks first

@@ -415,12 +415,18 @@ def ramp_run(skews, shift, folder, vdd, name):
 
 
 def flip(skews, early, before):
-    """Mean skew of the two cycles where early leaves the level before."""
+    """Flip point of one ramp and the width of skews over which the decision toggled.
+
+    The ramp must start at the level before and end at the other. Where the
+    decision toggles more than once, the flip is the middle of the first and
+    last change.
+    """
     changes = [index for index in range(1, len(early)) if early[index] != early[index - 1]]
-    if len(changes) != 1 or early[changes[0] - 1] != before:
-        raise BlockError(f"the decision changed {len(changes)} times on one ramp, expected once")
-    index = changes[0]
-    return 0.5 * (skews[index - 1] + skews[index])
+    if not changes or early[0] != before or early[-1] == before:
+        raise BlockError(f"the decision on one ramp goes from {bool(early[0])} to {bool(early[-1])} "
+                         f"with {len(changes)} changes, not once from {before}")
+    points = [0.5 * (skews[index - 1] + skews[index]) for index in changes]
+    return 0.5 * (points[0] + points[-1]), abs(points[-1] - points[0])
 
 
 def measure_detector_ramp(folder):
@@ -434,9 +440,10 @@ def measure_detector_ramp(folder):
     skews = ramp_skews()
     pins, early = ramp_run(skews, shift, folder, vdd, "detector_ramp")
     turn = RAMP_LEAD + len(skews[RAMP_LEAD:]) // 2
-    up = flip(pins[RAMP_LEAD - 1:turn + 1], early[RAMP_LEAD - 1:turn + 1], True)
-    down = flip(pins[turn:], early[turn:], False)
-    figures = {"flip_up_ps": up * 1e12, "flip_down_ps": down * 1e12}
+    up, toggled_up = flip(pins[RAMP_LEAD - 1:turn + 1], early[RAMP_LEAD - 1:turn + 1], True)
+    down, toggled_down = flip(pins[turn:], early[turn:], False)
+    figures = {"flip_up_ps": up * 1e12, "flip_down_ps": down * 1e12,
+               "toggled_ps": max(toggled_up, toggled_down) * 1e12}
     figures["offset_ps"] = 0.5 * (figures["flip_up_ps"] + figures["flip_down_ps"])
     figures["hysteresis_ps"] = figures["flip_up_ps"] - figures["flip_down_ps"]
     return figures
@@ -463,7 +470,7 @@ def measure(folder, target=4.0e9):
         tap_count=dividers["tap_count"], tap_delay_s=dividers["tap_delay_s"],
         offset_s=detector["offset_ps"] * 1e-12,
         hysteresis_s=max(detector["hysteresis_ps"], 0.0) * 1e-12,
-        metastable_s=0.0,
+        metastable_s=detector.get("toggled_ps", 0.0) * 1e-12,
         ref_jitter_s=REF_JITTER,
         logic_delay_s=LOGIC_DELAY,
         dco_start_s=DCO_START,

@@ -221,12 +221,18 @@ def test_missing_ramp_deck_fails(tmp_path, monkeypatch):
 
 def test_ramp_flip_points():
     skews = np.array([-2.0, -1.0, 0.0, 1.0, 2.0])
-    assert blocks.flip(skews, np.array([True, True, False, False, False]), True) == pytest.approx(-0.5)
-    assert blocks.flip(skews[::-1], np.array([False, False, False, True, True]), False) == pytest.approx(-0.5)
-    with pytest.raises(blocks.BlockError):
-        blocks.flip(skews, np.array([True, False, True, False, False]), True)
+    assert blocks.flip(skews, np.array([True, True, False, False, False]), True) == (pytest.approx(-0.5), 0.0)
+    assert blocks.flip(skews[::-1], np.array([False, False, False, True, True]), False)[0] == pytest.approx(-0.5)
+
+    # toggling decisions give the middle of the first and last change and their spread
+    point, toggled = blocks.flip(skews, np.array([True, False, True, False, False]), True)
+    assert point == pytest.approx(-0.5)
+    assert toggled == pytest.approx(2.0)
+
     with pytest.raises(blocks.BlockError):
         blocks.flip(skews, np.array([True] * 5), True)
+    with pytest.raises(blocks.BlockError):
+        blocks.flip(skews, np.array([False, True, True, False, False]), True)
 
 
 def test_ramp_returns_to_its_start():

@@ -249,10 +249,11 @@ vclk clk 0 pulse(0 {{vdd}} 1n 50p 50p 2n 4n)
 vd d 0 pulse(0 {{vdd}} 0 50p 50p 4n 8n)
 xff q qb clk d vdd vdd 0 sg13g2_dfrbp_1
 xload q_load q vdd 0 sg13g2_buf_1
+.tran 1p 8n
+.meas tran delay trig v(clk) val={{vdd/2}} rise=1 targ v(q) val={{vdd/2}} rise=1
 .control
 set num_threads=1
-tran 1p 8n
-meas tran delay trig v(clk) val={{vdd/2}} rise=1 targ v(q) val={{vdd/2}} rise=1
+run
 .endc
 .end
 """

@@ -446,10 +446,18 @@ def settle_time(time, diff, common, step, share):
     tail = centres > centres[-1] - 2e-9
     if np.count_nonzero(after) < 20 or np.count_nonzero(tail) < 4:
         raise ValueError("the run after the code step is too short")
-    error = np.abs(means[after] - np.mean(means[tail]))
-    kick = float(np.max(error))
+    final = np.mean(means[tail])
+    kick = float(np.max(np.abs(means[after] - final)))
+
+    # The settling is judged on a five-cycle running mean, because single
+    # cycles scatter by about 0.15 mV peak-to-peak, close to 5% of the
+    # smaller kicks.
+    width = 5
+    centres = np.convolve(centres, np.ones(width) / width, mode="valid")
+    error = np.abs(np.convolve(means, np.ones(width) / width, mode="valid") - final)[centres > step]
+    centres = centres[centres > step]
     outside = np.flatnonzero(error > share * kick)
-    settle = float(centres[after][outside[-1] + 1] - step) if outside[-1] + 1 < len(error) else np.inf
+    settle = float(centres[outside[-1] + 1] - step) if outside[-1] + 1 < len(error) else np.inf
 
     # The final value is the mean of the last 2 ns, so a run that ends still
     # drifting would seem to settle just before its end.

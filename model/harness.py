@@ -231,7 +231,6 @@ async def run_job(dut, job, folder):
     parameters = Parameters.from_dict(job["parameters"])
     plant = Plant(parameters, job.get("start_phase", 0.0), job["seed"], job.get("modulation", ()))
     driver = Driver(dut)
-    origin = get_sim_time(unit="ps")
     driver.set(ref_clk=0, rst_n=0, early=0, tap=0, boot=0, boot_clk=0, cfg_sel=0, cfg_write=0)
     driver.bus(0, 0)
     await Timer(100, unit="ps")

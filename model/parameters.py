@@ -9,9 +9,9 @@ from pathlib import Path
 
 import numpy as np
 
-F_REF       = 125e6
-T_REF       = 1 / F_REF
-TANK_PER_FB = 32
+F_REF             = 125e6
+T_REF             = 1 / F_REF
+TANK_PER_FB       = 32
 TANK_PER_TAP_EDGE = 8
 
 

@@ -24,6 +24,7 @@ TRANSFER_CYCLES = 8192
 # the detector jitter so that they do not change the detector gain.
 TONE_BINS = [17, 33, 49, 67, 83, 101, 131, 163, 197, 263, 331, 397, 523, 787]
 TONE_AMPLITUDE = 0.1e-12
+PEAK_LIMIT = 2.0
 
 
 class LoopError(RuntimeError):
@@ -121,8 +122,12 @@ def jitter_transfer(trace, modulation):
 def bandwidth(frequency, magnitude):
     """First frequency at which |H| falls below 1/sqrt(2), by log interpolation."""
     low = np.mean(magnitude[:2])
-    if not 0.7 < low < 1.4:
+    if not 0.75 < low < 1.33:
         raise ShapeError(f"the jitter transfer starts at {low:.2f}, not near 1, so it is not a lowpass")
+
+    # A peak past 6 dB means the limit cycle, not the tones, sets the response.
+    if np.max(magnitude) > PEAK_LIMIT:
+        raise ShapeError(f"the jitter transfer peaks at {np.max(magnitude):.2f}, past {PEAK_LIMIT}")
     below = np.flatnonzero(magnitude < 1 / math.sqrt(2))
     if len(below) == 0 or below[0] == 0:
         raise ShapeError("the jitter transfer has no -3 dB point within the reference band")

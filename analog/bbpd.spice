@@ -44,8 +44,13 @@ xm11  dp    ref   dn    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102
 * ------------------------------------------------------------------------------
 * Set-reset latch
 * ------------------------------------------------------------------------------
-xs1   q     oa    qb    vdd  vss  sg13g2_nand2_1
-xs2   qb    ob    q     vdd  vss  sg13g2_nand2_1
+* The inverters give oa and ob the same load whatever the latch holds. A NAND
+* latch on oa and ob loaded the side that would flip it more than the other,
+* which held each decision for 4 ps of skew.
+xia   sa    oa    vdd   vss  sg13g2_inv_1
+xib   sb    ob    vdd   vss  sg13g2_inv_1
+xs1   q     sb    qb    vdd  vss  sg13g2_nor2_1
+xs2   qb    sa    q     vdd  vss  sg13g2_nor2_1
 
 * ------------------------------------------------------------------------------
 * Retiming on the falling ref edge

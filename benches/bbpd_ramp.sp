@@ -82,7 +82,7 @@ option method=trap
 * The third fb edge is used because the first one, from the preset count,
 * comes about 16 ps early. ref is then placed so that the skew at the detector
 * pins equals v(shift).
-tran 1p 17n 0 $&tmax
+tran 1p 18.5n 0 $&tmax
 meas tran tfb when v(fb)=$&half rise=3
 meas tran tr when v(ref)=$&half rise=3
 let tnew = 0.8e-9 + tfb - tr + $&span*1e-12

@@ -274,11 +274,15 @@ def measure_dividers(coarse, fine, folder, vdd):
     fb_count, fb_delay = count_and_delay(tank, release, fb[0])
     tap_count, tap_delay = count_and_delay(tank, release, tap[0])
 
-    # Later edges must follow every 32 (fb) and 8 (tap) tank cycles.
+    # Later edges must follow every 32 (fb) and 8 (tap) tank cycles. The spacing
+    # is judged in time, because a delay near a whole tank period puts an edge
+    # on either side of a tank rise.
+    period = float(np.mean(np.diff(tank[tank > release])))
     for name, times, step in (("fb", fb[:2], 32), ("tap", tap[:4], 8)):
-        counts = [np.count_nonzero((tank > release) & (tank < when)) for when in times]
-        if np.any(np.diff(counts) != step):
-            raise BlockError(f"divider run: {name} edges come after {counts} tank cycles, not every {step}")
+        spacing = np.diff(times) / period
+        if np.any(np.abs(spacing - step) > 0.5):
+            raise BlockError(f"divider run: {name} edges come {np.round(spacing, 2).tolist()} tank cycles "
+                             f"apart, not every {step}")
     return {"fb_count": fb_count, "fb_delay_s": fb_delay, "tap_count": tap_count, "tap_delay_s": tap_delay,
             "release_s": float(release)}
 

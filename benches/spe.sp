@@ -48,7 +48,7 @@ tran 1p 1.5n 0 5p
 meas tran tfb when v(fb)=$&half rise=1
 meas tran tr when v(ref)=$&half rise=1
 let delay = tr - 0.8e-9
-let tstop = tfb + 0.7e-9
+let tstop = tfb + 1.7e-9
 set tfb0 = "$&tfb"
 set delay = "$&delay"
 set tstop = "$&tstop"
@@ -70,7 +70,9 @@ repeat 9
   tran 1p $tstop 0 5p
   meas tran tfb when v(fb)=$&half rise=1
   meas tran tr when v(ref)=$&half rise=1
-  let tread = tr + 0.5e-9
+  * Near balance at slow the StrongARM takes up to 1 ns to resolve, and until
+  * then both latch inputs are set and q and qb are both low.
+  let tread = tr + 1.5e-9
   meas tran dq find v(xpd.q) at=$&tread
   meas tran dqb find v(xpd.qb) at=$&tread
   let actual = (tfb - tr)*1e12

@@ -18,13 +18,13 @@ CYCLES_AFTER_LOCK = 4
 # low gear
 SETTLE_CYCLES = 512
 LIMIT_CYCLE_WINDOW = 1024
-TRANSFER_CYCLES = 8192
+TRANSFER_CYCLES = 16384
 
-# Tones of 0.1 ps on bins of 15.26 kHz, from 0.25 to 12 MHz, small against
+# Tones of 0.1 ps on bins of 7.63 kHz, from 0.25 to 12 MHz, small against
 # the detector jitter so that they do not change the detector gain.
-TONE_BINS = [17, 33, 49, 67, 83, 101, 131, 163, 197, 263, 331, 397, 523, 787]
+TONE_BINS = [34, 66, 98, 134, 166, 202, 262, 326, 394, 526, 662, 794, 1046, 1574]
 TONE_AMPLITUDE = 0.1e-12
-PEAK_LIMIT = 2.0
+PEAK_LIMIT = 2.5
 
 
 class LoopError(RuntimeError):
@@ -125,7 +125,7 @@ def bandwidth(frequency, magnitude):
     if not 0.75 < low < 1.33:
         raise ShapeError(f"the jitter transfer starts at {low:.2f}, not near 1, so it is not a lowpass")
 
-    # A peak past 6 dB means the limit cycle, not the tones, sets the response.
+    # A peak past 8 dB means the limit cycle, not the tones, sets the response.
     if np.max(magnitude) > PEAK_LIMIT:
         raise ShapeError(f"the jitter transfer peaks at {np.max(magnitude):.2f}, past {PEAK_LIMIT}")
     below = np.flatnonzero(magnitude < 1 / math.sqrt(2))

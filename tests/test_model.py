@@ -262,7 +262,7 @@ def test_bandwidth_of_a_lowpass_only():
     with pytest.raises(loop.ShapeError):
         loop.bandwidth(frequency, np.ones(6))
     with pytest.raises(loop.ShapeError):
-        loop.bandwidth(frequency, np.array([1.0, 1.0, 3.1, 1.2, 0.3, 0.1]))
+        loop.bandwidth(frequency, np.array([1.0, 1.0, 3.1, 1.9, 0.3, 0.1]))
 
 
 def test_twice_the_fine_step_doubles_the_bandwidth(tmp_path):

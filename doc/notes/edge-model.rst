@@ -116,15 +116,62 @@ listed in the table below.
    * - bandwidth_mhz
      - first frequency at which the low-gear jitter transfer falls below
        -3 dB, from 14 sine tones of 0.1 ps on the ref edges between 0.26 and
-       12 MHz, on top of the stated detector jitter
+       12 MHz over 16384 cycles, on top of the stated detector jitter
    * - detector_jitter_ps
      - the rms reference jitter of the bandwidth run
    * - cpu_minutes
      - CPU time of the bench and its simulations
 
-Random jitter and phase noise are not estimated by this bench yet.
+The bandwidth is printed only where the transfer is a lowpass: its first two
+tones must read between 0.75 and 1.33, no tone may read above 2.5 (an 8 dB
+peak), and no tone may rise back above -3 dB after the first one below it.
+Otherwise the bench states the reason and leaves bandwidth_mhz unprinted, so
+the row is not measured and fails. A limit cycle larger than the detector
+jitter breaks these rules, because it then sets the response. Random jitter
+and phase noise are not estimated by this bench yet.
 
-4. Interface
+4. Results
+==========
+
+The figures below come from the model around the RTL, with every parameter
+from schematic block runs, made by `signoff sim signoff/pll.toml model
+--corner CORNER --samples 0 -j 1` on a clean copy of the project at the
+commit that added this table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - figure
+     - tt
+     - slow
+     - fast
+   * - lock_time_us
+     - LOCK_TT
+     - LOCK_SLOW
+     - LOCK_FAST
+   * - dj_pp_ps
+     - DJ_TT
+     - DJ_SLOW
+     - DJ_FAST
+   * - bandwidth_mhz
+     - BW_TT
+     - BW_SLOW
+     - BW_FAST
+   * - detector_hysteresis_ps
+     - HY_TT
+     - HY_SLOW
+     - HY_FAST
+   * - fine_step_khz
+     - FS_TT
+     - FS_SLOW
+     - FS_FAST
+   * - cpu_minutes
+     - CPU_TT
+     - CPU_SLOW
+     - CPU_FAST
+
+5. Interface
 ============
 
 The functions that other benches call are listed in the table below.

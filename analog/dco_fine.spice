@@ -20,15 +20,15 @@ xcgn    tankn   gaten   cap_cmim  w=36.5u  l=36.5u
 * A code step kicks both gate nodes the same way through the units' gate
 * capacitance, and the kick then relaxes through Rg/2 plus the divider's
 * Thevenin resistance into the 4.6 pF of both nodes. 1.0 kohm Rg and a
-* 0.6 kohm divider give about 5 ns. They are rppd because rhigh rose enough
-* at slow and cold to take the settling past 20 ns. Rg also loads the tank
-* by 2 kohm differential, which dco_core counts in its damping.
-xrgp    gatep   vgate   vss  rppd  w=1u  l=3.6u
-xrgn    gaten   vgate   vss  rppd  w=1u  l=3.6u
+* 0.6 kohm divider give about 5 ns. Rg also loads the tank by 2 kohm
+* differential, which dco_core counts in its damping. They stay rhigh,
+* because rppd damped the tank less when hot and raised the pair's V_BC.
+xrgp    gatep   vgate   vss  rhigh  w=1u  l=0.55u
+xrgn    gaten   vgate   vss  rhigh  w=1u  l=0.55u
 
-* 0.87 and 1.8 kohm, 450 uA from vdd
-xrvt    vdd     vgate   vss  rppd  w=1u  l=3.1u
-xrvb    vgate   vss     vss  rppd  w=1u  l=6.7u
+* 0.86 and 1.8 kohm, 450 uA from vdd
+xrvt    vdd     vgate   vss  rhigh  w=2u  l=1.1u
+xrvb    vgate   vss     vss  rhigh  w=2u  l=2.35u
 xcvg    vgate   vss     cap_cmim  w=20u  l=20u
 
 * ------------------------------------------------------------------------------

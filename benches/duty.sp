@@ -85,24 +85,25 @@ ikick   0       divp pulse(0 20u 3n 10p 10p 30p 1)
 * Analysis
 * ------------------------------------------------------------------------------
 .options method=trap
-.tran 1p 14.5n 0 5p
+.tran 1p 18.5n 0 5p
 
 * tank amplitude at the divider input and the bias currents
-.meas tran tank_pp    pp  v(tankp) from=4n to=8n
+.meas tran tank_pp    pp  v(tankp) from=4n to=12n
 .meas tran tank_amp_v param='tank_pp/2'
-.meas tran icml_avg   avg i(vmcml) from=4n to=8n
+.meas tran icml_avg   avg i(vmcml) from=4n to=12n
 .meas tran ibias_cml_ua param='icml_avg*1e6'
 
-* high time of eight whole periods from 8 ns, negative when a fall comes first
-.meas tran high1 trig v(clk_out) val=vmid td=8n rise=1 targ v(clk_out) val=vmid td=8n fall=1
-.meas tran high2 trig v(clk_out) val=vmid td=8n rise=2 targ v(clk_out) val=vmid td=8n fall=2
-.meas tran high3 trig v(clk_out) val=vmid td=8n rise=3 targ v(clk_out) val=vmid td=8n fall=3
-.meas tran high4 trig v(clk_out) val=vmid td=8n rise=4 targ v(clk_out) val=vmid td=8n fall=4
-.meas tran high5 trig v(clk_out) val=vmid td=8n rise=5 targ v(clk_out) val=vmid td=8n fall=5
-.meas tran high6 trig v(clk_out) val=vmid td=8n rise=6 targ v(clk_out) val=vmid td=8n fall=6
-.meas tran high7 trig v(clk_out) val=vmid td=8n rise=7 targ v(clk_out) val=vmid td=8n fall=7
-.meas tran high8 trig v(clk_out) val=vmid td=8n rise=8 targ v(clk_out) val=vmid td=8n fall=8
-.meas tran period8 trig v(clk_out) val=vmid td=8n rise=1 targ v(clk_out) val=vmid td=8n rise=9
+* high time of eight whole periods from 12 ns, negative when a fall comes first.
+* The clock common mode takes until about 12 ns to settle after the kick.
+.meas tran high1 trig v(clk_out) val=vmid td=12n rise=1 targ v(clk_out) val=vmid td=12n fall=1
+.meas tran high2 trig v(clk_out) val=vmid td=12n rise=2 targ v(clk_out) val=vmid td=12n fall=2
+.meas tran high3 trig v(clk_out) val=vmid td=12n rise=3 targ v(clk_out) val=vmid td=12n fall=3
+.meas tran high4 trig v(clk_out) val=vmid td=12n rise=4 targ v(clk_out) val=vmid td=12n fall=4
+.meas tran high5 trig v(clk_out) val=vmid td=12n rise=5 targ v(clk_out) val=vmid td=12n fall=5
+.meas tran high6 trig v(clk_out) val=vmid td=12n rise=6 targ v(clk_out) val=vmid td=12n fall=6
+.meas tran high7 trig v(clk_out) val=vmid td=12n rise=7 targ v(clk_out) val=vmid td=12n fall=7
+.meas tran high8 trig v(clk_out) val=vmid td=12n rise=8 targ v(clk_out) val=vmid td=12n fall=8
+.meas tran period8 trig v(clk_out) val=vmid td=12n rise=1 targ v(clk_out) val=vmid td=12n rise=9
 .meas tran duty_pct param='100*((high1+high2+high3+high4+high5+high6+high7+high8)/8 + (high1 < 0)*period8/8)/(period8/8)'
 
 * 2 when clk_out runs at half the tank frequency

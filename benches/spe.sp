@@ -3,7 +3,7 @@ spe bench, static phase error of tspc_div16 and bbpd
 * spe.sp    static phase error by bisection on the ref skew
 * ==============================================================================
 
-.param tref=0.8n
+.param tref=4.8n
 .csparam half={vdd/2}
 
 * ------------------------------------------------------------------------------
@@ -24,15 +24,18 @@ xtap  tapn   tap    vdd   0  sg13g2_inv_1
 xwfb  fb     0      cparasitic c=5f
 xwfbb fbb    0      cparasitic c=5f
 
-* Each run starts at count 0 with the reset released, so fb rises after the
-* first clk edge instead of 14 edges later. This keeps a run near 1.5 ns.
-.ic v(xdiv.q1)=0 v(xdiv.q2)=0 v(xdiv.q3)=0 v(xdiv.q4)=0
+* Each run starts at count 8 with the reset released, so fb falls on the first
+* clk edge and rises 4 ns later instead of 14 edges after a reset.
+.ic v(xdiv.q1)=0 v(xdiv.q2)=0 v(xdiv.q3)=0 v(xdiv.q4)={vdd}
 .ic v(xdiv.sync1)={vdd} v(xdiv.sync2)=0
 
 * ------------------------------------------------------------------------------
 * Reference and detector
 * ------------------------------------------------------------------------------
-vref  ref0   0      pulse(0 {vdd} {tref} 30p 30p 3.97n 8n)
+* ref starts high and falls 4 ns before the judged edge, as in the loop. From
+* the operating point the comparator tail sat 0.17 V above its value after an
+* evaluation and moved the balance by 2.3 ps at tt.
+vref  ref0   0      pulse({vdd} 0 {tref - 4.03n} 30p 30p 3.97n 8n)
 xref  ref    ref0   vdd   0  sg13g2_buf_4
 xpd   ref    fb     fbb   early vdd  0  bbpd
 xear  earlyn early  vdd   0  sg13g2_inv_1
@@ -44,10 +47,10 @@ option method=trap
 * ------------------------------------------------------------------------------
 * First run, fb edge and ref buffer delay
 * ------------------------------------------------------------------------------
-tran 1p 1.5n 0 5p
+tran 1p 5.5n 0 5p
 meas tran tfb when v(fb)=$&half rise=1
 meas tran tr when v(ref)=$&half rise=1
-let delay = tr - 0.8e-9
+let delay = tr - 4.8e-9
 let tstop = tfb + 1.7e-9
 set tfb0 = "$&tfb"
 set delay = "$&delay"

@@ -10,4 +10,4 @@ The bench compared q and qb 0.5 ns after the ref edge. With the NOR latch, near 
 Fix
 ===
 
-q and qb are read 1.5 ns after the ref edge, where every step has them at the rails. The bench now gives +0.99 ps at slow and is unchanged at tt (-3.71 ps) and fast (-2.12 ps). Each bisection run is 1 ns longer.
+q and qb are read 1.5 ns after the ref edge, where every step has them at the rails. With this change alone the bench gave +0.99 ps at slow and was unchanged at tt (-3.71 ps) and fast (-2.12 ps). Each bisection run is 1 ns longer.

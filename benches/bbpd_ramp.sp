@@ -34,7 +34,7 @@ vdd   vdd    0      {vdd}
 * v(shift) is the clock delay in ps. It holds -span for the lead cycles, then
 * moves rate ps every reference cycle up to +span and back. The clock is
 * written as a function of time because two pulse sources switched at the
-* turn leave near-coincident breakpoints, which moved fb by up to 2 ps.
+* turn leave near-coincident breakpoints, which moved fb by up to 2.7 ps.
 bsh   shift  0      v = pwl(time, 0, {-span}, {tup}, {-span}, {tturn}, {span}, {tdown}, {-span})
 bclk  clks   0      v = {vdd/2}*(1 + tanh(6*sin(2*pi*(time - 0.2n - v(shift)*1p)/{tclk})))
 rclk  clks   clk0   50

@@ -21,28 +21,28 @@ MAX_STEP = 5e-12
 
 # Each table point is its own run from the DC point, so the fine bank's gate
 # bias starts settled and carries no memory of an earlier code.
-TABLE_STOP = 2.2e-9
+TABLE_STOP   = 2.2e-9
 TABLE_WINDOW = 0.7e-9
-TANK_PRESET = "{vdda + 0.4/coil_q}", "{vdda - 0.4/coil_q}"
+TANK_PRESET  = "{vdda + 0.4/coil_q}", "{vdda - 0.4/coil_q}"
 
 # (coarse, fine) points: coarse bits at mid-scale fine, where the search
 # looks, fine groups at coarse 0, then band edges that check the table.
-COARSE_POINTS = [(0, 128)] + [(1 << bit, 128) for bit in range(6)]
-FINE_POINTS = [(0, 0), (0, 15), (0, 16), (0, 255)]
-CHECK_POINTS = [(63, 128), (63, 0), (63, 255), (31, 0), (31, 255)]
+COARSE_POINTS  = [(0, 128)] + [(1 << bit, 128) for bit in range(6)]
+FINE_POINTS    = [(0, 0), (0, 15), (0, 16), (0, 255)]
+CHECK_POINTS   = [(63, 128), (63, 0), (63, 255), (31, 0), (31, 255)]
 TABLE_LIMIT_HZ = 20e6
 
 # divider run: release, then two fb periods
-RELEASE = 1.0e-9
+RELEASE      = 1.0e-9
 DIVIDER_STOP = 18e-9
 
-REF_JITTER = 0.5e-12
+REF_JITTER  = 0.5e-12
 LOGIC_DELAY = 100e-12
-DCO_START = 20e-9
+DCO_START   = 20e-9
 
-RAMP_FIGURES = ("flip_up_ps", "flip_down_ps", "offset_ps", "hysteresis_ps")
+RAMP_FIGURES    = ("flip_up_ps", "flip_down_ps", "offset_ps", "hysteresis_ps")
 FAILURE_MARKERS = ("error", "fatal")
-FAILURE_TEXT = ("simulation(s) aborted", "Timestep too small", "doAnalyses", "no such vector")
+FAILURE_TEXT    = ("simulation(s) aborted", "Timestep too small", "doAnalyses", "no such vector")
 
 
 class BlockError(RuntimeError):
@@ -224,7 +224,12 @@ def fit_table(measured):
     ).check()
 
     misses = [abs(tuning.frequency(*point) - measured[point]) for point in CHECK_POINTS if point in measured]
-    worst = max(misses) if misses else float("nan")
+    if len(misses) != len(CHECK_POINTS):
+        raise ParameterError("the tuning table lacks one of its check points")
+    worst = max(misses)
+    if worst > TABLE_LIMIT_HZ:
+        raise ParameterError(f"the table misses a check point by {worst / 1e6:.1f} MHz, so the bank "
+                             f"is not a sum of its lines")
     return tuning, worst, measured
 
 
@@ -328,15 +333,15 @@ def measure_detector(folder):
 # budget. fb and fbb come from sources through kit buffers, not from
 # tspc_div16, so the ramp costs seconds rather than minutes. The skew is read
 # at the detector pins.
-RAMP_SPAN = 12e-12
-RAMP_STEP = 0.5e-12
-RAMP_LEAD = 3
-RAMP_EDGE = 30e-12
+RAMP_SPAN  = 12e-12
+RAMP_STEP  = 0.5e-12
+RAMP_LEAD  = 3
+RAMP_EDGE  = 30e-12
 RAMP_START = 2e-9
 
 # Between edges nothing moves, so the step may grow. The PWL corners and the
 # truncation error set it near the edges.
-RAMP_PRINT = 10e-12
+RAMP_PRINT    = 10e-12
 RAMP_MAX_STEP = 20e-12
 
 

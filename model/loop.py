@@ -12,19 +12,19 @@ from .parameters import F_REF, T_REF
 TARGET = 4.0e9
 
 # cold start
-LOCK_RUN_CYCLES = 4250          # 34 us, past the 30 us limit so that a late lock is seen
+LOCK_RUN_CYCLES   = 4250        # 34 us, past the 30 us limit so that a late lock is seen
 CYCLES_AFTER_LOCK = 4
 
 # low gear
-SETTLE_CYCLES = 512
+SETTLE_CYCLES      = 512
 LIMIT_CYCLE_WINDOW = 1024
-TRANSFER_CYCLES = 16384
+TRANSFER_CYCLES    = 16384
 
 # Tones of 0.1 ps on bins of 7.63 kHz, from 0.25 to 12 MHz, small against
 # the detector jitter so that they do not change the detector gain.
-TONE_BINS = [34, 66, 98, 134, 166, 202, 262, 326, 394, 526, 662, 794, 1046, 1574]
+TONE_BINS      = [34, 66, 98, 134, 166, 202, 262, 326, 394, 526, 662, 794, 1046, 1574]
 TONE_AMPLITUDE = 0.1e-12
-PEAK_LIMIT = 2.5
+PEAK_LIMIT     = 2.5
 
 
 class LoopError(RuntimeError):

@@ -161,7 +161,7 @@ def test_fit_recovers_the_table():
         assert fitted.frequency(*point) == pytest.approx(bank.frequency(*point), rel=1e-6)
 
 
-@pytest.mark.parametrize("damage", ["missing", "nan", "megahertz", "reversed"])
+@pytest.mark.parametrize("damage", ["missing", "nan", "megahertz", "reversed", "check"])
 def test_garbled_table_fails(damage):
     points = measured_points(tuning())
     if damage == "missing":
@@ -170,6 +170,8 @@ def test_garbled_table_fails(damage):
         points[(4, 128)] = float("nan")
     elif damage == "megahertz":
         points[(0, 255)] /= 1e3
+    elif damage == "check":
+        points[(63, 0)] += 50e6
     else:
         points[(0, 16)], points[(0, 0)] = points[(0, 0)], points[(0, 16)]
     with pytest.raises(ParameterError):

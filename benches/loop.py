@@ -27,7 +27,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure import edges, lock, raw  # noqa: E402
 from model import compare  # noqa: E402
-from model.blocks import measure_detector  # noqa: E402
+from model.blocks import measure_detector_ramp  # noqa: E402
 import warm_start  # noqa: E402
 
 # ------------------------------------------------------------------------------
@@ -580,7 +580,7 @@ def main():
         raise BenchError(f"missing {COSIM}; build it with make cosim")
 
     fit = find_codes()
-    detector = measure_detector(folder())
+    detector = measure_detector_ramp(folder())
     fit["offset_s"] = detector["offset_ps"] * 1e-12
     fit["hysteresis_s"] = max(detector["hysteresis_ps"], 0.0) * 1e-12
     delay = clock_to_q()

@@ -54,7 +54,7 @@ loop-whole: setup cosim
 
 # The same bench with the oscillator and dividers behavioural, at CORNER
 loop-behavioural: setup cosim
-	LOOP_BEHAVIOURAL=dco,cml_div2,cml_to_cmos,tspc_div16 signoff sim $(CONFIG) loop --corner $(CORNER) \
+	LOOP_BEHAVIOURAL=dco,cml_div2,tspc_div16 signoff sim $(CONFIG) loop --corner $(CORNER) \
 	    --out build/signoff/loop_behavioural_$(CORNER)
 
 dco spe duty: setup

@@ -44,7 +44,7 @@ FIRST_ERROR_TOLERANCE = 10e-12
 REF_EDGE      = 50e-12
 PLACEMENT     = 40e-9       # the DCO starts from its operating point, so fb runs by 20 ns
 WHOLE_CYCLES  = int(os.environ.get("LOOP_CYCLES", 84))
-SETTLE_CYCLES = 100
+SETTLE_CYCLES = 90
 SHORT_CYCLES  = 10
 RESPONSE_CYCLES = 16        # the phase-step response that the model must follow
 CHAR_STOP     = 10e-9
@@ -65,7 +65,7 @@ BEHAVIOURAL_BLOCKS = {
     "tspc_div16":  ["tspc_div16"],
     "bbpd":        ["bbpd"],
 }
-SETTLING_BLOCKS = ["dco", "cml_div2", "cml_to_cmos", "tspc_div16"]
+SETTLING_BLOCKS = ["dco", "cml_div2", "tspc_div16"]
 # A fixed delay of the behavioural divider only moves the locked phase, which
 # the settling run does not judge, so it is not fitted.
 DIVIDER_DELAY = 80e-12

@@ -74,7 +74,8 @@ option method=trap
 
 * The solver keeps to the max step through every edge here, so tmax sets the
 * accuracy. At 10 ps the measured skews sit within 0.25 ps of a 5 ps run and
-* move by the same steps, at 0.6 of the cost.
+* move by the same steps, at 0.6 of the cost. At 20 ps early chattered near
+* its flips at tt and slow.
 
 * ------------------------------------------------------------------------------
 * Alignment run

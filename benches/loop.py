@@ -42,7 +42,7 @@ PHASE_ERROR   = 50e-12      # fb lags ref at the first acting edge
 PHASE_STEP    = 30e-12      # fb lag at the start of the short run from lock
 FIRST_ERROR_TOLERANCE = 10e-12
 REF_EDGE      = 50e-12
-PLACEMENT     = 40e-9       # the DCO starts from its operating point, so fb runs by 20 ns
+PLACEMENT     = 56e-9       # the DCO starts from its operating point, so fb runs by 40 ns
 WHOLE_CYCLES  = int(os.environ.get("LOOP_CYCLES", 84))
 SETTLE_CYCLES = 90
 SHORT_CYCLES  = 10
@@ -67,7 +67,8 @@ BEHAVIOURAL_BLOCKS = {
 }
 SETTLING_BLOCKS = ["dco", "cml_div2", "tspc_div16"]
 # A fixed delay of the behavioural divider only moves the locked phase, which
-# the settling run does not judge, so it is not fitted.
+# the settling run does not judge, so it is not fitted. Its output edge is
+# fitted, because the detector's balance point follows the fb edge rate.
 DIVIDER_DELAY = 80e-12
 
 FINE_NETS = [f"fl{bit}" for bit in range(4)] + [f"fu{line}" for line in range(1, 16)]
@@ -147,7 +148,8 @@ def includes(swapped, fit=None):
                      f" dco_fine_ref={fit['fine']} dco_coarse_step={fit['coarse_step']:.6e}"
                      f" dco_fine_step={fit['fine_step']:.6e} dco_amplitude={fit['amplitude']:.4f}")
     if "tspc_div16" in swapped:
-        lines.append(f".param div16_delay={DIVIDER_DELAY:.4e}")
+        edge = fit["fb_edge"] if fit else 50e-12
+        lines.append(f".param div16_delay={DIVIDER_DELAY:.4e} div16_edge={edge:.4e}")
     return "\n".join(lines)
 
 
@@ -295,6 +297,12 @@ write {path}.raw v(xpll.tankp) v(xpll.tankn) v(xpll.fb) v(xpll.fbb)
     settled = t >= CHAR_SETTLE
     result = {"frequency": edges.frequency(t, tank, 0.0, start=CHAR_SETTLE),
               "amplitude": 0.25 * (np.max(tank[settled]) - np.min(tank[settled]))}
+
+    # fb edge from 20% to 80% of vdd, for the behavioural divider's fit
+    vdd = float(setting("SIGNOFF_VDD"))
+    low = edges.crossings(t, waves["v(xpll.fb)"], 0.2 * vdd, "rise")
+    high = edges.crossings(t, waves["v(xpll.fb)"], 0.8 * vdd, "rise")
+    result["fb_edge"] = float(high[-1] - low[low < high[-1]][-1]) / 0.6
     if operating:
         point = raw.read(f"{path}_op.raw")
         result["operating"] = {column[2:-1]: float(point[column][0]) for column in point
@@ -327,6 +335,7 @@ def find_codes():
             best = {"coarse": coarse, "fine": fine, "fine_step": fine_step, "coarse_step": coarse_step,
                     "frequency": low["frequency"] - fine_step * (fine - 64),
                     "amplitude": 0.5 * (low["amplitude"] + high["amplitude"]),
+                    "fb_edge": middle["fb_edge"],
                     "operating": middle["operating"]}
         if 96 <= fine <= 160:
             break
@@ -589,6 +598,7 @@ def main():
     print(f"fine_step_khz = {fit['fine_step'] / 1e3:.2f}")
     print(f"coarse_step_mhz = {fit['coarse_step'] / 1e6:.3f}")
     print(f"tank_amplitude_v = {fit['amplitude']:.3f}")
+    print(f"fb_edge_ps = {fit['fb_edge'] * 1e12:.1f}")
     print(f"logic_delay_ps = {delay * 1e12:.1f}")
     print(f"detector_offset_ps = {detector['offset_ps']:.2f}")
     print(f"detector_hysteresis_ps = {detector['hysteresis_ps']:.2f}")

@@ -25,6 +25,6 @@ atoggle4 high q3    null reset_sync q4 q4b toggle
 
 * Outputs
 aout [q4 q4b q3] [fb fbb tap] cmos_levels
-.model cmos_levels dac_bridge(out_low=0 out_high={vdd} t_rise=20e-12 t_fall=20e-12)
+.model cmos_levels dac_bridge(out_low=0 out_high={vdd} t_rise={div16_edge} t_fall={div16_edge})
 
 .ends tspc_div16

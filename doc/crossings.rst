@@ -1,0 +1,161 @@
+.. ==============================================================================
+.. crossings.rst    Block benches at the crossing corners
+.. ==============================================================================
+
+==============
+Crossing Runs
+==============
+
+1. Conditions
+=============
+
+The signoff corners pair slow transistors with hot, wcs passives and low
+supplies, and fast transistors with cold, bcs passives and high supplies. The
+crossings take the other combinations, and are corners of
+``benches/crossings.toml``, which includes ``signoff/pll.toml`` so that every
+bench and row is the one CI runs. CI does not run them. coil_q follows the
+passive corner (10 at wcs, 11 at typ, 12 at bcs).
+
+The six crossings are listed in the table below.
+
+========= ======= ====== ====== ====== ======== ======
+crossing  process vdd    vdda   temp   passives coil_q
+========= ======= ====== ====== ====== ======== ======
+slow_cold ss      1.14 V 1.71 V -40 C  wcs      10
+fast_hot  ff      1.14 V 1.71 V 125 C  bcs      12
+tt_wcs    tt      1.20 V 1.80 V 27 C   wcs      10
+tt_bcs    tt      1.20 V 1.80 V 27 C   bcs      12
+ss_bcs    ss      1.14 V 1.71 V 125 C  bcs      12
+ff_wcs    ff      1.26 V 1.89 V -40 C  wcs      10
+========= ======= ====== ====== ====== ======== ======
+
+2. Method
+=========
+
+``make crossings`` runs ``benches/crossings.sh``, which runs each bench once
+at each crossing on one core, as the commands below show for slow_cold. The
+duty bench is driven at the tank amplitudes that the dco bench gave at the
+same crossing (lowest code at 3.4 GHz, the 4.0 GHz codes at 4.0 GHz, highest
+code at 4.6 GHz), so it runs after it.
+
+.. code-block:: sh
+
+   signoff sim benches/crossings.toml dco --corner slow_cold --samples 0 -j 1
+   signoff sim benches/crossings.toml duty --corner slow_cold \
+       --at alow=0.196619 --at amid=0.276279 --at ahigh=0.300144 --samples 0 -j 1
+   signoff sim benches/crossings.toml bias --corner slow_cold --samples 0 -j 1
+   signoff sim benches/crossings.toml spe --corner slow_cold --samples 0 -j 1
+   signoff sim benches/crossings.toml hysteresis --corner slow_cold --samples 0 -j 1
+
+The results below come from one such run, started on commit 7738e3a as two
+halves of three crossings each on one core apiece. Other parts of the project
+were committed while it ran, and each bench used the files as they stood when
+it started, so the spe, hysteresis and dco decks differ between crossings.
+Every figure is from the schematic netlists, and none from a layout.
+
+3. Results
+==========
+
+3.1 DCO
+-------
+
+The dco bench figures at each crossing are listed in the table below, in GHz,
+percent, volts and nanoseconds. A is the single-ended tank amplitude, loaded
+by cml_div2, at the lowest code, the 4.0 GHz codes and the highest code.
+V_CE and V_BC are the largest over the npn13G2 devices at every code the bench
+tries, lv is the largest thin-oxide stress, and settle is the fine bank gate
+settling time.
+
+========= ===== ===== ======= ==== ===== ===== ====== ===== ===== ===== ======
+crossing  fmin  fmax  overlap THD  A low A 4.0 A high V_CE  V_BC  lv    settle
+========= ===== ===== ======= ==== ===== ===== ====== ===== ===== ===== ======
+slow_cold 3.387 4.186 62.3    1.01 0.197 0.276 0.300  1.412 0.340 1.174 19.8
+fast_hot  3.714 4.547 71.0    1.08 0.286 0.317 0.379  1.271 0.340 1.165 8.6
+tt_wcs    3.381 4.184 65.2    0.78 0.174 0.258 0.283  1.453 0.258 1.229 18.3
+tt_bcs    3.720 4.557 70.4    1.33 0.318 0.349 0.413  1.407 0.347 1.234 10.3
+ss_bcs    3.724 4.549 66.4    1.07 0.283 0.314 0.377  1.207 0.401 1.170 8.3
+ff_wcs    3.378 4.186 68.7    0.99 0.203 0.283 0.307  1.557 0.317 1.289 19.4
+========= ===== ===== ======= ==== ===== ===== ====== ===== ===== ===== ======
+
+3.2 Clock Path
+--------------
+
+The duty bench figures are listed in the table below. A is the tank amplitude
+measured at the divider input (V), duty is that of clk_out (%), and ratio is
+the clk_out period over the tank period.
+
+========= ===== ======== ===== ======== ========= ===== ======== =========
+crossing  A 4.0 duty 4.0 A 3.4 duty 3.4 ratio 3.4 A 4.6 duty 4.6 ratio 4.6
+========= ===== ======== ===== ======== ========= ===== ======== =========
+slow_cold 0.275 49.03    0.195 49.52    2.0000    0.299 48.75    1.9999
+fast_hot  0.314 50.73    0.283 50.57    2.0000    0.376 50.89    2.0000
+tt_wcs    0.256 49.52    0.172 49.47    2.0000    0.282 49.54    2.0000
+tt_bcs    0.346 49.66    0.315 49.71    2.0000    0.410 49.64    2.0000
+ss_bcs    0.311 50.43    0.280 50.24    2.0000    0.374 50.51    2.0000
+ff_wcs    0.282 50.03    0.201 49.88    2.0000    0.306 49.98    2.0000
+========= ===== ======== ===== ======== ========= ===== ======== =========
+
+3.3 Bias Generator
+------------------
+
+The bias bench figures are listed in the table below, in uA, ns, percent, uA
+while disabled and mW.
+
+========= ========= ========= ===== ==== ========= ===== =====
+crossing  ibias_dco ibias_cml start ramp overshoot off   power
+========= ========= ========= ===== ==== ========= ===== =====
+slow_cold 181.5     87.0      177   1005 4.7       0.001 0.670
+fast_hot  223.2     115.0     86    720  8.3       0.084 0.863
+tt_wcs    183.1     92.7      123   831  6.0       0.002 0.731
+tt_bcs    224.6     112.5     97    805  8.0       0.002 0.894
+ss_bcs    221.4     108.9     121   836  7.3       0.014 0.842
+ff_wcs    185.3     97.0      109   786  5.8       0.002 0.781
+========= ========= ========= ===== ==== ========= ===== =====
+
+3.4 Detector
+------------
+
+The spe bench offset and the hysteresis bench flip points are listed in the
+table below, in ps.
+
+========= ========== ======== ========= ======== ==========
+crossing  spe offset flip up  flip down offset   hysteresis
+========= ========== ======== ========= ======== ==========
+slow_cold -15.4      no value no value  no value no value
+fast_hot  6.1        5.90     6.00      5.95     -0.10
+tt_wcs    -6.4       -6.25    -6.00     -6.12    -0.25
+tt_bcs    -6.0       -5.55    -6.00     -5.78    0.45
+ss_bcs    -0.6       -0.35    -1.00     -0.68    0.65
+ff_wcs    -4.5       -4.45    -5.00     -4.72    0.55
+========= ========== ======== ========= ======== ==========
+
+4. Misses
+=========
+
+Every row of ``signoff/pll.toml`` that the benches above judge was met at
+every crossing except the following.
+
+* dco_vbc_peak (at most 0.3 V) was missed at slow_cold (0.340 V), fast_hot
+  (0.340 V), tt_bcs (0.347 V), ss_bcs (0.401 V) and ff_wcs (0.317 V). These
+  are figures of the DCO core.
+* The hysteresis bench gave no value at slow_cold, where the ngspice deck
+  reported that early crossed zero times after the lead cycles, so the
+  detector_hysteresis row could not be judged there.
+* detector_hysteresis (within 0.5 ps) was missed at ss_bcs (0.65 ps) and
+  ff_wcs (0.55 ps).
+
+The bias generator, cml_div2, cml_to_cmos and clk_buffer met every row at every
+crossing. The margin of the divider was taken in plain ngspice runs of the
+duty deck, which are not part of any make target, with the tank amplitude set
+to 0.12, 0.15, 0.2 and 0.3 V at 3.4, 4.0 and 4.6 GHz at the three corners and
+the six crossings. cml_div2 divided in every case except 0.15 V at 4.6 GHz at
+slow_cold and 0.12 V at 3.4 GHz at ss_bcs.
+
+5. Supply Ramps
+===============
+
+The bias bench ramps both supplies together in 1 us with en high. Plain
+ngspice runs of the same deck with a 10 us ramp, with vdda up 2 us before
+vdd, and with vdd up 2 us before vdda all started at tt, slow, fast, slow_cold
+and fast_hot, each to its steady ibias_dco and ibias_cml. They are not part of
+the bench.

@@ -50,7 +50,7 @@ code at 4.6 GHz), so it runs after it.
 The results below come from one such run, started on commit 7738e3a as two
 halves of three crossings each on one core apiece. Other parts of the project
 were committed while it ran, and each bench used the files as they stood when
-it started, so the spe, hysteresis and dco decks differ between crossings.
+it started, so the spe, hysteresis and dco decks can differ between crossings.
 Every figure is from the schematic netlists, and none from a layout.
 
 3. Results

@@ -33,9 +33,9 @@ this project and was run. The others name the test that is planned for them.
        Bits 5 to 2 over 64 cycles, bits 1 and 0 over 256, up to three
        one-band corrections and a fine set from the signed count error.
        cal_fail when the correction runs out or the fine code still rails.
-     - Planned: model lock_time row at every corner with a sweep of window
-       phase and cap at plus and minus 10% in the logic bench, and a case
-       where calibration cannot succeed. Not built yet (signoff/pending).
+     - Covered: model bench lock_time row at every corner (24 cold starts,
+       8 start phases with the banks at 0.9, 1.0 and 1.1), and logic bench
+       cases search_phase_banks, no_band_cal_fail and dead_oscillator.
    * - R2
      - high
      - After the search the fb phase is anywhere in plus or minus 4 ns, and
@@ -43,9 +43,9 @@ this project and was run. The others name the test that is planned for them.
      - tspc_div16 reset released on a ref edge before high gear, high gear
        kp 16 and ki 1, shift on balanced decisions, integrator loaded with a
        mean at the shift.
-     - Planned: model lock_time row and a logic bench case with residual
-       errors up to 20 MHz. The high-gear gains and the shift are in
-       rtl/loop_filter.sv and rtl/pll_ctrl.sv now.
+     - Covered: model bench lock_time row, and logic bench case
+       residual_error_20mhz (lock without a slip from plus and minus
+       20 MHz).
    * - R3
      - high
      - ki = 1/64 needs 6 fractional bits and the integrator had 5, so low
@@ -53,23 +53,21 @@ this project and was run. The others name the test that is planned for them.
      - The integrator and the ki field carry 8 fractional bits, and the
        sigma-delta takes the top 5.
      - Covered: the filter case with fractional ki in tests/rtl (64 early
-       decisions at ki = 1/64 move the integrator by exactly one code).
-       Planned: model dj_pp_ps row.
+       decisions at ki = 1/64 move the integrator by exactly one code), and
+       the model bench dj_pp_ps row at every corner.
    * - R4
      - high
      - A 1.6 us transistor run from a 100 ps error in low gear has not
        settled at its end, and a run from reset is still searching. Presets
        from a bench at another time step are 5.3 MHz off.
      - Warm start from registers in high gear at a 50 ps error, at codes
-       that the loop bench finds at the same time step. The high-gear
-       window is 48 cycles, because a window of 32 loaded the integrator 2.4
-       codes low, and the shift came at cycle 58 at tt. The CI run stops at
-       0.9 us, 46 cycles after the shift, because the whole deck costs about
-       4.3 CPU-s a simulated ns. The 2.0 us run is the make target
-       loop-long.
-     - Covered at tt: lock_on_transistors_typical by the loop bench.
-       lock_on_transistors at slow and fast and model_agreement stand in
-       signoff/pending where they fail.
+       that the loop bench finds at the same time step. The warm start holds
+       its preset through high gear, and the middle gear brings low gear
+       onto the static code, so the tt run needs 84 reference cycles. Slow
+       and fast use the two-run form.
+     - Covered at tt: lock_on_transistors_typical by the loop bench. The
+       slow and fast figures and model_agreement are listed in section 3
+       and stand in signoff/pending where they fail.
    * - R5
      - medium
      - A small frequency step in low gear trips a 64-decision loss of lock,
@@ -78,15 +76,18 @@ this project and was run. The others name the test that is planned for them.
      - Lock also needs no cycle slip and integrator movement under 2 codes.
        Loss of lock is a slip or 1024 decisions of one sign. A hop runs 64
        cycles of high gear with loss of lock masked.
-     - Planned: logic bench cases for a hop in lock, a small frequency step
-       in lock and a slipping loop. Not built yet (signoff/pending).
+     - Covered: logic bench cases band_hop_in_lock, step_in_lock and
+       slipping_loop.
    * - R6
      - medium
      - Low gear with kp = 1/4 gives a bandwidth of 3.2 MHz, not near 2 MHz.
      - Low-gear kp = 5/32, and the model prints the bandwidth at each
        corner.
-     - Covered in the logic: the default low-gear kp is 5/32 (40/256) in
-       rtl/pll_ctrl.sv. Planned: model low_gear_bandwidth row.
+     - Covered: the default low-gear kp is 5/32 (doc/registers.rst), and
+       the model bench prints bandwidth_mhz at every corner. With ki 1/64
+       the loop is second order and peaks, so the model gives about 3 to
+       5 MHz, not 2.0 MHz (doc/notes, low-gear-bandwidth), against the
+       12.5 MHz limit.
    * - R7
      - medium
      - With 1.0 V peak differential swing the off device's V_CE and the on
@@ -130,8 +131,9 @@ the part exists.
      - From the start of low gear keep a running difference between the
        tap count and four times the reference count, and report a slip only
        when it moves by two or more counts.
-     - Not built yet: fb_counter and the lock detector come with the
-       sequencer. The rule stands in signoff/pending.
+     - Covered: fb_counter keeps the running difference, and logic bench
+       case tap_next_to_ref holds lock with tap edges within 3 ps of the ref
+       edge. The logic fault logic_slip_one_count makes that case fail.
    * - S2
      - medium
      - The integrator recovers from the high-gear pull-in with a 16-cycle
@@ -142,8 +144,8 @@ the part exists.
      - Covered: the gear-shift case of the filter testbench in tests/rtl,
        and the transistor loop run at tt. That run still starts low gear
        about one code off, for a reason of its own (doc/notes,
-       low-gear-offset). The band hop part of the case comes with the
-       sequencer (signoff/pending).
+       low-gear-offset), which the middle gear now mends. The band hop is
+       covered by logic bench case band_hop_in_lock.
    * - S3
      - medium
      - After a warm start the band step was never measured and is zero, so
@@ -152,5 +154,205 @@ the part exists.
      - The measured band step is a register, stored and restored with the
        coarse code and integrator. If it is zero at a warm start, the normal
        search runs.
-     - Not built yet: the band hop and the register block come with the
-       sequencer. The rule stands in signoff/pending.
+     - Covered: logic bench case zero_band_step (the search runs and
+       stores the band step).
+
+3. Findings of the Review of the First Loop
+===========================================
+
+The first transistor loop was read again, netlist by netlist, and rerun from
+other starts and at slow and fast. Its findings are listed in the table below
+with the fix taken and the test or run that covers each. A figure names the
+run that made it and whether it comes from the model or the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 25 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - L1
+     - high
+     - The lock row passed on a drifting phase, because any ramp under
+       40 ps across the 32 judged cycles stayed within 20 ps.
+     - Lock is judged in measure/lock.py over the last 32 cycles by the
+       error (within 20 ps), its least-squares slope (under 0.05 ps a
+       cycle), 25% to 75% early decisions, a fine span of at most 2 codes,
+       low gear throughout and one fb edge in every reference period.
+     - Covered: tests/test_lock.py (a 0.1 ps-a-cycle drift inside 16 ps
+       fails, 0.03 passes, the slope is within 10% of the known one, a
+       high-gear tail and a slip fail), and the loop bench, which prints
+       each part of the verdict.
+   * - L2
+     - high
+     - Low gear started about one code off, from the integrator mean and
+       the fine bank's 100 ns gate-bias memory.
+     - The middle gear loads the mean applied code over whole limit cycles
+       and lands the phase on the change; the fine bank's gate common mode
+       settles in under 20 ns.
+     - Covered: logic bench cases low_gear_start and warm_start_settling
+       (model), the dco bench figure fine_settle_ns (schematic), and the tt
+       loop run of CI (low gear at cycle 39, within -3.2 to -2.8 ps and
+       one fine code over its last 32 cycles).
+   * - L3
+     - high
+     - The loop deck stopped at slow and fast from its 0.6 V tank preset,
+       and the slow placement run saw no fb edge by 74 ns.
+     - Tank preset 0.4 V / coil_q. The bias and DCO core start from their
+       operating point, and the first reference edge is placed on the third
+       fb edge of a settled run, never at a fixed time.
+     - Covered: loop bench at every corner (the short transistor runs at
+       slow and fast start this way).
+   * - L4
+     - high
+     - bias_gen was PTAT and the DCO benches used an ideal 200 uA, so
+       ibias_dco spanned 144 to 291 uA and the pair's forward V_BC reached
+       0.50 V.
+     - bias_gen adds six PTAT units to twelve V_BE/R units, so ibias_dco is
+       flat over temperature, and cts comes from a V_BE multiplier above the
+       tail. The dco, duty and loop benches are biased from bias_gen.
+     - Covered: bias bench rows (ibias_dco 180.7 to 227.6 uA over the
+       corners and crossings) and the dco bench stress rows at every corner.
+       The crossings still miss V_BC (doc/crossings.rst, signoff/pending).
+   * - L5
+     - high
+     - cml_div2 and cml_to_cmos gave 43.6% duty at slow and cold with that
+       crossing's 0.22 V tank, and the duty bench drove 0.4 V with ideal
+       bias.
+     - ibias_cml and ibias_conv go as 1/R of rppd, as the CML loads do, so
+       the swing holds. cml_div2's clock pairs lose their tail and are biased
+       from a replica. The duty bench drives a tank at the DCO's amplitude at
+       each band end and is biased by bias_gen.
+     - Covered: output_duty, output_duty_mismatch and divider_range (3.4 and
+       4.6 GHz) at every corner, and the crossing runs.
+   * - L6
+     - medium
+     - The 900 ohm tank damping resistor cost about 1.7 dB of phase noise
+       and did not fix the bias spread.
+     - Kept at about 830 ohm of rppd, because without it a development run
+       at fast gave 0.60 V of V_BC and 1.43 V of thin-oxide stress. Its cost
+       is estimated at 1.5 dB of phase noise (tank 354 to 249 ohm at tt).
+     - Covered: dco bench amplitude and stress rows; doc/notes,
+       dco-tank-damping (an estimate, not a noise simulation).
+   * - L7
+     - medium
+     - The thermometer decoder in dco_fine glitched thin-oxide gates to
+       1.325 V at fast and was a quarter of the loop deck's devices.
+     - fine_decoder in the logic drives 4 binary and 15 unary lines from
+       one flop a line, decoded from the filter's next value, so the latency
+       stays one cycle. dco_fine holds one inverter a line.
+     - Covered: the RTL testbench checks the lines against the filter code
+       every cycle; the dco bench prints lv_stress_v at every corner.
+   * - L8
+     - medium
+     - The loop bench took 62 CPU-minutes at tt for 0.9 us, and CI would
+       pass 120 minutes on a 2-core machine.
+     - The tt run is 70 reference cycles from a warm start that reaches low
+       gear near cycle 40; slow and fast use the two-run form.
+     - Covered: .ci/run prints the CPU minutes of the whole run, and the
+       loop bench prints its own.
+   * - L9
+     - medium
+     - The first decision after a warm start came from a flop that last
+       sampled a stopped divider, and an X on early reached the integrator.
+     - The first decision after enable or a warm start is discarded.
+     - Covered: logic bench case stale_first_decision (X on early) and the
+       reset bench.
+   * - L10
+     - medium
+     - The shift acted as a timer, and WINDOW written below the clean count
+       delayed it to decision 287, because the test was an equality.
+     - Greater-or-equal window test; the balance and run tests skip the
+       pull-in run, and a warm start holds its preset through high gear.
+     - Covered: logic bench case window_write_high and the RTL shift cases.
+   * - L11
+     - low
+     - The loop deck put no load on ref, early and tap, no wire load on the
+       code nets and a fixed 100 ps logic delay; the dco bench loaded the
+       tank with nothing; the bias start-up bench ran nowhere.
+     - The loop deck loads ref with a kit clock buffer, early with a kit
+       flop and tap with two toggling kit flops, puts 10 fF on every code
+       net, and takes the logic delay from a kit flop's clock-to-Q at the
+       corner. The dco bench is loaded by cml_div2, and bias is a bench of
+       the configuration.
+     - Covered: loop bench (logic_delay_ps printed), dco bench, bias bench.
+   * - L12
+     - low
+     - The filter testbench caught 8 of 15 mutants and checked 3 of 9
+       register reset values.
+     - Every reset value and readback is checked, and the reset test covers
+       every output.
+     - Covered: logic bench case registers, the RTL testbench and the
+       reset bench (46 output bits checked).
+   * - L13
+     - high
+     - Low gear never settled, because about 4 ps of hysteresis sat in the
+       detector path.
+     - The detector's NAND set-reset latch loaded oa and ob differently in
+       its two states. A kit inverter on each node now drives a NOR latch.
+     - Covered: the hysteresis bench ramps the fb skew up and down through
+       zero with the state carried over (row detector_hysteresis, within
+       0.5 ps at every corner; 3.95 ps at tt before the fix). The model
+       takes its offset and hysteresis from a detector ramp, and the tt
+       loop run of CI holds a slope of 0.003 ps a cycle and 0.45 ps
+       peak-to-peak over its last 32 cycles.
+
+4. Findings of the Review of the Changed Plan
+=============================================
+
+The changed plan was read again by arithmetic alone. Its findings are listed
+in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 25 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - C1
+     - high
+     - A flat bias alone cannot hold a 0.30 to 0.45 V amplitude window,
+       and 2A + V_BE reaches about 2.0 V at fast and cold.
+     - The limits that matter are held instead: V_CE and V_BC at every
+       code that the search tries, and an amplitude that cml_div2 divides.
+     - Open. The stress rows hold at tt, slow and fast (V_BC 0.298 V at
+       fast), but the crossings miss V_BC and the slow band bottom has a
+       0.12 V amplitude. The tail DAC set from a tank peak detector is not
+       built (signoff/pending, tail_dac).
+   * - C2
+     - high
+     - A mean of the applied code over the 20 or so cycles that high gear
+       leaves can be 0.8 code off, so low gear settles only after about 127
+       cycles.
+     - A middle gear (kp 2, ki 1/8) loads the mean applied code over whole
+       limit cycles, 8 to 64 decisions.
+     - Covered: logic bench low_gear_start (worst 0.25 code over a sweep
+       of the static code's fraction, model) and warm_start_settling.
+   * - C3
+     - high
+     - The whole transistor run does not fit 30 CPU-minutes at a corner.
+     - The whole run stays at tt, and slow and fast use the two-run form;
+       whole runs there are the make target loop-whole.
+     - Covered at tt and slow: the whole tt run took 32.8 CPU-minutes and
+       each two-run corner about 28 in CI. At fast the settling run does
+       not lock in 90 cycles (signoff/pending).
+   * - C4
+     - medium
+     - The bench budgets added to 214 CPU-minutes before faults.
+     - 200 CPU-minutes in all with faults, the tt loop under 40 and every
+       other bench under 15 at a corner.
+     - Covered: .ci/run prints the CPU minutes of the whole run. The CI
+       run of this design took 2,589 s of wall time on 8 cores.
+   * - C5
+     - medium
+     - A slope test checked only at 20 times its limit would not catch an
+       estimator off by a factor of 2.
+     - Known answers at 0.1 ps a cycle (must fail) and 0.03 (must pass),
+       and the printed slope within 10%.
+     - Covered: tests/test_lock.py.

@@ -11,3 +11,9 @@ Fix
 ===
 
 Each decoder and drive net carries 6 fF. That leaves 1.325 V at fast, 5 mV over the 1.32 V limit, because 25 fF cured it but slowed the decoder to 0.9 ns at slow. The remaining excess is listed in signoff/pending.
+
+Later
+=====
+
+The decoder has moved into the logic (fine_decoder), and dco_fine holds one
+inverter a line.

@@ -11,3 +11,9 @@ Fix
 ===
 
 The gate bias resistors are 5.4 kohm, which settles in about 11 ns, within two reference cycles. The tank amplitude drops 2%. Found by a DCO-only step run at tt (160 ns, fine code 183 to 167).
+
+Later
+=====
+
+The 11 ns figure covered only the differential path. The common-mode path
+still held about 110 ns, which dco-gate-common-mode mends.

@@ -19,3 +19,8 @@ Fix
 A passing window arms the change, which then waits for a change of decision
 and half of the run before it, where the phase is back near the balance
 point. The integrator is loaded with the mean of its last peak and trough.
+
+Later
+=====
+
+The landing code of gear-change-landing now sets the phase on the change.

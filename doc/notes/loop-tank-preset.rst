@@ -20,3 +20,9 @@ Fix
 Not made in this landing, because it changes the start of the tt run that
 holds the lock row. The loop bench must preset the tank as the DCO bench does,
 with about 0.8 V / coil_q across the primary.
+
+Later
+=====
+
+The bench now presets 0.4 V / coil_q across the primary, and the loop runs at
+slow and fast start from it (loop bench, two-run form).

@@ -26,3 +26,11 @@ at +2 to +3 ps, which leaves only 4 ps of margin at the peak. Candidates are a
 third gear with a smaller kp before the shift, so that the mean is taken over
 smaller swings, and the mean of the applied fine code in place of the
 integrator.
+
+Later
+=====
+
+The middle gear now loads the mean applied code over whole limit cycles
+(middle-gear-mean), and the fine bank settles in about 5 ns
+(dco-gate-common-mode). The tt loop run reaches low gear at cycle 39 and
+holds -3.3 to -2.8 ps over its last 32 cycles.

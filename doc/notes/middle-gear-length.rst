@@ -18,3 +18,9 @@ Fix
 
 Middle gear runs 32 to 64 decisions, and the same sweep stays within 0.25
 code. Low gear starts about 16 cycles (0.13 us) later than with 16 to 32.
+
+Later
+=====
+
+Superseded by middle-gear-mean, which loads the mean applied code over whole
+limit cycles in 8 to 64 decisions.

@@ -5,7 +5,7 @@
 """Usage: python3 doc/plots/lock_transient.py PHASE_ERROR_TXT OUT_PNG
 
 PHASE_ERROR_TXT is the phase_error.txt that benches/loop.py writes in its run
-folder (cycle, ref_ns, error_ps, fine, gear).
+folder (cycle, ref_ns, error_ps, early, fine, gear, fb_edges; gear 3 is low).
 """
 
 import sys
@@ -19,12 +19,12 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 def read_trace(path):
     rows = [line.split() for line in Path(path).read_text().splitlines() if line and not line.startswith("#")]
-    if not rows or any(len(row) != 5 for row in rows):
-        raise ValueError(f"{path} is not a loop bench trace of five columns")
+    if not rows or any(len(row) != 7 for row in rows):
+        raise ValueError(f"{path} is not a loop bench trace of seven columns")
     cycle = [int(row[0]) for row in rows]
     error = [float(row[2]) for row in rows]
-    fine = [int(row[3]) for row in rows]
-    low = [row[4] == "low" for row in rows]
+    fine = [int(row[4]) for row in rows]
+    low = [row[5] == "3" for row in rows]
     return cycle, error, fine, low
 
 

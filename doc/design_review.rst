@@ -202,8 +202,9 @@ run that made it and whether it comes from the model or the schematic.
      - The loop deck stopped at slow and fast from its 0.6 V tank preset,
        and the slow placement run saw no fb edge by 74 ns.
      - Tank preset 0.4 V / coil_q. The bias and DCO core start from their
-       operating point, and the first reference edge is placed on the third
-       fb edge of a settled run, never at a fixed time.
+       operating point, and the first reference edge is placed on the first
+       fb edge after two periods within 1% of the reference period, never
+       at a fixed time.
      - Covered: loop bench at every corner (the short transistor runs at
        slow and fast start this way).
    * - L4
@@ -348,7 +349,9 @@ in the table below.
      - 200 CPU-minutes in all with faults, the tt loop under 40 and every
        other bench under 15 at a corner.
      - Covered: .ci/run prints the CPU minutes of the whole run. The CI
-       run of this design took 2,589 s of wall time on 8 cores.
+       run of this design took 190.1 CPU-minutes with its faults (2,752 s of
+       wall time on 8 cores), with the tt loop at 32.8 and each two-run
+       corner at about 28, over the 15 a bench was to stay under.
    * - C5
      - medium
      - A slope test checked only at 20 times its limit would not catch an

@@ -113,8 +113,11 @@ lower fine code. At fast the ten transistor cycles do the same (29.96 to
 -0.071 ps a cycle, 3% early), because the behavioural dividers place each fb
 edge on the 5 ps time grid (`doc/notes/settle-fb-quantisation.rst`). Each
 two-run corner took about 28 CPU-minutes. The model's phase-step response at
-fast is 59.6% of the step away from the transistors', which is not
-understood yet. Both fast rows stand in `signoff/pending`.
+fast is 59.6% of the step away from the transistors', because the model takes
+its detector offset from a ramp of bbpd alone (-1.05 ps), which leaves out the
+divider's fb/fbb skew (the hysteresis bench, with the divider, gives -4.0 ps),
+so the model's detector flips one cycle early. Both fast rows stand in
+`signoff/pending`.
 
 ## 3. Loop Bench
 
@@ -124,9 +127,9 @@ fine code for 4.000 GHz, measures the detector's offset with the model's
 detector ramp, and takes the logic delay from a kit flop's clock-to-Q at the
 corner. The bias and DCO core then start from the operating point of that
 characterisation, with a 0.4 V / coil_q tank kick, and a placement run finds
-the fb edges. The first reference edge is placed 50 ps ahead of the third
-settled fb edge, and the logic warm-starts in high gear at the characterised
-codes.
+the fb edges. The first reference edge is placed 50 ps ahead of the first fb
+edge that follows two periods within 1% of the reference period, and the
+logic warm-starts in high gear at the characterised codes.
 
 The logic's inputs are loaded as in silicon: ref drives a kit clock buffer,
 early a kit flop and tap two toggling kit flops, every code net carries
@@ -223,8 +226,9 @@ SG13G2 kit under `$PDK_ROOT`. The Python packages are numpy, numba and cocotb.
 CI (`.ci/run`) builds the cosimulation library from source, runs `make check`,
 then `signoff run` on every configuration in `signoff/`, prints
 `signoff/pending`, and prints its wall time and the CPU minutes of everything
-it ran. On a clean clone with an empty HOME the last full run took 2,589 s
-of wall time on 8 cores and ended SIGNOFF OPEN.
+it ran. On a clean clone with an empty HOME the last full run took 2,752 s
+of wall time and 190.1 CPU-minutes on 8 cores and ended SIGNOFF OPEN, with
+its three faults caught.
 
 ## 7. Layout of the Repository
 

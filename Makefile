@@ -10,9 +10,9 @@ CORNER  ?= tt
 # Benches run under signoff call python3, which must be the project's own.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup cosim tables check loop loop-long loop-whole loop-behavioural dco spe duty signoff clean
+.PHONY: all setup cosim layout plots tables check loop loop-long loop-whole loop-behavioural dco spe duty signoff clean
 
-all: cosim
+all: cosim layout
 
 # ------------------------------------------------------------------------------
 # Set-up and builds
@@ -30,6 +30,18 @@ cosim: build/cosim/pll_ctrl_cosim.so
 build/cosim/pll_ctrl_cosim.so: rtl/*.sv benches/cosim/*.sv benches/cosim/build.sh
 	bash benches/cosim/build.sh build/cosim
 
+# The drawn blocks; signoff reads their GDS and extracts them
+DRAWN := cml_div2 cml_to_cmos
+
+layout: setup $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py layout/pcells.py
+	$(PYTHON) layout/$*.py
+
+# Layout pictures of the README, drawn with KLayout's own Python
+plots: layout
+	for cell in $(DRAWN); do $(PYTHON_EXE) doc/plots/layout.py build/gds/$$cell.gds doc/plots/$${cell}_layout.png; done
+
 tables: setup
 	$(PYTHON) sizing/gmid.py build/sizing
 	$(PYTHON) sizing/delay.py build/sizing
@@ -42,30 +54,30 @@ tables: setup
 check: setup cosim
 	$(PYTHON) -m pytest -q
 
-loop: setup cosim
+loop: setup cosim layout
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
 # Long and whole runs, kept out of CI, each recorded in the README with its result
-loop-long: setup cosim
+loop-long: setup cosim layout
 	LOOP_CYCLES=240 signoff sim $(CONFIG) loop --corner $(CORNER) --out build/signoff/loop_long
 
-loop-whole: setup cosim
+loop-whole: setup cosim layout
 	LOOP_WHOLE=1 signoff sim $(CONFIG) loop --corner $(CORNER) --out build/signoff/loop_whole_$(CORNER)
 
 # The same bench with the oscillator and dividers behavioural, at CORNER
-loop-behavioural: setup cosim
+loop-behavioural: setup cosim layout
 	LOOP_BEHAVIOURAL=dco,cml_div2,tspc_div16 signoff sim $(CONFIG) loop --corner $(CORNER) \
 	    --out build/signoff/loop_behavioural_$(CORNER)
 
-dco spe duty: setup
+dco spe duty: setup layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # Block benches at the six crossings of benches/crossings.toml, kept out of CI
 .PHONY: crossings
-crossings: setup
+crossings: setup layout
 	bash benches/crossings.sh
 
-signoff: setup cosim
+signoff: setup cosim layout
 	signoff run $(CONFIG)
 
 clean:

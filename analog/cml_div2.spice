@@ -48,12 +48,4 @@ xsln    outp  outn  shld  vss sg13_lv_nmos w=40u l=0.13u ng=16 ad=6p as=6.75p pd
 xsrp    vdd   outp  vss       rppd w=2u l=2.8u
 xsrn    vdd   outn  vss       rppd w=2u l=2.8u
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-xwckp   ckp   vss   cparasitic c=3f
-xwckn   ckn   vss   cparasitic c=3f
-xwoutp  outp  vss   cparasitic c=4f
-xwoutn  outn  vss   cparasitic c=4f
-
 .ends cml_div2

@@ -1,0 +1,94 @@
+output swing of cml_div2 at 4.6 GHz into cml_to_cmos
+* ==============================================================================
+* cml_div2_swing.sp    Divider output swing at the top of the band
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Tank drive
+* ------------------------------------------------------------------------------
+* Every corner is driven with the slow corner's amplitude at the highest code
+* (0.239 V single-ended, dco bench). It is the smallest amplitude of any corner
+* at the top of the band, so it is the hardest case for the divider.
+.param fdco  = 4.6g
+.param atank = 0.239
+
+* Each side of the tank is 0.8 nH, 148 ohm and the capacitance that resonates
+* at fdco less the 38 fF that the divider input adds, as in the duty bench.
+.param ltank = 0.8n
+.param rtank = 148
+.param ctank = {1/((6.2831853*fdco)**2*ltank) - 38f}
+.param itank = {atank/rtank}
+.param vmid  = {vdd/2}
+
+.include ../analog/cml_to_cmos.spice
+.include ../analog/bias_gen.spice
+.include ../analog/clk_buffer.spice
+
+* ------------------------------------------------------------------------------
+* Supplies and bias
+* ------------------------------------------------------------------------------
+vsupa   vdda  0     {vdda}
+vsup    vdd   0     {vdd}
+xbias   vdd   ibias_dco ibias_cml ibias_conv vdda vdd 0 bias_gen
+xqdco   ibias_dco ibias_dco 0 0 npn13G2 Nx=1
+
+* ------------------------------------------------------------------------------
+* Tank, differential about the centre tap at vdda
+* ------------------------------------------------------------------------------
+itankp  vdda  tankp sin(0 {itank}  {fdco})
+itankn  vdda  tankn sin(0 {-itank} {fdco})
+ltankp  tankp vdda  {ltank}
+ltankn  tankn vdda  {ltank}
+rtankp  tankp vdda  {rtank}
+rtankn  tankn vdda  {rtank}
+ctankp  tankp 0     {ctank}
+ctankn  tankn 0     {ctank}
+
+* ------------------------------------------------------------------------------
+* Divider and its load
+* ------------------------------------------------------------------------------
+xdiv    tankp tankn divp divn ibias_cml vdd 0 cml_div2
+xconv   divp  divn  clk ibias_conv vdd 0      cml_to_cmos
+xbuf    clk   clk_out vdd 0                   clk_buffer
+cout    clk_out 0   200f
+
+* route from the divider to the converter
+xwdivp  divp    0   cparasitic c=4f
+xwdivn  divn    0   cparasitic c=4f
+
+* Kick the divider off its balanced equilibrium once the tank has settled.
+ikick   0       divp pulse(0 20u 3n 10p 10p 30p 1)
+
+* differential output, for the measures
+bdiff   vdiff 0     v=v(divp)-v(divn)
+
+* ------------------------------------------------------------------------------
+* Analysis
+* ------------------------------------------------------------------------------
+.options method=trap num_threads=1
+.tran 1p 16n 0 2p
+
+.meas tran tank_pp    pp  v(tankp) from=8n to=16n
+.meas tran tank_amp_v param='tank_pp/2'
+
+* twelve output periods from 10 ns against the tank period, 2 when it divides
+.meas tran tfirst when v(vdiff)=0 rise=1  td=10n
+.meas tran tlast  when v(vdiff)=0 rise=13 td=10n
+.meas tran input_periods param='(tlast-tfirst)*fdco'
+.meas tran output_periods param='12'
+.meas tran div_ratio param='input_periods/output_periods'
+
+* Peak-to-peak differential swing over those periods, zero unless it divides.
+.meas tran dmax max v(vdiff) from=10n to=16n
+.meas tran dmin min v(vdiff) from=10n to=16n
+.meas tran swing_mv param='1000*(dmax-dmin)*(abs(div_ratio-2) < 0.02)'
+
+* converter duty at its output, for the swing that it needs
+.meas tran high1 trig v(clk) val=vmid td=10n rise=1 targ v(clk) val=vmid td=10n fall=1
+.meas tran high2 trig v(clk) val=vmid td=10n rise=2 targ v(clk) val=vmid td=10n fall=2
+.meas tran high3 trig v(clk) val=vmid td=10n rise=3 targ v(clk) val=vmid td=10n fall=3
+.meas tran high4 trig v(clk) val=vmid td=10n rise=4 targ v(clk) val=vmid td=10n fall=4
+.meas tran period4 trig v(clk) val=vmid td=10n rise=1 targ v(clk) val=vmid td=10n rise=5
+.meas tran conv_duty_pct param='100*((high1+high2+high3+high4)/4 + (high1 < 0)*period4/4)/(period4/4)'
+
+.end

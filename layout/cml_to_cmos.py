@@ -114,20 +114,16 @@ def label(layer, text, x, y, size=0.3):
     top.add(gdstk.Label(text, (x, y), layer=layer[0], texttype=TEXT))
 
 
-def place(cell, x, y, flip=False):
-    """A device with its lower left corner at (x, y); flip turns it upside down."""
-    ymin = cell.bounding_box()[0][1]
-    if flip:
-        top.add(gdstk.Reference(cell, (x, y - ymin), x_reflection=True))
-    else:
-        top.add(gdstk.Reference(cell, (x, y)))
+def place(cell, x, y):
+    top.add(gdstk.Reference(cell, (x, y)))
 
 
 class Mos:
-    """A placed kit MOSFET: stripes, fingers, gate bar and drain vias."""
+    """A kit MOSFET with its active area's lower left corner at (x, y)."""
 
     def __init__(self, cell, x, y, w, ng, l=0.13, gate="top"):
-        self.x, self.y, self.h, self.ng, self.l = x, y, w / ng, ng, l
+        self.x, self.y, self.h = x, y, w / ng
+        # Metal1 stripes and poly fingers of the kit's PCell
         pitch = l + 0.38
         self.stripes = [x + 0.15 + i * pitch for i in range(ng + 1)]
         self.fingers = [x + 0.34 + l / 2 + i * pitch for i in range(ng)]
@@ -144,8 +140,8 @@ class Mos:
         """Poly bar over the finger ends with a contact on each finger, and its Metal1 strap."""
         left, right = self.fingers[0] - 0.15, self.fingers[-1] + 0.15
         gy = self.gate_y
-        box(POLY, left, gy - 0.25, right, gy + 0.15) if self.gate == "top" else \
-            box(POLY, left, gy - 0.15, right, gy + 0.25)
+        overlap = -0.25 if self.gate == "top" else 0.25
+        box(POLY, left, gy + overlap, right, gy - 0.6 * overlap)
         for fx in self.fingers:
             pad(CONT, fx, gy, 0.16)
         x0 = left + 0.02 if x0 is None else x0
@@ -158,7 +154,7 @@ class Mos:
             edge = self.y if rail_y < self.y else self.y + self.h
             box(M1, self.stripes[i] - 0.08, edge, self.stripes[i] + 0.08, rail_y)
 
-    def drain(self, i, up_to=None):
+    def drain(self, i):
         """Via1 on a drain stripe with a Metal2 pad; returns its centre."""
         x = self.stripes[i]
         box(M1, x - 0.105, self.mid - 0.16, x + 0.105, self.mid + 0.16)
@@ -170,11 +166,12 @@ class Mos:
 # ------------------------------------------------------------------------------
 # Floorplan
 # ------------------------------------------------------------------------------
-# The block is mirror-symmetric about x = 0, with the inn half (an, gn, bn, cn,
-# out) on the left and the inp half (ap, gp, bp, cp, twin) on the right. The
-# inputs enter at the bottom edge, where the divider is, and out leaves at the
-# top edge. From the bottom up: vss rail, tail row, input pair, loads, coupling
-# capacitors, vdd rail, PMOS row, routing channel, NMOS row, vss rail.
+# The block is mirror-symmetric about x = 0, with the an half (an, gn, bn, cn
+# and out) on the left and the ap half (ap, gp, bp, cp and twin) on the right,
+# so both paths see the same wires. The inputs enter at the bottom edge, which
+# faces the divider, and out leaves at the top edge. From the bottom up: vss
+# rail, tail row, input pair, loads, coupling capacitors, vdd rail, PMOS row,
+# routing channel, NMOS row, vss rail.
 HALF = 11.8
 Y_TAIL, Y_PAIR = 2.0, 5.6
 Y_TAILBUS = 5.05
@@ -264,14 +261,13 @@ def draw(cells):
         xs = [device.stripes[1] for device in devices]
         hwire(M3, xs[0], xs[1], drain_y)
     hwire(M2, -3.66, 3.66, Y_GATE_A)
-    hwire(M2, -1.16, 2.2, Y_GATE_B)
-    hwire(M2, -4.3, -3.66, Y_GATE_A)
+    hwire(M2, -2.2, 2.2, Y_GATE_B)
     hwire(M3, -3.0, 3.0, Y_DRAIN_B)
 
-    # inp and inn leave the gate tracks in Metal4 and run down the sides to the
-    # bottom edge, at equal distances from the centre.
-    via(1, 3, -4.3, Y_GATE_A)
-    hwire(M4, -6.5, -4.3, Y_GATE_A)
+    # inp and inn leave their gate tracks between the A and B devices and run
+    # down the sides in Metal4, as mirror images, to the bottom edge.
+    via(1, 3, -2.2, Y_GATE_A)
+    hwire(M4, -6.5, -2.2, Y_GATE_A)
     vwire(M4, -6.5, 0.15, Y_GATE_A)
     label(M4, "inp", -6.5, 0.3)
     via(1, 3, 2.2, Y_GATE_B)
@@ -322,24 +318,18 @@ def draw(cells):
             kind = kinds[name]
             pcell, ncell = cells[f"p_{kind}"], cells[f"n_{kind}"]
             pw, nw = ngp * 0.51 + 0.30, ngn * 0.51 + 0.30
-            # Mirror a device about its own centre on the left half.
             px = x0 if side > 0 else -x0 - pw
             nx = x0 if side > 0 else -x0 - nw
             p = Mos(pcell, px, Y_P, wp, ngp, gate="top")
             n = Mos(ncell, nx, Y_N, wn, ngn, gate="bottom")
             gx = side * (x0 - 0.4)
             dx = side * (x0 + 0.66)
-            pdrain = p.stripes[1] if ngp == 2 else (p.stripes[1] if side > 0 else p.stripes[0])
-            ndrain = n.stripes[1] if ngn == 2 else (n.stripes[1] if side > 0 else n.stripes[0])
-            psrc = [0, 2] if ngp == 2 else ([0] if side > 0 else [1])
-            nsrc = [0, 2] if ngn == 2 else ([0] if side > 0 else [1])
-            p.sources(psrc, Y_VDD + 0.4)
-            n.sources(nsrc, Y_VSS_TOP - 0.4)
-            p.gate_bar(gx - 0.13, gx + 0.13)
-            n.gate_bar(gx - 0.13, gx + 0.13)
+            for device, rail in ((p, Y_VDD + 0.4), (n, Y_VSS_TOP - 0.4)):
+                index = min(range(len(device.stripes)), key=lambda i: abs(device.stripes[i] - dx))
+                device.sources([i for i in range(len(device.stripes)) if i != index], rail)
+                device.drain(index)
+                device.gate_bar(gx - 0.13, gx + 0.13)
             box(M1, gx - 0.13, p.gate_y, gx + 0.13, n.gate_y)
-            n.drain(n.stripes.index(ndrain))
-            p.drain(p.stripes.index(pdrain))
             top_y = TOP_EDGE - 0.15 if name == "drive" else n.mid
             vwire(M2, dx, p.mid, top_y)
             riser[side, name] = (gx, dx)
@@ -347,6 +337,9 @@ def draw(cells):
     # --------------------------------------------------------------------------
     # Channel
     # --------------------------------------------------------------------------
+    # cn and cp reach the other half's keeper gate on two neighbouring tracks
+    # of the same length. The 13.4 um feedback resistors run up the outer edges
+    # beside the capacitors, from the bottom plate to the b track.
     for side in (-1, 1):
         def gate(name, track):
             x = riser[side, name][0]

@@ -123,7 +123,7 @@ def array(cell, device, x, y, width, owners, tracks, outer_exit, inner_exit):
         box(cell, METAL[1], sx - 0.145, ty - 0.145, sx + 0.145, ty + 0.145)
         via(cell, 1, sx, ty, pad=0.29)
     for net, height in tracks.items():
-        hwire(cell, 2, x + 0.15 - 0.2, x + 0.15 + PITCH * fingers + 0.2, y + height, width=0.5)
+        hwire(cell, 2, x + 0.15 - 0.2, x + 0.15 + PITCH * fingers + 0.2, y + height, width=TRACK_WIDTH)
 
     # gate bars
     for j, owner in enumerate(owners):
@@ -169,7 +169,8 @@ CLOCK_BAR_X = CLOCK_X - 0.7                  # bar via west of the clock array
 COLUMN_FOOT = 2.0                            # latch columns start here
 
 # Metal2 tracks above each array's active area: sources, a drains, b drains
-PAIR_TRACKS = {"s": 0.4, "a": 1.25, "b": 2.1}
+PAIR_TRACKS = {"a": 0.4, "s": 1.25, "b": 2.1}
+TRACK_WIDTH = 0.4
 CLOCK_TRACKS = {"s": 0.5, "a": 1.9, "b": 3.3}
 
 

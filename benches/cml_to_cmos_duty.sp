@@ -46,6 +46,10 @@ ctankp  tankp 0     {ctank}
 ctankn  tankn 0     {ctank}
 xdiv    tankp tankn divp divn ibias_cml vdd 0 cml_div2
 
+* The divider's output wiring, which its schematic leaves to its layout
+xwdivp  divp  0     cparasitic c=4f
+xwdivn  divn  0     cparasitic c=4f
+
 * A 1 fC kick at 3 ns moves the divider off its balanced equilibrium.
 ikick   0     divp  pulse(0 20u 3n 10p 10p 30p 1)
 

@@ -17,7 +17,7 @@ OUT = ROOT / "build" / "gds" / f"{CELL}.gds"
 # ------------------------------------------------------------------------------
 # Layers
 # ------------------------------------------------------------------------------
-ACTIV, POLY, CONT, NWELL = (1, 0), (5, 0), (6, 0), (31, 0)
+POLY, CONT, NWELL = (5, 0), (6, 0), (31, 0)
 M1, V1, M2, V2, M3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
 V3, M4, V4, M5 = (49, 0), (50, 0), (66, 0), (67, 0)
 TV1, TM1 = (125, 0), (126, 0)
@@ -265,7 +265,7 @@ def draw(cells):
     hwire(M3, -3.0, 3.0, Y_DRAIN_B)
 
     # inp and inn leave their gate tracks between the A and B devices and run
-    # down the sides in Metal4, as mirror images, to the bottom edge.
+    # down the sides in Metal4, at equal distances from the centre.
     via(1, 3, -2.2, Y_GATE_A)
     hwire(M4, -6.5, -2.2, Y_GATE_A)
     vwire(M4, -6.5, 0.15, Y_GATE_A)
@@ -279,7 +279,7 @@ def draw(cells):
     # Loads and coupling capacitors
     # --------------------------------------------------------------------------
     # an and ap rise in Metal4 from the drain tracks to the load and on to the
-    # capacitor's top plate, the same length on both sides.
+    # capacitor's top plate, within 0.6 um of the same length.
     starts = {-1: (-3.66, Y_DRAIN_A), 1: (3.0, Y_DRAIN_B)}
     for side in (-1, 1):
         xs, ys = starts[side]
@@ -330,6 +330,8 @@ def draw(cells):
                 device.drain(index)
                 device.gate_bar(gx - 0.13, gx + 0.13)
             box(M1, gx - 0.13, p.gate_y, gx + 0.13, n.gate_y)
+            # The twin's drain riser runs on to the top edge as out's does, so
+            # that both drivers carry the same wire.
             top_y = TOP_EDGE - 0.15 if name == "drive" else n.mid
             vwire(M2, dx, p.mid, top_y)
             riser[side, name] = (gx, dx)

@@ -56,6 +56,21 @@ cout    clk_out 0   200f
 xwdivp  divp    0   cparasitic c=4f
 xwdivn  divn    0   cparasitic c=4f
 
+* ------------------------------------------------------------------------------
+* Reference converter at the row's minimum swing
+* ------------------------------------------------------------------------------
+* A second converter, with its own bias_gen, is driven by sines of the minimum
+* swing (peak-to-peak differential) at the output frequency, high level at vdd
+* as from the divider's loads. Its duty shows what that minimum leaves.
+.param vmin = 0.5
+xbref   vdd   rdco  rcml  rconv vdda vdd 0 bias_gen
+xqref   rdco  rdco  0 0 npn13G2 Nx=1
+vrefp   refp  0     sin({vdd-vmin/4} {vmin/4}  {fdco/2})
+vrefn   refn  0     sin({vdd-vmin/4} {-vmin/4} {fdco/2})
+xcref   refp  refn  rclk  rconv vdd 0      cml_to_cmos
+xbufref rclk  rclk_out vdd 0               clk_buffer
+cref    rclk_out 0  200f
+
 * Kick the divider off its balanced equilibrium once the tank has settled.
 ikick   0       divp pulse(0 20u 3n 10p 10p 30p 1)
 
@@ -90,5 +105,13 @@ bdiff   vdiff 0     v=v(divp)-v(divn)
 .meas tran high4 trig v(clk) val=vmid td=10n rise=4 targ v(clk) val=vmid td=10n fall=4
 .meas tran period4 trig v(clk) val=vmid td=10n rise=1 targ v(clk) val=vmid td=10n rise=5
 .meas tran conv_duty_pct param='100*((high1+high2+high3+high4)/4 + (high1 < 0)*period4/4)/(period4/4)'
+
+
+.meas tran rhigh1 trig v(rclk) val=vmid td=10n rise=1 targ v(rclk) val=vmid td=10n fall=1
+.meas tran rhigh2 trig v(rclk) val=vmid td=10n rise=2 targ v(rclk) val=vmid td=10n fall=2
+.meas tran rhigh3 trig v(rclk) val=vmid td=10n rise=3 targ v(rclk) val=vmid td=10n fall=3
+.meas tran rhigh4 trig v(rclk) val=vmid td=10n rise=4 targ v(rclk) val=vmid td=10n fall=4
+.meas tran rperiod4 trig v(rclk) val=vmid td=10n rise=1 targ v(rclk) val=vmid td=10n rise=5
+.meas tran min_swing_duty_pct param='100*((rhigh1+rhigh2+rhigh3+rhigh4)/4 + (rhigh1 < 0)*rperiod4/4)/(rperiod4/4)'
 
 .end

@@ -10,4 +10,4 @@ On the first layout the swing bench (4.6 GHz, 0.239 V of tank) gave 638 mV peak-
 Fix
 ===
 
-The tail track of each pair now runs between its two drain tracks, which are 0.4 um wide. The capacitance between outp and outn fell to 5.8 fF and the wiring to 177 fF in all, and the extracted swing rose to 664 mV at slow (823 mV at tt, 930 mV at fast). What is left is mostly the drain-to-tail and substrate capacitance of the 16-finger pairs, within the 500 mV minimum of the row.
+The tail track of each pair now runs between its two drain tracks, which are 0.4 um wide. The capacitance between outp and outn fell to 5.8 fF and the wiring to 177 fF in all, and in the run of signoff/cml_div2.toml the extracted swing is 661 mV at slow, 823 mV at tt and 930 mV at fast (schematic 832, 956 and 1036 mV). What is left is mostly the drain-to-tail and substrate capacitance of the 16-finger pairs, within the 500 mV minimum of the row.

@@ -26,8 +26,10 @@ xdiv16 clk2g div_rst fb fbb tap vdd vss tspc_div16
 xpd    ref fb fbb early vdd vss bbpd
 
 * wire loads
-* Estimated from a floorplan with the DCO, dividers and detector about
-* 100 um apart: 0.1 fF/um on Metal3 for the clock and feedback routes.
+* Routes between blocks, estimated from a floorplan with the DCO, dividers and
+* detector about 100 um apart: 0.1 fF/um on Metal3 for the clock and feedback
+* routes. The wiring inside the drawn cml_div2 and cml_to_cmos comes from
+* their extraction.
 xw_div  divp vss cparasitic c=5f
 xw_divn divn vss cparasitic c=5f
 xw_clk  clk2g vss cparasitic c=10f

@@ -73,7 +73,10 @@ xtspcn  tspc_in clk 0   0   sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=1.
 xtspcp  tspc_in clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=2.6u ps=2.6u
 cout    clk_out 0   200f
 
-* clk route to clk_buffer and tspc_div16
+* Routes between blocks, as in pll_analog; the wiring inside the divider and
+* converter comes from their layout
+xwdivp  divp    0   cparasitic c=5f
+xwdivn  divn    0   cparasitic c=5f
 xwclk   clk     0   cparasitic c=5f
 
 * A symmetric divider has a balanced equilibrium that a noiseless simulator

@@ -359,3 +359,77 @@ in the table below.
      - Known answers at 0.1 ps a cycle (must fail) and 0.03 (must pass),
        and the printed slope within 10%.
      - Covered: tests/test_lock.py.
+
+5. Findings of the Layout
+=========================
+
+The divider and converter were drawn, checked by DRC and LVS, extracted for
+capacitance and put back into every bench that holds them. The findings met
+on the way are listed in the table below. A figure names the run that made it
+and whether it comes from the schematic or the extracted layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 25 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - D1
+     - medium
+     - On the first layout the divider's extracted swing at 4.6 GHz with
+       0.239 V of tank was 638 mV at slow against 833 mV on the schematic.
+       The two drain tracks of each pair ran side by side, with 10.3 fF
+       between outp and outn.
+     - The tail track runs between the two drain tracks of each pair, which
+       cut that capacitance to 5.8 fF (doc/notes/layout-cml-div2-swing.rst).
+     - Covered: output_swing row of signoff/cml_div2.toml at every corner,
+       extracted.
+   * - D2
+     - low
+     - With the divider drawn, its schematic lost its estimated output wire
+       loads, so a converter bench driven by the schematic divider would see
+       a lighter source than the drawn one.
+     - The converter's own bench loads divp and divn with 4 fF each for the
+       divider's output wiring.
+     - Covered: converter_duty row of signoff/cml_to_cmos.toml at every
+       corner, extracted converter.
+   * - D3
+     - low
+     - The converter's A B B A input pair cannot route both gate nets as
+       mirror images, so inp carries 3.61 fF against 2.98 fF on inn, about
+       0.25 ps through the divider's 400 ohm. It delays both crossings of
+       the input alike, so it does not move the duty.
+     - inp and inn leave between the A and B devices and run down the sides
+       at equal distances from the centre. The rest is accepted.
+     - Covered: capacitance extraction and the converter_duty row of
+       signoff/cml_to_cmos.toml.
+   * - D4
+     - high
+     - With both drawn blocks extracted, the loop bench found no operating
+       point at tt. It converged with the schematic converter carrying the
+       extracted capacitors, so the drawn converter's devices moved the
+       solver.
+     - rshunt=1e12 in the [spice] options of signoff/pll.toml
+       (doc/notes/loop-op-extracted.rst).
+     - Covered: loop and model benches at every corner in CI, on the drawn
+       blocks.
+   * - D5
+     - medium
+     - The duty bench left out the 5 fF routes from the divider to the
+       converter that the loop deck carries, so it saw a lighter load than
+       the loop.
+     - duty.sp carries the routes between blocks of pll_analog.spice, and
+       every wire load inside the drawn blocks comes from their extraction.
+     - Covered: output_duty and output_duty_mismatch rows, extracted divider
+       and converter.
+   * - D6
+     - medium
+     - A dropped via in a block script would leave a layout that no row on
+       the schematic can see.
+     - LVS of each drawn block on every CI run, with a planted fault that
+       leaves out the Via3 of three slave latch columns of cml_div2.
+     - Covered: fault layout_slave_via_missing of signoff/cml_div2.toml,
+       caught by LVS.

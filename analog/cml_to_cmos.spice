@@ -15,8 +15,11 @@ xmbias  ibias ibias vss   vss sg13_lv_nmos w=4u   l=0.26u ng=2 ad=0.6p as=1.2p p
 xmtail  tail  ibias vss   vss sg13_lv_nmos w=4u   l=0.26u ng=2 m=4 ad=0.6p as=1.2p pd=0.6u ps=5.2u   ; 4 x 100 uA
 xmpa    an    inp   tail  vss sg13_lv_nmos w=8u   l=0.13u ng=4 ad=1.2p as=1.8p pd=1.2u ps=5.8u       ; gm/ID 9.5 at 0.2 mA, offset sigma 5 mV (kit mismatch)
 xmpb    ap    inn   tail  vss sg13_lv_nmos w=8u   l=0.13u ng=4 ad=1.2p as=1.8p pd=1.2u ps=5.8u
-xrap    vdd   ap    vss       rppd w=1u l=3.6u                                                     ; 1 kohm, 0.36 V swing
-xran    vdd   an    vss       rppd w=1u l=3.6u
+* The loads give 0.5 V of swing, so that 0.36 V reaches the first inverters'
+* gates at ss and -40 C. With 1 kohm and the drawn wiring only 0.28 V did, and
+* the clock stopped at 4.6 GHz.
+xrap    vdd   ap    vss       rppd w=1u l=5.4u                                                     ; 1.5 kohm, 0.5 V swing
+xran    vdd   an    vss       rppd w=1u l=5.4u
 
 * ------------------------------------------------------------------------------
 * AC coupling and self-biased inverters

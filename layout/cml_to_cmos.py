@@ -31,7 +31,7 @@ PIN, TEXT = 2, 25
 DEVICES = {
     "tail":     ["nmos",  {"w": "4u",   "l": "0.26u", "ng": "2"}],
     "pair":     ["nmos",  {"w": "4u",   "l": "0.13u", "ng": "2"}],
-    "load":     ["rppd",  {"w": "1u",   "l": "3.6u"}],
+    "load":     ["rppd",  {"w": "1u",   "l": "5.4u"}],
     "coupling": ["cmim",  {"w": "7u",   "l": "7u"}],
     "feedback": ["rhigh", {"w": "0.5u", "l": "13.4u"}],
     "n_inv":    ["nmos",  {"w": "3u",   "l": "0.13u", "ng": "1"}],
@@ -177,6 +177,7 @@ Y_TAIL, Y_PAIR = 2.0, 5.6
 Y_TAILBUS = 5.05
 Y_GATE_B, Y_GATE_A, Y_DRAIN_B, Y_DRAIN_A = 8.6, 9.2, 9.8, 10.4
 Y_LOAD = 12.8
+LOAD_LENGTH = 5.4
 Y_ISLAND = 17.5
 Y_MIM = 19.4
 Y_VDD = 28.3
@@ -295,8 +296,8 @@ def draw(cells):
         box(TM1, xl - 0.82, Y_ISLAND, xl + 0.82, Y_MIM + 0.6)
         # load to the vdd rail
         xv = side * 3.7
-        via(0, 1, xv, Y_LOAD + 3.88)
-        vwire(M2, xv, Y_LOAD + 3.88, Y_VDD)
+        via(0, 1, xv, Y_LOAD + LOAD_LENGTH + 0.28)
+        vwire(M2, xv, Y_LOAD + LOAD_LENGTH + 0.28, Y_VDD)
         via(0, 1, xv, Y_VDD)
         place(cells["coupling"], 1.5 if side > 0 else -8.5, Y_MIM)
 

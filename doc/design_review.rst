@@ -412,7 +412,7 @@ and whether it comes from the schematic or the extracted layout.
        point at tt. It converged with the schematic converter carrying the
        extracted capacitors, so the drawn converter's devices moved the
        solver.
-     - rshunt=1e12 in the [spice] options of signoff/pll.toml
+     - rshunt=1e10 in the [spice] options of signoff/pll.toml
        (doc/notes/loop-op-extracted.rst).
      - Covered: loop and model benches at every corner in CI, on the drawn
        blocks.

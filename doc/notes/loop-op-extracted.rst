@@ -10,4 +10,4 @@ With both drawn blocks taken from their layout in signoff/pll.toml, the first ch
 Fix
 ===
 
-The [spice] options of signoff/pll.toml add rshunt=1e12, a 1 Tohm resistor from every node to ground, which draws about 2 pA a node. With it the loop bench's operating point converges on the drawn blocks at tt. The option applies to every bench of pll.toml.
+The [spice] options of signoff/pll.toml add rshunt=1e10, a 10 Gohm resistor from every node to ground. With 1e12 the tt and slow operating points converged but fast did not, and 1e13 failed at fast too, while 1e10 and 1e9 converged at all three corners (the loop bench's first characterisation deck, run alone). At 1.8 V the shunt draws at most 0.2 nA, about 20 uV across the largest resistor of the IP (85 kohm of rhigh in dco_coarse) and 0.8 mV on 1 fF of a dynamic node over a 4 ns phase. The option applies to every bench of pll.toml.

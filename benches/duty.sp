@@ -3,6 +3,13 @@ duty cycle of clk_out through cml_div2, cml_to_cmos and clk_buffer
 * duty.sp    Output duty cycle of the 2 GHz clock path
 * ==============================================================================
 
+* Blocks that a configuration does not list come from their schematics, so
+* cml_to_cmos.toml runs this deck with the schematic divider.
+.include $ROOT/analog/cml_div2.spice
+.include $ROOT/analog/cml_to_cmos.spice
+.include $ROOT/analog/clk_buffer.spice
+.include $ROOT/analog/bias_gen.spice
+
 * ------------------------------------------------------------------------------
 * Tank drive
 * ------------------------------------------------------------------------------

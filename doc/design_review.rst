@@ -392,10 +392,11 @@ and whether it comes from the schematic or the extracted layout.
      - With the divider drawn, its schematic lost its estimated output wire
        loads, so a converter bench driven by the schematic divider would see
        a lighter source than the drawn one.
-     - The converter's own bench loads divp and divn with 4 fF each for the
-       divider's output wiring.
-     - Covered: converter_duty row of signoff/cml_to_cmos.toml at every
-       corner, extracted converter.
+     - The converter's row runs the duty bench with the schematic divider,
+       so its source lacks only the divider's own wiring. The whole path on
+       both drawn blocks is judged by the output_duty rows of pll.toml.
+     - Covered: converter_duty row of signoff/cml_to_cmos.toml and
+       output_duty of signoff/pll.toml at every corner.
    * - D3
      - low
      - The converter's A B B A input pair cannot route both gate nets as

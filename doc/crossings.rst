@@ -51,7 +51,8 @@ The results below come from one such run, started on commit 7738e3a as two
 halves of three crossings each on one core apiece. Other parts of the project
 were committed while it ran, and each bench used the files as they stood when
 it started, so the spe, hysteresis and dco decks can differ between crossings.
-Every figure is from the schematic netlists, and none from a layout.
+Every figure of that run is from the schematic netlists. Section 3.2 was
+run again once the divider and converter were drawn, as described there.
 
 3. Results
 ==========
@@ -80,20 +81,30 @@ ff_wcs    3.378 4.186 68.7    0.99 0.203 0.283 0.307  1.557 0.317 1.289 19.4
 3.2 Clock Path
 --------------
 
-The duty bench figures are listed in the table below. A is the tank amplitude
+The duty bench was run again at each crossing on the extracted divider and
+converter (``make layout``, then the duty commands of section 2 on commit
+e784669, one core a crossing), since benches/crossings.toml takes the drawn
+cells from signoff/pll.toml. Its tank amplitudes were those of the dco
+table in section 3.1, which come from the schematic divider, rounded to
+1 mV. The figures are listed in the table below. A is the tank amplitude
 measured at the divider input (V), duty is that of clk_out (%), and ratio is
 the clk_out period over the tank period.
 
 ========= ===== ======== ===== ======== ========= ===== ======== =========
 crossing  A 4.0 duty 4.0 A 3.4 duty 3.4 ratio 3.4 A 4.6 duty 4.6 ratio 4.6
 ========= ===== ======== ===== ======== ========= ===== ======== =========
-slow_cold 0.275 49.03    0.195 49.52    2.0000    0.299 48.75    1.9999
-fast_hot  0.314 50.73    0.283 50.57    2.0000    0.376 50.89    2.0000
-tt_wcs    0.256 49.52    0.172 49.47    2.0000    0.282 49.54    2.0000
-tt_bcs    0.346 49.66    0.315 49.71    2.0000    0.410 49.64    2.0000
-ss_bcs    0.311 50.43    0.280 50.24    2.0000    0.374 50.51    2.0000
-ff_wcs    0.282 50.03    0.201 49.88    2.0000    0.306 49.98    2.0000
+slow_cold 0.274 48.88    0.196 49.29    2.0000    0.298 48.88    2.0000
+fast_hot  0.314 50.67    0.283 50.60    2.0000    0.376 50.78    2.0000
+tt_wcs    0.256 49.63    0.173 49.59    2.0000    0.281 49.66    2.0000
+tt_bcs    0.346 49.74    0.316 49.87    2.0000    0.410 49.69    2.0000
+ss_bcs    0.311 50.47    0.281 50.29    2.0000    0.374 50.63    2.0000
+ff_wcs    0.281 49.94    0.202 49.93    2.0000    0.305 49.93    2.0000
 ========= ===== ======== ===== ======== ========= ===== ======== =========
+
+Every crossing meets 47% to 53% and the ratio of 2. The first extracted
+converter, with 1 kohm loads, gave no clock at 4.6 GHz at slow_cold
+(doc/notes/layout-cml-to-cmos-speed.rst). On the schematics the same bench
+had given 48.75% to 50.89% over these crossings.
 
 3.3 Bias Generator
 ------------------

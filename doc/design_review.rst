@@ -434,3 +434,18 @@ and whether it comes from the schematic or the extracted layout.
        leaves out the Via3 of three slave latch columns of cml_div2.
      - Covered: fault layout_slave_via_missing of signoff/cml_div2.toml,
        caught by LVS.
+   * - D7
+     - high
+     - With the first extracted converter (1 kohm loads) the duty bench gave
+       no clock at 4.6 GHz at the slow_cold crossing (ss, 1.14 V, -40 C, wcs
+       passives), where the schematic had given 48.75%. Behind the coupling
+       capacitor and 61 fF of drawn wiring the inverter gates swung only
+       0.42 to 0.70 V, and the cross-coupled keepers held the output at
+       0.87 V.
+     - The converter's loads are 1.5 kohm (rppd 5.4 um), which gives 0.36 V
+       at the inverter gates at slow_cold
+       (doc/notes/layout-cml-to-cmos-speed.rst).
+     - Covered: duty bench of benches/crossings.toml at the six crossings,
+       extracted divider and converter (doc/crossings.rst, section 3.2), run
+       by make crossings outside CI; converter_duty of
+       signoff/cml_to_cmos.toml at the three signoff corners in CI.

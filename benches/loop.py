@@ -207,6 +207,45 @@ def tank_preset(swapped):
     return ".ic v(xpll.tankp)={vdda+0.4/coil_q} v(xpll.tankn)={vdda-0.4/coil_q}"
 
 
+def bias_seed():
+    """.nodeset lines for bias_gen's own nodes, from its operating point alone.
+
+    The whole deck's operating point is badly conditioned: at DC the
+    divider's clock inputs are balanced, so the converter's inverters sit at
+    their switching points, and a Newton search from zero meets NaN (ngspice
+    then names the first npn). Whether gmin or source stepping recovers turns
+    on small changes of the netlist, the corner or rshunt. bias_gen alone
+    converges, and from its point the first characterisation starts near its
+    own. Its outputs are mirror drains, so the nodes inside do not depend on
+    the loads, and the pins are held near their running voltages.
+    """
+    path = folder() / "bias_seed"
+    deck = f"""* bias_gen alone, the seed of the first characterisation's operating point
+.include "{setting('SIGNOFF_HEADER')}"
+.include "{setting('SIGNOFF_NETLIST')}"
+vvdda vdda 0 {{vdda}}
+vvdd  vdd  0 {{vdd}}
+xbias vdd ibias_dco ibias_cml ibias_conv vdda vdd 0 bias_gen
+vdco  ibias_dco  0 0.8
+vcml  ibias_cml  0 0.6
+vconv ibias_conv 0 0.6
+.control
+set num_threads=1
+set filetype=binary
+op
+write {path}.raw all
+.endc
+.end
+"""
+    ngspice(deck, "bias_seed")
+    point = raw.read(f"{path}.raw")
+    lines = [f".nodeset v(xpll.{column[2:-1]})={float(point[column][0]):.6g}" for column in point
+             if re.fullmatch(r"v\(xbias\.\w+\)", column)]
+    if len(lines) < 10:
+        raise BenchError(f"bias_gen's nodes are missing from {path}.raw")
+    return "\n".join(lines)
+
+
 def operating_point(values, swapped):
     """.ic lines that start the bias and the DCO from their running state."""
     if not values:
@@ -266,8 +305,11 @@ run
     return float(found.group(1))
 
 
-def characterise(coarse, fine, name, operating=False):
-    """DCO frequency and tank amplitude with the whole analog half open loop at fixed codes."""
+def characterise(coarse, fine, name, operating=False, seed=""):
+    """DCO frequency and tank amplitude with the whole analog half open loop at fixed codes.
+
+    seed holds .nodeset lines that start the operating point's search.
+    """
     path = folder() / name
     # A plain op does not converge on the cross-coupled pair, so the state at
     # t = 0 of a 2 ps transient, with the tank preset, serves as the point.
@@ -280,6 +322,7 @@ def characterise(coarse, fine, name, operating=False):
 {static_codes(coarse, fine)}
 {analog_top()}
 vref ref_pin 0 0
+{seed}
 {tank_preset([])}
 .control
 set num_threads=1
@@ -314,8 +357,11 @@ write {path}.raw v(xpll.tankp) v(xpll.tankn) v(xpll.fb) v(xpll.fbb)
 
 def find_codes():
     """Coarse band holding 4.000 GHz near mid fine range, the fine code for it and the steps."""
-    middle = characterise(COARSE_START, 128, "char_c32_f128", operating=True)
-    f_next = characterise(COARSE_START + 4, 128, "char_c36_f128")["frequency"]
+    middle = characterise(COARSE_START, 128, "char_c32_f128", operating=True, seed=bias_seed())
+    # Every later run starts its search from this point, which differs from
+    # its own only in the bank nodes of the changed code bits.
+    seed = "\n".join(f".nodeset v({name})={value:.6g}" for name, value in sorted(middle["operating"].items()))
+    f_next = characterise(COARSE_START + 4, 128, "char_c36_f128", seed=seed)["frequency"]
     coarse_step = (middle["frequency"] - f_next) / 4
     if coarse_step <= 0:
         raise BenchError(f"coarse bank is not monotonic: {middle['frequency']:.4e} Hz at 32, "
@@ -325,8 +371,8 @@ def find_codes():
     best = None
     for attempt in range(SEARCH_TRIES):
         coarse = min(63, max(0, coarse))
-        low = characterise(coarse, 64, f"char_c{coarse}_f64")
-        high = characterise(coarse, 192, f"char_c{coarse}_f192")
+        low = characterise(coarse, 64, f"char_c{coarse}_f64", seed=seed)
+        high = characterise(coarse, 192, f"char_c{coarse}_f192", seed=seed)
         fine_step = (low["frequency"] - high["frequency"]) / 128
         if fine_step <= 0:
             raise BenchError(f"fine bank is not monotonic at coarse {coarse}")

@@ -410,13 +410,17 @@ and whether it comes from the schematic or the extracted layout.
    * - D4
      - high
      - With both drawn blocks extracted, the loop bench found no operating
-       point at tt. It converged with the schematic converter carrying the
-       extracted capacitors, so the drawn converter's devices moved the
-       solver.
-     - rshunt=1e10 in the [spice] options of signoff/pll.toml
+       point at tt, and with a 10 Gohm shunt the clean-clone CI run on
+       458e0a8 still found none at slow. The first Newton pass meets NaN in
+       every run of the deck, whose DC point has the converter's inverters
+       at their switching points, and whether gmin stepping recovers turned
+       on small changes of netlist, corner and shunt.
+     - rshunt=1e10 in the [spice] options of signoff/pll.toml, bias_gen's
+       nodes seeded from its own operating point, and every later
+       characterisation seeded from the first one's point
        (doc/notes/loop-op-extracted.rst).
-     - Covered: loop and model benches at every corner in CI, on the drawn
-       blocks.
+     - Covered: loop bench at tt, slow and fast in the clean-clone CI run on
+       0bb22ff, on the drawn blocks.
    * - D5
      - medium
      - The duty bench left out the 5 fF routes from the divider to the

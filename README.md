@@ -38,35 +38,39 @@ ref_clk ------>| bbpd     |--------->| pll_ctrl (logic)     |<--> cfg port, lock
 ## 2. Results
 
 Every figure below comes from the CI run of `signoff run signoff/pll.toml` on
-the commit that added this table's benches (clean clone, empty HOME), at the
-three corners of the specification (tt: 1.20/1.80 V, 27 C; slow: ss,
-1.14/1.71 V, 125 C, wcs; fast: ff, 1.26/1.89 V, -40 C, bcs), with 25 mismatch
-samples at tt where a row asks for them. Transistor figures come from the
-schematic netlists, since no layout is drawn yet. Model figures come from the
-edge-by-edge model with its parameters from block runs of the same schematics
+commit 0bb22ff (clean clone, empty HOME), at the three corners of the
+specification (tt: 1.20/1.80 V, 27 C; slow: ss, 1.14/1.71 V, 125 C, wcs; fast:
+ff, 1.26/1.89 V, -40 C, bcs), with 25 mismatch samples at tt where a row asks
+for them. Transistor figures come from the schematic netlists, except for
+cml_div2 and cml_to_cmos. Those two are drawn (section 6) and simulated as
+their extracted layout, devices and wiring capacitance, in every bench that
+holds them: the dco bench, where cml_div2 loads the tank, and the duty, loop
+and model benches. signoff's table calls these figures schematic figures,
+because the other blocks are not drawn. Model figures come from the
+edge-by-edge model with its parameters from block runs of the same netlists
 at the same corner. Random jitter and phase noise are not estimated yet.
 
 The specification rows and their results are listed in the table below.
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| lowest DCO frequency (GHz) | at most 3.90 | 3.540 | 3.386 | 3.714 | dco bench, schematic |
-| highest DCO frequency (GHz) | at least 4.10 | 4.360 | 4.178 | 4.559 | dco bench, schematic |
-| band overlap (% of the fine range) | at least 30 | 67.8 | 61.2 | 73.7 | dco bench, schematic |
-| fine step at 4.0 GHz (kHz) | near 200 | 225.2 | 205.3 | 244.0 | dco bench, schematic |
-| tank THD (%, stretch) | at most 2 | 1.08 | 0.39 | 1.41 | dco bench, schematic |
-| static phase error (ps) | within 20 | -6.05 | -1.75 | -3.74 | spe bench, schematic |
+| lowest DCO frequency (GHz) | at most 3.90 | 3.536 | 3.385 | 3.710 | dco bench, extracted divider |
+| highest DCO frequency (GHz) | at least 4.10 | 4.352 | 4.170 | 4.551 | dco bench, extracted divider |
+| band overlap (% of the fine range) | at least 30 | 67.9 | 61.3 | 73.6 | dco bench, extracted divider |
+| fine step at 4.0 GHz (kHz) | near 200 | 224.2 | 204.4 | 245.4 | dco bench, extracted divider |
+| tank THD (%, stretch) | at most 2 | 1.08 | 0.40 | 1.40 | dco bench, extracted divider |
+| static phase error (ps) | within 20 | -6.04 | -1.76 | -4.12 | spe bench, schematic |
 | static phase error, 3 sigma of 25 samples (ps) | within 20 | -14.44 to 1.79 | | | spe bench, schematic |
-| output duty (%) | 47 to 53 | 49.58 | 50.32 | 50.16 | duty bench, schematic |
-| output duty, 3 sigma of 25 samples (%) | 47 to 53 | 48.29 to 51.11 | | | duty bench, schematic |
-| lock time from reset (us) | at most 30 | 17.09 | 13.90 | 13.06 | model bench, model |
-| low-gear limit cycle at the output (ps pp) | at most 4 | 1.89 | 0.80 | 0.87 | model bench, model |
-| low-gear bandwidth (MHz) | at most 12.5 | 3.03 | 3.88 | 4.38 | model bench, model |
+| output duty (%) | 47 to 53 | 49.66 | 50.50 | 50.20 | duty bench, extracted divider and converter |
+| output duty, 3 sigma of 25 samples (%) | 47 to 53 | 48.33 to 50.70 | | | duty bench, extracted divider and converter |
+| lock time from reset (us) | at most 30 | 15.47 | 13.88 | 14.96 | model bench, model |
+| low-gear limit cycle at the output (ps pp) | at most 4 | 1.76 | 0.58 | 0.97 | model bench, model |
+| low-gear bandwidth (MHz) | at most 12.5 | 3.19 | 3.85 | 4.59 | model bench, model |
 | random jitter (ps rms) | at most 1.5 | not estimated | | | pending |
-| lock on transistors, typical | locked = 1 | 1 | | | loop bench, whole deck, schematic |
-| lock on transistors, every corner | locked = 1 | 1 | 1 | 0 | loop bench, two-run form at slow and fast, schematic |
-| model agreement, phase step (%) | at most 20 | 17.9 | 6.98 | 59.6 | loop bench, model against schematic |
-| total power, both supplies (mW) | at most 40 | 17.64 | | | loop bench, schematic, with the logic's 2.0 mW estimated |
+| lock on transistors, typical | locked = 1 | 1 | | | loop bench, whole deck, extracted divider and converter |
+| lock on transistors, every corner | locked = 1 | 1 | 0 | 0 | loop bench, two-run form at slow and fast |
+| model agreement, phase step (%) | at most 20 | 25.25 | 6.18 | 11.18 | loop bench, model against transistors |
+| total power, both supplies (mW) | at most 40 | 17.53 | | | loop bench, with the logic's 2.0 mW estimated |
 | logic bench failures | 0 | 0 of 16 cases | | | logic bench, RTL around the model |
 | unknown outputs after reset | 0 | 0 of 46 bits | | | reset bench, Icarus |
 
@@ -76,48 +80,50 @@ They hold the repairs of the review of the first loop.
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
 | detector hysteresis (ps) | within 0.5 | 0.00 | 0.15 | 0.00 | hysteresis bench, schematic |
-| peak V_CE, pair and tail, every searched code (V) | at most 1.6 | 1.435 | 1.267 | 1.548 | dco bench, schematic |
-| peak forward V_BC, pair and tail, every searched code (V) | at most 0.3 | 0.202 | 0.089 | 0.298 | dco bench, schematic |
-| largest thin-oxide stress (V) | at most 1.32 | 1.231 | 1.166 | 1.302 | dco bench, schematic |
-| fine-bank gate settling after a 16-code step (ns) | at most 20 | 14.1 | 15.1 | 12.1 | dco bench, schematic |
-| tank amplitude at 4.0 GHz, lowest over the band (V) | stated | 0.307, 0.250 | 0.204, 0.120 | 0.370, 0.337 | dco bench, schematic |
+| peak V_CE, pair and tail, every searched code (V) | at most 1.6 | 1.434 | 1.267 | 1.547 | dco bench, extracted divider |
+| peak forward V_BC, pair and tail, every searched code (V) | at most 0.3 | 0.2035 | 0.0887 | 0.2995 | dco bench, extracted divider |
+| largest thin-oxide stress (V) | at most 1.32 | 1.231 | 1.166 | 1.294 | dco bench, extracted divider |
+| fine-bank gate settling after a 16-code step (ns) | at most 20 | 14.3 | 15.6 | 12.1 | dco bench, extracted divider |
+| tank amplitude at 4.0 GHz, lowest over the band (V) | stated | 0.307, 0.250 | 0.206, 0.119 | 0.372, 0.338 | dco bench, extracted divider |
 | ibias_dco (uA) | 172 to 231 | 201.5 | 180.7 | 227.6 | bias bench, schematic |
 | bias start after en (ns) | at most 250 | 109 | 142 | 80 | bias bench, schematic |
-| divider ratio at 3.4 and 4.6 GHz | 1.998 to 2.002 | 2.000 | 2.000 | 2.000 | duty bench, schematic |
+| divider ratio at 3.4 and 4.6 GHz | 1.998 to 2.002 | 2.000 | 2.000 | 2.000 | duty bench, extracted divider and converter |
 
-The fast corner's V_BC leaves 2 mV of margin, and the slow corner's band
-bottom has 0.12 V of tank amplitude, because one flat tail current serves
+The fast corner's V_BC leaves 0.5 mV of margin (0.29952 V), and the slow
+corner's band bottom has 0.12 V of tank amplitude, because one flat tail current serves
 every corner (`signoff/pending`, tail_dac). The crossing corners are in
 `doc/crossings.rst`, misses included.
 
 ### 2.1 Loop on Transistors
 
-At tt the whole transistor deck runs from a warm start in high gear at a
-50 ps phase error (first error 49.98 ps). It shifts to middle gear at cycle
-20 and to low gear at cycle 39, and over the last 32 of its 85 reference
-cycles the detector error stays between -3.2 and -2.8 ps (mean -3.02 ps),
-with a slope of 0.003 ps a cycle, 59% early decisions and a fine span of one
-code. The run took 32.8 CPU-minutes. The figure below shows its detector
-error and fine code at each reference edge, with the change to low gear
-dashed and the 32 judged cycles shaded. It was drawn by
-`doc/plots/lock_transient.py` from the bench's `phase_error.txt` (with the
-`plot` extra of the Python package installed).
+At tt the whole transistor deck, with the extracted divider and converter,
+runs from a warm start in high gear at a 50 ps phase error (first error
+50.00 ps). It shifts to middle gear at cycle 21 and to low gear at cycle 35,
+and over the last 32 of its 85 reference cycles the detector error stays
+between -3.26 and -2.74 ps (mean -3.02 ps), with a slope of 0.005 ps a cycle,
+50% early decisions and a fine span of one code. The run took 35.2
+CPU-minutes. The figure below shows its detector error and fine code at each
+reference edge, with the change to low gear dashed and the 32 judged cycles
+shaded. It was drawn by `doc/plots/lock_transient.py` from that run's
+`phase_error.txt` (with the `plot` extra of the Python package installed).
 
-![Lock transient at tt, loop bench, whole transistor deck, schematic](doc/plots/lock_tt.png)
+![Lock transient at tt, loop bench, whole transistor deck, extracted divider and converter](doc/plots/lock_tt.png)
 
-At slow the behavioural settling run locks (worst 9.6 ps, slope 0.032 ps a
-cycle, 44% early), and the ten transistor cycles from its codes show 32 DCO
-cycles in every reference period and pull a 30.0 ps step to 9.8 ps with a
-lower fine code. At fast the ten transistor cycles do the same (29.96 to
-3.36 ps), but the settling run is not judged locked after 90 cycles (slope
--0.071 ps a cycle, 3% early), because the behavioural dividers place each fb
-edge on the 5 ps time grid (`doc/notes/settle-fb-quantisation.rst`). Each
-two-run corner took about 28 CPU-minutes. The model's phase-step response at
-fast is 59.6% of the step away from the transistors', because the model takes
-its detector offset from a ramp of bbpd alone (-1.05 ps), which leaves out the
-divider's fb/fbb skew (the hysteresis bench, with the divider, gives -4.0 ps),
-so the model's detector flips one cycle early. Both fast rows stand in
-`signoff/pending`.
+At slow and fast the ten transistor cycles of the two-run form show 32 DCO
+cycles in every reference period and pull a 30 ps step to 4.32 ps (slow) and
+1.74 ps (fast) with a lower fine code. The behavioural settling run before
+them is not judged locked at either corner, so the row reads 0 there. Its
+behavioural divider puts every fb edge on the 5 ps time grid
+(`doc/notes/settle-fb-quantisation.rst`): at slow the error sits at 7.92 ps,
+inside the 20 ps window, but every low-gear decision is late; at fast it
+drifts at 0.23 ps a cycle. On the schematics the slow settling run had locked
+(worst 9.6 ps, 44% early). Each two-run corner took about 28 CPU-minutes.
+
+The model's phase-step response is 25.25% of the step away from the
+transistors' at tt, 6.18% at slow and 11.18% at fast. At tt it was 17.9% on
+the schematics: on the drawn blocks the transistors lose about 1.2 ps in the
+first cycle and 2.3 ps at the first reversal, so one decision flips a cycle
+apart. Both loop rows stand in `signoff/pending`.
 
 ## 3. Loop Bench
 
@@ -125,7 +131,12 @@ The loop bench (`benches/loop.py`) first characterises the DCO on the whole
 analog half at the deck's own 5 ps maximum step, finds the coarse band and
 fine code for 4.000 GHz, measures the detector's offset with the model's
 detector ramp, and takes the logic delay from a kit flop's clock-to-Q at the
-corner. The bias and DCO core then start from the operating point of that
+corner. The first characterisation starts its operating-point search from
+bias_gen's own operating point, solved alone, and every later one from the
+first one's point, because the whole deck's point is badly conditioned
+(`doc/notes/loop-op-extracted.rst`); the `[spice]` options of
+`signoff/pll.toml` add a 10 Gohm shunt from every node for the same reason.
+The bias and DCO core then start from the operating point of that
 characterisation, with a 0.4 V / coil_q tank kick, and a placement run finds
 the fb edges. The first reference edge is placed 50 ps ahead of the first fb
 edge that follows two periods within 1% of the reference period, and the
@@ -151,7 +162,7 @@ phase step (10 at slow and fast), as a share of the step. The model runs the
 same warm start (codes, gear, step) with its parameters from the same
 characterisation.
 
-At slow and fast the whole deck would take more than 45 CPU-minutes, so two
+At slow and fast the whole deck would take more than 40 CPU-minutes, so two
 runs serve in its place. The settling run replaces the DCO, cml_div2 and
 tspc_div16 with behavioural models fitted to the corner's characterisation
 (frequency, coarse and fine steps, amplitude and fb edge rate) and runs 90
@@ -198,7 +209,43 @@ lock time, the low-gear limit cycle at the output and the low-gear bandwidth
 from the model's jitter transfer. `doc/notes/edge-model.rst` holds its
 equations and limits.
 
-## 6. Use
+## 6. Layout
+
+cml_div2 and cml_to_cmos, which set the output duty, are drawn. Each has a
+short gdstk script, `layout/cml_div2.py` and `layout/cml_to_cmos.py`, that
+places the kit's devices (drawn by the kit's PCells through KLayout,
+`layout/pcells.py`) and draws the wires, with the reason for each floorplan
+choice beside it. `make layout` writes `build/gds/CELL.gds`; no GDS is
+committed. The coil stays a pi model outside the drawn cells.
+
+Each drawn block has a configuration of its own, `signoff/cml_div2.toml` and
+`signoff/cml_to_cmos.toml` (kind analog, the corners of the loop in
+`signoff/cml.limits.toml`), on which signoff runs KLayout DRC, Magic and
+netgen LVS and capacitance extraction, and one row on the block alone, run on
+its extracted netlist. `signoff/pll.toml` names both as drawn cells, so every
+bench that holds them simulates the extracted netlist; the routes between
+blocks stay as wire loads in `analog/pll_analog.spice`. The figures of the CI
+run on commit 0bb22ff are listed in the table below; both configurations
+ended SIGNOFF PASS.
+
+| block | DRC | LVS | area (um2) | wiring (fF) | row | tt | slow | fast |
+|---|---|---|---|---|---|---|---|---|
+| cml_div2 | no violation | 23 devices and 7 ports match | 2081 | 177.3 | output swing at 4.6 GHz with 0.239 V of tank, at least 500 mV | 819 | 657 | 926 |
+| cml_to_cmos | no violation | 26 devices and 6 ports match | 994.5 | 61.4 | duty into clk_buffer behind the schematic divider, 48.5 to 51.5% | 49.55 | 50.30 | 50.04 |
+
+Area is signoff's `CELL.area_um2` and wiring its `CELL.wiring_fF`, both from
+the extracted layout. A planted fault in the divider's script,
+`tests/faults/layout_slave_via_missing.patch`, leaves out the Via3 of three
+slave latch columns; LVS catches it on every CI run. The pictures below were
+drawn from the GDS by `doc/plots/layout.py` (`make plots`, with KLayout's
+Python module from `$PYTHON_EXE`). The duty bench at the six crossing corners
+on the drawn blocks is in `doc/crossings.rst`, section 3.2.
+
+![Layout of cml_div2](doc/plots/cml_div2_layout.png)
+
+![Layout of cml_to_cmos](doc/plots/cml_to_cmos_layout.png)
+
+## 7. Use
 
 Two commands do all set-up on a fresh clone. Each creates the Python virtual
 environment in `.venv`, installs the project's packages and builds the
@@ -212,6 +259,8 @@ cosimulation library of the logic before it runs.
 | `make loop-behavioural` | runs the loop bench with the DCO and dividers behavioural |
 | `make loop-long` | runs the tt loop for 240 reference cycles |
 | `make dco`, `make spe`, `make duty` | runs one block bench at `CORNER` |
+| `make layout` | draws the divider and converter into `build/gds` |
+| `make plots` | draws the layout pictures of `doc/plots` from the GDS |
 | `make crossings` | runs the block benches at the crossing corners (`doc/crossings.rst`) |
 | `make tables` | sweeps the gm/ID, ft and delay tables from the kit into `build/sizing` |
 | `make signoff` | runs the whole sign-off of `signoff/pll.toml` |
@@ -220,17 +269,19 @@ The project needs the sign-off command `signoff`, installed on the machine. It
 judges every row of the specification from the project's benches. Only its
 last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failing
 item stands in `signoff/pending` with its reason. The other tools are ngspice
-45 with its XSPICE `d_cosim`, Verilator, Icarus Verilog, Yosys and the IHP
-SG13G2 kit under `$PDK_ROOT`. The Python packages are numpy, numba and cocotb.
+45 with its XSPICE `d_cosim`, Verilator, Icarus Verilog, Yosys, KLayout, Magic,
+netgen and the IHP SG13G2 kit under `$PDK_ROOT`. The Python packages are
+numpy, numba, cocotb and gdstk, and matplotlib for the plots.
 
-CI (`.ci/run`) builds the cosimulation library from source, runs `make check`,
-then `signoff run` on every configuration in `signoff/`, prints
+CI (`.ci/run`) builds the cosimulation library and the layout from source,
+runs `make check`, then `signoff run` on every configuration in `signoff/`, prints
 `signoff/pending`, and prints its wall time and the CPU minutes of everything
-it ran. On a clean clone with an empty HOME the last full run took 2,752 s
-of wall time and 190.1 CPU-minutes on 8 cores and ended SIGNOFF OPEN, with
-its three faults caught.
+it ran. On a clean clone of commit 0bb22ff with an empty HOME the run took
+2,852 s of wall time and 196.3 CPU-minutes on 8 cores. cml_div2 and
+cml_to_cmos ended SIGNOFF PASS, with the layout fault caught, and pll ended
+SIGNOFF OPEN, with its three faults caught.
 
-## 7. Layout of the Repository
+## 8. Layout of the Repository
 
 The folders are listed in the table below.
 
@@ -242,6 +293,7 @@ The folders are listed in the table below.
 | `benches/` | the block, model, loop, logic and reset benches, the cosimulation wrapper and the behavioural blocks |
 | `measure/` | edge times, frequency, phase error, duty cycle, THD and the lock judgement |
 | `sizing/` | gm/ID, ft and inverter delay sweeps of the kit devices |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `layout/` | the layout scripts of the drawn blocks and the kit PCell call |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest tests, `tests/rtl` testbench, `tests/cases` inputs written here, `tests/faults` planted bugs |
-| `doc/` | design review table, register map, crossing runs and notes on design failures |
+| `doc/` | design review table, register map, crossing runs, plots with their generators and notes on design failures |

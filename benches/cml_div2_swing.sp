@@ -12,17 +12,12 @@ output swing of cml_div2 at 4.6 GHz into cml_to_cmos
 .param fdco  = 4.6g
 .param atank = 0.239
 
-* Each side of the tank is 0.8 nH, 148 ohm and the capacitance that resonates
-* at fdco less the 38 fF that the divider input adds, as in the duty bench.
-.param ltank = 0.8n
-.param rtank = 148
-.param ctank = {1/((6.2831853*fdco)**2*ltank) - 38f}
-.param itank = {atank/rtank}
 .param vmid  = {vdd/2}
 
 .include ../analog/cml_to_cmos.spice
 .include ../analog/bias_gen.spice
 .include ../analog/clk_buffer.spice
+.include tank_drive.spice
 
 * ------------------------------------------------------------------------------
 * Supplies and bias
@@ -33,16 +28,9 @@ xbias   vdd   ibias_dco ibias_cml ibias_conv vdda vdd 0 bias_gen
 xqdco   ibias_dco ibias_dco 0 0 npn13G2 Nx=1
 
 * ------------------------------------------------------------------------------
-* Tank, differential about the centre tap at vdda
+* Tank, differential about the centre tap at vdda, as in the duty bench
 * ------------------------------------------------------------------------------
-itankp  vdda  tankp sin(0 {itank}  {fdco})
-itankn  vdda  tankn sin(0 {-itank} {fdco})
-ltankp  tankp vdda  {ltank}
-ltankn  tankn vdda  {ltank}
-rtankp  tankp vdda  {rtank}
-rtankn  tankn vdda  {rtank}
-ctankp  tankp 0     {ctank}
-ctankn  tankn 0     {ctank}
+xtank   tankp tankn vdda tank_drive fdco={fdco} atank={atank}
 
 * ------------------------------------------------------------------------------
 * Divider and its load
@@ -52,9 +40,9 @@ xconv   divp  divn  clk ibias_conv vdd 0      cml_to_cmos
 xbuf    clk   clk_out vdd 0                   clk_buffer
 cout    clk_out 0   200f
 
-* route from the divider to the converter
-xwdivp  divp    0   cparasitic c=4f
-xwdivn  divn    0   cparasitic c=4f
+* routes from the divider to the converter, as in pll_analog
+xwdivp  divp    0   cparasitic c=5f
+xwdivn  divn    0   cparasitic c=5f
 
 * ------------------------------------------------------------------------------
 * Reference converter at the row's minimum swing

@@ -9,6 +9,7 @@ duty cycle of clk_out through cml_div2, cml_to_cmos and clk_buffer
 .include $ROOT/analog/cml_to_cmos.spice
 .include $ROOT/analog/clk_buffer.spice
 .include $ROOT/analog/bias_gen.spice
+.include $ROOT/benches/tank_drive.spice
 
 * ------------------------------------------------------------------------------
 * Tank drive
@@ -32,13 +33,6 @@ duty cycle of clk_out through cml_div2, cml_to_cmos and clk_buffer
 .param thigh = {ahigh}
 .param atank = {fdco < 3.7g ? tlow : (fdco > 4.3g ? thigh : tmid)}
 
-* Each side of the tank is 0.8 nH, 148 ohm (half of the 296 ohm differential
-* Rp) and the capacitance that resonates at fdco less the 38 fF that the
-* divider input adds.
-.param ltank = 0.8n
-.param rtank = 148
-.param ctank = {1/((6.2831853*fdco)**2*ltank) - 38f}
-.param itank = {atank/rtank}
 .param vmid  = {vdd/2}
 
 * ------------------------------------------------------------------------------
@@ -55,15 +49,7 @@ xqdco   ibias_dco ibias_dco 0 0 npn13G2 Nx=1
 * ------------------------------------------------------------------------------
 * Tank, differential about the centre tap at vdda
 * ------------------------------------------------------------------------------
-* The tank current builds up from zero, so the first 2 ns are not measured.
-itankp  vdda  tankp sin(0 {itank}  {fdco})
-itankn  vdda  tankn sin(0 {-itank} {fdco})
-ltankp  tankp vdda  {ltank}
-ltankn  tankn vdda  {ltank}
-rtankp  tankp vdda  {rtank}
-rtankn  tankn vdda  {rtank}
-ctankp  tankp 0     {ctank}
-ctankn  tankn 0     {ctank}
+xtank   tankp tankn vdda tank_drive fdco={fdco} atank={atank}
 
 * ------------------------------------------------------------------------------
 * Clock path

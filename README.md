@@ -230,11 +230,14 @@ ended SIGNOFF PASS.
 
 | block | DRC | LVS | area (um2) | wiring (fF) | row | tt | slow | fast |
 |---|---|---|---|---|---|---|---|---|
-| cml_div2 | no violation | 23 devices and 7 ports match | 2081 | 177.3 | output swing at 4.6 GHz with 0.239 V of tank, at least 500 mV | 819 | 657 | 926 |
+| cml_div2 | no violation | 23 devices and 7 ports match | 2081 | 177.3 | output swing at 4.6 GHz with 0.239 V of tank, at least 500 mV | 816 | 654 | 924 |
 | cml_to_cmos | no violation | 26 devices and 6 ports match | 994.5 | 61.4 | duty into clk_buffer behind the schematic divider, 48.5 to 51.5% | 49.55 | 50.30 | 50.04 |
 
 Area is signoff's `CELL.area_um2` and wiring its `CELL.wiring_fF`, both from
-the extracted layout. A planted fault in the divider's script,
+the extracted layout. The swing figures come from `signoff sim
+signoff/cml_div2.toml swing` at each corner once the swing bench took the
+duty bench's tank model and 5 fF routes (819, 657 and 926 mV in the CI run,
+with 4 fF routes). A planted fault in the divider's script,
 `tests/faults/layout_slave_via_missing.patch`, leaves out the Via3 of three
 slave latch columns; LVS catches it on every CI run. The pictures below were
 drawn from the GDS by `doc/plots/layout.py` (`make plots`, with KLayout's

@@ -340,18 +340,21 @@ in the table below.
      - The whole transistor run does not fit 30 CPU-minutes at a corner.
      - The whole run stays at tt, and slow and fast use the two-run form;
        whole runs there are the make target loop-whole.
-     - Covered at tt and slow: the whole tt run took 32.8 CPU-minutes and
-       each two-run corner about 28 in CI. At fast the settling run does
-       not lock in 90 cycles (signoff/pending).
+     - Covered at tt: the whole tt run on the drawn blocks took 35.2
+       CPU-minutes and each two-run corner about 28 in the CI run on
+       0bb22ff. There the settling run is not judged locked at slow or
+       fast (signoff/pending), while make loop-whole locked the whole deck
+       at slow (35.3 CPU-minutes) and fast (42.0).
    * - C4
      - medium
      - The bench budgets added to 214 CPU-minutes before faults.
      - 200 CPU-minutes in all with faults, the tt loop under 40 and every
        other bench under 15 at a corner.
      - Covered: .ci/run prints the CPU minutes of the whole run. The CI
-       run of this design took 190.1 CPU-minutes with its faults (2,752 s of
-       wall time on 8 cores), with the tt loop at 32.8 and each two-run
-       corner at about 28, over the 15 a bench was to stay under.
+       run on 0bb22ff, with the drawn blocks, took 196.3 CPU-minutes with
+       its faults (2,852 s of wall time on 8 cores), with the tt loop at
+       35.2 and each two-run corner at about 28, over the 15 a bench was to
+       stay under.
    * - C5
      - medium
      - A slope test checked only at 20 times its limit would not catch an

@@ -119,8 +119,22 @@ inside the 20 ps window, but every low-gear decision is late; at fast it
 drifts at 0.23 ps a cycle. On the schematics the slow settling run had locked
 (worst 9.6 ps, 44% early). Each two-run corner took about 28 CPU-minutes.
 
+The whole transistor deck, with the drawn blocks, was also run at slow and
+fast by `make loop-whole` (outside CI, on commit 0bb22ff), and it locks at
+both, as listed in the table below. It takes more than the 30 CPU-minutes a
+corner at which the specification lets the two-run form take its place, so
+CI runs the two-run form there.
+
+| corner | low gear from cycle | last 32 cycles (ps) | mean (ps) | early | fine span | model gap (%) | power (mW) | CPU-minutes |
+|---|---|---|---|---|---|---|---|---|
+| slow | 45 | worst 1.33 | 0.91 | 59.4% | 2 | 28.78 | 14.30 | 35.3 |
+| fast | 42 | worst -2.43 | -2.14 | 56.2% | 1 | 7.57 | 21.35 | 42.0 |
+
+The power column holds the logic's 2.0 mW estimate, as at tt.
+
 The model's phase-step response is 25.25% of the step away from the
-transistors' at tt, 6.18% at slow and 11.18% at fast. At tt it was 17.9% on
+transistors' at tt, 6.18% at slow and 11.18% at fast (28.78% and 7.57% on the
+whole deck at slow and fast). At tt it was 17.9% on
 the schematics: on the drawn blocks the transistors lose about 1.2 ps in the
 first cycle and 2.3 ps at the first reversal, so one decision flips a cycle
 apart. Both loop rows stand in `signoff/pending`.

@@ -176,8 +176,8 @@ phase step (10 at slow and fast), as a share of the step. The model runs the
 same warm start (codes, gear, step) with its parameters from the same
 characterisation.
 
-At slow and fast the whole deck would take more than 40 CPU-minutes, so two
-runs serve in its place. The settling run replaces the DCO, cml_div2 and
+At slow and fast the whole deck takes more than 30 CPU-minutes (35 and 42 on
+the drawn blocks), so two runs serve in its place. The settling run replaces the DCO, cml_div2 and
 tspc_div16 with behavioural models fitted to the corner's characterisation
 (frequency, coarse and fine steps, amplitude and fb edge rate) and runs 90
 cycles from the same warm start. Ten reference cycles then run on transistors

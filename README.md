@@ -248,10 +248,10 @@ ended SIGNOFF PASS.
 | cml_to_cmos | no violation | 26 devices and 6 ports match | 994.5 | 61.4 | duty into clk_buffer behind the schematic divider, 48.5 to 51.5% | 49.55 | 50.30 | 50.04 |
 
 Area is signoff's `CELL.area_um2` and wiring its `CELL.wiring_fF`, both from
-the extracted layout. The swing figures come from `signoff sim
-signoff/cml_div2.toml swing` at each corner once the swing bench took the
-duty bench's tank model and 5 fF routes (819, 657 and 926 mV in the CI run,
-with 4 fF routes). A planted fault in the divider's script,
+the extracted layout. The swing figures come from the CI run on commit
+7b463c6, after the swing bench took the duty bench's tank model and 5 fF
+routes (819, 657 and 926 mV in the run on 0bb22ff, with 4 fF routes); the
+other figures of the table are the same in both runs. A planted fault in the divider's script,
 `tests/faults/layout_slave_via_missing.patch`, leaves out the Via3 of three
 slave latch columns; LVS catches it on every CI run. The pictures below were
 drawn from the GDS by `doc/plots/layout.py` (`make plots`, with KLayout's
@@ -296,7 +296,9 @@ runs `make check`, then `signoff run` on every configuration in `signoff/`, prin
 it ran. On a clean clone of commit 0bb22ff with an empty HOME the run took
 2,852 s of wall time and 196.3 CPU-minutes on 8 cores. cml_div2 and
 cml_to_cmos ended SIGNOFF PASS, with the layout fault caught, and pll ended
-SIGNOFF OPEN, with its three faults caught.
+SIGNOFF OPEN, with its three faults caught. The run on commit 7b463c6 ended
+the same way in 2,995 s and 204.2 CPU-minutes, over the 200 that the design
+review allows (`signoff/pending`, loop_cpu_budget).
 
 ## 8. Layout of the Repository
 

@@ -77,6 +77,29 @@ dco spe duty: setup layout
 crossings: setup layout
 	bash benches/crossings.sh
 
+# Datasheet plots from their benches, kept out of CI. The spectrum bench
+# holds the 4.0 GHz codes of tt, so it runs at tt alone. signoff sim exits 1
+# while a row of its bench is not measured (the model bench's random_jitter,
+# for one), so its status is ignored for the dco and model benches. Every run
+# empties its folder first, and the plot fails on a table or trace that this
+# run did not leave.
+.PHONY: spectrum tuning lock-model
+PLOT_RUNS ?= build/plots
+
+spectrum: setup layout
+	signoff sim benches/tank_spectrum.toml tank_spectrum --corner tt --out $(PLOT_RUNS)/spectrum_tt
+	$(PYTHON) doc/plots/tank_spectrum.py $(PLOT_RUNS)/spectrum_tt/spec/tank_spectrum/tt/spectrum.txt \
+	    doc/plots/tank_spectrum_tt.png
+
+tuning: setup layout
+	-signoff sim $(CONFIG) dco --corner $(CORNER) --out $(PLOT_RUNS)/dco_$(CORNER)
+	$(PYTHON) doc/plots/tuning.py $(PLOT_RUNS)/dco_$(CORNER)/spec/dco/$(CORNER)/bands.txt doc/plots/tuning_$(CORNER).png
+
+lock-model: setup
+	-signoff sim $(CONFIG) model --corner $(CORNER) --out $(PLOT_RUNS)/model_$(CORNER)
+	$(PYTHON) doc/plots/lock_model.py $(PLOT_RUNS)/model_$(CORNER)/spec/model/$(CORNER)/cold_1.0 \
+	    doc/plots/lock_model_$(CORNER).png
+
 signoff: setup cosim layout
 	signoff run $(CONFIG)
 

@@ -542,6 +542,14 @@ def main():
             peak_vce, peak_vbc = npn_peaks(data, path, npn, EARLY_WINDOW[0])
             start_vce, start_vbc = max(start_vce, peak_vce[0]), max(start_vbc, peak_vbc[0])
 
+    # band table for doc/plots/tuning.py
+    with open(workdir / "bands.txt", "w") as table:
+        table.write(f"# dco bench band sweep, corner {values['SIGNOFF_CORNER']}\n")
+        table.write("# coarse  f_fine0_hz  f_fine255_hz  amplitude_fine0_v  amplitude_fine255_v\n")
+        for code in range(COARSE_CODES):
+            table.write(f"{code} {high[code]:.6e} {low[code]:.6e} "
+                        f"{amplitudes[code, 0]:.5f} {amplitudes[code, 1]:.5f}\n")
+
     fine_range = high - low
     if np.any(fine_range <= 0):
         fail(f"fine code 255 does not lower the frequency at coarse codes "

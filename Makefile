@@ -100,6 +100,11 @@ lock-model: setup
 	$(PYTHON) doc/plots/lock_model.py $(PLOT_RUNS)/model_$(CORNER)/spec/model/$(CORNER)/cold_1.0 \
 	    doc/plots/lock_model_$(CORNER).png
 
+# Supply power of each analog block at tt, kept out of CI
+.PHONY: power
+power: setup layout
+	signoff sim benches/power.toml power --corner tt --out $(PLOT_RUNS)/power_tt
+
 signoff: setup cosim layout
 	signoff run $(CONFIG)
 

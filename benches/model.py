@@ -12,7 +12,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import blocks, harness, loop  # noqa: E402
+from measure import isf  # noqa: E402
+from model import blocks, harness, loop, noise  # noqa: E402
 from model.parameters import ParameterError  # noqa: E402
 
 START_PHASES = [index / 8 for index in range(8)]
@@ -106,12 +107,43 @@ def main():
         print(f"* bandwidth_mhz not formed: {reason}")
     else:
         show("bandwidth_mhz", bandwidth / 1e6)
+
+    # ------------------------------------------------------------------------------
+    # Noise estimate, nominal banks
+    # ------------------------------------------------------------------------------
+    spent = cpu_minutes()
+    fine = round(integrator)
+    estimate = noise.estimate(coarse, fine, tuning.frequency(coarse, fine), (frequency, magnitude),
+                              DETECTOR_JITTER, folder / "noise", float(blocks.setting("SIGNOFF_VDD")))
+    print("* phase noise and random jitter are estimates from the ISF and .noise of the schematic "
+          "(ngspice has no periodic noise analysis)")
+    print(f"* ISF from {estimate['kicks']} kicks of {estimate['kick_charge_c'] * 1e15:.1f} fC at coarse {coarse}, "
+          f"fine {fine}, {estimate['carrier_hz'] / 1e9:.4f} GHz; gamma_dc is the mean of Gamma (c0/2); q_max is "
+          f"C x V_peak with C = {estimate['capacitance_f'] * 1e15:.0f} fF from the frequency and the coil's primary")
+    show("isf_kicks", estimate["kicks"])
+    show("gamma_rms", estimate["gamma_rms"])
+    show("gamma_dc", estimate["gamma_dc"])
+    show("q_max_fc", estimate["q_max_c"] * 1e15)
+    print(f"* device noise at {estimate['bias_points']} bias points of the cycle, DCO at 1 MHz by source")
+    show("pn_1mhz_dbc", estimate["pn_1mhz_dbc"])
+    for group, value in estimate["pn_1mhz_by_group_dbc"].items():
+        show(f"pn_{group}_dbc", value)
+    print(f"* jitter at the 2 GHz output over 10 kHz to 62.5 MHz through the linearised low gear "
+          f"(kp {estimate['kp']:g}, ki {estimate['ki']:g}), its gain fitted to the transfer above "
+          f"(rms miss {estimate['loop_miss']:.3f}); reference floor -150 dBc/Hz, detector jitter stated")
+    show("rj_ps", estimate["rj_s"] * 1e12)
+    show("rj_dco_ps", estimate["rj_dco_s"] * 1e12)
+    for name, value in estimate["rj_by_source_s"].items():
+        show(f"rj_{name.removeprefix('dco_')}_ps", value * 1e12)
+    print(f"* dominant source at 1 MHz: {isf.dominant(estimate['pn_1mhz_by_group_dbc'])}")
+    print(f"* noise estimate took {cpu_minutes() - spent:.2f} CPU-minutes")
     show("cpu_minutes", cpu_minutes(), 3)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (blocks.BlockError, harness.HarnessError, loop.LoopError, ParameterError, ValueError) as error:
+    except (blocks.BlockError, harness.HarnessError, loop.LoopError, noise.NoiseError, ParameterError,
+            ValueError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

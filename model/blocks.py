@@ -24,6 +24,7 @@ MAX_STEP = 5e-12
 TABLE_STOP   = 2.2e-9
 TABLE_WINDOW = 0.7e-9
 TANK_PRESET  = "{vdda + 0.4/coil_q}", "{vdda - 0.4/coil_q}"
+DRIVE_OHMS   = 1e3
 
 # (coarse, fine) points: coarse bits at mid-scale fine, where the search
 # looks, fine groups at coarse 0, then band edges that check the table.
@@ -115,8 +116,14 @@ def includes():
     return "\n".join(f'.include "{path}"' for path in files)
 
 
-def oscillator(with_dividers):
-    """Bias, DCO and its loads as in pll_analog, with kit buffers on every control."""
+def oscillator(with_dividers, preset=True, buffered=True, converter=True):
+    """Bias, DCO and its loads as in pll_analog, with kit buffers on every control.
+
+    Without preset the deck sets no initial tank voltages, so that its caller
+    can start or hold the tank in its own way. Without buffers each control
+    comes from its source through DRIVE_OHMS, as in the dco bench. Without
+    the converter cml_div2 drives its wiring alone.
+    """
     ports = subckt_ports(ROOT / "analog/dco.spice", "dco")
     lines, _ = fine_lines(ports)
     controls = [f"c{bit}" for bit in range(6)] + lines + ["dco_en", "bias_en", "div_rst"]
@@ -126,19 +133,23 @@ def oscillator(with_dividers):
             "vvdda  vdda  0  {vdda}",
             "vvdd   vdd   0  {vdd}",
             "",
-            "* controls through kit buffers"]
+            "* controls through kit buffers" if buffered else "* controls through a source resistance"]
     for net in controls:
         text.append(f"vset_{net}  {net}_logic  0  dc 0")
-        text.append(f"xdrv_{net}  {net}  {net}_logic  vdd  0  sg13g2_buf_1")
+        if buffered:
+            text.append(f"xdrv_{net}  {net}  {net}_logic  vdd  0  sg13g2_buf_1")
+        else:
+            text.append(f"rdrv_{net}  {net}_logic  {net}  {DRIVE_OHMS:g}")
     text += ["",
              "* bias, oscillator and divide-by-2",
              "xbias   bias_en ibias_dco ibias_cml ibias_conv vdda vdd 0 bias_gen",
              f"xdco    {instance} dco",
-             "xdiv2   tankp tankn divp divn ibias_cml vdd 0 cml_div2",
-             "xconv   divp divn clk2g ibias_conv vdd 0 cml_to_cmos",
-             "xw_div  divp 0 cparasitic c=5f",
+             "xdiv2   tankp tankn divp divn ibias_cml vdd 0 cml_div2"]
+    if converter or with_dividers:
+        text += ["xconv   divp divn clk2g ibias_conv vdd 0 cml_to_cmos",
+                 "xw_clk  clk2g 0 cparasitic c=10f"]
+    text += ["xw_div  divp 0 cparasitic c=5f",
              "xw_divn divn 0 cparasitic c=5f",
-             "xw_clk  clk2g 0 cparasitic c=10f",
              "xw_dco  ibias_dco 0 cparasitic c=10f",
              "xw_cml  ibias_cml 0 cparasitic c=10f",
              "xw_conv ibias_conv 0 cparasitic c=10f"]
@@ -151,7 +162,8 @@ def oscillator(with_dividers):
                  "xw_fb   fb 0 cparasitic c=10f",
                  "xw_fbb  fbb 0 cparasitic c=10f",
                  "xw_tap  tap 0 cparasitic c=10f"]
-    text += ["", f".ic v(tankp)={TANK_PRESET[0]} v(tankn)={TANK_PRESET[1]}"]
+    if preset:
+        text += ["", f".ic v(tankp)={TANK_PRESET[0]} v(tankn)={TANK_PRESET[1]}"]
     return "\n".join(text), ports
 
 

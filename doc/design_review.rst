@@ -456,3 +456,50 @@ and whether it comes from the schematic or the extracted layout.
        extracted divider and converter (doc/crossings.rst, section 3.2), run
        by make crossings outside CI; converter_duty of
        signoff/cml_to_cmos.toml at the three signoff corners in CI.
+
+6. Findings of the Noise Estimate and the Flow
+==============================================
+
+The noise estimate, the tank spectrum against a core without the RC base
+network and the logic's implementation flow were built against findings E11
+and E14 of the review of the calibrated loop. Their rows and what covers them
+are listed in the table below. Every figure is an estimate or a development
+run outside CI, and each names its run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 25 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - E11
+     - medium
+     - The RC base network's corner is near 42 MHz (4 kohm, 0.94 pF), where
+       the original's 80 Mohm and 2 pF put it near 1 kHz, so the noise of
+       cts and of the base resistors reaches the bases across the whole
+       jitter band.
+     - The base network is a source of its own in the noise estimate. It is
+       the largest source at 1 MHz at every corner (-108.6 dBc/Hz at tt, of
+       which -111.6 dBc/Hz from each 250 ohm base stopper), and the DCO
+       misses the -110 dBc/Hz stretch row (-105.5, -101.3 and -107.1 dBc/Hz
+       at tt, slow and fast). The random jitter is met (0.407, 0.569 and
+       0.344 ps rms). No filtered cts or change of the stoppers has been
+       tried yet (signoff/pending, dco_phase_noise_stretch).
+     - Covered: model bench rows random_jitter and dco_phase_noise, with
+       the contribution of each source printed (development runs on
+       cbdf7a2, doc/notes/noise-estimate.rst).
+   * - S1
+     - low
+     - The RC base network is the technique credited with narrowing the
+       oscillator's transfer and suppressing harmonics, but no run had
+       compared the core with and without it.
+     - A tank spectrum bench runs the same core with each base driven
+       straight from the secondary. At tt the network lowers the third
+       harmonic by 0.3 dB and the THD from 1.15% to 1.10%, because the
+       coupling capacitor is about 42 ohm at 4 GHz. The datasheet states
+       this plainly.
+     - Covered: make spectrum (benches/tank_spectrum.toml) on d1c2826,
+       outside CI; doc/datasheet.rst section 8.

@@ -1,0 +1,548 @@
+.. ==============================================================================
+.. datasheet.rst    Datasheet of the 2 GHz core-clock PLL
+.. ==============================================================================
+
+==========================================
+sirel-lock, 2 GHz Core-Clock PLL Datasheet
+==========================================
+
+1. Description
+==============
+
+sirel-lock is an integer-N bang-bang digital PLL in IHP SG13G2 that clocks the
+cores of a many-core accelerator at 2 GHz. A 125 MHz reference is multiplied
+by 32 to a 4.0 GHz digitally controlled LC oscillator (DCO). The DCO is a
+cross-coupled npn13G2 pair whose bases are driven from the secondary of its
+transformer (coupling 0.53) through an RC base network. A CML divide-by-2
+gives the 2 GHz output at 50% duty, and a TSPC divide-by-16 returns 125 MHz to
+a StrongARM bang-bang phase detector. Synthesisable logic on ref_clk searches
+the coarse band from a cold start and closes the loop on the fine bank with a
+proportional-integral filter in high, middle and low gears.
+
+The blocks and the nets between them are shown below. Each analog block is a
+hand-written SPICE subcircuit in ``analog/``, the coil is a pi model outside
+every block, and the logic is in ``rtl/``.
+
+::
+
+                 +----------+  early   +----------------------+
+  ref_clk ------>| bbpd     |--------->| pll_ctrl (logic)     |<--> cfg port, lock, cal_fail
+             +-->|          |          | on ref_clk           |
+             |   +----------+          +--+----------------^--+
+             | fb, fbb       coarse, fine,|                | tap 250 MHz
+             |               dco_en       v                |
+             |                 +-----------------------+   |
+             |                 | dco: core, coarse,    |   |
+             |                 | fine, coil (4.0 GHz)  |   |
+             |                 +-----------+-----------+   |
+             |                             v               |
+             |                   cml_div2 (2 GHz CML)      |
+             |                             v               |
+             |                   cml_to_cmos ---> clk_buffer ---> clk_out (2 GHz)
+             |                             v               |
+             +--------------------- tspc_div16 ------------+
+                                  (reset div_rst from pll_ctrl)
+
+2. Ports
+========
+
+The ports of the IP are listed in the table below. Both supplies are
+specified within 5% over -40 to 125 C. The logic ports are those of
+``rtl/pll_ctrl.sv``, and clk_out is the output of ``analog/pll_analog.spice``.
+
+================  ======  =====  ===============================================
+port              dir     width  function
+================  ======  =====  ===============================================
+vdda              supply  1      1.8 V, DCO core, coil centre taps and bias_gen
+vdd               supply  1      1.2 V, every other block and the logic
+vss               supply  1      ground
+ref_clk           in      1      125 MHz CMOS reference, to bbpd and the logic
+rst_n             in      1      asynchronous reset, active low
+cfg_sel           in      1      register port select
+cfg_write         in      1      write strobe, sampled on the rising ref_clk edge
+cfg_addr          in      4      register address
+cfg_wdata         in      16     write data
+cfg_rdata         out     16     read data, 0 while cfg_sel is low
+clk_out           out     1      2 GHz core clock, specified into 200 fF
+lock              out     1      loop locked, synchronous to ref_clk
+cal_fail          out     1      band search failed, synchronous to ref_clk
+================  ======  =====  ===============================================
+
+The logic and the analog half are joined by the nets in the table below. The
+loop bench drives the bank and control nets through kit buffers and loads
+early and tap with kit flops, as the synthesised logic will.
+
+==================  ==================  =====  ======================================
+pll_ctrl            pll_analog          width  function
+==================  ==================  =====  ======================================
+early               early               1      detector decision, retimed on ref fall
+tap                 tap                 1      250 MHz stage of tspc_div16
+coarse[5:0]         c0 to c5            6      coarse bank, binary
+fine_bin[3:0]       fl0 to fl3          4      fine bank, binary LSBs
+fine_unary[15:1]    fu1 to fu15         15     fine bank, unary units of 16 LSB
+dco_en              dco_en              1      DCO core enable
+bias_en             bias_en             1      bias_gen enable
+div_rst             div_rst             1      tspc_div16 reset, released on ref_clk
+==================  ==================  =====  ======================================
+
+3. Registers
+============
+
+The register port holds sixteen 16-bit registers and is synchronous to
+ref_clk. A register is written on the rising edge while cfg_sel and cfg_write
+are high. Gains, the integrator and the band step are fine codes with 8
+fractional bits (8.8), so 0x0100 is one fine code. The map below was checked
+field by field against ``rtl/pll_regs.sv``, and ``doc/registers.rst``
+describes the commands, states and gear changes in full.
+
+====  ===========  =====================================================  ======  ======
+addr  name         fields                                                 access  reset
+====  ===========  =====================================================  ======  ======
+0x0   CTRL         [0] enable, [1] warm start, [2] restart (reads 0)      rw      0x0000
+0x1   COARSE       [5:0] coarse code of a warm start                      rw      0x0020
+0x2   INTEGRATOR   [15:0] integrator of a warm start, 8.8                 rw      0x8000
+0x3   GEAR         [1:0] gear of a warm start, 1 high, 2 middle, 3 low    rw      0x0001
+0x4   KP_HIGH      [15:0] high-gear proportional gain, 8.8 (16)           rw      0x1000
+0x5   KI_HIGH      [15:0] high-gear integral gain, 8.8 (1)                rw      0x0100
+0x6   KP_LOW       [15:0] low-gear proportional gain, 8.8 (5/32)          rw      0x0028
+0x7   KI_LOW       [15:0] low-gear integral gain, 8.8 (1/64)              rw      0x0004
+0x8   WINDOW       [7:0] high-gear shift window in decisions (min 16)     rw      0x0040
+0x9   KP_MIDDLE    [15:0] middle-gear proportional gain, 8.8 (2)          rw      0x0200
+0xA   KI_MIDDLE    [15:0] middle-gear integral gain, 8.8 (1/8)            rw      0x0020
+0xB   BAND_STEP    [15:0] fine codes per coarse code, 8.8, set by search  rw      0x0000
+0xC   MANUAL       [5:0] coarse, [6] coarse on, [7] fine on, [15:8] fine  rw      0x8020
+0xD   LOCK_WINDOW  [9:0] lock test window in decisions (min 16)           rw      0x0100
+0xE   STATUS       [3:0] state, [4] lock, [5] cal_fail, [7:6] gear,       r       0x2000
+                   [13:8] coarse code on the bank
+0xF   LIVE         [15:0] integrator, 8.8                                 r       0x8000
+====  ===========  =====================================================  ======  ======
+
+4. Operation
+============
+
+4.1 Start-up and Band Search
+----------------------------
+
+After rst_n the DCO and bias_gen are off, the divider is held in reset and the
+coarse code is 32. A write of CTRL with enable set and warm start clear starts
+the sequence of ``rtl/pll_sequencer.sv``. bias_en rises for 64 reference
+cycles and dco_en for 32 more, with the fine code at 128. The divider is then
+released and ``rtl/band_search.sv`` searches the coarse code from 32. Its
+counter takes both edges of the 250 MHz tap, four counts a reference cycle at
+4.0 GHz. Bits 5 to 2 are decided over 64-cycle windows (15.6 MHz a count) and
+bits 1 and 0 over 256-cycle windows (3.9 MHz a count), each after 8 cycles of
+settling. A count above the target keeps the bit set, because a higher coarse
+code is a lower frequency. The counts of the two 256-cycle windows, whose
+trial codes differ by one, give the band step, which is written to BAND_STEP
+at 19.5 fine codes a count.
+
+Up to three 256-cycle corrections then step the coarse code by one while the
+count misses the target by more than one band. The fine code is set once from
+the signed count error. cal_fail is asserted, and the sequencer stops in state
+9, when a window sees no tap edge, when a correction would pass code 0 or 63,
+or when the fine set falls outside 0 to 255.
+
+4.2 Gears and Lock
+------------------
+
+The divider is held in reset for two cycles and released on a ref_clk edge, so
+fb restarts in phase with the reference. The first decision after any enable
+is discarded. The gears are listed in the table
+below with their reset gains. The integrator carries 8 fractional bits, and a
+first-order sigma-delta turns the top 5 of them into the fine LSB.
+
+=======  ======  ======  ===========================================================
+gear     kp      ki      leaves when
+=======  ======  ======  ===========================================================
+high     16      1       a WINDOW of 25% to 75% early, no run over 8 and an
+                         integrator centre moved under 2 codes
+middle   2       1/8     the mean applied code over whole limit cycles is known
+                         (8 to 64 decisions), or back to high after 16 without a turn
+low      5/32    1/64    loss of lock returns to high gear
+=======  ======  ======  ===========================================================
+
+The shifts to middle and to low gear load the integrator with an estimate of
+the static code, except a middle gear that reaches 64 decisions without one,
+which hands its integrator over as it stands. In low gear lock is asserted at the end of a LOCK_WINDOW of decisions that are
+25% to 75% early, with the integrator moved under 2 codes and no cycle slip. A
+slip is a change of two or more counts in the running difference between the
+tap count and four times the reference count. Lock is lost on a slip or on
+1024 decisions of one sign, and the loop returns to high gear.
+
+4.3 Band Hop, Stop and Restart
+------------------------------
+
+In lock, a fine code below 8 lowers the coarse code by one and one of 248 or
+more raises it, and the integrator is offset by BAND_STEP the other way. The
+loop then runs 64 cycles in high gear with loss of lock masked, and goes
+through middle gear back to low gear. A write of CTRL with enable clear stops
+the loop at once, and a write with enable and restart set runs the whole
+sequence again from the bias settle. Outside lock the logic neither hops nor
+restarts the search when the fine code sits at an end of its range.
+
+4.4 Warm Start
+--------------
+
+A write of CTRL with enable and warm start set loads COARSE, INTEGRATOR and
+GEAR, enables the DCO and bias_gen, releases the divider and enters the preset
+gear on the same edge. In high or middle gear the integrator is held at the
+preset while the proportional path pulls the phase in. A warm start with
+BAND_STEP at 0 runs the whole sequence instead. The loop bench starts every
+transistor run in this way.
+
+The tail current DAC and the amplitude calibration with a tank peak detector
+are not built, so the DCO runs at the flat tail current that bias_gen sets.
+
+5. Results
+==========
+
+5.1 Runs and Sources
+--------------------
+
+Every figure names the run that made it and its source. The runs are listed
+in the table below. The corners are tt (1.20/1.80 V, 27 C), slow (ss,
+1.14/1.71 V, 125 C, wcs passives and HBT) and fast (ff, 1.26/1.89 V, -40 C,
+bcs passives and HBT), with coil_q 11, 10 and 12.
+
+================  ==================================================================
+run               what was run
+================  ==================================================================
+CI 0bb22ff        ``signoff run`` on every configuration in CI, clean clone of
+                  commit 0bb22ff, 25 mismatch samples at tt where a row draws them
+CI 7b463c6        the same on commit 7b463c6, used for the divider swing only
+whole 0bb22ff     ``make loop-whole`` at slow and fast on commit 0bb22ff, outside CI
+spectrum d1c2826  ``make spectrum`` (``signoff sim benches/tank_spectrum.toml``) at
+                  tt on commit d1c2826, outside CI
+model cbdf7a2     ``signoff sim signoff/pll.toml model`` at tt, slow and fast on
+                  commit cbdf7a2, outside CI
+power a34e2a4     ``make power`` (``signoff sim benches/power.toml power``) at tt
+                  on commit a34e2a4, outside CI
+================  ==================================================================
+
+The sources are model (the edge-by-edge model with its parameters from block
+runs at the same corner), schematic (the schematic netlists with estimated
+wire loads), mixed (schematic netlists, with cml_div2 and cml_to_cmos taken
+from their extracted layout wherever the bench holds them), extracted (one
+drawn block alone, from its extracted layout) and RTL.
+
+5.2 Specification Rows
+----------------------
+
+The rows of the specification and of the locked limits that have figures are
+listed in the table below. Stretch rows gate nothing. A mismatch row gives the
+mean plus and minus 3 sigma of 25 samples, which are drawn at tt only. The
+logic and reset rows have no process corner.
+
+===========================  ===================  ==============  ========  ========  =========  ==========
+row                          limit                tt              slow      fast      source     run
+===========================  ===================  ==============  ========  ========  =========  ==========
+dco_low_end                  at most 3.90 GHz     3.536           3.385     3.710     mixed      CI 0bb22ff
+dco_high_end                 at least 4.10 GHz    4.352           4.170     4.551     mixed      CI 0bb22ff
+band_overlap                 at least 30%         67.9            61.3      73.6      mixed      CI 0bb22ff
+fine_step, stretch           near 200 kHz         224.2           204.4     245.4     mixed      CI 0bb22ff
+tank_thd, stretch            at most 2%           1.08            0.40      1.40      mixed      CI 0bb22ff
+static_phase_error           -20 to 20 ps         -6.04           -1.76     -4.12     schematic  CI 0bb22ff
+static_phase_error_mismatch  -20 to 20 ps         -14.44 to 1.79  tt only   tt only   schematic  CI 0bb22ff
+output_duty                  47% to 53%           49.66           50.50     50.20     mixed      CI 0bb22ff
+output_duty_mismatch         47% to 53%           48.33 to 50.70  tt only   tt only   mixed      CI 0bb22ff
+lock_time                    at most 30 us        15.47           13.88     14.96     model      CI 0bb22ff
+limit_cycle_jitter           at most 4 ps pp      1.76            0.58      0.97      model      CI 0bb22ff
+low_gear_bandwidth           at most 12.5 MHz     3.19            3.85      4.59      model      CI 0bb22ff
+lock_on_transistors_typical  1                    1               tt only   tt only   mixed      CI 0bb22ff
+lock_on_transistors          1                    1               0 missed  0 missed  mixed      CI 0bb22ff
+model_agreement              at most 20%          25.25 missed    6.18      11.18     mixed      CI 0bb22ff
+total_power                  at most 40 mW        17.53           tt only   tt only   mixed      CI 0bb22ff
+logic_bench                  0 failures           0               none      none      RTL        CI 0bb22ff
+logic_bench_cases            at least 5           16              none      none      RTL        CI 0bb22ff
+reset_unknown_outputs        0 bits               0               none      none      RTL        CI 0bb22ff
+reset_checked_outputs        at least 1 bit       46              none      none      RTL        CI 0bb22ff
+===========================  ===================  ==============  ========  ========  =========  ==========
+
+The lock rows at slow and fast come from the two-run form, whose behavioural
+settling run places every fb edge on the 5 ps time grid and is not judged
+locked. Its ten transistor cycles pull a 30 ps step to 4.32 ps (slow) and
+1.74 ps (fast) with a lower fine code. The whole transistor deck locked at
+both corners in run whole 0bb22ff (worst error of the last 32 cycles 1.33 ps
+at slow and -2.43 ps at fast, model gap 28.78% and 7.57%). At tt one decision
+of the model flips a cycle apart from the transistors', because these lose
+about 1.2 ps in the first cycle and 2.3 ps at the first reversal. total_power
+holds the logic's 2.0 mW as an estimate until the flow reports it. Both
+missed rows stand in ``signoff/pending``.
+
+The rows of the noise estimate are listed in the table below, from run
+model cbdf7a2. Random jitter is taken at the 2 GHz output over 10 kHz to
+62.5 MHz, and phase noise at 1 MHz from 4.0 GHz with the loop open. Both are
+estimates from the impulse sensitivity function (20 charge kicks) and device
+noise (.noise at 32 bias points of the cycle), because ngspice has no
+periodic noise analysis and its devices are silent in a transient. The
+method and its limits are in ``doc/notes/noise-estimate.rst``.
+
+==========================  ===================  ======  ======  ======  ======
+row                         limit                tt      slow    fast    source
+==========================  ===================  ======  ======  ======  ======
+random_jitter (ps rms)      at most 1.5          0.407   0.569   0.344   model
+dco_phase_noise, stretch    at most -110 dBc/Hz  -105.5  -101.3  -107.1  model
+Gamma rms                   stated               0.714   0.717   0.712   model
+q_max (fC)                  stated               607     398     734     model
+==========================  ===================  ======  ======  ======  ======
+
+The random jitter is met with margin at every corner. The stretch row for
+phase noise is missed at every corner, by 4.5 dB at tt. The contributions at
+1 MHz by source are listed in the table below, in dBc/Hz. The base network
+is the largest at every corner. Its two 250 ohm base stoppers alone give
+-111.6 dBc/Hz at tt, because the pair switches at the tank's zero crossings,
+where the impulse sensitivity peaks, so their thermal noise acts through the
+pair's full gain. Below the loop bandwidth the DCO's noise is suppressed, and
+the jitter at tt splits into 0.346 ps from the DCO, 0.144 ps from the
+reference floor and 0.160 ps from the detector's stated 0.5 ps.
+
+=======  ======  ======  =============  ===========  ===================
+corner   pair    tail    base network   tank losses  banks and divider
+=======  ======  ======  =============  ===========  ===================
+tt       -112.6  -111.3  -108.6         -119.7       -127.5
+slow     -106.5  -111.9  -103.9         -114.7       -122.5
+fast     -115.9  -111.1  -110.7         -122.4       -130.0
+=======  ======  ======  =============  ===========  ===================
+
+The rows of the logic's implementation flow are listed in the table below.
+The stock OpenROAD flow is run once and times its own slow and fast corners.
+
+=================  =============  ============================  ======
+row                limit          figure                        source
+=================  =============  ============================  ======
+route_violations   0              @@FILL:route_violations@@     flow
+setup_slack_slow   at least 0 ns  @@FILL:setup_slack_slow@@     flow
+hold_slack_slow    at least 0 ns  @@FILL:hold_slack_slow@@      flow
+setup_slack_fast   at least 0 ns  @@FILL:setup_slack_fast@@     flow
+hold_slack_fast    at least 0 ns  @@FILL:hold_slack_fast@@      flow
+timing_derate      at least 5%    @@FILL:timing_derate@@        flow
+=================  =============  ============================  ======
+
+5.3 Rows of the Project
+-----------------------
+
+The project's own rows, from run CI 0bb22ff unless the row names another, are
+listed in the table below. The fast corner's V_BC leaves 0.5 mV of margin
+(0.29952 V), and the slow corner's band bottom has 0.119 V of tank amplitude,
+because one flat tail current serves every corner.
+
+=========================  ================  ======  ======  ======  =========
+row                        limit             tt      slow    fast    source
+=========================  ================  ======  ======  ======  =========
+detector_hysteresis        within 0.5 ps     0.00    0.15    0.00    schematic
+dco_vce_peak               at most 1.6 V     1.434   1.267   1.547   mixed
+dco_vbc_peak               at most 0.3 V     0.2035  0.0887  0.2995  mixed
+dco_lv_stress              at most 1.32 V    1.231   1.166   1.294   mixed
+dco_fine_settle            at most 20 ns     14.3    15.6    12.1    mixed
+dco_amplitude at 4.0 GHz   stated, V         0.307   0.206   0.372   mixed
+dco_amplitude_min          stated, V         0.250   0.119   0.338   mixed
+bias_dco_current           172 to 231 uA     201.5   180.7   227.6   schematic
+bias_start                 at most 250 ns    109     142     80      schematic
+divider_range at 3.4, 4.6  1.998 to 2.002    2.000   2.000   2.000   mixed
+output_swing, CI 7b463c6   at least 500 mV   816     654     924     extracted
+converter_duty             48.5% to 51.5%    49.55   50.30   50.04   mixed
+=========================  ================  ======  ======  ======  =========
+
+output_swing is the row of ``signoff/cml_div2.toml`` at 4.6 GHz with 0.239 V
+of tank, and converter_duty that of ``signoff/cml_to_cmos.toml`` behind the
+schematic divider. The crossings of the specification's ranges are reported
+in ``doc/crossings.rst``, where the DCO misses V_BC at five of six crossings
+and the detector's hysteresis is missed or not measured at three.
+
+6. Power
+========
+
+The supply power of each block at tt is listed in the table below, from run
+power a34e2a4, with cml_div2 and cml_to_cmos extracted and every other block
+from its schematic. The deck holds the blocks and routes of
+``pll_analog.spice`` on supplies of their own, with the loop deck's bank
+drivers and logic input cells, at static codes (coarse 26, fine 128). The
+tank starts from a 40 fC kick, and the power is the mean over three
+reference periods from 33 ns, when the DCO runs at 3.948 GHz with a tank
+amplitude of 0.302 V that moves less than 0.001% over the window. bias_gen's
+figure includes the reference currents that it sends to the DCO mirror, the
+divider and the converter.
+
+================================  ======  ============  ==========
+block                             supply  current (mA)  power (mW)
+================================  ======  ============  ==========
+dco_core with coil                vdda    4.262         7.671
+bias_gen                          vdda    0.290         0.522
+bias_gen                          vdd     0.235         0.282
+dco_coarse and dco_fine           vdd     0.470         0.564
+cml_div2                          vdd     3.114         3.737
+cml_to_cmos                       vdd     0.885         1.062
+clk_buffer into 200 fF            vdd     1.193         1.432
+tspc_div16                        vdd     0.088         0.106
+bbpd                              vdd     0.012         0.015
+bank drivers and logic inputs     vdd     0.054         0.065
+analog half                                             15.456
+logic at 125 MHz                  vdd                   @@FILL:logic_power@@
+================================  ======  ============  ==========
+
+The loop bench measured 15.53 mW on the analog half at tt in run CI 0bb22ff,
+locked and with the detector and logic inputs toggling, which with the
+logic's 2.0 mW estimate gave the 17.53 mW of total_power.
+
+7. Area
+=======
+
+The area of each block is listed in the table below. cml_div2 and cml_to_cmos
+are signoff's area of the extracted layout. Every other block is an estimate.
+The footprint is the sum of the bounding boxes of its devices as the kit's
+PCells draw them, from the W, L, fingers, Nx and m of the schematic, and of
+the kit cells' LEF sizes. The estimate multiplies the footprint by 3.07, the
+mean of the two drawn blocks' ratio of layout area to footprint (2.63 for
+cml_div2, 3.52 for cml_to_cmos). The table was generated by ``doc/area.py``.
+
+.. generated by doc/area.py, layout factor cml_div2 2.63, cml_to_cmos 3.52, mean 3.07
+
+===========  =======  =========  =========  ================================
+block        devices  footprint  area       source
+                      (um2)      (um2)
+===========  =======  =========  =========  ================================
+dco_core          21       4698      14433  estimate, footprint x 3.07
+dco_coarse        46       3077       9454  estimate, footprint x 3.07
+dco_fine         540       3757      11541  estimate, footprint x 3.07
+bias_gen         116       2470       7586  estimate, footprint x 3.07
+cml_div2          23        793       2081  extracted layout, CI run 0bb22ff
+cml_to_cmos       29        283      994.5  extracted layout, CI run 0bb22ff
+clk_buffer        12        106        327  estimate, footprint x 3.07
+tspc_div16        83        125        385  estimate, footprint x 3.07
+bbpd              30        128        395  estimate, footprint x 3.07
+total                                47195  44119 estimated, 3076 drawn
+===========  =======  =========  =========  ================================
+
+The factor comes from two small blocks of transistors, and it likely
+overstates the DCO blocks, whose footprint is mostly MIM capacitor that packs
+more densely. The footprint column is a lower bound. The logic has an area of
+@@FILL:logic_area@@ um2 in @@FILL:logic_cells@@ cells, from the OpenROAD flow.
+The transformer is a pi model outside the blocks, and its area is not
+included, because no drawn coil or source for its footprint exists here. For
+scale only, the original design's transformer, with 2 nH a side where this
+one has 0.8 nH, measures 300 um across (Table 13 of the thesis of section 8).
+
+8. Changes from the Original Design
+===================================
+
+The DCO follows the transformer-feedback oscillator with an RC base network of
+the thesis "Low Noise CMOS Voltage-Control Oscillator Design Methodology with
+Emphasis on Non-linear Effect Contributions" (Chapter 3.5 and Chapter 4),
+designed there at 2.44 GHz in 130 nm CMOS. The changes are listed in the table
+below, with the original's figures from Chapter 4.2, Chapter 4.4 and
+Tables 15 and 16.
+
+=================  ===============================  ===============================
+item               original                         this design
+=================  ===============================  ===============================
+frequency          2.44 GHz, 10% tuning             4.0 GHz DCO, 3.536 to 4.352 GHz
+                                                    at tt, 2 GHz output
+active pair        NMOS 12.6 um / 120 nm            npn13G2, Nx=2, 4 mA tail
+supply             1 V                              1.8 V (vdda)
+base bias          80 Mohm, off chip                4 kohm rhigh, on die
+base coupling      2 pF                             0.94 pF cap_cmim, on die
+base network pole  near 1 kHz                       near 42 MHz
+tuning             A-MOS varactor, 1.9 to 2.4 pF    6-bit cap_cmim coarse bank,
+                                                    8-bit lv gate fine bank
+bias point         bias voltage set for each        V_BE multiplier at the
+                   frequency                        secondary centre tap
+core power         3.01 mW                          7.67 mW (run power a34e2a4)
+=================  ===============================  ===============================
+
+The pair is npn13G2, the kit's HBT, as the specification requires. With Nx=2
+each device carries 1.9 mA mean and 3.8 mA peak, near the 4.5 mA of its peak
+f_T, and the single-ended tank amplitude is held near 0.3 V so that V_CE stays
+under the model's 1.6 V at the swing peak on the 1.8 V supply. The 80 Mohm bias
+resistors, which the thesis placed off chip, become rhigh and cap_cmim on
+die, so that the IP stands alone. The resistor is 4 kohm because the base
+current of about 8 uA must drop under 40 mV. As a consequence the base
+network's corner moves from near 1 kHz (80 Mohm, 2 pF) to near 42 MHz
+(4 kohm, 0.94 pF), so the noise of the centre-tap bias and of the base
+resistors reaches the bases across the whole 10 kHz to 62.5 MHz jitter band
+(design review finding E11). The noise estimate carries the base network as a
+source of its own, and it is the largest source of DCO phase noise at 1 MHz
+at every corner (section 5.2).
+
+The varactor becomes a coarse bank of switched cap_cmim and a fine bank of
+switched lv gate capacitors, because a digital loop drives codes, not a
+tuning voltage. The fine step is near 200 kHz, which sets a loop gain of
+0.4 ps a code in a reference period. The DCO runs at twice the output, so the
+CML divide-by-2 gives 50% duty whatever the tank waveform's symmetry. The
+thesis biased its bases from an adjustable voltage. Here the secondary centre
+tap is a V_BE multiplier at 1.68 V_BE, so the bases follow the pair's and the
+tail's V_BE over process and temperature, and the tail is a 21:1 mirror of
+bias_gen's temperature-flat 200 uA. An 830 ohm rppd across the tank, which
+the original does not have, holds the amplitude spread over the corners. With
+the fine bank's gate bias it takes the tank from the coil's 442 ohm to about
+250 ohm at 4.0 GHz, an estimated 2.5 dB of phase noise (a hand estimate).
+
+The thesis gives the THD of its three topologies by FFT of the differential
+output in Chapter 3.6.1. With the same devices (Table 4) the plain LC
+oscillator has 2.9%, the transformer feedback alone 2.1% and the transformer
+with the RC network 1.1%. At equal amplitude (Table 5) the figures are 2.0%,
+0.63% and 1.1%. The dco bench gives 1.08% at tt, 0.40% at slow and 1.40% at
+fast for this design (run CI 0bb22ff, mixed).
+
+The tank spectrum by FFT at tt is compared in the table below with that of
+the same core without the RC base network, from run spectrum d1c2826
+(``make spectrum``, schematic DCO with the extracted cml_div2 as its load).
+In the comparison core (``benches/spectrum/dco_core_direct.spice``) each base
+is driven straight from the opposite end of the secondary, with the coupling
+capacitor and rhigh removed, and every other device is the same. Both start
+from a 40 fC kick at the 4.0 GHz codes of tt (coarse 22, fine 126), run at
+the same tail current, and are read over 32 to 40 ns, once the amplitude
+moves less than 0.001% a ns. THD counts the harmonics 2 to 9.
+
+==========================  =========  =============  =======  ======  ======  ======
+core                        f (GHz)    amplitude (V)  THD (%)  HD2     HD3     HD5
+==========================  =========  =============  =======  ======  ======  ======
+with the RC base network    4.0035     0.308          1.10     -92.3   -39.2   -59.3
+bases from the secondary    4.0008     0.311          1.15     -92.4   -38.9   -58.2
+==========================  =========  =============  =======  ======  ======  ======
+
+The harmonics are in dBc. On this core the RC base network lowers the third
+harmonic by only 0.3 dB and the THD from 1.15% to 1.10%. The coupling
+capacitor is about 42 ohm at 4 GHz and less at the harmonics, against 4 kohm
+of rhigh, so at the tank frequency and above the network passes the secondary
+to the bases almost unchanged. The suppression that the thesis reports for its
+network (2.1% to 1.1% in Table 4) is therefore not reproduced here. Note that
+the thesis places its transformer differently from this core, so the
+comparison is close to its two transformer topologies but not the same. The
+figure below shows both spectra, with the numerical floor of the FFT shaded.
+
+.. figure:: plots/tank_spectrum_tt.png
+
+   Tank harmonics with and without the RC base network at tt, run
+   spectrum d1c2826, schematic DCO with the extracted cml_div2 load.
+
+9. Plots
+========
+
+The plots below are drawn by the generators in ``doc/plots``, and each
+caption names its source.
+
+.. figure:: plots/tuning_tt.png
+
+   DCO band edges (fine 0 and 255) against the coarse code at tt, dco bench.
+
+.. figure:: plots/lock_model_tt.png
+
+   Lock from a cold start at tt, band search included, model.
+
+.. figure:: plots/lock_tt.png
+
+   Detector error and fine code of the whole transistor deck from a warm
+   start at tt, run CI 0bb22ff, mixed.
+
+.. figure:: plots/phase_noise_tt.png
+
+   DCO phase noise at tt, an estimate from the impulse sensitivity function
+   and device noise.
+
+.. figure:: plots/cml_div2_layout.png
+
+   Layout of cml_div2, drawn from its GDS.
+
+.. figure:: plots/cml_to_cmos_layout.png
+
+   Layout of cml_to_cmos, drawn from its GDS.

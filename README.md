@@ -10,6 +10,16 @@ proportional-integral filter with high, middle and low gears, in SystemVerilog,
 closes the loop on the fine bank of the DCO, after a binary band search that
 calibrates the coarse bank from a cold start.
 
+`make check` builds the logic's cosimulation library and runs the tests, and
+`make loop` runs the closed loop on transistors at `CORNER` (tt by default).
+`make signoff` runs the project's sign-off, the `signoff` command installed
+on the machine: it prints every row of `signoff/pll.toml` with its figure at
+each corner, and its last line is SIGNOFF PASS only when every row is met.
+SIGNOFF OPEN means that every item still failing stands in `signoff/pending`
+with its reason, and only SIGNOFF PASS is signed off. The datasheet,
+`doc/datasheet.rst`, states every row with its source and run, the power and
+area of each block, and the changes from the original design.
+
 ## 1. Block Diagram
 
 The blocks and the signals between them are shown below. Every analog block is
@@ -48,7 +58,10 @@ holds them: the dco bench, where cml_div2 loads the tank, and the duty, loop
 and model benches. signoff's table calls these figures schematic figures,
 because the other blocks are not drawn. Model figures come from the
 edge-by-edge model with its parameters from block runs of the same netlists
-at the same corner. Random jitter and phase noise are not estimated yet.
+at the same corner. Random jitter and phase noise are estimates from the
+impulse sensitivity function and device noise, from development runs of the
+model bench on commit cbdf7a2, and the flow rows come from a development run
+of the flow bench (section 4.1).
 
 The specification rows and their results are listed in the table below.
 
@@ -66,7 +79,8 @@ The specification rows and their results are listed in the table below.
 | lock time from reset (us) | at most 30 | 15.47 | 13.88 | 14.96 | model bench, model |
 | low-gear limit cycle at the output (ps pp) | at most 4 | 1.76 | 0.58 | 0.97 | model bench, model |
 | low-gear bandwidth (MHz) | at most 12.5 | 3.19 | 3.85 | 4.59 | model bench, model |
-| random jitter (ps rms) | at most 1.5 | not estimated | | | pending |
+| random jitter, 10 kHz to 62.5 MHz at the output (ps rms) | at most 1.5 | 0.407 | 0.569 | 0.344 | model bench, estimate, run on cbdf7a2 |
+| DCO phase noise at 1 MHz (dBc/Hz, stretch) | at most -110 | -105.5 | -101.3 | -107.1 | model bench, estimate, run on cbdf7a2 |
 | lock on transistors, typical | locked = 1 | 1 | | | loop bench, whole deck, extracted divider and converter |
 | lock on transistors, every corner | locked = 1 | 1 | 0 | 0 | loop bench, two-run form at slow and fast |
 | model agreement, phase step (%) | at most 20 | 25.25 | 6.18 | 11.18 | loop bench, model against transistors |
@@ -87,6 +101,7 @@ They hold the repairs of the review of the first loop.
 | tank amplitude at 4.0 GHz, lowest over the band (V) | stated | 0.307, 0.250 | 0.206, 0.119 | 0.372, 0.338 | dco bench, extracted divider |
 | ibias_dco (uA) | 172 to 231 | 201.5 | 180.7 | 227.6 | bias bench, schematic |
 | bias start after en (ns) | at most 250 | 109 | 142 | 80 | bias bench, schematic |
+| bias start, one supply after the other, worse order (ns) | at most 1200 | 814 | 851 | 755 | bias bench, schematic, run on 743fdc8 |
 | divider ratio at 3.4 and 4.6 GHz | 1.998 to 2.002 | 2.000 | 2.000 | 2.000 | duty bench, extracted divider and converter |
 
 The fast corner's V_BC leaves 0.5 mV of margin (0.29952 V), and the slow
@@ -223,6 +238,21 @@ lock time, the low-gear limit cycle at the output and the low-gear bandwidth
 from the model's jitter transfer. `doc/notes/edge-model.rst` holds its
 equations and limits.
 
+The same bench then estimates the DCO's phase noise and the random jitter,
+because ngspice has no periodic noise analysis. Twenty 2 fC charge kicks
+across the period in one transient of the DCO deck, each read against an
+unkicked run, give the impulse sensitivity function with q_max = C x V_peak,
+and .noise at 32 bias points of the cycle gives each device's noise into the
+tank. The DCO's phase noise goes through the linearised low-gear transfer,
+together with a reference floor of -150 dBc/Hz and the detector's stated
+0.5 ps, into the rms jitter at the 2 GHz output. The figure below shows each
+source at tt (development run on cbdf7a2, drawn by `doc/plots/phase_noise.py`).
+The base network, and in it the two 250 ohm base stoppers, is the largest
+source, and the DCO misses the stretch row by 4.5 dB at tt
+(`doc/notes/noise-estimate.rst`).
+
+![Phase noise by source at tt, an estimate](doc/plots/phase_noise_tt.png)
+
 ## 6. Layout
 
 cml_div2 and cml_to_cmos, which set the output duty, are drawn. Each has a
@@ -279,6 +309,10 @@ cosimulation library of the logic before it runs.
 | `make layout` | draws the divider and converter into `build/gds` |
 | `make plots` | draws the layout pictures of `doc/plots` from the GDS |
 | `make crossings` | runs the block benches at the crossing corners (`doc/crossings.rst`) |
+| `make flow` | runs the logic through the stock OpenROAD flow and prints its slack and violations |
+| `make power` | runs the power bench by block at tt (`benches/power.toml`) |
+| `make spectrum` | runs the tank spectrum bench with and without the RC base network at tt, and draws its plot |
+| `make tuning`, `make lock-model` | run the dco or model bench at `CORNER` and draw the tuning curves or a cold start of the model |
 | `make tables` | sweeps the gm/ID, ft and delay tables from the kit into `build/sizing` |
 | `make signoff` | runs the whole sign-off of `signoff/pll.toml` |
 
@@ -308,11 +342,12 @@ The folders are listed in the table below.
 |---|---|
 | `analog/` | one leaf block a file, the parents `dco.spice` and `pll_analog.spice`, and the coil model |
 | `rtl/` | the logic, one module a file |
+| `flow/` | the logic's configuration and constraints for the stock OpenROAD flow, and its script |
 | `model/` | the edge-by-edge model, its block runs and its cocotb harness |
 | `benches/` | the block, model, loop, logic and reset benches, the cosimulation wrapper and the behavioural blocks |
-| `measure/` | edge times, frequency, phase error, duty cycle, THD and the lock judgement |
+| `measure/` | edge times, frequency, phase error, duty cycle, THD, the lock judgement, and the ISF, phase-noise and jitter sums |
 | `sizing/` | gm/ID, ft and inverter delay sweeps of the kit devices |
 | `layout/` | the layout scripts of the drawn blocks and the kit PCell call |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest tests, `tests/rtl` testbench, `tests/cases` inputs written here, `tests/faults` planted bugs |
-| `doc/` | design review table, register map, crossing runs, plots with their generators and notes on design failures |
+| `doc/` | datasheet, design review table, register map, crossing runs, area estimate, plots with their generators and notes on design failures |

@@ -10,7 +10,7 @@ CORNER  ?= tt
 # Benches run under signoff call python3, which must be the project's own.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup cosim layout plots tables check loop loop-long loop-whole loop-behavioural dco spe duty signoff clean
+.PHONY: all setup cosim layout plots tables check loop loop-long loop-whole loop-behavioural dco spe duty flow signoff clean
 
 all: cosim layout
 
@@ -72,6 +72,10 @@ loop-behavioural: setup cosim layout
 dco spe duty: setup layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
+# The logic through the stock OpenROAD flow, which times its own slow and fast corners
+flow: setup
+	signoff sim $(CONFIG) flow
+
 # Block benches at the six crossings of benches/crossings.toml, kept out of CI
 .PHONY: crossings
 crossings: setup layout
@@ -79,10 +83,10 @@ crossings: setup layout
 
 # Datasheet plots from their benches, kept out of CI. The spectrum bench
 # holds the 4.0 GHz codes of tt, so it runs at tt alone. signoff sim exits 1
-# while a row of its bench is not measured (the model bench's random_jitter,
-# for one), so its status is ignored for the dco and model benches. Every run
-# empties its folder first, and the plot fails on a table or trace that this
-# run did not leave.
+# when a row of its bench misses at the corner, which is no reason to leave
+# the plot undrawn, so its status is ignored for the dco and model benches.
+# Every run empties its folder first, and the plot fails on a table or trace
+# that this run did not leave.
 .PHONY: spectrum tuning lock-model
 PLOT_RUNS ?= build/plots
 

@@ -215,6 +215,8 @@ spectrum d1c2826  ``make spectrum`` (``signoff sim benches/tank_spectrum.toml``)
                   tt on commit d1c2826, outside CI
 model cbdf7a2     ``signoff sim signoff/pll.toml model`` at tt, slow and fast on
                   commit cbdf7a2, outside CI
+flow fc905a4      ``make flow`` (``signoff sim signoff/pll.toml flow``) on commit
+                  fc905a4, outside CI
 power a34e2a4     ``make power`` (``signoff sim benches/power.toml power``) at tt
                   on commit a34e2a4, outside CI
 ================  ==================================================================
@@ -304,19 +306,32 @@ slow     -106.5  -111.9  -103.9         -114.7       -122.5
 fast     -115.9  -111.1  -110.7         -122.4       -130.0
 =======  ======  ======  =============  ===========  ===================
 
-The rows of the logic's implementation flow are listed in the table below.
-The stock OpenROAD flow is run once and times its own slow and fast corners.
+The rows of the logic's implementation flow are listed in the table below,
+from run flow fc905a4. The stock OpenROAD flow of the kit is run once by
+``flow/run.sh`` and times its own slow and fast corners, with a 5% on-chip
+variation derate (early 0.95, late 1.05) in its SDC.
 
-=================  =============  ============================  ======
-row                limit          figure                        source
-=================  =============  ============================  ======
-route_violations   0              @@FILL:route_violations@@     flow
-setup_slack_slow   at least 0 ns  @@FILL:setup_slack_slow@@     flow
-hold_slack_slow    at least 0 ns  @@FILL:hold_slack_slow@@      flow
-setup_slack_fast   at least 0 ns  @@FILL:setup_slack_fast@@     flow
-hold_slack_fast    at least 0 ns  @@FILL:hold_slack_fast@@      flow
-timing_derate      at least 5%    @@FILL:timing_derate@@        flow
-=================  =============  ============================  ======
+=================  =============  ==============  ======
+row                limit          figure          source
+=================  =============  ==============  ======
+route_violations   0              0               flow
+setup_slack_slow   at least 0 ns  -13.87 missed   flow
+hold_slack_slow    at least 0 ns  0.224           flow
+setup_slack_fast   at least 0 ns  -3.44 missed    flow
+hold_slack_fast    at least 0 ns  0.064           flow
+timing_derate      at least 5%    5.00            flow
+=================  =============  ==============  ======
+
+The logic misses its 8 ns period at both corners. The middle gear's estimate
+divides a selected sum by its length within one reference cycle, and the
+decision early, which the detector retimes on the falling ref edge, reaches
+the filter, the fine decoder and that divider in half a period. At slow the
+divider's register-to-register path is -10.48 ns and the early paths into the
+filter and the fine decoder -0.12 and -4.7 ns. At fast every
+register-to-register path passes (worst +0.55 ns), and the early path into
+the divider sets the worst slack. No flow setting or true constraint closes
+these paths. The RTL must spread the division over several cycles and
+shorten the paths from early, and both rows stand in ``signoff/pending``.
 
 5.3 Rows of the Project
 -----------------------
@@ -377,12 +392,22 @@ tspc_div16                        vdd     0.088         0.106
 bbpd                              vdd     0.012         0.015
 bank drivers and logic inputs     vdd     0.054         0.065
 analog half                                             15.456
-logic at 125 MHz                  vdd                   @@FILL:logic_power@@
+logic at 125 MHz, stated                                2.0
 ================================  ======  ============  ==========
 
 The loop bench measured 15.53 mW on the analog half at tt in run CI 0bb22ff,
 locked and with the detector and logic inputs toggling, which with the
 logic's 2.0 mW estimate gave the 17.53 mW of total_power.
+
+The logic's power is still the plan's stated 2.0 mW. The flow (run flow
+fc905a4) reports 29.3 mW at slow and 45.0 mW at fast at 125 MHz, with
+OpenSTA's default switching activity on every net and 10,140 cells, about
+2,900 of them buffers that the flow added while it tried to repair the
+failing setup paths. The clock tree alone takes 3.7 mW at slow. No activity
+from a simulation of the locked loop has been given to the flow yet, so
+neither figure replaces the estimate in total_power. With the slow figure in
+its place the total would be about 45 mW, over the 40 mW limit, and this is
+listed in ``signoff/pending`` (logic_power_activity).
 
 7. Area
 =======
@@ -416,7 +441,9 @@ total                                47195  44119 estimated, 3076 drawn
 The factor comes from two small blocks of transistors, and it likely
 overstates the DCO blocks, whose footprint is mostly MIM capacitor that packs
 more densely. The footprint column is a lower bound. The logic has an area of
-@@FILL:logic_area@@ um2 in @@FILL:logic_cells@@ cells, from the OpenROAD flow.
+126,386 um2 in 10,140 cells after placement, routing and repair, from run
+flow fc905a4 (102,693 um2 of cells after synthesis, 626 of them flip-flops),
+more than all the analog blocks together.
 The transformer is a pi model outside the blocks, and its area is not
 included, because no drawn coil or source for its footprint exists here. For
 scale only, the original design's transformer, with 2 nH a side where this

@@ -503,3 +503,29 @@ run outside CI, and each names its run.
        this plainly.
      - Covered: make spectrum (benches/tank_spectrum.toml) on d1c2826,
        outside CI; doc/datasheet.rst section 8.
+   * - E14
+     - low
+     - early leaves the detector's retiming flop near the ref_clk edge at
+       which the logic samples it, so the loop's latency rests on a margin
+       that no constraint carried.
+     - The netlist retimes early on the falling ref edge, and the SDC
+       constrains it against that edge (0.40 ns max at slow, 0.16 ns min at
+       fast from the kit flop and its clock inverter), so the flow reports
+       its hold and setup. Its hold slack is about +4.1 ns at both corners.
+     - Covered: flow bench rows hold_slack_slow and hold_slack_fast
+       (development run on fc905a4, +0.224 and +0.064 ns worst over all
+       paths).
+   * - T1
+     - high
+     - The logic misses its 8 ns period in the stock flow: -13.87 ns at slow
+       and -3.44 ns at fast with the 5% derate. The middle gear divides a
+       selected sum by its length within one cycle (-10.48 ns register to
+       register at slow), and early reaches the divider, the filter and the
+       fine decoder in half a period. The repair adds about 2,900 buffers,
+       and the flow reports 29.3 mW at slow with default activity against
+       the plan's 2.0 mW.
+     - Not fixed. The RTL must spread the division over several cycles and
+       shorten the paths from early, and the logic's power must be taken
+       with the activity of a locked run.
+     - Covered: flow bench rows setup_slack_slow and setup_slack_fast, in
+       signoff/pending with their figures (development run on fc905a4).

@@ -87,6 +87,9 @@ The specification rows and their results are listed in the table below.
 | total power, both supplies (mW) | at most 40 | 17.53 | | | loop bench, with the logic's 2.0 mW estimated |
 | logic bench failures | 0 | 0 of 16 cases | | | logic bench, RTL around the model |
 | unknown outputs after reset | 0 | 0 of 46 bits | | | reset bench, Icarus |
+| detailed-route violations of the logic | 0 | 0 | | | flow bench, run on fc905a4 |
+| setup slack with a 5% derate (ns) | at least 0 | | -13.87 | -3.44 | flow bench, run on fc905a4, missed |
+| hold slack with a 5% derate (ns) | at least 0 | | 0.224 | 0.064 | flow bench, run on fc905a4 |
 
 The project's own rows, from the same run, are listed in the table below.
 They hold the repairs of the review of the first loop.
@@ -175,8 +178,8 @@ The logic's inputs are loaded as in silicon: ref drives a kit clock buffer,
 early a kit flop and tap two toggling kit flops, every code net carries
 10 fF of route, and the bank and control nets are driven by kit buffers.
 Power counts both supplies over the judged window, and the synthesised
-logic's 2.0 mW is the plan's estimate until the implementation flow reports
-it.
+logic's 2.0 mW is the plan's estimate until the flow is given the activity
+of a locked run (section 4.1).
 
 Lock is judged over the last 32 reference cycles by `measure/lock.py`. Every
 cycle must be in low gear with one fb edge in its period, the detector error
@@ -223,6 +226,31 @@ loop around the edge-by-edge model with fixed tt parameters
 (`tests/cases/logic_tt.json`, written by `benches/logic/nominal.py`), and the
 reset bench (`benches/reset.py`) runs pll_ctrl from reset in Icarus with X on
 every input but rst_n.
+
+### 4.1 Implementation Flow
+
+`flow/run.sh` takes the logic through the kit's stock OpenROAD flow, with a
+configuration and an SDC of the project's own in `flow/` and the flow's
+Makefile as installed. The flow repairs and times the slow and fast corners
+with a 5% on-chip variation derate. The SDC holds ref_clk at 125 MHz and the
+tap clock at 250 MHz, whose Gray count reaches the ref domain under a 4 ns
+bound, the register port's delays, and the analog interface: early from the
+detector's kit flop on the falling ref edge, and the bank lines due a
+quarter period after the ref edge. The bench `flow` of `signoff/pll.toml`
+runs the script and reads the flow's own reports. A development run on
+commit fc905a4 routed with no violation and met hold (+0.224 ns at slow,
++0.064 ns at fast), but missed setup by 13.87 ns at slow and 3.44 ns at
+fast. The middle gear divides a sum by its length within one reference
+cycle, and early reaches that divider, the filter and the fine decoder in
+half a period, so the RTL must be pipelined there (`signoff/pending`).
+
+The routed logic holds 10,140 cells in 126,386 um2, about 2,900 of them
+buffers added by the repair of the failing paths. The flow reports 29.3 mW at
+slow and 45.0 mW at fast with OpenSTA's default activity. That figure does not
+replace the 2.0 mW estimate in the loop's power yet, because no activity from
+a simulation of the locked loop has been given to the flow; with it, the
+total would pass 40 mW (`signoff/pending`, logic_power_activity). The run
+took 40.2 CPU-minutes, most of it detailed routing.
 
 ## 5. Model
 

@@ -107,7 +107,7 @@ def environment():
 def logical_lines(text):
     lines = []
     for line in text.splitlines():
-        line = line.split(";")[0].rstrip()
+        line = re.split(r";|\s\$\s", line)[0].rstrip()
         if not line.strip() or line.lstrip().startswith("*"):
             continue
         if line.lstrip().startswith("+") and lines:

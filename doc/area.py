@@ -13,6 +13,9 @@ from pathlib import Path
 
 import gdstk
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from benches.dco import logical_lines  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 
 BLOCKS = ["dco_core", "dco_coarse", "dco_fine", "bias_gen", "cml_div2",
@@ -46,19 +49,6 @@ def fail(message):
 # ------------------------------------------------------------------------------
 # Netlists
 # ------------------------------------------------------------------------------
-
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = re.split(r"\s;|\s\$\s", raw)[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+") and lines:
-            lines[-1] += " " + line.lstrip()[1:]
-        else:
-            lines.append(line.strip())
-    return lines
-
 
 def instances(block):
     path = ROOT / "analog" / f"{block}.spice"

@@ -210,13 +210,11 @@ run               what was run
 CI 0bb22ff        ``signoff run`` on every configuration in CI, clean clone of
                   commit 0bb22ff, 25 mismatch samples at tt where a row draws them
 CI 7b463c6        the same on commit 7b463c6, used for the divider swing only
+CI dfd0c56        the same on commit dfd0c56, used for the noise estimate and the
+                  flow, which the earlier runs did not hold
 whole 0bb22ff     ``make loop-whole`` at slow and fast on commit 0bb22ff, outside CI
 spectrum d1c2826  ``make spectrum`` (``signoff sim benches/tank_spectrum.toml``) at
                   tt on commit d1c2826, outside CI
-model cbdf7a2     ``signoff sim signoff/pll.toml model`` at tt, slow and fast on
-                  commit cbdf7a2, outside CI
-flow fc905a4      ``make flow`` (``signoff sim signoff/pll.toml flow``) on commit
-                  fc905a4, outside CI
 power a34e2a4     ``make power`` (``signoff sim benches/power.toml power``) at tt
                   on commit a34e2a4, outside CI
 ================  ==================================================================
@@ -272,7 +270,7 @@ holds the logic's 2.0 mW as an estimate until the flow reports it. Both
 missed rows stand in ``signoff/pending``.
 
 The rows of the noise estimate are listed in the table below, from run
-model cbdf7a2. Random jitter is taken at the 2 GHz output over 10 kHz to
+CI dfd0c56. Random jitter is taken at the 2 GHz output over 10 kHz to
 62.5 MHz, and phase noise at 1 MHz from 4.0 GHz with the loop open. Both are
 estimates from the impulse sensitivity function (20 charge kicks) and device
 noise (.noise at 32 bias points of the cycle), because ngspice has no
@@ -307,7 +305,7 @@ fast     -115.9  -111.1  -110.7         -122.4       -130.0
 =======  ======  ======  =============  ===========  ===================
 
 The rows of the logic's implementation flow are listed in the table below,
-from run flow fc905a4. The stock OpenROAD flow of the kit is run once by
+from run CI dfd0c56. The stock OpenROAD flow of the kit is run once by
 ``flow/run.sh`` and times its own slow and fast corners, with a 5% on-chip
 variation derate (early 0.95, late 1.05) in its SDC.
 
@@ -399,8 +397,8 @@ The loop bench measured 15.53 mW on the analog half at tt in run CI 0bb22ff,
 locked and with the detector and logic inputs toggling, which with the
 logic's 2.0 mW estimate gave the 17.53 mW of total_power.
 
-The logic's power is still the plan's stated 2.0 mW. The flow (run flow
-fc905a4) reports 29.3 mW at slow and 45.0 mW at fast at 125 MHz, with
+The logic's power is still the plan's stated 2.0 mW. The flow (run CI
+dfd0c56) reports 29.3 mW at slow and 45.0 mW at fast at 125 MHz, with
 OpenSTA's default switching activity on every net and 10,140 cells, about
 2,900 of them buffers that the flow added while it tried to repair the
 failing setup paths. The clock tree alone takes 3.7 mW at slow. No activity
@@ -442,7 +440,7 @@ The factor comes from two small blocks of transistors, and it likely
 overstates the DCO blocks, whose footprint is mostly MIM capacitor that packs
 more densely. The footprint column is a lower bound. The logic has an area of
 126,386 um2 in 10,140 cells after placement, routing and repair, from run
-flow fc905a4 (102,693 um2 of cells after synthesis, 626 of them flip-flops),
+CI dfd0c56 (102,693 um2 of cells after synthesis, 626 of them flip-flops),
 more than all the analog blocks together.
 The transformer is a pi model outside the blocks, and its area is not
 included, because no drawn coil or source for its footprint exists here. For

@@ -489,8 +489,8 @@ run outside CI, and each names its run.
        0.344 ps rms). No filtered cts or change of the stoppers has been
        tried yet (signoff/pending, dco_phase_noise_stretch).
      - Covered: model bench rows random_jitter and dco_phase_noise, with
-       the contribution of each source printed (development runs on
-       cbdf7a2, doc/notes/noise-estimate.rst).
+       the contribution of each source printed (CI run on dfd0c56;
+       doc/notes/noise-estimate.rst).
    * - S1
      - low
      - The RC base network is the technique credited with narrowing the
@@ -513,7 +513,7 @@ run outside CI, and each names its run.
        fast from the kit flop and its clock inverter), so the flow reports
        its hold and setup. Its hold slack is about +4.1 ns at both corners.
      - Covered: flow bench rows hold_slack_slow and hold_slack_fast
-       (development run on fc905a4, +0.224 and +0.064 ns worst over all
+       (CI run on dfd0c56, +0.224 and +0.064 ns worst over all
        paths).
    * - T1
      - high
@@ -528,4 +528,4 @@ run outside CI, and each names its run.
        shorten the paths from early, and the logic's power must be taken
        with the activity of a locked run.
      - Covered: flow bench rows setup_slack_slow and setup_slack_fast, in
-       signoff/pending with their figures (development run on fc905a4).
+       signoff/pending with their figures (CI run on dfd0c56).

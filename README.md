@@ -59,9 +59,9 @@ and model benches. signoff's table calls these figures schematic figures,
 because the other blocks are not drawn. Model figures come from the
 edge-by-edge model with its parameters from block runs of the same netlists
 at the same corner. Random jitter and phase noise are estimates from the
-impulse sensitivity function and device noise, from development runs of the
-model bench on commit cbdf7a2, and the flow rows come from a development run
-of the flow bench (section 4.1).
+impulse sensitivity function and device noise. They and the flow rows come
+from the clean-clone CI run on commit dfd0c56, whose other figures are those
+of the run on 0bb22ff.
 
 The specification rows and their results are listed in the table below.
 
@@ -79,17 +79,17 @@ The specification rows and their results are listed in the table below.
 | lock time from reset (us) | at most 30 | 15.47 | 13.88 | 14.96 | model bench, model |
 | low-gear limit cycle at the output (ps pp) | at most 4 | 1.76 | 0.58 | 0.97 | model bench, model |
 | low-gear bandwidth (MHz) | at most 12.5 | 3.19 | 3.85 | 4.59 | model bench, model |
-| random jitter, 10 kHz to 62.5 MHz at the output (ps rms) | at most 1.5 | 0.407 | 0.569 | 0.344 | model bench, estimate, run on cbdf7a2 |
-| DCO phase noise at 1 MHz (dBc/Hz, stretch) | at most -110 | -105.5 | -101.3 | -107.1 | model bench, estimate, run on cbdf7a2 |
+| random jitter, 10 kHz to 62.5 MHz at the output (ps rms) | at most 1.5 | 0.407 | 0.569 | 0.344 | model bench, estimate, CI run on dfd0c56 |
+| DCO phase noise at 1 MHz (dBc/Hz, stretch) | at most -110 | -105.5 | -101.3 | -107.1 | model bench, estimate, CI run on dfd0c56 |
 | lock on transistors, typical | locked = 1 | 1 | | | loop bench, whole deck, extracted divider and converter |
 | lock on transistors, every corner | locked = 1 | 1 | 0 | 0 | loop bench, two-run form at slow and fast |
 | model agreement, phase step (%) | at most 20 | 25.25 | 6.18 | 11.18 | loop bench, model against transistors |
 | total power, both supplies (mW) | at most 40 | 17.53 | | | loop bench, with the logic's 2.0 mW estimated |
 | logic bench failures | 0 | 0 of 16 cases | | | logic bench, RTL around the model |
 | unknown outputs after reset | 0 | 0 of 46 bits | | | reset bench, Icarus |
-| detailed-route violations of the logic | 0 | 0 | | | flow bench, run on fc905a4 |
-| setup slack with a 5% derate (ns) | at least 0 | | -13.87 | -3.44 | flow bench, run on fc905a4, missed |
-| hold slack with a 5% derate (ns) | at least 0 | | 0.224 | 0.064 | flow bench, run on fc905a4 |
+| detailed-route violations of the logic | 0 | 0 | | | flow bench, CI run on dfd0c56 |
+| setup slack with a 5% derate (ns) | at least 0 | | -13.87 | -3.44 | flow bench, CI run on dfd0c56, missed |
+| hold slack with a 5% derate (ns) | at least 0 | | 0.224 | 0.064 | flow bench, CI run on dfd0c56 |
 
 The project's own rows, from the same run, are listed in the table below.
 They hold the repairs of the review of the first loop.
@@ -237,8 +237,8 @@ tap clock at 250 MHz, whose Gray count reaches the ref domain under a 4 ns
 bound, the register port's delays, and the analog interface: early from the
 detector's kit flop on the falling ref edge, and the bank lines due a
 quarter period after the ref edge. The bench `flow` of `signoff/pll.toml`
-runs the script and reads the flow's own reports. A development run on
-commit fc905a4 routed with no violation and met hold (+0.224 ns at slow,
+runs the script and reads the flow's own reports. The CI run on commit
+dfd0c56 routed with no violation and met hold (+0.224 ns at slow,
 +0.064 ns at fast), but missed setup by 13.87 ns at slow and 3.44 ns at
 fast. The middle gear divides a sum by its length within one reference
 cycle, and early reaches that divider, the filter and the fine decoder in
@@ -249,8 +249,8 @@ buffers added by the repair of the failing paths. The flow reports 29.3 mW at
 slow and 45.0 mW at fast with OpenSTA's default activity. That figure does not
 replace the 2.0 mW estimate in the loop's power yet, because no activity from
 a simulation of the locked loop has been given to the flow; with it, the
-total would pass 40 mW (`signoff/pending`, logic_power_activity). The run
-took 40.2 CPU-minutes, most of it detailed routing.
+total would pass 40 mW (`signoff/pending`, logic_power_activity). The flow
+took 43.0 CPU-minutes in that run, most of it detailed routing.
 
 ## 5. Model
 
@@ -274,7 +274,8 @@ and .noise at 32 bias points of the cycle gives each device's noise into the
 tank. The DCO's phase noise goes through the linearised low-gear transfer,
 together with a reference floor of -150 dBc/Hz and the detector's stated
 0.5 ps, into the rms jitter at the 2 GHz output. The figure below shows each
-source at tt (development run on cbdf7a2, drawn by `doc/plots/phase_noise.py`).
+source at tt (development run on cbdf7a2, whose figures the CI run on dfd0c56
+repeats; drawn by `doc/plots/phase_noise.py`).
 The base network, and in it the two 250 ohm base stoppers, is the largest
 source, and the DCO misses the stretch row by 4.5 dB at tt
 (`doc/notes/noise-estimate.rst`).
@@ -359,8 +360,12 @@ it ran. On a clean clone of commit 0bb22ff with an empty HOME the run took
 2,852 s of wall time and 196.3 CPU-minutes on 8 cores. cml_div2 and
 cml_to_cmos ended SIGNOFF PASS, with the layout fault caught, and pll ended
 SIGNOFF OPEN, with its three faults caught. The run on commit 7b463c6 ended
-the same way in 2,995 s and 204.2 CPU-minutes, over the 200 that the design
-review allows (`signoff/pending`, loop_cpu_budget).
+the same way in 2,995 s and 204.2 CPU-minutes. With the flow and the noise
+estimate, the clean-clone run on commit dfd0c56 took 3,575 s and
+270.1 CPU-minutes, with the same SIGNOFF lines and the three faults of pll
+caught. That is over the 180 CPU-minutes of the bench budget, and a 2-core
+machine would need more than the 120 minutes that CI is given
+(`signoff/pending`, ci_cpu_budget).
 
 ## 8. Layout of the Repository
 

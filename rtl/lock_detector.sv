@@ -57,6 +57,7 @@ module lock_detector (
     logic [15:0] movement;
     logic        slip_seen;
     logic        window_end;
+    logic [1:0]  balanced_when;
     logic        balanced;
     logic        settled;
 
@@ -66,9 +67,19 @@ module lock_detector (
     assign window_end  = evaluating && evaluate && take && (count_next >= length);
     assign movement    = (integrator > integrator_start) ? integrator - integrator_start
                                                          : integrator_start - integrator;
-    assign balanced    = ({early_next, 2'b00} >= {2'b00, count_next})
-                      && ({early_next, 2'b00} <= {1'b0, count_next, 1'b0} + {2'b00, count_next});
     assign settled     = movement < MOVE_LIMIT;
+
+    // Balance for both outcomes of the decision, which arrives half a period
+    // after the registers
+    for (genvar outcome = 0; outcome < 2; outcome++) begin : decided
+        logic [9:0] early_now;
+
+        assign early_now              = early_count + 10'(outcome);
+        assign balanced_when[outcome] = ({early_now, 2'b00} >= {2'b00, count_next})
+                                     && ({early_now, 2'b00} <= {1'b0, count_next, 1'b0} + {2'b00, count_next});
+    end
+
+    assign balanced = early ? balanced_when[1] : balanced_when[0];
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

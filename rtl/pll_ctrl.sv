@@ -68,6 +68,7 @@ module pll_ctrl (
 
     logic [3:0]  state;
     logic [1:0]  gear;
+    logic [2:0]  gear_select;
     logic [5:0]  sequencer_coarse;
     logic [15:0] integrator;
     logic        search_done;
@@ -148,11 +149,15 @@ module pll_ctrl (
     // ==========================================================================
 
     logic        take;
-    logic        hold;
+    logic [1:0]  hold_when;
     logic        kick;
-    logic [15:0] kick_value;
+    logic [15:0] kick_centre;
+    logic [15:0] kick_last;
+    logic [15:0] kick_before;
     logic [15:0] applied;
-    logic        filter_load;
+    logic [1:0][17:0] offset_when;
+    logic [15:0]      span_reference;
+    logic [1:0]  filter_load_when;
     logic [15:0] filter_load_value;
     logic        evaluate;
     logic        mask;
@@ -174,6 +179,7 @@ module pll_ctrl (
         .early             (early),
         .integrator        (integrator),
         .applied           (applied),
+        .offset_when       (offset_when),
         .lock              (lock),
         .loss              (loss),
         .search_done       (search_done),
@@ -184,11 +190,15 @@ module pll_ctrl (
         .search_stop       (search_stop),
         .state             (state),
         .gear              (gear),
+        .gear_select       (gear_select),
         .take              (take),
-        .hold              (hold),
+        .hold_when         (hold_when),
+        .span_reference    (span_reference),
         .kick              (kick),
-        .kick_value        (kick_value),
-        .filter_load       (filter_load),
+        .kick_centre       (kick_centre),
+        .kick_last         (kick_last),
+        .kick_before       (kick_before),
+        .filter_load_when  (filter_load_when),
         .filter_load_value (filter_load_value),
         .evaluate          (evaluate),
         .mask              (mask),
@@ -204,31 +214,35 @@ module pll_ctrl (
     // Loop filter and fine lines
     // ==========================================================================
 
-    logic [7:0] fine;
-    logic [7:0] fine_next;
-    logic [7:0] unused_fine;
+    logic [7:0]      fine;
+    logic [1:0][7:0] fine_next_when;
+    logic [7:0]      unused_fine;
 
     loop_filter filter (
-        .clk        (ref_clk),
-        .rst_n      (reset_n),
-        .enable     (take),
-        .early      (early),
-        .gear       (gear),
-        .kp_high    (kp_high),
-        .ki_high    (ki_high),
-        .kp_middle  (kp_middle),
-        .ki_middle  (ki_middle),
-        .kp_low     (kp_low),
-        .ki_low     (ki_low),
-        .hold       (hold),
-        .kick       (kick),
-        .kick_value (kick_value),
-        .load       (filter_load),
-        .load_value (filter_load_value),
-        .integrator (integrator),
-        .applied    (applied),
-        .fine       (fine),
-        .fine_next  (fine_next)
+        .clk            (ref_clk),
+        .rst_n          (reset_n),
+        .enable         (take),
+        .early          (early),
+        .gear_select    (gear_select),
+        .kp_high        (kp_high),
+        .ki_high        (ki_high),
+        .kp_middle      (kp_middle),
+        .ki_middle      (ki_middle),
+        .kp_low         (kp_low),
+        .ki_low         (ki_low),
+        .hold_when      (hold_when),
+        .kick           (kick),
+        .kick_centre    (kick_centre),
+        .kick_last      (kick_last),
+        .kick_before    (kick_before),
+        .load_when      (filter_load_when),
+        .load_value     (filter_load_value),
+        .integrator     (integrator),
+        .applied        (applied),
+        .span_reference (span_reference),
+        .offset_when    (offset_when),
+        .fine           (fine),
+        .fine_next_when (fine_next_when)
     );
 
     assign unused_fine = fine;
@@ -236,7 +250,8 @@ module pll_ctrl (
     fine_decoder decoder (
         .clk        (ref_clk),
         .rst_n      (reset_n),
-        .code_next  (manual_fine_on ? manual_fine : fine_next),
+        .code_when  (manual_fine_on ? {manual_fine, manual_fine} : fine_next_when),
+        .early      (early),
         .fine_bin   (fine_bin),
         .fine_unary (fine_unary)
     );

@@ -19,6 +19,7 @@ module pll_sequencer (
     input  logic        early,
     input  logic [15:0] integrator,
     input  logic [15:0] applied,
+    input  logic [1:0][17:0] offset_when,
     input  logic        lock,
     input  logic        loss,
 
@@ -31,11 +32,15 @@ module pll_sequencer (
 
     output logic [3:0]  state,
     output logic [1:0]  gear,
+    output logic [2:0]  gear_select,
     output logic        take,
-    output logic        hold,
+    output logic [1:0]  hold_when,
+    output logic [15:0] span_reference,
     output logic        kick,
-    output logic [15:0] kick_value,
-    output logic        filter_load,
+    output logic [15:0] kick_centre,
+    output logic [15:0] kick_last,
+    output logic [15:0] kick_before,
+    output logic [1:0]  filter_load_when,
     output logic [15:0] filter_load_value,
     output logic        evaluate,
     output logic        mask,
@@ -93,14 +98,23 @@ module pll_sequencer (
     assign evaluate = (state == LOW);
     assign mask     = hopped;
 
-    always_comb begin
-        case (state)
-            HIGH, HOP: gear = GEAR_HIGH;
-            MIDDLE:    gear = GEAR_MIDDLE;
-            LOW:       gear = GEAR_LOW;
-            default:   gear = 2'd0;
+    function automatic logic [1:0] gear_of(input logic [3:0] phase);
+        case (phase)
+            HIGH, HOP: gear_of = GEAR_HIGH;
+            MIDDLE:    gear_of = GEAR_MIDDLE;
+            LOW:       gear_of = GEAR_LOW;
+            default:   gear_of = 2'd0;
         endcase
-    end
+    endfunction
+
+    // One line for each gear's gains (low, middle, high), with low outside tracking
+    function automatic logic [2:0] select_of(input logic [1:0] shift_gear);
+        case (shift_gear)
+            GEAR_HIGH:   select_of = 3'b001;
+            GEAR_MIDDLE: select_of = 3'b010;
+            default:     select_of = 3'b100;
+        endcase
+    endfunction
 
     // ==========================================================================
     // Decision runs and limit-cycle centre
@@ -114,6 +128,14 @@ module pll_sequencer (
     assign run_next = (run != 4'd0 && early == last_early) ?
                       ((run == 4'd15) ? 4'd15 : run + 4'd1) : 4'd1;
     assign flip     = (run != 4'd0) && (early != last_early);
+
+    // Outcomes of the decision for the paths into the filter, because early
+    // arrives half a period after the registers (index 1 early)
+    logic [1:0] flip_when;
+    logic [1:0] stale_when;
+    logic [1:0] middle_done_when;
+
+    assign flip_when = (run == 4'd0) ? 2'b00 : (last_early ? 2'b01 : 2'b10);
 
     // A change of decision finds the integrator at a peak or a trough of its
     // limit cycle, and their mean is the static code within ki/2. A mean of
@@ -154,7 +176,7 @@ module pll_sequencer (
     logic        start_valid;
     logic [15:0] movement;
     logic        window_full;
-    logic        balanced;
+    logic [1:0]  window_pass_when;
     logic        window_pass;
     logic        ready;
 
@@ -163,8 +185,6 @@ module pll_sequencer (
     // design, so the balance and run tests count only the decisions after it.
     assign counted           = turned || flip;
     assign window_next       = window_count + 8'd1;
-    assign window_taken_next = window_taken + {7'd0, counted};
-    assign window_early_next = window_early + {7'd0, counted && early};
 
     // Movement is taken between limit-cycle centres, which the high-gear
     // swing of the integrator (4 codes peak to peak) leaves alone.
@@ -173,12 +193,36 @@ module pll_sequencer (
 
     // Greater-or-equal, so a window written below the count ends at once
     assign window_full = take && (state == HIGH) && (window_next >= window);
-    assign balanced    = (window_taken_next != 8'd0)
-                      && ({window_early_next, 2'b00} >= {2'b00, window_taken_next})
-                      && ({window_early_next, 2'b00} <= {1'b0, window_taken_next, 1'b0} + {2'b00, window_taken_next});
-    // An integrator held through the window has not moved
-    assign window_pass = window_full && balanced && !long_run && (run_next <= RUN_LIMIT)
-                      && (holding || (start_valid && (movement < MOVE_LIMIT)));
+
+    // The window test for both outcomes of the decision
+    logic [1:0][7:0] window_taken_when;
+    logic [1:0][7:0] window_early_when;
+
+    for (genvar outcome = 0; outcome < 2; outcome++) begin : windowed
+        logic       counted_now;
+        logic [3:0] run_now;
+        logic       balanced;
+
+        assign counted_now = turned || flip_when[outcome];
+        assign run_now     = (run != 4'd0 && 1'(outcome) == last_early) ?
+                             ((run == 4'd15) ? 4'd15 : run + 4'd1) : 4'd1;
+
+        assign window_taken_when[outcome] = window_taken + {7'd0, counted_now};
+        assign window_early_when[outcome] = window_early + {7'd0, counted_now && (outcome == 1)};
+
+        assign balanced = (window_taken_when[outcome] != 8'd0)
+                       && ({window_early_when[outcome], 2'b00} >= {2'b00, window_taken_when[outcome]})
+                       && ({window_early_when[outcome], 2'b00} <= {1'b0, window_taken_when[outcome], 1'b0}
+                                                                + {2'b00, window_taken_when[outcome]});
+
+        // An integrator held through the window has not moved
+        assign window_pass_when[outcome] = window_full && balanced && !long_run && (run_now <= RUN_LIMIT)
+                                        && (holding || (start_valid && (movement < MOVE_LIMIT)));
+    end
+
+    assign window_taken_next = early ? window_taken_when[1] : window_taken_when[0];
+    assign window_early_next = early ? window_early_when[1] : window_early_when[0];
+    assign window_pass       = early ? window_pass_when[1]  : window_pass_when[0];
 
     // ==========================================================================
     // Middle-gear mean over a whole limit cycle
@@ -201,26 +245,34 @@ module pll_sequencer (
     logic [15:0]        reference;
     logic               trusted;
     logic [4:0]         span;
-    logic signed [17:0] term_wide;
-    logic               term_fits;
-    logic signed [9:0]  term;
-    logic [2:0]         unused_term;
+    logic [1:0]         term_fits_when;
+    logic [1:0][14:0]   term_when;
+    logic [1:0][14:0]   accumulated_when [0:1];
     logic               clean;
-    logic               cycle_close;
-    logic signed [14:0] closing_sum;
+    logic               closing;
+    logic               closable;
     logic [4:0]         closing_length;
-    logic [13:0]        magnitude;
-    logic [13:0]        divisor;
-    logic [13:0]        quotient;
-    logic signed [17:0] estimate_wide;
     logic [15:0]        estimate;
     logic               estimate_ok;
 
-    assign reference   = reference_set ? cycle_reference : integrator;
-    assign term_wide   = $signed({2'b00, applied}) - $signed({2'b00, reference});
-    assign term_fits   = (term_wide[17:12] == 6'b000000) || (term_wide[17:12] == 6'b111111);
-    assign term        = term_wide[12:3];
-    assign unused_term = term_wide[2:0];
+    assign reference       = reference_set ? cycle_reference : integrator;
+    assign span_reference = reference;
+
+    // Each outcome's term, and each span's sum with it. A span takes only
+    // tracking codes, since any load in middle gear ends it.
+    for (genvar outcome = 0; outcome < 2; outcome++) begin : termed
+        logic signed [17:0] term_wide;
+        logic [2:0]         unused_term;
+
+        assign term_wide               = offset_when[outcome];
+        assign term_fits_when[outcome] = (term_wide[17:12] == 6'b000000) || (term_wide[17:12] == 6'b111111);
+        assign term_when[outcome]      = {{5{term_wide[12]}}, term_wide[12:3]};
+        assign unused_term             = term_wide[2:0];
+
+        for (genvar kind = 0; kind < 2; kind++) begin : summed
+            assign accumulated_when[kind][outcome] = cycle_sum[kind] + term_when[outcome];
+        end
+    end
 
     // A change on the first middle-gear decision comes from the gear-change
     // kick, not from a middle-gear step, so it opens no span.
@@ -230,19 +282,69 @@ module pll_sequencer (
     // span is short only after a high gear that held a warm-start preset,
     // where the lock time is short, and three times as long otherwise.
     assign span           = trusted ? CYCLE_SHORTEST : CYCLE_LONG;
-    assign closing_sum    = cycle_sum[early];
-    assign closing_length = cycle_length[early];
-    assign cycle_close    = take && (state == MIDDLE) && flip && cycle_open[early] && (closing_length >= span);
 
-    assign magnitude     = closing_sum[14] ? 14'(-closing_sum) : 14'(closing_sum);
-    assign divisor       = (closing_length == 5'd0) ? 14'd1 : {9'd0, closing_length};
-    assign quotient      = magnitude / divisor;
-    assign estimate_wide = closing_sum[14] ? $signed({2'b00, cycle_reference}) - $signed({1'b0, quotient, 3'b000})
-                                           : $signed({2'b00, cycle_reference}) + $signed({1'b0, quotient, 3'b000});
-    assign estimate      = estimate_wide[17] ? 16'h0000 :
-                           estimate_wide[16] ? 16'hFFFF :
-                                               estimate_wide[15:0];
-    assign estimate_ok   = cycle_close && !cycle_fault[early];
+    // Span sums for both outcomes of the decision: a change of decision of
+    // a span's own kind restarts it once it is long enough, and an open span
+    // takes every other term
+    logic [1:0]            spanning_when;
+    logic                  spanning;
+    logic [1:0][1:0]       open_when;
+    logic [1:0][1:0]       fault_when;
+    logic [1:0][1:0][14:0] sum_when;
+    logic [1:0][1:0][4:0]  length_when;
+
+    for (genvar outcome = 0; outcome < 2; outcome++) begin : spanned
+        assign spanning_when[outcome] = take && (state == MIDDLE) && !middle_done_when[outcome];
+
+        for (genvar kind = 0; kind < 2; kind++) begin : kinds
+            logic renew;
+            logic extend;
+
+            assign renew  = spanning_when[outcome] && flip_when[outcome] && (outcome == kind)
+                            && (cycle_open[kind] ? cycle_length[kind] >= span : clean);
+            assign extend = spanning_when[outcome] && cycle_open[kind] && !renew;
+
+            assign open_when[outcome][kind]   = renew || extend;
+            assign fault_when[outcome][kind]  = renew   ? !term_fits_when[outcome] :
+                                                extend  ? cycle_fault[kind] || !term_fits_when[outcome]
+                                                          || (cycle_length[kind] == 5'd30) :
+                                                          cycle_fault[kind];
+            assign sum_when[outcome][kind]    = renew   ? term_when[outcome] :
+                                                extend  ? accumulated_when[kind][outcome] :
+                                                          cycle_sum[kind];
+            assign length_when[outcome][kind] = renew   ? 5'd1 :
+                                                extend  ? ((cycle_length[kind] == 5'd31) ? 5'd31 : cycle_length[kind] + 5'd1) :
+                                                          cycle_length[kind];
+        end
+    end
+
+    assign spanning = early ? spanning_when[1] : spanning_when[0];
+
+    // Only a change of decision closes a span, so the span that can close is
+    // known from the last decision. span_mean registers that span's sum and
+    // length for the cycle after, and multiplies from its own registers.
+    logic [1:0][14:0] closing_sum_when;
+    logic [1:0][4:0]  closing_length_when;
+
+    assign closing                = !last_early;
+    assign closing_sum_when[1]    = take ? sum_when[1][0] : sum_when[1][closing];
+    assign closing_sum_when[0]    = take ? sum_when[0][1] : sum_when[0][closing];
+    assign closing_length_when[1] = take ? length_when[1][0] : length_when[1][closing];
+    assign closing_length_when[0] = take ? length_when[0][1] : length_when[0][closing];
+    assign closing_length         = cycle_length[closing];
+    assign closable               = take && (state == MIDDLE) && cycle_open[closing] && (closing_length >= span);
+
+    span_mean mean (
+        .clk         (clk),
+        .rst_n       (rst_n),
+        .sum_when    (closing_sum_when),
+        .length_when (closing_length_when),
+        .pick        (early),
+        .reference   (cycle_reference),
+        .estimate    (estimate)
+    );
+
+    assign estimate_ok    = closable && !cycle_fault[closing];
 
     // ==========================================================================
     // Gear changes
@@ -263,9 +365,12 @@ module pll_sequencer (
     logic        middle_done;
     logic        stale;
 
-    assign arm         = take && flip && !pending
-                      && (((state == HIGH) && centre_valid && (window_pass || ready))
-                          || ((state == MIDDLE) && estimate_ok && (middle_count + 7'd1 >= MIDDLE_SHORTEST)));
+    logic [1:0]  arm_when;
+
+    assign arm_when    = {2{take && !pending}} & flip_when
+                       & (({2{(state == HIGH) && centre_valid}} & (window_pass_when | {2{ready}}))
+                          | {2{(state == MIDDLE) && estimate_ok && (middle_count + 7'd1 >= MIDDLE_SHORTEST)}});
+    assign arm         = early ? arm_when[1] : arm_when[0];
     assign change      = take && pending && (countdown <= 3'd1);
 
     // A change on the edge after the arming one finds the phase back within
@@ -276,23 +381,25 @@ module pll_sequencer (
 
     // The phase on the change edge has also moved by the last two applied
     // codes against the estimate, so the code of that one cycle takes their
-    // excess back: 3 x estimate minus the two codes.
-    logic [15:0]        applied_last;
-    logic [15:0]        applied_before;
-    logic signed [18:0] landing;
+    // excess back: 3 x estimate minus the two codes. The filter forms it,
+    // with the kick in the same sum.
+    logic [15:0] applied_last;
+    logic [15:0] applied_before;
 
-    assign landing    = 19'($signed({2'b00, centre_hold, 1'b0}) + $signed({3'b000, centre_hold})
-                      - $signed({3'b000, applied_last}) - $signed({3'b000, applied_before}));
-    assign kick_value = landing[18] ? 16'h0000 :
-                        (landing[17:16] != 2'b00) ? 16'hFFFF :
-                                                    landing[15:0];
+    assign kick_centre = centre_hold;
+    assign kick_last   = applied_last;
+    assign kick_before = applied_before;
+
     assign shift       = (state == HIGH) && change;
-    assign middle_done = take && (state == MIDDLE) && !stale
-                      && (change || middle_count + 7'd1 >= MIDDLE_LONGEST);
+    assign middle_done_when = {2{take && (state == MIDDLE) && (change || middle_count + 7'd1 >= MIDDLE_LONGEST)}}
+                           & ~stale_when;
+    assign middle_done      = early ? middle_done_when[1] : middle_done_when[0];
 
     // A middle gear whose phase has not turned within the hold found the code
     // more than kp off, so high gear takes over again with its integrator free.
-    assign stale       = take && (state == MIDDLE) && holding && !flip && (hold_count == HOLD_LONGEST - 5'd1);
+    assign stale_when = {2{take && (state == MIDDLE) && holding && (hold_count == HOLD_LONGEST - 5'd1)}}
+                      & ~flip_when;
+    assign stale      = early ? stale_when[1] : stale_when[0];
 
     // ==========================================================================
     // Phase pull-in
@@ -307,7 +414,7 @@ module pll_sequencer (
     // off, and frees the integrator at a failing window. Either hold ends
     // after 16 decisions without a change, in case the code is off by more
     // than kp and the phase never turns.
-    assign hold = holding && ((state == HIGH) || ((state == MIDDLE) && !flip));
+    assign hold_when = {2{holding && (state == HIGH)}} | ({2{holding && (state == MIDDLE)}} & ~flip_when);
 
     // ==========================================================================
     // Band hop
@@ -337,31 +444,33 @@ module pll_sequencer (
     assign warm_start = start && (state == IDLE) && warm && (band_step != 16'd0);
     assign cold_start = (start && (state == IDLE) && !warm_start) || restart;
 
+    // The value does not wait for the decision, since only one branch can
+    // load in each state
     always_comb begin
-        filter_load       = 1'b0;
-        filter_load_value = integrator;
-        if (stop) begin
-            filter_load       = 1'b0;
-        end else if (warm_start) begin
-            filter_load       = 1'b1;
+        if (warm_start)
             filter_load_value = preset_integrator;
-        end else if (state == DCO && timer == DCO_CYCLES - 7'd1) begin
-            filter_load       = 1'b1;
+        else if (state == DCO)
             filter_load_value = 16'h8000;
-        end else if (state == SEARCH && search_done) begin
-            filter_load       = 1'b1;
+        else if (state == SEARCH)
             filter_load_value = search_fine;
-        end else if (shift || middle_done) begin
-            filter_load       = 1'b1;
-            filter_load_value = change ? centre_hold : integrator;
-        end else if (hop_down) begin
-            filter_load       = 1'b1;
+        else if ((state == HIGH || state == MIDDLE) && change)
+            filter_load_value = centre_hold;
+        else if (hop_down)
             filter_load_value = raised[16] ? 16'hFFFF : raised[15:0];
-        end else if (hop_up) begin
-            filter_load       = 1'b1;
+        else if (hop_up)
             filter_load_value = lowered[16] ? 16'h0000 : lowered[15:0];
-        end
+        else
+            filter_load_value = integrator;
     end
+
+    logic loading;
+
+    assign loading = warm_start
+                  || (state == DCO && timer == DCO_CYCLES - 7'd1)
+                  || (state == SEARCH && search_done)
+                  || shift || hop_down || hop_up;
+
+    assign filter_load_when = stop ? 2'b00 : {2{loading}} | middle_done_when;
 
     assign search_start = !stop && !restart && (state == DCO) && (timer == DCO_CYCLES - 7'd1);
     assign search_stop  = stop || restart;
@@ -371,9 +480,54 @@ module pll_sequencer (
     // State
     // ==========================================================================
 
+    // Next state, which also sets the gear registers, so that the filter's
+    // gains are selected from flops and not from the state decode
+    logic [3:0] state_next;
+
+    always_comb begin
+        state_next = state;
+        if (stop) begin
+            state_next = IDLE;
+        end else if (warm_start) begin
+            case (preset_gear)
+                GEAR_MIDDLE: state_next = MIDDLE;
+                GEAR_LOW:    state_next = LOW;
+                default:     state_next = HIGH;
+            endcase
+        end else if (cold_start) begin
+            state_next = BIAS;
+        end else begin
+            case (state)
+                BIAS:   if (timer == BIAS_CYCLES - 7'd1) state_next = DCO;
+                DCO:    if (timer == DCO_CYCLES - 7'd1) state_next = SEARCH;
+                SEARCH: if (search_fail) state_next = FAIL;
+                        else if (search_done) state_next = ALIGN;
+                ALIGN:  if (timer == ALIGN_CYCLES - 7'd1) state_next = HIGH;
+                HIGH:   if (shift) state_next = MIDDLE;
+                MIDDLE: if (stale) state_next = HIGH;
+                        else if (middle_done) state_next = LOW;
+                LOW:    if (loss) state_next = HIGH;
+                        else if (hop_down || hop_up) state_next = HOP;
+                HOP:    if (timer == HOP_CYCLES - 7'd1) state_next = MIDDLE;
+                default: ;
+            endcase
+        end
+    end
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state    <= IDLE;
+            state       <= IDLE;
+            gear        <= gear_of(IDLE);
+            gear_select <= select_of(gear_of(IDLE));
+        end else begin
+            state       <= state_next;
+            gear        <= gear_of(state_next);
+            gear_select <= select_of(gear_of(state_next));
+        end
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
             timer    <= 7'd0;
             first    <= 1'b0;
             hopped   <= 1'b0;
@@ -383,7 +537,6 @@ module pll_sequencer (
             div_rst  <= 1'b1;
             cal_fail <= 1'b0;
         end else if (stop) begin
-            state    <= IDLE;
             first    <= 1'b0;
             hopped   <= 1'b0;
             dco_en   <= 1'b0;
@@ -391,11 +544,6 @@ module pll_sequencer (
             div_rst  <= 1'b1;
             cal_fail <= 1'b0;
         end else if (warm_start) begin
-            case (preset_gear)
-                GEAR_MIDDLE: state <= MIDDLE;
-                GEAR_LOW:    state <= LOW;
-                default:     state <= HIGH;
-            endcase
             first    <= 1'b1;
             hopped   <= 1'b0;
             coarse   <= preset_coarse;
@@ -404,7 +552,6 @@ module pll_sequencer (
             div_rst  <= 1'b0;
             cal_fail <= 1'b0;
         end else if (cold_start) begin
-            state    <= BIAS;
             timer    <= 7'd0;
             first    <= 1'b0;
             hopped   <= 1'b0;
@@ -418,24 +565,20 @@ module pll_sequencer (
 
             case (state)
                 BIAS: if (timer == BIAS_CYCLES - 7'd1) begin
-                    state  <= DCO;
                     timer  <= 7'd0;
                     dco_en <= 1'b1;
                 end
 
                 // The divider runs from the search on, so that tap can be counted
                 DCO: if (timer == DCO_CYCLES - 7'd1) begin
-                    state   <= SEARCH;
                     div_rst <= 1'b0;
                 end
 
                 SEARCH: begin
                     coarse <= search_coarse;
                     if (search_fail) begin
-                        state    <= FAIL;
                         cal_fail <= 1'b1;
                     end else if (search_done) begin
-                        state   <= ALIGN;
                         timer   <= 7'd0;
                         div_rst <= 1'b1;
                     end
@@ -443,35 +586,20 @@ module pll_sequencer (
 
                 // div_rst falls on a ref edge, so fb restarts in phase with it
                 ALIGN: if (timer == ALIGN_CYCLES - 7'd1) begin
-                    state   <= HIGH;
                     div_rst <= 1'b0;
                     first   <= 1'b1;
                 end
 
-                HIGH: if (shift) begin
-                    state <= MIDDLE;
-                end
-
-                MIDDLE: if (stale) begin
-                    state  <= HIGH;
-                end else if (middle_done) begin
-                    state  <= LOW;
+                MIDDLE: if (!stale && middle_done) begin
                     hopped <= 1'b0;
                 end
 
                 LOW: begin
-                    if (loss) begin
-                        state <= HIGH;
-                    end else if (hop_down || hop_up) begin
-                        state  <= HOP;
+                    if (!loss && (hop_down || hop_up)) begin
                         timer  <= 7'd0;
                         hopped <= 1'b1;
                         coarse <= hop_down ? coarse - 6'd1 : coarse + 6'd1;
                     end
-                end
-
-                HOP: if (timer == HOP_CYCLES - 7'd1) begin
-                    state <= MIDDLE;
                 end
 
                 default: ;
@@ -596,25 +724,18 @@ module pll_sequencer (
                 cycle_sum[kind]    <= 15'sd0;
                 cycle_length[kind] <= 5'd0;
             end
-        end else if (!take || state != MIDDLE || middle_done) begin
-            cycle_open      <= 2'b00;
-            reference_set   <= 1'b0;
         end else begin
-            if (flip && clean && !reference_set) begin
+            cycle_open  <= early ? open_when[1] : open_when[0];
+            cycle_fault <= early ? fault_when[1] : fault_when[0];
+            for (int kind = 0; kind < 2; kind++) begin
+                cycle_sum[kind]    <= early ? sum_when[1][kind] : sum_when[0][kind];
+                cycle_length[kind] <= early ? length_when[1][kind] : length_when[0][kind];
+            end
+            if (!spanning) begin
+                reference_set   <= 1'b0;
+            end else if (flip && clean && !reference_set) begin
                 reference_set   <= 1'b1;
                 cycle_reference <= integrator;
-            end
-            for (int kind = 0; kind < 2; kind++) begin
-                if (flip && (early == kind[0]) && (cycle_open[kind] ? cycle_length[kind] >= span : clean)) begin
-                    cycle_open[kind]   <= 1'b1;
-                    cycle_fault[kind]  <= !term_fits;
-                    cycle_sum[kind]    <= 15'(term);
-                    cycle_length[kind] <= 5'd1;
-                end else if (cycle_open[kind]) begin
-                    cycle_fault[kind]  <= cycle_fault[kind] || !term_fits || (cycle_length[kind] == 5'd30);
-                    cycle_sum[kind]    <= cycle_sum[kind] + 15'(term);
-                    cycle_length[kind] <= (cycle_length[kind] == 5'd31) ? 5'd31 : cycle_length[kind] + 5'd1;
-                end
             end
         end
     end

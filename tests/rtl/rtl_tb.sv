@@ -44,33 +44,38 @@ module rtl_tb;
     logic [15:0] loop_load_value = 16'h0000;
     logic [15:0] loop_integrator;
     logic [15:0] loop_applied;
+    logic [1:0][17:0] loop_offset_when;
     logic        loop_hold = 1'b0;
     logic        loop_kick = 1'b0;
     logic [15:0] loop_kick_value = 16'h0000;
     logic [7:0]  loop_fine;
-    logic [7:0]  loop_fine_next;
+    logic [1:0][7:0] loop_fine_next_when;
 
     loop_filter filter (
         .clk        (clk),
         .rst_n      (loop_rst_n),
         .enable     (loop_enable),
         .early      (loop_early),
-        .gear       (loop_gear),
+        .gear_select ((loop_gear == 2'd1) ? 3'b001 : (loop_gear == 2'd2) ? 3'b010 : 3'b100),
         .kp_high    (loop_kp_high),
         .ki_high    (loop_ki_high),
         .kp_middle  (loop_kp_middle),
         .ki_middle  (loop_ki_middle),
         .kp_low     (loop_kp_low),
         .ki_low     (loop_ki_low),
-        .hold       (loop_hold),
-        .kick       (loop_kick),
-        .kick_value (loop_kick_value),
-        .load       (loop_load),
-        .load_value (loop_load_value),
-        .integrator (loop_integrator),
-        .applied    (loop_applied),
-        .fine       (loop_fine),
-        .fine_next  (loop_fine_next)
+        .hold_when      ({2{loop_hold}}),
+        .kick           (loop_kick),
+        .kick_centre    (loop_kick_value),
+        .kick_last      (loop_kick_value),
+        .kick_before    (loop_kick_value),
+        .load_when      ({2{loop_load}}),
+        .load_value     (loop_load_value),
+        .integrator     (loop_integrator),
+        .applied        (loop_applied),
+        .span_reference (16'h0000),
+        .offset_when    (loop_offset_when),
+        .fine           (loop_fine),
+        .fine_next_when (loop_fine_next_when)
     );
 
     // Inputs change on the falling edge, outputs are read 1 ns after the rising edge
@@ -104,7 +109,8 @@ module rtl_tb;
     fine_decoder decoder (
         .clk        (clk),
         .rst_n      (loop_rst_n),
-        .code_next  (decoder_code),
+        .code_when  ({decoder_code, decoder_code}),
+        .early      (1'b0),
         .fine_bin   (decoder_bin),
         .fine_unary (decoder_unary)
     );
@@ -483,7 +489,7 @@ module rtl_tb;
         warm_start(6'd32, 16'h8000, 2'd1, 8'd64);
         decide(1'b0);
         repeat (16) decide(1'b0);
-        check(!dut.hold, "warm start, 16 decisions without a turn free the integrator");
+        check(dut.hold_when == 2'b00, "warm start, 16 decisions without a turn free the integrator");
         shift_cycle = -1;
         for (i = 0; i < 200 && shift_cycle < 0; i = i + 1) begin
             decide((i % 16) < 8);

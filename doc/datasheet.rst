@@ -305,31 +305,31 @@ fast     -115.9  -111.1  -110.7         -122.4       -130.0
 =======  ======  ======  =============  ===========  ===================
 
 The rows of the logic's implementation flow are listed in the table below,
-from run CI dfd0c56. The stock OpenROAD flow of the kit is run once by
-``flow/run.sh`` and times its own slow and fast corners, with a 5% on-chip
-variation derate (early 0.95, late 1.05) in its SDC.
+from a development run of ``flow/run.sh`` on commit 702aa54. The stock
+OpenROAD flow of the kit times its own slow and fast corners, with a 5%
+on-chip variation derate (early 0.95, late 1.05) in its SDC.
 
 =================  =============  ==============  ======
 row                limit          figure          source
 =================  =============  ==============  ======
 route_violations   0              0               flow
-setup_slack_slow   at least 0 ns  -13.87 missed   flow
-hold_slack_slow    at least 0 ns  0.224           flow
-setup_slack_fast   at least 0 ns  -3.44 missed    flow
+setup_slack_slow   at least 0 ns  -0.83 missed    flow
+hold_slack_slow    at least 0 ns  0.221           flow
+setup_slack_fast   at least 0 ns  0.95            flow
 hold_slack_fast    at least 0 ns  0.064           flow
 timing_derate      at least 5%    5.00            flow
 =================  =============  ==============  ======
 
-The logic misses its 8 ns period at both corners. The middle gear's estimate
-divides a selected sum by its length within one reference cycle, and the
-decision early, which the detector retimes on the falling ref edge, reaches
-the filter, the fine decoder and that divider in half a period. At slow the
-divider's register-to-register path is -10.48 ns and the early paths into the
-filter and the fine decoder -0.12 and -4.7 ns. At fast every
-register-to-register path passes (worst +0.55 ns), and the early path into
-the divider sets the worst slack. No flow setting or true constraint closes
-these paths. The RTL must spread the division over several cycles and
-shorten the paths from early, and both rows stand in ``signoff/pending``.
+The logic meets its 8 ns period at fast and misses it at slow by 0.83 ns.
+The first logic divided the middle gear's span sum by its length within one
+reference cycle and missed by 13.87 ns at slow and 3.44 ns at fast (CI run on
+dfd0c56). The decision early, which the detector retimes on the falling ref
+edge, now only selects between both outcomes worked out from the registers,
+and the mean is a multiply by a tabled reciprocal of the length. The paths
+that still fail at slow run from the gear flops through the filter's sum
+into the span sums and the mean, through the dither into the fine decoder,
+and from the mean into the centre register. The row stands in
+``signoff/pending`` with its attempts.
 
 5.3 Rows of the Project
 -----------------------

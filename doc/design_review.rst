@@ -524,8 +524,14 @@ run outside CI, and each names its run.
        fine decoder in half a period. The repair adds about 2,900 buffers,
        and the flow reports 29.3 mW at slow with default activity against
        the plan's 2.0 mW.
-     - Not fixed. The RTL must spread the division over several cycles and
-       shorten the paths from early, and the logic's power must be taken
-       with the activity of a locked run.
-     - Covered: flow bench rows setup_slack_slow and setup_slack_fast, in
-       signoff/pending with their figures (CI run on dfd0c56).
+     - Partly fixed. Every result that depends on early is worked out for
+       both outcomes from the registers and early only selects, the mean is
+       a multiply by a tabled reciprocal (exact for every sum and length, in
+       ``span_mean_tb``), and the gains come from one-hot flops, with the
+       RTL testbench and logic bench output unchanged. A development run of
+       ``flow/run.sh`` on 702aa54 met setup at fast (+0.95 ns) and missed it
+       at slow by 0.83 ns in the span sums, the fine decoder and the
+       middle-gear estimate.
+     - Covered: flow bench rows setup_slack_slow and setup_slack_fast;
+       setup_slack_slow in signoff/pending with its attempts
+       (doc/notes/logic-setup-slack.rst).

@@ -6,6 +6,7 @@
 import json
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -14,10 +15,17 @@ ROOT = Path(__file__).resolve().parent.parent
 DESIGN = "pll_ctrl"
 PLATFORM = "ihp-sg13g2"
 CORNERS = ("slow", "fast")
+RTL = sorted((ROOT / "rtl").glob("*.sv"))
 
-# Power is read at the fast corner (1.32 V, -40 C), the highest switching
-# power of the two, with the flow's default activity at 125 MHz.
+sys.path.insert(0, str(ROOT / "benches" / "logic"))
+
+# The flow's own power figure uses OpenSTA's default activity, and is read at
+# the fast corner (1.32 V, -40 C), the higher of its two.
 POWER_CORNER = "fast"
+
+# Locked reference cycles in the activity dump, and the corners of its power
+POWER_CORNERS   = ("slow", "fast", "tt")
+LOCKED_CYCLES   = 2048
 
 # Rows of report_cell_usage left out of the logic's figures
 PHYSICAL = ("Fill cell", "Tap cell", "Antenna cell", "Endcap cell", "Tie cell")
@@ -136,6 +144,96 @@ def power_mw(text, corner):
     return 1e3 * watts
 
 
+def activity_power(text):
+    """Power (mW) by corner and register counts from the report of flow/power.tcl.
+
+    Every line must be known, every pin must carry the dump's activity, and
+    every corner's table must add up.
+    """
+    annotation = {}
+    tables = {}
+    registers = None
+    section = None
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or set(line.strip()) == {"-"}:
+            continue
+        if line == "activity annotation":
+            section = "annotation"
+            continue
+        heading = re.fullmatch(r"power (\w+)", line)
+        if heading:
+            section = heading.group(1)
+            if section in tables:
+                raise FlowError(f"line {number}: the {section} power table is given twice")
+            tables[section] = {}
+            continue
+        count = re.fullmatch(r"registers (\d+) annotated (\d+) toggled (\d+)", line)
+        if count:
+            if registers is not None:
+                raise FlowError(f"line {number}: the register count is given twice")
+            registers = tuple(int(value) for value in count.groups())
+            section = None
+            continue
+
+        if section == "annotation" and re.fullmatch(r"\w+\s+\d+", line.strip()):
+            annotation[words[0]] = int(words[1])
+            continue
+        if section in tables:
+            if words[0] == "Group" or line.strip().startswith("Power"):
+                continue
+            row = re.fullmatch(rf"(\w+)\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+{NUMBER}%",
+                               line.strip())
+            if row:
+                tables[section][row.group(1)] = [float(value) for value in row.groups()[1:]]
+                continue
+            if re.fullmatch(rf"(?:{NUMBER}%\s*)+", line.strip()):
+                continue
+        raise FlowError(f"line {number}: unparsed power line {line.strip()!r}")
+
+    if annotation.get("vcd", 0) <= 0:
+        raise FlowError("no pin took its activity from the dump")
+    if annotation.get("unannotated") != 0:
+        raise FlowError(f"{annotation.get('unannotated', 'an unknown count of')} pins are not annotated")
+    if annotation.get("input", 0) != annotation.get("antenna", 0):
+        raise FlowError(f"{annotation.get('input', 0)} pins have a set activity and "
+                        f"{annotation.get('antenna', 0)} are antenna diodes")
+
+    values = {}
+    for corner in POWER_CORNERS:
+        rows = tables.get(corner)
+        if not rows or "Total" not in rows:
+            raise FlowError(f"no total power at the {corner} corner")
+        internal, switching, leakage, watts = rows.pop("Total")
+        if abs(internal + switching + leakage - watts) > 0.02 * abs(watts) + 1e-9:
+            raise FlowError(f"the {corner} power table's parts do not add up to its total")
+        if abs(sum(row[3] for row in rows.values()) - watts) > 0.02 * abs(watts) + 1e-9:
+            raise FlowError(f"the {corner} power table's groups do not add up to its total")
+        if watts <= 0:
+            raise FlowError(f"the {corner} power table holds no power")
+        values[f"logic_power_{corner}_mw"] = 1e3 * watts
+
+    if registers is None:
+        raise FlowError("the report has no register count")
+    total, annotated, toggled = registers
+    if total <= 0 or annotated > total or toggled > total:
+        raise FlowError(f"garbled register count {total}, {annotated} annotated, {toggled} toggled")
+    if annotated != total:
+        raise FlowError(f"{total - annotated} of {total} registers have outputs without the dump's activity")
+    if toggled == 0:
+        raise FlowError("no register toggled in the dump's window")
+    values.update(registers=total, registers_annotated=annotated, registers_toggled=toggled)
+    return values
+
+
+def power_warnings(log):
+    """OpenSTA's complaints about the dump in the log of flow/power.tcl."""
+    found = re.findall(r"^\[(?:WARNING|ERROR) STA-(?:145\d|080\d)\].*$", log, re.MULTILINE)
+    if not re.search(r"^Annotated \d+ pin activities\.$", log, re.MULTILINE):
+        found.append("no 'Annotated ... pin activities' line from read_vcd")
+    return found
+
+
 def cell_usage(text):
     """Logic cells and their area (um2), from the last report_cell_usage."""
     starts = [match.end() for match in re.finditer(r"^Cell type report:.*$", text, re.MULTILINE)]
@@ -184,7 +282,7 @@ def figures(work):
     cells, area = cell_usage(read_text(logs / "6_report.log"))
     values["logic_area_um2"] = area
     values["logic_cells"] = cells
-    values["logic_power_mw"] = power_mw(read_text(reports / "6_finish.rpt"), POWER_CORNER)
+    values["logic_power_default_mw"] = power_mw(read_text(reports / "6_finish.rpt"), POWER_CORNER)
     return values
 
 
@@ -203,18 +301,149 @@ def run_flow(work):
         raise FlowError(f"the flow exited with {done.returncode} (see {log}):\n" + "\n".join(tail))
 
 
-def main():
-    work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow")
+# ------------------------------------------------------------------------------
+# Power from the locked loop's activity
+# ------------------------------------------------------------------------------
+
+def first_difference(netlist, rtl):
+    """First reference cycle at which the two port traces part, or None."""
+    for cycle, (gate, model) in enumerate(zip(netlist, rtl)):
+        if gate != model:
+            return cycle
+    return None if len(netlist) == len(rtl) else min(len(netlist), len(rtl))
+
+
+def register_match(netlist, rtl):
+    """Flop outputs of the netlist against the RTL's registers, by toggles in the window.
+
+    Yosys names a flop after its register and bit (counter.edges[0]$_DFF_PN0_).
+    Returns the count of flops that match, the flops whose register is not in
+    the RTL's dump (Icarus leaves unpacked arrays out), and those that differ.
+    """
+    matched = 0
+    unmatched = []
+    differing = []
+    for (name, index), count in sorted(netlist.items(), key=str):
+        flop = re.fullmatch(r"core/((.+?)(?:\[(\d+)\])?\$_\w+)/Q", name)
+        if not flop or index is not None:
+            continue
+        bit = None if flop.group(3) is None else int(flop.group(3))
+        register = ("core/" + flop.group(2).replace(".", "/"), bit)
+        if register not in rtl:
+            unmatched.append(flop.group(1))
+        elif rtl[register] != count:
+            differing.append(f"{flop.group(1)} toggles {count} times, the RTL's {rtl[register]}")
+        else:
+            matched += 1
+    return matched, unmatched, differing
+
+
+def run_power(work):
+    """Locked window on the routed netlist, then flow/power.tcl on its dump."""
+    from activity import ActivityError, SCOPE, cell_models, simulate
+
+    results = work / "results" / PLATFORM / DESIGN / "base"
+    folder = work / "power"
+    flow_home = os.environ.get("FLOW_HOME", "")
+    openroad = os.environ.get("OPENROAD_EXE") or shutil.which("openroad")
+    if not openroad:
+        raise FlowError("openroad is not on PATH")
+    if not Path(flow_home, "platforms", PLATFORM).is_dir():
+        raise FlowError(f"FLOW_HOME does not hold the {PLATFORM} platform")
+    for name in ("6_final.v", "6_final.odb", "6_final.sdc", "6_final.spef"):
+        if not (results / name).is_file():
+            raise FlowError(f"missing routed result {results / name}")
+
+    # Netlist against the RTL
+    # The netlist is simulated with zero delays, where a race between clock
+    # branches would corrupt the dump unseen. The same run on the RTL must
+    # therefore give the same ports at every ref edge, and every flop that
+    # can be named must toggle in the window as often as its register.
     try:
-        run_flow(work)
-        values = figures(work)
+        netlist = simulate([*cell_models(), results / "6_final.v"], folder / "netlist", LOCKED_CYCLES)
+        rtl = simulate(RTL, folder / "rtl", LOCKED_CYCLES)
+    except ActivityError as error:
+        raise FlowError(f"activity run: {error}") from None
+    parted = first_difference(netlist["trace"], rtl["trace"])
+    if parted is not None:
+        raise FlowError(f"the netlist's ports part from the RTL's at ref cycle {parted}")
+    matched, unmatched, differing = register_match(netlist["toggles"], rtl["toggles"])
+    if differing:
+        raise FlowError(f"{len(differing)} flops of the netlist part from the RTL in the window: "
+                        + "; ".join(differing[:5]))
+    if matched == 0:
+        raise FlowError("no flop of the netlist could be matched to an RTL register")
+
+    report = folder / "power.rpt"
+    if report.exists():
+        report.unlink()
+    environment = dict(os.environ, PLATFORM_DIR=str(Path(flow_home, "platforms", PLATFORM)),
+                       RESULTS_DIR=str(results), ACTIVITY_VCD=netlist["vcd"], ACTIVITY_SCOPE=SCOPE,
+                       POWER_REPORT=str(report))
+    log = folder / "power.log"
+    with open(log, "w") as handle:
+        done = subprocess.run([openroad, "-no_init", "-threads", "1", "-exit", str(ROOT / "flow" / "power.tcl")],
+                              cwd=folder, env=environment, stdout=handle, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if done.returncode != 0:
+        tail = text.splitlines()[-10:]
+        raise FlowError(f"power.tcl exited with {done.returncode} (see {log}):\n" + "\n".join(tail))
+    warnings = power_warnings(text)
+    if warnings:
+        raise FlowError(f"power.tcl on the dump (see {log}):\n" + "\n".join(warnings))
+
+    values = activity_power(read_text(report))
+    values["locked_cycles"] = netlist["window_cycles"]
+    values["lock_cycle"] = netlist["lock_cycle"]
+    values["registers_matched"] = matched
+    values["unmatched"] = unmatched
+    return values
+
+
+def print_power(values):
+    if values["unmatched"]:
+        print(f"flow.py: {len(values['unmatched'])} flops have no register in the RTL's dump, among them "
+              + ", ".join(values["unmatched"][:3]), file=sys.stderr)
+    for corner in POWER_CORNERS:
+        print(f"logic_power_{corner}_mw = {values[f'logic_power_{corner}_mw']:.3f}")
+    print(f"locked_cycles = {values['locked_cycles']}")
+    print(f"flops = {values['registers']}")
+    print(f"flops_annotated_pct = {100 * values['registers_annotated'] / values['registers']:.1f}")
+    print(f"flops_toggled_pct = {100 * values['registers_toggled'] / values['registers']:.1f}")
+    print(f"flops_matched_pct = {100 * values['registers_matched'] / values['registers']:.1f}")
+
+
+def main():
+    # The power step alone can be rerun on a finished flow folder (--power WORK)
+    power_only = sys.argv[1:2] == ["--power"]
+    if len(sys.argv) > (3 if power_only else 1):
+        print("usage: flow.py [--power WORK]", file=sys.stderr)
+        return 2
+    work = Path(sys.argv[2] if power_only and len(sys.argv) > 2
+                else os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow").resolve()
+    try:
+        if power_only:
+            values = run_power(work)
+        else:
+            run_flow(work)
+            values = figures(work)
+            usage = os.times()
+            flow_cpu = usage.children_user + usage.children_system
+            values.update(run_power(work))
     except (FlowError, OSError) as error:
         print(f"flow.py: {error}", file=sys.stderr)
         return 1
 
     usage = os.times()
-    print(f"flow.py: {(usage.children_user + usage.children_system) / 60:.1f} CPU-minutes in the flow",
-          file=sys.stderr)
+    total_cpu = usage.children_user + usage.children_system
+    if power_only:
+        print(f"flow.py: {total_cpu / 60:.1f} CPU-minutes in the activity power "
+              f"(lock at ref cycle {values['lock_cycle']})", file=sys.stderr)
+        print_power(values)
+        return 0
+
+    print(f"flow.py: {flow_cpu / 60:.1f} CPU-minutes in the flow, {(total_cpu - flow_cpu) / 60:.1f} in the "
+          f"activity power (lock at ref cycle {values['lock_cycle']})", file=sys.stderr)
     print(f"route_violations = {values['route_violations']}")
     for corner in CORNERS:
         for check in ("setup", "hold"):
@@ -222,7 +451,8 @@ def main():
     print(f"derate_pct = {values['derate_pct']:.2f}")
     print(f"logic_area_um2 = {values['logic_area_um2']:.1f}")
     print(f"logic_cells = {values['logic_cells']}")
-    print(f"logic_power_mw = {values['logic_power_mw']:.3f}")
+    print(f"logic_power_default_mw = {values['logic_power_default_mw']:.3f}")
+    print_power(values)
     return 0
 
 

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import json
+import re
 import shutil
 import sys
 from pathlib import Path
@@ -150,6 +151,217 @@ def test_power_parts_must_add_up():
         flow.power_mw(text, "fast")
 
 
+# ------------------------------------------------------------------------------
+# Power from the locked loop's activity
+# ------------------------------------------------------------------------------
+
+# Figures of the case report, and its tt total as printed
+SLOW_MW    = 9.694136
+FAST_MW    = 14.83280
+TT_MW      = 12.03005
+TT_TOTAL   = "1.203005e-02"
+REGISTERS  = 663
+TOGGLED    = 123
+
+
+def test_activity_power_by_corner():
+    values = flow.activity_power(case("activity_power.rpt"))
+    assert values == {
+        "logic_power_slow_mw": pytest.approx(SLOW_MW),
+        "logic_power_fast_mw": pytest.approx(FAST_MW),
+        "logic_power_tt_mw":   pytest.approx(TT_MW),
+        "registers":           REGISTERS,
+        "registers_annotated": REGISTERS,
+        "registers_toggled":   TOGGLED,
+    }
+
+
+def test_activity_power_truncated_fails():
+    text = case("activity_power.rpt")
+    with pytest.raises(flow.FlowError, match="tt"):
+        flow.activity_power(text[:text.index("power tt")])
+
+
+def test_activity_power_missing_corner_fails():
+    text = case("activity_power.rpt")
+    tt = text[text.index("power tt"):text.index("registers")]
+    with pytest.raises(flow.FlowError, match="tt"):
+        flow.activity_power(text.replace(tt, ""))
+
+
+def test_activity_power_cut_in_a_line_fails():
+    text = case("activity_power.rpt")
+    with pytest.raises(flow.FlowError, match="unparsed"):
+        flow.activity_power(text[:text.rindex("Total") + 30])
+
+
+def test_activity_power_without_register_count_fails():
+    text = case("activity_power.rpt")
+    with pytest.raises(flow.FlowError, match="register"):
+        flow.activity_power(text[:text.index("registers")])
+
+
+def test_activity_power_garbled_fails():
+    text = case("activity_power.rpt").replace(TT_TOTAL, "n/a")
+    with pytest.raises(flow.FlowError, match="unparsed"):
+        flow.activity_power(text)
+
+
+def test_activity_power_unannotated_pins_fail():
+    text = re.sub(r"unannotated +0", "unannotated    12", case("activity_power.rpt"))
+    with pytest.raises(flow.FlowError, match="not annotated"):
+        flow.activity_power(text)
+
+
+def test_activity_power_without_dump_fails():
+    text = re.sub(r"vcd +\d+\n", "", case("activity_power.rpt"))
+    with pytest.raises(flow.FlowError, match="dump"):
+        flow.activity_power(text)
+
+
+def test_activity_power_set_activity_off_diodes_fails():
+    text = re.sub(r"antenna +\d+", "antenna         1", case("activity_power.rpt"))
+    with pytest.raises(flow.FlowError, match="antenna diodes"):
+        flow.activity_power(text)
+
+
+def test_activity_power_groups_must_add_up():
+    text = case("activity_power.rpt")
+    fast = text.index("power fast")
+    clock = re.compile(r"^Clock( +\S+){3} +(\S+)", re.MULTILINE).search(text, fast)
+    text = text[:clock.start(2)] + "1.000000e+00" + text[clock.end(2):]
+    with pytest.raises(flow.FlowError, match="fast power table's groups"):
+        flow.activity_power(text)
+
+
+def test_activity_power_corner_twice_fails():
+    text = case("activity_power.rpt")
+    fast = text[text.index("power fast"):text.index("power tt")]
+    with pytest.raises(flow.FlowError, match="twice"):
+        flow.activity_power(text.replace(fast, fast + fast))
+
+
+def test_activity_power_more_toggled_than_registers_fails():
+    text = case("activity_power.rpt").replace(f"toggled {TOGGLED}", f"toggled {REGISTERS + 1}")
+    with pytest.raises(flow.FlowError, match="garbled"):
+        flow.activity_power(text)
+
+
+def test_activity_power_register_without_dump_fails():
+    text = case("activity_power.rpt").replace(f"annotated {REGISTERS}", f"annotated {REGISTERS - 3}")
+    with pytest.raises(flow.FlowError, match="3 of"):
+        flow.activity_power(text)
+
+
+def test_activity_power_still_window_fails():
+    text = case("activity_power.rpt").replace(f"toggled {TOGGLED}", "toggled 0")
+    with pytest.raises(flow.FlowError, match="no register toggled"):
+        flow.activity_power(text)
+
+
+def test_activity_power_register_count_twice_fails():
+    text = case("activity_power.rpt")
+    line = text[text.index("registers"):]
+    with pytest.raises(flow.FlowError, match="twice"):
+        flow.activity_power(text + line)
+
+
+def test_power_log_clean():
+    assert flow.power_warnings(case("activity_power.log")) == []
+
+
+def test_power_log_clock_mismatch_found():
+    log = case("activity_power.log").replace(
+        "Annotated", "[WARNING STA-1452] clock tap vcd period 8.000 differs from SDC clock period 4.000\n"
+        "Annotated")
+    assert flow.power_warnings(log) == [
+        "[WARNING STA-1452] clock tap vcd period 8.000 differs from SDC clock period 4.000"]
+
+
+def test_power_log_without_annotation_found():
+    log = re.sub(r"^Annotated.*\n", "", case("activity_power.log"), flags=re.MULTILINE)
+    assert len(flow.power_warnings(log)) == 1
+
+
+# ------------------------------------------------------------------------------
+# Activity run
+# ------------------------------------------------------------------------------
+
+def activity():
+    sys.path.insert(0, str(ROOT / "benches" / "logic"))
+    import activity as module
+    return module
+
+
+def test_activity_window_holds_locked_cycles(tmp_path):
+    # The RTL stands in for the netlist, and the window is kept short
+    module = activity()
+    outcome = module.simulate(sorted((ROOT / "rtl").glob("*.sv")), tmp_path, 16)
+    dump = module.read_dump(outcome["vcd"])
+    assert outcome["window_cycles"] == 16 and outcome["lock_dropped"] == 0 and outcome["slips"] == 0
+    assert dump["span_ps"] == 16 * round(module.T_REF * 1e12) and dump["changes"] > 0
+    assert dump["unknown"] == [] and dump["toggles"][("core/ref_clk", None)] == 32
+    opened = len(outcome["trace"]) - 17
+    assert outcome["trace"][opened - 1][0] == 0 and outcome["trace"][opened][0] == 1
+
+
+def test_activity_cell_without_model_fails(tmp_path):
+    netlist = tmp_path / "pll_ctrl.v"
+    netlist.write_text(case("nokit_netlist.v"))
+    with pytest.raises(activity().ActivityError, match="no Verilog model of nokit_inv_1"):
+        activity().simulate([netlist], tmp_path / "run", 4)
+
+
+def test_activity_missing_cell_models_fail(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(activity().ActivityError, match="missing cell models"):
+        activity().cell_models()
+
+
+def test_dump_reads_span_toggles_and_unknowns(tmp_path):
+    dump = tmp_path / "window.vcd"
+    dump.write_text(case("window.vcd"))
+    assert activity().read_dump(dump) == {
+        "span_ps":  16000,
+        "changes":  3,
+        "unknown":  ["core/u1/Y"],
+        "toggles":  {("core/ref_clk", None): 1, ("core/u1/Y", None): 1, ("core/u1/notifier", None): 0,
+                     ("core/count", 3): 0, ("core/count", 2): 0, ("core/count", 1): 0, ("core/count", 0): 1},
+    }
+
+
+def test_dump_without_changes(tmp_path):
+    dump = tmp_path / "window.vcd"
+    text = case("window.vcd")
+    dump.write_text(text[:text.index("#8000")])
+    outcome = activity().read_dump(dump)
+    assert (outcome["span_ps"], outcome["changes"], outcome["unknown"]) == (0, 0, [])
+
+
+def test_registers_match_by_name_and_bit():
+    netlist = {("core/counter.edges[1]$_DFF_PN0_/Q", None):      4,
+               ("core/counter.edges[1]$_DFF_PN0_/CLK", None):    4096,
+               ("core/sequencer.ready$_DFFE_PN0P_/Q", None):     2,
+               ("core/sequencer.sums[0]$_DFFE_PN0P_/Q", None):   9,
+               ("core/net12", None):                             7}
+    rtl = {("core/counter/edges", 1): 4, ("core/sequencer/ready", None): 2}
+    assert flow.register_match(netlist, rtl) == (2, ["sequencer.sums[0]$_DFFE_PN0P_"], [])
+
+
+def test_registers_differing_found():
+    netlist = {("core/counter.edges[1]$_DFF_PN0_/Q", None): 5}
+    rtl = {("core/counter/edges", 1): 4}
+    assert flow.register_match(netlist, rtl) == (
+        0, [], ["counter.edges[1]$_DFF_PN0_ toggles 5 times, the RTL's 4"])
+
+
+def test_traces_part_at_first_difference():
+    same = [[0, 0, 32, 128], [1, 0, 25, 176]]
+    assert flow.first_difference(same, [list(row) for row in same]) is None
+    assert flow.first_difference(same, [[0, 0, 32, 128], [1, 0, 25, 177]]) == 1
+    assert flow.first_difference(same, same[:1]) == 1
+
+
 def test_cells_leave_out_fill():
     cells, area = flow.cell_usage(case("report.log"))
     assert cells == 10140
@@ -189,7 +401,7 @@ def test_figures_of_a_folder(tmp_path):
     assert values["hold_slack_fast_ns"] == pytest.approx(0.0636)
     assert values["derate_pct"] == pytest.approx(5.0)
     assert values["logic_cells"] == 10140
-    assert values["logic_power_mw"] == pytest.approx(45.0)
+    assert values["logic_power_default_mw"] == pytest.approx(45.0)
 
 
 def test_figures_missing_report_fails(tmp_path):

@@ -1,0 +1,44 @@
+// ==============================================================================
+// pll_ctrl_activity.sv    pll_ctrl with a switched activity dump
+// ==============================================================================
+
+module pll_ctrl_activity (
+    input  logic        ref_clk,
+    input  logic        rst_n,
+
+    input  logic        cfg_sel,
+    input  logic        cfg_write,
+    input  logic [3:0]  cfg_addr,
+    input  logic [15:0] cfg_wdata,
+    output logic [15:0] cfg_rdata,
+
+    output logic        lock,
+    output logic        cal_fail,
+
+    input  logic        early,
+    input  logic        tap,
+    output logic [5:0]  coarse,
+    output logic [3:0]  fine_bin,
+    output logic [15:1] fine_unary,
+    output logic        dco_en,
+    output logic        bias_en,
+    output logic        div_rst,
+
+    input  logic        dump
+);
+
+    pll_ctrl core (.*);
+
+    // Dump window
+    // The dump opens on the rise of dump and the run ends at the window's
+    // close. A $dumpoff would write every net as unknown into the file.
+    string path;
+
+    always @(posedge dump) begin
+        if (!$value$plusargs("activity_vcd=%s", path))
+            path = "activity.vcd";
+        $dumpfile(path);
+        $dumpvars(0, core);
+    end
+
+endmodule

@@ -109,6 +109,12 @@ lock-model: setup
 power: setup layout
 	signoff sim benches/power.toml power --corner tt --out $(PLOT_RUNS)/power_tt
 
+# RTL mutants from tests/mutants against the RTL testbench and the logic bench,
+# kept out of CI, each recorded with the benches that kill it
+.PHONY: mutants
+mutants: setup
+	$(PYTHON) tests/mutants/run.py
+
 signoff: setup cosim layout
 	signoff run $(CONFIG)
 

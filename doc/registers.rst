@@ -104,7 +104,8 @@ below.
      - [15:0], 8.8
      - rw
      - 0x0000
-     - fine codes per coarse code, written by the band search when it ends
+     - fine codes per coarse code, written by the band search when it ends,
+       which takes precedence over a port write on the same edge
    * - 0xC
      - MANUAL
      - [5:0] coarse, [6] coarse on, [7] fine on, [15:8] fine
@@ -122,8 +123,9 @@ below.
      - [3:0] state, [4] lock, [5] cal_fail, [7:6] gear, [13:8] coarse
      - r
      - 0x2000
-     - sequencer state (section 4), status outputs, gear (0 while idle or
-       calibrating) and the coarse code on the bank
+     - sequencer state (section 4), which also gives the cause of cal_fail,
+       status outputs, gear (0 while idle, calibrating or failed) and the
+       coarse code on the bank
    * - 0xF
      - LIVE
      - [15:0], 8.8
@@ -139,6 +141,9 @@ A write to CTRL with enable set starts the sequence when the sequencer is
 idle, and a write with enable clear stops it at once (DCO and bias off,
 divider held in reset, lock and cal_fail cleared). The command acts on the
 edge of the write itself, so a boot clock may stop right after it.
+
+A write with enable set while the sequencer is running leaves the sequence and
+lock as they are.
 
 A start without warm start runs the whole sequence: bias settle (64 cycles),
 DCO settle (32 cycles), the coarse search with the fine code at mid-scale, up
@@ -156,7 +161,7 @@ field of STATUS, LIVE and BAND_STEP are read and written back to COARSE,
 INTEGRATOR and BAND_STEP.
 
 A write with enable and restart set runs the whole sequence again from the
-bias settle, from any state.
+bias settle, from any state. It clears lock and cal_fail.
 
 4. States
 =========
@@ -198,10 +203,16 @@ The state codes of STATUS are listed in the table below.
      - kp 5/32, ki 1/64, lock detection and band hops
    * - 8
      - band hop
-     - 64 cycles of high gear after a coarse step in lock, loss of lock masked
+     - 64 cycles of high gear after a coarse step, loss of lock masked
    * - 9
      - calibration failed
-     - cal_fail high until a stop or restart
+     - cal_fail high until a stop or restart, after a band search that found
+       no tap edge in a count window, ran out of bands in the correction or
+       set the fine code beyond an end
+   * - 10
+     - out of reach
+     - cal_fail high until a stop or restart, after the loop stayed out of
+       reach through a restart (section 6)
 
 5. Gear Changes
 ===============
@@ -249,3 +260,53 @@ table below.
    * - middle-gear length
      - 8 to 64
      - decisions, low gear with the integrator as it stands at 64
+
+
+6. Loss of Lock and Out of Reach
+================================
+
+Lock is lost at a cycle slip in low gear, or at a long run of decisions of one
+sign while locked. The sequencer then returns to high gear and tests lock again
+from low gear. A slip in low gear before lock also returns to high gear once
+the first lock window has ended, because a low gear that slips cannot pull the
+frequency in. The first window is left out because the divider restarts at a
+warm start and can leave its first cycles a count or two short.
+
+In lock, a fine code near either end hops the band at once. The coarse code
+steps by one, the integrator is offset by BAND_STEP and the band hop state
+follows with loss of lock masked.
+
+Without lock, the time that the fine code spends near an end is counted in
+high gear and in low gear, and a full count hops the band in the same way. Each
+cycle away from the end takes one off the count, and middle gear holds it. High
+gear without lock is also timed, and its limit hops the band towards the end of
+the half of the range that the code is in. A target far beyond the band makes
+high gear slip so often that its code never stays at an end, and only this
+limit catches it.
+
+A second hop in the same direction without lock restarts the whole sequence
+from the bias settle instead, as the restart command does, and hops are counted
+afresh after it. A hop with no band left or with BAND_STEP at 0 restarts in the
+same way. When a restart falls due again before lock, the sequencer stops in
+state 10 with cal_fail set, and a restart command or a stop clears it. Lock in
+low gear clears every count, hop and restart. The limits are listed in the
+table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - limit
+     - value
+   * - run of one sign in lock
+     - 1024 decisions
+   * - fine code near an end
+     - integrator below 8 codes or from 248 codes
+   * - time near an end without lock
+     - 256 cycles
+   * - high gear without lock
+     - 2048 decisions
+   * - hops in one direction without lock
+     - 1, the second restarts
+   * - restarts without lock
+     - 1, the second sets cal_fail

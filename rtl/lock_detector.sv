@@ -135,9 +135,24 @@ module lock_detector (
     // Lock state
     // ==========================================================================
 
+    // A slip in low gear ends it whether or not lock was reached, because a
+    // low gear that slips cannot pull the frequency in. Before lock it counts
+    // only after the first window, since the divider's restart at a warm
+    // start can leave the first cycles a count or two short. A run of one
+    // sign counts only in lock.
+    logic judged;
     logic lost;
 
-    assign lost = lock && !mask && (slip_now || run >= RUN_LIMIT);
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            judged <= 1'b0;
+        else if (!evaluate || clear)
+            judged <= 1'b0;
+        else if (window_end)
+            judged <= 1'b1;
+    end
+
+    assign lost = (slip_now && (lock || judged)) || (lock && !mask && run >= RUN_LIMIT);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

@@ -89,7 +89,6 @@ module pll_regs (
             shift_window      <= 8'd64;
             kp_middle         <= 16'h0200;
             ki_middle         <= 16'h0020;
-            band_step         <= 16'h0000;
             manual_coarse     <= 6'd32;
             manual_coarse_on  <= 1'b0;
             manual_fine_on    <= 1'b0;
@@ -108,15 +107,23 @@ module pll_regs (
                 ADDR_WINDOW:      shift_window      <= cfg_wdata[7:0];
                 ADDR_KP_MIDDLE:   kp_middle         <= cfg_wdata;
                 ADDR_KI_MIDDLE:   ki_middle         <= cfg_wdata;
-                ADDR_BAND_STEP:   band_step         <= cfg_wdata;
                 ADDR_MANUAL:      {manual_fine, manual_fine_on, manual_coarse_on, manual_coarse}
                                                     <= cfg_wdata;
                 ADDR_LOCK_WINDOW: lock_window       <= cfg_wdata[9:0];
                 default:          ;
             endcase
-        end else if (band_step_load) begin
-            band_step <= band_step_value;
         end
+    end
+
+    // The search's step is taken whatever the port does on that edge, since
+    // a later hop relies on it
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            band_step <= 16'h0000;
+        else if (band_step_load)
+            band_step <= band_step_value;
+        else if (write && cfg_addr == ADDR_BAND_STEP)
+            band_step <= cfg_wdata;
     end
 
     // Commands act in the cycle of their write, so that a boot clock can

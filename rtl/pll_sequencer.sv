@@ -57,16 +57,17 @@ module pll_sequencer (
     // States and constants
     // ==========================================================================
 
-    localparam logic [3:0] IDLE   = 4'd0;
-    localparam logic [3:0] BIAS   = 4'd1;
-    localparam logic [3:0] DCO    = 4'd2;
-    localparam logic [3:0] SEARCH = 4'd3;
-    localparam logic [3:0] ALIGN  = 4'd4;
-    localparam logic [3:0] HIGH   = 4'd5;
-    localparam logic [3:0] MIDDLE = 4'd6;
-    localparam logic [3:0] LOW    = 4'd7;
-    localparam logic [3:0] HOP    = 4'd8;
-    localparam logic [3:0] FAIL   = 4'd9;
+    localparam logic [3:0] IDLE         = 4'd0;
+    localparam logic [3:0] BIAS         = 4'd1;
+    localparam logic [3:0] DCO          = 4'd2;
+    localparam logic [3:0] SEARCH       = 4'd3;
+    localparam logic [3:0] ALIGN        = 4'd4;
+    localparam logic [3:0] HIGH         = 4'd5;
+    localparam logic [3:0] MIDDLE       = 4'd6;
+    localparam logic [3:0] LOW          = 4'd7;
+    localparam logic [3:0] HOP          = 4'd8;
+    localparam logic [3:0] FAIL         = 4'd9;
+    localparam logic [3:0] OUT_OF_REACH = 4'd10;
 
     localparam logic [1:0] GEAR_HIGH   = 2'd1;
     localparam logic [1:0] GEAR_MIDDLE = 2'd2;
@@ -83,6 +84,10 @@ module pll_sequencer (
     localparam logic [4:0]  HOLD_LONGEST   = 5'd16;
     localparam logic [4:0]  CYCLE_SHORTEST = 5'd8;
     localparam logic [4:0]  CYCLE_LONG     = 5'd24;
+    localparam logic [7:0]  EDGE_LOW       = 8'd8;
+    localparam logic [7:0]  EDGE_HIGH      = 8'd248;
+    localparam logic [7:0]  REACH_CYCLES   = 8'd255;
+    localparam logic [10:0] STUCK_CYCLES   = 11'd2047;
 
     logic [6:0] timer;
     logic       first;
@@ -417,17 +422,97 @@ module pll_sequencer (
     assign hold_when = {2{holding && (state == HIGH)}} | ({2{holding && (state == MIDDLE)}} & ~flip_when);
 
     // ==========================================================================
+    // Out of reach
+    // ==========================================================================
+
+    // A cycle away from the end takes one off the end count rather than
+    // clearing it, because high gear leaves the end for a few cycles at each
+    // slip. A target far beyond the band makes it slip so often that the code
+    // never stays there, so high gear without lock is timed as well and acts
+    // towards the half of the range that the code is in. Neither acts on the
+    // edge of a gear change, whose kick the filter cannot take with a hop.
+    logic        at_bottom;
+    logic        at_top;
+    logic [7:0]  reach_count;
+    logic        reach_top;
+    logic [10:0] stuck_count;
+    logic        due;
+    logic        settled;
+    logic        hop_down;
+    logic        hop_up;
+    logic        hopped_down;
+    logic        hopped_up;
+    logic        restarted;
+    logic        recover;
+    logic        give_up;
+
+    assign at_bottom = integrator[15:8] < EDGE_LOW;
+    assign at_top    = integrator[15:8] >= EDGE_HIGH;
+    assign settled   = lock && (state == LOW);
+    assign due       = (((reach_count == REACH_CYCLES) && (at_bottom || at_top) && (at_top == reach_top)
+                         && ((state == HIGH) || (state == LOW && !lock)))
+                        || ((stuck_count == STUCK_CYCLES) && (state == HIGH)))
+                    && !change && !loss;
+    assign recover   = due && !hop_down && !hop_up && !restarted;
+    assign give_up   = due && !hop_down && !hop_up && restarted;
+
+    // Time at an end
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            reach_count <= 8'd0;
+            reach_top   <= 1'b0;
+        end else if (!tracking || settled || due || ((at_bottom || at_top) && at_top != reach_top)) begin
+            reach_count <= 8'd0;
+            reach_top   <= at_top;
+        end else if (state == MIDDLE) begin
+            reach_count <= reach_count;
+        end else if (at_bottom || at_top) begin
+            reach_count <= (reach_count == REACH_CYCLES) ? REACH_CYCLES : reach_count + 8'd1;
+        end else if (reach_count != 8'd0) begin
+            reach_count <= reach_count - 8'd1;
+        end
+    end
+
+    // High gear without lock
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            stuck_count <= 11'd0;
+        else if (!tracking || settled || due)
+            stuck_count <= 11'd0;
+        else if (take && state == HIGH && stuck_count != STUCK_CYCLES)
+            stuck_count <= stuck_count + 11'd1;
+    end
+
+    // Hops and restarts without lock between them
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            hopped_down <= 1'b0;
+            hopped_up   <= 1'b0;
+            restarted   <= 1'b0;
+        end else if (stop || restart || (start && state == IDLE) || settled) begin
+            hopped_down <= 1'b0;
+            hopped_up   <= 1'b0;
+            restarted   <= 1'b0;
+        end else if (recover) begin
+            hopped_down <= 1'b0;
+            hopped_up   <= 1'b0;
+            restarted   <= 1'b1;
+        end else if (due) begin
+            hopped_down <= hopped_down || hop_down;
+            hopped_up   <= hopped_up || hop_up;
+        end
+    end
+
+    // ==========================================================================
     // Band hop
     // ==========================================================================
 
-    logic        hop_down;
-    logic        hop_up;
     logic [16:0] raised;
     logic [16:0] lowered;
 
-    assign hop_down = lock && (state == LOW) && (integrator[15:8] < 8'd8)
+    assign hop_down = ((settled && at_bottom) || (due && !integrator[15] && !hopped_down))
                    && (coarse != 6'd0) && (band_step != 16'd0);
-    assign hop_up   = lock && (state == LOW) && (integrator[15:8] >= 8'd248)
+    assign hop_up   = ((settled && at_top) || (due && integrator[15] && !hopped_up))
                    && (coarse != 6'd63) && (band_step != 16'd0);
     assign raised   = {1'b0, integrator} + {1'b0, band_step};
     assign lowered  = {1'b0, integrator} - {1'b0, band_step};
@@ -442,7 +527,7 @@ module pll_sequencer (
     // A warm start without a measured band step runs the whole search, because
     // a later band hop would offset the integrator by nothing.
     assign warm_start = start && (state == IDLE) && warm && (band_step != 16'd0);
-    assign cold_start = (start && (state == IDLE) && !warm_start) || restart;
+    assign cold_start = (start && (state == IDLE) && !warm_start) || restart || recover;
 
     // The value does not wait for the decision, since only one branch can
     // load in each state
@@ -474,7 +559,7 @@ module pll_sequencer (
 
     assign search_start = !stop && !restart && (state == DCO) && (timer == DCO_CYCLES - 7'd1);
     assign search_stop  = stop || restart;
-    assign lock_clear   = stop || start || restart || (state == IDLE);
+    assign lock_clear   = stop || restart || recover || give_up || (state == IDLE);
 
     // ==========================================================================
     // State
@@ -503,10 +588,13 @@ module pll_sequencer (
                 SEARCH: if (search_fail) state_next = FAIL;
                         else if (search_done) state_next = ALIGN;
                 ALIGN:  if (timer == ALIGN_CYCLES - 7'd1) state_next = HIGH;
-                HIGH:   if (shift) state_next = MIDDLE;
+                HIGH:   if (give_up) state_next = OUT_OF_REACH;
+                        else if (hop_down || hop_up) state_next = HOP;
+                        else if (shift) state_next = MIDDLE;
                 MIDDLE: if (stale) state_next = HIGH;
                         else if (middle_done) state_next = LOW;
                 LOW:    if (loss) state_next = HIGH;
+                        else if (give_up) state_next = OUT_OF_REACH;
                         else if (hop_down || hop_up) state_next = HOP;
                 HOP:    if (timer == HOP_CYCLES - 7'd1) state_next = MIDDLE;
                 default: ;
@@ -594,8 +682,10 @@ module pll_sequencer (
                     hopped <= 1'b0;
                 end
 
-                LOW: begin
-                    if (!loss && (hop_down || hop_up)) begin
+                HIGH, LOW: begin
+                    if (give_up) begin
+                        cal_fail <= 1'b1;
+                    end else if (!loss && (hop_down || hop_up)) begin
                         timer  <= 7'd0;
                         hopped <= 1'b1;
                         coarse <= hop_down ? coarse - 6'd1 : coarse + 6'd1;

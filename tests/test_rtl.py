@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 SOURCES = [*RTL, ROOT / "tests" / "rtl" / "rtl_tb.sv"]
-MINIMUM_CASES = 61
+MINIMUM_CASES = 63
 
 
 def test_rtl_testbench(tmp_path):

@@ -24,6 +24,7 @@ ADDR_CTRL        = 0x0
 ADDR_COARSE      = 0x1
 ADDR_INTEGRATOR  = 0x2
 ADDR_GEAR        = 0x3
+ADDR_KI_LOW      = 0x7
 ADDR_WINDOW      = 0x8
 ADDR_BAND_STEP   = 0xB
 ADDR_MANUAL      = 0xC
@@ -57,13 +58,18 @@ GEAR_LOW    = 3
 STATE_BIAS   = 1
 STATE_SEARCH = 3
 STATE_ALIGN  = 4
+STATE_LOW    = 7
+STATE_HOP    = 8
 STATE_FAIL   = 9
+STATE_REACH  = 10
 
 F_TARGET     = 4.0e9
 LOCK_LIMIT   = 3750      # 30 us of reference cycles
 SLIP_JUMP    = 0.5 * T_REF
 NEAR_TAP     = 3e-12
 WARM_SETTLE_CYCLES = 70  # reference cycles from a warm start to a judged lock
+COUNT_HZ     = 1e9 / 256  # one tap count of the 256-cycle window
+FINE_PER_COUNT = 19.5     # the search's nominal fine codes per count
 
 
 class CaseError(RuntimeError):
@@ -387,7 +393,7 @@ async def case_search_sweep(dut, parameters):
                 continue
             error, coarse, fine, _ = outcome
             worst = max(worst, abs(error))
-            if abs(error) > 20e6 or not 8 <= fine <= 247:
+            if abs(error) > COUNT_HZ or not 8 <= fine <= 247:
                 ok = False
                 notes.append(f"scale {scale} phase {start_phase}: coarse {coarse} fine {fine} "
                              f"error {error / 1e6:.1f} MHz")
@@ -641,6 +647,318 @@ async def case_warm_start_settling(dut, parameters):
     return ok, f"over the first {WARM_SETTLE_CYCLES} cycles, " + "; ".join(notes)
 
 
+# ------------------------------------------------------------------------------
+# Loss of lock, out of reach and status
+# ------------------------------------------------------------------------------
+
+async def locked_warm_start(dut, parameters, limit=1500):
+    """A warm start at the centred band, run to lock; None without lock."""
+    coarse = centred_coarse(parameters)
+    loop = Loop(dut, parameters)
+    await loop.warm_start(coarse, round(static_fine(parameters, coarse)), GEAR_HIGH, 50e-12)
+    locked = await loop.run(limit, lambda outputs: outputs["lock"] == 1)
+    return None if locked is None else loop
+
+
+def move_static(loop, codes):
+    """Moves the fixed tank so that the static fine code rises by codes."""
+    base, *rest = loop.plant.weights
+    loop.plant.weights = (base - codes * fine_weight(loop.parameters), *rest)
+
+
+def static_now(loop, coarse):
+    """Static fine code of the plant as it stands, at a coarse code."""
+    base, coarse_weights, binary_weights, _ = loop.plant.weights
+    terms = sum(coarse_weights[bit] for bit in range(6) if (coarse >> bit) & 1)
+    return (1 / F_TARGET ** 2 - base - terms) / binary_weights[0]
+
+
+def watch(loop):
+    """Records loss pulses and state changes as (cycle, state, coarse)."""
+    record = {"losses": [], "states": []}
+
+    def hook(current):
+        if current.value(current.dut.loss, "loss"):
+            record["losses"].append(current.cycle)
+        state = current.outputs["state"]
+        if not record["states"] or record["states"][-1][1] != state:
+            record["states"].append((current.cycle, state, current.outputs["coarse"]))
+
+    loop.hooks.append(hook)
+    return record
+
+
+async def case_loss_step(dut, parameters):
+    # 40 codes (8.6 MHz) is beyond what low gear follows without a slip
+    loop = await locked_warm_start(dut, parameters)
+    if loop is None:
+        return False, "no lock before the step"
+    coarse = loop.outputs["coarse"]
+    record = watch(loop)
+    move_static(loop, 40)
+    step = loop.cycle
+    dropped = await loop.run(1000, lambda outputs: outputs["lock"] == 0)
+    if dropped is None:
+        return False, "lock held through a 40-code step"
+    high = await loop.run(2, lambda outputs: outputs["gear"] == GEAR_HIGH)
+    move_static(loop, -40)
+    removed = loop.cycle
+    relocked = await loop.run(2000, lambda outputs: outputs["lock"] == 1)
+    ok = (record["losses"][:1] == [dropped] and high == dropped + 1 and relocked is not None
+          and loop.outputs["coarse"] == coarse and not any(row[3] for row in loop.history))
+    return ok, (f"lock fell {dropped - step} cycles after the step with loss pulses at "
+                f"{[cycle - step for cycle in record['losses']]}, high gear "
+                f"{'none' if high is None else high - dropped} cycle later, relock "
+                f"{'none' if relocked is None else relocked - removed} cycles after the step was removed, "
+                f"coarse {coarse} to {loop.outputs['coarse']}")
+
+
+async def case_loss_run(dut, parameters):
+    # The detector's ref is delayed by 2 ns, so its decisions stay one-sided
+    # with the tap count unmoved. KI_LOW at 1/256 keeps low gear from pulling
+    # the 2 ns in within 1024 decisions.
+    loop = await locked_warm_start(dut, parameters)
+    if loop is None:
+        return False, "no lock before the delay step"
+    await loop.write(ADDR_KI_LOW, 0x0001)
+    record = watch(loop)
+    runs = []
+    loop.hooks.append(lambda current: runs.append(current.value(current.dut.detector.run, "run")))
+    detect = loop.plant.detect
+    loop.plant.detect = lambda time: detect(time + 2e-9)
+    step = loop.cycle
+    slips = loop.slips
+    dropped = await loop.run(1200, lambda outputs: outputs["lock"] == 0)
+    if dropped is None:
+        return False, "lock held through 1200 one-sided decisions"
+    run = runs[-1]
+    high = await loop.run(2, lambda outputs: outputs["gear"] == GEAR_HIGH)
+    relocked = await loop.run(2500, lambda outputs: outputs["lock"] == 1)
+    ok = (record["losses"][:1] == [dropped] and run == 1024 and loop.slips == slips
+          and high == dropped + 1 and relocked is not None)
+    return ok, (f"lock fell {dropped - step} cycles after the delay step with a run of {run}, "
+                f"loss pulses at {[cycle - step for cycle in record['losses']]}, slips {loop.slips - slips}, "
+                f"high gear {'none' if high is None else high - dropped} cycle later, relock "
+                f"{'none' if relocked is None else relocked - dropped} cycles after the loss")
+
+
+async def reach_recovery(loop, record, since, limit):
+    """Runs until lock after a restart or a hop; the verdict parts and a summary."""
+    locked = await loop.run(limit, lambda outputs: outputs["lock"] == 1)
+    states = [(cycle, state, coarse) for cycle, state, coarse in record["states"] if cycle >= since]
+    hops = [(coarse, cycle - since) for cycle, state, coarse in states if state == STATE_HOP]
+    restarts = [cycle - since for cycle, state, _ in states if state == STATE_BIAS]
+    failed = any(row[3] for row in loop.since(since))
+    miss = math.nan
+    if locked is not None:
+        coarse = loop.outputs["coarse"]
+        miss = loop.outputs["integrator"] / 256 - static_now(loop, coarse)
+    return locked, hops, restarts, failed, miss
+
+
+async def case_reach_step(dut, parameters):
+    # A 200-code step after lock, past the top of the fine range
+    loop = await locked_warm_start(dut, parameters)
+    if loop is None:
+        return False, "no lock before the step"
+    coarse = loop.outputs["coarse"]
+    record = watch(loop)
+    move_static(loop, 200)
+    step = loop.cycle
+    dropped = await loop.run(1000, lambda outputs: outputs["lock"] == 0)
+    if dropped is None:
+        return False, "lock held through a 200-code step"
+    locked, hops, restarts, failed, miss = await reach_recovery(loop, record, step, 9000)
+    ok = (locked is not None and [hop[0] for hop in hops[:1]] == [coarse + 1] and len(restarts) <= 1
+          and not failed and abs(miss) < 2.0)
+    return ok, (f"coarse {coarse}, hops (to, cycle) {hops}, restarts at {restarts}, "
+                f"{'no lock' if locked is None else f'lock {locked - step} cycles after the step'} at coarse "
+                f"{loop.outputs['coarse']}, integrator minus static {miss:+.2f}, cal_fail {int(failed)}")
+
+
+async def case_reach_warm(dut, parameters):
+    # A warm start into low gear with the target 40 MHz past the top of the band
+    coarse = centred_coarse(parameters)
+    placed = with_static(parameters, coarse, 255 + 40e6 / parameters.tuning.fine_step(coarse))
+    loop = Loop(dut, placed)
+    record = watch(loop)
+    await loop.warm_start(coarse, 250.0, GEAR_LOW, 0.0)
+    begin = loop.cycle
+    locked, hops, restarts, failed, miss = await reach_recovery(loop, record, begin, 9000)
+    ok = (locked is not None and [hop[0] for hop in hops[:1]] == [coarse + 1] and len(restarts) == 1
+          and not failed and abs(miss) < 2.0)
+    return ok, (f"coarse {coarse}, hops (to, cycle) {hops}, restarts at {restarts}, "
+                f"{'no lock' if locked is None else f'lock {locked - begin} cycles after enable'} at coarse "
+                f"{loop.outputs['coarse']}, integrator minus static {miss:+.2f}, cal_fail {int(failed)}")
+
+
+async def case_reach_fail(dut, parameters):
+    # A fine bank without effect: the search ends, and no band then holds
+    loop = Loop(dut, parameters)
+    base, coarse_weights, binary_weights, unary_weights = loop.plant.weights
+    loop.plant.weights = (base + 128 * fine_weight(parameters), coarse_weights,
+                          0 * binary_weights, 0 * unary_weights)
+    record = watch(loop)
+    await loop.cold_start()
+    begin = loop.cycle
+    failed = await loop.run(20000, lambda outputs: outputs["cal_fail"] == 1)
+    restarts = sum(1 for _, state, _ in record["states"] if state == STATE_BIAS) - 1
+    hops = [(coarse, cycle - begin) for cycle, state, coarse in record["states"] if state == STATE_HOP]
+    if failed is None:
+        return False, f"no cal_fail in 20000 cycles, hops (to, cycle) {hops}, restarts {restarts}"
+    await loop.run(4)
+    status = await loop.read(ADDR_STATUS)
+    coarse = loop.outputs["coarse"]
+    await loop.write(ADDR_CTRL, 0x0005)
+    after = await loop.read(ADDR_STATUS)
+    locked = any(row[2] for row in loop.since(begin))
+    wanted = (coarse << 8) | (1 << 5) | STATE_REACH
+    ok = (status == wanted and restarts == 1 and not locked
+          and after & 0x30 == 0 and after & 0xF == STATE_BIAS and loop.outputs["cal_fail"] == 0)
+    return ok, (f"cal_fail {failed - begin} cycles after enable, hops (to, cycle) {hops}, restarts {restarts}, "
+                f"STATUS {status:#06x} (wanted {wanted:#06x}), {after:#06x} after a restart")
+
+
+async def case_status_locked(dut, parameters):
+    loop = await locked_warm_start(dut, parameters)
+    if loop is None:
+        return False, "no lock"
+    coarse = loop.outputs["coarse"]
+    status = await loop.read(ADDR_STATUS)
+    wanted = (coarse << 8) | (GEAR_LOW << 6) | (1 << 4) | STATE_LOW
+    begin = loop.cycle
+    for data in (0x0001, 0x0003):
+        await loop.write(ADDR_CTRL, data)
+        await loop.run(150)
+    rows = loop.since(begin)
+    kept = all(row[2] == 1 for row in rows)
+    return (status == wanted and kept and loop.outputs["state"] == STATE_LOW,
+            f"STATUS {status:#06x} in lock (wanted {wanted:#06x}), lock "
+            f"{'kept' if kept else 'dropped'} through CTRL writes of 0x0001 and 0x0003")
+
+
+async def case_band_step(dut, parameters):
+    loop = Loop(dut, parameters)
+    record = watch(loop)
+    written = []
+
+    # A write to WINDOW on the edge that stores the measured step
+    def port(current):
+        if not written and current.value(current.dut.search_done, "search_done"):
+            current.operations.append(("write", ADDR_WINDOW, 64))
+            written.append(current.cycle)
+
+    loop.hooks.append(port)
+    await loop.cold_start()
+    locked = await loop.run(LOCK_LIMIT, lambda outputs: outputs["lock"] == 1)
+    if locked is None or not written:
+        return False, f"no lock after the cold start (write at the search's end {int(bool(written))})"
+    # The search stores whole counts at 19.5 nominal codes each, so the two
+    # are compared in counts
+    coarse = loop.outputs["coarse"]
+    stored = await loop.read(ADDR_BAND_STEP) / 256 / FINE_PER_COUNT
+    true_step = (static_fine(parameters, coarse - 1) - static_fine(parameters, coarse)) \
+        * parameters.tuning.fine_step(coarse) / COUNT_HZ
+    step_ok = abs(stored - true_step) <= 1.0
+
+    # Static code moved to 6 codes, inside the bottom 8, so that the band hops
+    move_static(loop, 6 - static_now(loop, coarse))
+    moved = loop.cycle
+    hopped = await loop.run(3000, lambda outputs: outputs["coarse"] != coarse)
+    if hopped is None:
+        return False, f"band step {stored:.2f} counts against {true_step:.2f}, no hop"
+    # The hop lands within the stored step's own error, whole counts of the
+    # search and the spread of the code at the hop
+    landing = loop.outputs["integrator"] / 256 - static_now(loop, loop.outputs["coarse"])
+    count_codes = COUNT_HZ / parameters.tuning.fine_step(coarse)
+    relocked = await loop.run(3000, lambda outputs: outputs["lock"] == 1)
+    restarts = sum(1 for cycle, state, _ in record["states"] if state == STATE_BIAS and cycle >= moved)
+    ok = (step_ok and abs(landing) <= count_codes + 2.0 and relocked is not None
+          and loop.outputs["coarse"] == coarse - 1 and restarts == 0 and not any(row[3] for row in loop.history))
+    return ok, (f"band step stored as {stored:.2f} counts against {true_step:.2f} at coarse {coarse}, "
+                f"with a register write on that edge; hop to {loop.outputs['coarse']} "
+                f"{hopped - moved} cycles after the move, landing {landing:+.1f} codes off, "
+                f"{'no lock' if relocked is None else f'lock {relocked - hopped} cycles later'}, "
+                f"restarts {restarts}")
+
+
+async def case_reach_near_end(dut, parameters):
+    # Static code 3 codes past the top: high gear holds the code at the end
+    # without slipping for long, so the end timer acts before the high-gear one
+    loop = await locked_warm_start(dut, parameters)
+    if loop is None:
+        return False, "no lock before the step"
+    coarse = loop.outputs["coarse"]
+    record = watch(loop)
+    move_static(loop, 258 - static_now(loop, coarse))
+    step = loop.cycle
+    dropped = await loop.run(1000, lambda outputs: outputs["lock"] == 0)
+    if dropped is None:
+        return False, "lock held through the step"
+    locked, hops, restarts, failed, miss = await reach_recovery(loop, record, step, 4000)
+    first = hops[0][1] if hops else None
+    ok = (locked is not None and [hop[0] for hop in hops] == [coarse + 1] and first - (dropped - step) < 1024
+          and not restarts and not failed and abs(miss) < 2.0)
+    return ok, (f"lock fell {dropped - step} cycles after the step, hops (to, cycle) {hops}, restarts at "
+                f"{restarts}, {'no lock' if locked is None else f'lock {locked - step} cycles after the step'}, "
+                f"integrator minus static {miss:+.2f}, cal_fail {int(failed)}")
+
+
+async def case_lock_balance(dut, parameters):
+    # A warm start into low gear 1.5 ns off, with KI_LOW at 1/256: the
+    # integrator moves less than 2 codes in a window while every decision has
+    # the same sign, so only the balance test holds lock back
+    coarse = centred_coarse(parameters)
+    static = static_fine(parameters, coarse)
+    loop = Loop(dut, parameters)
+    await loop.start()
+    await loop.write(ADDR_KI_LOW, 0x0001)
+    for address, data in ((ADDR_COARSE, coarse), (ADDR_INTEGRATOR, int(round(static * 256))),
+                          (ADDR_GEAR, GEAR_LOW), (ADDR_BAND_STEP, 64 * 256)):
+        await loop.write(address, data)
+    await loop.write(ADDR_CTRL, 0x0003)
+    await loop.step()
+    outputs = loop.outputs
+    edge = loop.cycle * T_REF
+    loop.plant.preset(edge, (outputs["coarse"], outputs["fine_bin"], outputs["fine_unary"]), edge - 1.5e-9)
+    loop.active = True
+    begin = loop.cycle
+    decisions = []
+    loop.hooks.append(lambda current: decisions.append(current.plant.last_early))
+    locked = await loop.run(4000, lambda outputs: outputs["lock"] == 1)
+    # The first decisions after the enable are left out, as the logic leaves
+    # out the first
+    turned = next((index for index in range(3, len(decisions)) if decisions[index] != decisions[index - 1]), None)
+    ok = locked is not None and turned is not None and locked - begin > turned
+    return ok, (f"first change of decision {turned} cycles after enable, lock "
+                f"{'none' if locked is None else f'{locked - begin} cycles after enable'}")
+
+
+async def case_search_correction(dut, parameters):
+    # Coarse bit 3 40% heavier than binary, so that the binary search ends
+    # bands away and only the one-band corrections bring the count in
+    data = parameters.to_dict()
+    weights = list(data["tuning"]["coarse_weights"])
+    weights[3] *= 1.4
+    data["tuning"]["coarse_weights"] = weights
+    skewed = Parameters.from_dict(data)
+    loop = Loop(dut, skewed)
+    steps = []
+    loop.hooks.append(lambda current: steps.append(current.value(current.dut.search.steps, "steps")))
+    await loop.cold_start()
+    done = await loop.run(2600, lambda outputs: outputs["state"] in (STATE_ALIGN, STATE_FAIL)
+                          or outputs["cal_fail"] == 1)
+    outputs = loop.outputs
+    if done is None or outputs["cal_fail"]:
+        return False, f"search did not end (cal_fail {outputs['cal_fail']}, corrections {max(steps, default=0)})"
+    await loop.run(2)
+    outputs = loop.outputs
+    error = skewed.tuning.frequency(outputs["coarse"], outputs["fine"]) - F_TARGET
+    return (abs(error) <= COUNT_HZ and 8 <= outputs["fine"] <= 247,
+            f"{max(steps)} corrections, coarse {outputs['coarse']} fine {outputs['fine']}, "
+            f"residual {error / 1e6:.2f} MHz")
+
+
 CASES = [
     ("cold_start_lock",      case_cold_start),
     ("warm_start_lock",      case_warm_start),
@@ -658,6 +976,16 @@ CASES = [
     ("registers",            case_registers),
     ("low_gear_start",       case_low_gear_start),
     ("warm_start_settling",  case_warm_start_settling),
+    ("loss_frequency_step",  case_loss_step),
+    ("loss_long_run",        case_loss_run),
+    ("reach_step_200",       case_reach_step),
+    ("reach_warm_start",     case_reach_warm),
+    ("reach_cal_fail",       case_reach_fail),
+    ("status_in_lock",       case_status_locked),
+    ("band_step_stored",     case_band_step),
+    ("reach_near_end",       case_reach_near_end),
+    ("lock_needs_balance",   case_lock_balance),
+    ("search_correction",    case_search_correction),
 ]
 
 

@@ -434,6 +434,29 @@ module rtl_tb;
         check(group_ok, "registers, readback of every writable bit, status read only");
         check(coarse == 6'd32 && fine == 128 && !dco_en, "registers, writes leave the controller idle");
 
+        // The search's band step is stored whatever the port writes on that edge
+        group_ok = 1'b1;
+        for (i = 0; i < 2; i = i + 1) begin
+            @(negedge clk);
+            force dut.search_done = 1'b1;
+            force dut.search_step = 16'h1234 + i[15:0];
+            cfg_sel   = 1'b1;
+            cfg_write = 1'b1;
+            cfg_addr  = (i == 0) ? 4'h8 : 4'hB;
+            cfg_wdata = 16'h0040;
+            @(posedge clk);
+            #1;
+            @(negedge clk);
+            release dut.search_done;
+            release dut.search_step;
+            cfg_sel   = 1'b0;
+            cfg_write = 1'b0;
+            reg_read(4'hB, value);
+            check(value == 16'h1234 + i[15:0], (i == 0) ? "registers, band step stored with a WINDOW write on its edge"
+                                                        : "registers, band step stored over a BAND_STEP write on its edge");
+        end
+        reg_write(4'hB, 16'h0000);
+
         // Manual overrides reach the lines
         reg_write(4'hC, {8'd77, 1'b1, 1'b1, 6'd9});
         repeat (2) @(negedge clk);
@@ -577,8 +600,10 @@ module rtl_tb;
         check(edge_total == 256, "tap counter, both edges of 250 MHz give 4 a cycle");
         tap_run = 1'b0;
 
-        // Closed loop: pull-in from 50 ps, middle gear, low gear within 0.25 code
+        // Closed loop: pull-in from 50 ps, middle gear, low gear within 0.25
+        // code. tap runs, because low gear ends at a slip.
         ctrl_reset();
+        tap_run = 1'b1;
         warm_start(6'd32, 16'h8000, 2'd1, 8'd64);
         phase_ps    = 50.0;
         lock_code   = 126.3;
@@ -647,6 +672,7 @@ module rtl_tb;
         check(!seen && shift_cycle > 0, "warm start, integrator held at the preset through high gear");
         check(low_cycle > shift_cycle && low_cycle <= 40, "warm start, low gear by cycle 40");
         check(low_start - lock_code <= 0.25 && lock_code - low_start <= 0.25, "warm start, low gear starts within 0.25 code");
+        tap_run = 1'b0;
 
         $display("%0d passed, %0d failed", passed, failed);
         $finish_and_return(failed != 0);

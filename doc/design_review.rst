@@ -535,3 +535,95 @@ run outside CI, and each names its run.
      - Covered: flow bench rows setup_slack_slow and setup_slack_fast;
        setup_slack_slow in signoff/pending with its attempts
        (doc/notes/logic-setup-slack.rst).
+
+7. Findings of the Calibrated Loop's Review
+===========================================
+
+The settling run, the supervision in the logic and the bench run times were
+rebuilt against findings E4, E6 to E9 and E13 of the review of the calibrated
+loop. Their rows and what covers them are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 25 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - E4
+     - high
+     - The settling run of the two-run form failed at slow and fast. The
+       option rshunt=1e10 also shunted the behavioural DCO's phase node,
+       which reached 3,023 V after 90 cycles at fast, and the leak took about
+       300 kHz off the DCO, 3.2 kHz a cycle against low gear's 3.8 kHz a
+       cycle of slew. The event-driven dividers then put fb on the 5 ps grid.
+     - The behavioural DCO integrates only its phase deviation from a 1/f^2
+       fit of the corner's tuning table, and the dividers, converter and
+       buffer are smooth functions of that phase with the fb edge fitted to
+       the transistor divider's (doc/notes/settle-fb-quantisation.rst). In
+       development runs the settling run reached low gear at cycle 46 (slow)
+       and 49 (fast) and was judged locked.
+     - Covered: loop bench row lock_on_transistors at slow and fast.
+   * - E6
+     - high
+     - Loss of lock was never tested, and the logic bench killed 11 of 22
+       RTL mutants. A lock that never drops, a loss ignored in low gear and
+       a long-run loss that never fires passed every bench.
+     - Logic bench cases loss_frequency_step (a 40-code step after lock, one
+       loss pulse, high gear, relock once it is removed) and loss_long_run
+       (exactly 1024 decisions of one sign). ``make mutants`` applies 26
+       RTL slips from tests/mutants to a copy. Its first run killed 21. The
+       survivors showed a lock declared without balance, the 256-cycle end
+       timer never reached, a hop that offset the integrator the wrong way
+       and a search correction that no case needed, and each got a case or
+       a check. The last run killed 26 of 26, two of them also by the RTL
+       testbench.
+     - Covered: logic bench; make mutants, outside CI.
+   * - E7
+     - high
+     - After a 200-code step the loop sat in high gear with the integrator
+       railed and cal_fail low, and a warm start at an unreachable code
+       slipped 42 times, because loss and hops needed lock.
+     - A fine code within 8 codes of an end for 256 cycles in high gear or
+       in unlocked low gear, or 2,048 high-gear decisions without lock, hops
+       one band. A second hop the same way without lock restarts the
+       search, and a restart due again before lock sets cal_fail in state
+       10 (doc/registers.rst). A slip ends low gear after the first lock
+       window even without lock.
+     - Covered: logic bench cases reach_step_200, reach_warm_start,
+       reach_near_end and reach_cal_fail.
+   * - E8
+     - medium
+     - The band search's residual could be 20 MHz where one count is
+       3.9 MHz, a search stopping at bit 1 stored a band step of 0xFFFF,
+       and a hop after a cold start was never run.
+     - The search's residual is judged to one count, the stored band step
+       against the measured one within one count, and a hop follows a cold
+       start.
+     - Covered: logic bench cases search_phase_banks, band_step_stored and
+       search_correction.
+   * - E9
+     - medium
+     - STATUS was read only while idle, cal_fail could survive a restart,
+       rewriting CTRL while locked dropped lock for 257 cycles without a
+       word in the register map, and a port write in the cycle of
+       search_done dropped the measured band step.
+     - STATUS is read while locked and while failed, a restart clears
+       cal_fail, a CTRL rewrite while running leaves lock alone (stated in
+       doc/registers.rst), and the search's band step wins over a port
+       write on the same edge.
+     - Covered: logic bench cases status_in_lock, reach_cal_fail and
+       band_step_stored; RTL testbench.
+   * - E13
+     - medium
+     - CI took more CPU than its budget. The hysteresis bench alone ramped
+       240 reference cycles at each corner, about 10 CPU-minutes a corner
+       against 2.
+     - The hysteresis deck finds its flips by a coarse search and then
+       steps 0.25 ps through each, with the detector's state carried, in
+       about 1.5 CPU-minutes a corner (doc/notes/bbpd-ramp-runtime.rst).
+       The loop runs are not yet stopped once judged (E5), and the CI total
+       stands in signoff/pending.
+     - Covered: .ci/run CPU total; signoff/pending, ci_cpu_budget.

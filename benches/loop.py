@@ -26,7 +26,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
 from measure import edges, lock, raw  # noqa: E402
-from model import compare  # noqa: E402
+from model import blocks, compare  # noqa: E402
 from model.blocks import measure_detector_ramp  # noqa: E402
 import warm_start  # noqa: E402
 
@@ -53,23 +53,29 @@ COARSE_START  = 32
 SEARCH_TRIES  = 4
 SHIFT_WINDOW  = 16
 BAND_STEP     = 64
-# The synthesised logic is not simulated at transistor level. Its share of
-# the power is the plan's budget until the implementation flow reports it.
-LOGIC_POWER_ESTIMATE = 2.0e-3
+# The synthesised logic is not simulated at transistor level. Its share is
+# the flow bench's figure at typical Liberty (1.20 V, 25 C), from the routed
+# netlist of 702aa54 with the switching of a locked window (logic_power_tt_mw,
+# development run of benches/flow.py). Glitch power is not in it.
+LOGIC_POWER = 12.03e-3
 
 # Blocks taken from benches/behavioural in place of their transistors
 BEHAVIOURAL_BLOCKS = {
     "dco":         ["dco_core", "dco_coarse", "dco_fine"],
     "cml_div2":    ["cml_div2"],
     "cml_to_cmos": ["cml_to_cmos"],
+    "clk_buffer":  ["clk_buffer"],
     "tspc_div16":  ["tspc_div16"],
     "bbpd":        ["bbpd"],
+    "bias_gen":    ["bias_gen"],
 }
-SETTLING_BLOCKS = ["dco", "cml_div2", "tspc_div16"]
-# A fixed delay of the behavioural divider only moves the locked phase, which
-# the settling run does not judge, so it is not fitted. Its output edge is
-# fitted, because the detector's balance point follows the fb edge rate.
-DIVIDER_DELAY = 80e-12
+# The behavioural dividers, converter and buffer are functions of the behavioural DCO's phase.
+PHASE_FOLLOWERS = ("cml_div2", "cml_to_cmos", "clk_buffer", "tspc_div16")
+# The converter, buffer and bias carry no signal to fb in the settling run, so
+# their models only save device evaluations.
+SETTLING_BLOCKS = ["dco", "cml_div2", "cml_to_cmos", "clk_buffer", "tspc_div16", "bias_gen"]
+# Input load of the kit flop that retimes early, from the kit's Liberty
+EARLY_FLOP_LOAD = 1.7e-15
 
 FINE_NETS = [f"fl{bit}" for bit in range(4)] + [f"fu{line}" for line in range(1, 16)]
 CODE_NETS = [f"c{bit}" for bit in range(6)] + FINE_NETS + ["dco_en", "bias_en", "div_rst"]
@@ -112,6 +118,9 @@ def behavioural():
     for name in names:
         if name not in BEHAVIOURAL_BLOCKS:
             raise BenchError(f"LOOP_BEHAVIOURAL names {name}, which has no behavioural model")
+        if name in PHASE_FOLLOWERS and "dco" not in names:
+            raise BenchError(f"the behavioural {name} follows the behavioural DCO's phase, so LOOP_BEHAVIOURAL "
+                             f"must name dco too")
     return names
 
 
@@ -142,15 +151,126 @@ def includes(swapped, fit=None):
             raise BenchError(f"missing file {path}")
     lines = [f'.include "{path}"' for path in files]
     if "dco" in swapped:
-        if fit is None:
-            raise BenchError("a behavioural DCO needs its fit to the corner's characterisation")
-        lines.append(f".param dco_f_ref={fit['frequency']:.9e} dco_coarse_ref={fit['coarse']}"
-                     f" dco_fine_ref={fit['fine']} dco_coarse_step={fit['coarse_step']:.6e}"
-                     f" dco_fine_step={fit['fine_step']:.6e} dco_amplitude={fit['amplitude']:.4f}")
+        if fit is None or "dco" not in fit:
+            raise BenchError("a behavioural DCO needs its fit to the corner's tuning table")
+        lines += dco_parameters(fit["dco"], fit["amplitude"])
     if "tspc_div16" in swapped:
-        edge = fit["fb_edge"] if fit else 50e-12
-        lines.append(f".param div16_delay={DIVIDER_DELAY:.4e} div16_edge={edge:.4e}")
+        lines += divider_parameters(fit["fb_edge"], fit["dco"]["centre"])
     return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------------
+# Behavioural models of the settling run
+# ------------------------------------------------------------------------------
+
+def line_states(coarse, fine):
+    """Every bank line and whether it is high at the codes, named as the DCO model's weights."""
+    states = {f"wc{bit}": (coarse >> bit) & 1 for bit in range(6)}
+    for net, level in fine_levels(fine).items():
+        states[("wu" if net.startswith("fu") else "wl") + net[2:]] = level
+    return states
+
+
+def line_weights(tuning):
+    """The table fit's 1/f^2 weight of every bank line, in s^2."""
+    _, coarse, binary, unary = tuning.arrays()
+    weights = {f"wc{bit}": float(coarse[bit]) for bit in range(6)}
+    weights.update({f"wl{bit}": float(binary[bit]) for bit in range(4)})
+    weights.update({f"wu{line}": float(unary[line - 1]) for line in range(1, 16)})
+    return weights
+
+
+def anchored_fit(tuning, points, coarse, fine):
+    """The table's 1/f^2 fit, scaled and offset onto the bench's own runs at the operating band.
+
+    The table deck runs the DCO without the logic's loads and reads its
+    frequency after 0.7 ns, so its level differs from this bench's own runs
+    by a few MHz. Its shape is kept: the two runs at the operating coarse
+    code set the offset and the scale of the bank terms. points maps
+    (coarse, fine) to the frequency of every characterisation run.
+    """
+    weights = line_weights(tuning)
+
+    def load(codes):
+        return sum(weights[name] for name, high in line_states(*codes).items() if high)
+
+    band = sorted(point for point in points if point[0] == coarse)
+    if len(band) < 2 or band[0][1] == band[-1][1]:
+        raise BenchError(f"the characterisation has no two fine codes at coarse {coarse}")
+    low, high = band[0], band[-1]
+    scale = (points[low] ** -2 - points[high] ** -2) / (load(low) - load(high))
+    if not np.isfinite(scale) or scale <= 0:
+        raise BenchError(f"the fine bank raises the frequency at coarse {coarse}, so the table cannot be fitted")
+    offset = points[low] ** -2 - scale * load(low)
+
+    def frequency(codes):
+        return (offset + scale * load(codes)) ** -0.5
+
+    centre = (coarse, fine)
+    centre_inverse = frequency(centre) ** -2
+    misses = {point: frequency(point) - value for point, value in points.items() if point not in (low, high)}
+    return {"centre": frequency(centre),
+            "step": frequency(centre) - frequency((coarse, fine + 1)),
+            "scale": scale,
+            "weights": {name: scale * weight / centre_inverse for name, weight in weights.items()},
+            "load_centre": scale * load(centre) / centre_inverse,
+            "misses": misses}
+
+
+def fit_frequency(dco, coarse, fine):
+    """Frequency of the behavioural DCO at the codes, from its deck parameters."""
+    load = sum(dco["weights"][name] for name, high in line_states(coarse, fine).items() if high)
+    return dco["centre"] / np.sqrt(1 + load - dco["load_centre"])
+
+
+def behavioural_fit(fit):
+    """Tuning table of the corner, measured here, then fitted for the behavioural DCO."""
+    table = folder() / "table"
+    table.mkdir(exist_ok=True)
+    tuning, table_miss, measured = blocks.measure_table(table, float(setting("SIGNOFF_VDD")))
+    dco = anchored_fit(tuning, fit["points"], fit["coarse"], fit["fine"])
+    unanchored = tuning.frequency(fit["coarse"], fit["fine"])
+    worst = max(dco["misses"].items(), key=lambda item: abs(item[1]), default=None)
+    table_worst = max(((point, fit_frequency(dco, *point) - value) for point, value in measured.items()),
+                      key=lambda item: abs(item[1]))
+
+    print(f"dco_table_miss_khz = {table_miss / 1e3:.1f}")
+    print(f"dco_table_to_bench_mhz = {(dco['centre'] - unanchored) / 1e6:.3f}")
+    print(f"dco_fit_centre_ghz = {dco['centre'] / 1e9:.6f}")
+    print(f"dco_fit_step_khz = {dco['step'] / 1e3:.2f}")
+    print(f"dco_fit_bank_scale = {dco['scale']:.4f}")
+    if worst is None:
+        raise BenchError("no characterisation run is left to check the DCO fit against")
+    print(f"dco_fit_miss_khz = {worst[1] / 1e3:.1f}")
+    print(f"* worst fit miss at coarse {worst[0][0]}, fine {worst[0][1]}")
+    print(f"dco_fit_table_miss_mhz = {table_worst[1] / 1e6:.3f}")
+    print(f"* worst miss against the table at coarse {table_worst[0][0]}, fine {table_worst[0][1]}")
+    return dco
+
+
+def dco_parameters(dco, amplitude):
+    names = ["wc0", "wc1", "wc2", "wc3", "wc4", "wc5", "wl0", "wl1", "wl2", "wl3"] + \
+        [f"wu{line}" for line in range(1, 16)]
+    lines = [f".param dco_f_centre={dco['centre']:.12e} dco_amplitude={amplitude:.4f}"
+             f" dco_load_centre={dco['load_centre']:.12e}"]
+    for first in range(0, len(names), 5):
+        lines.append(".param " + " ".join(f"dco_{name}={dco['weights'][name]:.12e}"
+                                          for name in names[first:first + 5]))
+    return lines
+
+
+def edge_sharpness(edge, period):
+    """k of 0.5 (1 + tanh(k sin(2 pi t / period))) whose 20% to 80% rise is 0.6 edge."""
+    angle = np.pi * 0.6 * edge / period
+    if not 0 < angle < np.pi / 2:
+        raise BenchError(f"an edge of {edge * 1e12:.1f} ps does not fit a period of {period * 1e9:.3f} ns")
+    return float(np.log(2) / np.sin(angle))
+
+
+def divider_parameters(edge, centre):
+    """fb and tap sharpness that give the transistor divider's fb edge at the corner."""
+    return [f".param div16_sharpness={edge_sharpness(edge, 32 / centre):.6g}"
+            f" tap_sharpness={edge_sharpness(edge, 16 / centre):.6g}"]
 
 
 SUPPLIES = """
@@ -161,13 +281,34 @@ vbench  vbench 0 {vdd}
 """
 
 
-def analog_top():
-    """The analog half with its bank drivers, the logic's input pins and the wire loads."""
+def analog_top(settling=False):
+    """The analog half with its bank drivers, the logic's input pins and the wire loads.
+
+    In the settling run the behavioural blocks read the code lines as they
+    come and drive tap from a source, so the kit drivers become 1 kohm and
+    only the early flop's input load is kept. That saves about two thirds of
+    the run's time.
+    """
     fine = " ".join(FINE_NETS)
-    drivers = "\n".join(f"xdrv_{net} {net} {net}_logic vdd 0 sg13g2_buf_1" for net in CODE_NETS)
     wires = "\n".join(f"xw_{net} {net} 0 cparasitic c=10f" for net in CODE_NETS)
+    if settling:
+        drivers = "* bank and control lines, 1 kohm from the logic\n" + \
+            "\n".join(f"rdrv_{net} {net}_logic {net} 1k" for net in CODE_NETS)
+        inputs = f"""* logic inputs: clock-tree root on ref, synchroniser flop input on early
+xref_root ref_tree ref_pin vdd 0 sg13g2_buf_8
+cref_tree ref_tree 0 150f
+cearly_ff early 0 {EARLY_FLOP_LOAD:.3g}"""
+    else:
+        drivers = "* bank and control drivers, kit cells as in the logic's output stage\n" + \
+            "\n".join(f"xdrv_{net} {net} {net}_logic vdd 0 sg13g2_buf_1" for net in CODE_NETS)
+        inputs = """* logic inputs: clock-tree root on ref, synchroniser flop on early, counter flops on both tap edges
+xref_root ref_tree ref_pin vdd 0 sg13g2_buf_8
+cref_tree ref_tree 0 150f
+xearly_ff early_q early_qb ref_tree early vdd vdd 0 sg13g2_dfrbp_1
+xtap_ff tap_q tap_qb tap tap_qb vdd vdd 0 sg13g2_dfrbp_1
+xtap_inv tap_b tap vdd 0 sg13g2_inv_1
+xtapb_ff tapb_q tapb_qb tap_b tapb_qb vdd vdd 0 sg13g2_dfrbp_1"""
     return f"""
-* bank and control drivers, kit cells as in the logic's output stage
 {drivers}
 
 * code routes from the logic to the banks, about 100 um of Metal2
@@ -179,13 +320,7 @@ xpll ref_pin early tap c0 c1 c2 c3 c4 c5
 +    dco_en bias_en div_rst clk_out vdda vdd 0 pll_analog
 cload clk_out 0 200f
 
-* logic inputs: clock-tree root on ref, synchroniser flop on early, counter flops on both tap edges
-xref_root ref_tree ref_pin vdd 0 sg13g2_buf_8
-cref_tree ref_tree 0 150f
-xearly_ff early_q early_qb ref_tree early vdd vdd 0 sg13g2_dfrbp_1
-xtap_ff tap_q tap_qb tap tap_qb vdd vdd 0 sg13g2_dfrbp_1
-xtap_inv tap_b tap vdd 0 sg13g2_inv_1
-xtapb_ff tapb_q tapb_qb tap_b tapb_qb vdd vdd 0 sg13g2_dfrbp_1
+{inputs}
 xw_early early 0 cparasitic c=10f
 xw_tap tap 0 cparasitic c=10f
 """
@@ -254,9 +389,11 @@ def operating_point(values, swapped):
     # the divider state, which differ from the characterisation's.
     kept = ("xpll.xbias.", "xpll.ibias_", "xpll.xdco.xcore.", "xpll.xdco.secp", "xpll.xdco.secn",
             "xpll.xdco.cts")
+    models = [prefix for name, prefix in (("dco", "xpll.xdco."), ("bias_gen", "xpll.xbias."),
+                                           ("bias_gen", "xpll.ibias_")) if name in swapped]
     lines = []
     for name, value in sorted(values.items()):
-        if name.startswith(kept) and not ("dco" in swapped and name.startswith("xpll.xdco.")):
+        if name.startswith(kept) and not name.startswith(tuple(models)):
             lines.append(f".ic v({name})={value:.6g}")
     return "\n".join(lines)
 
@@ -362,6 +499,7 @@ def find_codes():
     # its own only in the bank nodes of the changed code bits.
     seed = "\n".join(f".nodeset v({name})={value:.6g}" for name, value in sorted(middle["operating"].items()))
     f_next = characterise(COARSE_START + 4, 128, "char_c36_f128", seed=seed)["frequency"]
+    points = {(COARSE_START, 128): middle["frequency"], (COARSE_START + 4, 128): f_next}
     coarse_step = (middle["frequency"] - f_next) / 4
     if coarse_step <= 0:
         raise BenchError(f"coarse bank is not monotonic: {middle['frequency']:.4e} Hz at 32, "
@@ -373,6 +511,7 @@ def find_codes():
         coarse = min(63, max(0, coarse))
         low = characterise(coarse, 64, f"char_c{coarse}_f64", seed=seed)
         high = characterise(coarse, 192, f"char_c{coarse}_f192", seed=seed)
+        points.update({(coarse, 64): low["frequency"], (coarse, 192): high["frequency"]})
         fine_step = (low["frequency"] - high["frequency"]) / 128
         if fine_step <= 0:
             raise BenchError(f"fine bank is not monotonic at coarse {coarse}")
@@ -382,7 +521,8 @@ def find_codes():
                     "frequency": low["frequency"] - fine_step * (fine - 64),
                     "amplitude": 0.5 * (low["amplitude"] + high["amplitude"]),
                     "fb_edge": middle["fb_edge"],
-                    "operating": middle["operating"]}
+                    "operating": middle["operating"],
+                    "points": points}
         if 96 <= fine <= 160:
             break
 
@@ -431,7 +571,7 @@ SAVED = (["v(ref_pin)", "v(xpll.fb)", "v(xpll.fbb)", "v(early)", "v(xpll.tankp)"
          + [f"v({net})" for net in FINE_NETS])
 
 
-def loop_deck(start, ref_delay, stop, name, swapped=(), gear="high", fit=None):
+def loop_deck(start, ref_delay, stop, name, swapped=(), gear="high", fit=None, settling=False):
     stimulus = folder() / f"{name}.boot"
     warm_start.write_stimulus(stimulus, coarse=start["coarse"], integrator=start["integrator"],
                               gear=gear, window=SHIFT_WINDOW, band_step=BAND_STEP)
@@ -439,7 +579,7 @@ def loop_deck(start, ref_delay, stop, name, swapped=(), gear="high", fit=None):
     return f"""* Closed loop, warm start at coarse {start['coarse']}, integrator {start['integrator']}, {gear} gear
 {includes(list(swapped), fit)}
 {SUPPLIES}
-{analog_top()}
+{analog_top(settling)}
 * reference, a pulse source through 50 ohm into a kit buffer
 vref_src ref_src 0 pulse(0 {{vdd}} {ref_delay:.6e} {REF_EDGE:.3e} {REF_EDGE:.3e} {T_REF / 2 - REF_EDGE:.6e} {T_REF:.6e})
 rref_src ref_src ref_in 50
@@ -458,14 +598,14 @@ write {folder() / name}.raw {" ".join(saved)}
 """
 
 
-def place_reference(start, lag, name, swapped=(), fit=None):
+def place_reference(start, lag, name, swapped=(), fit=None, settling=False):
     """Delay of the first reference edge that puts it lag ahead of an fb edge.
 
     The codes hold until the first reference edge acts, so a run with one
     late reference edge shows where the fb edges fall and the driver's delay.
     """
     probe = PLACEMENT - 2e-9
-    ngspice(loop_deck(start, probe, PLACEMENT, name, swapped, fit=fit), name)
+    ngspice(loop_deck(start, probe, PLACEMENT, name, swapped, fit=fit, settling=settling), name)
     waves = raw.read(folder() / f"{name}.raw")
     t = waves["time"]
     vdd = float(setting("SIGNOFF_VDD"))
@@ -545,7 +685,10 @@ def model_gap(start, columns, gear, fit):
     measured = columns["error"][:RESPONSE_CYCLES]
     if len(measured) < SHORT_CYCLES:
         raise BenchError(f"{len(measured)} cycles of phase-step response, fewer than {SHORT_CYCLES}")
-    modelled = compare.warm_start_response(fit, coarse=start["coarse"], integrator=start["integrator"],
+    # The tuning points and the behavioural fit are keyed by code pairs, which
+    # the model's JSON record cannot hold.
+    parameters = {key: value for key, value in fit.items() if key not in ("points", "dco")}
+    modelled = compare.warm_start_response(parameters, coarse=start["coarse"], integrator=start["integrator"],
                                            gear=gear, phase_error=measured[0], cycles=len(measured),
                                            window=SHIFT_WINDOW, band_step=BAND_STEP,
                                            folder=folder() / f"model_{gear}")
@@ -579,8 +722,8 @@ def whole_run(start, fit):
 
     analog = supply_power(waves, columns["time"][-lock.WINDOW], columns["time"][-1])
     print(f"analog_power_mw = {analog * 1e3:.3f}")
-    print(f"logic_power_estimate_mw = {LOGIC_POWER_ESTIMATE * 1e3:.3f}")
-    print(f"power_mw = {(analog + LOGIC_POWER_ESTIMATE) * 1e3:.3f}")
+    print(f"logic_power_mw = {LOGIC_POWER * 1e3:.3f}")
+    print(f"power_mw = {(analog + LOGIC_POWER) * 1e3:.3f}")
     print(f"model_gap_pct = {model_gap(start, columns, 'high', fit):.2f}")
     return int(verdict.locked)
 
@@ -588,15 +731,15 @@ def whole_run(start, fit):
 def two_run(start, fit):
     """Behavioural settling run, then ten transistor cycles from its lock."""
     # settling run, oscillator and dividers fitted to this corner
-    ref_delay, _ = place_reference(start, PHASE_ERROR, "settle_placement", SETTLING_BLOCKS, fit)
+    ref_delay, _ = place_reference(start, PHASE_ERROR, "settle_placement", SETTLING_BLOCKS, fit, settling=True)
     stop = ref_delay + (SETTLE_CYCLES + 0.9) * T_REF
-    ngspice(loop_deck(start, ref_delay, stop, "settle", SETTLING_BLOCKS, fit=fit), "settle")
+    ngspice(loop_deck(start, ref_delay, stop, "settle", SETTLING_BLOCKS, fit=fit, settling=True), "settle")
     settle = trace(raw.read(folder() / "settle.raw"))
     write_trace(settle, "settle_phase_error.txt")
     check_first_error(settle, PHASE_ERROR, "the settling run")
     verdict = lock.judge(settle["error"], settle["early"], settle["fine"], settle["gear"] == 3,
                          settle["fb_counts"])
-    print("settle: behavioural DCO and dividers fitted to this corner's characterisation")
+    print("settle: behavioural DCO on this corner's tuning fit, dividers smooth in its phase")
     print_verdict(verdict, "settle_")
 
     # ten transistor cycles at the settled codes, from a phase step
@@ -651,7 +794,11 @@ def main():
     start = {"coarse": fit["coarse"], "integrator": float(fit["fine"]), "logic_delay": delay,
              "operating": fit["operating"]}
 
-    if corner == "tt" or os.environ.get("LOOP_WHOLE") == "1":
+    whole = corner == "tt" or os.environ.get("LOOP_WHOLE") == "1"
+    if not whole or "dco" in behavioural():
+        fit["dco"] = behavioural_fit(fit)
+
+    if whole:
         print("run: whole transistor deck")
         locked = whole_run(start, fit)
     else:

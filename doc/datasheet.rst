@@ -265,9 +265,12 @@ locked. Its ten transistor cycles pull a 30 ps step to 4.32 ps (slow) and
 both corners in run whole 0bb22ff (worst error of the last 32 cycles 1.33 ps
 at slow and -2.43 ps at fast, model gap 28.78% and 7.57%). At tt one decision
 of the model flips a cycle apart from the transistors', because these lose
-about 1.2 ps in the first cycle and 2.3 ps at the first reversal. total_power
-holds the logic's 2.0 mW as an estimate until the flow reports it. Both
-missed rows stand in ``signoff/pending``.
+about 1.2 ps in the first cycle and 2.3 ps at the first reversal. The
+figures in this paragraph come from CI runs before the settling run's
+behavioural models were rebuilt; README section 3 gives the development
+runs in which the two-run form locks at slow and fast. total_power in the
+table holds the logic's 2.0 mW of that run, and section 6 gives it with the
+flow's figure. The missed rows stand in ``signoff/pending``.
 
 The rows of the noise estimate are listed in the table below, from run
 CI dfd0c56. Random jitter is taken at the 2 GHz output over 10 kHz to
@@ -390,22 +393,21 @@ tspc_div16                        vdd     0.088         0.106
 bbpd                              vdd     0.012         0.015
 bank drivers and logic inputs     vdd     0.054         0.065
 analog half                                             15.456
-logic at 125 MHz, stated                                2.0
+logic at 125 MHz, flow at tt                            12.03
 ================================  ======  ============  ==========
 
 The loop bench measured 15.53 mW on the analog half at tt in run CI 0bb22ff,
-locked and with the detector and logic inputs toggling, which with the
-logic's 2.0 mW estimate gave the 17.53 mW of total_power.
+locked and with the detector and logic inputs toggling. With the logic's
+12.03 mW the total is 27.56 mW against the 40 mW limit.
 
-The logic's power is still the plan's stated 2.0 mW. The flow (run CI
-dfd0c56) reports 29.3 mW at slow and 45.0 mW at fast at 125 MHz, with
-OpenSTA's default switching activity on every net and 10,140 cells, about
-2,900 of them buffers that the flow added while it tried to repair the
-failing setup paths. The clock tree alone takes 3.7 mW at slow. No activity
-from a simulation of the locked loop has been given to the flow yet, so
-neither figure replaces the estimate in total_power. With the slow figure in
-its place the total would be about 45 mW, over the 40 mW limit, and this is
-listed in ``signoff/pending`` (logic_power_activity).
+The logic's power comes from the flow bench (development run on 702aa54).
+The routed netlist, with its extracted wiring, is simulated with the kit's
+cell models through lock under the logic bench's loop, every port and flop
+is checked against the RTL, and the switching of 2,048 locked reference
+cycles is given to OpenSTA. It reports 9.69 mW at slow (1.08 V, 125 C),
+14.83 mW at fast (1.32 V, -40 C) and 12.03 mW at tt (1.20 V, 25 C), with
+18.6% of the 663 flops toggling. The simulation has no delays, so glitch
+power is not counted. The loop's power takes the tt figure.
 
 7. Area
 =======

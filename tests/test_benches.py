@@ -2,13 +2,16 @@
 # test_benches.py    Boot stimulus and loop bench helpers
 # ==============================================================================
 
+import re
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
 
 import loop  # noqa: E402
 import warm_start  # noqa: E402
@@ -136,3 +139,102 @@ def test_missing_setting_is_an_error(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(loop.BenchError):
         loop.setting("SIGNOFF_HEADER")
+
+
+# ------------------------------------------------------------------------------
+# Behavioural models of the settling run
+# ------------------------------------------------------------------------------
+
+def table_tuning():
+    from model.parameters import Tuning
+    return Tuning(base=1 / 4.5e9 ** 2,
+                  coarse_weights=[1.5e-22 * (1 << bit) for bit in range(6)],
+                  binary_weights=[4e-24 * (1 << bit) for bit in range(4)],
+                  unary_weights=[6.1e-23] + [6.0e-23] * 7 + [5.8e-23] * 7).check()
+
+
+def bench_runs(tuning, shift, scale, codes):
+    """Frequencies of a DCO whose bank terms are scaled and whose fixed tank is shifted from the table's."""
+    table = tuning.frequency(0, 0) ** -2
+    return {code: ((tuning.frequency(*code) ** -2 - table) * scale + table + shift) ** -0.5 for code in codes}
+
+
+def test_anchored_fit_follows_the_bench_runs_between_and_beyond_its_anchors():
+    tuning = table_tuning()
+    codes = [(32, 128), (36, 128), (37, 64), (37, 192)]
+    runs = bench_runs(tuning, shift=2e-22, scale=1.03, codes=codes)
+    fit = loop.anchored_fit(tuning, runs, coarse=37, fine=133)
+    assert set(fit["misses"]) == {(32, 128), (36, 128)}
+    assert max(abs(miss) for miss in fit["misses"].values()) < 1.0
+    assert fit["scale"] == pytest.approx(1.03, rel=1e-6)
+    expected = bench_runs(tuning, 2e-22, 1.03, [(37, 133), (37, 134)])
+    assert fit["centre"] == pytest.approx(expected[(37, 133)], rel=1e-12)
+    assert fit["step"] == pytest.approx(expected[(37, 133)] - expected[(37, 134)], rel=1e-6)
+
+
+def test_deck_weights_give_the_fit_at_every_code():
+    tuning = table_tuning()
+    runs = bench_runs(tuning, shift=-1e-22, scale=0.98, codes=[(32, 128), (20, 40), (20, 220)])
+    fit = loop.anchored_fit(tuning, runs, coarse=20, fine=131)
+    for code in [(20, 40), (20, 127), (20, 128), (20, 220), (32, 128)]:
+        load = sum(fit["weights"][name] for name, high in loop.line_states(*code).items() if high)
+        model = fit["centre"] / np.sqrt(1 + load - fit["load_centre"])
+        assert model == pytest.approx(bench_runs(tuning, -1e-22, 0.98, [code])[code], rel=1e-12)
+        assert loop.fit_frequency(fit, *code) == pytest.approx(model, rel=1e-12)
+
+
+def test_anchored_fit_needs_two_fine_codes_at_the_band():
+    tuning = table_tuning()
+    runs = bench_runs(tuning, shift=0.0, scale=1.0, codes=[(32, 128), (36, 128), (37, 64)])
+    with pytest.raises(loop.BenchError):
+        loop.anchored_fit(tuning, runs, coarse=37, fine=133)
+
+
+def test_anchored_fit_refuses_a_rising_fine_bank():
+    tuning = table_tuning()
+    runs = {(37, 64): 4.00e9, (37, 192): 4.01e9, (32, 128): 4.05e9}
+    with pytest.raises(loop.BenchError):
+        loop.anchored_fit(tuning, runs, coarse=37, fine=133)
+
+
+def test_line_states_name_every_weight_once():
+    states = loop.line_states(37, 133)
+    assert set(states) == set(loop.line_weights(table_tuning()))
+    assert [states[f"wc{bit}"] for bit in range(6)] == [1, 0, 1, 0, 0, 1]
+    assert [states[f"wl{bit}"] for bit in range(4)] == [1, 0, 1, 0]
+    assert sum(states[f"wu{line}"] for line in range(1, 16)) == 8
+
+
+@pytest.mark.parametrize("edge, period", [(54e-12, 8e-9), (108e-12, 8e-9), (54e-12, 4e-9)])
+def test_edge_sharpness_gives_the_divider_edge(edge, period):
+    sharpness = loop.edge_sharpness(edge, period)
+    t = np.linspace(-period / 8, period / 8, 400001)
+    level = 0.5 * (1 + np.tanh(sharpness * np.sin(2 * np.pi * t / period)))
+    rise = np.interp(0.8, level, t) - np.interp(0.2, level, t)
+    assert rise == pytest.approx(0.6 * edge, abs=0.01e-12)
+
+
+def test_edge_longer_than_half_a_period_is_refused():
+    with pytest.raises(loop.BenchError):
+        loop.edge_sharpness(8e-9, 8e-9)
+
+
+def test_deck_sets_every_parameter_of_the_behavioural_models():
+    tuning = table_tuning()
+    runs = bench_runs(tuning, shift=0.0, scale=1.0, codes=[(32, 128), (37, 64), (37, 192)])
+    fit = loop.anchored_fit(tuning, runs, coarse=37, fine=133)
+    lines = loop.dco_parameters(fit, 0.37) + loop.divider_parameters(54e-12, fit["centre"])
+    given = {pair.split("=")[0] for line in lines for pair in line.split()[1:]}
+    used = set()
+    for name in ("dco", "tspc_div16", "cml_div2", "cml_to_cmos", "clk_buffer", "bias_gen"):
+        text = (ROOT / f"benches/behavioural/{name}_behavioural.spice").read_text()
+        used |= set(re.findall(r"\{(\w+)\}", text)) - {"vdd", "vdda"}
+    assert used <= given
+
+
+def test_behavioural_dividers_need_the_behavioural_dco(monkeypatch):
+    monkeypatch.setenv("LOOP_BEHAVIOURAL", "cml_div2,tspc_div16")
+    with pytest.raises(loop.BenchError):
+        loop.behavioural()
+    monkeypatch.setenv("LOOP_BEHAVIOURAL", "dco,cml_div2,tspc_div16")
+    assert loop.behavioural() == ["dco", "cml_div2", "tspc_div16"]

@@ -1,23 +1,16 @@
 * ==============================================================================
-* cml_div2_behavioural.spice    Divide-by-two model with CML output levels
+* cml_div2_behavioural.spice    Divide-by-two as a smooth function of DCO phase
 * ==============================================================================
+* The outputs follow the behavioural DCO's phase, not the tank, so that no
+* comparator or bridge sits between the phase and the divider chain. inp and
+* inn are left unused.
 
 .subckt cml_div2 inp inn outp outn ibias vdd vss
 
-* Tank zero crossing
-aclock [%vd(inp inn)] [clock] tank_bridge
-.model tank_bridge adc_bridge(in_low=0 in_high=0 rise_delay=1e-12 fall_delay=1e-12)
-
-* Toggle stage
-ahigh high pullup
-.model pullup d_pullup(load=0)
-atoggle high clock null null half halfb toggle
-.model toggle d_tff(clk_delay=15e-12 set_delay=15e-12 reset_delay=15e-12 ic=0
-+                   rise_delay=1e-12 fall_delay=1e-12)
-
-* CML levels, 0.4 V below vdd
-aout [half halfb] [outp outn] cml_levels
-.model cml_levels dac_bridge(out_low={vdd-0.4} out_high={vdd} t_rise=15e-12 t_fall=15e-12)
+* CML levels, 0.4 V below vdd, about 30 ps from 20% to 80% at 2 GHz
+bhalf half vss v = tanh(4 * sin(pi*({dco_f_centre}*time + v(dco_deviation,vss))))
+boutp outp vss v = v(vdd,vss) - 0.2 + 0.2 * v(half,vss)
+boutn outn vss v = v(vdd,vss) - 0.2 - 0.2 * v(half,vss)
 
 * Bias input
 ribias ibias vss 5k

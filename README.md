@@ -82,14 +82,14 @@ The specification rows and their results are listed in the table below.
 | random jitter, 10 kHz to 62.5 MHz at the output (ps rms) | at most 1.5 | 0.407 | 0.569 | 0.344 | model bench, estimate, CI run on dfd0c56 |
 | DCO phase noise at 1 MHz (dBc/Hz, stretch) | at most -110 | -105.5 | -101.3 | -107.1 | model bench, estimate, CI run on dfd0c56 |
 | lock on transistors, typical | locked = 1 | 1 | | | loop bench, whole deck, extracted divider and converter |
-| lock on transistors, every corner | locked = 1 | 1 | 0 | 0 | loop bench, two-run form at slow and fast |
+| lock on transistors, every corner | locked = 1 | 1 | 1 | 1 | loop bench, two-run form at slow and fast, development runs (section 3) |
 | model agreement, phase step (%) | at most 20 | 25.25 | 6.18 | 11.18 | loop bench, model against transistors |
-| total power, both supplies (mW) | at most 40 | 17.53 | | | loop bench, with the logic's 2.0 mW estimated |
+| total power, both supplies (mW) | at most 40 | 27.56 | | | loop bench's 15.53 mW of analog power (CI run on dfd0c56) with the logic's 12.03 mW from the flow bench (development run on 702aa54) |
 | logic bench failures | 0 | 0 of 16 cases | | | logic bench, RTL around the model |
 | unknown outputs after reset | 0 | 0 of 46 bits | | | reset bench, Icarus |
-| detailed-route violations of the logic | 0 | 0 | | | flow bench, CI run on dfd0c56 |
-| setup slack with a 5% derate (ns) | at least 0 | | -13.87 | -3.44 | flow bench, CI run on dfd0c56, missed |
-| hold slack with a 5% derate (ns) | at least 0 | | 0.224 | 0.064 | flow bench, CI run on dfd0c56 |
+| detailed-route violations of the logic | 0 | 0 | | | flow/run.sh, development run on 702aa54 |
+| setup slack with a 5% derate (ns) | at least 0 | | -0.83 | 0.95 | flow/run.sh, development run on 702aa54, missed at slow |
+| hold slack with a 5% derate (ns) | at least 0 | | 0.221 | 0.064 | flow/run.sh, development run on 702aa54 |
 
 The project's own rows, from the same run, are listed in the table below.
 They hold the repairs of the review of the first loop.
@@ -127,15 +127,18 @@ shaded. It was drawn by `doc/plots/lock_transient.py` from that run's
 
 ![Lock transient at tt, loop bench, whole transistor deck, extracted divider and converter](doc/plots/lock_tt.png)
 
-At slow and fast the ten transistor cycles of the two-run form show 32 DCO
-cycles in every reference period and pull a 30 ps step to 4.32 ps (slow) and
-1.74 ps (fast) with a lower fine code. The behavioural settling run before
-them is not judged locked at either corner, so the row reads 0 there. Its
-behavioural divider puts every fb edge on the 5 ps time grid
-(`doc/notes/settle-fb-quantisation.rst`): at slow the error sits at 7.92 ps,
-inside the 20 ps window, but every low-gear decision is late; at fast it
-drifts at 0.23 ps a cycle. On the schematics the slow settling run had locked
-(worst 9.6 ps, 44% early). Each two-run corner took about 28 CPU-minutes.
+At slow and fast the two-run form locks. Its behavioural settling run has a
+DCO that integrates only its phase deviation and follows the corner's
+tuning table, and dividers, converter and buffer that are smooth functions
+of that phase (`doc/notes/settle-fb-quantisation.rst`). In development runs
+of these models on commit aceefdc (`signoff sim signoff/pll.toml loop --corner X --samples 0
+-j 1`, schematic settling models, extracted divider and converter in the
+transistor cycles) the settling run reached low gear at cycle 46 (slow) and
+49 (fast), with a worst error over the last 32 cycles of 5.80 and 1.20 ps.
+The ten transistor cycles then show 32 DCO cycles in every reference period
+and pull a 30 ps step to 5.42 ps (slow) and 9.65 ps (fast). Each two-run
+corner took about 30 CPU-minutes, most of it the transistor cycles and their
+placement run.
 
 The whole transistor deck, with the drawn blocks, was also run at slow and
 fast by `make loop-whole` (outside CI, on commit 0bb22ff), and it locks at
@@ -148,7 +151,7 @@ CI runs the two-run form there.
 | slow | 45 | worst 1.33 | 0.91 | 59.4% | 2 | 28.78 | 14.30 | 35.3 |
 | fast | 42 | worst -2.43 | -2.14 | 56.2% | 1 | 7.57 | 21.35 | 42.0 |
 
-The power column holds the logic's 2.0 mW estimate, as at tt.
+The power column of those older runs holds the plan's 2.0 mW for the logic.
 
 The model's phase-step response is 25.25% of the step away from the
 transistors' at tt, 6.18% at slow and 11.18% at fast (28.78% and 7.57% on the
@@ -178,8 +181,8 @@ The logic's inputs are loaded as in silicon: ref drives a kit clock buffer,
 early a kit flop and tap two toggling kit flops, every code net carries
 10 fF of route, and the bank and control nets are driven by kit buffers.
 Power counts both supplies over the judged window, and the synthesised
-logic's 2.0 mW is the plan's estimate until the flow is given the activity
-of a locked run (section 4.1).
+logic's share is the flow bench's 12.03 mW at tt, from the switching of a
+locked run (section 4.1).
 
 Lock is judged over the last 32 reference cycles by `measure/lock.py`. Every
 cycle must be in low gear with one fb edge in its period, the detector error
@@ -195,11 +198,14 @@ same warm start (codes, gear, step) with its parameters from the same
 characterisation.
 
 At slow and fast the whole deck takes more than 30 CPU-minutes (35 and 42 on
-the drawn blocks), so two runs serve in its place. The settling run replaces the DCO, cml_div2 and
-tspc_div16 with behavioural models fitted to the corner's characterisation
-(frequency, coarse and fine steps, amplitude and fb edge rate) and runs 90
-cycles from the same warm start. Ten reference cycles then run on transistors
-alone from the settled codes with a 30 ps phase step. They must show exactly
+the drawn blocks), so two runs serve in its place. The settling run replaces
+the DCO, bias_gen, cml_div2, cml_to_cmos, clk_buffer and tspc_div16 with
+behavioural models. The DCO integrates its phase deviation from a 1/f^2
+fit of the corner's tuning table, anchored on the bench's own runs at the
+operating band, and the dividers are tanh functions of that phase whose fb
+edge matches the transistor divider's. It runs 90 cycles from the same warm
+start. Ten reference cycles then run on transistors alone from the settled
+codes with a 30 ps phase step. They must show exactly
 32 DCO cycles between fb edges and an error driven towards zero by a lower
 fine code. `make loop-whole CORNER=slow` runs the whole deck there instead.
 
@@ -237,20 +243,31 @@ tap clock at 250 MHz, whose Gray count reaches the ref domain under a 4 ns
 bound, the register port's delays, and the analog interface: early from the
 detector's kit flop on the falling ref edge, and the bank lines due a
 quarter period after the ref edge. The bench `flow` of `signoff/pll.toml`
-runs the script and reads the flow's own reports. The CI run on commit
-dfd0c56 routed with no violation and met hold (+0.224 ns at slow,
-+0.064 ns at fast), but missed setup by 13.87 ns at slow and 3.44 ns at
-fast. The middle gear divides a sum by its length within one reference
-cycle, and early reaches that divider, the filter and the fine decoder in
-half a period, so the RTL must be pipelined there (`signoff/pending`).
+runs the script and reads the flow's own reports. In the first logic the
+middle gear divided a sum by its length within one reference cycle, and
+early reached that divider, the filter and the fine decoder in half a
+period: the CI run on commit dfd0c56 missed setup by 13.87 ns at slow and
+3.44 ns at fast. The RTL now works out both outcomes of each decision from
+the registers and lets early only select, takes the mean by a tabled
+reciprocal, and selects the gains from one-hot flops
+(`doc/notes/logic-setup-slack.rst`). A development run of `flow/run.sh` on
+commit 702aa54 routed with no violation, met hold (+0.221 ns at slow,
++0.064 ns at fast) and setup at fast (+0.95 ns), and missed setup at slow by
+0.83 ns, in the span sums, the fine decoder and the middle-gear estimate
+(`signoff/pending`).
 
-The routed logic holds 10,140 cells in 126,386 um2, about 2,900 of them
-buffers added by the repair of the failing paths. The flow reports 29.3 mW at
-slow and 45.0 mW at fast with OpenSTA's default activity. That figure does not
-replace the 2.0 mW estimate in the loop's power yet, because no activity from
-a simulation of the locked loop has been given to the flow; with it, the
-total would pass 40 mW (`signoff/pending`, logic_power_activity). The flow
-took 43.0 CPU-minutes in that run, most of it detailed routing.
+The routed logic of that run holds 13,523 cells in 164,399 um2. Its power
+comes from the routed netlist with its extracted wiring and the switching of
+a locked loop: the flow bench simulates `6_final.v` with the kit's cell
+models through lock under the logic bench's loop, checks that every port
+and flop follows the RTL, dumps 2,048 locked reference cycles and gives them
+to OpenSTA. The development run of `benches/flow.py` on 702aa54 gives
+9.69 mW at slow (1.08 V), 14.83 mW at fast (1.32 V) and 12.03 mW at tt
+(1.20 V), with 18.6% of the 663 flops toggling. The simulation has no
+delays, so glitch power is not counted. The loop's power takes the tt
+figure in place of the plan's 2.0 mW. The flow took 110 CPU-minutes in that
+run, on a machine loaded with other runs, most of it detailed routing
+(`signoff/pending`, flow_cpu).
 
 ## 5. Model
 

@@ -318,9 +318,41 @@ def test_activity_missing_cell_models_fail(tmp_path, monkeypatch):
         activity().cell_models()
 
 
+# Dump window with one net going to X
+WINDOW_DUMP = """\
+$timescale
+	1ps
+$end
+$scope module top $end
+$scope module core $end
+$var wire 1 ! ref_clk $end
+$scope module u1 $end
+$var wire 1 " Y $end
+$var reg 1 # notifier $end
+$upscope $end
+$var wire 4 $ count [3:0] $end
+$upscope $end
+$upscope $end
+$enddefinitions $end
+#0
+$dumpvars
+0!
+0"
+x#
+b0000 $
+$end
+#8000
+1!
+b0001 $
+#12000
+x"
+#16000
+"""
+
+
 def test_dump_reads_span_toggles_and_unknowns(tmp_path):
     dump = tmp_path / "window.vcd"
-    dump.write_text(case("window.vcd"))
+    dump.write_text(WINDOW_DUMP)
     assert activity().read_dump(dump) == {
         "span_ps":  16000,
         "changes":  3,
@@ -332,7 +364,7 @@ def test_dump_reads_span_toggles_and_unknowns(tmp_path):
 
 def test_dump_without_changes(tmp_path):
     dump = tmp_path / "window.vcd"
-    text = case("window.vcd")
+    text = WINDOW_DUMP
     dump.write_text(text[:text.index("#8000")])
     outcome = activity().read_dump(dump)
     assert (outcome["span_ps"], outcome["changes"], outcome["unknown"]) == (0, 0, [])

@@ -7,6 +7,8 @@ module fine_decoder (
     input  logic           rst_n,
     input  logic [1:0][7:0] code_when,
     input  logic           early,
+    input  logic           manual_on,
+    input  logic [7:0]     manual_code,
     output logic [3:0]     fine_bin,
     output logic [15:1]    fine_unary
 );
@@ -21,22 +23,23 @@ module fine_decoder (
             decision = 1'b0;
     end
 
-    // Thermometer of the top nibble for both outcomes of the decision, so that
-    // early, which arrives half a period late, only selects
-    logic [7:0]  code_early;
-    logic [7:0]  code_late;
-    logic [15:1] unary_early;
-    logic [15:1] unary_late;
+    // Thermometer of the top nibble for both outcomes of the decision and for
+    // the manual code, so that early, which arrives half a period late, and
+    // the manual override only select
+    function automatic logic [15:1] thermometer(input logic [3:0] level);
+        for (int line = 1; line <= 15; line++)
+            thermometer[line] = (level >= line[3:0]);
+    endfunction
 
-    assign code_early = code_when[1];
-    assign code_late  = code_when[0];
+    logic [3:0]  bin_next;
+    logic [15:1] unary_next;
 
-    always_comb begin
-        for (int line = 1; line <= 15; line++) begin
-            unary_early[line] = (code_early[7:4] >= line[3:0]);
-            unary_late[line]  = (code_late[7:4] >= line[3:0]);
-        end
-    end
+    assign bin_next   = manual_on ? manual_code[3:0]              :
+                        decision  ? code_when[1][3:0]             :
+                                    code_when[0][3:0];
+    assign unary_next = manual_on ? thermometer(manual_code[7:4]) :
+                        decision  ? thermometer(code_when[1][7:4]) :
+                                    thermometer(code_when[0][7:4]);
 
     // One flop a line, reset to mid-scale (code 128)
     always_ff @(posedge clk or negedge rst_n) begin
@@ -44,8 +47,8 @@ module fine_decoder (
             fine_bin   <= 4'd0;
             fine_unary <= 15'h00FF;
         end else begin
-            fine_bin   <= decision ? code_early[3:0] : code_late[3:0];
-            fine_unary <= decision ? unary_early : unary_late;
+            fine_bin   <= bin_next;
+            fine_unary <= unary_next;
         end
     end
 

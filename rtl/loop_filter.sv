@@ -7,13 +7,8 @@ module loop_filter (
     input  logic        rst_n,
     input  logic        enable,
     input  logic        early,
-    input  logic [2:0]  gear_select,
-    input  logic [15:0] kp_high,
-    input  logic [15:0] ki_high,
-    input  logic [15:0] kp_middle,
-    input  logic [15:0] ki_middle,
-    input  logic [15:0] kp_low,
-    input  logic [15:0] ki_low,
+    input  logic [15:0] kp,
+    input  logic [15:0] ki,
     input  logic [1:0]  hold_when,
     input  logic        kick,
     input  logic [15:0] kick_centre,
@@ -28,13 +23,6 @@ module loop_filter (
     output logic [7:0]  fine,
     output logic [1:0][7:0] fine_next_when
 );
-
-    // Gear select
-    logic [15:0] kp;
-    logic [15:0] ki;
-
-    assign kp = ({16{gear_select[0]}} & kp_high) | ({16{gear_select[1]}} & kp_middle) | ({16{gear_select[2]}} & kp_low);
-    assign ki = ({16{gear_select[0]}} & ki_high) | ({16{gear_select[1]}} & ki_middle) | ({16{gear_select[2]}} & ki_low);
 
     // ==========================================================================
     // Both outcomes of the decision

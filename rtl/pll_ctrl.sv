@@ -52,24 +52,18 @@ module pll_ctrl (
     logic [5:0]  preset_coarse;
     logic [15:0] preset_integrator;
     logic [1:0]  preset_gear;
-    logic [15:0] kp_high;
-    logic [15:0] ki_high;
-    logic [15:0] kp_middle;
-    logic [15:0] ki_middle;
-    logic [15:0] kp_low;
-    logic [15:0] ki_low;
+    logic [15:0] kp;
+    logic [15:0] ki;
     logic [7:0]  shift_window;
     logic [9:0]  lock_window;
     logic [15:0] band_step;
-    logic        manual_coarse_on;
-    logic [5:0]  manual_coarse;
     logic        manual_fine_on;
     logic [7:0]  manual_fine;
 
     logic [3:0]  state;
     logic [1:0]  gear;
-    logic [2:0]  gear_select;
-    logic [5:0]  sequencer_coarse;
+    logic [2:0]  gear_select_next;
+    logic [5:0]  sequencer_coarse_next;
     logic [15:0] integrator;
     logic        search_done;
     logic [15:0] search_step;
@@ -89,25 +83,21 @@ module pll_ctrl (
         .preset_coarse     (preset_coarse),
         .preset_integrator (preset_integrator),
         .preset_gear       (preset_gear),
-        .kp_high           (kp_high),
-        .ki_high           (ki_high),
-        .kp_middle         (kp_middle),
-        .ki_middle         (ki_middle),
-        .kp_low            (kp_low),
-        .ki_low            (ki_low),
+        .kp                (kp),
+        .ki                (ki),
         .shift_window      (shift_window),
         .lock_window       (lock_window),
         .band_step         (band_step),
-        .manual_coarse_on  (manual_coarse_on),
-        .manual_coarse     (manual_coarse),
         .manual_fine_on    (manual_fine_on),
         .manual_fine       (manual_fine),
         .band_step_load    (search_done),
         .band_step_value   (search_step),
         .state             (state),
+        .gear_select_next  (gear_select_next),
         .gear              (gear),
         .lock              (lock),
         .cal_fail          (cal_fail),
+        .coarse_next       (sequencer_coarse_next),
         .coarse            (coarse),
         .integrator        (integrator)
     );
@@ -190,7 +180,7 @@ module pll_ctrl (
         .search_stop       (search_stop),
         .state             (state),
         .gear              (gear),
-        .gear_select       (gear_select),
+        .gear_select_next  (gear_select_next),
         .take              (take),
         .hold_when         (hold_when),
         .span_reference    (span_reference),
@@ -203,7 +193,7 @@ module pll_ctrl (
         .evaluate          (evaluate),
         .mask              (mask),
         .lock_clear        (lock_clear),
-        .coarse            (sequencer_coarse),
+        .coarse_next       (sequencer_coarse_next),
         .dco_en            (dco_en),
         .bias_en           (bias_en),
         .div_rst           (div_rst),
@@ -223,13 +213,8 @@ module pll_ctrl (
         .rst_n          (reset_n),
         .enable         (take),
         .early          (early),
-        .gear_select    (gear_select),
-        .kp_high        (kp_high),
-        .ki_high        (ki_high),
-        .kp_middle      (kp_middle),
-        .ki_middle      (ki_middle),
-        .kp_low         (kp_low),
-        .ki_low         (ki_low),
+        .kp             (kp),
+        .ki             (ki),
         .hold_when      (hold_when),
         .kick           (kick),
         .kick_centre    (kick_centre),
@@ -248,17 +233,15 @@ module pll_ctrl (
     assign unused_fine = fine;
 
     fine_decoder decoder (
-        .clk        (ref_clk),
-        .rst_n      (reset_n),
-        .code_when  (manual_fine_on ? {manual_fine, manual_fine} : fine_next_when),
-        .early      (early),
-        .fine_bin   (fine_bin),
-        .fine_unary (fine_unary)
+        .clk         (ref_clk),
+        .rst_n       (reset_n),
+        .code_when   (fine_next_when),
+        .early       (early),
+        .manual_on   (manual_fine_on),
+        .manual_code (manual_fine),
+        .fine_bin    (fine_bin),
+        .fine_unary  (fine_unary)
     );
-
-    // Coarse lines, straight from the sequencer so that a warm start
-    // applies its preset at the enable write
-    assign coarse = manual_coarse_on ? manual_coarse : sequencer_coarse;
 
     // ==========================================================================
     // Lock

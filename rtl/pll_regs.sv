@@ -20,27 +20,23 @@ module pll_regs (
     output logic [5:0]  preset_coarse,
     output logic [15:0] preset_integrator,
     output logic [1:0]  preset_gear,
-    output logic [15:0] kp_high,
-    output logic [15:0] ki_high,
-    output logic [15:0] kp_middle,
-    output logic [15:0] ki_middle,
-    output logic [15:0] kp_low,
-    output logic [15:0] ki_low,
+    output logic [15:0] kp,
+    output logic [15:0] ki,
     output logic [7:0]  shift_window,
     output logic [9:0]  lock_window,
     output logic [15:0] band_step,
-    output logic        manual_coarse_on,
-    output logic [5:0]  manual_coarse,
     output logic        manual_fine_on,
     output logic [7:0]  manual_fine,
 
     input  logic        band_step_load,
     input  logic [15:0] band_step_value,
     input  logic [3:0]  state,
+    input  logic [2:0]  gear_select_next,
     input  logic [1:0]  gear,
     input  logic        lock,
     input  logic        cal_fail,
-    input  logic [5:0]  coarse,
+    input  logic [5:0]  coarse_next,
+    output logic [5:0]  coarse,
     input  logic [15:0] integrator
 );
 
@@ -69,9 +65,17 @@ module pll_regs (
     // Writes
     // ==========================================================================
 
-    logic write;
-    logic enable;
-    logic warm_bit;
+    logic        write;
+    logic        enable;
+    logic        warm_bit;
+    logic [15:0] kp_high;
+    logic [15:0] ki_high;
+    logic [15:0] kp_middle;
+    logic [15:0] ki_middle;
+    logic [15:0] kp_low;
+    logic [15:0] ki_low;
+    logic        manual_coarse_on;
+    logic [5:0]  manual_coarse;
 
     assign write = cfg_sel && cfg_write;
 
@@ -112,6 +116,52 @@ module pll_regs (
                 ADDR_LOCK_WINDOW: lock_window       <= cfg_wdata[9:0];
                 default:          ;
             endcase
+        end
+    end
+
+    // ==========================================================================
+    // Gains and coarse lines
+    // ==========================================================================
+
+    // The gains of the next gear and the coarse lines are registered from the
+    // values that the registers and the sequencer take on the same edge. They
+    // change on the edge where a decode of the registers would, so a warm
+    // start still puts its preset on the lines at the enable write, and the
+    // filter's sums and the coarse ports start at flops.
+    logic [15:0] writing;
+    logic [6:0]  manual_next;
+    logic [5:0]  coarse_chosen;
+    logic [15:0] kp_high_next;
+    logic [15:0] ki_high_next;
+    logic [15:0] kp_middle_next;
+    logic [15:0] ki_middle_next;
+    logic [15:0] kp_low_next;
+    logic [15:0] ki_low_next;
+
+    assign writing        = write ? 16'd1 << cfg_addr : 16'd0;
+    assign kp_high_next   = writing[ADDR_KP_HIGH]   ? cfg_wdata : kp_high;
+    assign ki_high_next   = writing[ADDR_KI_HIGH]   ? cfg_wdata : ki_high;
+    assign kp_middle_next = writing[ADDR_KP_MIDDLE] ? cfg_wdata : kp_middle;
+    assign ki_middle_next = writing[ADDR_KI_MIDDLE] ? cfg_wdata : ki_middle;
+    assign kp_low_next    = writing[ADDR_KP_LOW]    ? cfg_wdata : kp_low;
+    assign ki_low_next    = writing[ADDR_KI_LOW]    ? cfg_wdata : ki_low;
+    assign manual_next    = writing[ADDR_MANUAL]    ? cfg_wdata[6:0] : {manual_coarse_on, manual_coarse};
+    assign coarse_chosen  = manual_next[6] ? manual_next[5:0] : coarse_next;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            // The sequencer selects the low gear's gains outside tracking
+            kp     <= 16'h0028;
+            ki     <= 16'h0004;
+            coarse <= 6'd32;
+        end else begin
+            kp     <= ({16{gear_select_next[0]}} & kp_high_next)
+                    | ({16{gear_select_next[1]}} & kp_middle_next)
+                    | ({16{gear_select_next[2]}} & kp_low_next);
+            ki     <= ({16{gear_select_next[0]}} & ki_high_next)
+                    | ({16{gear_select_next[1]}} & ki_middle_next)
+                    | ({16{gear_select_next[2]}} & ki_low_next);
+            coarse <= coarse_chosen;
         end
     end
 

@@ -32,7 +32,7 @@ module pll_sequencer (
 
     output logic [3:0]  state,
     output logic [1:0]  gear,
-    output logic [2:0]  gear_select,
+    output logic [2:0]  gear_select_next,
     output logic        take,
     output logic [1:0]  hold_when,
     output logic [15:0] span_reference,
@@ -46,7 +46,7 @@ module pll_sequencer (
     output logic        mask,
     output logic        lock_clear,
 
-    output logic [5:0]  coarse,
+    output logic [5:0]  coarse_next,
     output logic        dco_en,
     output logic        bias_en,
     output logic        div_rst,
@@ -90,6 +90,7 @@ module pll_sequencer (
     localparam logic [10:0] STUCK_CYCLES   = 11'd2047;
 
     logic [6:0] timer;
+    logic [5:0] coarse;
     logic       first;
     logic       hopped;
 
@@ -368,7 +369,6 @@ module pll_sequencer (
     logic [15:0] centre_hold;
     logic        shift;
     logic        middle_done;
-    logic        stale;
 
     logic [1:0]  arm_when;
 
@@ -404,7 +404,6 @@ module pll_sequencer (
     // more than kp off, so high gear takes over again with its integrator free.
     assign stale_when = {2{take && (state == MIDDLE) && holding && (hold_count == HOLD_LONGEST - 5'd1)}}
                       & ~flip_when;
-    assign stale      = early ? stale_when[1] : stale_when[0];
 
     // ==========================================================================
     // Phase pull-in
@@ -565,55 +564,82 @@ module pll_sequencer (
     // State
     // ==========================================================================
 
-    // Next state, which also sets the gear registers, so that the filter's
-    // gains are selected from flops and not from the state decode
-    logic [3:0] state_next;
+    // Next state for both outcomes of the decision, which only the middle
+    // gear's exits depend on, so that early selects at the end
+    logic [1:0][3:0] state_next_when;
+    logic [3:0]      state_next;
 
-    always_comb begin
-        state_next = state;
-        if (stop) begin
-            state_next = IDLE;
-        end else if (warm_start) begin
-            case (preset_gear)
-                GEAR_MIDDLE: state_next = MIDDLE;
-                GEAR_LOW:    state_next = LOW;
-                default:     state_next = HIGH;
-            endcase
-        end else if (cold_start) begin
-            state_next = BIAS;
-        end else begin
-            case (state)
-                BIAS:   if (timer == BIAS_CYCLES - 7'd1) state_next = DCO;
-                DCO:    if (timer == DCO_CYCLES - 7'd1) state_next = SEARCH;
-                SEARCH: if (search_fail) state_next = FAIL;
-                        else if (search_done) state_next = ALIGN;
-                ALIGN:  if (timer == ALIGN_CYCLES - 7'd1) state_next = HIGH;
-                HIGH:   if (give_up) state_next = OUT_OF_REACH;
-                        else if (hop_down || hop_up) state_next = HOP;
-                        else if (shift) state_next = MIDDLE;
-                MIDDLE: if (stale) state_next = HIGH;
-                        else if (middle_done) state_next = LOW;
-                LOW:    if (loss) state_next = HIGH;
-                        else if (give_up) state_next = OUT_OF_REACH;
-                        else if (hop_down || hop_up) state_next = HOP;
-                HOP:    if (timer == HOP_CYCLES - 7'd1) state_next = MIDDLE;
-                default: ;
-            endcase
+    for (genvar outcome = 0; outcome < 2; outcome++) begin : stepped
+        logic stale_now;
+        logic middle_done_now;
+
+        assign stale_now       = stale_when[outcome];
+        assign middle_done_now = middle_done_when[outcome];
+
+        always_comb begin
+            state_next_when[outcome] = state;
+            if (stop) begin
+                state_next_when[outcome] = IDLE;
+            end else if (warm_start) begin
+                case (preset_gear)
+                    GEAR_MIDDLE: state_next_when[outcome] = MIDDLE;
+                    GEAR_LOW:    state_next_when[outcome] = LOW;
+                    default:     state_next_when[outcome] = HIGH;
+                endcase
+            end else if (cold_start) begin
+                state_next_when[outcome] = BIAS;
+            end else begin
+                case (state)
+                    BIAS:   if (timer == BIAS_CYCLES - 7'd1) state_next_when[outcome] = DCO;
+                    DCO:    if (timer == DCO_CYCLES - 7'd1) state_next_when[outcome] = SEARCH;
+                    SEARCH: if (search_fail) state_next_when[outcome] = FAIL;
+                            else if (search_done) state_next_when[outcome] = ALIGN;
+                    ALIGN:  if (timer == ALIGN_CYCLES - 7'd1) state_next_when[outcome] = HIGH;
+                    HIGH:   if (give_up) state_next_when[outcome] = OUT_OF_REACH;
+                            else if (hop_down || hop_up) state_next_when[outcome] = HOP;
+                            else if (shift) state_next_when[outcome] = MIDDLE;
+                    MIDDLE: if (stale_now) state_next_when[outcome] = HIGH;
+                            else if (middle_done_now) state_next_when[outcome] = LOW;
+                    LOW:    if (loss) state_next_when[outcome] = HIGH;
+                            else if (give_up) state_next_when[outcome] = OUT_OF_REACH;
+                            else if (hop_down || hop_up) state_next_when[outcome] = HOP;
+                    HOP:    if (timer == HOP_CYCLES - 7'd1) state_next_when[outcome] = MIDDLE;
+                    default: ;
+                endcase
+            end
         end
     end
+
+    assign state_next = early ? state_next_when[1] : state_next_when[0];
+
+    // The gains of the next gear are registered with the port registers, so
+    // that the filter's sums start at flops
+    assign gear_select_next = select_of(gear_of(state_next));
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state       <= IDLE;
-            gear        <= gear_of(IDLE);
-            gear_select <= select_of(gear_of(IDLE));
+            state <= IDLE;
+            gear  <= gear_of(IDLE);
         end else begin
-            state       <= state_next;
-            gear        <= gear_of(state_next);
-            gear_select <= select_of(gear_of(state_next));
+            state <= state_next;
+            gear  <= gear_of(state_next);
         end
     end
 
+    // Coarse code, which the register block also registers for the port
+    always_comb begin
+        coarse_next = coarse;
+        if (stop || cold_start)
+            coarse_next = coarse;
+        else if (warm_start)
+            coarse_next = preset_coarse;
+        else if (state == SEARCH)
+            coarse_next = search_coarse;
+        else if (state_next == HOP && state != HOP)
+            coarse_next = hop_down ? coarse - 6'd1 : coarse + 6'd1;
+    end
+
+    // Outputs and timer on each transition of state_next
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             timer    <= 7'd0;
@@ -624,76 +650,69 @@ module pll_sequencer (
             bias_en  <= 1'b0;
             div_rst  <= 1'b1;
             cal_fail <= 1'b0;
-        end else if (stop) begin
-            first    <= 1'b0;
-            hopped   <= 1'b0;
-            dco_en   <= 1'b0;
-            bias_en  <= 1'b0;
-            div_rst  <= 1'b1;
-            cal_fail <= 1'b0;
-        end else if (warm_start) begin
-            first    <= 1'b1;
-            hopped   <= 1'b0;
-            coarse   <= preset_coarse;
-            dco_en   <= 1'b1;
-            bias_en  <= 1'b1;
-            div_rst  <= 1'b0;
-            cal_fail <= 1'b0;
-        end else if (cold_start) begin
-            timer    <= 7'd0;
-            first    <= 1'b0;
-            hopped   <= 1'b0;
-            dco_en   <= 1'b0;
-            bias_en  <= 1'b1;
-            div_rst  <= 1'b1;
-            cal_fail <= 1'b0;
         end else begin
-            first <= 1'b0;
-            timer <= timer + 7'd1;
+            coarse <= coarse_next;
 
-            case (state)
-                BIAS: if (timer == BIAS_CYCLES - 7'd1) begin
-                    timer  <= 7'd0;
-                    dco_en <= 1'b1;
+            if (stop) begin
+                first    <= 1'b0;
+                hopped   <= 1'b0;
+                dco_en   <= 1'b0;
+                bias_en  <= 1'b0;
+                div_rst  <= 1'b1;
+                cal_fail <= 1'b0;
+            end else if (warm_start) begin
+                first    <= 1'b1;
+                hopped   <= 1'b0;
+                dco_en   <= 1'b1;
+                bias_en  <= 1'b1;
+                div_rst  <= 1'b0;
+                cal_fail <= 1'b0;
+            end else if (cold_start) begin
+                timer    <= 7'd0;
+                first    <= 1'b0;
+                hopped   <= 1'b0;
+                dco_en   <= 1'b0;
+                bias_en  <= 1'b1;
+                div_rst  <= 1'b1;
+                cal_fail <= 1'b0;
+            end else begin
+                first <= 1'b0;
+                timer <= timer + 7'd1;
+
+                if (state_next != state) begin
+                    case (state_next)
+                        DCO: begin
+                            timer  <= 7'd0;
+                            dco_en <= 1'b1;
+                        end
+
+                        // The divider runs from the search on, so that tap can be counted
+                        SEARCH: div_rst <= 1'b0;
+
+                        ALIGN: begin
+                            timer   <= 7'd0;
+                            div_rst <= 1'b1;
+                        end
+
+                        // div_rst falls on a ref edge, so fb restarts in phase with it
+                        HIGH: if (state == ALIGN) begin
+                            div_rst <= 1'b0;
+                            first   <= 1'b1;
+                        end
+
+                        LOW: hopped <= 1'b0;
+
+                        HOP: begin
+                            timer  <= 7'd0;
+                            hopped <= 1'b1;
+                        end
+
+                        FAIL, OUT_OF_REACH: cal_fail <= 1'b1;
+
+                        default: ;
+                    endcase
                 end
-
-                // The divider runs from the search on, so that tap can be counted
-                DCO: if (timer == DCO_CYCLES - 7'd1) begin
-                    div_rst <= 1'b0;
-                end
-
-                SEARCH: begin
-                    coarse <= search_coarse;
-                    if (search_fail) begin
-                        cal_fail <= 1'b1;
-                    end else if (search_done) begin
-                        timer   <= 7'd0;
-                        div_rst <= 1'b1;
-                    end
-                end
-
-                // div_rst falls on a ref edge, so fb restarts in phase with it
-                ALIGN: if (timer == ALIGN_CYCLES - 7'd1) begin
-                    div_rst <= 1'b0;
-                    first   <= 1'b1;
-                end
-
-                MIDDLE: if (!stale && middle_done) begin
-                    hopped <= 1'b0;
-                end
-
-                HIGH, LOW: begin
-                    if (give_up) begin
-                        cal_fail <= 1'b1;
-                    end else if (!loss && (hop_down || hop_up)) begin
-                        timer  <= 7'd0;
-                        hopped <= 1'b1;
-                        coarse <= hop_down ? coarse - 6'd1 : coarse + 6'd1;
-                    end
-                end
-
-                default: ;
-            endcase
+            end
         end
     end
 

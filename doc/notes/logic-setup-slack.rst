@@ -37,6 +37,19 @@ Attempts
    port behind its manual mux. The cell area grew from about 103,000 to
    141,900 um^2, and detailed routing took 89 of the run's 111 CPU-minutes.
 
+3. Gains and port lines from flops (development run of ``flow/run.sh`` on
+   the working tree of this session, 2 threads). The register block
+   registers kp and ki of the next gear and the coarse lines from the values
+   that the registers and the sequencer take on the same edge, so the
+   filter's sums start at flops rather than behind the gain select. The fine
+   decoder applies the manual code after its thermometer, and the
+   sequencer's next state is formed for both outcomes of the decision with
+   early selecting last. The RTL testbench and the logic bench print the
+   same lines as before, and all 26 RTL mutants are still killed. Worst
+   setup slack became -0.094 ns at slow and +1.089 ns at fast, hold +0.226
+   and +0.067 ns, with no routing violation, 13,107 cells in 163,648 um^2.
+   The power step of the flow bench was not run on this tree.
+
 Fix
 ===
 

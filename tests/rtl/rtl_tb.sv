@@ -56,13 +56,8 @@ module rtl_tb;
         .rst_n      (loop_rst_n),
         .enable     (loop_enable),
         .early      (loop_early),
-        .gear_select ((loop_gear == 2'd1) ? 3'b001 : (loop_gear == 2'd2) ? 3'b010 : 3'b100),
-        .kp_high    (loop_kp_high),
-        .ki_high    (loop_ki_high),
-        .kp_middle  (loop_kp_middle),
-        .ki_middle  (loop_ki_middle),
-        .kp_low     (loop_kp_low),
-        .ki_low     (loop_ki_low),
+        .kp         ((loop_gear == 2'd1) ? loop_kp_high : (loop_gear == 2'd2) ? loop_kp_middle : loop_kp_low),
+        .ki         ((loop_gear == 2'd1) ? loop_ki_high : (loop_gear == 2'd2) ? loop_ki_middle : loop_ki_low),
         .hold_when      ({2{loop_hold}}),
         .kick           (loop_kick),
         .kick_centre    (loop_kick_value),
@@ -107,12 +102,14 @@ module rtl_tb;
     logic [15:1] decoder_unary;
 
     fine_decoder decoder (
-        .clk        (clk),
-        .rst_n      (loop_rst_n),
-        .code_when  ({decoder_code, decoder_code}),
-        .early      (1'b0),
-        .fine_bin   (decoder_bin),
-        .fine_unary (decoder_unary)
+        .clk         (clk),
+        .rst_n       (loop_rst_n),
+        .code_when   ({decoder_code, decoder_code}),
+        .early       (1'b0),
+        .manual_on   (1'b0),
+        .manual_code (8'd0),
+        .fine_bin    (decoder_bin),
+        .fine_unary  (decoder_unary)
     );
 
     // ==========================================================================

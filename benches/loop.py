@@ -6,9 +6,13 @@
 
 At tt the whole transistor deck runs from a warm start. At slow and fast a
 behavioural settling run and ten transistor cycles from lock take its place
-(LOOP_WHOLE=1 runs the whole deck there too). Run by signoff with
-SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_CORNER set;
-LOOP_BEHAVIOURAL=dco,tspc_div16,... swaps blocks for their models.
+(LOOP_WHOLE=1 runs the whole deck there too). Both runs end 24 cycles after
+the model's shift plus one window, the settling run earlier once a window of
+low gear passes the lock test, and the figures come from the first window that
+passes. Run by signoff with SIGNOFF_HEADER,
+SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_CORNER set;
+LOOP_BEHAVIOURAL=dco,tspc_div16,... swaps blocks for their models, and
+LOOP_CYCLES=n runs exactly n cycles past the first and judges the last window.
 """
 
 import os
@@ -25,8 +29,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
-from measure import edges, lock, raw  # noqa: E402
-from model import blocks, compare  # noqa: E402
+from measure import edges, lock, raw, segments  # noqa: E402
+from model import blocks, compare, harness  # noqa: E402
 from model.blocks import measure_detector_ramp  # noqa: E402
 import warm_start  # noqa: E402
 
@@ -43,8 +47,8 @@ PHASE_STEP    = 30e-12      # fb lag at the start of the short run from lock
 FIRST_ERROR_TOLERANCE = 10e-12
 REF_EDGE      = 50e-12
 PLACEMENT     = 56e-9       # the DCO starts from its operating point, so fb runs by 40 ns
-WHOLE_CYCLES  = int(os.environ.get("LOOP_CYCLES", 84))
-SETTLE_CYCLES = 90
+FIXED_CYCLES  = int(os.environ["LOOP_CYCLES"]) if os.environ.get("LOOP_CYCLES") else None
+MODEL_CYCLES  = 256         # the model run that predicts the shift to low gear
 SHORT_CYCLES  = 10
 RESPONSE_CYCLES = 16        # the phase-step response that the model must follow
 CHAR_STOP     = 10e-9
@@ -467,6 +471,7 @@ set filetype=binary
 {op_lines}save v(xpll.tankp) v(xpll.tankn) v(xpll.fb) v(xpll.fbb)
 tran 1p {CHAR_STOP} 0 {MAX_STEP}
 write {path}.raw v(xpll.tankp) v(xpll.tankn) v(xpll.fb) v(xpll.fbb)
+{segments.STEP_COUNTS}
 .endc
 .end
 """
@@ -571,11 +576,18 @@ SAVED = (["v(ref_pin)", "v(xpll.fb)", "v(xpll.fbb)", "v(early)", "v(xpll.tankp)"
          + [f"v({net})" for net in FINE_NETS])
 
 
-def loop_deck(start, ref_delay, stop, name, swapped=(), gear="high", fit=None, settling=False):
+def saved_columns(swapped):
+    return [column for column in SAVED if "dco" not in swapped or "tank" not in column]
+
+
+def loop_deck(start, ref_delay, stop, name, swapped=(), gear="high", fit=None, settling=False, segmented=False):
+    """The closed-loop deck. A segmented deck leaves its transient to a segments.Session."""
     stimulus = folder() / f"{name}.boot"
     warm_start.write_stimulus(stimulus, coarse=start["coarse"], integrator=start["integrator"],
                               gear=gear, window=SHIFT_WINDOW, band_step=BAND_STEP)
-    saved = [column for column in SAVED if "dco" not in swapped or "tank" not in column]
+    saved = saved_columns(swapped)
+    run = "" if segmented else (f"tran 1p {stop:.6e} 0 {MAX_STEP}\n"
+                                f"write {folder() / name}.raw {' '.join(saved)}\n{segments.STEP_COUNTS}\n")
     return f"""* Closed loop, warm start at coarse {start['coarse']}, integrator {start['integrator']}, {gear} gear
 {includes(list(swapped), fit)}
 {SUPPLIES}
@@ -591,9 +603,7 @@ xref_drv ref_pin ref_in vbench 0 sg13g2_buf_4
 set num_threads=1
 set filetype=binary
 save {" ".join(saved)}
-tran 1p {stop:.6e} 0 {MAX_STEP}
-write {folder() / name}.raw {" ".join(saved)}
-.endc
+{run}.endc
 .end
 """
 
@@ -688,11 +698,119 @@ def model_gap(start, columns, gear, fit):
     # The tuning points and the behavioural fit are keyed by code pairs, which
     # the model's JSON record cannot hold.
     parameters = {key: value for key, value in fit.items() if key not in ("points", "dco")}
+
+    # model's own block runs: detector on the divider's fb and fbb, fine step and settling at the codes
+    detector = blocks.measure_detector(folder())
+    response = blocks.measure_fine_step(start["coarse"], int(round(start["integrator"])), folder(),
+                                        float(setting("SIGNOFF_VDD")))
+    parameters.update(offset_s=detector["offset_ps"] * 1e-12,
+                      hysteresis_s=max(detector["hysteresis_ps"], 0.0) * 1e-12,
+                      fine_step=response["fine_step_hz"], fine_settle_share=response["settle_share"],
+                      fine_settle_s=response["settle_s"], logic_delay_s=start["logic_delay"] + response["dead_s"])
+    print(f"model_detector_offset_ps = {detector['offset_ps']:.2f}")
+    print(f"model_detector_hysteresis_ps = {detector['hysteresis_ps']:.2f}")
+    print(f"model_fine_step_khz = {response['fine_step_hz'] / 1e3:.2f}")
+    print(f"model_fine_dead_ps = {response['dead_s'] * 1e12:.1f}")
+    print(f"model_fine_settle_share = {response['settle_share']:.3f}")
+    print(f"model_fine_settle_ns = {response['settle_s'] * 1e9:.2f}")
+
     modelled = compare.warm_start_response(parameters, coarse=start["coarse"], integrator=start["integrator"],
                                            gear=gear, phase_error=measured[0], cycles=len(measured),
                                            window=SHIFT_WINDOW, band_step=BAND_STEP,
                                            folder=folder() / f"model_{gear}")
+    for name, trace_errors in (("model", modelled), ("transistor", measured)):
+        slew, zero = compare.slew_and_zero(trace_errors)
+        print(f"{name}_slew_ps_per_cycle = {slew * 1e12:.3f}")
+        print(f"{name}_zero_cycle = {zero}")
     return compare.gap_pct(modelled, measured)
+
+
+# ------------------------------------------------------------------------------
+# Runs judged in segments
+# ------------------------------------------------------------------------------
+
+def shift_job(start, fit, error=PHASE_ERROR):
+    """The model run of a warm start, without reference jitter."""
+    parameters = compare.parameters_from_fit({key: fit[key] for key in compare.FIT_KEYS})
+    return harness.warm_start(parameters.with_changes(ref_jitter_s=0.0), MODEL_CYCLES, start["coarse"],
+                              start["integrator"], gear="high", error_s=error, window=SHIFT_WINDOW,
+                              band_step=BAND_STEP)
+
+
+def first_low(modelled):
+    in_low = np.flatnonzero(modelled["gear"] == segments.LOW_GEAR)
+    if len(in_low) == 0:
+        raise BenchError(f"the model does not reach low gear in {MODEL_CYCLES} cycles, so the run has no bound")
+    return int(in_low[0])
+
+
+def predicted_shift(start, fit):
+    """The model's first cycle in low gear from the same warm start and phase error."""
+    modelled, = harness.simulate([shift_job(start, fit)], folder() / "model_shift")
+    return first_low(modelled)
+
+
+def judged_run(start, ref_delay, name, swapped=(), fit=None, settling=False, prefix="", pauses=True):
+    """A loop run that stops once a window of low gear passes the lock test.
+
+    Returns the trace up to the end of the first locked window (the whole
+    trace when none passes), the verdict of that window or of the last one,
+    and the waves. Without pauses the run goes to its bound in one batch
+    transient and is judged afterwards.
+    """
+    if FIXED_CYCLES is None:
+        shift = predicted_shift(start, fit)
+        bound = segments.run_bound(shift)
+        print(f"{prefix}model_shift_cycle = {shift}")
+    else:
+        shift, bound = FIXED_CYCLES, FIXED_CYCLES + 1
+    print(f"{prefix}run_bound_cycles = {bound}")
+    end = ref_delay + (bound - 1 + 0.9) * T_REF
+    if not pauses:
+        ngspice(loop_deck(start, ref_delay, end, name, swapped, fit=fit, settling=settling), name)
+        waves = raw.read(folder() / f"{name}.raw")
+        columns = trace(waves)
+        if len(columns["error"]) != bound:
+            raise BenchError(f"the run {name} to cycle {bound - 1} holds {len(columns['error'])} cycles")
+        found, verdict = segments.first_lock(columns, 0) if FIXED_CYCLES is None else (None, None)
+        return finish(columns, found, verdict, waves, name, prefix)
+    deck = folder() / f"{name}.sp"
+    deck.write_text(loop_deck(start, ref_delay, end, name, swapped, fit=fit, settling=settling, segmented=True))
+    session = segments.Session(deck, folder() / f"{name}.log")
+    columns, found, judged = {}, None, 0
+    try:
+        while found is None:
+            last = segments.next_stop(columns, shift, bound)
+            session.advance(ref_delay + (last + 0.9) * T_REF, end, MAX_STEP, folder() / f"{name}.raw",
+                            saved_columns(swapped))
+            waves = raw.read(folder() / f"{name}.raw")
+            columns = trace(waves)
+            if len(columns["error"]) != last + 1:
+                raise BenchError(f"the segment of {name} to cycle {last} holds {len(columns['error'])} cycles")
+            if FIXED_CYCLES is None:
+                found, verdict = segments.first_lock(columns, judged)
+                judged = last + 1
+            if last == bound - 1:
+                break
+    except BaseException:
+        session.kill()
+        raise
+    session.close()
+    return finish(columns, found, verdict if FIXED_CYCLES is None else None, waves, name, prefix)
+
+
+def finish(columns, found, verdict, waves, name, prefix):
+    write_trace(columns, f"{name}_phase_error.txt" if prefix else "phase_error.txt")
+    if FIXED_CYCLES is not None:
+        verdict = segments.judge_until(columns, len(columns["error"]) - 1)
+        found = len(columns["error"]) - 1 if verdict.locked else None
+    in_low = np.flatnonzero(columns["gear"] == segments.LOW_GEAR)
+    print(f"{prefix}shift_cycle = {int(in_low[0]) if len(in_low) else -1}")
+    print(f"{prefix}ref_cycles = {len(columns['error'])}")
+    print(f"{prefix}lock_cycle = {found if found is not None else -1}")
+    if found is not None:
+        columns = segments.clip(columns, found)
+    return columns, verdict, waves
 
 
 # ------------------------------------------------------------------------------
@@ -704,19 +822,11 @@ def whole_run(start, fit):
     swapped = behavioural()
     ref_delay, driver = place_reference(start, PHASE_ERROR, "placement", swapped, fit)
     print(f"ref_driver_ps = {driver * 1e12:.1f}")
-    stop = ref_delay + (WHOLE_CYCLES + 0.9) * T_REF
-    ngspice(loop_deck(start, ref_delay, stop, "loop", swapped, fit=fit), "loop")
-    waves = raw.read(folder() / "loop.raw")
-    columns = trace(waves)
-    write_trace(columns, "phase_error.txt")
+    # ngspice ended without a message when the whole deck was resumed after its
+    # first breakpoint at tt, so the whole run goes to its bound in one transient.
+    columns, verdict, waves = judged_run(start, ref_delay, "loop", swapped, fit, pauses=False)
     check_first_error(columns, PHASE_ERROR, "the loop run")
-
-    verdict = lock.judge(columns["error"], columns["early"], columns["fine"], columns["gear"] == 3,
-                         columns["fb_counts"])
-    in_low = np.flatnonzero(columns["gear"] == 3)
     print(f"first_error_ps = {columns['error'][0] * 1e12:.2f}")
-    print(f"shift_cycle = {int(in_low[0]) if len(in_low) else -1}")
-    print(f"ref_cycles = {len(columns['error'])}")
     print_verdict(verdict)
     print(f"mean_error_ps = {np.mean(columns['error'][-lock.WINDOW:]) * 1e12:.2f}")
 
@@ -732,13 +842,9 @@ def two_run(start, fit):
     """Behavioural settling run, then ten transistor cycles from its lock."""
     # settling run, oscillator and dividers fitted to this corner
     ref_delay, _ = place_reference(start, PHASE_ERROR, "settle_placement", SETTLING_BLOCKS, fit, settling=True)
-    stop = ref_delay + (SETTLE_CYCLES + 0.9) * T_REF
-    ngspice(loop_deck(start, ref_delay, stop, "settle", SETTLING_BLOCKS, fit=fit, settling=True), "settle")
-    settle = trace(raw.read(folder() / "settle.raw"))
-    write_trace(settle, "settle_phase_error.txt")
+    settle, verdict, _ = judged_run(start, ref_delay, "settle", SETTLING_BLOCKS, fit, settling=True,
+                                    prefix="settle_")
     check_first_error(settle, PHASE_ERROR, "the settling run")
-    verdict = lock.judge(settle["error"], settle["early"], settle["fine"], settle["gear"] == 3,
-                         settle["fb_counts"])
     print("settle: behavioural DCO on this corner's tuning fit, dividers smooth in its phase")
     print_verdict(verdict, "settle_")
 

@@ -18,6 +18,8 @@ from model.parameters import ParameterError  # noqa: E402
 
 START_PHASES = [index / 8 for index in range(8)]
 BANK_SCALES = [1.0, 0.9, 1.1]
+
+# The detector's own noise has no estimate, so its share of the random jitter is a stated figure.
 DETECTOR_JITTER = 0.5e-12
 
 
@@ -57,7 +59,18 @@ def main():
     print(f"* detector offset and hysteresis from the {detector['deck']}")
     show("detector_offset_ps", detector["offset_ps"])
     show("detector_hysteresis_ps", detector["hysteresis_ps"])
-    show("detector_toggle_ps", detector["toggled_ps"])
+    response = parameters.source["fine_step"]
+    print("* logic delay: kit flop clock-to-Q, then the fine bank's dead time from the step run")
+    show("clock_to_q_ps", response["clock_to_q_s"] * 1e12)
+    show("fine_dead_ps", response["dead_s"] * 1e12)
+    show("logic_delay_ps", parameters.logic_delay_s * 1e12)
+    print(f"* fine step of {blocks.STEP_CODES} codes about coarse {response['coarse']}, fine {response['fine']}, "
+          f"converter and kit drivers on the bank; the table's fine lines scaled by {response['table_ratio']:.4f} "
+          f"to its local step")
+    show("local_fine_step_khz", response["fine_step_hz"] / 1e3)
+    show("fine_settle_share", response["settle_share"], 3)
+    show("fine_settle_ns", response["settle_s"] * 1e9, 3)
+    print(f"* DCO start {parameters.dco_start_s * 1e9:.0f} ns, stated")
 
     # ------------------------------------------------------------------------------
     # Cold starts, nominal banks first
@@ -93,14 +106,25 @@ def main():
         show("lock_time_us", worst * 1e6)
 
     # ------------------------------------------------------------------------------
-    # Low gear, nominal banks
+    # Noise runs, then low gear, nominal banks
     # ------------------------------------------------------------------------------
+    spent = cpu_minutes()
+    fine = round(integrator)
+    runs = noise.device_runs(coarse, fine, tuning.frequency(coarse, fine), folder / "noise",
+                             float(blocks.setting("SIGNOFF_VDD")))
+    decision = noise.decision_jitter(*runs)
+    spent = cpu_minutes() - spent
+    print("* decision jitter from the noise estimate: reference floor and the free-running DCO over one "
+          "reference period, without the detector's own devices")
+    show("decision_jitter_ps", decision["total_s"] * 1e12)
+    show("decision_jitter_reference_ps", decision["reference_s"] * 1e12)
+    show("decision_jitter_dco_ps", decision["dco_s"] * 1e12)
+
     limit_cycle, bandwidth, reason, (frequency, magnitude) = loop.low_gear(
-        parameters, DETECTOR_JITTER, folder / "low_gear")
-    print("* limit cycle from a noiseless low-gear run, bandwidth from the jitter transfer")
+        parameters, decision["total_s"], folder / "low_gear")
+    print("* limit cycle from a noiseless low-gear run, bandwidth from the jitter transfer at the decision jitter")
     print("* transfer " + " ".join(f"{tone / 1e6:.2f}:{value:.2f}" for tone, value in zip(frequency, magnitude)))
     show("dj_pp_ps", limit_cycle * 1e12)
-    show("detector_jitter_ps", DETECTOR_JITTER * 1e12)
 
     # A transfer that is no lowpass leaves the row unmeasured, so it fails.
     if math.isnan(bandwidth):
@@ -111,10 +135,9 @@ def main():
     # ------------------------------------------------------------------------------
     # Noise estimate, nominal banks
     # ------------------------------------------------------------------------------
-    spent = cpu_minutes()
-    fine = round(integrator)
-    estimate = noise.estimate(coarse, fine, tuning.frequency(coarse, fine), (frequency, magnitude),
-                              DETECTOR_JITTER, folder / "noise", float(blocks.setting("SIGNOFF_VDD")))
+    resumed = cpu_minutes()
+    estimate = noise.combine(*runs, (frequency, magnitude), DETECTOR_JITTER, folder / "noise")
+    spent += cpu_minutes() - resumed
     print("* phase noise and random jitter are estimates from the ISF and .noise of the schematic "
           "(ngspice has no periodic noise analysis)")
     print(f"* ISF from {estimate['kicks']} kicks of {estimate['kick_charge_c'] * 1e15:.1f} fC at coarse {coarse}, "
@@ -131,12 +154,13 @@ def main():
     print(f"* jitter at the 2 GHz output over 10 kHz to 62.5 MHz through the linearised low gear "
           f"(kp {estimate['kp']:g}, ki {estimate['ki']:g}), its gain fitted to the transfer above "
           f"(rms miss {estimate['loop_miss']:.3f}); reference floor -150 dBc/Hz, detector jitter stated")
+    show("detector_jitter_ps", DETECTOR_JITTER * 1e12)
     show("rj_ps", estimate["rj_s"] * 1e12)
     show("rj_dco_ps", estimate["rj_dco_s"] * 1e12)
     for name, value in estimate["rj_by_source_s"].items():
         show(f"rj_{name.removeprefix('dco_')}_ps", value * 1e12)
     print(f"* dominant source at 1 MHz: {isf.dominant(estimate['pn_1mhz_by_group_dbc'])}")
-    print(f"* noise estimate took {cpu_minutes() - spent:.2f} CPU-minutes")
+    print(f"* noise estimate took {spent:.2f} CPU-minutes")
     show("cpu_minutes", cpu_minutes(), 3)
 
 

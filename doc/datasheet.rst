@@ -308,7 +308,7 @@ fast     -115.9  -111.1  -110.7         -122.4       -130.0
 =======  ======  ======  =============  ===========  ===================
 
 The rows of the logic's implementation flow are listed in the table below,
-from a development run of ``flow/run.sh`` on commit 702aa54. The stock
+from a development run of ``flow/run.sh`` on commit b8d12c0. The stock
 OpenROAD flow of the kit times its own slow and fast corners, with a 5%
 on-chip variation derate (early 0.95, late 1.05) in its SDC.
 
@@ -316,10 +316,10 @@ on-chip variation derate (early 0.95, late 1.05) in its SDC.
 row                limit          figure          source
 =================  =============  ==============  ======
 route_violations   0              0               flow
-setup_slack_slow   at least 0 ns  -0.83 missed    flow
-hold_slack_slow    at least 0 ns  0.221           flow
-setup_slack_fast   at least 0 ns  0.95            flow
-hold_slack_fast    at least 0 ns  0.064           flow
+setup_slack_slow   at least 0 ns  -0.094 missed   flow
+hold_slack_slow    at least 0 ns  0.226           flow
+setup_slack_fast   at least 0 ns  1.089           flow
+hold_slack_fast    at least 0 ns  0.067           flow
 timing_derate      at least 5%    5.00            flow
 =================  =============  ==============  ======
 

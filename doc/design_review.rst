@@ -530,8 +530,9 @@ run outside CI, and each names its run.
        ``span_mean_tb``), and the gains come from one-hot flops, with the
        RTL testbench and logic bench output unchanged. A development run of
        ``flow/run.sh`` on 702aa54 met setup at fast (+0.95 ns) and missed it
-       at slow by 0.83 ns in the span sums, the fine decoder and the
-       middle-gear estimate.
+       at slow by 0.83 ns. With the next gear's gains and the coarse lines
+       registered and the manual fine code applied after the thermometer, a
+       run on b8d12c0 missed it by 0.094 ns (+1.089 ns at fast).
      - Covered: flow bench rows setup_slack_slow and setup_slack_fast;
        setup_slack_slow in signoff/pending with its attempts
        (doc/notes/logic-setup-slack.rst).
@@ -539,9 +540,9 @@ run outside CI, and each names its run.
 7. Findings of the Calibrated Loop's Review
 ===========================================
 
-The settling run, the supervision in the logic and the bench run times were
-rebuilt against findings E4, E6 to E9 and E13 of the review of the calibrated
-loop. Their rows and what covers them are listed in the table below.
+The settling run, the run length, the model's parameters, the supervision in
+the logic and the bench run times were rebuilt against findings E4 to E10 and
+E13 of the review of the calibrated loop. Their rows and what covers them are listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -566,6 +567,23 @@ loop. Their rows and what covers them are listed in the table below.
        development runs the settling run reached low gear at cycle 46 (slow)
        and 49 (fast) and was judged locked.
      - Covered: loop bench row lock_on_transistors at slow and fast.
+   * - E5
+     - high
+     - The loop run's length suited its one start. From two other warm
+       starts at tt the whole deck reached low gear at cycles 86 and 98,
+       past the bench's 84 cycles.
+     - Partly fixed. Every loop run is bounded by the model's shift cycle
+       for the same start plus 32 plus 24 cycles, and its figures come from
+       the first window of low gear that passes the lock test. The settling
+       run at slow and fast is run in segments and stops there (78 and 81
+       cycles against 91 before, development runs). The whole deck at tt
+       still runs to its bound in one transient, because ngspice in pipe
+       mode ended without a message when it was resumed after the first
+       breakpoint. Each run's log ends with its step counts.
+     - Covered: tests/test_loop_segments.py (the bound grows for a larger
+       phase error and a fine code 13 codes off, the judge stops at the
+       first passing window and fails on a truncated segment); loop bench;
+       signoff/pending, loop_run_length.
    * - E6
      - high
      - Loss of lock was never tested, and the logic bench killed 11 of 22
@@ -616,6 +634,21 @@ loop. Their rows and what covers them are listed in the table below.
        write on the same edge.
      - Covered: logic bench cases status_in_lock, reach_cal_fail and
        band_step_stored; RTL testbench.
+   * - E10
+     - medium
+     - The model took stated values for the logic delay, the DCO start, the
+       detector's offset and jitter, an average fine step and no bank
+       settling, and its dj_pp held a random decision band of 0.93 ps.
+       model_agreement was 25.25% at tt in CI.
+     - Partly fixed. The model bench and the loop bench's model_gap measure
+       the clock-to-Q, the detector offset on the divider's fb and fbb (the
+       hysteresis deck), the local fine step, the bank's dead time and its
+       gate settling at the operating code, and dj_pp comes from a
+       noiseless run (0.87 ps at tt). The DCO start is still stated, and
+       model_agreement is 24.25%, 3.25% and 38.96% at tt, slow and fast in
+       development runs (doc/notes/model-agreement.rst, three attempts).
+     - Covered: model bench; loop bench row model_agreement;
+       tests/test_model.py; signoff/pending.
    * - E13
      - medium
      - CI took more CPU than its budget. The hysteresis bench alone ramped

@@ -37,8 +37,17 @@ TABLE_LIMIT_HZ = 20e6
 RELEASE      = 1.0e-9
 DIVIDER_STOP = 18e-9
 
+# Fine step run: the codes step from 8 below the operating code to 8 above,
+# beside a run that holds the first code. The tank is still settling from its
+# preset, so each rise is compared with the held run's phase at that time.
+STEP_CODES  = 16
+STEP_AT     = 3e-9
+STEP_STOP   = 12e-9
+STEP_FINAL  = 2.5e-9
+STEP_EDGE   = 30e-12
+STEP_SKIP   = 0.5e-9
+
 REF_JITTER  = 0.5e-12
-LOGIC_DELAY = 100e-12
 DCO_START   = 20e-9
 
 RAMP_FIGURES    = ("flip_up_ps", "flip_down_ps", "offset_ps", "hysteresis_ps")
@@ -61,7 +70,8 @@ def setting(name):
 # ngspice
 # ------------------------------------------------------------------------------
 
-def ngspice(deck, name, folder):
+def ngspice(deck, name, folder, expected=()):
+    """Run a deck in batch mode, failing on any error line but those holding a fragment of expected."""
     folder = Path(folder).resolve()
     path = folder / f"{name}.sp"
     log = folder / f"{name}.log"
@@ -70,7 +80,8 @@ def ngspice(deck, name, folder):
     text = done.stdout + done.stderr
     log.write_text(text)
     bad = [line for line in text.splitlines()
-           if line.lstrip().lower().startswith(FAILURE_MARKERS) or any(part in line for part in FAILURE_TEXT)]
+           if (line.lstrip().lower().startswith(FAILURE_MARKERS) or any(part in line for part in FAILURE_TEXT))
+           and not any(part in line for part in expected)]
     if done.returncode != 0 or bad:
         shown = "; ".join(bad[:3]) or f"exit code {done.returncode}"
         raise BlockError(f"ngspice failed in {name}: {shown} (see {log})")
@@ -305,6 +316,132 @@ def measure_dividers(coarse, fine, folder, vdd):
 
 
 # ------------------------------------------------------------------------------
+# Local fine step and its settling
+# ------------------------------------------------------------------------------
+
+def fine_step_deck(coarse, fine, folder, vdd):
+    body, ports = oscillator(with_dividers=False)
+    before = code_levels(coarse, fine - STEP_CODES // 2, ports, vdd)
+    after = code_levels(coarse, fine + STEP_CODES // 2, ports, vdd)
+    control = ["set num_threads=1", "option method=trap", "set filetype=binary", "save v(tankp) v(tankn)"]
+    for run, name in enumerate(("fine_held", "fine_step")):
+        if run:
+            control.append("reset")
+        for net, level in before.items():
+            final = after[net] if run and net != "div_rst" else level
+            control.append(f"alter @vset_{net}[pulse] = [ {level:g} {final:g} {STEP_AT:g} {STEP_EDGE:g} "
+                           f"{STEP_EDGE:g} 1 2 ]")
+        control += [f"tran {MAX_STEP:g} {STEP_STOP:g} 0 {MAX_STEP:g}",
+                    f"write {folder / name}.raw v(tankp) v(tankn)", "destroy all"]
+    lines = [line.replace("0  dc 0", f"0  pulse(0 0 {STEP_AT:g} {STEP_EDGE:g} {STEP_EDGE:g} 1 2)")
+             if line.startswith("vset_") else line
+             for line in body.splitlines()]
+    return "\n".join([f"* model bench, fine step of {STEP_CODES} codes about coarse {coarse}, fine {fine}",
+                      includes(), *lines, ".control", *control, ".endc", ".end", ""])
+
+
+def settling_fit(times, delays):
+    """Dead time, and amplitude and time constant of d0 + d1 (1 - exp(-t / tau)) fitted to delays (s) at times."""
+    best = None
+    for settle in np.geomspace(0.2e-9, 40e-9, 400):
+        basis = np.column_stack([np.ones_like(times), 1 - np.exp(-times / settle)])
+        (dead, amplitude), *_ = np.linalg.lstsq(basis, delays, rcond=None)
+        miss = float(np.sum((delays - basis @ (dead, amplitude)) ** 2))
+        if best is None or miss < best[0]:
+            best = (miss, float(dead), float(amplitude), float(settle))
+    return best[1:]
+
+
+def measure_fine_step(coarse, fine, folder, vdd):
+    """Local fine step at the codes with the real loads, and how late the tank follows a step.
+
+    Each tank rise after the step is compared with the rise of a tank that
+    took the whole step at the middle of the code edge. The lag, as a delay of
+    that step, is fitted as a dead time (the driver and the bank) plus a part
+    that follows the gate bias with its own time constant.
+    """
+    folder = Path(folder).resolve()
+    if not STEP_CODES // 2 <= fine <= 255 - STEP_CODES // 2:
+        raise BlockError(f"fine {fine} leaves no room for a step of {STEP_CODES} codes about it")
+    ngspice(fine_step_deck(coarse, fine, folder, vdd), "fine_step", folder)
+    rises = {}
+    for name in ("fine_held", "fine_step"):
+        try:
+            waves = raw.read(folder / f"{name}.raw")
+            rises[name] = edges.crossings(waves["time"], waves["v(tankp)"] - waves["v(tankn)"], 0.0, "rise")
+        except (ValueError, raw.RawError) as error:
+            raise BlockError(f"fine step run, {name}: {error}") from None
+    held = rises["fine_held"]
+    stepped = rises["fine_step"][rises["fine_step"] <= held[-1]]
+
+    # held phase at each stepped rise, both counted from the last rise before the step
+    switch = STEP_AT + 0.5 * STEP_EDGE
+    origin = [np.searchsorted(run, switch) - 1 for run in (held, stepped)]
+    if min(origin) < 0:
+        raise BlockError("fine step run: no tank rise before the step")
+    held_cycles = np.interp(stepped, held, np.arange(len(held)) - origin[0])
+    lost = held_cycles - (np.arange(len(stepped)) - origin[1])
+    final = stepped >= STEP_STOP - STEP_FINAL
+    after = (stepped > switch + STEP_SKIP) & ~final
+    if np.count_nonzero(final) < 3 or np.count_nonzero(after) < 20:
+        raise BlockError("fine step run: too few tank rises after the step")
+    rate, _ = np.polyfit(stepped[final], lost[final], 1)
+    if rate <= 0:
+        raise BlockError(f"the fine bank does not lower the frequency at coarse {coarse}, fine {fine}")
+
+    # Without any lag the lost phase would grow as rate (t - switch).
+    delays = (stepped[after] - switch) - lost[after] / rate
+    dead, amplitude, settle = settling_fit(stepped[after] - switch, delays)
+    ending = held[held >= STEP_STOP - STEP_FINAL]
+    frequency = (len(ending) - 1) / (ending[-1] - ending[0])
+    return {"fine_step_hz": rate / STEP_CODES, "dead_s": dead, "settle_share": amplitude / settle,
+            "settle_s": settle, "frequency_hz": frequency}
+
+
+def localised(tuning, coarse, fine, step):
+    """The tuning table with its fine lines scaled to a local step (Hz) at the codes, the frequency there kept."""
+    base, _, binary, unary = tuning.arrays()
+    span = STEP_CODES // 2
+    table_step = (tuning.frequency(coarse, fine - span) - tuning.frequency(coarse, fine + span)) / STEP_CODES
+    ratio = step / table_step
+    held = sum(binary[bit] for bit in range(4) if (fine >> bit) & 1) + sum(unary[:fine >> 4])
+    scaled = Tuning(base=tuning.base - (ratio - 1) * held,
+                    coarse_weights=list(tuning.coarse_weights),
+                    binary_weights=[weight * ratio for weight in tuning.binary_weights],
+                    unary_weights=[weight * ratio for weight in tuning.unary_weights],
+                    bank_scale=tuning.bank_scale)
+    return scaled.check(), ratio
+
+
+# ------------------------------------------------------------------------------
+# Logic delay
+# ------------------------------------------------------------------------------
+
+def measure_logic_delay(folder):
+    """Clock-to-Q of the kit flop into a buffer input, the delay of the logic's outputs."""
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
+        "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    deck = "\n".join([
+        "* model bench, kit flop clock-to-Q",
+        f'.include "{setting("SIGNOFF_HEADER")}"',
+        f'.include "{kit}"',
+        "vvdd  vdd  0  {vdd}",
+        "vclk  clk  0  pulse(0 {vdd} 1n 50p 50p 2n 4n)",
+        "vd    d    0  pulse(0 {vdd} 0 50p 50p 4n 8n)",
+        "xff   q    qb  clk  d  vdd  vdd  0  sg13g2_dfrbp_1",
+        "xload q_load  q  vdd  0  sg13g2_buf_1",
+        ".tran 1p 8n",
+        ".meas tran delay trig v(clk) val={vdd/2} rise=1 targ v(q) val={vdd/2} rise=1",
+        ".control", "set num_threads=1", "run", ".endc", ".end", ""])
+    text = ngspice(deck, "logic_delay", folder)
+    # The measure is printed once by the run and again as the deck ends.
+    found = set(re.findall(r"^delay\s*=\s*([-+0-9.eE]+)", text, re.MULTILINE))
+    if len(found) != 1 or not 10e-12 < float(next(iter(found))) < 1e-9:
+        raise BlockError(f"the kit flop's clock-to-Q was not measured (see {Path(folder) / 'logic_delay.log'})")
+    return float(found.pop())
+
+
+# ------------------------------------------------------------------------------
 # Detector
 # ------------------------------------------------------------------------------
 
@@ -320,8 +457,14 @@ def ramp_deck_text():
     return "\n".join([title, *head, rest])
 
 
+# The hysteresis deck stops its run once a ref edge is decided, and its first
+# stop repeats the operating point's stale Newton message. Its own failures
+# print lines that begin with error, and its figures are then missing.
+RAMP_DECK_PAUSES = ("doAnalyses: pause requested", "doAnalyses: Too many iterations without convergence")
+
+
 def measure_detector(folder):
-    text = ngspice(ramp_deck_text(), "bbpd_ramp", folder)
+    text = ngspice(ramp_deck_text(), "bbpd_ramp", folder, expected=RAMP_DECK_PAUSES)
     figures = {}
     for name in RAMP_FIGURES:
         found = re.findall(rf"^\s*{name}\s*=\s*(\S+)", text, re.MULTILINE)
@@ -341,10 +484,10 @@ def measure_detector(folder):
 # Detector, temporary ramp
 # ------------------------------------------------------------------------------
 
-# Used until the hysteresis bench deck prints its figures within this bench's
-# budget. fb and fbb come from sources through kit buffers, not from
-# tspc_div16, so the ramp costs seconds rather than minutes. The skew is read
-# at the detector pins.
+# fb and fbb come from sources through kit buffers, not from tspc_div16, so
+# the ramp misses the divider's skew between them. The loop bench still prints
+# its offset, while the model takes the hysteresis deck's. The skew is read at
+# the detector pins.
 RAMP_SPAN  = 12e-12
 RAMP_STEP  = 0.5e-12
 RAMP_LEAD  = 3
@@ -478,11 +621,23 @@ def measure(folder, target=4.0e9):
     """Every model parameter from block runs at the corner in SIGNOFF_HEADER."""
     folder = Path(folder)
     vdd = float(setting("SIGNOFF_VDD"))
-    tuning, table_miss, measured = measure_table(folder, vdd)
-    coarse = tuning.nearest_coarse(target)
+    table, table_miss, measured = measure_table(folder, vdd)
+    coarse = table.nearest_coarse(target)
     dividers = measure_dividers(coarse, 128, folder, vdd)
-    detector = measure_detector_ramp(folder)
-    detector["deck"] = "temporary ramp of the model bench"
+
+    # local step and settling at the fine code that the table gives for the target
+    levels = np.array([table.frequency(coarse, code) for code in range(256)])
+    fine = int(np.clip(np.argmin(np.abs(levels - target)), STEP_CODES // 2, 255 - STEP_CODES // 2))
+    response = measure_fine_step(coarse, fine, folder, vdd)
+    tuning, ratio = localised(table, coarse, fine, response["fine_step_hz"])
+    response.update(coarse=coarse, fine=fine, table_ratio=ratio)
+
+    detector = measure_detector(folder)
+    detector["deck"] = "hysteresis bench deck, fb and fbb from tspc_div16"
+
+    # The codes reach the tank a kit flop's clock-to-Q and the bank's own dead time after the ref edge.
+    logic_delay = measure_logic_delay(folder)
+    response["clock_to_q_s"] = logic_delay
 
     # Hysteresis below zero means the flips crossed, which the model reads as none.
     parameters = Parameters(
@@ -491,12 +646,14 @@ def measure(folder, target=4.0e9):
         tap_count=dividers["tap_count"], tap_delay_s=dividers["tap_delay_s"],
         offset_s=detector["offset_ps"] * 1e-12,
         hysteresis_s=max(detector["hysteresis_ps"], 0.0) * 1e-12,
-        metastable_s=detector.get("toggled_ps", 0.0) * 1e-12,
+        metastable_s=0.0,
         ref_jitter_s=REF_JITTER,
-        logic_delay_s=LOGIC_DELAY,
+        logic_delay_s=logic_delay + response["dead_s"],
         dco_start_s=DCO_START,
+        fine_settle_share=response["settle_share"],
+        fine_settle_s=response["settle_s"],
         source={"corner": setting("SIGNOFF_CORNER"), "table_miss_hz": table_miss,
                 "measured": {f"{c},{f}": value for (c, f), value in measured.items()},
-                "detector": detector},
+                "detector": detector, "fine_step": response},
     ).check()
     return parameters

@@ -12,6 +12,9 @@ from .parameters import Parameters, ParameterError, Tuning
 
 FIT_KEYS = ("frequency", "coarse", "fine", "coarse_step", "fine_step", "offset_s", "hysteresis_s")
 
+# figures that a characterisation may add, with the model's own values where it does not
+OPTIONAL_KEYS = ("logic_delay_s", "fine_settle_share", "fine_settle_s")
+
 # A warm start presets the fb phase, so the divider counts and delays only set
 # where the tap edges fall, which the high and low gears do not use.
 WARM_DIVIDERS = {"fb_count": 32, "fb_delay_s": 0.0, "tap_count": 8, "tap_delay_s": 0.0}
@@ -21,8 +24,9 @@ def parameters_from_fit(fit):
     """A parameter set from a characterisation at one code pair.
 
     fit holds the frequency at (coarse, fine), the steps of one coarse and
-    one fine code there, and the detector offset and hysteresis. The tank is
-    linear in 1/f^2 about that point, with every fine unit of equal weight.
+    one fine code there, and the detector offset and hysteresis, and may hold
+    the logic delay and the fine bank's settling. The tank is linear in 1/f^2
+    about that point, with every fine unit of equal weight.
     """
     missing = [key for key in FIT_KEYS if key not in fit]
     if missing:
@@ -35,9 +39,10 @@ def parameters_from_fit(fit):
                     coarse_weights=[coarse_weight * (1 << bit) for bit in range(6)],
                     binary_weights=[fine_weight * (1 << bit) for bit in range(4)],
                     unary_weights=[16 * fine_weight] * 15)
+    optional = {key: float(fit[key]) for key in OPTIONAL_KEYS if key in fit}
     return Parameters(tuning=tuning, offset_s=float(fit["offset_s"]), hysteresis_s=float(fit["hysteresis_s"]),
                       metastable_s=0.0, ref_jitter_s=0.0, source={"fit": dict(fit)},
-                      **WARM_DIVIDERS).check()
+                      **WARM_DIVIDERS, **optional).check()
 
 
 def warm_start_response(fit, coarse, integrator, gear, phase_error, cycles, window=64, band_step=None,
@@ -69,3 +74,13 @@ def gap_pct(model, transistors):
     if not np.all(np.isfinite(gap)):
         raise ValueError("a response holds a cycle without an fb edge")
     return float(100 * np.max(gap) / abs(step))
+
+
+def slew_and_zero(response):
+    """Mean change a cycle up to the first zero crossing, and the cycle of that crossing (-1 without one)."""
+    response = np.asarray(response, dtype=float)
+    crossed = np.flatnonzero(np.sign(response[1:]) != np.sign(response[0]))
+    if len(crossed) == 0:
+        return float((response[-1] - response[0]) / (len(response) - 1)), -1
+    zero = int(crossed[0]) + 1
+    return float((response[zero] - response[0]) / zero), zero

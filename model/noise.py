@@ -484,13 +484,35 @@ def fit_transfer(frequency, magnitude, kp, ki):
 # Estimate
 # ------------------------------------------------------------------------------
 
-def estimate(coarse, fine, frequency, tones, detector_jitter, folder, vdd):
-    """Phase noise, random jitter and their sources; writes noise.json into folder."""
+def device_runs(coarse, fine, frequency, folder, vdd):
+    """ISF and .noise runs of the DCO at the codes."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     found = measure_isf(coarse, fine, frequency, folder, vdd)
     sweep, devices = measure_noise(coarse, fine, found["points"], folder, vdd)
-    return combine(found, sweep, devices, tones, detector_jitter, folder)
+    return found, sweep, devices
+
+
+def estimate(coarse, fine, frequency, tones, detector_jitter, folder, vdd):
+    """Phase noise, random jitter and their sources; writes noise.json into folder."""
+    return combine(*device_runs(coarse, fine, frequency, folder, vdd), tones, detector_jitter, folder)
+
+
+def decision_jitter(found, sweep, devices):
+    """rms skew between ref and fb at one decision, open loop, in s.
+
+    The reference floor is white up to half the reference rate. The DCO's
+    part is its 1 MHz phase noise taken as 1/f^2, which adds up over one
+    reference period. The detector's own devices are not in it.
+    """
+    carrier = found["frequency"]
+    signs = [1.0 if point["basep"] >= point["basen"] else -1.0 for point in found["points"]]
+    by_group = phase_noise_by_group(found["gamma"], sweep, devices, signs, carrier, found["q_max"])
+    one_mhz = float(np.interp(6.0, np.log10(OFFSETS), np.sum(list(by_group.values()), axis=0)))
+    dco = math.sqrt(one_mhz * 1e12 / F_REF) / carrier
+    floor = isf.time_density(10 ** (REFERENCE_FLOOR_DBC / 10), F_REF)
+    reference = math.sqrt(float(floor) * F_REF / 2)
+    return {"reference_s": reference, "dco_s": dco, "total_s": math.hypot(reference, dco)}
 
 
 def combine(found, sweep, devices, tones, detector_jitter, folder):

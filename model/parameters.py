@@ -108,6 +108,8 @@ class Parameters:
     ref_jitter_s:      float          # rms, at the detector
     logic_delay_s:     float = 100e-12
     dco_start_s:       float = 20e-9
+    fine_settle_share: float = 0.0    # part of a fine code step that follows the gate bias
+    fine_settle_s:     float = 0.0    # time constant of that part
     source:            dict = field(default_factory=dict)
 
     def check(self):
@@ -129,6 +131,9 @@ class Parameters:
             raise ParameterError("detector hysteresis or metastable window is negative or beyond reach")
         if not 0 <= self.ref_jitter_s < 20e-12:
             raise ParameterError(f"reference jitter {self.ref_jitter_s} s is negative or beyond 20 ps")
+        if not -1 < self.fine_settle_share < 1 or not 0 <= self.fine_settle_s < 100e-9:
+            raise ParameterError(f"fine settling share {self.fine_settle_share} or time constant "
+                                 f"{self.fine_settle_s} s is out of range")
         return self
 
     def with_changes(self, bank_scale=None, **changes):

@@ -41,29 +41,59 @@ def unary_mask_of(fine):
 
 
 @njit(cache=False)
-def crossing_time(target, phase_start, t_start, t_switch, phase_switch, f_old, f_new):
-    """Time at which the tank phase (in cycles) reaches target."""
-    if target <= phase_switch:
-        return t_start + (target - phase_start) / f_old
-    return t_switch + (target - phase_switch) / f_new
+def decay(deficit, span, settle):
+    if settle <= 0.0:
+        return 0.0
+    return deficit * math.exp(-span / settle)
 
 
 @njit(cache=False)
-def cycle_crossings(phase_start, t_start, t_end, t_switch, f_old, f_new, target, step, out):
+def phase_over(span, frequency, deficit, settle):
+    """Tank cycles over span at a code frequency less a deficit that decays with settle."""
+    if settle <= 0.0:
+        return frequency * span
+    return frequency * span - deficit * settle * (1.0 - math.exp(-span / settle))
+
+
+@njit(cache=False)
+def time_to(cycles, frequency, deficit, settle):
+    """Time over which phase_over reaches cycles, by Newton steps from the plain answer."""
+    span = cycles / frequency
+    if settle <= 0.0 or deficit == 0.0:
+        return span
+    for _ in range(40):
+        miss = phase_over(span, frequency, deficit, settle) - cycles
+        rate = frequency - deficit * math.exp(-span / settle)
+        change = miss / rate
+        span -= change
+        if abs(change) < 1e-18:
+            break
+    return span
+
+
+@njit(cache=False)
+def cycle_crossings(phase_start, t_start, t_end, t_switch, f_old, f_new, d_old, d_jump, settle,
+                    target, step, out):
     """Fill out with the times at which the phase passes target, target + step, ...
 
-    The tank runs at f_old until t_switch and at f_new after it. Returns the
-    number of crossings before t_end, the next target and the phase at t_end.
+    The tank runs at f_old until t_switch and at f_new after it, each less a
+    deficit: d_old at t_start, and its decayed value plus d_jump from
+    t_switch. Returns the number of crossings before t_end, the next target
+    and the phase at t_end.
     """
     if t_switch < t_start:
         t_switch = t_start
     if t_switch > t_end:
         t_switch = t_end
-    phase_switch = phase_start + f_old * (t_switch - t_start)
-    phase_end = phase_switch + f_new * (t_end - t_switch)
+    phase_switch = phase_start + phase_over(t_switch - t_start, f_old, d_old, settle)
+    d_switch = decay(d_old, t_switch - t_start, settle) + d_jump
+    phase_end = phase_switch + phase_over(t_end - t_switch, f_new, d_switch, settle)
     count = 0
     while target < phase_end and count < out.shape[0]:
-        out[count] = crossing_time(target, phase_start, t_start, t_switch, phase_switch, f_old, f_new)
+        if target <= phase_switch:
+            out[count] = t_start + time_to(target - phase_start, f_old, d_old, settle)
+        else:
+            out[count] = t_switch + time_to(target - phase_switch, f_new, d_switch, settle)
         target += step
         count += 1
     return count, target, phase_end
@@ -114,6 +144,7 @@ class Plant:
         self.last_early = False
         self.jitter = 0.0
         self.phase_time = 0.0
+        self.deficit = 0.0
         self.buffer = np.zeros(64)
 
     def frequency_of(self, coarse, fine_bin, unary_mask):
@@ -127,6 +158,7 @@ class Plant:
         self.frequency = self.frequency_of(*codes)
         self.phase = 0.0
         self.phase_time = time
+        self.deficit = 0.0
         self.fb_target = self.frequency * (fb_edge - p.fb_delay_s - time)
         if self.fb_target < 0:
             self.fb_edges.append(fb_edge)
@@ -161,11 +193,17 @@ class Plant:
                 self.phase = 0.0
                 self.phase_time = self.enable_time
                 self.frequency = f_new
+                self.deficit = 0.0
             else:
                 self.held = bool(div_rst)
                 return
         start = max(t_start, self.phase_time)
         f_old = self.frequency
+
+        # Part of a fine step follows the gate bias, so it is held back as a decaying deficit.
+        settle = p.fine_settle_s
+        d_old = decay(self.deficit, start - self.phase_time, settle)
+        d_jump = p.fine_settle_share * (f_new - f_old) if settle > 0 else 0.0
 
         # divider reset, released with the new outputs
         if div_rst:
@@ -184,18 +222,21 @@ class Plant:
         # fb and tap crossings this cycle
         phase = self.phase
         if math.isfinite(self.fb_target):
-            count, self.fb_target, _ = cycle_crossings(phase, start, t_end, t_switch, f_old, f_new,
-                                                       self.fb_target, float(TANK_PER_FB), self.buffer)
+            count, self.fb_target, _ = cycle_crossings(phase, start, t_end, t_switch, f_old, f_new, d_old, d_jump,
+                                                       settle, self.fb_target, float(TANK_PER_FB), self.buffer)
             self.fb_edges += [float(edge) + p.fb_delay_s for edge in self.buffer[:count]]
         if math.isfinite(self.tap_target):
-            count, self.tap_target, _ = cycle_crossings(phase, start, t_end, t_switch, f_old, f_new,
-                                                        self.tap_target, float(TANK_PER_TAP_EDGE),
-                                                        self.buffer)
+            count, self.tap_target, _ = cycle_crossings(phase, start, t_end, t_switch, f_old, f_new, d_old,
+                                                        d_jump, settle, self.tap_target,
+                                                        float(TANK_PER_TAP_EDGE), self.buffer)
             self.tap_edges += [float(edge) + p.tap_delay_s for edge in self.buffer[:count]]
 
         # Phase is kept relative to the next targets so it never grows large.
         switch = min(max(t_switch, start), t_end)
-        phase_end = phase + f_old * (switch - start) + f_new * (t_end - switch)
+        d_switch = decay(d_old, switch - start, settle) + d_jump
+        phase_end = phase + phase_over(switch - start, f_old, d_old, settle) + \
+            phase_over(t_end - switch, f_new, d_switch, settle)
+        self.deficit = decay(d_switch, t_end - switch, settle)
         shift = math.floor(phase_end)
         self.phase = phase_end - shift
         self.fb_target -= shift

@@ -128,6 +128,39 @@ def test_frequency_step_moves_the_next_edge():
     assert error == pytest.approx(-0.4e-12, rel=0.05)
 
 
+def test_fast_gate_settling_acts_as_a_later_switch():
+    # A share a settling with tau much shorter than the ref period costs a x tau of the new frequency.
+    codes, stepped = (24, 0, unary_mask_of(128)), (24, 0, unary_mask_of(112))
+    errors = []
+    for changes in (dict(logic_delay_s=0.0, fine_settle_share=0.5, fine_settle_s=0.2e-9),
+                    dict(logic_delay_s=0.1e-9)):
+        plant = Plant(parameters(**changes))
+        plant.preset(0.0, codes, 0.0)
+        plant.advance(0.0, stepped, 1, 0)
+        errors.append(plant.detect(T_REF)[1])
+    assert errors[0] == pytest.approx(errors[1], abs=1e-17)
+
+
+def test_slow_gate_settling_carries_into_the_next_cycle():
+    codes, stepped = (24, 0, unary_mask_of(128)), (24, 0, unary_mask_of(112))
+    settled, lagging = Plant(parameters(logic_delay_s=0.0)), \
+        Plant(parameters(logic_delay_s=0.0, fine_settle_share=0.4, fine_settle_s=8e-9))
+    gaps = []
+    for plant in (settled, lagging):
+        plant.preset(0.0, codes, 0.0)
+        plant.advance(0.0, stepped, 1, 0)
+        plant.advance(T_REF, stepped, 1, 0)
+    for cycle in (1, 2):
+        for plant in (settled, lagging):
+            plant.fb_edges = [edge for edge in plant.fb_edges if edge > (cycle - 0.5) * T_REF]
+        gaps.append(lagging.fb_edges[0] - settled.fb_edges[0])
+
+    # The faster code's edges come later by the share of its gain that the deficit still holds back.
+    step = 16 * FINE_STEP / F_DCO ** 2
+    assert gaps[0] == pytest.approx(0.4 * 8e-9 * (1 - math.exp(-1)) * step * F_DCO, rel=0.02)
+    assert gaps[1] == pytest.approx(0.4 * 8e-9 * (1 - math.exp(-2)) * step * F_DCO, rel=0.02)
+
+
 def test_detector_offset_and_hysteresis():
     offset, hysteresis = -5e-12, 2e-12
 
@@ -242,6 +275,29 @@ def test_ramp_returns_to_its_start():
     assert skews[0] == skews[-1] == -blocks.RAMP_SPAN
     assert max(skews) == pytest.approx(blocks.RAMP_SPAN)
     assert np.allclose(np.abs(np.diff(skews[blocks.RAMP_LEAD:])), blocks.RAMP_STEP)
+
+
+def test_settling_fit_recovers_dead_time_and_exponential():
+    times = np.arange(0.5e-9, 22e-9, 0.25e-9)
+    dead, amplitude, settle = blocks.settling_fit(times, 0.29e-9 + 0.1e-9 * (1 - np.exp(-times / 4.6e-9)))
+    assert dead == pytest.approx(0.29e-9, rel=0.01)
+    assert amplitude == pytest.approx(0.1e-9, rel=0.02)
+    assert settle == pytest.approx(4.6e-9, rel=0.02)
+
+
+def test_local_step_keeps_the_frequency_at_the_codes():
+    bank = tuning()
+    local, ratio = blocks.localised(bank, 24, 128, 1.1 * FINE_STEP)
+    assert local.frequency(24, 128) == pytest.approx(bank.frequency(24, 128), rel=1e-9)
+    assert (local.frequency(24, 120) - local.frequency(24, 136)) / 16 == pytest.approx(1.1 * FINE_STEP, rel=0.01)
+    assert ratio == pytest.approx(1.1, rel=0.01)
+
+
+def test_slew_and_first_zero():
+    slew, zero = compare.slew_and_zero([30e-12, 22e-12, 14e-12, 6e-12, -2e-12, 3e-12])
+    assert zero == 4
+    assert slew == pytest.approx(-8e-12)
+    assert compare.slew_and_zero([30e-12, 20e-12, 10e-12])[1] == -1
 
 
 def test_divider_without_tank_rise_fails():

@@ -38,6 +38,14 @@ TAP_COUNT   = 12
 FB_DELAY    = 150e-12
 TAP_DELAY   = 120e-12
 
+# Logic delay and DCO start are the model's first stated values, and the
+# fine bank settles at once, so the cases keep the edge times they were
+# written for.
+LOGIC_DELAY       = 100e-12
+DCO_START         = 20e-9
+FINE_SETTLE_SHARE = 0.0
+FINE_SETTLE       = 0.0
+
 
 def nominal():
     """Tank terms in 1/f^2, with each fine code adding the same capacitance."""
@@ -57,10 +65,14 @@ def nominal():
         "hysteresis_s": "budget of the plan, not simulated",
         "ref_jitter_s": "budget of the plan, not simulated",
         "divider": "nominal counts and delays, not simulated",
+        "logic_delay_s": "stated, not simulated",
+        "fine_settle": "not modelled here",
     }
     return Parameters(tuning=tuning, fb_count=FB_COUNT, fb_delay_s=FB_DELAY, tap_count=TAP_COUNT,
                       tap_delay_s=TAP_DELAY, offset_s=OFFSET, hysteresis_s=HYSTERESIS,
-                      metastable_s=METASTABLE, ref_jitter_s=REF_JITTER, source=source).check()
+                      metastable_s=METASTABLE, ref_jitter_s=REF_JITTER, logic_delay_s=LOGIC_DELAY,
+                      dco_start_s=DCO_START, fine_settle_share=FINE_SETTLE_SHARE, fine_settle_s=FINE_SETTLE,
+                      source=source).check()
 
 
 def main(argv=None):

@@ -38,7 +38,7 @@ Attempts
    141,900 um^2, and detailed routing took 89 of the run's 111 CPU-minutes.
 
 3. Gains and port lines from flops (development run of ``flow/run.sh`` on
-   the working tree of this session, 2 threads). The register block
+   the RTL of commit b8d12c0, 2 threads). The register block
    registers kp and ki of the next gear and the coarse lines from the values
    that the registers and the sequencer take on the same edge, so the
    filter's sums start at flops rather than behind the gain select. The fine

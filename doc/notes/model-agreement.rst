@@ -1,0 +1,132 @@
+===============================================
+Model and transistor loop part after a reversal
+===============================================
+
+Cause
+=====
+
+The loop bench compares the model's response to a 30 to 50 ps phase step in
+high gear with the transistor loop's over 16 cycles (10 at slow and fast),
+and model_agreement is the largest gap over the first error, at most 20%.
+The model took several figures as stated values: a logic delay of 100 ps, a
+detector offset from a ramp of bbpd with fb and fbb from sources, the fine
+step averaged over codes 64 to 192, and a fine bank that follows its code at
+once. In high gear the fine code swings by 16 to 32 codes, and the response
+reverses each time the detector's decision changes sign. A decision taken
+within a picosecond of the detector offset can flip one cycle apart in the
+two loops, and from then on the traces part by one whole swing, 28 to 53% of
+the step.
+
+Attempts
+========
+
+Attempts 2 and 3 are the loop bench's model_gap as it now stands, run again
+on the transistor traces of development runs of the loop bench at tt, slow
+and fast on the working tree of 507d8d6 (schematic blocks, with cml_div2 and
+cml_to_cmos extracted), so that every attempt meets the same transistor
+response. The same code with the stated figures gives the runs' own
+model_agreement within 0.01%. Development runs of the whole loop bench with
+the new model_gap gave 3.25% at slow and 38.96% at fast, and it has not been
+run whole at tt. The table lists model_agreement in percent.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Model change
+     - tt
+     - slow
+     - fast
+   * - none
+     - stated figures, as the runs printed them
+     - 25.25
+     - 6.07
+     - 39.96
+   * - 1
+     - logic delay of 100 ps to 1 ns, against the CI run on 0bb22ff
+     - 25.2 to 23.8
+     -
+     -
+   * - 2
+     - logic delay is the kit flop's clock-to-Q, detector offset and
+       hysteresis from the hysteresis bench deck with fb and fbb from
+       tspc_div16
+     - 25.08
+     - 5.62
+     - 39.84
+   * - 3
+     - as 2, with the local fine step, the bank's dead time and its gate
+       settling from a step run at the operating code
+     - 24.25
+     - 3.24
+     - 38.96
+
+The step run of attempt 3 steps the fine code from 8 below the operating
+code to 8 above, with the converter and the kit drivers on the bank, beside
+a run that holds the first code, so the tank's own settling from its preset
+cancels. The lag of each tank rise behind an instant step is fitted as a dead
+time plus one exponential. It gives the figures in the table below, where the
+dead time is added to the kit flop's clock-to-Q (189.8, 259.3 and 138.8 ps).
+The settling part is small, and its time constant is poorly fixed by the
+12 ns run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Local step (kHz)
+     - Mean step, codes 64 to 192 (kHz)
+     - Dead time (ps)
+     - Settling share
+     - Time constant (ns)
+   * - tt
+     - 223.3
+     - 224.0
+     - 167
+     - 0.028
+     - 3.1
+   * - slow
+     - 202.4
+     - 205.4
+     - 253
+     - 0.030
+     - 2.9
+   * - fast
+     - 244.0
+     - 244.9
+     - 122
+     - 0.015
+     - 15.0
+
+The hysteresis deck puts the offset at -6.01, -1.49 and -3.97 ps, where the
+ramp on sources gave -2.52, 0.20 and -1.05 ps.
+
+At tt and fast the model follows the slew within 4% (-6.27 against -6.49 ps
+a cycle at tt) and crosses zero in the same cycle, but the transistors run
+ahead of it at the first reversal. At tt they fall 1.1 ps in the first cycle
+at fine 122, where the model falls 0.1 ps, and they take up the 32-code
+reversal at cycle 11 about 0.9 ns later than the model, which has 0.36 ns of
+logic delay and dead time. At cycle 12 the model reads -1.2 ps and
+decides late, where the transistors read -4.8 ps and decide early. Their
+decisions over the run put their balance point between -4.8 and -2.9 ps,
+while the deck gives -6.0 ps, so the model would decide late there even at
+the transistors' error. The model reverses one cycle before the
+transistors, and the traces part by 12.1 ps at cycle 15. At fast
+the same happens at cycle 8 (-0.85 ps in the model, -3.88 ps in the
+transistors, offset -3.97 ps), and the traces part by 11.7 ps at cycle 10.
+The 16-code step run shows neither the first-cycle fall nor the late
+reversal, so they come from a part of the transistor loop that it leaves out
+or from the larger step.
+
+Fix
+===
+
+Not found. model_agreement is met at slow and missed at tt and fast, and
+stays on the pending list with these figures. The model bench now takes the
+logic delay, the local step, the dead time, the settling and the detector
+offset from its own runs at the corner, and its low-gear limit cycle comes
+from a noiseless run (0.87 ps at tt, development run of the model bench).
+The next step is to find what moves the transistor loop's fb edge in the
+first cycle and at a reversal: the fb edge's own delay through cml_div2,
+cml_to_cmos and tspc_div16 as the tank amplitude follows the code, and the
+bank lines' common mode at the start of the run.

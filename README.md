@@ -83,13 +83,13 @@ The specification rows and their results are listed in the table below.
 | DCO phase noise at 1 MHz (dBc/Hz, stretch) | at most -110 | -105.5 | -101.3 | -107.1 | model bench, estimate, CI run on dfd0c56 |
 | lock on transistors, typical | locked = 1 | 1 | | | loop bench, whole deck, extracted divider and converter |
 | lock on transistors, every corner | locked = 1 | 1 | 1 | 1 | loop bench, two-run form at slow and fast, development runs (section 3) |
-| model agreement, phase step (%) | at most 20 | 25.25 | 6.18 | 11.18 | loop bench, model against transistors |
+| model agreement, phase step (%) | at most 20 | 24.25 | 3.25 | 38.96 | loop bench, model against transistors, development runs after 507d8d6 with the measured model parameters |
 | total power, both supplies (mW) | at most 40 | 27.56 | | | loop bench's 15.53 mW of analog power (CI run on dfd0c56) with the logic's 12.03 mW from the flow bench (development run on 702aa54) |
 | logic bench failures | 0 | 0 of 16 cases | | | logic bench, RTL around the model |
 | unknown outputs after reset | 0 | 0 of 46 bits | | | reset bench, Icarus |
-| detailed-route violations of the logic | 0 | 0 | | | flow/run.sh, development run on 702aa54 |
-| setup slack with a 5% derate (ns) | at least 0 | | -0.83 | 0.95 | flow/run.sh, development run on 702aa54, missed at slow |
-| hold slack with a 5% derate (ns) | at least 0 | | 0.221 | 0.064 | flow/run.sh, development run on 702aa54 |
+| detailed-route violations of the logic | 0 | 0 | | | flow/run.sh, development run on b8d12c0 |
+| setup slack with a 5% derate (ns) | at least 0 | | -0.094 | 1.089 | flow/run.sh, development run on b8d12c0, missed at slow |
+| hold slack with a 5% derate (ns) | at least 0 | | 0.226 | 0.067 | flow/run.sh, development run on b8d12c0 |
 
 The project's own rows, from the same run, are listed in the table below.
 They hold the repairs of the review of the first loop.
@@ -158,7 +158,10 @@ transistors' at tt, 6.18% at slow and 11.18% at fast (28.78% and 7.57% on the
 whole deck at slow and fast). At tt it was 17.9% on
 the schematics: on the drawn blocks the transistors lose about 1.2 ps in the
 first cycle and 2.3 ps at the first reversal, so one decision flips a cycle
-apart. Both loop rows stand in `signoff/pending`.
+apart. With the detector offset, local fine step and bank settling measured at
+the operating code, development runs of the loop bench after commit 507d8d6
+gave 24.25% at tt, 3.25% at slow and 38.96% at fast
+(`doc/notes/model-agreement.rst`). model_agreement stands in `signoff/pending`.
 
 ## 3. Loop Bench
 
@@ -184,7 +187,13 @@ Power counts both supplies over the judged window, and the synthesised
 logic's share is the flow bench's 12.03 mW at tt, from the switching of a
 locked run (section 4.1).
 
-Lock is judged over the last 32 reference cycles by `measure/lock.py`. Every
+Each run is bounded by the model's shift to low gear for the same start, plus
+32 cycles and a margin of 24, and its figures come from the first window of 32
+reference cycles that passes the lock test of `measure/lock.py`
+(`doc/notes/loop-runtime.rst`). The settling run at slow and fast is run in
+segments and stops there. The whole deck at tt runs to its bound in one
+transient and is judged afterwards. A run that reaches its bound unlocked
+prints locked = 0 with its last window. In a window every
 cycle must be in low gear with one fb edge in its period, the detector error
 must stay within 20 ps, its least-squares slope must be under 0.05 ps a
 cycle, 25% to 75% of the decisions must be early, and the fine code may span
@@ -195,7 +204,9 @@ model_gap_pct is the largest difference between the model's and the
 transistors' detector error over the first 16 reference cycles after the
 phase step (10 at slow and fast), as a share of the step. The model runs the
 same warm start (codes, gear, step) with its parameters from the same
-characterisation.
+characterisation, and with the detector offset, the local fine step and the
+fine bank's dead time and settling that model_gap measures at the operating
+code (`doc/notes/model-agreement.rst`).
 
 At slow and fast the whole deck takes more than 30 CPU-minutes (35 and 42 on
 the drawn blocks), so two runs serve in its place. The settling run replaces
@@ -203,8 +214,8 @@ the DCO, bias_gen, cml_div2, cml_to_cmos, clk_buffer and tspc_div16 with
 behavioural models. The DCO integrates its phase deviation from a 1/f^2
 fit of the corner's tuning table, anchored on the bench's own runs at the
 operating band, and the dividers are tanh functions of that phase whose fb
-edge matches the transistor divider's. It runs 90 cycles from the same warm
-start. Ten reference cycles then run on transistors alone from the settled
+edge matches the transistor divider's. It runs from the same warm start
+until it is judged locked or reaches its bound. Ten reference cycles then run on transistors alone from the settled
 codes with a 30 ps phase step. They must show exactly
 32 DCO cycles between fb edges and an error driven towards zero by a lower
 fine code. `make loop-whole CORNER=slow` runs the whole deck there instead.
@@ -251,12 +262,14 @@ period: the CI run on commit dfd0c56 missed setup by 13.87 ns at slow and
 the registers and lets early only select, takes the mean by a tabled
 reciprocal, and selects the gains from one-hot flops
 (`doc/notes/logic-setup-slack.rst`). A development run of `flow/run.sh` on
-commit 702aa54 routed with no violation, met hold (+0.221 ns at slow,
-+0.064 ns at fast) and setup at fast (+0.95 ns), and missed setup at slow by
-0.83 ns, in the span sums, the fine decoder and the middle-gear estimate
-(`signoff/pending`).
+commit 702aa54 routed with no violation and missed setup at slow by 0.83 ns.
+The register block then registered the next gear's gains and the coarse
+lines, and the fine decoder applies the manual code after its thermometer. A
+development run on b8d12c0 routed with no violation, met hold (+0.226 ns at
+slow, +0.067 ns at fast) and setup at fast (+1.089 ns), and missed setup at
+slow by 0.094 ns (`signoff/pending`), in 13,107 cells and 163,648 um2.
 
-The routed logic of that run holds 13,523 cells in 164,399 um2. Its power
+The routed logic of the run on 702aa54 held 13,523 cells in 164,399 um2. Its power
 comes from the routed netlist with its extracted wiring and the switching of
 a locked loop: the flow bench simulates `6_final.v` with the kit's cell
 models through lock under the logic bench's loop, checks that every port

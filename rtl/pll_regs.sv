@@ -145,8 +145,15 @@ module pll_regs (
     assign ki_middle_next = writing[ADDR_KI_MIDDLE] ? cfg_wdata : ki_middle;
     assign kp_low_next    = writing[ADDR_KP_LOW]    ? cfg_wdata : kp_low;
     assign ki_low_next    = writing[ADDR_KI_LOW]    ? cfg_wdata : ki_low;
-    assign manual_next    = writing[ADDR_MANUAL]    ? cfg_wdata[6:0] : {manual_coarse_on, manual_coarse};
     assign coarse_chosen  = manual_next[6] ? manual_next[5:0] : coarse_next;
+
+    // Written as an if, so that an unknown port write after reset leaves the
+    // stored manual setting in force, as the register itself does
+    always_comb begin
+        manual_next = {manual_coarse_on, manual_coarse};
+        if (write && cfg_addr == ADDR_MANUAL)
+            manual_next = cfg_wdata[6:0];
+    end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

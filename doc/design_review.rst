@@ -486,8 +486,12 @@ run outside CI, and each names its run.
        which -111.6 dBc/Hz from each 250 ohm base stopper), and the DCO
        misses the -110 dBc/Hz stretch row (-105.5, -101.3 and -107.1 dBc/Hz
        at tt, slow and fast). The random jitter is met (0.407, 0.569 and
-       0.344 ps rms). No filtered cts or change of the stoppers has been
-       tried yet (signoff/pending, dco_phase_noise_stretch).
+       0.344 ps rms). Halving the stoppers, doubling the damping resistor
+       and doubling the pair gained at most 2.8 dB (slow, damping), and each
+       left the common-mode mode of the bases undamped or the pair's V_BC
+       past 0.3 V at fast, so none was adopted (development runs on copies
+       of 593e9b3, doc/notes/dco-phase-noise.rst). A filtered cts has not
+       been tried (signoff/pending, dco_phase_noise_stretch).
      - Covered: model bench rows random_jitter and dco_phase_noise, with
        the contribution of each source printed (CI run on dfd0c56;
        doc/notes/noise-estimate.rst).

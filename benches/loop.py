@@ -31,7 +31,6 @@ sys.path.insert(0, str(ROOT))
 
 from measure import edges, lock, raw, segments  # noqa: E402
 from model import blocks, compare, harness  # noqa: E402
-from model.blocks import measure_detector_ramp  # noqa: E402
 import warm_start  # noqa: E402
 
 # ------------------------------------------------------------------------------
@@ -699,16 +698,11 @@ def model_gap(start, columns, gear, fit):
     # the model's JSON record cannot hold.
     parameters = {key: value for key, value in fit.items() if key not in ("points", "dco")}
 
-    # model's own block runs: detector on the divider's fb and fbb, fine step and settling at the codes
-    detector = blocks.measure_detector(folder())
+    # fine step and settling at the codes
     response = blocks.measure_fine_step(start["coarse"], int(round(start["integrator"])), folder(),
                                         float(setting("SIGNOFF_VDD")))
-    parameters.update(offset_s=detector["offset_ps"] * 1e-12,
-                      hysteresis_s=max(detector["hysteresis_ps"], 0.0) * 1e-12,
-                      fine_step=response["fine_step_hz"], fine_settle_share=response["settle_share"],
+    parameters.update(fine_step=response["fine_step_hz"], fine_settle_share=response["settle_share"],
                       fine_settle_s=response["settle_s"], logic_delay_s=start["logic_delay"] + response["dead_s"])
-    print(f"model_detector_offset_ps = {detector['offset_ps']:.2f}")
-    print(f"model_detector_hysteresis_ps = {detector['hysteresis_ps']:.2f}")
     print(f"model_fine_step_khz = {response['fine_step_hz'] / 1e3:.2f}")
     print(f"model_fine_dead_ps = {response['dead_s'] * 1e12:.1f}")
     print(f"model_fine_settle_share = {response['settle_share']:.3f}")
@@ -883,8 +877,11 @@ def main():
     if not COSIM.is_file():
         raise BenchError(f"missing {COSIM}; build it with make cosim")
 
+    # detector on the divider's fb and fbb, for the shift run and model_gap
+    detector = blocks.measure_detector(folder())
+
     fit = find_codes()
-    detector = measure_detector_ramp(folder())
+    # Hysteresis below zero means the flips crossed, which the model reads as none.
     fit["offset_s"] = detector["offset_ps"] * 1e-12
     fit["hysteresis_s"] = max(detector["hysteresis_ps"], 0.0) * 1e-12
     delay = clock_to_q()

@@ -297,7 +297,7 @@ run that made it and whether it comes from the model or the schematic.
      - Covered: the hysteresis bench ramps the fb skew up and down through
        zero with the state carried over (row detector_hysteresis, within
        0.5 ps at every corner; 3.95 ps at tt before the fix). The model
-       takes its offset and hysteresis from a detector ramp, and the tt
+       takes its offset and hysteresis from the same deck, and the tt
        loop run of CI holds a slope of 0.003 ps a cycle and 0.45 ps
        peak-to-peak over its last 32 cycles.
 

@@ -11,7 +11,7 @@ import numpy as np
 
 from measure import edges, raw
 
-from .parameters import T_REF, Parameters, ParameterError, Tuning
+from .parameters import Parameters, ParameterError, Tuning
 
 ROOT = Path(__file__).resolve().parent.parent
 RAMP_DECK = ROOT / "benches/bbpd_ramp.sp"
@@ -477,139 +477,6 @@ def measure_detector(folder):
     if abs(figures["flip_up_ps"] - figures["flip_down_ps"] - figures["hysteresis_ps"]) > 0.05 or \
             abs(0.5 * (figures["flip_up_ps"] + figures["flip_down_ps"]) - figures["offset_ps"]) > 0.05:
         raise BlockError(f"the ramp deck's figures do not agree with each other: {figures}")
-    return figures
-
-
-# ------------------------------------------------------------------------------
-# Detector, temporary ramp
-# ------------------------------------------------------------------------------
-
-# fb and fbb come from sources through kit buffers, not from tspc_div16, so
-# the ramp misses the divider's skew between them. The loop bench still prints
-# its offset, while the model takes the hysteresis deck's. The skew is read at
-# the detector pins.
-RAMP_SPAN  = 12e-12
-RAMP_STEP  = 0.5e-12
-RAMP_LEAD  = 3
-RAMP_EDGE  = 30e-12
-RAMP_START = 2e-9
-
-# Between edges nothing moves, so the step may grow. The PWL corners and the
-# truncation error set it near the edges.
-RAMP_PRINT    = 10e-12
-RAMP_MAX_STEP = 20e-12
-
-
-def ramp_skews():
-    count = int(round(2 * RAMP_SPAN / RAMP_STEP))
-    up = [-RAMP_SPAN + index * RAMP_STEP for index in range(count + 1)]
-    return [-RAMP_SPAN] * RAMP_LEAD + up + up[-2::-1]
-
-
-def ramp_sources(skews, shift, vdd):
-    """PWL text of ref, fb and fbb for source skews fb minus ref."""
-    ref, fb, fbb = [(0.0, 0.0)], [(0.0, 0.0)], [(0.0, vdd)]
-    for cycle, skew in enumerate(skews):
-        edge = RAMP_START + cycle * T_REF
-        fall = edge + 0.5 * T_REF
-        ref += [(edge, 0.0), (edge + RAMP_EDGE, vdd), (fall, vdd), (fall + RAMP_EDGE, 0.0)]
-        rise = edge + skew + shift
-        fb += [(rise, 0.0), (rise + RAMP_EDGE, vdd), (rise + 0.5 * T_REF, vdd), (rise + 0.5 * T_REF + RAMP_EDGE, 0.0)]
-        fbb += [(rise, vdd), (rise + RAMP_EDGE, 0.0), (rise + 0.5 * T_REF, 0.0),
-                (rise + 0.5 * T_REF + RAMP_EDGE, vdd)]
-
-    def pwl(points):
-        return "pwl(" + " ".join(f"{time:.6e} {level:g}" for time, level in points) + ")"
-    return pwl(ref), pwl(fb), pwl(fbb)
-
-
-def ramp_deck(skews, shift, folder, vdd, name):
-    ref, fb, fbb = ramp_sources(skews, shift, vdd)
-    stop = RAMP_START + (len(skews) + 0.9) * T_REF
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
-        "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-    return "\n".join([
-        f"* model bench, temporary detector ramp ({name})",
-        f'.include "{setting("SIGNOFF_HEADER")}"',
-        f'.include "{setting("SIGNOFF_NETLIST")}"',
-        f'.include "{kit}"',
-        "vdd    vdd   0  {vdd}",
-        "",
-        "* reference through 50 ohm and a kit buffer, fb and fbb as from the divider",
-        f"vref   refs  0  {ref}",
-        "rref   refs  ref0  50",
-        "xref   ref   ref0  vdd  0  sg13g2_buf_4",
-        f"vfb    fbs   0  {fb}",
-        "xfb    fb    fbs   vdd  0  sg13g2_buf_2",
-        f"vfbb   fbbs  0  {fbb}",
-        "xfbb   fbb   fbbs  vdd  0  sg13g2_buf_2",
-        "xw_ref ref   0  cparasitic c=10f",
-        "xw_fb  fb    0  cparasitic c=10f",
-        "xw_fbb fbb   0  cparasitic c=10f",
-        "",
-        "* detector and the logic flop it drives",
-        "xpd    ref   fb  fbb  early  vdd  0  bbpd",
-        "xlog   eq    eqn ref  early  vdd  vdd  0  sg13g2_dfrbp_1",
-        ".control",
-        "set num_threads=1",
-        "option method=trap",
-        "set filetype=binary",
-        "save v(ref) v(fb) v(early)",
-        f"tran {RAMP_PRINT:g} {stop:.6e} 0 {RAMP_MAX_STEP:g}",
-        f"write {folder / name}.raw v(ref) v(fb) v(early)",
-        ".endc",
-        ".end",
-        ""])
-
-
-def ramp_run(skews, shift, folder, vdd, name):
-    """Pin skews fb minus ref and the early decision after each ref edge."""
-    ngspice(ramp_deck(skews, shift, folder, vdd, name), name, folder)
-    try:
-        waves = raw.read(folder / f"{name}.raw")
-        t = waves["time"]
-        ref = edges.crossings(t, waves["v(ref)"], vdd / 2, "rise")
-        fb = edges.crossings(t, waves["v(fb)"], vdd / 2, "rise")
-    except (ValueError, raw.RawError) as error:
-        raise BlockError(f"{name}: {error}") from None
-    if len(ref) != len(skews) or len(fb) != len(skews):
-        raise BlockError(f"{name}: {len(ref)} ref and {len(fb)} fb edges for {len(skews)} cycles")
-    early = np.interp(ref + 0.75 * T_REF, t, waves["v(early)"]) > vdd / 2
-    return fb - ref, early
-
-
-def flip(skews, early, before):
-    """Flip point of one ramp and the width of skews over which the decision toggled.
-
-    The ramp must start at the level before and end at the other. Where the
-    decision toggles more than once, the flip is the middle of the first and
-    last change.
-    """
-    changes = [index for index in range(1, len(early)) if early[index] != early[index - 1]]
-    if not changes or early[0] != before or early[-1] == before:
-        raise BlockError(f"the decision on one ramp goes from {bool(early[0])} to {bool(early[-1])} "
-                         f"with {len(changes)} changes, not once from {before}")
-    points = [0.5 * (skews[index - 1] + skews[index]) for index in changes]
-    return 0.5 * (points[0] + points[-1]), abs(points[-1] - points[0])
-
-
-def measure_detector_ramp(folder):
-    folder = Path(folder).resolve()
-    vdd = float(setting("SIGNOFF_VDD"))
-
-    # Alignment, source skew against pin skew
-    skew, _ = ramp_run([0.0] * 2, 0.0, folder, vdd, "detector_align")
-    shift = -float(np.mean(skew))
-
-    skews = ramp_skews()
-    pins, early = ramp_run(skews, shift, folder, vdd, "detector_ramp")
-    turn = RAMP_LEAD + len(skews[RAMP_LEAD:]) // 2
-    up, toggled_up = flip(pins[RAMP_LEAD - 1:turn + 1], early[RAMP_LEAD - 1:turn + 1], True)
-    down, toggled_down = flip(pins[turn:], early[turn:], False)
-    figures = {"flip_up_ps": up * 1e12, "flip_down_ps": down * 1e12,
-               "toggled_ps": max(toggled_up, toggled_down) * 1e12}
-    figures["offset_ps"] = 0.5 * (figures["flip_up_ps"] + figures["flip_down_ps"])
-    figures["hysteresis_ps"] = figures["flip_up_ps"] - figures["flip_down_ps"]
     return figures
 
 

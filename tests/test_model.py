@@ -254,29 +254,6 @@ def test_missing_ramp_deck_fails(tmp_path, monkeypatch):
         blocks.measure_detector(tmp_path)
 
 
-def test_ramp_flip_points():
-    skews = np.array([-2.0, -1.0, 0.0, 1.0, 2.0])
-    assert blocks.flip(skews, np.array([True, True, False, False, False]), True) == (pytest.approx(-0.5), 0.0)
-    assert blocks.flip(skews[::-1], np.array([False, False, False, True, True]), False)[0] == pytest.approx(-0.5)
-
-    # toggling decisions give the middle of the first and last change and their spread
-    point, toggled = blocks.flip(skews, np.array([True, False, True, False, False]), True)
-    assert point == pytest.approx(-0.5)
-    assert toggled == pytest.approx(2.0)
-
-    with pytest.raises(blocks.BlockError):
-        blocks.flip(skews, np.array([True] * 5), True)
-    with pytest.raises(blocks.BlockError):
-        blocks.flip(skews, np.array([False, True, True, False, False]), True)
-
-
-def test_ramp_returns_to_its_start():
-    skews = blocks.ramp_skews()
-    assert skews[0] == skews[-1] == -blocks.RAMP_SPAN
-    assert max(skews) == pytest.approx(blocks.RAMP_SPAN)
-    assert np.allclose(np.abs(np.diff(skews[blocks.RAMP_LEAD:])), blocks.RAMP_STEP)
-
-
 def test_settling_fit_recovers_dead_time_and_exponential():
     times = np.arange(0.5e-9, 22e-9, 0.25e-9)
     dead, amplitude, settle = blocks.settling_fit(times, 0.29e-9 + 0.1e-9 * (1 - np.exp(-times / 4.6e-9)))

@@ -167,9 +167,9 @@ gave 24.25% at tt, 3.25% at slow and 38.96% at fast
 
 The loop bench (`benches/loop.py`) first characterises the DCO on the whole
 analog half at the deck's own 5 ps maximum step, finds the coarse band and
-fine code for 4.000 GHz, measures the detector's offset with the model's
-detector ramp, and takes the logic delay from a kit flop's clock-to-Q at the
-corner. The first characterisation starts its operating-point search from
+fine code for 4.000 GHz, measures the detector's offset on the divider's own
+fb and fbb with the hysteresis bench's deck, and takes the logic delay from a
+kit flop's clock-to-Q at the corner. The first characterisation starts its operating-point search from
 bias_gen's own operating point, solved alone, and every later one from the
 first one's point, because the whole deck's point is badly conditioned
 (`doc/notes/loop-op-extracted.rst`); the `[spice]` options of
@@ -288,12 +288,15 @@ The edge-by-edge model in `model/` closes the loop around the unchanged RTL
 under cocotb and Icarus. The DCO period follows 1/f^2 as the sum of the bank
 lines' weights, fitted to a tuning table that the model bench measures at the
 corner. Divider counts and delays come from a divider run, and the detector's
-offset and hysteresis from a ramp of bbpd. The reference jitter at the
-detector (0.5 ps rms), the DCO start delay (20 ns) and the logic delay
-(100 ps) are stated values. The model bench runs 24 cold starts (8 start
-phases, banks at 0.9, 1.0 and 1.1 of their capacitance) and prints the worst
-lock time, the low-gear limit cycle at the output and the low-gear bandwidth
-from the model's jitter transfer. `doc/notes/edge-model.rst` holds its
+offset and hysteresis from the hysteresis bench's deck on the divider's own
+fb and fbb. The logic delay is a kit flop's clock-to-Q plus the fine bank's
+dead time, and the local fine step and the bank's gate settling come from a
+step run at the operating code. The DCO start delay (20 ns) and the
+detector's own jitter (0.5 ps rms in the random jitter) are still stated
+values. The model bench runs 24 cold starts (8 start phases, banks at 0.9,
+1.0 and 1.1 of their capacitance) and prints the worst lock time, the
+low-gear limit cycle at the output from a noiseless run and the low-gear
+bandwidth from the model's jitter transfer. `doc/notes/edge-model.rst` holds its
 equations and limits.
 
 The same bench then estimates the DCO's phase noise and the random jitter,

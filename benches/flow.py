@@ -317,8 +317,10 @@ def register_match(netlist, rtl):
     """Flop outputs of the netlist against the RTL's registers, by toggles in the window.
 
     Yosys names a flop after its register and bit (counter.edges[0]$_DFF_PN0_).
+    An unpacked array becomes one vector, so its RTL toggles must already be
+    given by the bits of that vector (activity.pack_arrays).
     Returns the count of flops that match, the flops whose register is not in
-    the RTL's dump (Icarus leaves unpacked arrays out), and those that differ.
+    the RTL's dump, and those that differ.
     """
     matched = 0
     unmatched = []
@@ -361,7 +363,7 @@ def run_power(work):
     # can be named must toggle in the window as often as its register.
     try:
         netlist = simulate([*cell_models(), results / "6_final.v"], folder / "netlist", LOCKED_CYCLES)
-        rtl = simulate(RTL, folder / "rtl", LOCKED_CYCLES)
+        rtl = simulate(RTL, folder / "rtl", LOCKED_CYCLES, arrays=True)
     except ActivityError as error:
         raise FlowError(f"activity run: {error}") from None
     parted = first_difference(netlist["trace"], rtl["trace"])

@@ -58,9 +58,10 @@ SHIFT_WINDOW  = 16
 BAND_STEP     = 64
 # The synthesised logic is not simulated at transistor level. Its share is
 # the flow bench's figure at typical Liberty (1.20 V, 25 C), from the routed
-# netlist of 702aa54 with the switching of a locked window (logic_power_tt_mw,
-# development run of benches/flow.py). Glitch power is not in it.
-LOGIC_POWER = 12.03e-3
+# netlist of the RTL of 593e9b3 with the switching of a locked window
+# (logic_power_tt_mw, development run of benches/flow.py). Glitch power is not
+# in it.
+LOGIC_POWER = 12.193e-3
 
 # Blocks taken from benches/behavioural in place of their transistors
 BEHAVIOURAL_BLOCKS = {

@@ -318,6 +318,49 @@ def test_activity_missing_cell_models_fail(tmp_path, monkeypatch):
         activity().cell_models()
 
 
+def test_activity_dumps_arrays_of_flops(tmp_path):
+    module = activity()
+    outcome = module.simulate(sorted((ROOT / "rtl").glob("*.sv")), tmp_path, 16, arrays=True)
+    names = {name for name, _ in outcome["toggles"]}
+    assert not [name for name in names if "\\" in name]
+    for array, bits in (("core/sequencer/cycle_sum", 30), ("core/sequencer/cycle_length", 10)):
+        assert {bit for name, bit in outcome["toggles"] if name == array} == set(range(bits))
+
+
+# Toggles of two 3-bit words of an array declared [0:1]
+ARRAY_WORDS = {("core/sequencer/\\cycle_length[0]", bit): 10 + bit for bit in range(3)}
+ARRAY_WORDS.update({("core/sequencer/\\cycle_length[1]", bit): 20 + bit for bit in range(3)})
+ARRAY_WORDS[("core/sequencer/ready", None)] = 2
+
+
+def test_array_words_take_yosys_bits(monkeypatch):
+    monkeypatch.setattr(activity(), "ARRAYS", {"core/sequencer/cycle_length": (0, 1)})
+    packed = activity().pack_arrays(ARRAY_WORDS)
+    assert packed == {("core/sequencer/ready", None): 2,
+                      ("core/sequencer/cycle_length", 5): 12, ("core/sequencer/cycle_length", 4): 11,
+                      ("core/sequencer/cycle_length", 3): 10, ("core/sequencer/cycle_length", 2): 22,
+                      ("core/sequencer/cycle_length", 1): 21, ("core/sequencer/cycle_length", 0): 20}
+
+
+def test_array_words_of_descending_range(monkeypatch):
+    monkeypatch.setattr(activity(), "ARRAYS", {"core/sequencer/cycle_length": (1, 0)})
+    packed = activity().pack_arrays(ARRAY_WORDS)
+    assert packed[("core/sequencer/cycle_length", 5)] == 22
+    assert packed[("core/sequencer/cycle_length", 0)] == 10
+
+
+def test_array_missing_word_fails(monkeypatch):
+    monkeypatch.setattr(activity(), "ARRAYS", {"core/sequencer/cycle_length": (0, 2)})
+    with pytest.raises(activity().ActivityError, match="not 0 to 2"):
+        activity().pack_arrays(ARRAY_WORDS)
+
+
+def test_array_of_unknown_range_fails(monkeypatch):
+    monkeypatch.setattr(activity(), "ARRAYS", {})
+    with pytest.raises(activity().ActivityError, match="unknown range"):
+        activity().pack_arrays(ARRAY_WORDS)
+
+
 # Dump window with one net going to X
 WINDOW_DUMP = """\
 $timescale
@@ -378,6 +421,12 @@ def test_registers_match_by_name_and_bit():
                ("core/net12", None):                             7}
     rtl = {("core/counter/edges", 1): 4, ("core/sequencer/ready", None): 2}
     assert flow.register_match(netlist, rtl) == (2, ["sequencer.sums[0]$_DFFE_PN0P_"], [])
+
+
+def test_registers_match_array_bits():
+    netlist = {("core/sequencer.cycle_length[7]$_DFF_PN0_/Q", None): 3}
+    rtl = {("core/sequencer/cycle_length", 7): 3}
+    assert flow.register_match(netlist, rtl) == (1, [], [])
 
 
 def test_registers_differing_found():

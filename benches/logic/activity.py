@@ -26,6 +26,14 @@ CELL_MODELS  = ("sg13g2_udp.v", "sg13g2_stdcell.v")
 OUTPUT_PORTS = ("coarse", "fine_bin", "fine_unary", "dco_en", "bias_en", "div_rst", "lock", "cal_fail")
 TRACED       = ("lock", "cal_fail", "coarse", "fine")
 
+# Unpacked arrays of flops in the RTL, by index range (left, right). Yosys
+# makes one vector of each, with the left word in the top bits. The wrapper
+# dumps the same words under ACTIVITY_ARRAYS.
+ARRAYS = {
+    "core/sequencer/cycle_sum":    (0, 1),
+    "core/sequencer/cycle_length": (0, 1),
+}
+
 
 class ActivityError(RuntimeError):
     pass
@@ -193,8 +201,44 @@ def read_dump(path):
             "unknown": sorted(unknown), "toggles": toggles}
 
 
-def simulate(sources, folder, cycles, parameters=PARAMETERS):
-    """Run the locked window on sources (netlist and cell models, or RTL); returns the results."""
+def pack_arrays(toggles):
+    """Toggles of the dump's array words moved onto the bits of Yosys's vector of each array."""
+    packed = {}
+    words = {}
+    for (name, bit), count in toggles.items():
+        word = re.fullmatch(r"(.+)/\\(\w+)\[(\d+)\]", name)
+        if not word:
+            packed[(name, bit)] = count
+            continue
+        array = f"{word.group(1)}/{word.group(2)}"
+        if array not in ARRAYS:
+            raise ActivityError(f"the dump holds words of {array}, an array of unknown range")
+        if bit is None:
+            raise ActivityError(f"the dump holds {name} without a bit range")
+        words.setdefault(array, {}).setdefault(int(word.group(3)), {})[bit] = count
+
+    for array, (left, right) in ARRAYS.items():
+        indices = list(range(left, right + 1) if right >= left else range(left, right - 1, -1))
+        found = words.get(array, {})
+        if sorted(found) != sorted(indices):
+            raise ActivityError(f"the dump holds words {sorted(found)} of {array}, not {left} to {right}")
+        widths = {len(bits) for bits in found.values()}
+        if len(widths) != 1:
+            raise ActivityError(f"the words of {array} differ in width")
+        width = widths.pop()
+        for position, index in enumerate(indices):
+            low = min(found[index])
+            for bit, count in found[index].items():
+                packed[(array, (len(indices) - 1 - position) * width + bit - low)] = count
+    return packed
+
+
+def simulate(sources, folder, cycles, parameters=PARAMETERS, arrays=False):
+    """Run the locked window on sources (netlist and cell models, or RTL); returns the results.
+
+    With arrays, the RTL's arrays of flops are dumped too (ARRAYS), and their
+    toggles are given by the bits of Yosys's vectors.
+    """
     from cocotb_tools.runner import Icarus
 
     class DumpingIcarus(Icarus):
@@ -222,7 +266,7 @@ def simulate(sources, folder, cycles, parameters=PARAMETERS):
     try:
         runner.build(sources=[*sources, WRAPPER], hdl_toplevel=TOPLEVEL, build_dir=folder / "sim_build",
                      timescale=("1ps", "1ps"), build_args=["-g2012"], always=True,
-                     log_file=folder / "build.log")
+                     defines={"ACTIVITY_ARRAYS": 1} if arrays else {}, log_file=folder / "build.log")
         runner.test(test_module="activity", hdl_toplevel=TOPLEVEL, build_dir=folder / "sim_build",
                     test_dir=folder, log_file=folder / "sim.log", plusargs=[f"+activity_vcd={vcd}"],
                     extra_env={"LOGIC_PARAMETERS": str(parameters), "ACTIVITY_RESULTS": str(results),
@@ -254,7 +298,7 @@ def simulate(sources, folder, cycles, parameters=PARAMETERS):
         raise ActivityError(f"{len(dump['unknown'])} nets are X or Z in the dump, among them "
                             + ", ".join(dump["unknown"][:5]))
     outcome["vcd"] = str(vcd)
-    outcome["toggles"] = dump["toggles"]
+    outcome["toggles"] = pack_arrays(dump["toggles"]) if arrays else dump["toggles"]
     return outcome
 
 

@@ -32,6 +32,8 @@ module pll_ctrl_activity (
     // Dump window
     // The dump opens on the rise of dump and the run ends at the window's
     // close. A $dumpoff would write every net as unknown into the file.
+    // Icarus leaves unpacked arrays out of a scope's dump, so the RTL run
+    // (ACTIVITY_ARRAYS) lists the words of the arrays that hold flops.
     string path;
 
     always @(posedge dump) begin
@@ -39,6 +41,10 @@ module pll_ctrl_activity (
             path = "activity.vcd";
         $dumpfile(path);
         $dumpvars(0, core);
+`ifdef ACTIVITY_ARRAYS
+        $dumpvars(0, core.sequencer.cycle_sum[0], core.sequencer.cycle_sum[1]);
+        $dumpvars(0, core.sequencer.cycle_length[0], core.sequencer.cycle_length[1]);
+`endif
     end
 
 endmodule

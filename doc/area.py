@@ -21,7 +21,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ["dco_core", "dco_coarse", "dco_fine", "bias_gen", "cml_div2",
           "cml_to_cmos", "clk_buffer", "tspc_div16", "bbpd"]
 
-# signoff's CELL.area_um2 of the extracted layout, CI run on commit 0bb22ff
+# signoff's CELL.area_um2 of the extracted layout, CI run on commit 3fea5f2
 DRAWN = {"cml_div2": 2081.0, "cml_to_cmos": 994.5}
 
 PCELLS = {
@@ -176,7 +176,7 @@ def main():
         if block in DRAWN:
             area = DRAWN[block]
             drawn += area
-            source = "extracted layout, CI run 0bb22ff"
+            source = "extracted layout, CI run 3fea5f2"
         else:
             area = total * factor
             estimated += area

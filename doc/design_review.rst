@@ -568,8 +568,8 @@ E13 of the review of the calibrated loop. Their rows and what covers them are li
        fit of the corner's tuning table, and the dividers, converter and
        buffer are smooth functions of that phase with the fb edge fitted to
        the transistor divider's (doc/notes/settle-fb-quantisation.rst). In
-       development runs the settling run reached low gear at cycle 46 (slow)
-       and 49 (fast) and was judged locked.
+       the CI run on 3fea5f2 the settling run reached low gear at cycle 46
+       (slow) and 49 (fast) and was judged locked at cycles 77 and 80.
      - Covered: loop bench row lock_on_transistors at slow and fast.
    * - E5
      - high
@@ -649,8 +649,9 @@ E13 of the review of the calibrated loop. Their rows and what covers them are li
        hysteresis deck), the local fine step, the bank's dead time and its
        gate settling at the operating code, and dj_pp comes from a
        noiseless run (0.87 ps at tt). The DCO start is still stated, and
-       model_agreement is 24.25%, 3.25% and 38.96% at tt, slow and fast in
-       development runs (doc/notes/model-agreement.rst, three attempts).
+       model_agreement is 24.26%, 3.25% and 38.96% at tt, slow and fast in
+       the CI run on 3fea5f2 (doc/notes/model-agreement.rst, three
+       attempts).
      - Covered: model bench; loop bench row model_agreement;
        tests/test_model.py; signoff/pending.
    * - E13
@@ -661,6 +662,9 @@ E13 of the review of the calibrated loop. Their rows and what covers them are li
      - The hysteresis deck finds its flips by a coarse search and then
        steps 0.25 ps through each, with the detector's state carried, in
        about 1.5 CPU-minutes a corner (doc/notes/bbpd-ramp-runtime.rst).
-       The loop runs are not yet stopped once judged (E5), and the CI total
-       stands in signoff/pending.
+       The loop bench measures the detector once, on the divider's fb and
+       fbb. The whole deck at tt is not yet stopped once judged (E5). The
+       clean-clone CI run on 3fea5f2 took 268.3 CPU-minutes against 180
+       (52.5 for the loop at tt, 19.8 and 19.6 for the two-run form), and
+       the total stands in signoff/pending.
      - Covered: .ci/run CPU total; signoff/pending, ci_cpu_budget.

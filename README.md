@@ -48,20 +48,19 @@ ref_clk ------>| bbpd     |--------->| pll_ctrl (logic)     |<--> cfg port, lock
 ## 2. Results
 
 Every figure below comes from the CI run of `signoff run signoff/pll.toml` on
-commit 0bb22ff (clean clone, empty HOME), at the three corners of the
+commit 3fea5f2 (clean clone, empty HOME), at the three corners of the
 specification (tt: 1.20/1.80 V, 27 C; slow: ss, 1.14/1.71 V, 125 C, wcs; fast:
 ff, 1.26/1.89 V, -40 C, bcs), with 25 mismatch samples at tt where a row asks
-for them. Transistor figures come from the schematic netlists, except for
-cml_div2 and cml_to_cmos. Those two are drawn (section 6) and simulated as
-their extracted layout, devices and wiring capacitance, in every bench that
-holds them: the dco bench, where cml_div2 loads the tank, and the duty, loop
-and model benches. signoff's table calls these figures schematic figures,
-because the other blocks are not drawn. Model figures come from the
-edge-by-edge model with its parameters from block runs of the same netlists
-at the same corner. Random jitter and phase noise are estimates from the
-impulse sensitivity function and device noise. They and the flow rows come
-from the clean-clone CI run on commit dfd0c56, whose other figures are those
-of the run on 0bb22ff.
+for them, unless the row names another run. Transistor figures come from the
+schematic netlists, except for cml_div2 and cml_to_cmos. Those two are drawn
+(section 6) and simulated as their extracted layout, devices and wiring
+capacitance, in every bench that holds them: the dco bench, where cml_div2
+loads the tank, and the duty, loop and model benches. signoff's table calls
+these figures schematic figures, because the other blocks are not drawn.
+Model figures come from the edge-by-edge model with its parameters from block
+runs of the same netlists at the same corner. Random jitter and phase noise
+are estimates from the impulse sensitivity function and device noise. The
+datasheet (`doc/datasheet.rst`, section 5) lists every row of the run.
 
 The specification rows and their results are listed in the table below.
 
@@ -76,27 +75,27 @@ The specification rows and their results are listed in the table below.
 | static phase error, 3 sigma of 25 samples (ps) | within 20 | -14.44 to 1.79 | | | spe bench, schematic |
 | output duty (%) | 47 to 53 | 49.66 | 50.50 | 50.20 | duty bench, extracted divider and converter |
 | output duty, 3 sigma of 25 samples (%) | 47 to 53 | 48.33 to 50.70 | | | duty bench, extracted divider and converter |
-| lock time from reset (us) | at most 30 | 15.47 | 13.88 | 14.96 | model bench, model |
-| low-gear limit cycle at the output (ps pp) | at most 4 | 1.76 | 0.58 | 0.97 | model bench, model |
-| low-gear bandwidth (MHz) | at most 12.5 | 3.19 | 3.85 | 4.59 | model bench, model |
-| random jitter, 10 kHz to 62.5 MHz at the output (ps rms) | at most 1.5 | 0.407 | 0.569 | 0.344 | model bench, estimate, CI run on dfd0c56 |
-| DCO phase noise at 1 MHz (dBc/Hz, stretch) | at most -110 | -105.5 | -101.3 | -107.1 | model bench, estimate, CI run on dfd0c56 |
+| lock time from reset (us) | at most 30 | 15.46 | 14.38 | 17.08 | model bench, model |
+| low-gear limit cycle at the output (ps pp) | at most 4 | 0.87 | 1.02 | 0.92 | model bench, model, noiseless run |
+| low-gear bandwidth (MHz) | at most 12.5 | 4.34 | 4.28 | 4.70 | model bench, model |
+| random jitter, 10 kHz to 62.5 MHz at the output (ps rms) | at most 1.5 | 0.380 | 0.541 | 0.343 | model bench, estimate |
+| DCO phase noise at 1 MHz (dBc/Hz, stretch) | at most -110 | -105.5 | -101.3 | -107.1 | model bench, estimate, missed |
 | lock on transistors, typical | locked = 1 | 1 | | | loop bench, whole deck, extracted divider and converter |
-| lock on transistors, every corner | locked = 1 | 1 | 1 | 1 | loop bench, two-run form at slow and fast, development runs (section 3) |
-| model agreement, phase step (%) | at most 20 | 24.25 | 3.25 | 38.96 | loop bench, model against transistors, development runs after 507d8d6 with the measured model parameters |
-| total power, both supplies (mW) | at most 40 | 27.56 | | | loop bench's 15.53 mW of analog power (CI run on dfd0c56) with the logic's 12.03 mW from the flow bench (development run on 702aa54) |
-| logic bench failures | 0 | 0 of 16 cases | | | logic bench, RTL around the model |
+| lock on transistors, every corner | locked = 1 | 1 | 1 | 1 | loop bench, two-run form at slow and fast |
+| model agreement, phase step (%) | at most 20 | 24.26 | 3.25 | 38.96 | loop bench, model against transistors, missed at tt and fast |
+| total power, both supplies (mW) | at most 40 | 27.72 | | | loop bench's 15.53 mW of analog power with the logic's 12.19 mW from the flow bench |
+| logic bench failures | 0 | 0 of 26 cases | | | logic bench, RTL around the model |
 | unknown outputs after reset | 0 | 0 of 46 bits | | | reset bench, Icarus |
-| detailed-route violations of the logic | 0 | 0 | | | flow/run.sh, development run on b8d12c0 |
-| setup slack with a 5% derate (ns) | at least 0 | | -0.094 | 1.089 | flow/run.sh, development run on b8d12c0, missed at slow |
-| hold slack with a 5% derate (ns) | at least 0 | | 0.226 | 0.067 | flow/run.sh, development run on b8d12c0 |
+| detailed-route violations of the logic | 0 | 0 | | | flow bench |
+| setup slack with a 5% derate (ns) | at least 0 | | -0.986 | 1.091 | flow bench, missed at slow |
+| hold slack with a 5% derate (ns) | at least 0 | | 0.207 | 0.058 | flow bench |
 
 The project's own rows, from the same run, are listed in the table below.
 They hold the repairs of the review of the first loop.
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| detector hysteresis (ps) | within 0.5 | 0.00 | 0.15 | 0.00 | hysteresis bench, schematic |
+| detector hysteresis (ps) | within 0.5 | 0.00 | 0.25 | 0.00 | hysteresis bench, schematic |
 | peak V_CE, pair and tail, every searched code (V) | at most 1.6 | 1.434 | 1.267 | 1.547 | dco bench, extracted divider |
 | peak forward V_BC, pair and tail, every searched code (V) | at most 0.3 | 0.2035 | 0.0887 | 0.2995 | dco bench, extracted divider |
 | largest thin-oxide stress (V) | at most 1.32 | 1.231 | 1.166 | 1.294 | dco bench, extracted divider |
@@ -104,7 +103,7 @@ They hold the repairs of the review of the first loop.
 | tank amplitude at 4.0 GHz, lowest over the band (V) | stated | 0.307, 0.250 | 0.206, 0.119 | 0.372, 0.338 | dco bench, extracted divider |
 | ibias_dco (uA) | 172 to 231 | 201.5 | 180.7 | 227.6 | bias bench, schematic |
 | bias start after en (ns) | at most 250 | 109 | 142 | 80 | bias bench, schematic |
-| bias start, one supply after the other, worse order (ns) | at most 1200 | 814 | 851 | 755 | bias bench, schematic, run on 743fdc8 |
+| bias start, one supply after the other, worse order (ns) | at most 1200 | 814 | 851 | 755 | bias bench, schematic |
 | divider ratio at 3.4 and 4.6 GHz | 1.998 to 2.002 | 2.000 | 2.000 | 2.000 | duty bench, extracted divider and converter |
 
 The fast corner's V_BC leaves 0.5 mV of margin (0.29952 V), and the slow
@@ -115,8 +114,11 @@ every corner (`signoff/pending`, tail_dac). The crossing corners are in
 ### 2.1 Loop on Transistors
 
 At tt the whole transistor deck, with the extracted divider and converter,
-runs from a warm start in high gear at a 50 ps phase error (first error
-50.00 ps). It shifts to middle gear at cycle 21 and to low gear at cycle 35,
+runs from a warm start in high gear at a 50 ps phase error. In run CI
+3fea5f2 it reached low gear at cycle 35 and passed the lock test at cycle 66
+(worst error -3.23 ps, mean -2.92 ps over the judged 32 cycles), in 52.5
+CPU-minutes. In the earlier run on commit 0bb22ff, which the figure below
+shows, it shifts to middle gear at cycle 21 and to low gear at cycle 35,
 and over the last 32 of its 85 reference cycles the detector error stays
 between -3.26 and -2.74 ps (mean -3.02 ps), with a slope of 0.005 ps a cycle,
 50% early decisions and a fine span of one code. The run took 35.2
@@ -130,15 +132,14 @@ shaded. It was drawn by `doc/plots/lock_transient.py` from that run's
 At slow and fast the two-run form locks. Its behavioural settling run has a
 DCO that integrates only its phase deviation and follows the corner's
 tuning table, and dividers, converter and buffer that are smooth functions
-of that phase (`doc/notes/settle-fb-quantisation.rst`). In development runs
-of these models on commit aceefdc (`signoff sim signoff/pll.toml loop --corner X --samples 0
--j 1`, schematic settling models, extracted divider and converter in the
+of that phase (`doc/notes/settle-fb-quantisation.rst`). In run CI 3fea5f2
+(schematic settling models, extracted divider and converter in the
 transistor cycles) the settling run reached low gear at cycle 46 (slow) and
-49 (fast), with a worst error over the last 32 cycles of 5.80 and 1.20 ps.
-The ten transistor cycles then show 32 DCO cycles in every reference period
-and pull a 30 ps step to 5.42 ps (slow) and 9.65 ps (fast). Each two-run
-corner took about 30 CPU-minutes, most of it the transistor cycles and their
-placement run.
+49 (fast) and passed the lock test at cycles 77 and 80, with a worst error of
+5.80 and 1.20 ps over its judged 32 cycles. The ten transistor cycles then
+show 32 DCO cycles in every reference period and pull a 30 ps step to
+5.42 ps (slow) and 9.65 ps (fast). The two-run corners took 19.8 and 19.6
+CPU-minutes, most of it the transistor cycles and their placement run.
 
 The whole transistor deck, with the drawn blocks, was also run at slow and
 fast by `make loop-whole` (outside CI, on commit 0bb22ff), and it locks at
@@ -153,15 +154,13 @@ CI runs the two-run form there.
 
 The power column of those older runs holds the plan's 2.0 mW for the logic.
 
-The model's phase-step response is 25.25% of the step away from the
-transistors' at tt, 6.18% at slow and 11.18% at fast (28.78% and 7.57% on the
-whole deck at slow and fast). At tt it was 17.9% on
-the schematics: on the drawn blocks the transistors lose about 1.2 ps in the
-first cycle and 2.3 ps at the first reversal, so one decision flips a cycle
-apart. With the detector offset, local fine step and bank settling measured at
-the operating code, development runs of the loop bench after commit 507d8d6
-gave 24.25% at tt, 3.25% at slow and 38.96% at fast
-(`doc/notes/model-agreement.rst`). model_agreement stands in `signoff/pending`.
+The model's phase-step response is 24.26% of the step away from the
+transistors' at tt, 3.25% at slow and 38.96% at fast in run CI 3fea5f2, with
+the detector offset, local fine step and bank settling measured at the
+operating code. Both traces slew alike and cross zero in the same cycle, but
+the transistors take up a 32-code reversal about 0.9 ns later than the
+model (`doc/notes/model-agreement.rst`, three attempts). model_agreement
+stands in `signoff/pending`.
 
 ## 3. Loop Bench
 
@@ -184,7 +183,7 @@ The logic's inputs are loaded as in silicon: ref drives a kit clock buffer,
 early a kit flop and tap two toggling kit flops, every code net carries
 10 fF of route, and the bank and control nets are driven by kit buffers.
 Power counts both supplies over the judged window, and the synthesised
-logic's share is the flow bench's 12.03 mW at tt, from the switching of a
+logic's share is the flow bench's 12.19 mW at tt, from the switching of a
 locked run (section 4.1).
 
 Each run is bounded by the model's shift to low gear for the same start, plus
@@ -265,22 +264,24 @@ reciprocal, and selects the gains from one-hot flops
 commit 702aa54 routed with no violation and missed setup at slow by 0.83 ns.
 The register block then registered the next gear's gains and the coarse
 lines, and the fine decoder applies the manual code after its thermometer. A
-development run on b8d12c0 routed with no violation, met hold (+0.226 ns at
-slow, +0.067 ns at fast) and setup at fast (+1.089 ns), and missed setup at
-slow by 0.094 ns (`signoff/pending`), in 13,107 cells and 163,648 um2.
+development run on b8d12c0 missed setup at slow by 0.094 ns. In run CI
+3fea5f2, on the same logic with the register port's manual coarse forward
+written as an `if`, the flow routed with no violation, met hold (+0.207 ns
+at slow, +0.058 ns at fast) and setup at fast (+1.091 ns), and missed setup
+at slow by 0.986 ns (`signoff/pending`), in 13,258 cells and 163,047 um2.
 
-The routed logic of the run on 702aa54 held 13,523 cells in 164,399 um2. Its power
+The routed logic's power
 comes from the routed netlist with its extracted wiring and the switching of
 a locked loop: the flow bench simulates `6_final.v` with the kit's cell
 models through lock under the logic bench's loop, checks that every port
 and flop follows the RTL, dumps 2,048 locked reference cycles and gives them
-to OpenSTA. The development run of `benches/flow.py` on 702aa54 gives
-9.69 mW at slow (1.08 V), 14.83 mW at fast (1.32 V) and 12.03 mW at tt
-(1.20 V), with 18.6% of the 663 flops toggling. The simulation has no
-delays, so glitch power is not counted. The loop's power takes the tt
-figure in place of the plan's 2.0 mW. The flow took 110 CPU-minutes in that
-run, on a machine loaded with other runs, most of it detailed routing
-(`signoff/pending`, flow_cpu).
+to OpenSTA. The RTL run dumps the sequencer's arrays too, so every one of
+the 722 flops is matched to its register. Run CI 3fea5f2 gives 9.83 mW at
+slow (1.08 V), 15.02 mW at fast (1.32 V) and 12.19 mW at tt (1.20 V), with
+17.3% of the flops toggling. The simulation has no delays, so glitch power
+is not counted. The loop's power takes the tt figure in place of the plan's
+2.0 mW. Most of the flow's CPU time is detailed routing (`signoff/pending`,
+flow_cpu, and `doc/notes/flow-cpu.rst` for trials of placement padding).
 
 ## 5. Model
 
@@ -331,7 +332,7 @@ netgen LVS and capacitance extraction, and one row on the block alone, run on
 its extracted netlist. `signoff/pll.toml` names both as drawn cells, so every
 bench that holds them simulates the extracted netlist; the routes between
 blocks stay as wire loads in `analog/pll_analog.spice`. The figures of the CI
-run on commit 0bb22ff are listed in the table below; both configurations
+run on commit 3fea5f2 are listed in the table below; both configurations
 ended SIGNOFF PASS.
 
 | block | DRC | LVS | area (um2) | wiring (fF) | row | tt | slow | fast |
@@ -340,10 +341,7 @@ ended SIGNOFF PASS.
 | cml_to_cmos | no violation | 26 devices and 6 ports match | 994.5 | 61.4 | duty into clk_buffer behind the schematic divider, 48.5 to 51.5% | 49.55 | 50.30 | 50.04 |
 
 Area is signoff's `CELL.area_um2` and wiring its `CELL.wiring_fF`, both from
-the extracted layout. The swing figures come from the CI run on commit
-7b463c6, after the swing bench took the duty bench's tank model and 5 fF
-routes (819, 657 and 926 mV in the run on 0bb22ff, with 4 fF routes); the
-other figures of the table are the same in both runs. A planted fault in the divider's script,
+the extracted layout. A planted fault in the divider's script,
 `tests/faults/layout_slave_via_missing.patch`, leaves out the Via3 of three
 slave latch columns; LVS catches it on every CI run. The pictures below were
 drawn from the GDS by `doc/plots/layout.py` (`make plots`, with KLayout's
@@ -395,7 +393,9 @@ cml_to_cmos ended SIGNOFF PASS, with the layout fault caught, and pll ended
 SIGNOFF OPEN, with its three faults caught. The run on commit 7b463c6 ended
 the same way in 2,995 s and 204.2 CPU-minutes. With the flow and the noise
 estimate, the clean-clone run on commit dfd0c56 took 3,575 s and
-270.1 CPU-minutes, with the same SIGNOFF lines and the three faults of pll
+270.1 CPU-minutes. With the loop runs bounded by the model and the measured
+model parameters, the clean-clone run on commit 3fea5f2 took 4,548 s and
+268.3 CPU-minutes, with the same SIGNOFF lines and the three faults of pll
 caught. That is over the 180 CPU-minutes of the bench budget, and a 2-core
 machine would need more than the 120 minutes that CI is given
 (`signoff/pending`, ci_cpu_budget).

@@ -211,7 +211,6 @@ CI 3fea5f2        ``signoff run`` on every configuration in CI, clean clone of
                   commit 3fea5f2 with an empty HOME, 25 mismatch samples at tt
                   where a row draws them
 CI dfd0c56        the same on commit dfd0c56, for the first logic's slack only
-CI 0bb22ff        the same on commit 0bb22ff, for the plot of the transistor lock
 spectrum d1c2826  ``make spectrum`` (``signoff sim benches/tank_spectrum.toml``) at
                   tt on commit d1c2826, outside CI
 power a34e2a4     ``make power`` (``signoff sim benches/power.toml power``) at tt
@@ -582,7 +581,8 @@ caption names its source.
 .. figure:: plots/lock_tt.png
 
    Detector error and fine code of the whole transistor deck from a warm
-   start at tt, run CI 0bb22ff, mixed.
+   start at tt, run CI 3fea5f2, mixed, with the first window that passed
+   the lock test shaded.
 
 .. figure:: plots/phase_noise_tt.png
 

@@ -2,10 +2,12 @@
 # ==============================================================================
 # lock_transient.py    Plot of the loop bench's phase error trace
 # ==============================================================================
-"""Usage: python3 doc/plots/lock_transient.py PHASE_ERROR_TXT OUT_PNG
+"""Usage: python3 doc/plots/lock_transient.py PHASE_ERROR_TXT OUT_PNG [LOCK_CYCLE]
 
 PHASE_ERROR_TXT is the phase_error.txt that benches/loop.py writes in its run
 folder (cycle, ref_ns, error_ps, early, fine, gear, fb_edges; gear 3 is low).
+LOCK_CYCLE is the run's lock_cycle, the last cycle of the first window that
+passed the lock test; without it the last 32 cycles are shaded.
 """
 
 import sys
@@ -29,11 +31,14 @@ def read_trace(path):
 
 
 def main(argv):
-    if len(argv) != 3:
+    if len(argv) not in (3, 4):
         print(__doc__, file=sys.stderr)
         return 2
     try:
         cycle, error, fine, low = read_trace(argv[1])
+        end = int(argv[3]) if len(argv) == 4 else cycle[-1]
+        if end not in cycle or end - 31 not in cycle:
+            raise ValueError(f"lock cycle {end} leaves no 32-cycle window in the trace")
     except (OSError, ValueError) as problem:
         print(f"lock_transient.py: {problem}", file=sys.stderr)
         return 1
@@ -51,7 +56,7 @@ def main(argv):
             axis.axvline(shift, color="0.5", linestyle="--", linewidth=0.8)
         top.annotate("low gear", (shift + 1, max(error) * 0.8))
     for axis in (top, bottom):
-        axis.axvspan(cycle[-32], cycle[-1], color="tab:green", alpha=0.08, zorder=0)
+        axis.axvspan(end - 31, end, color="tab:green", alpha=0.08, zorder=0)
     figure.tight_layout()
     figure.savefig(argv[2])
     return 0

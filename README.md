@@ -115,17 +115,15 @@ every corner (`signoff/pending`, tail_dac). The crossing corners are in
 
 At tt the whole transistor deck, with the extracted divider and converter,
 runs from a warm start in high gear at a 50 ps phase error. In run CI
-3fea5f2 it reached low gear at cycle 35 and passed the lock test at cycle 66
-(worst error -3.23 ps, mean -2.92 ps over the judged 32 cycles), in 52.5
-CPU-minutes. In the earlier run on commit 0bb22ff, which the figure below
-shows, it shifts to middle gear at cycle 21 and to low gear at cycle 35,
-and over the last 32 of its 85 reference cycles the detector error stays
-between -3.26 and -2.74 ps (mean -3.02 ps), with a slope of 0.005 ps a cycle,
-50% early decisions and a fine span of one code. The run took 35.2
-CPU-minutes. The figure below shows its detector error and fine code at each
-reference edge, with the change to low gear dashed and the 32 judged cycles
-shaded. It was drawn by `doc/plots/lock_transient.py` from that run's
-`phase_error.txt` (with the `plot` extra of the Python package installed).
+3fea5f2 it shifted to middle gear at cycle 21 and to low gear at cycle 35,
+and its first 32 cycles of low gear (35 to 66) passed the lock test, with
+the detector error between -3.23 and -2.37 ps (mean -2.92 ps), 40.6% early
+decisions and a fine span of one code. The run went on to its bound of 92
+cycles, which the model set for this start, and took 52.5 CPU-minutes. The
+figure below shows its detector error and fine code at each reference edge,
+with the change to low gear dashed and the judged window shaded. It was
+drawn by `doc/plots/lock_transient.py` from that run's `phase_error.txt` and
+lock_cycle (with the `plot` extra of the Python package installed).
 
 ![Lock transient at tt, loop bench, whole transistor deck, extracted divider and converter](doc/plots/lock_tt.png)
 

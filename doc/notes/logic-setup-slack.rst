@@ -50,6 +50,15 @@ Attempts
    and +0.067 ns, with no routing violation, 13,107 cells in 163,648 um^2.
    The power step of the flow bench was not run on this tree.
 
+The next RTL, 593e9b3, changed only the forward of the manual coarse code in
+the register block (``doc/notes/reset-manual-coarse.rst``). The flow bench in
+the CI run on 3fea5f2 then gave -0.986 ns at slow and +1.091 ns at fast, hold
++0.207 and +0.058 ns, 13,258 cells in 163,047 um^2, with the worst path from
+``registers.ki[0]`` into ``sequencer.cycle_sum[29]``. Three runs of the same
+RTL with placement padding gave -0.892 to -1.409 ns
+(``doc/notes/flow-cpu.rst``), so the slow slack of this logic moves by most
+of a nanosecond with placement, and attempt 3's -0.094 ns was not a margin.
+
 Fix
 ===
 

@@ -38,14 +38,14 @@ def rows_of(config):
 
 def limit_text(row):
     unit = f" {row['unit']}" if row.get("unit") else ""
+    if "min" not in row and "max" not in row:
+        return f"stated, {row['unit']}" if row.get("unit") else "stated"
     if "min" in row and "max" in row:
         text = f"{row['min']:g} to {row['max']:g}{unit}"
     elif "max" in row:
         text = f"at most {row['max']:g}{unit}"
-    elif "min" in row:
-        text = f"at least {row['min']:g}{unit}"
     else:
-        text = f"stated{unit.replace(' ', ', ', 1)}"
+        text = f"at least {row['min']:g}{unit}"
     return text
 
 
@@ -54,8 +54,10 @@ def meets(row, value):
 
 
 def read_values(path):
-    """Figures by row and corner, each a list (a mismatch row or a swept row holds several)."""
+    """Figures by row and corner, each a list (a mismatch row or a swept row
+    holds several), and the netlists of each row."""
     values = {}
+    netlists = {}
     with open(path, newline="") as handle:
         reader = csv.DictReader(handle)
         missing = {"row", "where", "value", "netlist"} - set(reader.fieldnames or [])
@@ -70,10 +72,10 @@ def read_values(path):
             if corner not in CORNERS:
                 raise ValueError(f"{path}: row {line['row']} is at {line['where']!r}, no corner of {CORNERS}")
             values.setdefault(line["row"], {}).setdefault(corner, []).append(value)
-            values[line["row"]].setdefault("netlists", set()).add(line["netlist"])
+            netlists.setdefault(line["row"], set()).add(line["netlist"])
     if not values:
         raise ValueError(f"{path} holds no figures")
-    return values
+    return values, netlists
 
 
 def cell(row, found):
@@ -88,7 +90,7 @@ def bench_of(row):
     return str(row.get("figure", "")).split(".")[0]
 
 
-def table(rows, values, run):
+def table(rows, values, netlists, run):
     lines = []
     for row in rows:
         figures = values.get(row["name"], {})
@@ -100,7 +102,7 @@ def table(rows, values, run):
             shown = [cell(row, figures.get(corner)) if corner in corners else f"{corners[0]} only"
                      for corner in CORNERS]
         source = SOURCES.get(bench_of(row), "schematic") if figures else "none"
-        if figures.get("netlists") == {"layout"} and bench_of(row) not in SOURCES:
+        if netlists.get(row["name"]) == {"layout"} and bench_of(row) not in SOURCES:
             source = "extracted"
         lines.append([name, limit_text(row), *shown, source, run])
 
@@ -119,7 +121,7 @@ def main():
         return 2
     config = sys.argv[3] if len(sys.argv) == 4 else "signoff/pll.toml"
     try:
-        print(table(rows_of(config), read_values(sys.argv[1]), sys.argv[2]))
+        print(table(rows_of(config), *read_values(sys.argv[1]), sys.argv[2]))
     except (OSError, ValueError, KeyError, tomllib.TOMLDecodeError) as error:
         print(f"results.py: {error}", file=sys.stderr)
         return 1

@@ -30,7 +30,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
 from measure import edges, lock, logic_replay, raw, segments, short_run  # noqa: E402
-from model import blocks, budget, compare, harness  # noqa: E402
+from model import blocks, budget, compare, harness, pins  # noqa: E402
 import warm_start  # noqa: E402
 
 # ------------------------------------------------------------------------------
@@ -297,30 +297,28 @@ vbench  vbench 0 {vdd}
 def analog_top(settling=False):
     """The analog half with its bank drivers, the logic's input pins and the wire loads.
 
-    In the settling run the behavioural blocks read the code lines as they
-    come and drive tap from a source, so the kit drivers become 1 kohm and
-    only the early flop's input load is kept. That saves about two thirds of
-    the run's time.
+    Each bank and control line comes from the logic's pin through the kit
+    buffer's drive resistance at this corner, and tap sees the counter's pin
+    load (model/pins.py). In the settling run the behavioural blocks drive
+    tap from a source, so only the early flop's input load is kept there.
     """
     fine = " ".join(FINE_NETS)
     wires = "\n".join(f"xw_{net} {net} 0 cparasitic c=10f" for net in CODE_NETS)
+    corner = setting("SIGNOFF_CORNER")
+    ohms = pins.drive_ohms(corner)
+    drivers = "* bank and control lines, from the logic's pins through the kit buffer's drive\n" + \
+        "\n".join(f"rdrv_{net} {net}_logic {net} {ohms:.0f}" for net in CODE_NETS)
     if settling:
-        drivers = "* bank and control lines, 1 kohm from the logic\n" + \
-            "\n".join(f"rdrv_{net} {net}_logic {net} 1k" for net in CODE_NETS)
         inputs = f"""* logic inputs: clock-tree root on ref, synchroniser flop input on early
 xref_root ref_tree ref_pin vdd 0 sg13g2_buf_8
 cref_tree ref_tree 0 150f
 cearly_ff early 0 {EARLY_FLOP_LOAD:.3g}"""
     else:
-        drivers = "* bank and control drivers, kit cells as in the logic's output stage\n" + \
-            "\n".join(f"xdrv_{net} {net} {net}_logic vdd 0 sg13g2_buf_1" for net in CODE_NETS)
-        inputs = """* logic inputs: clock-tree root on ref, synchroniser flop on early, counter flops on both tap edges
+        inputs = f"""* logic inputs: clock-tree root on ref, synchroniser flop on early, counter pins on tap
 xref_root ref_tree ref_pin vdd 0 sg13g2_buf_8
 cref_tree ref_tree 0 150f
 xearly_ff early_q early_qb ref_tree early vdd vdd 0 sg13g2_dfrbp_1
-xtap_ff tap_q tap_qb tap tap_qb vdd vdd 0 sg13g2_dfrbp_1
-xtap_inv tap_b tap vdd 0 sg13g2_inv_1
-xtapb_ff tapb_q tapb_qb tap_b tapb_qb vdd vdd 0 sg13g2_dfrbp_1"""
+ctap_pins tap 0 {pins.tap_load_farads(corner):.4g}"""
     return f"""
 {drivers}
 

@@ -11,7 +11,7 @@ import numpy as np
 
 from measure import edges, raw
 
-from . import budget
+from . import budget, pins
 from .parameters import Parameters, ParameterError, Tuning
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -129,12 +129,13 @@ def includes():
 
 
 def oscillator(with_dividers, preset=True, buffered=True, converter=True):
-    """Bias, DCO and its loads as in pll_analog, with kit buffers on every control.
+    """Bias, DCO and its loads as in pll_analog, each control driven as from the logic's pin.
 
     Without preset the deck sets no initial tank voltages, so that its caller
-    can start or hold the tank in its own way. Without buffers each control
-    comes from its source through DRIVE_OHMS, as in the dco bench. Without
-    the converter cml_div2 drives its wiring alone.
+    can start or hold the tank in its own way. Buffered, each control comes
+    through the kit buffer's drive resistance at this corner (model/pins.py),
+    as in the loop deck; otherwise through DRIVE_OHMS, as in the dco bench.
+    Without the converter cml_div2 drives its wiring alone.
     """
     ports = subckt_ports(ROOT / "analog/dco.spice", "dco")
     lines, _ = fine_lines(ports)
@@ -145,13 +146,11 @@ def oscillator(with_dividers, preset=True, buffered=True, converter=True):
             "vvdda  vdda  0  {vdda}",
             "vvdd   vdd   0  {vdd}",
             "",
-            "* controls through kit buffers" if buffered else "* controls through a source resistance"]
+            "* controls from the logic's pins" if buffered else "* controls through a source resistance"]
+    ohms = pins.drive_ohms(setting("SIGNOFF_CORNER")) if buffered else DRIVE_OHMS
     for net in controls:
         text.append(f"vset_{net}  {net}_logic  0  dc 0")
-        if buffered:
-            text.append(f"xdrv_{net}  {net}  {net}_logic  vdd  0  sg13g2_buf_1")
-        else:
-            text.append(f"rdrv_{net}  {net}_logic  {net}  {DRIVE_OHMS:g}")
+        text.append(f"rdrv_{net}  {net}_logic  {net}  {ohms:.0f}")
     text += ["",
              "* bias, oscillator and divide-by-2",
              "xbias   bias_en ibias_dco ibias_cml ibias_conv vdda vdd 0 bias_gen",

@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
 import loop  # noqa: E402
-from model import budget  # noqa: E402
+from model import budget, pins  # noqa: E402
 import warm_start  # noqa: E402
 
 
@@ -107,9 +107,14 @@ def test_fine_code_out_of_range_is_refused():
         loop.fine_levels(256)
 
 
-def test_drivers_take_logic_nets_into_kit_buffers():
-    line = next(line for line in loop.analog_top().splitlines() if line.startswith("xdrv_fl3 "))
-    assert line.split() == ["xdrv_fl3", "fl3", "fl3_logic", "vdd", "0", "sg13g2_buf_1"]
+def test_drivers_take_logic_nets_through_the_kit_buffers_drive(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "slow")
+    for settling in (False, True):
+        line = next(line for line in loop.analog_top(settling).splitlines() if line.startswith("rdrv_fl3 "))
+        assert line.split() == ["rdrv_fl3", "fl3_logic", "fl3", f"{pins.drive_ohms('slow'):.0f}"]
+    top = loop.analog_top()
+    assert "sg13g2_buf_1" not in top
+    assert f"ctap_pins tap 0 {pins.tap_load_farads('slow'):.4g}" in top
 
 
 def test_logic_outputs_match_the_cosimulation_vector():
@@ -301,7 +306,7 @@ def wire(cards, net):
 
 
 @pytest.mark.parametrize("deck", ["spe.sp", "bbpd_ramp.sp"])
-def test_detector_bench_drives_and_loads_ref_as_the_loop(deck):
+def test_detector_bench_drives_and_loads_ref_as_the_loop(deck, monkeypatch):
     cards = netlist(ROOT / "benches" / deck)
     analog = netlist(ROOT / "analog" / "pll_analog.spice")
 
@@ -321,6 +326,7 @@ def test_detector_bench_drives_and_loads_ref_as_the_loop(deck):
     # wires of pll_analog and the logic's clock-tree root and early flop
     for net in ("ref", "fb", "fbb"):
         assert wire(cards, net) == wire(analog, net) == 10
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     top = loop.analog_top()
     assert "xref_root ref_tree ref_pin vdd 0 sg13g2_buf_8" in top and "cref_tree ref_tree 0 150f" in top
     assert "xearly_ff early_q early_qb ref_tree early vdd vdd 0 sg13g2_dfrbp_1" in top

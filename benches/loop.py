@@ -841,30 +841,39 @@ def early_before(waves, columns):
     return bool(waves["v(early)"][index] > float(setting("SIGNOFF_VDD")) / 2)
 
 
+def matching_replay(boot, run, name, first_early):
+    """The replay of a run's decisions through the RTL whose codes and gears are the run's.
+
+    In the deck the first ref edge after the boot has been seen to act on
+    the early level before it, where the RTL alone discards it, so both
+    starts are replayed. Returns the matching replay (None when neither
+    matches), whether it acted on the first edge, and the misses.
+    """
+    misses = []
+    for acts in (False, True):
+        found = logic_replay.replay(boot, run["early"], folder() / f"{name}_replay_{int(acts)}", acts, first_early)
+        try:
+            logic_replay.check_against(found, run["fine"], run["gear"])
+        except logic_replay.ReplayError as error:
+            misses.append(f"the first edge {'acting' if acts else 'discarded'}: {error}")
+            continue
+        return found, acts, misses
+    return None, None, misses
+
+
 def settled_state(start, settle, first_early):
     """Integrator and sigma-delta residue after the last edge of the settling trace.
 
     The logic's state is not saved by the deck, so its decisions are
-    replayed through the RTL from the same warm start, and the replay's
-    codes and gears must be the run's at every edge. In the deck the first
-    ref edge after the boot has been seen to act on the early level before
-    it, where the RTL alone discards it, so both starts are replayed and
-    the one that matches is kept.
+    replayed through the RTL from the same warm start.
     """
     boot = {"coarse": start["coarse"], "integrator": start["integrator"], "gear": "high",
             "window": SHIFT_WINDOW, "band_step": BAND_STEP}
-    misses = []
-    for acts in (False, True):
-        found = logic_replay.replay(boot, settle["early"], folder() / f"settle_replay_{int(acts)}", acts,
-                                    first_early)
-        try:
-            logic_replay.check_against(found, settle["fine"], settle["gear"])
-        except logic_replay.ReplayError as error:
-            misses.append(f"{'acting' if acts else 'discarded'} first edge: {error}")
-            continue
-        print(f"settle_first_edge_acts = {int(acts)}")
-        return found["integrator"][-1] / 256, int(found["residue"][-1])
-    raise BenchError("no replay of the settling run's decisions matches its codes: " + "; ".join(misses))
+    found, acts, misses = matching_replay(boot, settle, "settle", first_early)
+    if found is None:
+        raise BenchError("no replay of the settling run's decisions matches its codes: " + "; ".join(misses))
+    print(f"settle_first_edge_acts = {int(acts)}")
+    return found["integrator"][-1] / 256, int(found["residue"][-1])
 
 
 def replayed_start(start, short, first_early):
@@ -875,17 +884,13 @@ def replayed_start(start, short, first_early):
     """
     boot = {"coarse": start["coarse"], "integrator": start["integrator"], "gear": "low",
             "window": SHIFT_WINDOW, "band_step": BAND_STEP, "residue": start["residue"]}
-    for acts in (False, True):
-        found = logic_replay.replay(boot, short["early"], folder() / f"short_replay_{int(acts)}", acts,
-                                    first_early)
-        try:
-            logic_replay.check_against(found, short["fine"], short["gear"])
-        except logic_replay.ReplayError as error:
-            print(f"* short run against the replay with the first edge {'acting' if acts else 'discarded'}: {error}")
-            continue
-        print(f"short_first_edge_acts = {int(acts)}")
-        return True, acts
-    return False, None
+    found, acts, misses = matching_replay(boot, short, "short", first_early)
+    for miss in misses:
+        print(f"* short run against the replay with {miss}")
+    if found is None:
+        return False, None
+    print(f"short_first_edge_acts = {int(acts)}")
+    return True, acts
 
 
 def dco_cycles(waves, columns):

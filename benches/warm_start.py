@@ -79,11 +79,8 @@ def residue_writes(integrator, residue):
     then a stop, sets the residue before the real preset is loaded. The codes
     and enables of that first start last one boot tick.
     """
-    if residue != int(residue) or not 0 <= residue <= 31:
-        raise ValueError(f"residue = {residue} is not an integer in 0 .. 31")
     preset = fixed_8_8("integrator", integrator)
-    before = (int(residue) - (preset >> 3)) % 32
-    first = (preset & 0xFF00) | (before << 3)
+    first = (preset & 0xFF00) | (residue_before(preset, residue) << 3)
     return [
         (ADDR_INTEGRATOR, first),
         (ADDR_CTRL,       CTRL_WARM_START),
@@ -93,13 +90,19 @@ def residue_writes(integrator, residue):
     ]
 
 
+def residue_before(preset, residue):
+    """Residue that a warm start from preset must find to leave residue behind."""
+    if residue != int(residue) or not 0 <= residue <= 31:
+        raise ValueError(f"residue = {residue} is not an integer in 0 .. 31")
+    return (int(residue) - (preset >> 3)) % 32
+
+
 def landed_code(integrator, residue=None):
     """Fine code that the warm start applies until the first acting ref edge."""
     preset = fixed_8_8("integrator", integrator)
     if residue is None:
         return preset >> 8
-    before = (int(residue) - (preset >> 3)) % 32
-    return min((preset + (before << 3)) >> 8, 255)
+    return min((preset + (residue_before(preset, residue) << 3)) >> 8, 255)
 
 
 def register_writes(coarse, integrator, gear, kp_high, ki_high, kp_middle, ki_middle,
@@ -114,7 +117,6 @@ def register_writes(coarse, integrator, gear, kp_high, ki_high, kp_middle, ki_mi
         raise ValueError(f"band_step = {band_step} must be above 0, or the warm start runs the search")
     writes = [
         (ADDR_COARSE,     coarse),
-        (ADDR_INTEGRATOR, fixed_8_8("integrator", integrator)),
         (ADDR_GEAR,       GEARS[gear]),
         (ADDR_KP_HIGH,    gain_code("kp_high", kp_high)),
         (ADDR_KI_HIGH,    gain_code("ki_high", ki_high, power_of_two=True)),
@@ -125,9 +127,10 @@ def register_writes(coarse, integrator, gear, kp_high, ki_high, kp_middle, ki_mi
         (ADDR_WINDOW,     window),
         (ADDR_BAND_STEP,  fixed_8_8("band_step", band_step)),
     ]
+    # with a residue, the integrator is loaded by residue_writes
     if residue is None:
-        return writes + [(ADDR_CTRL, CTRL_WARM_START)]
-    return writes[:1] + writes[2:] + residue_writes(integrator, residue)
+        return writes + [(ADDR_INTEGRATOR, fixed_8_8("integrator", integrator)), (ADDR_CTRL, CTRL_WARM_START)]
+    return writes + residue_writes(integrator, residue)
 
 
 def write_stimulus(path, coarse=32, integrator=128.0, gear="high", kp_high=16.0, ki_high=1.0,

@@ -879,8 +879,9 @@ def settled_state(start, settle, first_early):
 def replayed_start(start, short, first_early):
     """Whether the short run's codes are the RTL's from the settled integrator and residue.
 
-    Returns that and whether the matching replay acted on the first edge's
-    decision (None when no replay matches).
+    Returns that, whether the matching replay acted on the first edge's
+    decision (None when no replay matches), and the integrator behind each
+    row's code in codes (None when no replay matches).
     """
     boot = {"coarse": start["coarse"], "integrator": start["integrator"], "gear": "low",
             "window": SHIFT_WINDOW, "band_step": BAND_STEP, "residue": start["residue"]}
@@ -888,9 +889,11 @@ def replayed_start(start, short, first_early):
     for miss in misses:
         print(f"* short run against the replay with {miss}")
     if found is None:
-        return False, None
+        return False, None, None
     print(f"short_first_edge_acts = {int(acts)}")
-    return True, acts
+    # the code of row k is set at edge k - 1, row 0's by the warm start
+    behind = np.concatenate(([start["integrator"]], np.asarray(found["integrator"][:-1]) / 256))
+    return True, acts, behind
 
 
 def dco_cycles(waves, columns):
@@ -946,7 +949,9 @@ def two_run(start, fit):
     if len(short["error"]) != SHORT_CYCLES + 1:
         raise BenchError(f"the short run holds {len(short['error'])} ref edges against {SHORT_CYCLES + 1}")
     check_first_error(short, lag, "the short run")
-    started, first_acts = replayed_start(locked_start, short, early_before(waves, short))
+    started, first_acts, behind = replayed_start(locked_start, short, early_before(waves, short))
+    if behind is not None:
+        short["integrator"] = behind
     short["dco_cycles"] = dco_cycles(waves, short)
     short["model_drift"] = np.array([FB_DIVIDE / fit_frequency(fit["dco"], start["coarse"], int(value)) - T_REF
                                      for value in short["fine"]])

@@ -16,11 +16,14 @@ OFFSET_LIMIT = 0.25      # fine codes between transistor and behavioural drift
 LOW_GEAR     = 3
 
 COLUMNS = ("cycle", "ref_ns", "error_ps", "early", "fine", "gear", "fb_edges", "dco_cycles", "model_drift_ps")
+# The logic's integrator behind each row's code, from the RTL replay. Traces
+# written before the bench kept it lack the column and are judged on codes.
+INTEGRATOR = "integrator_code"
 SCALARS = ("cycles", "step_ps", "integrator", "fine_step_khz", "code_share", "first_edge_acts")
 HEADER = ("# short run from lock, one row a ref edge: cycle, ref_ns, error_ps (fb minus ref), early, fine "
           "(lines before the edge), gear, fb_edges (fb rises in the period), dco_cycles (tank rises since the "
-          "last fb rise), model_drift_ps (behavioural DCO's error change a cycle at that fine code); "
-          "scalars on #: lines")
+          "last fb rise), model_drift_ps (behavioural DCO's error change a cycle at that fine code), "
+          "integrator_code (the logic's integrator behind that code, where kept); scalars on #: lines")
 
 
 class ShortRunError(ValueError):
@@ -37,12 +40,15 @@ def write(path, columns, scalars):
     if missing:
         raise ShortRunError(f"the short-run trace lacks {', '.join(missing)}")
     lines = [HEADER] + [f"#: {name} {float(scalars[name])!r}" for name in SCALARS]
-    lines.append("#  cycle   ref_ns  error_ps  early  fine  gear  fb_edges  dco_cycles  model_drift_ps")
+    kept = "integrator" in columns
+    lines.append("#  cycle   ref_ns  error_ps  early  fine  gear  fb_edges  dco_cycles  model_drift_ps"
+                 + ("  integrator_code" if kept else ""))
     for cycle in range(len(columns["error"])):
         lines.append(f"{cycle:8d} {columns['time'][cycle] * 1e9:9.3f} {columns['error'][cycle] * 1e12:9.3f}"
                      f" {int(columns['early'][cycle]):6d} {int(columns['fine'][cycle]):5d}"
                      f" {int(columns['gear'][cycle]):5d} {int(columns['fb_counts'][cycle]):9d}"
-                     f" {int(columns['dco_cycles'][cycle]):11d} {columns['model_drift'][cycle] * 1e12:15.4f}")
+                     f" {int(columns['dco_cycles'][cycle]):11d} {columns['model_drift'][cycle] * 1e12:15.4f}"
+                     + (f" {columns['integrator'][cycle]:16.6f}" if kept else ""))
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -65,8 +71,10 @@ def read(path):
         if text.startswith("#"):
             continue
         fields = text.split()
-        if len(fields) != len(COLUMNS):
-            raise ShortRunError(f"{path.name} line {number}: {len(fields)} fields against {len(COLUMNS)}")
+        width = len(rows[0]) if rows else len(fields)
+        if len(fields) not in (len(COLUMNS), len(COLUMNS) + 1) or len(fields) != width:
+            raise ShortRunError(f"{path.name} line {number}: {len(fields)} fields against {len(COLUMNS)}"
+                                f" (or {len(COLUMNS) + 1} with {INTEGRATOR}) in every row")
         rows.append([_number(field, path, number) for field in fields])
 
     missing = [name for name in SCALARS if name not in scalars]
@@ -85,6 +93,8 @@ def read(path):
                "fine": table[:, 4].astype(int), "gear": table[:, 5].astype(int),
                "fb_counts": table[:, 6].astype(int), "dco_cycles": table[:, 7].astype(int),
                "model_drift": table[:, 8] * 1e-12}
+    if table.shape[1] > len(COLUMNS):
+        columns["integrator"] = table[:, 9]
     if not set(np.unique(columns["early"])) <= {0, 1}:
         raise ShortRunError(f"{path.name}: early holds a value other than 0 or 1")
     return columns, scalars
@@ -117,6 +127,7 @@ class ShortVerdict:
     correction: float
     right_sign: bool
     code_offset: float
+    moved: str = "codes"
 
     def reasons(self):
         """What failed, in words."""
@@ -133,7 +144,7 @@ class ShortVerdict:
         if not self.first_opposes:
             found.append("first decision does not oppose the step")
         elif not self.right_sign:
-            found.append(f"codes moved {self.correction:+.3f} code against the held integrator, with the step")
+            found.append(f"{self.moved} moved {self.correction:+.3f} code against the held integrator, with the step")
         if not abs(self.code_offset) <= OFFSET_LIMIT:
             found.append(f"drift {self.code_offset:+.3f} code off the behavioural DCO's")
         return found
@@ -143,7 +154,8 @@ def judge(columns, cycles, step, integrator, fine_step, code_share, first_acts):
     """Verdict on a short run from lock.
 
     columns as read(): error (s), early, fine, gear, fb_counts, dco_cycles
-    and model_drift (s a cycle) at each ref edge. step is the phase step
+    and model_drift (s a cycle) at each ref edge, and where kept integrator
+    (the logic's integrator behind each row's code, in codes). step is the phase step
     applied at the start (s, positive when fb lags), integrator the held
     integrator in fine codes, fine_step the measured fine step (Hz a code),
     code_share the part of a period at the code set on its opening edge and
@@ -186,7 +198,13 @@ def judge(columns, cycles, step, integrator, fine_step, code_share, first_acts):
     acted = early[first:]
     first_opposes = bool(acted[0] == opposing)
     run = int(np.argmax(acted != opposing)) if np.any(acted != opposing) else len(acted)
-    codes = data["fine"][first + 2:first + run + 2]
+    # The codes dither about the integrator by up to a code, more than a few
+    # decisions move it, so the logic's own integrator is read where kept.
+    moved = "integrator" if "integrator" in columns else "codes"
+    behind = np.asarray(columns[moved] if moved == "integrator" else data["fine"], dtype=float).ravel()
+    if len(behind) != cycles + 1 or not np.all(np.isfinite(behind)):
+        raise ShortRunError(f"{moved} holds {len(behind)} values or a NaN against {cycles + 1} (cycles + 1)")
+    codes = behind[first + 2:first + run + 2]
     correction = float(np.mean(codes) - integrator) if len(codes) else 0.0
     right_sign = bool(first_opposes and len(codes) and np.sign(correction) == (1 if opposing else -1))
 
@@ -201,4 +219,4 @@ def judge(columns, cycles, step, integrator, fine_step, code_share, first_acts):
     passed = (count_ok and abs(worst) <= lock.ERROR_LIMIT and 0 < early_share < 1 and low_gear
               and right_sign and abs(code_offset) <= OFFSET_LIMIT)
     return ShortVerdict(bool(passed), int(dco.min()), int(dco.max()), count_ok, worst, early_share, low_gear,
-                        first_opposes, correction, right_sign, code_offset)
+                        first_opposes, correction, right_sign, code_offset, moved)

@@ -181,3 +181,35 @@ def test_fast_trace_fails_on_its_drift():
     assert not result.passed
     assert result.early_share == 1.0
     assert result.code_offset < -1.5
+
+
+def test_dithered_codes_are_judged_on_the_integrator():
+    columns, scalars = short_run.read(CASES / "dithered_slow.txt")
+    arguments = (10, scalars["step_ps"] * 1e-12, scalars["integrator"], scalars["fine_step_khz"] * 1e3,
+                 scalars["code_share"], bool(scalars["first_edge_acts"]))
+    result = short_run.judge(columns, *arguments)
+    assert result.passed, result.reasons()
+    assert result.moved == "integrator" and result.correction < 0
+
+    # the same codes without the integrator read the dither as a correction
+    del columns["integrator"]
+    result = short_run.judge(columns, *arguments)
+    assert not result.right_sign and result.correction > 0
+
+
+def test_integrator_with_the_step_fails():
+    columns, scalars = short_run.read(CASES / "dithered_slow.txt")
+    columns["integrator"] = scalars["integrator"] + np.arange(11) / 64
+    result = short_run.judge(columns, 10, 0.5e-12, scalars["integrator"], scalars["fine_step_khz"] * 1e3,
+                             scalars["code_share"], bool(scalars["first_edge_acts"]))
+    assert result.first_opposes and not result.right_sign and not result.passed
+    assert "integrator moved" in " ".join(result.reasons())
+
+
+def test_integrator_column_in_some_rows_only_raises(tmp_path):
+    lines = (CASES / "dithered_slow.txt").read_text().splitlines()
+    last = lines[-1].split()
+    lines[-1] = " ".join(last[:-1])
+    (tmp_path / "ragged.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(short_run.ShortRunError, match="every row"):
+        short_run.read(tmp_path / "ragged.txt")

@@ -67,3 +67,36 @@ The settling runs are listed in the table below. They are development runs of si
      - 228 s
 
 At slow and fast the model shifts 7 and 10 cycles before the settling run, which uses the margin. At fast the whole bench took 28.25 CPU-minutes before the change and 28.74 after it (two development runs on the same tree), because the settling run is a small share of the bench and the model run that sets the bound adds its own time. The short transistor run from lock keeps its 10 cycles.
+
+Bank drivers and logic pins
+===========================
+
+The transistor decks of the loop and model benches drove every bank and
+control line through a kit buf_1 and loaded tap with two kit flops and an
+inverter. That was 28 buffers, two flops and an inverter, about 200 PSP
+devices that mostly sit still, next to about 440 in pll_analog, and
+ngspice evaluates each device at every iteration whether its inputs moved
+or not. A 56 ns copy of the tt placement deck took 128.2 s as it was, 102.2
+s with the buffers replaced and 84.3 s with the tap flops replaced too, and
+the fb edges of the last two agreed within 0.01 ps.
+
+The buffer also stood in the wrong place. The SDC's bank-code budget is the
+arrival at the logic's output pin, and the flow's timing of that arrival
+already holds the logic's own output buffer, so the deck's buf_1 added its
+delay (about 110 ps at tt into the line's load) after the budget. Each line
+now comes from the logic's pin at the budget through the buffer's drive
+resistance, the slope of the kit buf_1's Liberty delay over load (2.51,
+4.04 and 1.64 kohm at tt, slow and fast), and tap is loaded by the
+counter's flop clock and inverter input from the same Liberty (5.7 fF at
+tt). The early flop stays a kit cell, because the detector benches load
+early and the clock-tree root as the loop does. The step run's dead time at
+the operating code fell from 171.9 to 119.2 ps in the model bench at tt
+(development run on 1ef5938).
+
+In a development run of the loop bench at tt on 1ef5938 (schematic blocks
+with cml_div2 and cml_to_cmos extracted, with other benches sharing the
+machine) the bench took 26.30 CPU-minutes against 33.82 in the clean-clone
+CI run on 8170873. The run locked at cycle 88 of a bound of 101, shifted at
+cycle 57 against the model's 45, and its locked mean of -3.00 ps lay 0.03
+ps from the detector's offset. The model bench took 5.09 CPU-minutes against
+5.75.

@@ -341,3 +341,19 @@ leave the sigma-delta's dither larger than the step's correction (0.17 code
 a decision against up to one code of dither). The start about the detector
 offset assumes that the hysteresis deck's balance is the loop's at slow and
 fast, which was shown only at tt.
+
+Dither in the correction
+========================
+
+That weakness showed at slow once the bank lines came from the logic's pins
+(development run of the loop bench at slow on 08bc659). The first decision
+opposed the step, three late decisions followed, and the codes behind them
+were 146, 145 and 146 about a held integrator of 145.656, so their mean
+read +0.010 code and the verdict failed the correction's sign. The RTL
+replay, which matches the run's codes at every edge, shows the integrator
+falling by 1/64 code a decision over the same rows. The bench now writes the
+replay's integrator behind each row's code into the trace, and the verdict
+reads the correction from it where it is kept. Judged so, the slow run
+passes with -0.016 code. The traces written before (the test cases from CI
+runs) have no such column and are still judged on their codes. The test
+case dithered_slow holds the slow trace with its integrator.

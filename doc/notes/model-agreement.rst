@@ -222,3 +222,17 @@ not adopted.
 The row stays missed at tt. A model whose divider delay follows the tank's
 period and amplitude, and a deck whose tank preset starts at the settled
 amplitude, are the next steps. The waves at slow and fast were not read.
+
+Attempt 6 took the kit buffer out of the bank lines (doc/notes/loop-runtime.rst,
+section Bank drivers and logic pins). The deck had put the buffer's own
+delay, about 110 ps at tt, after the SDC's budget, which is the arrival at
+the logic's pin, and the step run that sets the model's dead time carried
+the same buffer, so the model and the deck both moved. The lines now come
+from the logic's pin through the buffer's drive resistance. The row was met
+at every corner in development runs of the loop bench: 4.99% at tt
+(1ef5938), 6.38% at slow and 11.46% at fast (08bc659), with the model's and
+the transistors' slews of -6.30 and -6.26 ps a cycle at tt and zero
+crossings at cycles 9 and 8. The transistors still read -5.60 ps at cycle
+12 and decide early. The model's own error at that cycle was not printed,
+so whether the row's margin is still one decision, as attempt 5 showed
+with a longer bank delay, was not checked.

@@ -34,10 +34,14 @@ export POST_FINAL_REPORT_TCL = $(DESIGN_DIR)/final_report.tcl
 export MAKE_TRACKS        = $(DESIGN_DIR)/tracks.tcl
 export FASTROUTE_TCL      = $(DESIGN_DIR)/fastroute.tcl
 
+# One access point per cell pin (flow/pin_access.tcl)
+export PRE_GLOBAL_ROUTE_TCL = $(DESIGN_DIR)/pin_access.tcl
+
 # Detailed routing takes the pin access points that the global route step
 # has already stored, rather than working them out again (about a CPU-minute).
 # These arguments replace the flow's own, so its defaults are repeated here.
-export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
+export DETAILED_ROUTE_ARGS  = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
+export PRE_DETAIL_ROUTE_TCL = $(DESIGN_DIR)/detail_route.tcl
 
 # No static IR drop report, which nothing reads
 export PWR_NETS_VOLTAGES  =

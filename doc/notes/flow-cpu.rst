@@ -13,15 +13,23 @@ machine). The global router cut the capacity of Metal2 to Metal5 evenly by
 reached through Via1, and it used 5% of Metal4 and 4% of Metal5. Detailed
 routing then left 3,208 violations after its first iteration, 2,184 of them
 Metal2 spacing and shorts. The router's first three iterations took 8.4, 7.1
-and 6.7 CPU-minutes. In every run here the third took about as long as the
-first however few violations were left, so these iterations reroute the
-whole design. A perf sample of the
-first iteration put about two thirds of the time in the maze search.
+and 6.7 CPU-minutes. Each of them rips up and reroutes every net, so the
+third took about as long as the first however few violations were left. A perf sample of the first iteration put
+about two thirds of the time in the maze search.
+
+After the first three changes below, the bench still took 13.78
+CPU-minutes in a development run and 12.98 to 14.75 in clean-clone CI runs,
+against its 10. Detailed routing was 8.1 of it, in three full iterations of
+about 2.3 each, and the pin access of the global route step took 1.3. A
+standalone first iteration on ``5_1_grt.odb`` of run 1 left the same 1,436
+violations as the flow. Of these, 688 were areas to check again, 335 gaps of
+0.175 um between two pieces of one net on a Metal2 track, 148 Metal2 shorts
+and 110 Metal2 spacings between nets.
 
 2. Changes
 ==========
 
-Three settings of the flow were changed, none of which touches the RTL, the
+Six settings of the flow were changed, none of which touches the RTL, the
 SDC or a report that the bench reads. Their savings are listed in the table
 below, by the step that spends them.
 
@@ -44,12 +52,30 @@ below, by the step that spends them.
      - ``flow/config.mk``
      - final report
      - 0.22
+   * - one access point per cell pin
+     - ``flow/pin_access.tcl``
+     - global route, detailed route
+     - 1.26, 5.36
+   * - no third full rip-up pass in detailed routing
+     - ``flow/detail_route.tcl``
+     - detailed route
+     - 0.6
+   * - metric reports at the final step only
+     - ``flow/config.mk``, ``flow/final_metrics.tcl``
+     - floorplan to global route
+     - 0.85
+
+2.1 Layer capacity
+------------------
 
 The layer cut moves the long runs from Metal2 to Metal4 and Metal5 and
 leaves Metal2 to the pin vias. The routed wire went from 111,419 um on
 Metal2 and 45,201 um on Metal4 and Metal5 to 62,856 and 116,470 um, with
 1,874 more vias. The first iteration left 1,436 violations, and each of the
 three full iterations took about 2.3 CPU-minutes.
+
+2.2 Stored pin access
+---------------------
 
 The global route step already runs ``pin_access`` and stores the access
 points in the database, and the detailed router spent 1.3 CPU-minutes
@@ -62,16 +88,79 @@ and 2 in the iterations (0.7 CPU-minutes). No run so far needed antenna
 repair after routing, so a reroute after a diode inserted there has not yet
 been seen with stored access points.
 
+2.3 IR drop report
+------------------
+
 The IR drop report (``analyze_power_grid`` on VDD and VSS) took 12.2 CPU-s
 when run alone on the routed database of run 1, and nothing in the project
 reads it.
 
+2.4 One access point per pin
+----------------------------
+
+``pin_access`` looks for at least three access points on every cell pin
+unless ``-min_access_points`` says otherwise, and the flow gives no setting
+for it. ``flow/pin_access.tcl`` is sourced before the global route step and
+wraps the command so that one point is enough. Run alone on ``4_cts.odb`` of
+run 4, pin access took the CPU time listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - least points per pin
+     - points made
+     - CPU (s)
+   * - three (the router's own)
+     - 3,628
+     - 77.3
+   * - two
+     - 2,134
+     - 42.1
+   * - one (adopted)
+     - 820
+     - 7.3
+
+Every detailed routing iteration then took about a third of its former
+time, although the first one left 1,647 violations against 1,436. The
+routed wire and vias hardly changed (281,994 um and 60,645 vias in run 5
+against 281,986 um and 60,559 in run 4). The timing repair after global
+routing inserted the same 125 buffers, so the cells and their area are the
+same.
+
+2.5 Detailed routing schedule
+-----------------------------
+
+The router's schedule (FlexDR's strategy) rips up every net in its
+iterations 0, 1 and 2 and works only at the violations from iteration 3 on.
+With one access point per pin, two full passes leave about 160 violations,
+and the marker-driven repair clears them in one or two more iterations.
+``flow/detail_route.tcl`` wraps ``detailed_route`` so that it starts the
+router with ``-single_step_dr`` and runs the stock strategy's steps itself
+with the third full pass left out, until no violation is left. Note that
+``-single_step_dr`` and ``drt::step_dr`` are the router's interface for
+algorithm work and are not in its help text, so an OpenROAD update must be
+checked against this file. Only the first call is wrapped, so a reroute after
+antenna repair runs the router's own incremental schedule. Tried alone on
+``5_1_grt.odb`` of run 11, a second call after the first took one
+incremental iteration (0.43 CPU-minutes) and left no violation.
+
+2.6 Metric reports
+------------------
+
+The flow writes a metric report (timing, power, clock skew and design
+rules) at the end of floorplan, placement, clock tree and global route, and
+nothing in the project reads one. ``SKIP_REPORT_METRICS`` turns them off,
+and ``flow/final_metrics.tcl`` turns the final step's report on again,
+because benches/flow.py reads its power section. The databases of runs 5
+and 9 up to ``5_1_grt.odb`` have the same hashes, so the reports changed
+nothing in the design.
+
 3. Runs
 =======
 
-Every run was ``signoff sim signoff/pll.toml flow`` from the worktree, with
-the flow on 2 threads and other benches sharing the 8 cores. The runs are
-listed in the table below.
+Every run was the flow bench on 2 threads, with another run or bench
+sharing the 8 cores. Runs 7, 9 and 11 ran benches/flow.py, as the sign-off
+command does, in a copy of the tree. The runs are listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -82,14 +171,26 @@ listed in the table below.
      - f63c1fe
    * - 1
      - f63c1fe with the layer cut alone
-   * - 2
-     - 96eaecf (all three changes)
-   * - 3
-     - 96eaecf again
+   * - 2, 3
+     - 96eaecf (the first three changes)
+   * - 4
+     - 70348b3 (as 96eaecf)
+   * - 5
+     - 70348b3 with one access point per pin
+   * - 6
+     - 70348b3 with two access points per pin
+   * - 7
+     - 70348b3 with one access point and the routing schedule
+   * - 8
+     - 33405d6 (as run 7)
+   * - 9
+     - 70348b3 with one access point and the final metric report only
+   * - 10, 11
+     - 162053f (all six changes)
 
-The CPU time of each step, summed from the flow's logs, is listed in the
-table below in minutes. The bench's total adds make, the activity power
-step (0.3 in every run) and its own script.
+The CPU time of each step in runs base to 3, summed from the flow's logs,
+is listed in the table below in minutes. The bench's total adds make, the
+activity power step (0.3 in every run) and its own script.
 
 .. list-table::
    :header-rows: 1
@@ -140,90 +241,202 @@ step (0.3 in every run) and its own script.
      - 13.78
      - 13.94
 
-The detailed router's iterations in runs base and 2 are listed in the table
-below, with the violations left after each and its CPU time in minutes as
-the router reports it. Pin access before the first iteration took 1.10
-CPU-minutes in the base run and none in run 2.
+Runs 4 to 11 are listed in the same way in the table below. Make, the
+flow's own scripts between steps and the activity power step (0.3 to 0.4)
+add about 0.9 to the flow's logs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - run 4
+     - run 5
+     - run 6
+     - run 7
+     - run 8
+     - run 9
+     - run 10
+     - run 11
+   * - synthesis
+     - 0.37
+     - 0.38
+     - 0.35
+     - 0.35
+     - 0.35
+     - 0.37
+     - 0.34
+     - 0.33
+   * - floorplan
+     - 0.13
+     - 0.13
+     - 0.15
+     - 0.12
+     - 0.14
+     - 0.05
+     - 0.05
+     - 0.05
+   * - placement
+     - 1.01
+     - 0.98
+     - 1.08
+     - 1.14
+     - 1.03
+     - 0.71
+     - 0.75
+     - 0.74
+   * - clock tree
+     - 0.36
+     - 0.41
+     - 0.40
+     - 0.48
+     - 0.38
+     - 0.23
+     - 0.22
+     - 0.22
+   * - global route
+     - 2.73
+     - 1.47
+     - 1.95
+     - 1.47
+     - 1.25
+     - 1.15
+     - 1.17
+     - 1.18
+   * - detailed route
+     - 8.41
+     - 3.05
+     - 5.77
+     - 2.54
+     - 2.46
+     - 2.88
+     - 2.53
+     - 2.59
+   * - fill and final report
+     - 0.43
+     - 0.44
+     - 0.43
+     - 0.43
+     - 0.41
+     - 0.39
+     - 0.40
+     - 0.42
+   * - bench (``flow.cpu_min``)
+     - 14.39
+     - 7.76
+     - 11.14
+     - 7.51
+     - 6.93
+     - 6.58
+     - 6.43
+     - 6.45
+
+The detailed router's iterations in runs 4, 5 and 10 are listed in the
+table below, with the violations left after each and its CPU time in
+minutes as the router reports it. Runs 7, 8 and 11 gave the same counts as
+run 10, and run 9 the same as run 5.
 
 .. list-table::
    :header-rows: 1
 
    * - iteration
-     - base violations
-     - base CPU
-     - run 2 violations
-     - run 2 CPU
-   * - 0
-     - 3,208
-     - 8.43
-     - 1,436
-     - 2.42
-   * - 1
-     - 1,681
-     - 7.05
-     - 306
-     - 2.37
-   * - 2
-     - 1,721
-     - 6.68
-     - 269
-     - 2.17
+     - run 4
+     - run 5
+     - run 10
+   * - 0 (all nets)
+     - 1,436 in 2.48
+     - 1,647 in 0.85
+     - 1,647 in 0.78
+   * - 1 (all nets)
+     - 306 in 2.25
+     - 158 in 0.87
+     - 158 in 0.73
+   * - 2 (all nets in runs 4 and 5)
+     - 269 in 2.22
+     - 119 in 0.53
+     - 2 in 0.70
    * - 3
-     - 68
-     - 1.83
-     - 8
-     - 0.87
+     - 8 in 1.12
+     - 0 in 0.52
+     - 0 in 0.00
    * - 4
-     - 0
-     - 0.03
-     - 0
-     - 0.00
+     - 0 in 0.00
+     -
+     -
 
 4. Figures
 ==========
 
-The bench's figures before and after are listed in the table below. Slacks,
-arrivals and cell area come from the routed layout with OpenRCX parasitics
-and the 5% derate, and the power from the routed netlist's gate-level
-simulation of 2,048 locked reference cycles in OpenSTA, without glitches.
-Runs 1, 2 and 3 gave the same figures, and runs 2 and 3 the same
-violation counts in every routing iteration, 0.16 CPU-minutes apart in all.
+The bench's figures are listed in the table below. Slacks, arrivals and cell
+area come from the routed layout with OpenRCX parasitics and the 5% derate,
+and the power from the routed netlist's gate-level simulation of 2,048
+locked reference cycles in OpenSTA, without glitches. Run 4 gave the same
+figures as run 2 and the CI run on 8170873, and the runs in each column gave
+the same figures.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
      - base
-     - run 2
+     - runs 2 to 4
+     - runs 5, 9
+     - run 6
+     - runs 7, 8, 10, 11
    * - route violations
+     - 0
+     - 0
+     - 0
      - 0
      - 0
    * - flops
      - 465
      - 465
+     - 465
+     - 465
+     - 465
    * - logic cells
      - 8,223
+     - 8,226
+     - 8,226
+     - 8,226
      - 8,226
    * - logic area (um2)
      - 102,539
      - 102,659
+     - 102,659
+     - 102,659
+     - 102,659
    * - setup slack slow, fast (ns)
      - 0.2763, 1.1459
      - 0.3164, 1.1636
+     - 0.2988, 1.1610
+     - 0.3040, 1.1621
+     - 0.2969, 1.1615
    * - hold slack slow, fast (ns)
      - 0.2124, 0.0606
      - 0.2217, 0.0649
+     - 0.2212, 0.0648
+     - 0.2218, 0.0649
+     - 0.2212, 0.0648
    * - bank arrival slow, fast (ns)
      - 1.5237, 0.6541
      - 1.4836, 0.6364
+     - 1.5012, 0.6390
+     - 1.4960, 0.6379
+     - 1.5031, 0.6385
    * - logic power slow, tt, fast (mW)
      - 6.158, 7.625, 9.397
      - 6.239, 7.728, 9.531
+     - 6.240, 7.730, 9.534
+     - 6.241, 7.732, 9.536
+     - 6.238, 7.727, 9.531
 
-The timing repair after global routing now sees other wires, and inserted
-125 buffers against 149. The power at tt rose by 1.4%, which goes with the
-added vias and the different repair, and the setup slack at slow gained
-0.040 ns.
+The setup slack at slow is set by a bank output, and the detailed routes
+of those long output nets move it. Against runs 2 to 4 it lost 0.0195 ns
+in run 10 (coarse[4] now arrives last, at 1.5031 ns, where div_rst was last
+at 1.4836 ns), and hold slack lost at most 0.0005 ns. Power at tt fell by
+0.001 mW. Runs 5 and 9 routed with the router's own schedule gave 0.002 mW
+more at tt than runs 2 to 4, so the schedule of section 2.5 is kept.
 
 5. Trials not adopted
 =====================
@@ -276,26 +489,73 @@ listed in the table below.
      - 58.7
      - -1.134
      - 0.066
-   * - 1 global
+   * - 1 global, none in detail
      - 60.7
      - -0.892
      - 0.065
-   * - 1 detail
+   * - none in global, 1 detail
      - 77.6
      - -1.409
      - 0.057
 
+Detailed routing schedules were tried on 2 threads on ``5_1_grt.odb`` of run
+4, and on the same database after ``pin_access -min_access_points 1``. The
+steps and their CPU time in minutes are listed in the table below, with the
+violations left after each. The marker-driven steps had the strategy's costs
+for iteration 3 on, and the router's time of the last steps, below 0.01, is
+left out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - access points
+     - steps
+     - violations after each
+     - CPU of each
+   * - router's own
+     - 0, then markers
+     - 1,436, 157, 0
+     - 2.45, 3.27, 0.47
+   * - router's own
+     - 0 and 1, then markers
+     - 1,436, 306, 6, 0
+     - 2.65, 2.27, 0.92
+   * - router's own
+     - 0, then markers with 3 maze passes, then markers
+     - 1,436, 201, 104, 0
+     - 2.48, 1.98, 2.12, 0.48
+   * - router's own
+     - 0 with 2 maze passes (stopped)
+     - 1,498
+     - 2.25
+   * - one
+     - 0 and 1, then markers
+     - 1,647, 158, 2, 0
+     - 0.82, 0.75, 0.68
+   * - one
+     - 0, then markers (stopped)
+     - 1,647, 254
+     - 0.80, 4.23
+
+A marker-driven step straight after iteration 0 costs more than a full
+pass, because it works at every violation with up to eight maze passes, so
+the second full pass is kept. Two access points per pin (run 6) left the
+first iteration at 1,581 violations and took 1.48, 1.45, 1.27 and 1.23
+CPU-minutes in its four iterations. Pin access on 1 thread took 69.5 CPU-s
+against 77.3 on 2, and 83.5 on 2 with ``OMP_WAIT_POLICY=PASSIVE``, so
+idle threads spinning is not where the second thread's extra time goes. The
+flow keeps the threads it is given. The flow's layout images at the final
+report take about 0.1 CPU-minute and have no setting, so they are still
+made.
+
 6. Open
 =======
 
-The bench still takes 13.78 CPU-minutes against its 10 here. The last
-clean-clone CI run took 38.15 CPU-minutes where this machine took 31.14 on
-the same logic, so CI may need about a fifth more. Detailed routing is 8.1
-of it, most of it the three full iterations, whose cost does not follow the
-count of violations. A standalone first iteration on run 1's
-``5_1_grt.odb`` left the same 1,436 violations: 688 areas to check again,
-335 gaps of 0.175 um between two pieces of one net on a Metal2 track, 148
-Metal2 shorts and 110 Metal2 spacings between nets. Global routing (2.6)
-is about half pin access, which detailed routing now takes from it. A denser
-placement would shorten the wire that every iteration routes, but it changes
-the layout and its timing and was not tried.
+The bench takes 6.43 CPU-minutes in run 10 against its 10. The clean-clone
+CI runs took 0.94 to 1.07 times the development runs of the same code, so
+about 7 is expected there. What remains is about 2.5 in detailed routing,
+1.2 in global route (mostly the timing repair), 1.0 in placement and clock
+tree, 0.4 each in synthesis, the final report and the activity power step,
+and 0.9 in make and the flow's scripts between steps. The setup slack at
+slow is 0.0195 ns below the figure of 162053f's parent, within the 0.02 ns
+that the routing changes may move it.

@@ -27,8 +27,8 @@ export CTS_BUF_DISTANCE   = 100
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL       = $(DESIGN_DIR)/post_cts.tcl
 
-# The metric reports of the steps before the final one are read by nothing,
-# and took about a CPU-minute of timing and power reports
+# Metric reports at the final step only. Those of the earlier steps are read
+# by nothing and took about 0.9 CPU-minute.
 export SKIP_REPORT_METRICS  = 1
 export PRE_FINAL_REPORT_TCL = $(DESIGN_DIR)/final_metrics.tcl
 

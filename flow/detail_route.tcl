@@ -34,7 +34,10 @@ set ::route_steps {
 
 # The flow's detailed_route call is wrapped. Only the first call takes the
 # schedule, because a reroute after antenna repair starts from a routed design,
-# which the router's own schedule handles incrementally.
+# which the router's own schedule handles incrementally. Note that
+# -single_step_dr and drt::step_dr are the router's interface for algorithm
+# work and are left out of its help, so they must be checked after every
+# OpenROAD update.
 rename detailed_route flow_detailed_route
 
 proc detailed_route {args} {

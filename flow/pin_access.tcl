@@ -3,9 +3,8 @@
 # ==============================================================================
 
 # The global route step calls pin_access with the router's own minimum of
-# access points per pin, and every detailed routing iteration then searches
-# from all of them. The step's call is wrapped so that one point per pin is
-# enough.
+# three access points per cell pin. With one point, every detailed routing
+# iteration takes about a third of the time, so the step's call is wrapped.
 rename pin_access flow_pin_access
 
 proc pin_access {args} {

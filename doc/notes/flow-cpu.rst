@@ -159,7 +159,7 @@ nothing in the design.
 =======
 
 Every run was the flow bench on 2 threads, with another run or bench
-sharing the 8 cores. Runs 7, 9 and 11 ran benches/flow.py, as the sign-off
+sharing the 8 cores, except run 12. Runs 7, 9 and 11 ran benches/flow.py, as the sign-off
 command does, in a copy of the tree. The runs are listed in the table below.
 
 .. list-table::
@@ -187,6 +187,8 @@ command does, in a copy of the tree. The runs are listed in the table below.
      - 70348b3 with one access point and the final metric report only
    * - 10, 11
      - 162053f (all six changes)
+   * - 12
+     - 60c942f (as 162053f), alone on the machine
 
 The CPU time of each step in runs base to 3, summed from the flow's logs,
 is listed in the table below in minutes. The bench's total adds make, the
@@ -241,7 +243,7 @@ activity power step (0.3 in every run) and its own script.
      - 13.78
      - 13.94
 
-Runs 4 to 11 are listed in the same way in the table below. Make, the
+Runs 4 to 12 are listed in the same way in the table below. Make, the
 flow's own scripts between steps and the activity power step (0.3 to 0.4)
 add about 0.9 to the flow's logs.
 
@@ -257,6 +259,7 @@ add about 0.9 to the flow's logs.
      - run 9
      - run 10
      - run 11
+     - run 12
    * - synthesis
      - 0.37
      - 0.38
@@ -266,12 +269,14 @@ add about 0.9 to the flow's logs.
      - 0.37
      - 0.34
      - 0.33
+     - 0.32
    * - floorplan
      - 0.13
      - 0.13
      - 0.15
      - 0.12
      - 0.14
+     - 0.05
      - 0.05
      - 0.05
      - 0.05
@@ -284,6 +289,7 @@ add about 0.9 to the flow's logs.
      - 0.71
      - 0.75
      - 0.74
+     - 0.61
    * - clock tree
      - 0.36
      - 0.41
@@ -293,6 +299,7 @@ add about 0.9 to the flow's logs.
      - 0.23
      - 0.22
      - 0.22
+     - 0.23
    * - global route
      - 2.73
      - 1.47
@@ -302,6 +309,7 @@ add about 0.9 to the flow's logs.
      - 1.15
      - 1.17
      - 1.18
+     - 1.06
    * - detailed route
      - 8.41
      - 3.05
@@ -311,6 +319,7 @@ add about 0.9 to the flow's logs.
      - 2.88
      - 2.53
      - 2.59
+     - 2.44
    * - fill and final report
      - 0.43
      - 0.44
@@ -320,6 +329,7 @@ add about 0.9 to the flow's logs.
      - 0.39
      - 0.40
      - 0.42
+     - 0.40
    * - bench (``flow.cpu_min``)
      - 14.39
      - 7.76
@@ -329,11 +339,12 @@ add about 0.9 to the flow's logs.
      - 6.58
      - 6.43
      - 6.45
+     - 5.98
 
 The detailed router's iterations in runs 4, 5 and 10 are listed in the
 table below, with the violations left after each and its CPU time in
-minutes as the router reports it. Runs 7, 8 and 11 gave the same counts as
-run 10, and run 9 the same as run 5.
+minutes as the router reports it. Runs 7, 8, 11 and 12 gave the same counts
+as run 10, and run 9 the same as run 5.
 
 .. list-table::
    :header-rows: 1
@@ -381,7 +392,7 @@ the same figures.
      - runs 2 to 4
      - runs 5, 9
      - run 6
-     - runs 7, 8, 10, 11
+     - runs 7, 8, 10 to 12
    * - route violations
      - 0
      - 0
@@ -551,11 +562,11 @@ made.
 6. Open
 =======
 
-The bench takes 6.43 CPU-minutes in run 10 against its 10. The clean-clone
-CI runs took 0.94 to 1.07 times the development runs of the same code, so
-about 7 is expected there. What remains is about 2.5 in detailed routing,
-1.2 in global route (mostly the timing repair), 1.0 in placement and clock
-tree, 0.4 each in synthesis, the final report and the activity power step,
-and 0.9 in make and the flow's scripts between steps. The setup slack at
-slow is 0.0195 ns below the figure of 162053f's parent, within the 0.02 ns
-that the routing changes may move it.
+The bench takes 6.43 CPU-minutes in run 10 and 5.98 in run 12 against its
+10. The clean-clone CI runs took 0.94 to 1.07 times the development runs of
+the same code, so about 7 is expected there. What remains is about 2.5 in
+detailed routing, 1.2 in global route, 1.0 in placement and clock tree, 0.4
+each in synthesis, the final report and the activity power step, and 0.5 in
+make and the flow's scripts between steps. The setup slack at slow is
+0.0195 ns below that of 70348b3, within the 0.02 ns that the routing
+changes may move it.

@@ -563,7 +563,8 @@ made.
 =======
 
 The bench takes 6.43 CPU-minutes in run 10 and 5.98 in run 12 against its
-10. The clean-clone CI runs took 0.94 to 1.07 times the development runs of
+10. Run 13, alone on 7e75b50, whose wrappers differ from those of 60c942f in
+their comments only, took 5.76 with the same figures. The clean-clone CI runs took 0.94 to 1.07 times the development runs of
 the same code, so about 7 is expected there. What remains is about 2.5 in
 detailed routing, 1.2 in global route, 1.0 in placement and clock tree, 0.4
 each in synthesis, the final report and the activity power step, and 0.5 in

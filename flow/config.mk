@@ -45,8 +45,7 @@ export PRE_GLOBAL_ROUTE_TCL = $(DESIGN_DIR)/pin_access.tcl
 # Detailed routing takes the pin access points that the global route step
 # has already stored, rather than working them out again (about a CPU-minute).
 # These arguments replace the flow's own, so its defaults are repeated here.
-export DETAILED_ROUTE_ARGS  = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
-export PRE_DETAIL_ROUTE_TCL = $(DESIGN_DIR)/detail_route.tcl
+export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
 
 # No static IR drop report, which nothing reads
 export PWR_NETS_VOLTAGES  =

@@ -29,7 +29,7 @@ and 110 Metal2 spacings between nets.
 2. Changes
 ==========
 
-Six settings of the flow were changed, none of which touches the RTL, the
+Five settings of the flow were changed, none of which touches the RTL, the
 SDC or a report that the bench reads. Their savings are listed in the table
 below, by the step that spends them.
 
@@ -56,10 +56,6 @@ below, by the step that spends them.
      - ``flow/pin_access.tcl``
      - global route, detailed route
      - 1.26, 5.36
-   * - no third full rip-up pass in detailed routing
-     - ``flow/detail_route.tcl``
-     - detailed route
-     - 0.6
    * - metric reports at the final step only
      - ``flow/config.mk``, ``flow/final_metrics.tcl``
      - floorplan to global route
@@ -133,16 +129,13 @@ same.
 The router's schedule (FlexDR's strategy) rips up every net in its
 iterations 0, 1 and 2 and works only at the violations from iteration 3 on.
 With one access point per pin, two full passes leave about 160 violations,
-and the marker-driven repair clears them in one or two more iterations.
-``flow/detail_route.tcl`` wraps ``detailed_route`` so that it starts the
-router with ``-single_step_dr`` and runs the stock strategy's steps itself
-with the third full pass left out, until no violation is left. Note that
-``-single_step_dr`` and ``drt::step_dr`` are the router's interface for
-algorithm work and are not in its help text, so an OpenROAD update must be
-checked against this file. Only the first call is wrapped, so a reroute after
-antenna repair runs the router's own incremental schedule. Tried alone on
-``5_1_grt.odb`` of run 11, a second call after the first took one
-incremental iteration (0.43 CPU-minutes) and left no violation.
+and the marker-driven repair clears them in one or two more iterations. A
+wrapper of ``detailed_route`` that started the router with
+``-single_step_dr`` and ran the stock strategy's steps with the third full
+pass left out (runs 7, 8 and 10 to 12) saved about 0.6 CPU-minutes against
+run 9. It was not adopted, because ``-single_step_dr`` and ``drt::step_dr``
+are the router's interface for algorithm work, are not in its help text
+and could change with any OpenROAD update, and because the saving is small.
 
 2.6 Metric reports
 ------------------
@@ -186,7 +179,7 @@ command does, in a copy of the tree. The runs are listed in the table below.
    * - 9
      - 70348b3 with one access point and the final metric report only
    * - 10, 11
-     - 162053f (all six changes)
+     - 162053f (the five changes and the routing schedule)
    * - 12
      - 60c942f (as 162053f), alone on the machine
 
@@ -446,8 +439,9 @@ The setup slack at slow is set by a bank output, and the detailed routes
 of those long output nets move it. Against runs 2 to 4 it lost 0.0195 ns
 in run 10 (coarse[4] now arrives last, at 1.5031 ns, where div_rst was last
 at 1.4836 ns), and hold slack lost at most 0.0005 ns. Power at tt fell by
-0.001 mW. Runs 5 and 9 routed with the router's own schedule gave 0.002 mW
-more at tt than runs 2 to 4, so the schedule of section 2.5 is kept.
+0.001 mW. Runs 5 and 9, routed with the router's own schedule as the flow
+now is, gave 0.002 mW more at tt than runs 2 to 4, and setup slack at slow
+0.0176 ns less.
 
 5. Trials not adopted
 =====================

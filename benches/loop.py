@@ -65,10 +65,9 @@ SHIFT_WINDOW  = 16
 BAND_STEP     = 64
 # The synthesised logic is not simulated at transistor level. Its share is
 # the flow bench's figure at typical Liberty (1.20 V, 25 C), from the routed
-# netlist of the RTL of f8eece0 with the switching of a locked window
-# (logic_power_tt_mw, development run of the flow and its power step on that
-# RTL). Glitch power is not in it.
-LOGIC_POWER = 7.625e-3
+# netlist with the switching of a locked window (logic_power_tt_mw,
+# development run of the flow bench on 5268933). Glitch power is not in it.
+LOGIC_POWER = 7.730e-3
 
 # Blocks taken from benches/behavioural in place of their transistors
 BEHAVIOURAL_BLOCKS = {

@@ -203,12 +203,19 @@ the fb edges. The first reference edge is placed 50 ps ahead of the first fb
 edge that follows two periods within 1% of the reference period, and the
 logic warm-starts in high gear at the characterised codes.
 
-The logic's inputs are loaded as in silicon: ref drives a kit clock buffer,
-early a kit flop and tap two toggling kit flops, every code net carries
-10 fF of route, and the bank and control nets are driven by kit buffers.
-Power counts both supplies over the judged window, and the synthesised
-logic's share is the flow bench's 7.625 mW at tt, from the switching of a
-locked run (section 4.1).
+The logic's pins are loaded and driven as in silicon: ref drives a kit
+clock buffer, early a kit flop, tap the pin capacitance of the counter's flop
+clock and inverter input from the kit's Liberty, and every code net carries
+10 fF of route. The SDC's budget is the arrival at the logic's output pin,
+whose own buffer the flow's timing already holds, so each bank and control
+net is driven from that time through the drive resistance of the kit's
+buf_1, the slope of its Liberty delay over load at the corner (2.51, 4.04 and
+1.64 kohm at tt, slow and fast, `model/pins.py`). Kit buffers on those nets
+had added their own delay after the budget and about a third of the deck's
+device evaluations (`doc/notes/loop-runtime.rst`). Power counts both
+supplies over the judged window, and the synthesised logic's share is the
+flow bench's 7.730 mW at tt, from the switching of a locked run (section
+4.1).
 
 Each run is bounded by the model's shift to low gear for the same start, plus
 32 cycles and a margin of 24, and its figures come from the first window of 32

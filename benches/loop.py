@@ -59,6 +59,10 @@ FB_DIVIDE     = 32
 RESPONSE_CYCLES = 16        # the phase-step response that the model must follow
 CHAR_STOP     = 10e-9
 CHAR_SETTLE   = 4e-9
+# At slow the amplitude settles with about 1.2 ns, and a read from 4 ns lay
+# 89 kHz above the settled frequency, so the runs that the behavioural DCO is
+# fitted to read from 7 ns.
+CHAR_SETTLE_FITTED = 7e-9
 COARSE_START  = 32
 SEARCH_TRIES  = 4
 SHIFT_WINDOW  = 16
@@ -198,9 +202,10 @@ def anchored_fit(tuning, points, coarse, fine):
 
     The table deck runs the DCO without the logic's loads and reads its
     frequency after 0.7 ns, so its level differs from this bench's own runs
-    by a few MHz. Its shape is kept: the two runs at the operating coarse
-    code set the offset and the scale of the bank terms. points maps
-    (coarse, fine) to the frequency of every characterisation run.
+    by a few MHz. Its shape is kept: the two outer runs at the operating
+    coarse code set the scale of the bank terms, and the offset as well
+    unless points holds a run at the operating codes, which then sets it.
+    points maps (coarse, fine) to the frequency of every characterisation run.
     """
     weights = line_weights(tuning)
 
@@ -214,14 +219,16 @@ def anchored_fit(tuning, points, coarse, fine):
     scale = (points[low] ** -2 - points[high] ** -2) / (load(low) - load(high))
     if not np.isfinite(scale) or scale <= 0:
         raise BenchError(f"the fine bank raises the frequency at coarse {coarse}, so the table cannot be fitted")
-    offset = points[low] ** -2 - scale * load(low)
+    centre = (coarse, fine)
+    anchor = centre if centre in points else low
+    offset = points[anchor] ** -2 - scale * load(anchor)
 
     def frequency(codes):
         return (offset + scale * load(codes)) ** -0.5
 
-    centre = (coarse, fine)
     centre_inverse = frequency(centre) ** -2
-    misses = {point: frequency(point) - value for point, value in points.items() if point not in (low, high)}
+    misses = {point: frequency(point) - value for point, value in points.items()
+              if point not in (low, high, centre)}
     return {"centre": frequency(centre),
             "step": frequency(centre) - frequency((coarse, fine + 1)),
             "scale": scale,
@@ -241,7 +248,11 @@ def behavioural_fit(fit):
     table = folder() / "table"
     table.mkdir(exist_ok=True)
     tuning, table_miss, measured = blocks.measure_table(table, float(setting("SIGNOFF_VDD")))
-    dco = anchored_fit(tuning, fit["points"], fit["coarse"], fit["fine"])
+    codes = (fit["coarse"], fit["fine"])
+    if codes not in fit["points"]:
+        raise BenchError(f"the characterisation has no run at the operating codes {codes}")
+    outer = anchored_fit(tuning, {point: value for point, value in fit["points"].items() if point != codes}, *codes)
+    dco = anchored_fit(tuning, fit["points"], *codes)
     unanchored = tuning.frequency(fit["coarse"], fit["fine"])
     worst = max(dco["misses"].items(), key=lambda item: abs(item[1]), default=None)
     table_worst = max(((point, fit_frequency(dco, *point) - value) for point, value in measured.items()),
@@ -250,6 +261,7 @@ def behavioural_fit(fit):
     print(f"dco_table_miss_khz = {table_miss / 1e3:.1f}")
     print(f"dco_table_to_bench_mhz = {(dco['centre'] - unanchored) / 1e6:.3f}")
     print(f"dco_fit_centre_ghz = {dco['centre'] / 1e9:.6f}")
+    print(f"dco_outer_fit_miss_khz = {(outer['centre'] - dco['centre']) / 1e3:.1f}")
     print(f"dco_fit_step_khz = {dco['step'] / 1e3:.2f}")
     print(f"dco_fit_bank_scale = {dco['scale']:.4f}")
     if worst is None:
@@ -339,12 +351,30 @@ xw_tap tap 0 cparasitic c=10f
 """
 
 
-def static_codes(coarse, fine):
-    """DC levels on the drivers' inputs for an open-loop run."""
+def running_levels(coarse, fine):
+    """Levels of the bank and control lines of a running DCO at the codes."""
     level = {f"c{bit}": (coarse >> bit) & 1 for bit in range(6)}
     level.update(fine_levels(fine))
     level.update(dco_en=1, bias_en=1, div_rst=0)
+    return level
+
+
+def static_codes(coarse, fine):
+    """DC levels on the drivers' inputs for an open-loop run."""
+    level = running_levels(coarse, fine)
     return "\n".join(f"vset_{net} {net}_logic 0 {'{vdd}' if level[net] else 0}" for net in CODE_NETS)
+
+
+def line_preset(start):
+    """.ic lines that hold the bank and control lines at the warm start's levels for the operating point.
+
+    The logic's outputs are low at the operating point, so without them the
+    deck started on code 0 with the DCO and bias off until the boot. At fast
+    the DCO then still ran 0.17 MHz slow at 49 ns and 0.03 MHz slow at
+    116 ns, against 0.03 and 0 MHz with them.
+    """
+    level = running_levels(start["coarse"], warm_start.landed_code(start["integrator"], start.get("residue")))
+    return "\n".join(f".ic v({net})={'{vdd}' if level[net] else 0}" for net in CODE_NETS)
 
 
 def tank_preset(swapped):
@@ -430,12 +460,20 @@ def ngspice(deck, name):
     return done.stdout
 
 
-def characterise(coarse, fine, name, operating=False, seed=""):
+def characterise(coarse, fine, name, operating=False, seed="", fitted=False):
     """DCO frequency and tank amplitude with the whole analog half open loop at fixed codes.
 
-    seed holds .nodeset lines that start the operating point's search.
+    seed holds .nodeset lines that start the operating point's search. A
+    fitted run, one that the behavioural DCO is fitted to, carries the
+    logic's input bridges and reads from CHAR_SETTLE_FITTED.
     """
     path = folder() / name
+    settle = CHAR_SETTLE_FITTED if fitted else CHAR_SETTLE
+    # At fast the bridges cut the analog step near every crossing on their
+    # inputs, and the trapezoidal rule's frequency error (about -0.13% at
+    # 5 ps steps) falls with the step, so the loop deck's DCO ran 0.32 MHz
+    # faster than the same codes in a deck without them.
+    bridges = input_bridges() if fitted else ""
     # A plain op does not converge on the cross-coupled pair, so the state at
     # t = 0 of a 2 ps transient, with the tank preset, serves as the point.
     # The reset clears the kit's OSDI charge states, without which the second
@@ -447,6 +485,7 @@ def characterise(coarse, fine, name, operating=False, seed=""):
 {static_codes(coarse, fine)}
 {analog_top()}
 vref ref_pin 0 0
+{bridges}
 {seed}
 {tank_preset([])}
 .control
@@ -463,8 +502,8 @@ write {path}.raw v(xpll.tankp) v(xpll.tankn) v(xpll.fb) v(xpll.fbb)
     waves = raw.read(f"{path}.raw")
     t = waves["time"]
     tank = waves["v(xpll.tankp)"] - waves["v(xpll.tankn)"]
-    settled = t >= CHAR_SETTLE
-    result = {"frequency": edges.frequency(t, tank, 0.0, start=CHAR_SETTLE),
+    settled = t >= settle
+    result = {"frequency": edges.frequency(t, tank, 0.0, start=settle),
               "amplitude": 0.25 * (np.max(tank[settled]) - np.min(tank[settled]))}
 
     # fb edge from 20% to 80% of vdd, for the behavioural divider's fit
@@ -481,13 +520,17 @@ write {path}.raw v(xpll.tankp) v(xpll.tankn) v(xpll.fb) v(xpll.fbb)
     return result
 
 
-def find_codes():
-    """Coarse band holding 4.000 GHz near mid fine range, the fine code for it and the steps."""
-    middle = characterise(COARSE_START, 128, "char_c32_f128", operating=True, seed=bias_seed())
+def find_codes(fitted=False):
+    """Coarse band holding 4.000 GHz near mid fine range, the fine code for it and the steps.
+
+    With fitted, every run is one that the behavioural DCO is fitted to,
+    and one more run at the codes found anchors the fit there.
+    """
+    middle = characterise(COARSE_START, 128, "char_c32_f128", operating=True, seed=bias_seed(), fitted=fitted)
     # Every later run starts its search from this point, which differs from
     # its own only in the bank nodes of the changed code bits.
     seed = "\n".join(f".nodeset v({name})={value:.6g}" for name, value in sorted(middle["operating"].items()))
-    f_next = characterise(COARSE_START + 4, 128, "char_c36_f128", seed=seed)["frequency"]
+    f_next = characterise(COARSE_START + 4, 128, "char_c36_f128", seed=seed, fitted=fitted)["frequency"]
     points = {(COARSE_START, 128): middle["frequency"], (COARSE_START + 4, 128): f_next}
     coarse_step = (middle["frequency"] - f_next) / 4
     if coarse_step <= 0:
@@ -498,8 +541,8 @@ def find_codes():
     best = None
     for attempt in range(SEARCH_TRIES):
         coarse = min(63, max(0, coarse))
-        low = characterise(coarse, 64, f"char_c{coarse}_f64", seed=seed)
-        high = characterise(coarse, 192, f"char_c{coarse}_f192", seed=seed)
+        low = characterise(coarse, 64, f"char_c{coarse}_f64", seed=seed, fitted=fitted)
+        high = characterise(coarse, 192, f"char_c{coarse}_f192", seed=seed, fitted=fitted)
         points.update({(coarse, 64): low["frequency"], (coarse, 192): high["frequency"]})
         fine_step = (low["frequency"] - high["frequency"]) / 128
         if fine_step <= 0:
@@ -517,9 +560,14 @@ def find_codes():
 
         # Another band puts the fine code nearer mid-range, so the loop has room both ways.
         coarse += int(round((fine - 128) * fine_step / coarse_step)) or (1 if fine > 128 else -1)
-    if best is not None and 32 <= best["fine"] <= 223:
-        return best
-    raise BenchError(f"no coarse band holds 4.000 GHz within fine 32..223 after {SEARCH_TRIES} tries")
+    if best is None or not 32 <= best["fine"] <= 223:
+        raise BenchError(f"no coarse band holds 4.000 GHz within fine 32..223 after {SEARCH_TRIES} tries")
+
+    # The table's shape missed a run at the operating codes by 0.9 code at fast.
+    codes = (best["coarse"], best["fine"])
+    if fitted and codes not in points:
+        points[codes] = characterise(*codes, f"char_c{codes[0]}_f{codes[1]}", seed=seed, fitted=True)["frequency"]
+    return best
 
 
 # ------------------------------------------------------------------------------
@@ -533,6 +581,12 @@ def node(column):
 LOGIC_OUTPUTS = ([f"c{bit}" for bit in range(5, -1, -1)] + [f"fl{bit}" for bit in range(3, -1, -1)]
                  + [f"fu{line}" for line in range(15, 0, -1)]
                  + ["dco_en", "bias_en", "div_rst", "lock", "cal_fail", "gear1", "gear0"])
+
+
+def input_bridges():
+    """The logic's input bridges on ref, early and tap."""
+    return """ain [ref_pin early tap] [ref_d early_d tap_d] logic_in
+.model logic_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)"""
 
 
 def logic_lines(stimulus, delay):
@@ -552,8 +606,7 @@ def logic_lines(stimulus, delay):
     lines = "\n".join(f"abank_{name} {name}_d {name}_late bank_due" for name in banks)
     return f"""
 * logic, cosimulated
-ain [ref_pin early tap] [ref_d early_d tap_d] logic_in
-.model logic_in adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1e-12 fall_delay=1e-12)
+{input_bridges()}
 aboot [{" ".join(boot)}] boot
 .model boot d_source(input_file="{stimulus}")
 alogic [ref_d rst_n early_d tap_d {" ".join(boot[1:])}]
@@ -576,8 +629,12 @@ def saved_columns(swapped):
     return [column for column in SAVED if "dco" not in swapped or "tank" not in column]
 
 
-def loop_deck(start, ref_delay, stop, name, swapped=(), gear="high", fit=None, settling=False, segmented=False):
-    """The closed-loop deck. A segmented deck leaves its transient to a segments.Session."""
+def loop_deck(start, ref_delay, stop, name, swapped=(), gear="high", fit=None, settling=False, segmented=False,
+              preset=False):
+    """The closed-loop deck. A segmented deck leaves its transient to a segments.Session.
+
+    With preset, the operating point holds the lines at the warm start's levels.
+    """
     stimulus = folder() / f"{name}.boot"
     warm_start.write_stimulus(stimulus, coarse=start["coarse"], integrator=start["integrator"],
                               gear=gear, window=SHIFT_WINDOW, band_step=BAND_STEP, residue=start.get("residue"))
@@ -594,6 +651,7 @@ rref_src ref_src ref_in 50
 xref_drv ref_pin ref_in vbench 0 sg13g2_buf_4
 {logic_lines(stimulus, start["logic_delay"])}
 {operating_point(start.get("operating"), swapped)}
+{line_preset(start) if preset else ""}
 {tank_preset(swapped)}
 .control
 set num_threads=1
@@ -604,7 +662,7 @@ save {" ".join(saved)}
 """
 
 
-def place_reference(start, lag, name, swapped=(), fit=None, settling=False, latest=False):
+def place_reference(start, lag, name, swapped=(), fit=None, settling=False, latest=False, preset=False):
     """Delay of the first reference edge that puts it lag ahead of an fb edge.
 
     The codes hold until the first reference edge acts, so a run with one
@@ -612,7 +670,7 @@ def place_reference(start, lag, name, swapped=(), fit=None, settling=False, late
     With latest, the delay for the last fb edge of that run is returned as well.
     """
     probe = PLACEMENT - 2e-9
-    ngspice(loop_deck(start, probe, PLACEMENT, name, swapped, fit=fit, settling=settling), name)
+    ngspice(loop_deck(start, probe, PLACEMENT, name, swapped, fit=fit, settling=settling, preset=preset), name)
     waves = raw.read(folder() / f"{name}.raw")
     t = waves["time"]
     vdd = float(setting("SIGNOFF_VDD"))
@@ -934,10 +992,10 @@ def two_run(start, fit):
     # The transistor DCO is still pulling in from its start-up when fb first
     # runs at the reference period (3.8 ps a period at 25 ns at slow), so
     # these cycles start on the last fb edge of the placement run.
-    step_ref, _, ref_delay = place_reference(locked_start, lag, "short_placement", latest=True)
+    step_ref, _, ref_delay = place_reference(locked_start, lag, "short_placement", latest=True, preset=True)
     print(f"short_first_ref_ns = {(ref_delay + REF_EDGE / 2) * 1e9:.2f}")
     stop = ref_delay + (SHORT_CYCLES + 0.9) * T_REF
-    ngspice(loop_deck(locked_start, ref_delay, stop, "short", gear="low"), "short")
+    ngspice(loop_deck(locked_start, ref_delay, stop, "short", gear="low", preset=True), "short")
     waves = raw.read(folder() / "short.raw")
     short = trace(waves)
     if len(short["error"]) != SHORT_CYCLES + 1:
@@ -976,7 +1034,7 @@ def two_run(start, fit):
     step_start = dict(start, integrator=float(code), residue=0)
     step_delay = step_ref + lag - PHASE_STEP
     stop = step_delay + (SHORT_CYCLES + 0.9) * T_REF
-    ngspice(loop_deck(step_start, step_delay, stop, "step", gear="high"), "step")
+    ngspice(loop_deck(step_start, step_delay, stop, "step", gear="high", preset=True), "step")
     step = trace(raw.read(folder() / "step.raw"))
     write_trace(step, "step_phase_error.txt")
     check_first_error(step, PHASE_STEP, "the phase-step run")
@@ -1001,7 +1059,10 @@ def main():
     # detector on the divider's fb and fbb, for the shift run and model_gap
     detector = blocks.measure_detector(folder())
 
-    fit = find_codes()
+    # The whole deck at tt only starts from the searched codes, so its runs keep their plain form.
+    whole = corner == "tt" or os.environ.get("LOOP_WHOLE") == "1"
+    fitted = not whole or "dco" in behavioural()
+    fit = find_codes(fitted)
     # Hysteresis below zero means the flips crossed, which the model reads as none.
     fit["offset_s"] = detector["offset_ps"] * 1e-12
     fit["hysteresis_s"] = max(detector["hysteresis_ps"], 0.0) * 1e-12
@@ -1018,8 +1079,7 @@ def main():
     start = {"coarse": fit["coarse"], "integrator": float(fit["fine"]), "logic_delay": delay,
              "operating": fit["operating"]}
 
-    whole = corner == "tt" or os.environ.get("LOOP_WHOLE") == "1"
-    if not whole or "dco" in behavioural():
+    if fitted:
         fit["dco"] = behavioural_fit(fit)
 
     if whole:

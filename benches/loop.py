@@ -662,7 +662,8 @@ save {" ".join(saved)}
 """
 
 
-def place_reference(start, lag, name, swapped=(), fit=None, settling=False, latest=False, preset=False):
+def place_reference(start, lag, name, swapped=(), fit=None, settling=False, latest=False, preset=False,
+                    gear="high"):
     """Delay of the first reference edge that puts it lag ahead of an fb edge.
 
     The codes hold until the first reference edge acts, so a run with one
@@ -670,7 +671,8 @@ def place_reference(start, lag, name, swapped=(), fit=None, settling=False, late
     With latest, the delay for the last fb edge of that run is returned as well.
     """
     probe = PLACEMENT - 2e-9
-    ngspice(loop_deck(start, probe, PLACEMENT, name, swapped, fit=fit, settling=settling, preset=preset), name)
+    ngspice(loop_deck(start, probe, PLACEMENT, name, swapped, gear=gear, fit=fit, settling=settling, preset=preset),
+            name)
     waves = raw.read(folder() / f"{name}.raw")
     t = waves["time"]
     vdd = float(setting("SIGNOFF_VDD"))
@@ -974,7 +976,6 @@ def two_run(start, fit):
     settled_error = float(settle["error"][-1])
     settle_balance = float(np.mean(settle["error"][-lock.WINDOW:]))
     locked_start = dict(start, integrator=integrator, residue=residue)
-    code = warm_start.landed_code(integrator, residue)
     print(f"short_integrator = {integrator:.4f}")
     print(f"short_residue = {residue}")
     print(f"short_settled_error_ps = {settled_error * 1e12:.2f}")
@@ -992,7 +993,11 @@ def two_run(start, fit):
     # The transistor DCO is still pulling in from its start-up when fb first
     # runs at the reference period (3.8 ps a period at 25 ns at slow), so
     # these cycles start on the last fb edge of the placement run.
-    step_ref, _, ref_delay = place_reference(locked_start, lag, "short_placement", latest=True, preset=True)
+    # The placement boots in low gear as the run does, because the gear
+    # written at the boot can move the landed code by one (145 in high gear
+    # and 146 in low at slow), which put the first edge 2.3 ps off.
+    step_ref, _, ref_delay = place_reference(locked_start, lag, "short_placement", latest=True, preset=True,
+                                             gear="low")
     print(f"short_first_ref_ns = {(ref_delay + REF_EDGE / 2) * 1e9:.2f}")
     stop = ref_delay + (SHORT_CYCLES + 0.9) * T_REF
     ngspice(loop_deck(locked_start, ref_delay, stop, "short", gear="low", preset=True), "short")
@@ -1029,9 +1034,9 @@ def two_run(start, fit):
 
     # The phase-step response for model_gap keeps its high gear, 30 ps step
     # and first fb edge at the reference period. It starts at the code that
-    # the run from lock landed on, with the same boot writes, so the
-    # placement above serves it as well.
-    step_start = dict(start, integrator=float(code), residue=0)
+    # the run from lock held before its first edge, with the same boot
+    # writes, so the placement above serves it as well.
+    step_start = dict(start, integrator=float(short["fine"][0]), residue=0)
     step_delay = step_ref + lag - PHASE_STEP
     stop = step_delay + (SHORT_CYCLES + 0.9) * T_REF
     ngspice(loop_deck(step_start, step_delay, stop, "step", gear="high", preset=True), "step")

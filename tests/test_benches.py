@@ -174,6 +174,19 @@ def test_anchored_fit_follows_the_bench_runs_between_and_beyond_its_anchors():
     assert fit["step"] == pytest.approx(expected[(37, 133)] - expected[(37, 134)], rel=1e-6)
 
 
+def test_run_at_the_operating_codes_sets_the_offset():
+    tuning = table_tuning()
+    codes = [(32, 128), (37, 64), (37, 192)]
+    runs = bench_runs(tuning, shift=2e-22, scale=1.03, codes=codes)
+    runs[(37, 133)] = bench_runs(tuning, 2.5e-22, 1.03, [(37, 133)])[(37, 133)]
+    fit = loop.anchored_fit(tuning, runs, coarse=37, fine=133)
+    assert fit["centre"] == pytest.approx(runs[(37, 133)], rel=1e-12)
+    assert set(fit["misses"]) == {(32, 128)}
+    assert fit["scale"] == pytest.approx(1.03, rel=1e-6)
+    outer = loop.anchored_fit(tuning, {code: runs[code] for code in codes}, 37, 133)
+    assert fit["step"] == pytest.approx(outer["step"], rel=1e-2)
+
+
 def test_deck_weights_give_the_fit_at_every_code():
     tuning = table_tuning()
     runs = bench_runs(tuning, shift=-1e-22, scale=0.98, codes=[(32, 128), (20, 40), (20, 220)])
@@ -253,6 +266,22 @@ def test_bank_lines_arrive_at_the_budget_and_enables_at_once(tmp_path):
     buffered = [line.split()[1] for line in text.splitlines() if line.startswith("abank_")]
     assert sorted(buffered) == sorted(f"{name}_d" for name in loop.BANK_NETS)
     assert "div_rst_d" in text and "div_rst_late" not in text
+
+
+def test_preset_holds_the_lines_at_the_landed_code():
+    start = {"coarse": 37, "integrator": 131.03125, "residue": 0}
+    lines = dict(line.split()[1].split("=") for line in loop.line_preset(start).splitlines())
+    assert set(lines) == {f"v({net})" for net in loop.CODE_NETS}
+    high = {net[2:-1] for net, value in lines.items() if value == "{vdd}"}
+    code = warm_start.landed_code(131.03125, 0)
+    assert high == {net for net, level in loop.running_levels(37, code).items() if level}
+    assert {"dco_en", "bias_en"} <= high and "div_rst" not in high
+
+
+def test_fitted_runs_and_the_loop_deck_share_the_input_bridges(tmp_path):
+    bridges = loop.input_bridges()
+    assert bridges.startswith("ain [ref_pin early tap]")
+    assert bridges in loop.logic_lines(tmp_path / "warm.boot", budget.bank_due_s("fast"))
 
 
 def test_loop_bench_stops_on_an_unknown_corner_before_any_run(tmp_path, monkeypatch):

@@ -181,3 +181,10 @@ def test_fast_trace_fails_on_its_drift():
     assert not result.passed
     assert result.early_share == 1.0
     assert result.code_offset < -1.5
+
+
+def test_fast_trace_on_the_anchored_fit_passes():
+    result = verdict("transistor_fast_anchored.txt")
+    assert result.passed, result.reasons()
+    assert abs(result.code_offset) < 0.25
+    assert result.first_opposes and result.right_sign

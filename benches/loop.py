@@ -996,11 +996,11 @@ def two_run(start, fit):
     # The placement boots in low gear as the run does, because the gear
     # written at the boot can move the landed code by one (145 in high gear
     # and 146 in low at slow), which put the first edge 2.3 ps off.
-    step_ref, _, ref_delay = place_reference(locked_start, lag, "short_placement", latest=True,
+    step_ref, _, ref_delay = place_reference(locked_start, lag, "short_placement", latest=True, preset=True,
                                              gear="low")
     print(f"short_first_ref_ns = {(ref_delay + REF_EDGE / 2) * 1e9:.2f}")
     stop = ref_delay + (SHORT_CYCLES + 0.9) * T_REF
-    ngspice(loop_deck(locked_start, ref_delay, stop, "short", gear="low"), "short")
+    ngspice(loop_deck(locked_start, ref_delay, stop, "short", gear="low", preset=True), "short")
     waves = raw.read(folder() / "short.raw")
     short = trace(waves)
     if len(short["error"]) != SHORT_CYCLES + 1:
@@ -1039,7 +1039,7 @@ def two_run(start, fit):
     step_start = dict(start, integrator=float(short["fine"][0]), residue=0)
     step_delay = step_ref + lag - PHASE_STEP
     stop = step_delay + (SHORT_CYCLES + 0.9) * T_REF
-    ngspice(loop_deck(step_start, step_delay, stop, "step", gear="high"), "step")
+    ngspice(loop_deck(step_start, step_delay, stop, "step", gear="high", preset=True), "step")
     step = trace(raw.read(folder() / "step.raw"))
     write_trace(step, "step_phase_error.txt")
     check_first_error(step, PHASE_STEP, "the phase-step run")

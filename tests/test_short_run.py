@@ -213,3 +213,10 @@ def test_integrator_column_in_some_rows_only_raises(tmp_path):
     (tmp_path / "ragged.txt").write_text("\n".join(lines) + "\n")
     with pytest.raises(short_run.ShortRunError, match="every row"):
         short_run.read(tmp_path / "ragged.txt")
+
+
+def test_fast_trace_on_the_anchored_fit_passes():
+    result = verdict("transistor_fast_anchored.txt")
+    assert result.passed, result.reasons()
+    assert abs(result.code_offset) < 0.25
+    assert result.first_opposes and result.right_sign

@@ -351,30 +351,12 @@ xw_tap tap 0 cparasitic c=10f
 """
 
 
-def running_levels(coarse, fine):
-    """Levels of the bank and control lines of a running DCO at the codes."""
+def static_codes(coarse, fine):
+    """DC levels on the drivers' inputs for an open-loop run."""
     level = {f"c{bit}": (coarse >> bit) & 1 for bit in range(6)}
     level.update(fine_levels(fine))
     level.update(dco_en=1, bias_en=1, div_rst=0)
-    return level
-
-
-def static_codes(coarse, fine):
-    """DC levels on the drivers' inputs for an open-loop run."""
-    level = running_levels(coarse, fine)
     return "\n".join(f"vset_{net} {net}_logic 0 {'{vdd}' if level[net] else 0}" for net in CODE_NETS)
-
-
-def line_preset(start):
-    """.ic lines that hold the bank and control lines at the warm start's levels for the operating point.
-
-    The logic's outputs are low at the operating point, so without them the
-    deck started on code 0 with the DCO and bias off until the boot. At fast
-    the DCO then still ran 0.17 MHz slow at 49 ns and 0.03 MHz slow at
-    116 ns, against 0.03 and 0 MHz with them.
-    """
-    level = running_levels(start["coarse"], warm_start.landed_code(start["integrator"], start.get("residue")))
-    return "\n".join(f".ic v({net})={'{vdd}' if level[net] else 0}" for net in CODE_NETS)
 
 
 def tank_preset(swapped):
@@ -629,12 +611,8 @@ def saved_columns(swapped):
     return [column for column in SAVED if "dco" not in swapped or "tank" not in column]
 
 
-def loop_deck(start, ref_delay, stop, name, swapped=(), gear="high", fit=None, settling=False, segmented=False,
-              preset=False):
-    """The closed-loop deck. A segmented deck leaves its transient to a segments.Session.
-
-    With preset, the operating point holds the lines at the warm start's levels.
-    """
+def loop_deck(start, ref_delay, stop, name, swapped=(), gear="high", fit=None, settling=False, segmented=False):
+    """The closed-loop deck. A segmented deck leaves its transient to a segments.Session."""
     stimulus = folder() / f"{name}.boot"
     warm_start.write_stimulus(stimulus, coarse=start["coarse"], integrator=start["integrator"],
                               gear=gear, window=SHIFT_WINDOW, band_step=BAND_STEP, residue=start.get("residue"))
@@ -651,7 +629,6 @@ rref_src ref_src ref_in 50
 xref_drv ref_pin ref_in vbench 0 sg13g2_buf_4
 {logic_lines(stimulus, start["logic_delay"])}
 {operating_point(start.get("operating"), swapped)}
-{line_preset(start) if preset else ""}
 {tank_preset(swapped)}
 .control
 set num_threads=1
@@ -662,8 +639,7 @@ save {" ".join(saved)}
 """
 
 
-def place_reference(start, lag, name, swapped=(), fit=None, settling=False, latest=False, preset=False,
-                    gear="high"):
+def place_reference(start, lag, name, swapped=(), fit=None, settling=False, latest=False, gear="high"):
     """Delay of the first reference edge that puts it lag ahead of an fb edge.
 
     The codes hold until the first reference edge acts, so a run with one
@@ -671,8 +647,7 @@ def place_reference(start, lag, name, swapped=(), fit=None, settling=False, late
     With latest, the delay for the last fb edge of that run is returned as well.
     """
     probe = PLACEMENT - 2e-9
-    ngspice(loop_deck(start, probe, PLACEMENT, name, swapped, gear=gear, fit=fit, settling=settling, preset=preset),
-            name)
+    ngspice(loop_deck(start, probe, PLACEMENT, name, swapped, gear=gear, fit=fit, settling=settling), name)
     waves = raw.read(folder() / f"{name}.raw")
     t = waves["time"]
     vdd = float(setting("SIGNOFF_VDD"))
@@ -996,11 +971,11 @@ def two_run(start, fit):
     # The placement boots in low gear as the run does, because the gear
     # written at the boot can move the landed code by one (145 in high gear
     # and 146 in low at slow), which put the first edge 2.3 ps off.
-    step_ref, _, ref_delay = place_reference(locked_start, lag, "short_placement", latest=True, preset=True,
+    step_ref, _, ref_delay = place_reference(locked_start, lag, "short_placement", latest=True,
                                              gear="low")
     print(f"short_first_ref_ns = {(ref_delay + REF_EDGE / 2) * 1e9:.2f}")
     stop = ref_delay + (SHORT_CYCLES + 0.9) * T_REF
-    ngspice(loop_deck(locked_start, ref_delay, stop, "short", gear="low", preset=True), "short")
+    ngspice(loop_deck(locked_start, ref_delay, stop, "short", gear="low"), "short")
     waves = raw.read(folder() / "short.raw")
     short = trace(waves)
     if len(short["error"]) != SHORT_CYCLES + 1:
@@ -1039,7 +1014,7 @@ def two_run(start, fit):
     step_start = dict(start, integrator=float(short["fine"][0]), residue=0)
     step_delay = step_ref + lag - PHASE_STEP
     stop = step_delay + (SHORT_CYCLES + 0.9) * T_REF
-    ngspice(loop_deck(step_start, step_delay, stop, "step", gear="high", preset=True), "step")
+    ngspice(loop_deck(step_start, step_delay, stop, "step", gear="high"), "step")
     step = trace(raw.read(folder() / "step.raw"))
     write_trace(step, "step_phase_error.txt")
     check_first_error(step, PHASE_STEP, "the phase-step run")

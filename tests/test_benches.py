@@ -268,16 +268,6 @@ def test_bank_lines_arrive_at_the_budget_and_enables_at_once(tmp_path):
     assert "div_rst_d" in text and "div_rst_late" not in text
 
 
-def test_preset_holds_the_lines_at_the_landed_code():
-    start = {"coarse": 37, "integrator": 131.03125, "residue": 0}
-    lines = dict(line.split()[1].split("=") for line in loop.line_preset(start).splitlines())
-    assert set(lines) == {f"v({net})" for net in loop.CODE_NETS}
-    high = {net[2:-1] for net, value in lines.items() if value == "{vdd}"}
-    code = warm_start.landed_code(131.03125, 0)
-    assert high == {net for net, level in loop.running_levels(37, code).items() if level}
-    assert {"dco_en", "bias_en"} <= high and "div_rst" not in high
-
-
 def test_fitted_runs_and_the_loop_deck_share_the_input_bridges(tmp_path):
     bridges = loop.input_bridges()
     assert bridges.startswith("ain [ref_pin early tap]")

@@ -317,24 +317,227 @@ decisions lie 0.375 code below the held integrator, and the drift lies
 cases (tests/cases/short_run/transistor_slow.txt and transistor_fast.txt),
 and judging the slow one on its discarded decision fails.
 
-6. Not done
+6. Frequency at the held code
+=============================
+
+At fast the transistor DCO of the run from lock ran about 0.5 MHz (2 codes)
+faster than the behavioural DCO at the same codes. Four causes were found
+with copies of the bench's decks, run by ngspice alone, and are listed in the
+table below. The deck copies are those of e02a1b0 (coarse 37 at fast,
+coarse 9 at slow), with the same blocks as the bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cause
+     - size at fast
+     - size at slow
+   * - the logic's input bridges shorten the loop deck's time steps
+     - +0.32 MHz
+     - none
+   * - the fit on the outer runs misses the operating codes
+     - -0.25 MHz
+     - -0.06 MHz
+   * - the loop deck starts on code 0 with the DCO and bias off
+     - -0.07 MHz over the ten cycles (-0.17 at 49 ns)
+     - +0.02 MHz over the ten cycles
+   * - the characterisation reads from 4 ns
+     - +0.003 MHz
+     - +0.09 MHz
+
+The adc_bridge on ref, early and tap cuts the analog step at fast, so 13.6%
+of the loop deck's steps were shorter than 4.9 ps (rms 4.81 ps), while the
+characterisation deck ran every step at the 5 ps limit. The trapezoidal
+rule reads an LC tank slow by about (w h)^2/12 of its frequency, 0.13% or
+5.3 MHz at 5 ps (an estimate from the rule, not measured), and less at
+shorter steps. A characterisation at coarse 37, fine 132 read 3.999965 GHz
+from 4 to 12 ns, and 4.000289 GHz with the three bridges added and nothing
+else changed. The loop deck held at fine 132 with its reference moved past
+the run's end read 4.000300 GHz at 116 ns. At slow the bridges cut no step
+and the reading did not move (3.999760 and 3.999758 GHz at coarse 9, fine
+147). Which crossing cuts the steps at fast was not found.
+
+The fit takes its offset and bank scale from the runs at fine 64 and 192 of
+the operating band, and its table shape lay 0.25 MHz (one code) below a run
+at the operating codes at fast, as found before on e02a1b0.
+
+The deck's operating point is found with the logic's outputs low, so the
+DCO started on code 0 with its enables off. The enables rose at 0.3 ns and the
+codes at 1.4 ns, the tank amplitude fell to 0.45 V and came back over more
+than 100 ns with the tail and bias, and at fine 132 the DCO ran 4.000082 GHz
+at 40 ns and 4.000272 GHz at 116 ns. With the bank and control lines held at
+the warm start's levels for the operating point it ran 4.000257 and
+4.000300 GHz. Over the ten cycles the preset moved the drift by 0.29 code
+at fast and by 0.08 code the other way at slow (2398dbb against a147538 in
+the table below).
+
+At fast a characterisation read from 4 to 8 ns lay 11 kHz from the same run
+at 56 ns. At slow the amplitude settles with about 1.2 ns and the reading
+from 4 to 10 ns (3.999780 GHz) lay 89 kHz above the settled 3.999691 GHz.
+
+The bench now mends the first, second and fourth at their cause (5bdbfb3,
+a147538, 0e7ceb2):
+
+- The runs that the behavioural DCO is fitted to carry the logic's input
+  bridges and read from 7 ns (CHAR_SETTLE_FITTED).
+- One more such run at the operating codes sets the fit's offset, and the
+  outer runs keep setting its bank scale. The fit's miss of the outer form
+  is printed as dco_outer_fit_miss_khz.
+- The short placement boots in low gear, as the run from lock does. At slow
+  the gear written at the boot moved the landed code from 145 (high) to 146
+  (low), so the placement's fb edge lay 2.3 ps from the run's and the first
+  edge came 3.80 ps late against a placement of 1.48 ps (5bdbfb3). The
+  phase-step run starts at the code held before the first edge.
+
+The third was mended in a147538, where the short placement, the run from
+lock and the phase-step run held the bank and control lines at the warm
+start's levels for the operating point (.ic lines). That preset was taken
+out again (0e7ceb2), because at slow the short run's codes then matched
+neither replay of its first edge and model_gap rose from 5.50 to 21.26%.
+
+The whole deck at tt only starts from the searched codes, so its runs keep
+their plain form and its deck does not change.
+
+The start error of -1.71 ps at fast (CI on 4d61560) is the placement about
+the detector offset of section 2 (detector_offset_ps = -2.18 at fast), not
+a misplaced edge, and the first error met it within 0.01 ps.
+
+The figures of the bench at both corners are listed in the table below
+(command as in section 5, at a147538 and 2398dbb, schematic blocks with
+cml_div2 and cml_to_cmos extracted). The fast trace of a147538 is a test
+case that passes (tests/cases/short_run/transistor_fast_anchored.txt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - fast, a147538
+     - slow, a147538
+     - fast, 2398dbb
+     - slow, 2398dbb
+   * - settling run passes the lock test at cycle (bound)
+     - 108 (109)
+     - 89 (109)
+     - 108 (109)
+     - 89 (109)
+   * - settle_shift_cycle
+     - 77
+     - 58
+     - 77
+     - 58
+   * - short_integrator, short_residue
+     - 133.2500, 24
+     - 145.5625, 2
+     - 133.2500, 24
+     - 145.5625, 2
+   * - short_start_error_ps, first error (ps)
+     - -1.55, -1.55
+     - 1.48, 1.49
+     - -1.55, -1.55
+     - 1.48, 1.48
+   * - short_worst_error_ps
+     - -2.39
+     - 1.49
+     - -1.55
+     - 1.48
+   * - short_early_pct
+     - 45.5
+     - 54.5
+     - 9.1
+     - 63.6
+   * - short_first_opposes_step
+     - 1
+     - 0
+     - 1
+     - 1
+   * - short_correction_right_sign (short_correction_code)
+     - 1 (-0.250)
+     - 0
+     - 1 (-0.250)
+     - 1 (-0.062)
+   * - short_code_offset
+     - -0.100
+     - -0.175
+     - +0.186
+     - -0.257
+   * - short_start_replayed
+     - 1
+     - 0
+     - 1
+     - 1
+   * - short_locked
+     - 1
+     - 0
+     - 1
+     - 0
+   * - model_gap_pct
+     - 49.28
+     - 21.26
+     - 48.65
+     - 5.50
+   * - cpu_minutes
+     - 22.41
+     - 21.53
+     - 24.67
+     - 23.14
+
+The tree 2398dbb is a147538 without the line preset, and the committed bench
+(0e7ceb2) runs as 2398dbb. At 5bdbfb3 the short placement still booted in high
+gear, and the fast figures equal those of a147538.
+
+On the committed bench the fast run from lock passes every part. The error
+stays within 1.55 ps, both decisions appear, the decision on the stepped
+phase (edge 1's, late at -1.53 ps) opposes it, and the drift lies 0.186 code
+from the behavioural DCO's. The settling run at fast now stays in middle
+gear from cycle 34 to 77, a limit cycle over fine 131 to 136 about eight
+cycles long, as on e02a1b0, and passes the lock test one cycle before its
+bound. At slow every part passes but the drift, which lies 0.257 code from
+the behavioural DCO's, beyond the 0.25 of the test.
+
+With the line preset (a147538) the drift lay 0.100 code off at fast and
+0.175 at slow, but at slow neither replay of the short run matched its
+codes, so the verdict took edge 0's decision, early at 1.49 ps, which does
+not oppose the step. Copies of that slow short deck were run by ngspice
+alone with the preset removed and with the code lines alone preset. The
+first matched the replay with the first edge discarded, and the second
+matched neither, so the logic's first edges depend on how the analog half
+starts. The first fb rise came at 1.80 ns with the whole preset and at 2.29
+and 2.31 ns without it or with the codes alone. A search of the replay over
+the boot state matched the run's codes only with the first edge acting and
+the integrator one low-gear ki (1/64 code) above the settled one (145.578125
+with residue 3 to 11, against 145.5625 and residue 2), so in the deck the
+logic took one more early decision than either replay assumes.
+
+The ngspice work of the bench at fast (transient iterations summed over all
+runs) rose by about 1.6%, one characterisation run more and the steps that
+the bridges cut in the others. At slow the settling run stopped at cycle 89
+against 107 on e02a1b0. The CPU figures above come from a machine shared
+with other simulations, on which unchanged runs took 10 to 30% longer than
+in the earlier table with the same step counts.
+
+7. Not done
 ===========
 
-lock_on_transistors is missed at fast, and the row stands on the pending
-list. Why the detector calls the discarded first decision early after the
-idle was not found. In both copies of the short deck the early flop left its reset
+lock_on_transistors passes at fast and is missed at slow on the drift
+(0.257 code against 0.25). The loop deck's start, which moves the drift by
+0.08 code at slow, is not mended, because the line preset that mends it
+upsets the logic's first edges. How the start of the analog half reaches
+the logic's first edges (through tap or early) was not found, and this also
+stands behind the first edge of section 4. The slow characterisation read
+from 7 ns still lies about 9 kHz (0.04 code) above the settled frequency.
+The CPU figure of 2398dbb was taken while replay searches ran beside it.
+
+Why the detector calls the discarded first decision early after the idle
+was not found. In both copies of the short deck the early flop left its reset
 level (low) on the first decision, 4.3 ns after the ref edge, so it did not
 hold a level from the boot. The detector's own output was not saved, and
 whether its first decision after an idle resolves late or its balance moves
-was not found. At fast the remaining code of drift after the
-anchor was not traced to the characterisation deck, the tuning table's
-shape or the loop deck. Why the anchored fit held the settling run in
-middle gear was not studied.
+was not found. Why the anchored fit holds the settling run in a middle-gear
+limit cycle at fast was not studied, and which crossing on the bridges'
+inputs cuts the steps at fast was not found.
 
-The bench took 19.9 CPU-minutes at slow and 21.1 at fast (6bf5a92, on a
-machine shared with other simulations), over the 16 a corner of the bench
-budget. The run from lock adds 24 ns of transistor time to the earlier
-start.
+The bench is over the 16 CPU-minutes a corner of the bench budget. The run
+from lock adds 24 ns of transistor time to the earlier start.
 
 The correction test reads codes, so a first run of one or two decisions can
 leave the sigma-delta's dither larger than the step's correction (0.17 code

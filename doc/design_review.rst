@@ -745,47 +745,52 @@ Their rows and what covers them are listed in the table below.
        times fb at the fb-fbb crossing and ref behind the loop's driver and
        loads. The spe bench gave -6.04 ps at tt and the whole deck locked at
        a mean of -2.92 ps.
-     - Fixed for the offset. The spe and hysteresis decks drive ref through
+     - Fixed. The spe and hysteresis decks drive ref through
        the loop's source, 50 ohm and kit buffer with its wire, clock-tree
        root and early flop, load fb and fbb with the loop's wires and time
-       fb at the fb-fbb crossing (doc/notes/detector-edges.rst). At tt the
-       hysteresis deck gives -3.04 ps and the whole deck locked at a mean of
-       -2.96 ps, 0.08 ps apart, and the model's shift came at cycle 47
-       against the run's 52 (development run of the loop bench at tt on
-       f63c1fe). model_agreement is still 25.05% at tt: the model reads
-       -2.46 ps at cycle 12 where the transistors read -5.69 ps. The waves
-       show the tank taking a new code about 0.4 ns later than the model,
-       and the divider's delay moving with the code and with the tank's
-       amplitude after the preset; a 32-code step run does not show the lag
-       (attempts 4 and 5, doc/notes/model-agreement.rst). Still open.
+       fb at the fb-fbb crossing (doc/notes/detector-edges.rst). The loop
+       decks then drove the bank lines through kit buffers, which put their
+       own delay (about 110 ps at tt) after the SDC's budget at the logic's
+       pin; each line now comes from the pin through the buffer's drive
+       resistance from the kit's Liberty (doc/notes/loop-runtime.rst). At tt
+       the hysteresis deck gives -3.04 ps and the whole deck locks at a mean
+       of -3.00 ps, 0.03 ps apart, and model_agreement is met at every
+       corner: 4.99%, 3.12% and 10.37% at tt, slow and fast (development
+       runs on e03f164 and ab1c465, attempt 6 of
+       doc/notes/model-agreement.rst). The model's shift to low gear comes at
+       cycle 45 against the run's 57 at tt. The middle gear's limit cycle
+       lasts about eight cycles and the shift comes at one phase of it, so
+       one decision flipped early moves the shift by a period; the run still
+       locks 13 cycles inside its bound.
      - Covered: loop bench rows detector_offset_in_loop and
-       model_agreement; tests/test_benches.py; signoff/pending,
-       model_agreement.
+       model_agreement at every corner; tests/test_benches.py and
+       tests/test_pins.py.
    * - G4
      - high
      - The ten transistor cycles at slow and fast started in high gear,
        where a settled code several codes off still passed.
-     - Built, and not met. The ten cycles start in low gear from the
+     - Fixed. The ten cycles start in low gear from the
        settling run's integrator and sigma-delta residue, which the RTL
        replays from the run's own decisions and must match at every edge,
        with the reference placed 0.5 ps late of the detector offset on the
        loop's edges. measure/short_run.py judges exactly 32 DCO cycles a
        period, every error within 20 ps, both decisions, a first decision
-       that opposes the step with a correction of the right sign, and the
-       drift at the held code within 0.25 code of the behavioural DCO's.
-       The verdict takes the first decision that the logic acts on, because
-       the warm start discards the first edge's (the replay shows which).
-       Judged so, slow passes (trace of the clean-clone CI run on 4257bf3,
-       now a test case). At fast every decision is early and the drift
-       lies 2.06 codes from the behavioural DCO's: the settling run's fit
-       misses the transistor DCO at the operating codes by about 2 codes,
-       which the run from lock now shows where the high-gear form passed
-       (doc/notes/short-run-from-lock.rst). Still open at fast.
-     - Covered: loop bench row lock_on_transistors at slow and fast;
-       tests/test_short_run.py on the traces in tests/cases/short_run/
-       (code 2 off, wrong sign, slipped cycle, truncated, garbled, and the
-       slow and fast traces of a CI run);
-       signoff/pending, lock_on_transistors.
+       that opposes the step with a correction of the right sign, read from
+       the replayed integrator because the codes' dither hides it, and the
+       drift at the held code within 0.25 code of the behavioural DCO's. At
+       fast the behavioural DCO had run 2 codes off: the logic's input
+       bridges shortened the loop deck's time steps, the fit's shape missed
+       the operating codes, and at slow the characterisation read the
+       frequency before the amplitude settled. The fitted runs now carry
+       the bridges, read from 7 ns and include one at the operating codes,
+       and the short placement boots in low gear as the run does
+       (doc/notes/short-run-from-lock.rst). Slow and fast pass, with drifts
+       of -0.201 and +0.212 code (development runs on ab1c465).
+     - Covered: loop bench row lock_on_transistors at slow and
+       fast; tests/test_short_run.py on the traces in tests/cases/short_run/
+       (code 2 off, wrong sign, slipped cycle, truncated, garbled, dithered
+       codes with the replayed integrator, and traces of CI and development
+       runs).
    * - G5
      - medium
      - The random jitter took a stated 0.5 ps for the detector, fitted the

@@ -661,15 +661,13 @@ E13 of the review of the calibrated loop. Their rows and what covers them are li
      - CI took more CPU than its budget. The hysteresis bench alone ramped
        240 reference cycles at each corner, about 10 CPU-minutes a corner
        against 2.
-     - The hysteresis deck finds its flips by a coarse search and then
-       steps 0.25 ps through each, with the detector's state carried, in
-       about 1.5 CPU-minutes a corner (doc/notes/bbpd-ramp-runtime.rst).
-       The loop bench measures the detector once, on the divider's fb and
-       fbb. The whole deck at tt is not yet stopped once judged (E5). The
-       clean-clone CI run on e511f09 took 236.1 CPU-minutes against 180
-       (49.6 for the loop at tt, 19.7 and 20.1 for the two-run form, 37.0
-       for the flow bench; 268.3 on 3fea5f2), and the total stands in
-       signoff/pending.
+     - Partly fixed. The clean-clone CI run on ad11942 took
+       158.4 CPU-minutes against 180 (171.6, 174.3 and 192.0 in the earlier
+       runs on 4257bf3, 8170873 and 4d61560), with the loop at 26.68, 15.47
+       and 15.50 at tt, slow and fast. The loop decks keep the whole analog
+       half on transistors, and their kit buffers and tap flops became the
+       logic's pin drive and load. The wall time of 2,720 s is 20 s over 45
+       minutes.
      - Covered: .ci/run CPU total; signoff/pending, ci_cpu_budget.
 
 8. Findings of the Review of the Flow, Noise Estimate and Supervision
@@ -813,23 +811,27 @@ Their rows and what covers them are listed in the table below.
        ran to its bound because a resume had crashed, the flow took 65.5
        CPU-minutes, and the fault on the model bench reran the noise
        estimate at every corner.
-     - Partly fixed. The tt whole deck resumes from its breakpoints in one
-       ngspice process and stops at its first window that passes the lock
-       test: cycle 83 of 103 in 32.12 CPU-minutes against 30 (clean-clone
-       CI run on 4257bf3). Its start, bound, lock test and netlists are
-       unchanged. The flow's global routing keeps Metal2 for pin access and
-       detailed routing reuses the stored pin access, 12.98 CPU-minutes
-       against 10 (doc/notes/flow-cpu.rst). The noise estimate stays in the
-       model bench, because the locked limits name random_jitter,
-       dco_phase_noise and low_gear_bandwidth as model figures; the model
-       bench takes 5.6 to 5.8 CPU-minutes a corner, and the three faults
-       took 620 s of wall time. CI took 171.6 CPU-minutes and 2,974 s
-       (174.3 and 3,038 s on 8170873, the tt deck 33.82; 192.0 and 3,553 s
-       on 4d61560 with the same executed files). Still
-       open for the wall time and the benches over their lines.
-     - Covered: .ci/run CPU total and wall time; loop bench cpu_minutes;
-       flow bench row flow_bench_cpu; signoff/pending, ci_cpu_budget,
-       loop_run_length and noise_bench.
+     - Partly fixed. The tt whole deck resumes from its
+       breakpoints in one ngspice process and stops at its first window that
+       passes the lock test, with its start, bound, lock test and netlists
+       unchanged. The loop decks drive the bank lines from the logic's pins
+       through the buffer's drive resistance and load tap with the counter's
+       pin capacitance, where 28 kit buffers and two flops had taken about a
+       third of the device evaluations (doc/notes/loop-runtime.rst). The flow
+       keeps one pin access point per cell pin and writes its metric reports
+       at the final step only (doc/notes/flow-cpu.rst). In the clean-clone CI
+       run on ad11942 the tt deck locked at cycle 88 of 101 in 26.68
+       CPU-minutes, the two-run form took 15.47 and 15.50, the model bench
+       5.57 to 5.82 a corner and the flow 6.80, each within its line of the
+       bench budget, and CI took 158.4 CPU-minutes and 2,720 s. The noise
+       estimate stays in the model bench, because the locked limits name
+       random_jitter, dco_phase_noise and low_gear_bandwidth as model
+       figures, so the fault on the model bench reruns it at every corner and
+       the faults took 587 s. Still open for the faults' line and the wall
+       time.
+     - Covered: .ci/run CPU total and wall time; loop bench
+       cpu_minutes; flow bench row flow_bench_cpu; signoff/pending,
+       ci_cpu_budget and noise_bench.
    * - E13
      - medium
      - CI took more CPU than its budget, and most of the loop deck's time is
@@ -847,10 +849,13 @@ Their rows and what covers them are listed in the table below.
      - The plan's bench budgets summed to about 179 CPU-minutes before the
        hysteresis and amp_det benches, the drawn configurations and the
        faults.
-     - Partly fixed. CI's whole run, faults and drawn configurations
-       included, took 171.6 and 174.3 CPU-minutes against the table's 180
-       (runs on 4257bf3 and 8170873), and 192.0 on 4d61560 with the same
-       executed files. The amp_det bench is not built (signoff/pending,
-       amp_det), and the loop at every corner and the flow are over
-       their lines of the table.
+     - Partly fixed. CI's whole run, faults and drawn
+       configurations included, took 158.4 CPU-minutes against the table's
+       180 in the clean-clone run on ad11942. The loop, model and flow benches
+       were within their lines, the faults and drawn configurations were
+       not, and the dco bench, which prints no CPU figure of its own, spent
+       9.2 to 9.7 minutes of wall time a corner against its 9 CPU-minutes. The amp_det bench is
+       not built (signoff/pending, amp_det), and the dco bench's start-up
+       judgement, which the table gives 9 CPU-minutes a corner, is not built
+       either (signoff/pending, dco_startup_judgement).
      - Covered: .ci/run CPU total; signoff/pending, ci_cpu_budget.

@@ -48,7 +48,7 @@ ref_clk ------>| bbpd     |--------->| pll_ctrl (logic)     |<--> cfg port, lock
 ## 2. Results
 
 Every figure below comes from the CI run of `signoff run signoff/pll.toml` on
-commit 8170873 (clean clone, empty HOME), at the three corners of the
+commit ad11942 (clean clone, empty HOME), at the three corners of the
 specification (tt: 1.20/1.80 V, 27 C; slow: ss, 1.14/1.71 V, 125 C, wcs; fast:
 ff, 1.26/1.89 V, -40 C, bcs), with 25 mismatch samples at tt where a row asks
 for them, unless the row names another run. Transistor figures come from the
@@ -75,20 +75,20 @@ The specification rows and their results are listed in the table below.
 | static phase error, 3 sigma of 25 samples (ps) | within 20 | -8.16 to 1.83 | | | spe bench, schematic |
 | output duty (%) | 47 to 53 | 49.66 | 50.50 | 50.20 | duty bench, extracted divider and converter |
 | output duty, 3 sigma of 25 samples (%) | 47 to 53 | 48.33 to 50.70 | | | duty bench, extracted divider and converter |
-| lock time from reset (us) | at most 30 | 18.26 | 17.19 | 18.69 | model bench, model |
-| low-gear limit cycle at the output (ps pp) | at most 4 | 0.83 | 0.61 | 0.92 | model bench, model, noiseless run |
-| low-gear bandwidth (MHz) | at most 12.5 | 4.27 | 2.70 | 4.28 | model bench, model, at the estimate's decision jitter |
-| random jitter, 10 kHz to 62.5 MHz at the output (ps rms) | at most 1.5 | 0.350 | 0.641 | 0.294 | model bench, estimate, every source |
-| DCO phase noise at 1 MHz (dBc/Hz, stretch) | at most -110 | -105.5 | -101.3 | -107.1 | model bench, estimate, missed |
+| lock time from reset (us) | at most 30 | 17.62 | 16.54 | 18.70 | model bench, model |
+| low-gear limit cycle at the output (ps pp) | at most 4 | 0.82 | 0.53 | 0.78 | model bench, model, noiseless run |
+| low-gear bandwidth (MHz) | at most 12.5 | 3.91 | 2.61 | 4.42 | model bench, model, at the estimate's decision jitter |
+| random jitter, 10 kHz to 62.5 MHz at the output (ps rms) | at most 1.5 | 0.354 | 0.660 | 0.295 | model bench, estimate, every source |
+| DCO phase noise at 1 MHz (dBc/Hz, stretch) | at most -110 | -105.4 | -101.3 | -107.1 | model bench, estimate, missed |
 | lock on transistors, typical | locked = 1 | 1 | | | loop bench, whole deck, extracted divider and converter |
-| lock on transistors, every corner | locked = 1 | 1 | 1 | 0 | loop bench, two-run form from lock at slow and fast, missed at fast |
-| model agreement, phase step (%) | at most 20 | 25.05 | 3.85 | 38.58 | loop bench, model against transistors, missed at tt and fast |
-| total power, both supplies (mW) | at most 40 | 23.15 | | | loop bench's 15.53 mW of analog power with the logic's 7.63 mW from the flow bench |
+| lock on transistors, every corner | locked = 1 | 1 | 1 | 1 | loop bench, two-run form from lock at slow and fast |
+| model agreement, phase step (%) | at most 20 | 4.99 | 3.12 | 10.37 | loop bench, model against transistors |
+| total power, both supplies (mW) | at most 40 | 23.23 | | | loop bench's 15.50 mW of analog power with the logic's 7.73 mW from the flow bench |
 | logic bench failures | 0 | 0 of 26 cases | | | logic bench, RTL around the model |
 | unknown outputs after reset | 0 | 0 of 46 bits | | | reset bench, Icarus |
 | detailed-route violations of the logic | 0 | 0 | | | flow bench |
-| setup slack with a 5% derate (ns) | at least 0 | | 0.316 | 1.164 | flow bench |
-| hold slack with a 5% derate (ns) | at least 0 | | 0.222 | 0.065 | flow bench |
+| setup slack with a 5% derate (ns) | at least 0 | | 0.299 | 1.161 | flow bench |
+| hold slack with a 5% derate (ns) | at least 0 | | 0.221 | 0.065 | flow bench |
 
 The project's own rows, from the same run, are listed in the table below.
 They hold the repairs of the review of the first loop and the logic's own
@@ -98,7 +98,7 @@ slow and fast Liberty corners within its run.
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
 | detector hysteresis (ps) | within 0.5 | 0.00 | 0.00 | 0.00 | hysteresis bench, schematic |
-| tt loop's locked mean less the detector offset (ps) | within 0.5 | 0.08 | | | loop bench, whole deck |
+| tt loop's locked mean less the detector offset (ps) | within 0.5 | 0.03 | | | loop bench, whole deck |
 | peak V_CE, pair and tail, every searched code (V) | at most 1.6 | 1.434 | 1.267 | 1.547 | dco bench, extracted divider |
 | peak forward V_BC, pair and tail, every searched code (V) | at most 0.3 | 0.2035 | 0.0887 | 0.2995 | dco bench, extracted divider |
 | largest thin-oxide stress (V) | at most 1.32 | 1.231 | 1.166 | 1.294 | dco bench, extracted divider |
@@ -108,12 +108,12 @@ slow and fast Liberty corners within its run.
 | bias start after en (ns) | at most 250 | 109 | 142 | 80 | bias bench, schematic |
 | bias start, one supply after the other, worse order (ns) | at most 1200 | 814 | 851 | 755 | bias bench, schematic |
 | divider ratio at 3.4 and 4.6 GHz | 1.998 to 2.002 | 2.000 | 2.000 | 2.000 | duty bench, extracted divider and converter |
-| latest bank line after the ref edge at the pin (ns) | at most 2.0 (slow), 1.2 (fast) | | 1.484 | 0.636 | flow bench, routed logic |
+| latest bank line after the ref edge at the pin (ns) | at most 2.0 (slow), 1.2 (fast) | | 1.501 | 0.639 | flow bench, routed logic |
 | flops of the routed logic | at most 350 | 465 | | | flow bench, missed |
 | standard-cell area of the routed logic (um2) | at most 40,000 | 102,659 | | | flow bench, missed |
-| logic power at tt, locked activity (mW) | at most 2.0 | 7.728 | | | flow bench, missed |
-| setup slack at slow, the project's margin (ns) | at least 0.5 | | 0.316 | | flow bench, missed |
-| flow CPU (minutes) | at most 10 | 13.63 | | | flow bench, missed |
+| logic power at tt, locked activity (mW) | at most 2.0 | 7.730 | | | flow bench, missed |
+| setup slack at slow, the project's margin (ns) | at least 0.5 | | 0.299 | | flow bench, missed |
+| flow CPU (minutes) | at most 10 | 6.80 | | | flow bench |
 
 The fast corner's V_BC leaves 0.5 mV of margin (0.29952 V), and the slow
 corner's band bottom has 0.12 V of tank amplitude, because one flat tail current serves
@@ -124,14 +124,14 @@ every corner (`signoff/pending`, tail_dac). The crossing corners are in
 
 At tt the whole transistor deck, with the extracted divider and converter,
 runs from a warm start in high gear at a 50 ps phase error, with the bank
-lines delayed by the SDC's 1.6 ns budget at tt. In run CI 8170873 it shifted
-to low gear at cycle 52 (the model predicted 47), and its first 32 cycles of
-low gear (52 to 83) passed the lock test, with a worst detector error of
--3.31 ps (mean -2.96 ps, 0.08 ps from the detector offset), 59.4% early
-decisions and a fine span of two codes. The run is paused at breakpoints and
-resumed in one ngspice process, and it stopped there, 20 cycles before the
-bound of 103 that the model set for this start, in 33.82 CPU-minutes. The
-figure below shows its detector error and fine code at each reference edge,
+lines from the logic's pins at the SDC's 1.6 ns budget at tt. In run CI
+ad11942 it shifted to low gear at cycle 57 (the model predicted 45), and its
+first 32 cycles of low gear (57 to 88) passed the lock test, with a worst
+detector error of -3.33 ps (mean -3.00 ps, 0.03 ps from the detector
+offset), 56.2% early decisions and a fine span of one code. The run is paused
+at breakpoints and resumed in one ngspice process, and it stopped there, 13
+cycles before the bound of 101 that the model set for this start, in 26.68
+CPU-minutes. The figure below shows its detector error and fine code at each reference edge,
 with the change to low gear dashed and the judged window shaded. It was
 drawn by `doc/plots/lock_transient.py` from that run's `phase_error.txt` and
 lock_cycle (with the `plot` extra of the Python package installed).
@@ -141,22 +141,21 @@ lock_cycle (with the `plot` extra of the Python package installed).
 At slow and fast the two-run form is used. Its behavioural settling run has a
 DCO that integrates only its phase deviation and follows the corner's
 tuning table, and dividers, converter and buffer that are smooth functions
-of that phase (`doc/notes/settle-fb-quantisation.rst`). In run CI 8170873
-(schematic settling models, extracted divider and converter in the
-transistor cycles, bank lines delayed by 2.0 ns at slow and 1.2 ns at fast)
-the settling run reached low gear at cycle 61 (slow) and 70 (fast), against
-the model's 52 and 54, and passed the lock test at cycles 92 and 101, within
-bounds of 108 and 110, with a worst error of 5.71 and 1.46 ps over its judged
-32 cycles. Ten transistor cycles then run from that lock in low gear with a
-0.5 ps step. At slow they show 32 DCO cycles in every period, a worst error of
-1.33 ps, 63.6% early decisions, a correction of the right sign and a drift
-0.18 code from the behavioural DCO's, and pass. At fast every decision is
-early, the error runs out to -10.18 ps and the drift lies 2.06 codes from
-the behavioural DCO's, so the settling run's code is about 2 codes off the
-transistor DCO's and lock_on_transistors is missed there
-(`doc/notes/short-run-from-lock.rst`). The high-gear run for model_gap pulls
-a 30 ps step to 6.53 ps (slow) and 1.11 ps (fast). The two-run corners took
-20.03 and 21.61 CPU-minutes.
+of that phase (`doc/notes/settle-fb-quantisation.rst`). Its behavioural DCO
+is fitted to characterisation runs that carry the logic's input bridges, read
+from 7 ns and include one at the operating codes
+(`doc/notes/short-run-from-lock.rst`). In run CI ad11942 (schematic settling
+models, extracted divider and converter in the transistor cycles, bank lines
+at 2.0 ns at slow and 1.2 ns at fast) the settling run reached low gear at
+cycle 52 at both corners, against the model's 46, and passed the lock test at
+cycle 83, within bounds of 102, with a worst error of 5.79 and 1.31 ps over
+its judged 32 cycles. Ten transistor cycles then run from that lock in low
+gear with a 0.5 ps step. They show 32 DCO cycles in every period, worst
+errors of 1.54 and -1.77 ps, 45.5% and 9.1% early decisions, a correction of
+the right sign in the replayed integrator and drifts of -0.201 and +0.212
+code from the behavioural DCO's, and pass at both corners. The high-gear run
+for model_gap pulls a 30 ps step to 7.17 ps (slow) and 6.71 ps (fast). The
+two-run corners took 15.47 and 15.50 CPU-minutes.
 
 The whole transistor deck, with the drawn blocks, was also run at slow and
 fast by `make loop-whole` (outside CI, on commit 0bb22ff), and it locks at
@@ -171,16 +170,13 @@ CI runs the two-run form there.
 
 The power column of those older runs holds the plan's 2.0 mW for the logic.
 
-The model's phase-step response is 25.05% of the step away from the
-transistors' at tt, 3.85% at slow and 38.58% at fast in run CI 8170873, with
+The model's phase-step response is 4.99% of the step away from the
+transistors' at tt, 3.12% at slow and 10.37% at fast in run CI ad11942, with
 the detector offset on the loop's edges, the local fine step and bank
 settling measured at the operating code and the logic delay at the SDC's
-budget. At tt the model reads -2.46 ps at cycle 12, above the -3.04 ps
-offset, where the transistors read -5.69 ps and decide early. The waves
-show the tank taking a new code about 0.4 ns later than the model and the
-divider's delay moving with the code and with the tank's amplitude after the
-preset (`doc/notes/model-agreement.rst`, five attempts). model_agreement
-stands in `signoff/pending`.
+budget. The row had missed at tt and fast while the deck's kit buffers put
+their own delay after that budget (`doc/notes/model-agreement.rst`, six
+attempts).
 
 ## 3. Loop Bench
 
@@ -302,29 +298,28 @@ reads it from a flop a cycle later. The middle gear's mean is divided
 serially, gains are a mantissa and a shift, and one decision window serves
 the shift and lock tests (`doc/notes/lean-middle-gear.rst`,
 `doc/notes/lean-logic-flow.rst`). The first logic missed setup at slow by
-0.986 ns in 163,047 um2 with 722 flops (CI 3fea5f2). In run CI 8170873 the
+0.986 ns in 163,047 um2 with 722 flops (CI 3fea5f2). In run CI ad11942 the
 logic routed with no violation in 102,659 um2 with 465 flops, met setup at
-slow (+0.316 ns) and fast (+1.164 ns) and hold at both, and put the bank
-lines 1.48 ns (slow) and 0.64 ns (fast) after the ref edge. The worst path at
+slow (+0.299 ns) and fast (+1.161 ns) and hold at both, and put the bank
+lines 1.50 ns (slow) and 0.64 ns (fast) after the ref edge. The worst path at
 slow is a bank output, whose clock tree takes 0.9 ns of the budget. The
-project's own budgets for flops (350), area (40,000 um2), power (2.0 mW),
-setup margin (+0.5 ns) and flow CPU (10 minutes; 13.63 in that run) are
-missed and stand in `signoff/pending` with their attempts. Global routing
-now leaves Metal2 to the pin vias and detailed routing reuses the stored pin
-access, which cut the flow bench from 38.15 CPU-minutes in CI to 13.63
-(`doc/notes/flow-cpu.rst`).
+project's own budgets for flops (350), area (40,000 um2), power (2.0 mW)
+and setup margin (+0.5 ns) are missed and stand in `signoff/pending` with
+their attempts. Global routing leaves Metal2 to the pin vias, pin access
+keeps one access point per cell pin, and detailed routing reuses the stored
+access points, which cut the flow bench from 38.15 CPU-minutes in CI to 6.80
+in run CI ad11942, within its 10 (`doc/notes/flow-cpu.rst`).
 
 The routed logic's power comes from the routed netlist with its extracted
 wiring and the switching of a locked loop: the flow bench simulates
 `6_final.v` with the kit's cell models through lock under the logic bench's
 loop, checks that every port and flop follows the RTL, dumps 2,048 locked
-reference cycles and gives them to OpenSTA. Run CI 8170873 gives 6.24 mW at
+reference cycles and gives them to OpenSTA. Run CI ad11942 gives 6.24 mW at
 slow (1.08 V), 9.53 mW at fast (1.32 V) and 7.73 mW at tt (1.20 V), against
 12.19 mW at tt on the first logic. Nine
 tenths of it is the flops' clock pins and the clock tree. The simulation has
 no delays, so glitch power is not counted. The loop's power takes the tt
-figure of the flow before its routing settings changed (7.625 mW, 0.10 mW
-under the present one) in place of the plan's 2.0 mW. Most of the flow's CPU time is detailed
+figure of the flow (7.730 mW) in place of the plan's 2.0 mW. Most of the flow's CPU time is detailed
 routing.
 
 ## 5. Model
@@ -454,10 +449,17 @@ whose run from lock is judged on its first acting decision, 3,038 s and
 caught. In the run on 8170873 the loop took 33.8 CPU-minutes at tt and 20.0
 and 21.6 at slow and fast, the flow 13.6 and the model bench 5.4 to 5.6 a
 corner. A third run on commit 4d61560, whose executed files are those of
-8170873, took 3,553 s and 192.0 CPU-minutes (the tt loop 39.2), so the same
-code spans 171.6 to 192.0 CPU-minutes from run to run. The total is not held
-under the 180 CPU-minutes of the bench budget, the loop and the flow are
-over their own lines of it, and the wall time is over 45 minutes
+8170873, took 3,553 s and 192.0 CPU-minutes (the tt loop 39.2). With the
+bank lines driven from the logic's pins and one pin access point per cell
+pin in the flow, the clean-clone run on commit ad11942 took 2,720 s and
+158.4 CPU-minutes, with the same SIGNOFF lines and the three faults caught:
+the loop 26.68 at tt and 15.47 and 15.50 at slow and fast, the model bench
+5.57 to 5.82 a corner and the flow 6.80, each within its line of the bench
+budget, the dco bench 9.2 to 9.7 minutes of wall time a corner against its
+9 CPU-minutes, and the faults 587 s of wall time. The faults and drawn
+configurations are still over their 10 CPU-minutes, because the fault on the
+model bench reruns the noise estimate at every corner, and the wall time,
+45.3 minutes, is over the aim of 30 and just over 45
 (`signoff/pending`, ci_cpu_budget).
 
 ## 8. Layout of the Repository

@@ -460,7 +460,9 @@ budget, the dco bench 9.2 to 9.7 minutes of wall time a corner against its
 configurations are still over their 10 CPU-minutes, because the fault on the
 model bench reruns the noise estimate at every corner, and the wall time,
 45.3 minutes, is over the aim of 30 and just over 45
-(`signoff/pending`, ci_cpu_budget).
+(`signoff/pending`, ci_cpu_budget). The clean-clone run on commit 2fb0810,
+whose changes are text and the lock plot, gave the same figures and SIGNOFF
+lines in 2,516 s and 146.9 CPU-minutes (the tt loop 25.58).
 
 ## 8. Layout of the Repository
 

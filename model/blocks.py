@@ -128,11 +128,11 @@ def includes():
     return "\n".join(f'.include "{path}"' for path in files)
 
 
-def oscillator(with_dividers, preset=True, buffered=True, converter=True):
+def oscillator(with_dividers, preset=True, logic_pins=True, converter=True):
     """Bias, DCO and its loads as in pll_analog, each control driven as from the logic's pin.
 
     Without preset the deck sets no initial tank voltages, so that its caller
-    can start or hold the tank in its own way. Buffered, each control comes
+    can start or hold the tank in its own way. With logic_pins, each control comes
     through the kit buffer's drive resistance at this corner (model/pins.py),
     as in the loop deck; otherwise through DRIVE_OHMS, as in the dco bench.
     Without the converter cml_div2 drives its wiring alone.
@@ -146,8 +146,8 @@ def oscillator(with_dividers, preset=True, buffered=True, converter=True):
             "vvdda  vdda  0  {vdda}",
             "vvdd   vdd   0  {vdd}",
             "",
-            "* controls from the logic's pins" if buffered else "* controls through a source resistance"]
-    ohms = pins.drive_ohms(setting("SIGNOFF_CORNER")) if buffered else DRIVE_OHMS
+            "* controls from the logic's pins" if logic_pins else "* controls through a source resistance"]
+    ohms = pins.drive_ohms(setting("SIGNOFF_CORNER")) if logic_pins else DRIVE_OHMS
     for net in controls:
         text.append(f"vset_{net}  {net}_logic  0  dc 0")
         text.append(f"rdrv_{net}  {net}_logic  {net}  {ohms:.0f}")

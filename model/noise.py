@@ -130,7 +130,7 @@ def kick_source(times, amps):
 
 
 def isf_deck(kind, coarse, fine, times, step, stop, folder, vdd):
-    body, ports = blocks.oscillator(with_dividers=False, preset=False, buffered=False, converter=False)
+    body, ports = blocks.oscillator(with_dividers=False, preset=False, logic_pins=False, converter=False)
     saved = ["v(tankp)", "v(tankn)"]
     if kind == "reference":
         saved += [f"v({CORE}.{node})" for node in HELD]
@@ -266,7 +266,7 @@ def noise_deck(coarse, fine, points, folder, vdd):
     and the tail are held at dc only, through large inductors, so that their
     own noise still reaches the pair.
     """
-    body, ports = blocks.oscillator(with_dividers=False, preset=False, buffered=False, converter=False)
+    body, ports = blocks.oscillator(with_dividers=False, preset=False, logic_pins=False, converter=False)
     held = ["* tank held, the current into each holder sensed",
             "vholdp  tankp  0  dc 0",
             "vholdn  tankn  0  dc 0",

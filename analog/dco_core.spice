@@ -8,22 +8,10 @@
 * Cross-coupled pair
 * ------------------------------------------------------------------------------
 
-* Nx=2 carries 1.9 mA mean and 3.8 mA peak, near peak ft of 337 GHz at
-* 4.5 mA (npn13g2_ft.txt)
+* Nx=2 carries 1.4 mA mean and 2.9 mA peak at tt's calibrated current, below
+* peak ft of 337 GHz at 4.5 mA (npn13g2_ft.txt)
 xq1    tankp  basep  tail  vss  npn13G2  Nx=2
 xq2    tankn  basen  tail  vss  npn13G2  Nx=2
-
-* ------------------------------------------------------------------------------
-* Tank damping
-* ------------------------------------------------------------------------------
-
-* About 830 ohm differential. With the fine bank's 2 kohm gate bias it
-* brings the tank from the coil's 442 ohm to about 250 ohm at 4.0 GHz, an
-* estimated 2.5 dB of phase noise. Without it the amplitude at mid-code ran
-* from 0.30 V (slow) to 0.53 V (fast) and grows with f squared across the
-* band, past the V_CE and V_BC limits. rppd also falls at the fast corner,
-* where the coil Q rises.
-xrdamp tankp  tankn  vss  rppd  w=1u  l=2.95u
 
 * ------------------------------------------------------------------------------
 * RC base network
@@ -48,34 +36,43 @@ xrsn   coupn  basen  vss  rppd  w=1u  l=0.7u
 * Base bias at the secondary centre tap
 * ------------------------------------------------------------------------------
 
-* cts is a V_BE multiplier, 1.68 V_BE of xqvm above biasx, so that it
-* follows the V_BE of the pair and the tail over temperature and process.
-* The tail's forward V_BC then sits at +0.10 V (slow) to +0.22 V (fast) at
-* the operating point, where a fixed 0.82 vdda gave +0.45 V at slow and cold.
-* At 1.71 V and -40 C the multiplier runs short of headroom and the tail
-* still reaches +0.34 V. xrtop is 2.3 kohm and passes about 130 uA at tt.
-xrtop  vdda   cts    vss  rhigh  w=2u  l=3u
+* cts is 1.67 V_BE of xqvm at mtop, lifted by xrx, which carries the
+* multiplier's feed. xrx against xrtop puts part of vdda into cts, so the
+* pair's collectors and bases move together with the supply, while the V_BE
+* term follows the tail and pair over temperature. With 0.275 V of tank
+* amplitude at coarse 32 fine 128, the tail's forward V_BC is 0.25 V (slow)
+* to 0.12 V (fast), and the pair's is under 0.24 V at coarse 0 fine 0. At
+* slow and cold the tail reaches 0.29 V. A fixed 0.82 vdda gave 0.45 V there.
+xrtop  ctop   cts    vss  rhigh  w=2u  l=3u
+xrx    cts    mtop   vss  rhigh  w=2u  l=3.5u
 
 * Nx=1, with 24 and 36 kohm setting the ratio at about 20 uA in the string
-xqvm   cts    vmul   biasx  vss  npn13G2  Nx=1
-xrvm1  cts    vmul   vss  rhigh  w=0.5u  l=7.4u
-xrvm2  vmul   biasx  vss  rhigh  w=0.5u  l=11u
+xqvm   mtop   vmul   vss    vss  npn13G2  Nx=1
+xrvm1  mtop   vmul   vss  rhigh  w=0.5u  l=7.4u
+xrvm2  vmul   vss    vss  rhigh  w=0.5u  l=11u
 
-* en switch, hv because biasx reaches vdda when off. Note that it drops
-* 0.13 V (fast) to 0.33 V (slow) at the multiplier's 130 uA, and that drop
-* is part of the cts level.
-xmen   biasx  en     vss  vss    sg13_hv_nmos  w=4u  l=0.45u  ng=1
-+      ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
+* en switch in the feed, where its drop only trims the feed current. In the
+* multiplier's return it dropped 0.08 to 0.44 V and moved cts off its V_BE
+* tracking. W=8u keeps the drop under 20 mV at 150 uA.
+xmen   ctop   enp    vdda   vdda  sg13_hv_pmos  w=8u  l=0.45u  ng=2
++      ad=1.36p  as=2.72p  pd=8.68u  ps=17.36u
+
+* enp is en turned over at vdda: xmenn pulls it low when en is high, and
+* 200 kohm lifts it to vdda when en is low, for 9 uA while enabled
+xmenn  enp    en     vss    vss   sg13_hv_nmos  w=1u  l=0.45u  ng=1
++      ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+xrenp  vdda   enp    vss  rhigh  w=0.5u  l=60u
 
 * 2.4 pF holds cts against the 2f common-mode current of the secondary
 xccts  cts    vss    cap_cmim  w=40u  l=40u
 
 * ------------------------------------------------------------------------------
-* Tail mirror, 200 uA in and about 4 mA out
+* Tail mirror, 110 to 190 uA in from tail_dac, 2.3 to 4 mA out
 * ------------------------------------------------------------------------------
 
-* 0.2 mA per Nx in every device, V_BE 0.80 V at 27 C (npn13g2_vbe.txt). The
-* ratio is 21 so that base current leaves about 3.75 mA in the tail.
+* 0.14 mA per Nx at tt's calibrated 135 uA, V_BE 0.79 V at 27 C
+* (npn13g2_vbe.txt). The ratio is 21, so the reference stays under 0.25 mA
+* at every corner.
 * No emitter degeneration: it would lift the mirror base line and push the
 * tail devices' V_BC past +0.3 V at the troughs of the 2f tail ripple.
 xqref  ibias  ibias  vss    vss  npn13G2  Nx=1
@@ -87,10 +84,10 @@ xqt3   tail   ibias  vss    vss  npn13G2  Nx=7
 * couples in
 xcbias ibias  vss    cap_cmim  w=30u  l=30u
 
-* Disabled, biasx floats up to vdda and this device pulls the mirror base
-* line low. It is hv because its gate sees the full vdda, and W=2u (156 uA/um
-* at 1.8 V) sinks the 200 uA reference well under one V_BE.
-xmoff  ibias  biasx  vss    vss  sg13_hv_nmos  w=2u  l=0.45u  ng=1
+* Disabled, enp is at vdda and this device pulls the mirror base line low.
+* It is hv because its gate sees the full vdda, and W=2u (156 uA/um at 1.8 V)
+* sinks a full-scale reference well under one V_BE.
+xmoff  ibias  enp    vss    vss  sg13_hv_nmos  w=2u  l=0.45u  ng=1
 +      ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
 
 .ends dco_core

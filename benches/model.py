@@ -202,6 +202,12 @@ def main():
     show("pn_1mhz_dbc", estimate["pn_1mhz_dbc"])
     for group, value in estimate["pn_1mhz_by_group_dbc"].items():
         show(f"pn_{group}_dbc", value)
+
+    # The base network's RC corner is near 40 MHz, so its noise and cts's
+    # reach the bases over the whole loop band. Past a third of the total,
+    # cts is to be filtered or the base current cancelled.
+    share = 10 ** ((estimate["pn_1mhz_by_group_dbc"]["base"] - estimate["pn_1mhz_dbc"]) / 10) * 100
+    show("pn_base_share_pct", share)
     print(f"* jitter at the 2 GHz output over 10 kHz to 62.5 MHz through the linearised low gear "
           f"(kp {estimate['kp']:g}, ki {estimate['ki']:g}), its gain fitted to the transfer above "
           f"(rms miss {estimate['loop_miss']:.3f}); reference floor -150 dBc/Hz; edges that reach fb low-passed, "

@@ -81,24 +81,27 @@ TRANSFER_LIMIT      = 0.15
 FIXED_POINT_STEPS     = 20
 FIXED_POINT_TOLERANCE = 0.005
 
-# Device groups by instance in dco_core, then by block
+# Device groups by instance in dco_core, then by block. The base network is
+# the bases' RC coupling and the cts bias behind it; the stoppers are apart.
 CORE_GROUPS = {
     "pair": ("xq1", "xq2"),
     "tail": ("xqt1", "xqt2", "xqt3", "xqref", "xcbias", "xmoff"),
-    "base": ("xcbp", "xcbn", "xrbp", "xrbn", "xrsp", "xrsn", "xrtop", "xqvm", "xrvm1", "xrvm2", "xmen", "xccts"),
-    "tank": ("xrdamp",),
+    "base": ("xcbp", "xcbn", "xrbp", "xrbn", "xrtop", "xrx", "xqvm", "xrvm1", "xrvm2", "xmen", "xmenn",
+             "xrenp", "xccts"),
+    "stoppers": ("xrsp", "xrsn"),
 }
-BLOCK_GROUPS = {"xdco.xcoil": "tank", "xbias": "tail", "xdco.xcoarse": "loads", "xdco.xfine": "loads",
+BLOCK_GROUPS = {"xdco.xcoil": "tank", "xbias": "tail", "xdco.xdac": "tail", "xdco.xamp": "loads",
+                "xdco.xcoarse": "loads", "xdco.xfine": "loads",
                 "xdco.xwp": "loads", "xdco.xwn": "loads", "xdiv2": "loads", "xconv": "loads",
                 "xw_": "loads", "rdrv_": "loads"}
-GROUPS = ("pair", "tail", "base", "tank", "loads")
+GROUPS = ("pair", "tail", "base", "stoppers", "tank", "loads")
 
 # Sources that reach the tank as a common current which the pair steers to
 # one side or the other: the tail, its bias, and the base bias at cts. Their
 # differential transfer takes the sign of the base voltage difference.
 STEERED_CORE = ("xqt1", "xqt2", "xqt3", "xqref", "xcbias", "xmoff",
-                "xrtop", "xqvm", "xrvm1", "xrvm2", "xmen", "xccts")
-STEERED_BLOCKS = ("xbias",)
+                "xrtop", "xrx", "xqvm", "xrvm1", "xrvm2", "xmen", "xmenn", "xrenp", "xccts")
+STEERED_BLOCKS = ("xbias", "xdco.xdac")
 
 
 class NoiseError(RuntimeError):

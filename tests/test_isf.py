@@ -275,9 +275,10 @@ def test_bad_noise_plots_fail(tmp_path, case, message):
 
 
 @pytest.mark.parametrize("device, group", [
-    ("q.xdco.xcore.xq1.qnpn13g2", "pair"), ("n.xdco.xcore.xrsp.nr1", "base"),
+    ("q.xdco.xcore.xq1.qnpn13g2", "pair"), ("n.xdco.xcore.xrsp.nr1", "stoppers"),
+    ("n.xdco.xcore.xrbp.nr1", "base"), ("n.xdco.xdac.xmout.nsg13_hv_pmos", "tail"),
     ("q.xdco.xcore.xqt2.qnpn13g2", "tail"), ("n.xbias.xm3.nsg13_hv_pmos", "tail"),
-    ("r.xdco.xcoil.rpp", "tank"), ("n.xdco.xcore.xrdamp.nr1", "tank"), ("rdrv_c0", "loads"),
+    ("r.xdco.xcoil.rpp", "tank"), ("rdrv_c0", "loads"),
 ])
 def test_device_groups(device, group):
     assert noise.group_of(device) == group

@@ -10,7 +10,7 @@ With one flat tail current the core needed the 830 ohm damping resistor to hold 
 Fix
 ===
 
-The en switch is an hv PMOS in the multiplier's feed, where its drop only trims the feed current. A resistor in the feed between cts and the multiplier (xrx, about 2.7 kohm against xrtop's 2.3 kohm) lifts cts by part of vdda, so the pair's bases and collectors move together with the supply. The multiplier ratio stays at 1.67. A grid of multiplier ratio (1.67, 1.82, 2.2) and feed resistor (3, 4.5 and 6 um of rhigh) set this point. The tail current comes from tail_dac, set by calibration into a 0.25 to 0.30 V window, so the damping resistor is removed.
+The en switch is an hv PMOS in the multiplier's feed, where its drop only trims the feed current. A resistor in the feed between cts and the multiplier (xrx, about 2.7 kohm against xrtop's 2.3 kohm) lifts cts by part of vdda, so the pair's bases and collectors move together with the supply. The multiplier ratio stays at 1.67. A grid of multiplier ratios (1.34, 1.49, 1.67 and 1.82) and feed resistors (1.8 to 6 um of rhigh, 2 um wide) set this point. The tail current comes from tail_dac, set by calibration into a 0.25 to 0.30 V window, so the damping resistor is removed.
 
 The table below gives the figures at the search's first code (coarse 32, fine 128) and at the top of the band (coarse 0, fine 0) with the reference that gives 0.275 V at coarse 32. They come from development runs outside sign-off of the dco deck with cml_div2 as load and an ideal reference into dco_core's ibias, 20 ns from a 2 mA, 20 ps kick, trap at 5 ps, on the schematic of f976ba9.
 

@@ -1,0 +1,241 @@
+* ==============================================================================
+* amp_det.spice    Tank peak detector with clocked two-level comparator
+* ==============================================================================
+
+.subckt amp_det tankp tankn clk en amp_hi amp_lo vdda vdd vss
+
+* ------------------------------------------------------------------------------
+* Peak detector
+* ------------------------------------------------------------------------------
+
+* Two npn13G2 followers rectify both tank sides into pk, which sits at
+* vdda + A - V_BE less the conduction-angle loss. npn13G2 is used because the
+* bases ride up to vdda + 0.5 V, and a follower has no body effect. Nx=1 keeps
+* each tank side under 10 fF.
+xqdp   vdda   tankp  pk     vss   npn13G2  Nx=1
+xqdn   vdda   tankn  pk     vss   npn13G2  Nx=1
+
+* 0.5 pF against the 4 uA sink droops 8 mV a ns, so a falling amplitude is
+* followed within a reference cycle
+xchold pk     vss    cap_cmim  w=18u  l=18u
+
+* ------------------------------------------------------------------------------
+* Threshold string
+* ------------------------------------------------------------------------------
+
+* The thresholds are a fraction of V_BE plus a V_BE difference. xqm holds
+* V_BE across xr2, so the drops from pk to tlo and thi are 0.217 and 0.261
+* V_BE (CTAT). The replicas below run at a current density 60 to 130 times
+* lower than the detector's peak conduction, which adds a PTAT term of
+* Ut ln(ratio). The two cancel over temperature, with a sum of 0.25 and
+* 0.30 V. Only resistor ratios, device areas and mirror ratios enter, so
+* neither the bias current nor the sheet resistance sets the thresholds.
+xr1a   pk     tlo    vss   rhigh  w=0.5u  l=11.05u
+xr1b   tlo    thi    vss   rhigh  w=0.5u  l=2.5u
+xqm    pk     thi    em     vss   npn13G2  Nx=1
+xr2    thi    em     vss   rhigh  w=0.5u  l=52u
+
+* ------------------------------------------------------------------------------
+* Replicas
+* ------------------------------------------------------------------------------
+
+* Followers from vdda, the tank's centre tap, at 2 uA each. Nx sets the
+* density ratio of each threshold and was trimmed in benches/amp_det.sp.
+xqrl   vdda   vdda   repl   vss   npn13G2  Nx=2
+xqrh   vdda   vdda   reph   vss   npn13G2  Nx=3
+
+* Comparator inputs behind matched RC, so that the kickback of the clocked
+* pair is common mode and the ripple of pk is filtered
+xrrl   repl   inrl   vss   rhigh  w=0.5u  l=9u
+xrrh   reph   inrh   vss   rhigh  w=0.5u  l=9u
+xcrl   inrl   vss    cap_cmim  w=8u    l=8u
+xcrh   inrh   vss    cap_cmim  w=8u    l=8u
+xctl   tlo    vss    cap_cmim  w=8u    l=8u
+xcth   thi    vss    cap_cmim  w=8u    l=8u
+
+* ------------------------------------------------------------------------------
+* Bias, 0.5 uA reference and its sinks
+* ------------------------------------------------------------------------------
+
+* A long hv PMOS from vdda sets a rough reference. Its spread moves the
+* thresholds only through Ut ln(I) times 0.22.
+xmbp   nbias  enhb   vdda   vdda  sg13_hv_pmos  w=0.3u  l=10u   ng=1
++      ad=0.1p   as=0.1p   pd=1.28u   ps=1.28u
+xmbn   nbias  nbias  vss    vss   sg13_hv_nmos  w=1u    l=2u    ng=1
++      ad=0.34p  as=0.34p  pd=2.68u   ps=2.68u
+xmbo   nbias  enb    vss    vss   sg13_hv_nmos  w=0.3u  l=0.45u ng=1
++      ad=0.1p   as=0.1p   pd=1.28u   ps=1.28u
+
+* detector 8 units, replicas 4 each
+xmsd   em     nbias  vss    vss   sg13_hv_nmos  w=1u    l=2u    ng=1  m=16
++      ad=0.34p  as=0.34p  pd=2.68u   ps=2.68u
+xmsl   repl   nbias  vss    vss   sg13_hv_nmos  w=1u    l=2u    ng=1  m=3
++      ad=0.34p  as=0.34p  pd=2.68u   ps=2.68u
+xmsh   reph   nbias  vss    vss   sg13_hv_nmos  w=1u    l=2u    ng=1  m=3
++      ad=0.34p  as=0.34p  pd=2.68u   ps=2.68u
+
+* ------------------------------------------------------------------------------
+* Enable and clock level shifters, vdd to vdda
+* ------------------------------------------------------------------------------
+
+* enb gates both output stages, whose falling outputs pulled a weaker
+* inverter 75 mV below vss at fast
+xmei   enb    en     vdd    vdd   sg13_lv_pmos  w=1u    l=0.13u ng=1
++      ad=0.34p  as=0.34p  pd=2.68u   ps=2.68u
+xmein  enb    en     vss    vss   sg13_lv_nmos  w=0.5u  l=0.13u ng=1
++      ad=0.17p  as=0.17p  pd=1.68u   ps=1.68u
+xcenb  enb    vss    cap_cmim  w=2u    l=2u
+
+xmel1  enhb   en     vss    vss   sg13_hv_nmos  w=1u    l=0.45u ng=1
++      ad=0.34p  as=0.34p  pd=2.68u   ps=2.68u
+xmel2  enh    enb    vss    vss   sg13_hv_nmos  w=1u    l=0.45u ng=1
++      ad=0.34p  as=0.34p  pd=2.68u   ps=2.68u
+xmel3  enhb   enh    vdda   vdda  sg13_hv_pmos  w=0.3u  l=0.45u ng=1
++      ad=0.1p   as=0.1p   pd=1.28u   ps=1.28u
+xmel4  enh    enhb   vdda   vdda  sg13_hv_pmos  w=0.3u  l=0.45u ng=1
++      ad=0.1p   as=0.1p   pd=1.28u   ps=1.28u
+
+* clk gated by en, so a disabled detector draws no switching current
+xmgp1  clkn   clk    vdd    vdd   sg13_lv_pmos  w=0.5u  l=0.13u ng=1
++      ad=0.17p  as=0.17p  pd=1.68u   ps=1.68u
+xmgp2  clkn   en     vdd    vdd   sg13_lv_pmos  w=0.5u  l=0.13u ng=1
++      ad=0.17p  as=0.17p  pd=1.68u   ps=1.68u
+xmgn1  clkn   clk    gx     vss   sg13_lv_nmos  w=0.5u  l=0.13u ng=1
++      ad=0.17p  as=0.17p  pd=1.68u   ps=1.68u
+xmgn2  gx     en     vss    vss   sg13_lv_nmos  w=0.5u  l=0.13u ng=1
++      ad=0.17p  as=0.17p  pd=1.68u   ps=1.68u
+xmgip  clkg   clkn   vdd    vdd   sg13_lv_pmos  w=0.5u  l=0.13u ng=1
++      ad=0.17p  as=0.17p  pd=1.68u   ps=1.68u
+xmgin  clkg   clkn   vss    vss   sg13_lv_nmos  w=0.3u  l=0.13u ng=1
++      ad=0.1p   as=0.1p   pd=1.28u   ps=1.28u
+
+* The level shifter's drains swing 1.8 V and kick clkn and clkg through the
+* gate-drain capacitance. 6 fF each holds them within 40 mV of the rails.
+xcclkn clkn   vss    cap_cmim  w=2u    l=2u
+xcclkg clkg   vss    cap_cmim  w=2u    l=2u
+xwgx   gx     vss    cparasitic c=0.5f
+
+* The pull-downs are three times the cross-coupled loads because their gates
+* see only 1.14 V at the slow corner
+xmcl1  ckhb   clkg   vss    vss   sg13_hv_nmos  w=1u    l=0.45u ng=1
++      ad=0.34p  as=0.34p  pd=2.68u   ps=2.68u
+xmcl2  ckh    clkn   vss    vss   sg13_hv_nmos  w=1u    l=0.45u ng=1
++      ad=0.34p  as=0.34p  pd=2.68u   ps=2.68u
+xmcl3  ckhb   ckh    vdda   vdda  sg13_hv_pmos  w=0.3u  l=0.45u ng=1
++      ad=0.1p   as=0.1p   pd=1.28u   ps=1.28u
+xmcl4  ckh    ckhb   vdda   vdda  sg13_hv_pmos  w=0.3u  l=0.45u ng=1
++      ad=0.1p   as=0.1p   pd=1.28u   ps=1.28u
+
+* buffer onto both comparators
+xmcbp  clkh   ckhb   vdda   vdda  sg13_hv_pmos  w=1u    l=0.45u ng=1
++      ad=0.34p  as=0.34p  pd=2.68u   ps=2.68u
+xmcbn  clkh   ckhb   vss    vss   sg13_hv_nmos  w=0.5u  l=0.45u ng=1
++      ad=0.17p  as=0.17p  pd=1.68u   ps=1.68u
+
+* ------------------------------------------------------------------------------
+* Comparators
+* ------------------------------------------------------------------------------
+
+* amp_lo: tlo above inrl, that is, amplitude above 0.25 V
+xcmpl  tlo    inrl   clkh   amp_lo  enb  vdda  vdd  vss  amp_det_cmp
+* amp_hi: thi above inrh, amplitude above 0.30 V
+xcmph  thi    inrh   clkh   amp_hi  enb  vdda  vdd  vss  amp_det_cmp
+
+.ends amp_det
+
+* ==============================================================================
+* StrongARM on vdda with its set-reset latch and output gate on vdd
+* ==============================================================================
+
+.subckt amp_det_cmp inp inn clkh out enb vdda vdd vss
+
+* ------------------------------------------------------------------------------
+* StrongARM, hv throughout
+* ------------------------------------------------------------------------------
+
+* The inputs sit at 0.95 to 1.3 V, which no thin-oxide gate may take, so the
+* latch runs on vdda. W*L of 1 um2 in the pair keeps its offset near 5 mV.
+xmt    tail   clkh   vss    vss   sg13_hv_nmos  w=0.5u  l=1u    ng=1
++      ad=0.17p  as=0.17p  pd=1.68u   ps=1.68u
+xm1    d1     inp    tail   vss   sg13_hv_nmos  w=2u    l=0.5u  ng=1
++      ad=0.68p  as=0.68p  pd=4.68u   ps=4.68u
+xm2    d2     inn    tail   vss   sg13_hv_nmos  w=2u    l=0.5u  ng=1
++      ad=0.68p  as=0.68p  pd=4.68u   ps=4.68u
+xm3    o1     o2     d1     vss   sg13_hv_nmos  w=0.5u  l=0.45u ng=1
++      ad=0.17p  as=0.17p  pd=1.68u   ps=1.68u
+xm4    o2     o1     d2     vss   sg13_hv_nmos  w=0.5u  l=0.45u ng=1
++      ad=0.17p  as=0.17p  pd=1.68u   ps=1.68u
+xm5    o1     o2     vdda   vdda  sg13_hv_pmos  w=0.5u  l=0.45u ng=1
++      ad=0.17p  as=0.17p  pd=1.68u   ps=1.68u
+xm6    o2     o1     vdda   vdda  sg13_hv_pmos  w=0.5u  l=0.45u ng=1
++      ad=0.17p  as=0.17p  pd=1.68u   ps=1.68u
+
+* precharge
+xmp1   o1     clkh   vdda   vdda  sg13_hv_pmos  w=0.3u  l=0.45u ng=1
++      ad=0.1p   as=0.1p   pd=1.28u   ps=1.28u
+xmp2   o2     clkh   vdda   vdda  sg13_hv_pmos  w=0.3u  l=0.45u ng=1
++      ad=0.1p   as=0.1p   pd=1.28u   ps=1.28u
+xmp3   d1     clkh   vdda   vdda  sg13_hv_pmos  w=0.3u  l=0.45u ng=1
++      ad=0.1p   as=0.1p   pd=1.28u   ps=1.28u
+xmp4   d2     clkh   vdda   vdda  sg13_hv_pmos  w=0.3u  l=0.45u ng=1
++      ad=0.1p   as=0.1p   pd=1.28u   ps=1.28u
+
+* ------------------------------------------------------------------------------
+* Set and reset pulses on vdda
+* ------------------------------------------------------------------------------
+
+* Equal inverters on o1 and o2 give both nodes the same load in either state
+* of the latch. With the latch's own gates on o1 and o2 the heavier side
+* followed the stored state, and the comparator held its last decision
+* against more than 10 mV.
+xmip1  s1     o1     vdda   vdda  sg13_hv_pmos  w=0.5u  l=0.45u ng=1
++      ad=0.17p  as=0.17p  pd=1.68u   ps=1.68u
+xmin1  s1     o1     vss    vss   sg13_hv_nmos  w=0.3u  l=0.45u ng=1
++      ad=0.1p   as=0.1p   pd=1.28u   ps=1.28u
+xmip2  s2     o2     vdda   vdda  sg13_hv_pmos  w=0.5u  l=0.45u ng=1
++      ad=0.17p  as=0.17p  pd=1.68u   ps=1.68u
+xmin2  s2     o2     vss    vss   sg13_hv_nmos  w=0.3u  l=0.45u ng=1
++      ad=0.1p   as=0.1p   pd=1.28u   ps=1.28u
+
+* ------------------------------------------------------------------------------
+* Set-reset latch on vdd
+* ------------------------------------------------------------------------------
+
+* Cross-coupled inverters with weak pull-ups, flipped by s1 or s2 through an
+* hv pull-down whose gate takes the vdda swing. Inverters on vdd in place of
+* the vdda ones gave s1 and s2 too little pull-up at slow and cold to reset
+* the latch within a clock phase.
+xmqp   q      qb     vdd    vdd   sg13_lv_pmos  w=0.3u  l=0.5u  ng=1
++      ad=0.1p   as=0.1p   pd=1.28u   ps=1.28u
+xmqn   q      qb     vss    vss   sg13_lv_nmos  w=0.3u  l=0.13u ng=1
++      ad=0.1p   as=0.1p   pd=1.28u   ps=1.28u
+xmqbp  qb     q      vdd    vdd   sg13_lv_pmos  w=0.3u  l=0.5u  ng=1
++      ad=0.1p   as=0.1p   pd=1.28u   ps=1.28u
+xmqbn  qb     q      vss    vss   sg13_lv_nmos  w=0.3u  l=0.13u ng=1
++      ad=0.1p   as=0.1p   pd=1.28u   ps=1.28u
+
+xmsn   qb     s1     vss    vss   sg13_hv_nmos  w=1u    l=0.45u ng=1
++      ad=0.34p  as=0.34p  pd=2.68u   ps=2.68u
+xmrn   q      s2     vss    vss   sg13_hv_nmos  w=1u    l=0.45u ng=1
++      ad=0.34p  as=0.34p  pd=2.68u   ps=2.68u
+
+* s1 and s2 swing 1.8 V and kick q and qb through the pull-downs' gate-drain
+* capacitance. 9 fF a node holds the kick within 40 mV of the rails.
+xcq    q      vss    cap_cmim  w=2.5u  l=2.5u
+xcqb   qb     vss    cap_cmim  w=2.5u  l=2.5u
+xwox   ox     vss    cparasitic c=0.5f
+
+* ------------------------------------------------------------------------------
+* Output, low while disabled
+* ------------------------------------------------------------------------------
+
+xmop1  ox     qb     vdd    vdd   sg13_lv_pmos  w=1u    l=0.13u ng=1
++      ad=0.34p  as=0.34p  pd=2.68u   ps=2.68u
+xmop2  out    enb    ox     vdd   sg13_lv_pmos  w=1u    l=0.13u ng=1
++      ad=0.34p  as=0.34p  pd=2.68u   ps=2.68u
+xmon1  out    qb     vss    vss   sg13_lv_nmos  w=0.5u  l=0.13u ng=1
++      ad=0.17p  as=0.17p  pd=1.68u   ps=1.68u
+xmon2  out    enb    vss    vss   sg13_lv_nmos  w=0.5u  l=0.13u ng=1
++      ad=0.17p  as=0.17p  pd=1.68u   ps=1.68u
+
+.ends amp_det_cmp

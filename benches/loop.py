@@ -562,6 +562,7 @@ LOGIC_OUTPUTS = ([f"c{bit}" for bit in range(5, -1, -1)] + [f"fl{bit}" for bit i
                  + ["dco_en", "bias_en", "div_rst", "lock", "cal_fail", "gear1", "gear0"])
 
 
+
 def input_bridges():
     """The logic's input bridges on ref, early and tap."""
     return """ain [ref_pin early tap] [ref_d early_d tap_d] logic_in
@@ -588,7 +589,13 @@ def logic_lines(stimulus, delay):
 {input_bridges()}
 aboot [{" ".join(boot)}] boot
 .model boot d_source(input_file="{stimulus}")
-alogic [ref_d rst_n early_d tap_d {" ".join(boot[1:])}]
+* amp_det's levels are tied in the window, so the warm start keeps the tail
+* DAC's code and the guard never steps
+aamp_hi amp_hi_d amp_hi_tie
+.model amp_hi_tie d_pulldown
+aamp_lo amp_lo_d amp_lo_tie
+.model amp_lo_tie d_pullup
+alogic [ref_d rst_n early_d tap_d {" ".join(boot[1:])} amp_hi_d amp_lo_d]
 +      [{digital}] logic
 .model logic d_cosim(simulation="{COSIM}" delay={COSIM_STEP:.4e})
 {lines}

@@ -24,6 +24,8 @@ OUTPUTS = {
     "dco_en":     1,
     "bias_en":    1,
     "div_rst":    1,
+    "amp":        6,
+    "amp_en":     1,
 }
 
 # Every input but rst_n is X, and ref_clk toggles. The outputs are printed
@@ -48,6 +50,8 @@ module reset_tb;
         .cfg_wdata  (16'hxxxx),
         .early      (1'bx),
         .tap        (1'bx),
+        .amp_hi     (1'bx),
+        .amp_lo     (1'bx),
 {connections}
     );
 

@@ -106,9 +106,11 @@ def landed_code(integrator, residue=None):
 
 
 def register_writes(coarse, integrator, gear, kp_high, ki_high, kp_middle, ki_middle,
-                    kp_low, ki_low, window, band_step, residue=None):
+                    kp_low, ki_low, window, band_step, residue=None, amplitude=32):
     if not 0 <= coarse <= 63:
         raise ValueError(f"coarse = {coarse} is outside 0 .. 63")
+    if amplitude != int(amplitude) or not 0 <= amplitude <= 63:
+        raise ValueError(f"amplitude = {amplitude} is not a DAC code in 0 .. 63")
     if gear not in GEARS:
         raise ValueError(f"gear = {gear!r} is not high, middle or low")
     if not 16 <= window <= 255:
@@ -116,7 +118,7 @@ def register_writes(coarse, integrator, gear, kp_high, ki_high, kp_middle, ki_mi
     if not band_step > 0:
         raise ValueError(f"band_step = {band_step} must be above 0, or the warm start runs the search")
     writes = [
-        (ADDR_COARSE,     coarse),
+        (ADDR_COARSE,     (int(amplitude) << 8) | coarse),
         (ADDR_GEAR,       GEARS[gear]),
         (ADDR_KP_HIGH,    gain_code("kp_high", kp_high)),
         (ADDR_KI_HIGH,    gain_code("ki_high", ki_high, power_of_two=True)),
@@ -135,13 +137,14 @@ def register_writes(coarse, integrator, gear, kp_high, ki_high, kp_middle, ki_mi
 
 def write_stimulus(path, coarse=32, integrator=128.0, gear="high", kp_high=16.0, ki_high=1.0,
                    kp_middle=2.0, ki_middle=1 / 8, kp_low=5 / 32, ki_low=1 / 64, window=64,
-                   band_step=NOMINAL_BAND_STEP, tick=4e-12, residue=None):
+                   band_step=NOMINAL_BAND_STEP, tick=4e-12, residue=None, amplitude=32):
     """Write the boot stimulus and return the time at which boot falls.
 
     residue, when given, presets the sigma-delta residue (0 .. 31) as well.
+    amplitude is the tail DAC code, which the warm start keeps.
     """
     writes = register_writes(coarse, integrator, gear, kp_high, ki_high, kp_middle, ki_middle,
-                             kp_low, ki_low, window, band_step, residue)
+                             kp_low, ki_low, window, band_step, residue, amplitude)
 
     state = dict.fromkeys(COLUMNS, 0)
     state["boot"] = 1

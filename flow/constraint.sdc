@@ -27,14 +27,18 @@ set_timing_derate -late  1.05
 set register_inputs  [get_ports {cfg_sel cfg_write cfg_addr[*] cfg_wdata[*]}]
 set register_outputs [get_ports {cfg_rdata[*] lock cal_fail}]
 set bank_outputs     [get_ports {coarse[*] fine_bin[*] fine_unary[*] dco_en bias_en div_rst}]
+set amp_outputs      [get_ports {amp[*] amp_en}]
+set amp_inputs       [get_ports {amp_hi amp_lo}]
 
 set_driving_cell -lib_cell sg13g2_buf_4   -pin X [get_ports {ref_clk rst_n}]
 set_driving_cell -lib_cell sg13g2_buf_4   -pin X $register_inputs
 set_driving_cell -lib_cell sg13g2_dfrbp_1 -pin Q [get_ports early]
 set_driving_cell -lib_cell sg13g2_inv_1   -pin Y [get_ports tap]
+set_driving_cell -lib_cell sg13g2_inv_1   -pin Y $amp_inputs
 
 # Each bank line drives a kit buffer over about 100 um of Metal2 (10 fF)
 set_load 0.010  $register_outputs
+set_load 0.010  $amp_outputs
 set_load 0.0125 $bank_outputs
 
 # ------------------------------------------------------------------------------
@@ -71,6 +75,14 @@ set bank_due_tt   1.6
 # holds the fast arrival to its own budget.
 set_output_delay -clock ref_clk -max [expr {8.0 - $bank_due_slow}] $bank_outputs
 set_output_delay -clock ref_clk -min 0.0 $bank_outputs
+
+# The tail DAC's code settles over 16 cycles before amp_det is read, so its
+# lines take the register port's budget. amp_det's levels are valid within
+# the period after its own clock edge and go straight into a flop.
+set_output_delay {*}$outside -max 2.0 $amp_outputs
+set_output_delay {*}$outside -min 0.0 $amp_outputs
+set_input_delay  -clock ref_clk -max 6.0 $amp_inputs
+set_input_delay  -clock ref_clk -min 0.1 $amp_inputs
 
 # ------------------------------------------------------------------------------
 # Tap crossing

@@ -143,10 +143,10 @@ def lock_time(trace, start=0.0):
 # Vector layout of the cosimulation wrapper
 # ------------------------------------------------------------------------------
 
-IN_BITS = {"ref_clk": 27, "rst_n": 26, "early": 25, "tap": 24, "boot": 23, "boot_clk": 22,
-           "cfg_sel": 21, "cfg_write": 20}
-IN_BITS.update({f"cfg_addr[{bit}]": 16 + bit for bit in range(4)})
-IN_BITS.update({f"cfg_wdata[{bit}]": bit for bit in range(16)})
+IN_BITS = {"ref_clk": 29, "rst_n": 28, "early": 27, "tap": 26, "boot": 25, "boot_clk": 24,
+           "cfg_sel": 23, "cfg_write": 22, "amp_hi": 1, "amp_lo": 0}
+IN_BITS.update({f"cfg_addr[{bit}]": 18 + bit for bit in range(4)})
+IN_BITS.update({f"cfg_wdata[{bit}]": 2 + bit for bit in range(16)})
 
 
 def decode(width, word):
@@ -189,7 +189,14 @@ class Driver:
         value = self.dut.out_bits.value
         if not value.is_resolvable:
             raise HarnessError(f"out_bits holds X or Z: {value}")
-        return decode(self.width, value.to_unsigned())
+        outputs = decode(self.width, value.to_unsigned())
+
+        # The DAC code is not on the wrapper's vector, which is full
+        amp = self.dut.amp.value
+        if not amp.is_resolvable:
+            raise HarnessError(f"amp holds X or Z: {amp}")
+        outputs["amp"] = amp.to_unsigned()
+        return outputs
 
 
 async def wait_until(time_s, origin_ps):
@@ -231,7 +238,8 @@ async def run_job(dut, job, folder):
     parameters = Parameters.from_dict(job["parameters"])
     plant = Plant(parameters, job.get("start_phase", 0.0), job["seed"], job.get("modulation", ()))
     driver = Driver(dut)
-    driver.set(ref_clk=0, rst_n=0, early=0, tap=0, boot=0, boot_clk=0, cfg_sel=0, cfg_write=0)
+    driver.set(ref_clk=0, rst_n=0, early=0, tap=0, boot=0, boot_clk=0, cfg_sel=0, cfg_write=0,
+               amp_hi=0, amp_lo=0)
     driver.bus(0, 0)
     await Timer(100, unit="ps")
     origin = get_sim_time(unit="ps")
@@ -243,7 +251,7 @@ async def run_job(dut, job, folder):
         await Timer(1, unit="ps")
         outputs = driver.read()
         codes = (outputs["coarse"], outputs["fine_bin"], outputs["unary"])
-        plant.preset(FIRST_EDGE, codes, FIRST_EDGE + job["error_s"])
+        plant.preset(FIRST_EDGE, codes, FIRST_EDGE + job["error_s"], outputs["amp"])
     else:
         writes = list(COLD_WRITES)
 
@@ -265,8 +273,10 @@ async def run_job(dut, job, folder):
         await Timer(1, unit="ps")
         outputs = driver.read()
         codes = (outputs["coarse"], outputs["fine_bin"], outputs["unary"])
+        # amp_det samples the tank at this edge, and the logic reads it at the next
+        amp_hi, amp_lo = plant.amp_levels()
         # The DCO has no tail current until bias_en is high.
-        plant.advance(edge, codes, outputs["dco_en"] and outputs["bias_en"], outputs["div_rst"])
+        plant.advance(edge, codes, outputs["dco_en"] and outputs["bias_en"], outputs["div_rst"], outputs["amp"])
         early, error = plant.detect(edge)
 
         for name, value in (("time", edge), ("error", error), ("jitter", plant.jitter),
@@ -290,7 +300,7 @@ async def run_job(dut, job, folder):
             if kind == "tap":
                 driver.set(tap=not (driver.word >> IN_BITS["tap"]) & 1)
             else:
-                driver.set(ref_clk=0, early=early)
+                driver.set(ref_clk=0, early=early, amp_hi=amp_hi, amp_lo=amp_lo)
                 if write:
                     driver.set(cfg_sel=1, cfg_write=1)
                     driver.bus(*write)

@@ -13,6 +13,8 @@ F_REF             = 125e6
 T_REF             = 1 / F_REF
 TANK_PER_FB       = 32
 TANK_PER_TAP_EDGE = 8
+F_CENTRE          = 4.0e9
+DAC_MID           = 32
 
 
 class ParameterError(ValueError):
@@ -110,6 +112,19 @@ class Parameters:
     dco_start_s:       float = 20e-9
     fine_settle_share: float = 0.0    # part of a fine code step that follows the gate bias
     fine_settle_s:     float = 0.0    # time constant of that part
+
+    # Tank amplitude, single-ended. These are stated values until the dco
+    # bench measures them, and the thresholds are to come from amp_det's bench.
+    amp_mid_v:         float = 0.272  # at DAC code 32 with the tank at 4.0 GHz
+    amp_step_v:        float = 0.015  # a DAC code
+    amp_power:         float = 1.0    # amplitude follows (f / 4.0 GHz) ** amp_power
+    amp_settle_s:      float = 20e-9  # first-order settling after a change
+    amp_dead_v:        float = 0.10   # a tank held below this stops
+    amp_low_v:         float = 0.25   # amp_lo threshold
+    amp_high_v:        float = 0.30   # amp_hi threshold
+    amp_push_hz:       float = -20e3  # DCO frequency a DAC code above 32
+    amp_drift_v_per_s: float = 0.0    # slow drift of the amplitude with time
+    free_run_hz:       float = 1.86e9 # cml_div2 output with no tank swing
     source:            dict = field(default_factory=dict)
 
     def check(self):
@@ -136,6 +151,14 @@ class Parameters:
         if not 0 <= self.logic_delay_s < T_REF:
             raise ParameterError(f"logic delay {self.logic_delay_s * 1e9:.3f} ns is outside 0 .. "
                                  f"{T_REF * 1e9:.1f} ns, one reference period")
+        if not 0 < self.amp_dead_v < self.amp_low_v < self.amp_high_v < 1.0:
+            raise ParameterError(f"amplitude levels {self.amp_dead_v}, {self.amp_low_v} and {self.amp_high_v} V "
+                                 f"do not rise from dead to low to high within 1 V")
+        if not 0 < self.amp_step_v < 0.1 or not 0 < self.amp_settle_s < 1e-6 or abs(self.amp_push_hz) > 1e6:
+            raise ParameterError(f"amplitude step {self.amp_step_v} V, settling {self.amp_settle_s} s or push "
+                                 f"{self.amp_push_hz} Hz a code is out of range")
+        if not 1e9 < self.free_run_hz < 3e9:
+            raise ParameterError(f"free-running divider at {self.free_run_hz / 1e9:.2f} GHz is outside 1 .. 3 GHz")
         if not -1 < self.fine_settle_share < 1 or not 0 <= self.fine_settle_s < 100e-9:
             raise ParameterError(f"fine settling share {self.fine_settle_share} or time constant "
                                  f"{self.fine_settle_s} s is out of range")

@@ -7,7 +7,7 @@ import math
 import numpy as np
 from numba import njit
 
-from .parameters import T_REF, TANK_PER_FB, TANK_PER_TAP_EDGE
+from .parameters import DAC_MID, F_CENTRE, T_REF, TANK_PER_FB, TANK_PER_TAP_EDGE
 
 # ------------------------------------------------------------------------------
 # DCO
@@ -33,6 +33,21 @@ def tank_frequency(coarse, fine_bin, unary_mask, base, coarse_w, binary_w, unary
 def unary_mask_of(fine):
     """Thermometer lines fu1..fu15 (bit k-1 for fu k) of a fine code 0..255."""
     return (1 << (fine >> 4)) - 1
+
+
+# ------------------------------------------------------------------------------
+# Tank amplitude
+# ------------------------------------------------------------------------------
+
+def held_amplitude(parameters, frequency, code, time):
+    """Amplitude that the tank settles to at a DAC code, or 0 where it cannot hold one.
+
+    A = (A_mid + step x (code - 32)) x (f / 4.0 GHz)^power + drift x time
+    """
+    p = parameters
+    level = (p.amp_mid_v + p.amp_step_v * (code - DAC_MID)) * (frequency / F_CENTRE) ** p.amp_power
+    level += p.amp_drift_v_per_s * time
+    return level if level >= p.amp_dead_v else 0.0
 
 
 # ------------------------------------------------------------------------------
@@ -145,17 +160,44 @@ class Plant:
         self.jitter = 0.0
         self.phase_time = 0.0
         self.deficit = 0.0
+        self.amplitude = 0.0
+        self.live = False
         self.buffer = np.zeros(64)
 
     def frequency_of(self, coarse, fine_bin, unary_mask):
         return tank_frequency(coarse, fine_bin, unary_mask, *self.weights)
 
-    def preset(self, time, codes, fb_edge):
+    def rate(self, codes, amp_code, time):
+        """Tank cycles a second that the dividers see, after the amplitude has moved to time.
+
+        A live tank runs at its code's frequency with the DAC's push. A dead
+        one leaves cml_div2 free-running, which the dividers count as a tank
+        at twice its output frequency.
+        """
+        p = self.parameters
+        frequency = self.frequency_of(*codes)
+        self.live = self.amplitude >= p.amp_dead_v
+        if not self.live:
+            return 2 * p.free_run_hz
+        return frequency + p.amp_push_hz * (amp_code - DAC_MID)
+
+    def settle_amplitude(self, codes, amp_code, time, span):
+        """First-order move of the amplitude over span towards its held value."""
+        target = held_amplitude(self.parameters, self.frequency_of(*codes), amp_code, time)
+        self.amplitude = target + (self.amplitude - target) * math.exp(-span / self.parameters.amp_settle_s)
+
+    def amp_levels(self):
+        """amp_hi and amp_lo of the detector at this moment."""
+        p = self.parameters
+        return int(self.amplitude > p.amp_high_v), int(self.amplitude > p.amp_low_v)
+
+    def preset(self, time, codes, fb_edge, amp_code=DAC_MID):
         """Running tank and dividers with the next fb rise at fb_edge (warm start)."""
         p = self.parameters
         self.running = True
         self.held = False
-        self.frequency = self.frequency_of(*codes)
+        self.amplitude = held_amplitude(p, self.frequency_of(*codes), amp_code, time)
+        self.frequency = self.rate(codes, amp_code, time)
         self.phase = 0.0
         self.phase_time = time
         self.deficit = 0.0
@@ -174,7 +216,7 @@ class Plant:
             target += TANK_PER_TAP_EDGE
         self.tap_target = target
 
-    def advance(self, t_start, codes, dco_en, div_rst):
+    def advance(self, t_start, codes, dco_en, div_rst, amp_code=DAC_MID):
         """Run one reference cycle from t_start with the logic's new outputs."""
         p = self.parameters
         t_end = t_start + T_REF
@@ -186,12 +228,20 @@ class Plant:
         if not dco_en:
             self.enable_time = None
             self.running = False
-        f_new = self.frequency_of(*codes)
+            self.amplitude = 0.0
+
+        # The amplitude moves once a cycle, since its settling is slower than
+        # the code's own switching and far faster than the DAC's steps.
+        if self.running:
+            self.settle_amplitude(codes, amp_code, t_end, T_REF)
+        f_new = self.rate(codes, amp_code, t_end)
         if not self.running:
             if self.enable_time is not None and self.enable_time < t_end:
                 self.running = True
                 self.phase = 0.0
                 self.phase_time = self.enable_time
+                self.amplitude = held_amplitude(p, self.frequency_of(*codes), amp_code, t_end)
+                f_new = self.rate(codes, amp_code, t_end)
                 self.frequency = f_new
                 self.deficit = 0.0
             else:

@@ -8,6 +8,10 @@ module band_search (
     input  logic        start,
     input  logic        stop,
     input  logic [2:0]  edges,
+    input  logic        again,
+    input  logic        hold,
+    output logic        count_end,
+    output logic        finishing,
     output logic        done,
     output logic        fail,
     output logic [5:0]  coarse,
@@ -25,16 +29,21 @@ module band_search (
     localparam int LONG_WINDOW   = 256;
     localparam int MAX_STEPS     = 3;
 
-    // Nominal fine codes per count of a 256-cycle window, 8.8 format. One count
-    // is 3.906 MHz and one fine code near 200 kHz, so 19.5 codes.
-    localparam logic [15:0] FINE_PER_COUNT = 16'd4992;
-
-    // Times 4992 as shifts, to keep a multiplier out of the netlist
+    // Nominal fine codes per count of a 256-cycle window. One count is
+    // 3.906 MHz and one fine code near 200 kHz, so 19.5 codes (4992 in 8.8
+    // format), formed as shifts to keep a multiplier out of the netlist.
     function automatic logic signed [25:0] fine_codes(input logic signed [11:0] counts);
         logic signed [25:0] wide;
         wide = 26'(counts);
         return (wide <<< 12) + (wide <<< 9) + (wide <<< 8) + (wide <<< 7);
     endfunction
+
+    // The stored band step is held within 25% of the coarse bank's design
+    // step, 13 MHz at 4.0 GHz (3.33 counts, 65 fine codes), the dco bench's
+    // band edges (3.572 and 4.419 GHz over 63 codes at tt) at the frequency
+    // of lock. A count within that bound is stored as measured.
+    localparam logic [15:0] STEP_LEAST = 16'h30C0;
+    localparam logic [15:0] STEP_MOST  = 16'h5140;
 
     localparam logic [10:0] SHORT_TARGET = 11'd256;
     localparam logic [10:0] LONG_TARGET  = 11'd1024;
@@ -68,7 +77,8 @@ module band_search (
     assign last_cycle  = long_window ? 9'(SETTLE_CYCLES + LONG_WINDOW - 1)
                                      : 9'(SETTLE_CYCLES + SHORT_WINDOW - 1);
     assign counting    = (phase != IDLE) && (cycle >= 9'(SETTLE_CYCLES));
-    assign window_end  = (phase != IDLE) && (cycle == last_cycle);
+    assign count_end   = (phase != IDLE) && (cycle == last_cycle);
+    assign window_end  = count_end && !again;
     assign total       = count + {8'd0, edges};
     assign target      = long_window ? LONG_TARGET : SHORT_TARGET;
 
@@ -120,12 +130,16 @@ module band_search (
     assign correct_end     = window_end && !no_edges && (phase == CORRECT);
     assign at_end          = (!error[11] && coarse == 6'd63) || (error[11] && coarse == 6'd0);
     assign band_step_ready = window_end && !no_edges && (phase == SEARCH) && (bit_index == 3'd0);
-    assign band_step       = (bit_difference == 11'd0) ? FINE_PER_COUNT :
-                             (bit_difference > 11'd13) ? 16'hFFFF : step_set;
+    assign band_step       = (bit_difference < 11'd3) ? STEP_LEAST :
+                             (bit_difference > 11'd4) ? STEP_MOST : step_set;
 
     // Running out of bands at either end, or a fine set beyond the bank, is
     // a calibration failure
-    assign finished = correct_end && !step_needed && !(fine_set < 0 || fine_set > 26'sh00FFFF);
+    // The amplitude read at the count's end may ask for it again, so the
+    // test of a last count is made on the count alone
+    assign finishing = count_end && (phase == CORRECT) && (total != 11'd0) && !step_needed
+                    && !(fine_set < 0 || fine_set > 26'sh00FFFF);
+    assign finished  = finishing && !again;
     assign failed   = no_edges
                || (correct_end && step_needed && at_end)
                || (correct_end && !step_needed && (fine_set < 0 || fine_set > 26'sh00FFFF));
@@ -161,8 +175,8 @@ module band_search (
             fail  <= failed;
             if (finished)
                 fine_value <= fine_set[15:0];
-            cycle <= window_end ? 9'd0 : cycle + 9'd1;
-            count <= window_end ? 11'd0 : (counting ? total : count);
+            cycle <= (count_end || hold) ? 9'd0 : cycle + 9'd1;
+            count <= (count_end || hold) ? 11'd0 : (counting ? total : count);
 
             if (no_edges) begin
                 phase <= IDLE;

@@ -22,7 +22,12 @@ module pll_ctrl (
     output logic [15:1] fine_unary,
     output logic        dco_en,
     output logic        bias_en,
-    output logic        div_rst
+    output logic        div_rst,
+
+    input  logic        amp_hi,
+    input  logic        amp_lo,
+    output logic [5:0]  amp,
+    output logic        amp_en
 );
 
     // ==========================================================================
@@ -59,6 +64,9 @@ module pll_ctrl (
     logic [15:0] band_step;
     logic        manual_fine_on;
     logic [7:0]  manual_fine;
+    logic        amp_write;
+    logic [5:0]  amp_written;
+    logic        amp_hold;
 
     logic [3:0]  state;
     logic [1:0]  gear;
@@ -90,6 +98,9 @@ module pll_ctrl (
         .band_step         (band_step),
         .manual_fine_on    (manual_fine_on),
         .manual_fine       (manual_fine),
+        .amp_write         (amp_write),
+        .amp_written       (amp_written),
+        .amp_hold          (amp_hold),
         .band_step_load    (search_step_ready),
         .band_step_value   (search_step),
         .state             (state),
@@ -98,7 +109,8 @@ module pll_ctrl (
         .cal_fail          (cal_fail),
         .coarse_next       (sequencer_coarse_next),
         .coarse            (coarse),
-        .integrator        (integrator)
+        .integrator        (integrator),
+        .amp               (amp)
     );
 
     // ==========================================================================
@@ -111,6 +123,10 @@ module pll_ctrl (
     logic        search_fail;
     logic [5:0]  search_coarse;
     logic [15:0] search_fine;
+    logic        search_again;
+    logic        search_hold;
+    logic        count_end;
+    logic        finishing;
 
     fb_counter counter (
         .ref_clk (ref_clk),
@@ -126,6 +142,10 @@ module pll_ctrl (
         .start      (search_start),
         .stop       (search_stop),
         .edges      (edges),
+        .again      (search_again),
+        .hold       (search_hold),
+        .count_end  (count_end),
+        .finishing  (finishing),
         .done       (search_done),
         .fail       (search_fail),
         .coarse     (search_coarse),
@@ -173,6 +193,16 @@ module pll_ctrl (
     logic [10:0] run;
     logic [15:0] window_value;
     logic        window_valid;
+    logic        amp_done;
+    logic        amp_railed;
+    logic        amp_dead;
+    logic        amp_below;
+    logic        amp_centre;
+    logic        amp_begin;
+    logic        amp_walking;
+    logic        amp_searching;
+    logic        amp_tick;
+    logic        amp_guard;
 
     pll_sequencer sequencer (
         .clk               (ref_clk),
@@ -204,6 +234,16 @@ module pll_ctrl (
         .search_fine       (search_fine),
         .search_start      (search_start),
         .search_stop       (search_stop),
+        .amp_done          (amp_done),
+        .amp_railed        (amp_railed),
+        .amp_dead          (amp_dead),
+        .amp_below         (amp_below),
+        .amp_centre        (amp_centre),
+        .amp_begin         (amp_begin),
+        .amp_walking       (amp_walking),
+        .amp_searching     (amp_searching),
+        .amp_tick          (amp_tick),
+        .amp_guard         (amp_guard),
         .state             (state),
         .gear              (gear),
         .take              (take),
@@ -219,6 +259,39 @@ module pll_ctrl (
         .bias_en           (bias_en),
         .div_rst           (div_rst),
         .cal_fail          (cal_fail)
+    );
+
+    // ==========================================================================
+    // Tail DAC
+    // ==========================================================================
+
+    // amp_det stays on with the DCO, so its tank load is the same in
+    // calibration and in lock
+    assign amp_en = dco_en;
+
+    amp_control amplitude (
+        .clk        (ref_clk),
+        .rst_n      (reset_n),
+        .amp_hi     (amp_hi),
+        .amp_lo     (amp_lo),
+        .write      (amp_write),
+        .write_code (amp_written),
+        .hold       (amp_hold),
+        .centre     (amp_centre),
+        .begin_walk (amp_begin),
+        .walking    (amp_walking),
+        .searching  (amp_searching),
+        .tick       (amp_tick),
+        .count_end  (count_end),
+        .finishing  (finishing),
+        .guard      (amp_guard),
+        .code       (amp),
+        .below      (amp_below),
+        .done       (amp_done),
+        .railed     (amp_railed),
+        .dead       (amp_dead),
+        .again      (search_again),
+        .trimming   (search_hold)
     );
 
     // ==========================================================================

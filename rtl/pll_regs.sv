@@ -27,6 +27,9 @@ module pll_regs (
     output logic [15:0] band_step,
     output logic        manual_fine_on,
     output logic [7:0]  manual_fine,
+    output logic        amp_write,
+    output logic [5:0]  amp_written,
+    output logic        amp_hold,
 
     input  logic        band_step_load,
     input  logic [15:0] band_step_value,
@@ -36,7 +39,8 @@ module pll_regs (
     input  logic        cal_fail,
     input  logic [5:0]  coarse_next,
     output logic [5:0]  coarse,
-    input  logic [15:0] integrator
+    input  logic [15:0] integrator,
+    input  logic [5:0]  amp
 );
 
     // ==========================================================================
@@ -106,10 +110,11 @@ module pll_regs (
             manual_fine_on    <= 1'b0;
             manual_fine       <= 8'd128;
             lock_window       <= 10'd256;
+            amp_hold          <= 1'b0;
         end else if (write) begin
             case (cfg_addr)
                 ADDR_CTRL:        {warm_bit, enable} <= cfg_wdata[1:0];
-                ADDR_COARSE:      preset_coarse     <= cfg_wdata[5:0];
+                ADDR_COARSE:      {amp_hold, preset_coarse} <= {cfg_wdata[14], cfg_wdata[5:0]};
                 ADDR_INTEGRATOR:  preset_integrator <= cfg_wdata;
                 ADDR_GEAR:        preset_gear       <= cfg_wdata[1:0];
                 ADDR_KP_HIGH:     kp_high           <= gain_written;
@@ -193,6 +198,12 @@ module pll_regs (
     assign stop       = ctrl_write && !cfg_wdata[0];
     assign restart    = ctrl_write && cfg_wdata[0] && cfg_wdata[2];
 
+    // The DAC code itself is the amplitude field, kept in amp_control, so a
+    // write loads the code on the DAC and a read returns it. A warm start
+    // keeps it, and the hold bit stops every amplitude step.
+    assign amp_write   = write && (cfg_addr == ADDR_COARSE);
+    assign amp_written = cfg_wdata[13:8];
+
     // ==========================================================================
     // Reads
     // ==========================================================================
@@ -206,7 +217,7 @@ module pll_regs (
         if (cfg_sel) begin
             case (cfg_addr)
                 ADDR_CTRL:        cfg_rdata = {14'd0, warm_bit, enable};
-                ADDR_COARSE:      cfg_rdata = {10'd0, preset_coarse};
+                ADDR_COARSE:      cfg_rdata = {1'b0, amp_hold, amp, 2'd0, preset_coarse};
                 ADDR_INTEGRATOR:  cfg_rdata = preset_integrator;
                 ADDR_GEAR:        cfg_rdata = {14'd0, preset_gear};
                 ADDR_KP_HIGH:     cfg_rdata = gain_read(kp_high);

@@ -1,5 +1,5 @@
 // ==============================================================================
-// pll_sequencer.sv    Start-up, gear shift, band hop and restart
+// pll_sequencer.sv    Start-up, amplitude steps, gear shift, band hop and restart
 // ==============================================================================
 
 module pll_sequencer (
@@ -36,6 +36,17 @@ module pll_sequencer (
     output logic        search_start,
     output logic        search_stop,
 
+    input  logic        amp_done,
+    input  logic        amp_railed,
+    input  logic        amp_dead,
+    input  logic        amp_below,
+    output logic        amp_centre,
+    output logic        amp_begin,
+    output logic        amp_walking,
+    output logic        amp_searching,
+    output logic        amp_tick,
+    output logic        amp_guard,
+
     output logic [3:0]  state,
     output logic [1:0]  gear,
     output logic        take,
@@ -69,6 +80,9 @@ module pll_sequencer (
     localparam logic [3:0] HOP          = 4'd8;
     localparam logic [3:0] FAIL         = 4'd9;
     localparam logic [3:0] OUT_OF_REACH = 4'd10;
+    localparam logic [3:0] AMPLITUDE    = 4'd11;
+    localparam logic [3:0] AMP_FAIL     = 4'd12;
+    localparam logic [3:0] TANK_DEAD    = 4'd13;
 
     localparam logic [1:0] GEAR_HIGH   = 2'd1;
     localparam logic [1:0] GEAR_MIDDLE = 2'd2;
@@ -91,6 +105,7 @@ module pll_sequencer (
     localparam logic [4:0]  SPAN_LONG      = 5'd24;
 
     logic [6:0] timer;
+    logic [3:0] state_next;
     logic [5:0] coarse;
     logic       first;
     logic       hopped;
@@ -417,7 +432,7 @@ module pll_sequencer (
     always_comb begin
         case (state)
             IDLE:    load_value = preset_integrator;
-            DCO:     load_value = 16'h8000;
+            DCO, AMPLITUDE: load_value = 16'h8000;
             SEARCH:  load_value = search_fine;
             default: load_value = centre_hold;
         endcase
@@ -427,19 +442,32 @@ module pll_sequencer (
 
     assign loading = warm_start
                   || (state == DCO && timer == DCO_CYCLES - 7'd1)
+                  || (state == AMPLITUDE && amp_done)
                   || (state == SEARCH && search_done)
                   || hop_go || landing;
 
     assign load         = !stop && loading;
-    assign search_start = !stop && !restart && (state == DCO) && (timer == DCO_CYCLES - 7'd1);
-    assign search_stop  = stop || restart;
+    assign search_start = !stop && !restart && (state == AMPLITUDE) && amp_done;
+    assign search_stop  = stop || restart || (state == SEARCH && (amp_dead || amp_railed));
     assign lock_clear   = stop || restart || recover || give_up || (state == IDLE);
+
+    // ==========================================================================
+    // Amplitude steps
+    // ==========================================================================
+
+    // The walk and the trim step on the timer's 16-cycle ticks, which settle
+    // the tank for 16 cycles after each step. The guard reads at the end of
+    // each lock window in lock.
+    assign amp_centre    = (state_next == DCO) && (state != DCO);
+    assign amp_begin     = (state_next == AMPLITUDE) && (state != AMPLITUDE);
+    assign amp_walking   = state == AMPLITUDE;
+    assign amp_searching = state == SEARCH;
+    assign amp_tick      = timer[3:0] == 4'd15;
+    assign amp_guard     = settled && window_end;
 
     // ==========================================================================
     // State
     // ==========================================================================
-
-    logic [3:0] state_next;
 
     always_comb begin
         state_next = state;
@@ -456,8 +484,13 @@ module pll_sequencer (
         end else begin
             case (state)
                 BIAS:   if (timer == BIAS_CYCLES - 7'd1) state_next = DCO;
-                DCO:    if (timer == DCO_CYCLES - 7'd1) state_next = SEARCH;
-                SEARCH: if (search_fail) state_next = FAIL;
+                DCO:    if (timer == DCO_CYCLES - 7'd1) state_next = AMPLITUDE;
+                AMPLITUDE:
+                        if (amp_railed) state_next = AMP_FAIL;
+                        else if (amp_done) state_next = SEARCH;
+                SEARCH: if (amp_dead) state_next = TANK_DEAD;
+                        else if (amp_railed) state_next = AMP_FAIL;
+                        else if (search_fail) state_next = FAIL;
                         else if (search_done) state_next = ALIGN;
                 ALIGN:  if (timer == ALIGN_CYCLES - 7'd1) state_next = HIGH;
                 HIGH:   if (hop_go) state_next = HOP;
@@ -466,6 +499,8 @@ module pll_sequencer (
                 MIDDLE: if (stale) state_next = HIGH;
                         else if (middle_done) state_next = LOW;
                 LOW:    if (hop_go) state_next = HOP;
+                        // loss is a cycle late, and amp_below two reads older
+                        else if (loss && amp_below) state_next = AMPLITUDE;
                         else if (loss) state_next = HIGH;
                         else if (give_up) state_next = OUT_OF_REACH;
                 HOP:    if (timer == HOP_CYCLES - 7'd1) state_next = MIDDLE;
@@ -544,6 +579,12 @@ module pll_sequencer (
                             dco_en <= 1'b1;
                         end
 
+                        // From lock the divider is held again until the search
+                        AMPLITUDE: begin
+                            timer   <= 7'd0;
+                            div_rst <= 1'b1;
+                        end
+
                         // The divider runs from the search on, so that tap can be counted
                         SEARCH: div_rst <= 1'b0;
 
@@ -567,7 +608,7 @@ module pll_sequencer (
                             hopped <= 1'b1;
                         end
 
-                        FAIL, OUT_OF_REACH: cal_fail <= 1'b1;
+                        FAIL, OUT_OF_REACH, AMP_FAIL, TANK_DEAD: cal_fail <= 1'b1;
 
                         default: ;
                     endcase

@@ -50,7 +50,7 @@ def test_boot_writes_presets_then_enable(tmp_path):
     path = tmp_path / "boot.stim"
     end = warm_start.write_stimulus(path, coarse=22, integrator=183.0, gear="high", window=48)
     writes = dict(written_registers(read_stimulus(path)))
-    assert writes[warm_start.ADDR_COARSE] == 22
+    assert writes[warm_start.ADDR_COARSE] == (32 << 8) | 22   # DAC mid code in bits 13:8
     assert writes[warm_start.ADDR_INTEGRATOR] == 183 * 256
     assert writes[warm_start.ADDR_GEAR] == 1
     assert writes[warm_start.ADDR_KI_LOW] == 0x21   # 1/64 code, shift 2
@@ -122,6 +122,19 @@ def test_logic_outputs_match_the_cosimulation_vector():
     assert len(loop.LOGIC_OUTPUTS) == 32
     assert loop.LOGIC_OUTPUTS[:7] == ["c5", "c4", "c3", "c2", "c1", "c0", "fl3"]
     assert loop.LOGIC_OUTPUTS[10:12] == ["fu15", "fu14"]
+
+
+def test_loop_deck_vectors_are_as_wide_as_the_wrapper(tmp_path):
+    wrapper = (ROOT / "benches/cosim/pll_ctrl_cosim.sv").read_text()
+    widths = dict((name, int(msb) + 1) for msb, name in
+                  re.findall(r"(?:input|output)\s+logic\s+\[(\d+):0\]\s+(in_bits|out_bits)", wrapper))
+    text = loop.logic_lines(tmp_path / "warm.boot", budget.bank_due_s("tt"))
+    vectors = re.search(r"^alogic \[([^\]]*)\]\n\+\s+\[([^\]]*)\]", text, re.M)
+    assert vectors, text
+    assert len(vectors.group(1).split()) == widths["in_bits"] == 30
+    assert len(vectors.group(2).split()) == widths["out_bits"] == 32
+    assert vectors.group(1).split()[-2:] == ["amp_hi_d", "amp_lo_d"]
+    assert "d_pulldown" in text and "d_pullup" in text
 
 
 def test_netlist_without_drops_exactly_the_named_cells(tmp_path, monkeypatch):

@@ -22,6 +22,7 @@ sources=(
     "$root/rtl/pll_ctrl.sv"
     "$root/rtl/pll_regs.sv"
     "$root/rtl/pll_sequencer.sv"
+    "$root/rtl/amp_control.sv"
     "$root/rtl/band_search.sv"
     "$root/rtl/fb_counter.sv"
     "$root/rtl/loop_filter.sv"

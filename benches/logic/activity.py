@@ -23,7 +23,8 @@ WRAPPER      = FOLDER / "pll_ctrl_activity.sv"
 TOPLEVEL     = "pll_ctrl_activity"
 SCOPE        = "pll_ctrl_activity/core"
 CELL_MODELS  = ("sg13g2_udp.v", "sg13g2_stdcell.v")
-OUTPUT_PORTS = ("coarse", "fine_bin", "fine_unary", "dco_en", "bias_en", "div_rst", "lock", "cal_fail")
+OUTPUT_PORTS = ("coarse", "fine_bin", "fine_unary", "dco_en", "bias_en", "div_rst", "lock", "cal_fail",
+                "amp", "amp_en")
 TRACED       = ("lock", "cal_fail", "coarse", "fine")
 
 # Unpacked arrays of flops in the RTL, by index range (left, right). Yosys

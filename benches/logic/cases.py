@@ -14,7 +14,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from model.parameters import T_REF, Parameters  # noqa: E402
-from model.plant import Plant  # noqa: E402
+from model.plant import Plant, held_amplitude  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Register map and codes
@@ -34,7 +34,7 @@ ADDR_LIVE        = 0xF
 # Reset value and writable bits of each address
 REGISTERS = {
     0x0: ("CTRL",        0x0000, 0x0003),
-    0x1: ("COARSE",      0x0020, 0x003F),
+    0x1: ("COARSE",      0x2020, 0x7F3F),
     0x2: ("INTEGRATOR",  0x8000, 0xFFFF),
     0x3: ("GEAR",        0x0001, 0x0003),
     0x4: ("KP_HIGH",     0x00C1, 0x00F7),
@@ -65,6 +65,11 @@ STATE_LOW    = 7
 STATE_HOP    = 8
 STATE_FAIL   = 9
 STATE_REACH  = 10
+STATE_AMP    = 11
+STATE_AMP_FAIL = 12
+STATE_DEAD   = 13
+
+DAC_MID      = 32
 
 F_TARGET     = 4.0e9
 LOCK_LIMIT   = 3750      # 30 us of reference cycles
@@ -156,7 +161,7 @@ class Loop:
         dut = self.dut
         outputs = {name: self.value(getattr(dut, name), name)
                    for name in ("coarse", "fine_bin", "fine_unary", "dco_en", "bias_en",
-                                "div_rst", "lock", "cal_fail")}
+                                "div_rst", "lock", "cal_fail", "amp", "amp_en")}
         outputs["gear"] = self.value(dut.gear, "gear")
         outputs["state"] = self.value(dut.state, "state")
         outputs["integrator"] = self.value(dut.integrator, "integrator")
@@ -177,6 +182,8 @@ class Loop:
         dut.cfg_wdata.value = 0
         dut.early.value = 0
         dut.tap.value = 0
+        dut.amp_hi.value = 0
+        dut.amp_lo.value = 0
         await Timer(1000, unit="ps")
         self.origin = get_sim_time(unit="ps") + 1000
         for _ in range(2):
@@ -199,11 +206,14 @@ class Loop:
 
         skew = math.nan
         early = False
+        levels = (0, 0)
         if self.active:
             for hook in self.hooks:
                 hook(self)
             codes = (outputs["coarse"], outputs["fine_bin"], outputs["fine_unary"])
-            self.plant.advance(edge, codes, outputs["dco_en"], outputs["div_rst"])
+            # amp_det samples the tank at this edge and the logic reads it at the next
+            levels = self.plant.amp_levels()
+            self.plant.advance(edge, codes, outputs["dco_en"], outputs["div_rst"], outputs["amp"])
             early, skew = self.plant.detect(edge)
             if math.isfinite(skew) and math.isfinite(self.last_skew) \
                     and abs(skew - self.last_skew) > SLIP_JUMP:
@@ -224,16 +234,17 @@ class Loop:
                 if abs(offset) < NEAR_TAP:
                     self.near_taps += 1
             else:
-                await self.fall(early)
+                await self.fall(early, levels)
         self.cycle += 1
         return outputs
 
-    async def fall(self, early):
+    async def fall(self, early, levels=(0, 0)):
         from cocotb.triggers import Timer
         from cocotb.types import Logic
 
         dut = self.dut
         dut.ref_clk.value = 0
+        dut.amp_hi.value, dut.amp_lo.value = levels
         if self.force_early is not None:
             dut.early.value = Logic(self.force_early)
             self.force_early = None
@@ -272,10 +283,11 @@ class Loop:
         await self.write(ADDR_CTRL, 0x0001)
 
     async def warm_start(self, coarse, integrator, gear=GEAR_HIGH, error_s=50e-12, window=64,
-                         band_step=64.0):
+                         band_step=64.0, amplitude=DAC_MID):
         """Presets, then enable with warm start, with the plant started at the preset phase."""
         await self.start()
-        for address, data in ((ADDR_COARSE, coarse), (ADDR_INTEGRATOR, int(round(integrator * 256))),
+        for address, data in ((ADDR_COARSE, (amplitude << 8) | coarse),
+                              (ADDR_INTEGRATOR, int(round(integrator * 256))),
                               (ADDR_GEAR, gear), (ADDR_WINDOW, window),
                               (ADDR_BAND_STEP, int(round(band_step * 256)))):
             await self.write(address, data)
@@ -284,7 +296,7 @@ class Loop:
         outputs = self.outputs
         edge = self.cycle * T_REF
         codes = (outputs["coarse"], outputs["fine_bin"], outputs["fine_unary"])
-        self.plant.preset(edge, codes, edge + error_s)
+        self.plant.preset(edge, codes, edge + error_s, outputs["amp"])
         self.active = True
 
     async def run(self, cycles, stop=None):
@@ -358,13 +370,17 @@ async def case_no_band(dut, parameters):
 
 
 async def case_dead_oscillator(dut, parameters):
+    # A tank that never starts has no amplitude either, so the walk of the
+    # amplitude calibration rails before the search can look for tap edges.
+    # The bound is the bias and DCO settle, 32 steps of 16 cycles and margin.
     loop = Loop(dut, parameters.with_changes(dco_start_s=1e-3))
     await loop.cold_start()
-    failed = await loop.run(400, lambda outputs: outputs["cal_fail"] == 1)
+    failed = await loop.run(700, lambda outputs: outputs["cal_fail"] == 1)
     locked = any(row[2] for row in loop.history)
     if failed is None:
-        return False, "cal_fail not set in 400 cycles without tap edges"
-    return not locked, f"cal_fail at cycle {failed} with no tap edge"
+        return False, "cal_fail not set in 700 cycles without a tank"
+    return not locked, (f"cal_fail at cycle {failed} with no tap edge, state {loop.outputs['state']}, "
+                        f"DAC code {loop.outputs['amp']}")
 
 
 async def search_outcome(dut, parameters, start_phase):
@@ -529,7 +545,7 @@ async def case_stale_decision(dut, parameters):
     loop = Loop(dut, parameters)
     await loop.start()
     preset = int(round(static * 256))
-    for address, data in ((ADDR_COARSE, coarse), (ADDR_INTEGRATOR, preset), (ADDR_GEAR, GEAR_HIGH),
+    for address, data in ((ADDR_COARSE, (DAC_MID << 8) | coarse), (ADDR_INTEGRATOR, preset), (ADDR_GEAR, GEAR_HIGH),
                           (ADDR_BAND_STEP, 64 * 256)):
         await loop.write(address, data)
 
@@ -916,7 +932,7 @@ async def case_lock_balance(dut, parameters):
     loop = Loop(dut, parameters)
     await loop.start()
     await loop.write(ADDR_KI_LOW, 0x0001)
-    for address, data in ((ADDR_COARSE, coarse), (ADDR_INTEGRATOR, int(round(static * 256))),
+    for address, data in ((ADDR_COARSE, (DAC_MID << 8) | coarse), (ADDR_INTEGRATOR, int(round(static * 256))),
                           (ADDR_GEAR, GEAR_LOW), (ADDR_BAND_STEP, 64 * 256)):
         await loop.write(address, data)
     await loop.write(ADDR_CTRL, 0x0003)
@@ -962,6 +978,214 @@ async def case_search_correction(dut, parameters):
             f"residual {error / 1e6:.2f} MHz")
 
 
+# ------------------------------------------------------------------------------
+# Amplitude calibration
+# ------------------------------------------------------------------------------
+
+def window_codes(parameters, coarse=32, fine=128, frequency=None):
+    """DAC codes whose held amplitude lies in amp_det's window at a band."""
+    if frequency is None:
+        frequency = parameters.tuning.frequency(coarse, fine)
+    return [code for code in range(64)
+            if parameters.amp_low_v < held_amplitude(parameters, frequency, code, 0.0) <= parameters.amp_high_v]
+
+
+def watch_amplitude(loop):
+    """Records the DAC code as (cycle, state, code) at each change of either."""
+    record = []
+
+    def hook(current):
+        row = (current.outputs["state"], current.outputs["amp"])
+        if not record or record[-1][1:] != row:
+            record.append((current.cycle, *row))
+
+    loop.hooks.append(hook)
+    return record
+
+
+async def calibrated_start(dut, parameters):
+    """A cold start to lock; the verdict parts of the walk and a summary."""
+    loop = Loop(dut, parameters)
+    record = watch_amplitude(loop)
+    await loop.cold_start()
+    locked = await loop.run(LOCK_LIMIT, lambda outputs: outputs["lock"] == 1)
+    walk = [row for row in record if row[1] == STATE_AMP]
+    searched = next((row for row in record if row[1] == STATE_SEARCH), None)
+    codes = window_codes(parameters)
+    middle = {codes[(len(codes) - 1) // 2], codes[len(codes) // 2]} if codes else set()
+    landed = None if searched is None else searched[2]
+    steps = len(walk) - 1
+    ticks = 0 if searched is None or not walk else (searched[0] - walk[0][0]) // 16
+    failed = any(row[3] for row in loop.history)
+    ok = locked is not None and landed in middle and not failed and locked <= LOCK_LIMIT
+    return ok, (f"window codes {codes[0] if codes else '-'} to {codes[-1] if codes else '-'} at coarse 32, "
+                f"walk from {walk[0][2] if walk else '-'} in {steps} steps over {ticks} reads to {landed} "
+                f"(middle {sorted(middle)}), "
+                f"{'no lock' if locked is None else f'lock at {(locked - 2) * T_REF * 1e6:.2f} us'}, "
+                f"cal_fail {int(failed)}")
+
+
+async def case_amp_from_below(dut, parameters):
+    return await calibrated_start(dut, parameters.with_changes(amp_mid_v=0.20))
+
+
+async def case_amp_from_above(dut, parameters):
+    return await calibrated_start(dut, parameters.with_changes(amp_mid_v=0.36))
+
+
+async def case_amp_rails(dut, parameters):
+    # A DAC too weak to reach the window, and one too strong to leave it
+    notes = []
+    ok = True
+    for mid, step, end in ((0.15, 0.002, 63), (0.40, 0.002, 0)):
+        loop = Loop(dut, parameters.with_changes(amp_mid_v=mid, amp_step_v=step))
+        record = watch_amplitude(loop)
+        await loop.cold_start()
+        failed = await loop.run(900, lambda outputs: outputs["cal_fail"] == 1)
+        await loop.run(300)
+        locked = any(row[2] for row in loop.history)
+        searched = any(row[1] == STATE_SEARCH for row in record)
+        status = await loop.read(ADDR_STATUS)
+        passed = (failed is not None and status & 0xF == STATE_AMP_FAIL and status & 0x20
+                  and loop.outputs["amp"] == end and not locked and not searched)
+        ok = ok and passed
+        notes.append(f"DAC to {end}: "
+                     + ("no cal_fail" if failed is None else f"cal_fail at cycle {failed}")
+                     + f", STATUS {status:#06x}, DAC code {loop.outputs['amp']}, search seen {int(searched)}, "
+                     f"lock seen {int(locked)}")
+    return ok, "; ".join(notes)
+
+
+async def case_tank_dies(dut, parameters):
+    # The tank weakens once the search has run for 100 cycles: first to just
+    # under the window, which one raised code mends, then to a dead tank,
+    # whose divider free-runs and must never be counted
+    notes = []
+    ok = True
+    for mid, wanted in ((parameters.amp_mid_v - 0.045, "lock"), (0.0, "dead")):
+        loop = Loop(dut, parameters)
+        record = watch_amplitude(loop)
+        marks = {"dead": False, "counted_dead": 0, "repeats": 0, "since": None}
+
+        def fault(current, mid=mid, marks=marks):
+            if current.outputs["state"] == STATE_SEARCH:
+                if marks["since"] is None:
+                    marks["since"] = current.cycle
+                elif current.cycle - marks["since"] == 100:
+                    current.plant.parameters = current.parameters.with_changes(amp_mid_v=mid)
+            if current.plant.running and not current.plant.live:
+                marks["dead"] = True
+            if current.value(current.dut.search.window_end, "window_end") and marks["dead"]:
+                marks["counted_dead"] += 1
+            if current.value(current.dut.search.count_end, "count_end"):
+                marks["repeats"] += current.value(current.dut.search_again, "again")
+                marks["dead"] = False
+
+        loop.hooks.append(fault)
+        await loop.cold_start()
+        ended = await loop.run(LOCK_LIMIT + 1500, lambda outputs: outputs["lock"] == 1 or outputs["cal_fail"] == 1)
+        search_codes = [row[2] for row in record if row[1] == STATE_SEARCH]
+        raised = max(search_codes) - search_codes[0] if search_codes else 0
+        state = loop.outputs["state"]
+        if wanted == "lock":
+            passed = ended is not None and loop.outputs["lock"] == 1 and raised >= 1
+        else:
+            passed = ended is not None and loop.outputs["cal_fail"] == 1 and state == STATE_DEAD
+        passed = passed and marks["counted_dead"] == 0
+        ok = ok and passed
+        notes.append(f"amplitude at code 32 to {mid:.3f} V: "
+                     + ("nothing" if ended is None else "lock" if loop.outputs["lock"] else f"cal_fail in state {state}")
+                     + f" at cycle {ended}, DAC raised {raised} codes in the search, {marks['repeats']} counts "
+                     f"ended under the window, {marks['counted_dead']} counts taken from a dead tank")
+    return ok, "; ".join(notes)
+
+
+async def case_trim_at_band(dut, parameters):
+    # Amplitude steep in frequency: centred at coarse 32 (3.92 GHz), the tank
+    # is above the window at the band of 4.0 GHz, so the last count is trimmed
+    steep = parameters.with_changes(amp_power=10.0)
+    loop = Loop(dut, steep)
+    record = watch_amplitude(loop)
+    held = []
+    loop.hooks.append(lambda current: held.append(current.value(current.dut.search_hold, "trimming")))
+    await loop.cold_start()
+    locked = await loop.run(LOCK_LIMIT, lambda outputs: outputs["lock"] == 1)
+    search = [row for row in record if row[1] == STATE_SEARCH]
+    trimmed = search[0][2] - search[-1][2] if search else 0
+    levels = loop.plant.amp_levels()
+    ok = locked is not None and 1 <= trimmed <= 4 and sum(held) > 0 and levels == (0, 1)
+    return ok, (f"DAC {search[0][2] if search else '-'} at the search's start, trimmed by {trimmed} codes over "
+                f"{sum(held)} held cycles, {'no lock' if locked is None else f'lock at cycle {locked}'} with "
+                f"amplitude {loop.plant.amplitude:.3f} V at coarse {loop.outputs['coarse']}")
+
+
+async def case_amp_drift(dut, parameters):
+    # The amplitude rises about 30 mV in 6.4 us from lock, far faster than a
+    # temperature drift, so the guard's read is seen within the run
+    loop = await locked_warm_start(dut, parameters)
+    if loop is None:
+        return False, "no lock before the drift"
+    rate = 4.7e3
+    now = loop.cycle * T_REF
+    loop.plant.parameters = loop.parameters.with_changes(amp_drift_v_per_s=rate,
+                                                         amp_mid_v=loop.parameters.amp_mid_v - rate * now)
+    begin = loop.cycle
+    code = loop.outputs["amp"]
+    stepped = await loop.run(1500, lambda outputs: outputs["amp"] != code)
+    if stepped is None:
+        return False, f"no DAC step in 1500 cycles, amplitude {loop.plant.amplitude:.3f} V"
+    await loop.run(150)
+    rows = loop.since(begin)
+    kept = all(row[2] == 1 for row in rows)
+    codes = sorted({code, loop.outputs["amp"]})
+    levels = loop.plant.amp_levels()
+    return (kept and loop.outputs["amp"] == code - 1 and levels == (0, 1),
+            f"DAC {code} to {loop.outputs['amp']} {stepped - begin} cycles into the drift, codes seen {codes}, "
+            f"lock {'kept' if kept else 'dropped'}, amplitude {loop.plant.amplitude:.3f} V after the step")
+
+
+async def case_loss_amp_low(dut, parameters):
+    # The tank falls under the window as a 40-code step drops lock
+    loop = await locked_warm_start(dut, parameters)
+    if loop is None:
+        return False, "no lock before the fault"
+    record = watch(loop)
+    loop.plant.parameters = loop.parameters.with_changes(amp_mid_v=loop.parameters.amp_mid_v - 0.04)
+    move_static(loop, 40)
+    step = loop.cycle
+    dropped = await loop.run(1000, lambda outputs: outputs["lock"] == 0)
+    if dropped is None:
+        return False, "lock held through the fault"
+    restarted = await loop.run(2, lambda outputs: outputs["state"] == STATE_AMP)
+    move_static(loop, -40)
+    relocked = await loop.run(LOCK_LIMIT, lambda outputs: outputs["lock"] == 1)
+    after = [state for cycle, state, _ in record["states"] if cycle >= dropped]
+    codes = window_codes(loop.plant.parameters, frequency=F_TARGET)
+    ok = (restarted == dropped + 1 and GEAR_HIGH not in [row[1] for row in loop.since(dropped)][:3]
+          and relocked is not None and loop.outputs["amp"] in codes and not any(row[3] for row in loop.history))
+    return ok, (f"lock fell {dropped - step} cycles after the fault, states after it {after[:4]}, "
+                f"{'no relock' if relocked is None else f'relock {relocked - dropped} cycles after the loss'} "
+                f"with DAC code {loop.outputs['amp']} (window {codes[0] if codes else '-'} to "
+                f"{codes[-1] if codes else '-'} at 4.0 GHz)")
+
+
+async def case_warm_amp(dut, parameters):
+    # The window sits at codes 36 to 38 here, so the mid code would be above it
+    placed = parameters.with_changes(amp_mid_v=0.20)
+    coarse = centred_coarse(placed)
+    loop = Loop(dut, placed)
+    record = watch_amplitude(loop)
+    await loop.warm_start(coarse, round(static_fine(placed, coarse)), GEAR_HIGH, 50e-12, amplitude=37)
+    locked, held = await lock_and_hold(loop, 1500, 512)
+    codes = {row[2] for row in record}
+    states = {row[1] for row in record}
+    stored = (await loop.read(ADDR_COARSE) >> 8) & 0x3F
+    ok = locked is not None and held and codes == {37} and STATE_AMP not in states and stored == 37
+    return ok, (f"DAC codes seen {sorted(codes)}, amplitude walk {'seen' if STATE_AMP in states else 'not run'}, "
+                f"{'no lock' if locked is None else f'lock {locked} cycles in, held {int(held)}'}, "
+                f"COARSE reads code {stored}")
+
+
 CASES = [
     ("cold_start_lock",      case_cold_start),
     ("warm_start_lock",      case_warm_start),
@@ -989,6 +1213,14 @@ CASES = [
     ("reach_near_end",       case_reach_near_end),
     ("lock_needs_balance",   case_lock_balance),
     ("search_correction",    case_search_correction),
+    ("amp_from_below",       case_amp_from_below),
+    ("amp_from_above",       case_amp_from_above),
+    ("amp_dac_rails",        case_amp_rails),
+    ("tank_dies_in_search",  case_tank_dies),
+    ("trim_at_band",         case_trim_at_band),
+    ("amp_drift_in_lock",    case_amp_drift),
+    ("loss_amp_low",         case_loss_amp_low),
+    ("warm_start_keeps_dac", case_warm_amp),
 ]
 
 

@@ -24,6 +24,11 @@ module pll_ctrl_activity (
     output logic        bias_en,
     output logic        div_rst,
 
+    input  logic        amp_hi,
+    input  logic        amp_lo,
+    output logic [5:0]  amp,
+    output logic        amp_en,
+
     input  logic        dump
 );
 

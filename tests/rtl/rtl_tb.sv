@@ -156,6 +156,8 @@ module rtl_tb;
     logic        dco_en;
     logic        bias_en;
     logic        div_rst;
+    logic [5:0]  amp;
+    logic        amp_en;
 
     pll_ctrl dut (
         .ref_clk    (clk),
@@ -174,7 +176,11 @@ module rtl_tb;
         .fine_unary (fine_unary),
         .dco_en     (dco_en),
         .bias_en    (bias_en),
-        .div_rst    (div_rst)
+        .div_rst    (div_rst),
+        .amp_hi     (1'b0),
+        .amp_lo     (1'b1),
+        .amp        (amp),
+        .amp_en     (amp_en)
     );
 
     integer fine;
@@ -503,7 +509,7 @@ module rtl_tb;
 
         // Register reset values
         ctrl_reset();
-        expected[0]  = 16'h0000;  expected[1]  = 16'h0020;  expected[2]  = 16'h8000;
+        expected[0]  = 16'h0000;  expected[1]  = 16'h2020;  expected[2]  = 16'h8000;
         expected[3]  = 16'h0001;  expected[4]  = 16'h00C1;  expected[5]  = 16'h0081;
         expected[6]  = 16'h0035;  expected[7]  = 16'h0021;  expected[8]  = 16'h0040;
         expected[9]  = 16'h0091;  expected[10] = 16'h0051;  expected[11] = 16'h0000;
@@ -528,7 +534,7 @@ module rtl_tb;
         for (i = 1; i < 14; i = i + 1) begin
             reg_write(i[3:0], 16'hFFFF);
             reg_read(i[3:0], value);
-            if (value !== (i == 1 ? 16'h003F : i == 3 ? 16'h0003 : i == 8 ? 16'h00FF : i == 13 ? 16'h03FF :
+            if (value !== (i == 1 ? 16'h7F3F : i == 3 ? 16'h0003 : i == 8 ? 16'h00FF : i == 13 ? 16'h03FF :
                            i == 5 || i == 7 || i == 10 ? 16'h00F1 : i == 4 || i == 6 || i == 9 ? 16'h00F7 : 16'hFFFF))
                 group_ok = 1'b0;
             reg_write(i[3:0], 16'h0000);

@@ -76,6 +76,9 @@ def main():
     show("fine_settle_share", response["settle_share"], 3)
     show("fine_settle_ns", response["settle_s"] * 1e9, 3)
     print(f"* DCO start {parameters.dco_start_s * 1e9:.0f} ns, stated")
+    print(f"* tank amplitude stated, not from block runs: {parameters.amp_mid_v:.3f} V at DAC code 32 and "
+          f"4.0 GHz, {parameters.amp_step_v * 1e3:.1f} mV a code, amp_det window {parameters.amp_low_v:.2f} to "
+          f"{parameters.amp_high_v:.2f} V; every cold start walks the DAC before its search")
 
     # ------------------------------------------------------------------------------
     # Cold starts, nominal banks first

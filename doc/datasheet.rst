@@ -191,8 +191,13 @@ preset while the proportional path pulls the phase in. A warm start with
 BAND_STEP at 0 runs the whole sequence instead. The loop bench starts every
 transistor run in this way.
 
-The tail current DAC and the amplitude calibration with a tank peak detector
-are not built, so the DCO runs at the flat tail current that bias_gen sets.
+The logic calibrates the tank amplitude after the DCO settle, walking its
+6-bit tail DAC code to the middle of amp_det's window, and reads amp_det at
+the end of every count of the search and once a lock window in lock (register
+map, section 7). The tail current DAC and the tank peak detector are not yet
+built, so the DCO runs at the flat tail current that bias_gen sets, the loop
+deck ties amp_det's levels inside the window, and the calibration is run only
+against the model's stated tank amplitude.
 
 5. Results
 ==========

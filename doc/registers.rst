@@ -44,10 +44,12 @@ below.
      - start, stop and restart commands (section 3); bit 2 reads 0
    * - 0x1
      - COARSE
-     - [5:0]
+     - [5:0] coarse, [13:8] amplitude, [14] amplitude hold
      - rw
-     - 0x0020
-     - coarse code of a warm start
+     - 0x2020
+     - coarse code of a warm start, and the tail DAC's code itself, which a
+       write loads and a read returns as it stands (section 7); with the hold
+       bit set the code takes no amplitude step
    * - 0x2
      - INTEGRATOR
      - [15:0], 8.8
@@ -129,7 +131,7 @@ below.
      - 0x2000
      - sequencer state (section 4), which also gives the cause of cal_fail,
        status outputs, gear (0 while idle, calibrating or failed) and the
-       coarse code on the bank
+       coarse code on the bank. The DAC code reads in COARSE.
    * - 0xF
      - LIVE
      - [15:0], 8.8
@@ -150,19 +152,21 @@ A write with enable set while the sequencer is running leaves the sequence and
 lock as they are.
 
 A start without warm start runs the whole sequence: bias settle (64 cycles),
-DCO settle (32 cycles), the coarse search with the fine code at mid-scale, up
+DCO settle (32 cycles) with the tail DAC at its mid code 32, the amplitude
+calibration (section 7), the coarse search with the fine code at mid-scale, up
 to three one-band corrections, the fine set, alignment of the divider and the
 three gears. The search writes BAND_STEP when it ends.
 
 A start with warm start loads COARSE, INTEGRATOR and GEAR, enables the DCO and
 bias, releases the divider and enters the preset gear on the same edge. The
+tail DAC keeps the code that COARSE holds, and no amplitude calibration runs. The
 first decision after it is discarded. In high or middle gear the integrator is
 then held at the preset while the proportional path pulls the phase in
 (section 5). A warm start with BAND_STEP at 0 runs
 the whole sequence instead, because a later band hop would offset the
 integrator by nothing. To store a lock for a later warm start, the coarse
-field of STATUS, LIVE and BAND_STEP are read and written back to COARSE,
-INTEGRATOR and BAND_STEP.
+field of STATUS, the amplitude field of COARSE, LIVE and BAND_STEP are read
+and written back to COARSE, INTEGRATOR and BAND_STEP.
 
 A write with enable and restart set runs the whole sequence again from the
 bias settle, from any state. It clears lock and cal_fail.
@@ -190,7 +194,8 @@ The state codes of STATUS are listed in the table below.
      - dco_en high for 32 cycles
    * - 3
      - search
-     - coarse search, corrections and fine set, divider running
+     - coarse search, corrections and fine set, divider running, with the
+       amplitude read at the end of every count (section 7)
    * - 4
      - align
      - divider held in reset for two cycles and released on a ref_clk edge
@@ -217,6 +222,18 @@ The state codes of STATUS are listed in the table below.
      - out of reach
      - cal_fail high until a stop or restart, after the loop stayed out of
        reach through a restart (section 6)
+   * - 11
+     - amplitude calibration
+     - the tail DAC walks to the middle of amp_det's window, divider held in
+       reset
+   * - 12
+     - amplitude failed
+     - cal_fail high until a stop or restart, after the DAC reached an end
+       with the window missed, or a trim before the fine set ran out of steps
+   * - 13
+     - tank dead
+     - cal_fail high until a stop or restart, after a count ended with the
+       tank under the window five times in a row
 
 5. Gear Changes
 ===============
@@ -314,3 +331,68 @@ table below.
      - 1, the second restarts
    * - restarts without lock
      - 1, the second sets cal_fail
+
+
+7. Amplitude Calibration
+========================
+
+The tail DAC sets the DCO's tail current in 64 codes (amp[5:0]). amp_det
+compares the tank amplitude with two thresholds, about 0.25 V (amp_lo) and
+0.30 V (amp_hi), and the amplitude is in its window while amp_lo is high and
+amp_hi low. amp_en follows dco_en, so the detector loads the tank in the same
+way in calibration and in lock. The logic registers both levels once a cycle,
+and a read counts only when two successive registered levels agree.
+
+The DAC is set to code 32 as the DCO is enabled. After the DCO settle, the
+calibration reads amp_det every 16 cycles and steps one code at a time. It
+walks towards the window, crosses it while counting the codes inside it, and
+steps back by half that count, so it ends on the middle code of the window. A
+walk that starts inside the window first steps down out of it, so that both
+edges are found. A read below the window at code 63, or above it at code 0,
+sets cal_fail in state 12. A window that reaches an end of the DAC ends the
+walk at that end.
+
+The guard in lock is the whole window. Because the calibration lands on the
+middle code, the guard is wider than the calibration target by about half the
+window on each side (two codes, or about 25 mV), which is the reading of a
+guard wider than the calibration window that two comparators allow. In low
+gear with lock set, amp_det is read at the end of every lock window (256
+decisions by default), and the DAC steps one code towards the window on a read
+outside it.
+
+During the search every count window ends with a read. A tank below the window
+raises the DAC one code and the count is repeated, because a dead tank leaves
+cml_div2 free-running near 1.86 GHz and its tap would count as a live band. A
+tank above the window at the count that would end the correction is trimmed
+down one code every 16 cycles while the search waits, and that count is then
+taken again, so that the fine set's count includes the DAC's push on the
+frequency. A loss of lock with the tank below the window restarts at the
+calibration at once, from the present code, and then runs the whole search.
+
+Setting the hold bit of COARSE stops every amplitude step. The calibration
+then ends at its first read with the code as written, and the search takes
+neither repeats nor trims for the amplitude. The search stores its band step
+within 25% of the coarse bank's design step, 65 fine codes (13 MHz at
+4.0 GHz), so a count outside 48.75 to 81.25 codes is stored at the nearer
+bound. The limits are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - limit
+     - value
+   * - DAC code at DCO enable
+     - 32
+   * - cycles between reads in calibration and trim
+     - 16
+   * - calibration walk to the window
+     - at most 32 steps, to an end of the DAC
+   * - repeats of one count for a low tank
+     - 4, the fifth low read sets state 13
+   * - trim steps before the fine set
+     - 4, a fifth sets state 12
+   * - guard read in lock
+     - once a lock window, one step
+   * - stored band step
+     - 48.75 to 81.25 fine codes

@@ -132,6 +132,7 @@ class Loop:
         self.operations = []
         self.read_value = None
         self.force_early = None
+        self.chatter = None
         self.hooks = []
         self.tap_level = 0
         self.near_taps = 0
@@ -213,6 +214,8 @@ class Loop:
             codes = (outputs["coarse"], outputs["fine_bin"], outputs["fine_unary"])
             # amp_det samples the tank at this edge and the logic reads it at the next
             levels = self.plant.amp_levels()
+            if self.chatter is not None:
+                levels = self.chatter(self.cycle, levels)
             self.plant.advance(edge, codes, outputs["dco_en"], outputs["div_rst"], outputs["amp"])
             early, skew = self.plant.detect(edge)
             if math.isfinite(skew) and math.isfinite(self.last_skew) \
@@ -1119,6 +1122,24 @@ async def case_trim_at_band(dut, parameters):
                 f"amplitude {loop.plant.amplitude:.3f} V at coarse {loop.outputs['coarse']}")
 
 
+async def case_amp_chatter(dut, parameters):
+    # amp_hi rises for one cycle in three while the tank sits in the window,
+    # as a comparator chattering near its threshold would. A guard read comes
+    # every 256 cycles, so over three reads one of them meets a high level.
+    loop = await locked_warm_start(dut, parameters)
+    if loop is None:
+        return False, "no lock before the chatter"
+    code = loop.outputs["amp"]
+    loop.chatter = lambda cycle, levels: (1, levels[1]) if cycle % 3 == 0 else levels
+    begin = loop.cycle
+    await loop.run(1024)
+    rows = loop.since(begin)
+    kept = all(row[2] == 1 for row in rows)
+    return (kept and loop.outputs["amp"] == code,
+            f"DAC {code} to {loop.outputs['amp']} over 1024 cycles of chatter on amp_hi, "
+            f"lock {'kept' if kept else 'dropped'}")
+
+
 async def case_amp_drift(dut, parameters):
     # The amplitude rises about 30 mV in 6.4 us from lock, far faster than a
     # temperature drift, so the guard's read is seen within the run
@@ -1219,6 +1240,7 @@ CASES = [
     ("tank_dies_in_search",  case_tank_dies),
     ("trim_at_band",         case_trim_at_band),
     ("amp_drift_in_lock",    case_amp_drift),
+    ("amp_read_chatter",     case_amp_chatter),
     ("loss_amp_low",         case_loss_amp_low),
     ("warm_start_keeps_dac", case_warm_amp),
 ]

@@ -69,6 +69,7 @@ def nominal():
         "divider": "nominal counts and delays, not simulated",
         "logic_delay_s": "bank_due_tt of flow/constraint.sdc, the SDC's budget for the bank codes at tt",
         "fine_settle": "not modelled here",
+        "amplitude": "stated in model/parameters.py until the dco and amp_det benches give them, not simulated",
     }
     return Parameters(tuning=tuning, fb_count=FB_COUNT, fb_delay_s=FB_DELAY, tap_count=TAP_COUNT,
                       tap_delay_s=TAP_DELAY, offset_s=OFFSET, hysteresis_s=HYSTERESIS,

@@ -262,6 +262,7 @@ ref_clk except the tap counter. Its modules are listed in the table below.
 |---|---|
 | `pll_ctrl` | top, analog interface and register port |
 | `pll_sequencer` | start-up, gear changes, band hop, restart and warm start |
+| `amp_control` | tail DAC code, amplitude calibration, reads of the search and guard in lock |
 | `band_search` | binary coarse search, one-band corrections and fine set |
 | `fb_counter` | count of both tap edges, Gray output and synchroniser, slip test |
 | `loop_filter` | PI filter with three gears and the sigma-delta of the fine fraction |

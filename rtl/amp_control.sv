@@ -58,9 +58,9 @@ module amp_control (
         end
     end
 
-    assign agree  = read_now == read_last;
-    assign below  = agree && !read_now[0];
-    assign above  = agree && read_now[0] && read_now[1];
+    assign agree     = read_now == read_last;
+    assign below     = agree && !read_now[0];
+    assign above     = agree && read_now[0] && read_now[1];
     assign in_window = agree && read_now[0] && !read_now[1];
 
     // ==========================================================================
@@ -76,7 +76,7 @@ module amp_control (
     //
     // A walk that starts inside the window first steps down out of it, so
     // that both of its edges are found. A step past either end of the DAC
-    // with the window missed is a calibration failure; a window that reaches
+    // with the window missed is a calibration failure. A window that reaches
     // an end ends the walk there.
     logic       entered;
     logic       crossing;
@@ -96,44 +96,39 @@ module amp_control (
     logic       trim_rails;
     logic       tries_out;
 
-    logic walk_up;
-    logic walk_down;
-    logic walk_done;
-    logic walk_rails;
+    logic       walk_up;
+    logic       walk_down;
+    logic       walk_done;
+    logic       walk_rails;
 
+    // Steps back on the way out need no read
     always_comb begin
         walk_up    = 1'b0;
         walk_down  = 1'b0;
         walk_done  = 1'b0;
         walk_rails = 1'b0;
-        if (!walking || !tick) begin
-            walk_done = 1'b0;
-        end else if (hold) begin
-            walk_done = 1'b1;
-        end else if (returning) begin
-            walk_done = width == 4'd0;
-            walk_up   = width != 4'd0 && !up;
-            walk_down = width != 4'd0 && up;
-        end else if (crossing) begin
-            if (in_window && at_end) begin
+        if (walking && tick) begin
+            if (hold) begin
                 walk_done = 1'b1;
+            end else if (returning) begin
+                walk_done = width == 4'd0;
+                walk_up   = width != 4'd0 && !up;
+                walk_down = width != 4'd0 && up;
+            end else if (crossing) begin
+                walk_done = in_window && at_end;
+                walk_up   = (in_window && !at_end && up) || (!in_window && agree && !up);
+                walk_down = (in_window && !at_end && !up) || (!in_window && agree && up);
             end else if (in_window) begin
-                walk_up   = up;
-                walk_down = !up;
-            end else if (agree) begin
-                walk_up   = !up;
-                walk_down = up;
+                walk_done = entered ? at_end : at_bottom;
+                walk_up   = entered && up && !at_end;
+                walk_down = !walk_done && !walk_up;
+            end else if (below) begin
+                walk_rails = at_top;
+                walk_up    = !at_top;
+            end else if (above) begin
+                walk_rails = at_bottom;
+                walk_down  = !at_bottom;
             end
-        end else if (in_window) begin
-            walk_done = entered ? at_end : at_bottom;
-            walk_up   = entered && up && !at_end;
-            walk_down = !walk_done && !walk_up;
-        end else if (below) begin
-            walk_rails = at_top;
-            walk_up    = !at_top;
-        end else if (above) begin
-            walk_rails = at_bottom;
-            walk_down  = !at_bottom;
         end
     end
 
@@ -185,7 +180,7 @@ module amp_control (
     // near 1.86 GHz and would count as a live band. A tank above the window
     // at the count that would end the search is trimmed down with the walk's
     // 16-cycle rule while the search waits, and that window is then counted
-    // again, so the DAC's push on the frequency is in_window the fine set's
+    // again, so the DAC's push on the frequency is inside the fine set's
     // count. Repeats and trim steps share the walk's width counter, at most
     // four for one window.
     assign tries_out  = width[2:0] == MAX_TRIES;
@@ -202,6 +197,8 @@ module amp_control (
             tries_next = width + 4'd1;
     end
 
+    // trimming holds the search from the cycle after the count's end, whose
+    // own edge has already restarted the window
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             trimming <= 1'b0;

@@ -527,6 +527,7 @@ module rtl_tb;
         check(dco_en == 1'b0 && bias_en == 1'b0 && div_rst == 1'b1, "reset, idle with the divider held");
         check(lock == 1'b0 && cal_fail == 1'b0, "reset, lock and cal_fail low");
         check(coarse == 6'd32 && fine == 128, "reset, codes at mid-scale");
+        check(amp == 6'd32 && !amp_en, "reset, tail DAC at its mid code and amp_det off");
 
         // Readback of every writable bit, and read-only status. An integral
         // gain's mantissa reads 1 whatever is written.
@@ -599,6 +600,7 @@ module rtl_tb;
         warm_start(6'd40, 16'h7A80, 2'd1, 8'd64);
         check(coarse == 6'd40 && fine == 122, "warm start, preset codes applied");
         check(dco_en && bias_en && !div_rst, "warm start, DCO enabled and divider released");
+        check(amp == 6'd0 && amp_en, "warm start, the DAC keeps the code written to COARSE and amp_det is on");
         check(dut.integrator === 16'h7A80, "warm start, integrator loaded with the preset");
         early = 1'bx;
         @(posedge clk);
@@ -615,6 +617,7 @@ module rtl_tb;
         check(value == dut.integrator, "warm start, live integrator reads back");
         reg_write(4'h0, 16'h0000);
         check(!dco_en && !bias_en && div_rst, "stop, DCO disabled and divider reset");
+        check(!amp_en && amp == 6'd0, "stop, amp_det off with the DAC code kept");
 
         // Restart from high gear runs the whole sequence
         ctrl_reset();

@@ -156,6 +156,8 @@ module rtl_tb;
     logic        dco_en;
     logic        bias_en;
     logic        div_rst;
+    logic [5:0]  amp;
+    logic        amp_en;
 
     pll_ctrl dut (
         .ref_clk    (clk),
@@ -174,7 +176,11 @@ module rtl_tb;
         .fine_unary (fine_unary),
         .dco_en     (dco_en),
         .bias_en    (bias_en),
-        .div_rst    (div_rst)
+        .div_rst    (div_rst),
+        .amp_hi     (1'b0),
+        .amp_lo     (1'b1),
+        .amp        (amp),
+        .amp_en     (amp_en)
     );
 
     integer fine;
@@ -503,7 +509,7 @@ module rtl_tb;
 
         // Register reset values
         ctrl_reset();
-        expected[0]  = 16'h0000;  expected[1]  = 16'h0020;  expected[2]  = 16'h8000;
+        expected[0]  = 16'h0000;  expected[1]  = 16'h2020;  expected[2]  = 16'h8000;
         expected[3]  = 16'h0001;  expected[4]  = 16'h00C1;  expected[5]  = 16'h0081;
         expected[6]  = 16'h0035;  expected[7]  = 16'h0021;  expected[8]  = 16'h0040;
         expected[9]  = 16'h0091;  expected[10] = 16'h0051;  expected[11] = 16'h0000;
@@ -521,6 +527,7 @@ module rtl_tb;
         check(dco_en == 1'b0 && bias_en == 1'b0 && div_rst == 1'b1, "reset, idle with the divider held");
         check(lock == 1'b0 && cal_fail == 1'b0, "reset, lock and cal_fail low");
         check(coarse == 6'd32 && fine == 128, "reset, codes at mid-scale");
+        check(amp == 6'd32 && !amp_en, "reset, tail DAC at its mid code and amp_det off");
 
         // Readback of every writable bit, and read-only status. An integral
         // gain's mantissa reads 1 whatever is written.
@@ -528,7 +535,7 @@ module rtl_tb;
         for (i = 1; i < 14; i = i + 1) begin
             reg_write(i[3:0], 16'hFFFF);
             reg_read(i[3:0], value);
-            if (value !== (i == 1 ? 16'h003F : i == 3 ? 16'h0003 : i == 8 ? 16'h00FF : i == 13 ? 16'h03FF :
+            if (value !== (i == 1 ? 16'h7F3F : i == 3 ? 16'h0003 : i == 8 ? 16'h00FF : i == 13 ? 16'h03FF :
                            i == 5 || i == 7 || i == 10 ? 16'h00F1 : i == 4 || i == 6 || i == 9 ? 16'h00F7 : 16'hFFFF))
                 group_ok = 1'b0;
             reg_write(i[3:0], 16'h0000);
@@ -593,6 +600,7 @@ module rtl_tb;
         warm_start(6'd40, 16'h7A80, 2'd1, 8'd64);
         check(coarse == 6'd40 && fine == 122, "warm start, preset codes applied");
         check(dco_en && bias_en && !div_rst, "warm start, DCO enabled and divider released");
+        check(amp == 6'd0 && amp_en, "warm start, the DAC keeps the code written to COARSE and amp_det is on");
         check(dut.integrator === 16'h7A80, "warm start, integrator loaded with the preset");
         early = 1'bx;
         @(posedge clk);
@@ -609,6 +617,7 @@ module rtl_tb;
         check(value == dut.integrator, "warm start, live integrator reads back");
         reg_write(4'h0, 16'h0000);
         check(!dco_en && !bias_en && div_rst, "stop, DCO disabled and divider reset");
+        check(!amp_en && amp == 6'd0, "stop, amp_det off with the DAC code kept");
 
         // Restart from high gear runs the whole sequence
         ctrl_reset();

@@ -93,7 +93,8 @@ EARLY_FLOP_LOAD = 1.7e-15
 
 FINE_NETS = [f"fl{bit}" for bit in range(4)] + [f"fu{line}" for line in range(1, 16)]
 BANK_NETS = [f"c{bit}" for bit in range(6)] + FINE_NETS
-CODE_NETS = BANK_NETS + ["dco_en", "bias_en", "div_rst"]
+AMPLITUDE_NETS = [f"amp{bit}" for bit in range(6)]
+CODE_NETS = BANK_NETS + AMPLITUDE_NETS + ["amp_en", "dco_en", "bias_en", "div_rst"]
 COSIM_STEP = 1e-12   # output step of the cosimulated logic, the bank lines' budget added after it
 
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
@@ -339,6 +340,7 @@ ctap_pins tap 0 {pins.tap_load_farads(corner):.4g}"""
 * analog half
 xpll ref_pin early tap c0 c1 c2 c3 c4 c5
 +    {fine}
++    amp0 amp1 amp2 amp3 amp4 amp5 amp_en amp_hi amp_lo
 +    dco_en bias_en div_rst clk_out vdda vdd 0 pll_analog
 cload clk_out 0 200f
 
@@ -348,11 +350,12 @@ xw_tap tap 0 cparasitic c=10f
 """
 
 
-def static_codes(coarse, fine):
+def static_codes(coarse, fine, amplitude):
     """DC levels on the drivers' inputs for an open-loop run."""
     level = {f"c{bit}": (coarse >> bit) & 1 for bit in range(6)}
     level.update(fine_levels(fine))
-    level.update(dco_en=1, bias_en=1, div_rst=0)
+    level.update({net: (amplitude >> bit) & 1 for bit, net in enumerate(AMPLITUDE_NETS)})
+    level.update(amp_en=1, dco_en=1, bias_en=1, div_rst=0)
     return "\n".join(f"vset_{net} {net}_logic 0 {'{vdd}' if level[net] else 0}" for net in CODE_NETS)
 
 
@@ -410,7 +413,7 @@ def operating_point(values, swapped):
     # Bias and core only, because bank and divider nodes follow the codes and
     # the divider state, which differ from the characterisation's.
     kept = ("xpll.xbias.", "xpll.ibias_", "xpll.xdco.xcore.", "xpll.xdco.secp", "xpll.xdco.secn",
-            "xpll.xdco.cts")
+            "xpll.xdco.cts", "xpll.xdco.xdac.", "xpll.xdco.itail")
     models = [prefix for name, prefix in (("dco", "xpll.xdco."), ("bias_gen", "xpll.xbias."),
                                            ("bias_gen", "xpll.ibias_")) if name in swapped]
     lines = []
@@ -439,7 +442,7 @@ def ngspice(deck, name):
     return done.stdout
 
 
-def characterise(coarse, fine, name, operating=False, seed="", fitted=False):
+def characterise(coarse, fine, amplitude, name, operating=False, seed="", fitted=False):
     """DCO frequency and tank amplitude with the whole analog half open loop at fixed codes.
 
     seed holds .nodeset lines that start the operating point's search. A
@@ -461,7 +464,7 @@ def characterise(coarse, fine, name, operating=False, seed="", fitted=False):
     deck = f"""* DCO characterisation at coarse {coarse}, fine {fine}
 {includes([])}
 {SUPPLIES}
-{static_codes(coarse, fine)}
+{static_codes(coarse, fine, amplitude)}
 {analog_top()}
 vref ref_pin 0 0
 {bridges}
@@ -500,28 +503,46 @@ write {path}.raw v(xpll.tankp) v(xpll.tankn) v(xpll.fb) v(xpll.fbb)
 
 
 def find_codes(fitted=False):
-    """Coarse band holding 4.000 GHz near mid fine range, the fine code for it and the steps.
+    """Coarse band holding 4.000 GHz near mid fine range, the fine code for it, the steps and tail_dac's code.
 
-    With fitted, every run is one that the behavioural DCO is fitted to,
-    and one more run at the codes found anchors the fit there.
+    tail_dac starts at the code that the amplitude at coarse 32 fine 128
+    asks for, and is then set where amp_det reads the tank inside its
+    window in the band that the first two runs point to, as the sequencer's
+    trim does. Every later run is at that code. With fitted, every run is one
+    that the behavioural DCO is fitted to, and one more run at the codes
+    found anchors the fit there.
     """
-    middle = characterise(COARSE_START, 128, "char_c32_f128", operating=True, seed=bias_seed(), fitted=fitted)
+    vdd = float(setting("SIGNOFF_VDD"))
+    found, _ = blocks.amplitude_run(COARSE_START, 128, blocks.AMPLITUDE_START, folder(), vdd, reads=False)
+    first = blocks.amplitude_guess(blocks.AMPLITUDE_START, found)
+    middle = characterise(COARSE_START, 128, first, "char_c32_f128", operating=True, seed=bias_seed(),
+                          fitted=fitted)
     # Every later run starts its search from this point, which differs from
     # its own only in the bank nodes of the changed code bits.
     seed = "\n".join(f".nodeset v({name})={value:.6g}" for name, value in sorted(middle["operating"].items()))
-    f_next = characterise(COARSE_START + 4, 128, "char_c36_f128", seed=seed, fitted=fitted)["frequency"]
-    points = {(COARSE_START, 128): middle["frequency"], (COARSE_START + 4, 128): f_next}
+    f_next = characterise(COARSE_START + 4, 128, first, "char_c36_f128", seed=seed, fitted=fitted)["frequency"]
     coarse_step = (middle["frequency"] - f_next) / 4
     if coarse_step <= 0:
         raise BenchError(f"coarse bank is not monotonic: {middle['frequency']:.4e} Hz at 32, "
                          f"{f_next:.4e} Hz at 36")
     coarse = int(round(COARSE_START + (middle["frequency"] - F_TARGET) / coarse_step))
+    coarse = min(63, max(0, coarse))
+
+    amplitude, amplitude_runs = blocks.amplitude_code(coarse, 128, folder(), vdd, start=first)
+    points = {}
+    if amplitude == first:
+        points = {(COARSE_START, 128): middle["frequency"], (COARSE_START + 4, 128): f_next}
+    else:
+        # The operating point is the preset of the closed-loop runs, so it is taken at the code they use.
+        middle = characterise(COARSE_START, 128, amplitude, f"char_c32_f128_a{amplitude}", operating=True,
+                              seed=seed, fitted=fitted)
+        points[(COARSE_START, 128)] = middle["frequency"]
 
     best = None
     for attempt in range(SEARCH_TRIES):
         coarse = min(63, max(0, coarse))
-        low = characterise(coarse, 64, f"char_c{coarse}_f64", seed=seed, fitted=fitted)
-        high = characterise(coarse, 192, f"char_c{coarse}_f192", seed=seed, fitted=fitted)
+        low = characterise(coarse, 64, amplitude, f"char_c{coarse}_f64", seed=seed, fitted=fitted)
+        high = characterise(coarse, 192, amplitude, f"char_c{coarse}_f192", seed=seed, fitted=fitted)
         points.update({(coarse, 64): low["frequency"], (coarse, 192): high["frequency"]})
         fine_step = (low["frequency"] - high["frequency"]) / 128
         if fine_step <= 0:
@@ -533,6 +554,7 @@ def find_codes(fitted=False):
                     "amplitude": 0.5 * (low["amplitude"] + high["amplitude"]),
                     "fb_edge": middle["fb_edge"],
                     "operating": middle["operating"],
+                    "amplitude_code": amplitude, "amplitude_start": first, "amplitude_runs": amplitude_runs,
                     "points": points}
         if 96 <= fine <= 160:
             break
@@ -545,7 +567,8 @@ def find_codes(fitted=False):
     # The table's shape missed a run at the operating codes by 0.9 code at fast.
     codes = (best["coarse"], best["fine"])
     if fitted and codes not in points:
-        points[codes] = characterise(*codes, f"char_c{codes[0]}_f{codes[1]}", seed=seed, fitted=True)["frequency"]
+        points[codes] = characterise(*codes, amplitude, f"char_c{codes[0]}_f{codes[1]}", seed=seed,
+                                     fitted=True)["frequency"]
     return best
 
 
@@ -564,8 +587,8 @@ LOGIC_OUTPUTS = ([f"c{bit}" for bit in range(5, -1, -1)] + [f"fl{bit}" for bit i
 
 
 def input_bridges():
-    """The logic's input bridges on ref, early and tap."""
-    return """ain [ref_pin early tap] [ref_d early_d tap_d] logic_in
+    """The logic's input bridges on ref, early, tap and amp_det's levels."""
+    return """ain [ref_pin early tap amp_hi amp_lo] [ref_d early_d tap_d amp_hi_d amp_lo_d] logic_in
 .model logic_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)"""
 
 
@@ -589,12 +612,6 @@ def logic_lines(stimulus, delay):
 {input_bridges()}
 aboot [{" ".join(boot)}] boot
 .model boot d_source(input_file="{stimulus}")
-* amp_det's levels are tied in the window, so the warm start keeps the tail
-* DAC's code and the guard never steps
-aamp_hi amp_hi_d amp_hi_tie
-.model amp_hi_tie d_pulldown
-aamp_lo amp_lo_d amp_lo_tie
-.model amp_lo_tie d_pullup
 alogic [ref_d rst_n early_d tap_d {" ".join(boot[1:])} amp_hi_d amp_lo_d]
 +      [{digital}] logic
 .model logic d_cosim(simulation="{COSIM}" delay={COSIM_STEP:.4e})
@@ -604,6 +621,20 @@ aout [{delayed}]
 +    [{analog}] logic_out
 .model logic_out dac_bridge(out_low=0 out_high={{vdd}} t_rise=20e-12 t_fall=20e-12)
 """
+
+
+def held_amplitude(code):
+    """tail_dac's lines at the warm start's stored code.
+
+    The logic's DAC lines stay inside the cosimulation wrapper, because
+    d_cosim garbles an output vector past 32 bits (doc/notes/cosim-vector-width.rst).
+    The warm start keeps the stored code, and the guard's first read in lock
+    falls 256 cycles after lock, past the end of every run here.
+    """
+    levels = {net: (code >> bit) & 1 for bit, net in enumerate(AMPLITUDE_NETS)}
+    levels["amp_en"] = 1
+    return "* tail_dac's code, held\n" + "\n".join(
+        f"vset_{net} {net}_logic 0 {'{vdd}' if level else 0}" for net, level in levels.items())
 
 
 SAVED = (["v(ref_pin)", "v(xpll.fb)", "v(xpll.fbb)", "v(early)", "v(xpll.tankp)", "v(xpll.tankn)",
@@ -619,7 +650,8 @@ def loop_deck(start, ref_delay, stop, name, swapped=(), gear="high", fit=None, s
     """The closed-loop deck. A segmented deck leaves its transient to a segments.Session."""
     stimulus = folder() / f"{name}.boot"
     warm_start.write_stimulus(stimulus, coarse=start["coarse"], integrator=start["integrator"],
-                              gear=gear, window=SHIFT_WINDOW, band_step=BAND_STEP, residue=start.get("residue"))
+                              gear=gear, window=SHIFT_WINDOW, band_step=BAND_STEP, residue=start.get("residue"),
+                              amplitude=start["amplitude"])
     saved = saved_columns(swapped)
     run = "" if segmented else (f"tran 1p {stop:.6e} 0 {MAX_STEP}\n"
                                 f"write {folder() / name}.raw {' '.join(saved)}\n{segments.STEP_COUNTS}\n")
@@ -632,6 +664,7 @@ vref_src ref_src 0 pulse(0 {{vdd}} {ref_delay:.6e} {REF_EDGE:.3e} {REF_EDGE:.3e}
 rref_src ref_src ref_in 50
 xref_drv ref_pin ref_in vbench 0 sg13g2_buf_4
 {logic_lines(stimulus, start["logic_delay"])}
+{held_amplitude(start["amplitude"])}
 {operating_point(start.get("operating"), swapped)}
 {tank_preset(swapped)}
 .control
@@ -1065,13 +1098,16 @@ def main():
     print(f"fine_step_khz = {fit['fine_step'] / 1e3:.2f}")
     print(f"coarse_step_mhz = {fit['coarse_step'] / 1e6:.3f}")
     print(f"tank_amplitude_v = {fit['amplitude']:.3f}")
+    print("* tail_dac from the amplitude at coarse 32 fine 128, then amp_det's reads at the band: " +
+          ", ".join(f"{run['code']} {run['amplitude_v']:.3f} V" for run in fit["amplitude_runs"]))
+    print(f"amplitude_code = {fit['amplitude_code']}")
     print(f"fb_edge_ps = {fit['fb_edge'] * 1e12:.1f}")
     print(f"* logic delay: bank_due_{corner} of flow/constraint.sdc, the SDC's budget for the bank codes")
     print(f"logic_delay_ps = {delay * 1e12:.1f}")
     print(f"detector_offset_ps = {detector['offset_ps']:.2f}")
     print(f"detector_hysteresis_ps = {detector['hysteresis_ps']:.2f}")
     start = {"coarse": fit["coarse"], "integrator": float(fit["fine"]), "logic_delay": delay,
-             "operating": fit["operating"]}
+             "operating": fit["operating"], "amplitude": fit["amplitude_code"]}
 
     if fitted:
         fit["dco"] = behavioural_fit(fit)

@@ -60,6 +60,12 @@ def main():
     show("fb_delay_ps", parameters.fb_delay_s * 1e12)
     show("tap_count", parameters.tap_count)
     show("tap_delay_ps", parameters.tap_delay_s * 1e12)
+    amplitude = parameters.source["amplitude"]
+    print("* tail_dac guessed from the amplitude at coarse 32 fine 128 for the table, then read by amp_det at "
+          "the operating codes: " +
+          ", ".join(f"{run['code']} {run['amplitude_v']:.3f} V" for run in amplitude["runs"]))
+    show("amplitude_search_code", amplitude["search_code"])
+    show("amplitude_code", amplitude["code"])
     print(f"* detector offset and hysteresis from the {detector['deck']}")
     show("detector_offset_ps", detector["offset_ps"])
     show("detector_hysteresis_ps", detector["hysteresis_ps"])
@@ -120,7 +126,8 @@ def main():
     # ------------------------------------------------------------------------------
     fine = round(integrator)
     vdd = float(blocks.setting("SIGNOFF_VDD"))
-    runs = noise.device_runs(coarse, fine, tuning.frequency(coarse, fine), folder / "noise", vdd)
+    runs = noise.device_runs(coarse, fine, tuning.frequency(coarse, fine), folder / "noise", vdd,
+                             parameters.source["amplitude"]["code"])
     found = runs[0]
     spent["DCO noise runs"] = cpu_minutes()
     clock, replay = noise.measure_clock_path(found["amplitude"] / 2, found["frequency"], folder / "noise", vdd)

@@ -51,6 +51,24 @@ STEP_SKIP   = 0.5e-9
 REF_JITTER  = 0.5e-12
 DCO_START   = 20e-9
 
+# Amplitude calibration's stand-in: tail_dac's code that the sequencer leaves
+# at the operating codes. One run at the start code gives the amplitude, the
+# code for the window's middle follows from tail_dac's I = I_in 0.016 (21 +
+# code) and A ~ I^1.15, and amp_det's own outputs then confirm it at the operating
+# codes, one code a run. Its hold and replica filters settle in about 20 ns,
+# so the two reads that must agree are the decisions at 26 and 34 ns.
+AMPLITUDE_LINES      = [f"amp{bit}" for bit in range(6)]
+AMPLITUDE_START      = 32
+AMPLITUDE_TARGET     = 0.275
+AMPLITUDE_GUESS_STOP = 16e-9
+AMPLITUDE_STOP       = 26e-9
+AMPLITUDE_SETTLE     = 12e-9
+AMPLITUDE_KICK       = 2e-3
+AMPLITUDE_TAIL       = 2e-9
+AMPLITUDE_TRIES      = 4
+DAC_OFFSET           = 21
+REF_PERIOD       = 8e-9
+
 RAMP_FIGURES    = ("flip_up_ps", "flip_down_ps", "offset_ps", "hysteresis_ps")
 FAILURE_MARKERS = ("error", "fatal")
 FAILURE_TEXT    = ("simulation(s) aborted", "Timestep too small", "doAnalyses", "no such vector")
@@ -139,8 +157,9 @@ def oscillator(with_dividers, preset=True, logic_pins=True, converter=True):
     """
     ports = subckt_ports(ROOT / "analog/dco.spice", "dco")
     lines, _ = fine_lines(ports)
-    controls = [f"c{bit}" for bit in range(6)] + lines + ["dco_en", "bias_en", "div_rst"]
-    nets = {"en": "dco_en", "ibias": "ibias_dco", "vss": "0"}
+    amplitude = [line for line in AMPLITUDE_LINES + ["amp_en"] if line in ports]
+    controls = [f"c{bit}" for bit in range(6)] + lines + amplitude + ["dco_en", "bias_en", "div_rst"]
+    nets = {"en": "dco_en", "ibias": "ibias_dco", "vss": "0", "clk": "ref_clk"}
     instance = " ".join(nets.get(port, port) for port in ports)
     text = ["* supplies",
             "vvdda  vdda  0  {vdda}",
@@ -151,6 +170,10 @@ def oscillator(with_dividers, preset=True, logic_pins=True, converter=True):
     for net in controls:
         text.append(f"vset_{net}  {net}_logic  0  dc 0")
         text.append(f"rdrv_{net}  {net}_logic  {net}  {ohms:.0f}")
+    if "clk" in ports:
+        text += ["", "* reference clock of amp_det",
+                 f"vref_clk  ref_clk  0  pulse(0 {{vdd}} {REF_PERIOD * 3 / 4:g} 50p 50p {REF_PERIOD / 2 - 50e-12:g} "
+                 f"{REF_PERIOD:g})"]
     text += ["",
              "* bias, oscillator and divide-by-2",
              "xbias   bias_en ibias_dco ibias_cml ibias_conv vdda vdd 0 bias_gen",
@@ -178,26 +201,106 @@ def oscillator(with_dividers, preset=True, logic_pins=True, converter=True):
     return "\n".join(text), ports
 
 
-def code_levels(coarse, fine, ports, vdd):
+def code_levels(coarse, fine, ports, vdd, amplitude=None):
+    """Control levels for bank codes and, where the DCO has tail_dac, its code."""
     _, levels = fine_lines(ports)
     state = {f"c{bit}": (coarse >> bit) & 1 for bit in range(6)}
     state.update(levels(fine))
+    if any(line in ports for line in AMPLITUDE_LINES):
+        if amplitude is None or not 0 <= amplitude <= 63:
+            raise BlockError(f"the DCO has tail_dac, and the amplitude code {amplitude!r} is not in 0 .. 63")
+        state.update({line: (amplitude >> bit) & 1 for bit, line in enumerate(AMPLITUDE_LINES)})
+        state.update(amp_en=1)
     state.update(dco_en=1, bias_en=1, div_rst=1)
     return {net: vdd if level else 0.0 for net, level in state.items()}
+
+
+# ------------------------------------------------------------------------------
+# Amplitude calibration
+# ------------------------------------------------------------------------------
+
+def amplitude_deck(coarse, fine, amplitude, folder, vdd, name, stop):
+    # The tank grows from a small kick, so amp_det's hold follows it up and
+    # carries no overshoot of a preset start into its reads.
+    body, ports = oscillator(with_dividers=False, preset=False)
+    body += f"\n\n* tank start\nikick  tankn tankp pulse(0 {AMPLITUDE_KICK:g} 0 1p 1p 20p 1)"
+    control = ["set num_threads=1", "option method=trap", "set filetype=binary"]
+    for net, level in code_levels(coarse, fine, ports, vdd, amplitude).items():
+        control.append(f"alter vset_{net} dc = {level:g}")
+    control += [f"tran {MAX_STEP:g} {stop:g} 0 {MAX_STEP:g}",
+                f"write {folder / name}.raw v(tankp) v(tankn) v(amp_hi) v(amp_lo) v(ref_clk)"]
+    return "\n".join([f"* model bench, amplitude at coarse {coarse}, fine {fine}, tail_dac {amplitude}",
+                      includes(), body, ".control", *control, ".endc", ".end", ""])
+
+
+def amplitude_run(coarse, fine, amplitude, folder, vdd, reads=True):
+    """Tank amplitude late in the run and, with reads, amp_det's last two reads as (amp_lo, amp_hi)."""
+    name = f"amplitude_{coarse}_{fine}_{amplitude}"
+    stop = AMPLITUDE_STOP if reads else AMPLITUDE_GUESS_STOP
+    ngspice(amplitude_deck(coarse, fine, amplitude, folder, vdd, name, stop), name, folder)
+    try:
+        waves = raw.read(folder / f"{name}.raw")
+        t = waves["time"]
+        keep = t >= stop - AMPLITUDE_TAIL
+        diff = (waves["v(tankp)"] - waves["v(tankn)"])[keep]
+        if len(diff) < 100:
+            raise ValueError("too few samples at the end of the run")
+        clock = edges.crossings(t, waves["v(ref_clk)"], vdd / 2, "rise")
+    except (ValueError, raw.RawError) as error:
+        raise BlockError(f"amplitude run at tail_dac {amplitude}: {error}") from None
+    found = 0.25 * float(np.max(diff) - np.min(diff))
+    if not reads:
+        return found, []
+
+    # amp_det decides on a ref edge, and its outputs are read 3 ns later,
+    # well before the next edge at which the logic would sample them
+    got = []
+    for edge in clock[(clock > AMPLITUDE_SETTLE) & (clock < stop - 3e-9)][-2:]:
+        index = int(np.searchsorted(t, edge + 3e-9))
+        got.append((int(waves["v(amp_lo)"][index] > vdd / 2), int(waves["v(amp_hi)"][index] > vdd / 2)))
+    if len(got) < 2:
+        raise BlockError(f"amplitude run at tail_dac {amplitude}: fewer than two decisions of amp_det")
+    return found, got
+
+
+def amplitude_guess(code, found):
+    """tail_dac code for the window's middle, from the amplitude at code."""
+    if found <= 0:
+        raise BlockError(f"no tank with tail_dac {code}")
+    units = (DAC_OFFSET + code) * (AMPLITUDE_TARGET / found) ** (1 / 1.15)
+    return int(np.clip(round(units - DAC_OFFSET), 0, 63))
+
+
+def amplitude_code(coarse, fine, folder, vdd, start):
+    """tail_dac code at which amp_det reads the tank inside its window at these codes, and the runs it took."""
+    folder = Path(folder).resolve()
+    code, runs = start, []
+    for _ in range(AMPLITUDE_TRIES):
+        found, reads = amplitude_run(coarse, fine, code, folder, vdd)
+        runs.append({"code": code, "amplitude_v": found, "reads": reads})
+        if reads[0] == reads[1] == (1, 0):
+            return code, runs
+        guess = amplitude_guess(code, found)
+        if guess == code:
+            guess = int(np.clip(code + (1 if found < AMPLITUDE_TARGET else -1), 0, 63))
+        code = guess
+    raise BlockError(f"tail_dac found no code for amp_det's window at coarse {coarse}, fine {fine} "
+                     f"in {AMPLITUDE_TRIES} runs: " +
+                     ", ".join(f"{run['code']}: {run['amplitude_v']:.3f} V {run['reads']}" for run in runs))
 
 
 # ------------------------------------------------------------------------------
 # Tuning table
 # ------------------------------------------------------------------------------
 
-def table_deck(points, folder, vdd):
+def table_deck(points, folder, vdd, amplitude=None):
     body, ports = oscillator(with_dividers=False)
     control = ["set num_threads=1", "option method=trap", "set filetype=binary",
                "save v(tankp) v(tankn)"]
     for index, (coarse, fine) in enumerate(points):
         if index:
             control.append("reset")
-        for net, level in code_levels(coarse, fine, ports, vdd).items():
+        for net, level in code_levels(coarse, fine, ports, vdd, amplitude).items():
             control.append(f"alter vset_{net} dc = {level:g}")
         control += [f"tran {MAX_STEP:g} {TABLE_STOP:g} 0 {MAX_STEP:g}",
                     f"write {folder / f'table_{index:02d}.raw'} v(tankp) v(tankn)",
@@ -211,10 +314,10 @@ def tank_frequency(path, start):
     return edges.frequency(waves["time"], waves["v(tankp)"] - waves["v(tankn)"], 0.0, start=start)
 
 
-def measure_table(folder, vdd):
+def measure_table(folder, vdd, amplitude=None):
     folder = Path(folder).resolve()
     points = COARSE_POINTS + FINE_POINTS + CHECK_POINTS
-    ngspice(table_deck(points, folder, vdd), "table", folder)
+    ngspice(table_deck(points, folder, vdd, amplitude), "table", folder)
     measured = {}
     for index, point in enumerate(points):
         try:
@@ -260,12 +363,12 @@ def fit_table(measured):
 # Divider delays
 # ------------------------------------------------------------------------------
 
-def divider_deck(coarse, fine, folder, vdd):
+def divider_deck(coarse, fine, folder, vdd, amplitude=None):
     body, ports = oscillator(with_dividers=True)
     release = f"pwl(0 {vdd:g} {RELEASE:g} {vdd:g} {RELEASE + 30e-12:g} 0)"
     control = ["set num_threads=1", "option method=trap", "set filetype=binary",
                "save v(tankp) v(tankn) v(fb) v(tap) v(div_rst)"]
-    for net, level in code_levels(coarse, fine, ports, vdd).items():
+    for net, level in code_levels(coarse, fine, ports, vdd, amplitude).items():
         if net != "div_rst":
             control.append(f"alter vset_{net} dc = {level:g}")
     control += [f"tran {MAX_STEP:g} {DIVIDER_STOP:g} 0 {MAX_STEP:g}",
@@ -283,9 +386,9 @@ def count_and_delay(tank_rises, release, edge):
     return len(counted), float(edge - counted[-1])
 
 
-def measure_dividers(coarse, fine, folder, vdd):
+def measure_dividers(coarse, fine, folder, vdd, amplitude=None):
     folder = Path(folder).resolve()
-    ngspice(divider_deck(coarse, fine, folder, vdd), "divider", folder)
+    ngspice(divider_deck(coarse, fine, folder, vdd, amplitude), "divider", folder)
     try:
         waves = raw.read(folder / "divider.raw")
         t = waves["time"]
@@ -319,10 +422,10 @@ def measure_dividers(coarse, fine, folder, vdd):
 # Local fine step and its settling
 # ------------------------------------------------------------------------------
 
-def fine_step_deck(coarse, fine, folder, vdd):
+def fine_step_deck(coarse, fine, folder, vdd, amplitude=None):
     body, ports = oscillator(with_dividers=False)
-    before = code_levels(coarse, fine - STEP_CODES // 2, ports, vdd)
-    after = code_levels(coarse, fine + STEP_CODES // 2, ports, vdd)
+    before = code_levels(coarse, fine - STEP_CODES // 2, ports, vdd, amplitude)
+    after = code_levels(coarse, fine + STEP_CODES // 2, ports, vdd, amplitude)
     control = ["set num_threads=1", "option method=trap", "set filetype=binary", "save v(tankp) v(tankn)"]
     for run, name in enumerate(("fine_held", "fine_step")):
         if run:
@@ -352,7 +455,7 @@ def settling_fit(times, delays):
     return best[1:]
 
 
-def measure_fine_step(coarse, fine, folder, vdd):
+def measure_fine_step(coarse, fine, folder, vdd, amplitude=None):
     """Local fine step at the codes with the real loads, and how late the tank follows a step.
 
     Each tank rise after the step is compared with the rise of a tank that
@@ -363,7 +466,7 @@ def measure_fine_step(coarse, fine, folder, vdd):
     folder = Path(folder).resolve()
     if not STEP_CODES // 2 <= fine <= 255 - STEP_CODES // 2:
         raise BlockError(f"fine {fine} leaves no room for a step of {STEP_CODES} codes about it")
-    ngspice(fine_step_deck(coarse, fine, folder, vdd), "fine_step", folder)
+    ngspice(fine_step_deck(coarse, fine, folder, vdd, amplitude), "fine_step", folder)
     rises = {}
     for name in ("fine_held", "fine_step"):
         try:
@@ -464,14 +567,21 @@ def measure(folder, target=4.0e9):
     # (flow/constraint.sdc, which the routed logic is held to), read first so
     # that a missing or garbled budget stops the bench before any block run.
     bank_due = budget.bank_due_s(setting("SIGNOFF_CORNER"))
-    table, table_miss, measured = measure_table(folder, vdd)
-    coarse = table.nearest_coarse(target)
-    dividers = measure_dividers(coarse, 128, folder, vdd)
 
-    # local step and settling at the fine code that the table gives for the target
+    # tail_dac as the sequencer leaves it: set for the window at the search's
+    # first codes for the table, then confirmed by amp_det at the operating codes
+    found, _ = amplitude_run(32, 128, AMPLITUDE_START, folder.resolve(), vdd, reads=False)
+    search_code = amplitude_guess(AMPLITUDE_START, found)
+    search_runs = [{"code": AMPLITUDE_START, "amplitude_v": found, "reads": []}]
+    table, table_miss, measured = measure_table(folder, vdd, search_code)
+    coarse = table.nearest_coarse(target)
     levels = np.array([table.frequency(coarse, code) for code in range(256)])
     fine = int(np.clip(np.argmin(np.abs(levels - target)), STEP_CODES // 2, 255 - STEP_CODES // 2))
-    response = measure_fine_step(coarse, fine, folder, vdd)
+    amplitude, trim_runs = amplitude_code(coarse, fine, folder, vdd, start=search_code)
+    dividers = measure_dividers(coarse, 128, folder, vdd, amplitude)
+
+    # local step and settling at the fine code that the table gives for the target
+    response = measure_fine_step(coarse, fine, folder, vdd, amplitude)
     tuning, ratio = localised(table, coarse, fine, response["fine_step_hz"])
     response.update(coarse=coarse, fine=fine, table_ratio=ratio)
 
@@ -496,6 +606,8 @@ def measure(folder, target=4.0e9):
         fine_settle_s=response["settle_s"],
         source={"corner": setting("SIGNOFF_CORNER"), "table_miss_hz": table_miss,
                 "measured": {f"{c},{f}": value for (c, f), value in measured.items()},
-                "detector": detector, "fine_step": response},
+                "detector": detector, "fine_step": response,
+                "amplitude": {"search_code": search_code, "code": amplitude,
+                              "runs": search_runs + trim_runs}},
     ).check()
     return parameters

@@ -132,7 +132,7 @@ def kick_source(times, amps):
     return "ikick  tankn tankp pwl(" + "\n+ ".join(rows) + ")"
 
 
-def isf_deck(kind, coarse, fine, times, step, stop, folder, vdd):
+def isf_deck(kind, coarse, fine, times, step, stop, folder, vdd, amplitude=None):
     body, ports = blocks.oscillator(with_dividers=False, preset=False, logic_pins=False, converter=False)
     saved = ["v(tankp)", "v(tankn)"]
     if kind == "reference":
@@ -141,7 +141,7 @@ def isf_deck(kind, coarse, fine, times, step, stop, folder, vdd):
     else:
         kicks = ["* charge kicks, differential into the tank", kick_source(times, KICK_AMPS)]
     control = ["set num_threads=1", "option method=trap", "set filetype=binary", "save " + " ".join(saved)]
-    for net, level in blocks.code_levels(coarse, fine, ports, vdd).items():
+    for net, level in blocks.code_levels(coarse, fine, ports, vdd, amplitude).items():
         control.append(f"alter vset_{net} dc = {level:g}")
     control += [f"tran {step:.6e} {stop:.6e} 0 {step:.6e}",
                 f"write {folder / f'isf_{kind}.raw'} " + " ".join(saved)]
@@ -177,12 +177,12 @@ def isf_plan(frequency):
     return step, times, times[-1] + END_CYCLES * period
 
 
-def measure_isf(coarse, fine, frequency, folder, vdd):
+def measure_isf(coarse, fine, frequency, folder, vdd, amplitude=None):
     """Gamma on a grid of BIAS_POINTS phases, q_max and the bias points, from two transients."""
     folder = Path(folder).resolve()
     step, times, stop = isf_plan(frequency)
     for kind in ("reference", "kicked"):
-        blocks.ngspice(isf_deck(kind, coarse, fine, times, step, stop, folder, vdd), f"isf_{kind}", folder)
+        blocks.ngspice(isf_deck(kind, coarse, fine, times, step, stop, folder, vdd, amplitude), f"isf_{kind}", folder)
     return read_isf(folder, times, stop)
 
 
@@ -261,7 +261,7 @@ def read_isf(folder, times, stop):
 # Device noise at bias points
 # ------------------------------------------------------------------------------
 
-def noise_deck(coarse, fine, points, folder, vdd):
+def noise_deck(coarse, fine, points, folder, vdd, amplitude=None):
     """One .noise run a bias point, with the tank, bases and tail held at the point's voltages.
 
     The tank nodes are held by sources whose currents are sensed, so the
@@ -286,7 +286,7 @@ def noise_deck(coarse, fine, points, folder, vdd):
 
     # KLU breaks .noise, so this run uses the sparse solver.
     control = ["set num_threads=1", "option sparse", "set sqrnoise", "set filetype=binary"]
-    for net, level in blocks.code_levels(coarse, fine, ports, vdd).items():
+    for net, level in blocks.code_levels(coarse, fine, ports, vdd, amplitude).items():
         control.append(f"alter vset_{net} dc = {level:g}")
     per_decade, start, stop = SWEEP
     for index, point in enumerate(points):
@@ -389,10 +389,10 @@ def group_of(device):
     raise NoiseError(f"device {device} belongs to no noise group")
 
 
-def measure_noise(coarse, fine, points, folder, vdd):
+def measure_noise(coarse, fine, points, folder, vdd, amplitude=None):
     """Frequencies and {device: densities (A^2/Hz), one row a bias point} of the differential tank current."""
     folder = Path(folder).resolve()
-    blocks.ngspice(noise_deck(coarse, fine, points, folder, vdd), "noise", folder)
+    blocks.ngspice(noise_deck(coarse, fine, points, folder, vdd, amplitude), "noise", folder)
     return read_noise_runs(folder, len(points))
 
 
@@ -492,12 +492,12 @@ def fit_transfer(frequency, magnitude, kp, ki):
 # Estimate
 # ------------------------------------------------------------------------------
 
-def device_runs(coarse, fine, frequency, folder, vdd):
+def device_runs(coarse, fine, frequency, folder, vdd, amplitude=None):
     """ISF and .noise runs of the DCO at the codes."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    found = measure_isf(coarse, fine, frequency, folder, vdd)
-    sweep, devices = measure_noise(coarse, fine, found["points"], folder, vdd)
+    found = measure_isf(coarse, fine, frequency, folder, vdd, amplitude)
+    sweep, devices = measure_noise(coarse, fine, found["points"], folder, vdd, amplitude)
     return found, sweep, devices
 
 

@@ -82,14 +82,16 @@ def test_boot_refuses_bad_presets(tmp_path, arguments):
 # ------------------------------------------------------------------------------
 
 def test_static_codes_put_each_line_on_its_driver():
-    lines = loop.static_codes(coarse=22, fine=183).splitlines()
+    lines = loop.static_codes(coarse=22, fine=183, amplitude=37).splitlines()
     high = {line.split()[0].removeprefix("vset_") for line in lines if line.endswith("{vdd}")}
     assert {"c1", "c2", "c4"} <= high and not {"c0", "c3", "c5"} & high
     # 183 is 11 unary units and binary 0111
     assert {"fl0", "fl1", "fl2"} <= high and "fl3" not in high
     assert {f"fu{line}" for line in range(1, 12)} <= high
     assert not {f"fu{line}" for line in range(12, 16)} & high
-    assert {"dco_en", "bias_en"} <= high and "div_rst" not in high
+    assert {"dco_en", "bias_en", "amp_en"} <= high and "div_rst" not in high
+    # tail_dac code 37 is 100101
+    assert {"amp0", "amp2", "amp5"} <= high and not {"amp1", "amp3", "amp4"} & high
 
 
 @pytest.mark.parametrize("code", [0, 15, 16, 128, 183, 255])
@@ -134,7 +136,14 @@ def test_loop_deck_vectors_are_as_wide_as_the_wrapper(tmp_path):
     assert len(vectors.group(1).split()) == widths["in_bits"] == 30
     assert len(vectors.group(2).split()) == widths["out_bits"] == 32
     assert vectors.group(1).split()[-2:] == ["amp_hi_d", "amp_lo_d"]
-    assert "d_pulldown" in text and "d_pullup" in text
+    # amp_det's levels come from the transistor detector through the input bridges
+    assert "d_pulldown" not in text and "amp_hi amp_lo] [ref_d early_d tap_d amp_hi_d amp_lo_d]" in text
+
+
+def test_held_amplitude_sets_the_code_and_enable():
+    lines = loop.held_amplitude(37).splitlines()
+    high = {line.split()[0].removeprefix("vset_") for line in lines if line.endswith("{vdd}")}
+    assert high == {"amp0", "amp2", "amp5", "amp_en"}
 
 
 def test_netlist_without_drops_exactly_the_named_cells(tmp_path, monkeypatch):
@@ -288,7 +297,7 @@ def test_bank_lines_arrive_at_the_budget_and_enables_at_once(tmp_path):
 
 def test_fitted_runs_and_the_loop_deck_share_the_input_bridges(tmp_path):
     bridges = loop.input_bridges()
-    assert bridges.startswith("ain [ref_pin early tap]")
+    assert bridges.startswith("ain [ref_pin early tap amp_hi amp_lo]")
     assert bridges in loop.logic_lines(tmp_path / "warm.boot", budget.bank_due_s("fast"))
 
 

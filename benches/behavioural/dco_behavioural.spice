@@ -11,7 +11,8 @@
 
 .subckt dco tankp tankn c0 c1 c2 c3 c4 c5
 + fl0 fl1 fl2 fl3 fu1 fu2 fu3 fu4 fu5 fu6 fu7 fu8 fu9 fu10 fu11 fu12 fu13 fu14 fu15
-+ en ibias vdda vdd vss
++ amp0 amp1 amp2 amp3 amp4 amp5 en amp_en clk amp_hi amp_lo
++ ibias vdda vdd vss
 
 * ------------------------------------------------------------------------------
 * Bank load
@@ -51,7 +52,10 @@ btankp tankp vss v = v(vdda,vss) + (v(en,vss) > v(vdd,vss)/2 ? {dco_amplitude} :
 btankn tankn vss v = v(vdda,vss) - (v(en,vss) > v(vdd,vss)/2 ? {dco_amplitude} : 0)
 +                    * sin(2*pi*({dco_f_centre}*time + v(dco_deviation,vss)))
 
-* Bias input
+* Bias input, and amp_det's levels held in its window, where the
+* characterised tail_dac code puts the transistor tank
 ribias ibias vss 2.5k
+vamp_lo amp_lo vss dc {vdd}
+vamp_hi amp_hi vss dc 0
 
 .ends dco

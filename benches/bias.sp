@@ -26,12 +26,14 @@ xdut   en ibias_dco ibias_cml ibias_conv vdda vdd 0 bias_gen
 * Loads as in the consumers
 * ------------------------------------------------------------------------------
 
-* DCO tail reference, diode npn13G2 over 650 ohm at 0.90 to 0.95 V, and the
+* tail_dac's input diode behind its drain device, as in tail_dac, and the
 * divider and converter bias diodes, 4/0.26 um in two fingers
-.subckt bias_loads ibias_dco ibias_cml ibias_conv vss
+.subckt bias_loads ibias_dco ibias_cml ibias_conv vdd vss
 vmdco  ibias_dco  dco_load   0
-xqdco  dco_load   dco_load   dco_emit  vss  npn13G2  Nx=1
-xredco dco_emit   vss        vss       rppd  w=1u  l=2.5u
+xmddrn dco_load   vdd        dco_diode vss  sg13_hv_nmos  w=1u  l=0.45u  ng=1  m=63
++      ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+xmdin  dco_diode  dco_load   vss       vss  sg13_hv_nmos  w=1u  l=1u     ng=1  m=250
++      ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 vmcml  ibias_cml  cml_load   0
 xncml  cml_load   cml_load   vss  vss  sg13_lv_nmos  w=4u  l=0.26u  ng=2
 +      ad=0.6p  as=1.2p  pd=0.6u  ps=5.2u
@@ -43,7 +45,7 @@ xwcml  ibias_cml  vss  cparasitic c=10f
 xwconv ibias_conv vss  cparasitic c=10f
 .ends bias_loads
 
-xload  ibias_dco ibias_cml ibias_conv 0 bias_loads
+xload  ibias_dco ibias_cml ibias_conv vdd 0 bias_loads
 
 * ------------------------------------------------------------------------------
 * Supply orders
@@ -54,12 +56,12 @@ xload  ibias_dco ibias_cml ibias_conv 0 bias_loads
 vadf   vdda_af  0       pwl(0 0 1u {vdda})
 vddaf  vdd_af   0       pwl(0 0 1u 0 2u {vdd})
 xdaf   vdd_af ibias_dco_af ibias_cml_af ibias_conv_af vdda_af vdd_af 0 bias_gen
-xlaf   ibias_dco_af ibias_cml_af ibias_conv_af 0 bias_loads
+xlaf   ibias_dco_af ibias_cml_af ibias_conv_af vdd_af 0 bias_loads
 
 vadd   vdda_df  0       pwl(0 0 1u 0 2u {vdda})
 vddd   vdd_df   0       pwl(0 0 1u {vdd})
 xddf   vdd_df ibias_dco_df ibias_cml_df ibias_conv_df vdda_df vdd_df 0 bias_gen
-xldf   ibias_dco_df ibias_cml_df ibias_conv_df 0 bias_loads
+xldf   ibias_dco_df ibias_cml_df ibias_conv_df vdd_df 0 bias_loads
 
 * ------------------------------------------------------------------------------
 * Analysis

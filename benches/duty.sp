@@ -43,8 +43,11 @@ vsup    vdd   0     {vdd}
 xbias   vdd   ibias_dco bias_cml ibias_conv vdda vdd 0 bias_gen
 vmcml   bias_cml ibias_cml 0
 
-* DCO tail reference, as in dco_core
-xqdco   ibias_dco ibias_dco 0 0 npn13G2 Nx=1
+* DCO tail reference, tail_dac's input diode behind its drain device
+xmddrn  ibias_dco vdd dco_diode 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=63
++       ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmdin   dco_diode ibias_dco 0 0 sg13_hv_nmos w=1u l=1u ng=1 m=250
++       ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * ------------------------------------------------------------------------------
 * Tank, differential about the centre tap at vdda

@@ -65,7 +65,7 @@ cfg_wdata         in      16     write data
 cfg_rdata         out     16     read data, 0 while cfg_sel is low
 clk_out           out     1      2 GHz core clock, specified into 200 fF
 lock              out     1      loop locked, synchronous to ref_clk
-cal_fail          out     1      band search failed, synchronous to ref_clk
+cal_fail          out     1      calibration failed, synchronous to ref_clk
 ================  ======  =====  ===============================================
 
 The logic and the analog half are joined by the nets in the table below. The
@@ -84,7 +84,14 @@ fine_unary[15:1]    fu1 to fu15         15     fine bank, unary units of 16 LSB
 dco_en              dco_en              1      DCO core enable
 bias_en             bias_en             1      bias_gen enable
 div_rst             div_rst             1      tspc_div16 reset, released on ref_clk
+amp_hi, amp_lo      amp_hi, amp_lo      2      amp_det levels, valid at the next ref edge
+amp[5:0]            amp0 to amp5        6      tail DAC code, binary
+amp_en              en                  1      tail_dac and amp_det enable, as dco_en
 ==================  ==================  =====  ======================================
+
+The last three rows are the logic's side of tail_dac and amp_det, which are not
+yet in pll_analog. The loop deck ties amp_hi low and amp_lo high and leaves
+amp[5:0] and amp_en on digital nodes.
 
 3. Registers
 ============

@@ -91,7 +91,7 @@ amp_en              en                  1      tail_dac and amp_det enable, as d
 
 The last three rows are the logic's side of tail_dac and amp_det, which are not
 yet in pll_analog. The loop deck ties amp_hi low and amp_lo high and leaves
-amp[5:0] and amp_en on digital nodes.
+amp[5:0] and amp_en inside its cosimulation wrapper.
 
 3. Registers
 ============
@@ -107,7 +107,7 @@ describes the commands, states and gear changes in full.
 addr  name         fields                                                 access  reset
 ====  ===========  =====================================================  ======  ======
 0x0   CTRL         [0] enable, [1] warm start, [2] restart (reads 0)      rw      0x0000
-0x1   COARSE       [5:0] coarse code of a warm start                      rw      0x0020
+0x1   COARSE       [5:0] warm-start coarse, [13:8] DAC code, [14] hold    rw      0x2020
 0x2   INTEGRATOR   [15:0] integrator of a warm start, 8.8                 rw      0x8000
 0x3   GEAR         [1:0] gear of a warm start, 1 high, 2 middle, 3 low    rw      0x0001
 0x4   KP_HIGH      [15:0] high-gear proportional gain, 8.8 (16)           rw      0x1000

@@ -65,7 +65,7 @@ cfg_wdata         in      16     write data
 cfg_rdata         out     16     read data, 0 while cfg_sel is low
 clk_out           out     1      2 GHz core clock, specified into 200 fF
 lock              out     1      loop locked, synchronous to ref_clk
-cal_fail          out     1      band search failed, synchronous to ref_clk
+cal_fail          out     1      calibration failed, synchronous to ref_clk
 ================  ======  =====  ===============================================
 
 The logic and the analog half are joined by the nets in the table below. The
@@ -84,7 +84,14 @@ fine_unary[15:1]    fu1 to fu15         15     fine bank, unary units of 16 LSB
 dco_en              dco_en              1      DCO core enable
 bias_en             bias_en             1      bias_gen enable
 div_rst             div_rst             1      tspc_div16 reset, released on ref_clk
+amp_hi, amp_lo      amp_hi, amp_lo      2      amp_det levels, valid at the next ref edge
+amp[5:0]            amp0 to amp5        6      tail DAC code, binary
+amp_en              en                  1      tail_dac and amp_det enable, as dco_en
 ==================  ==================  =====  ======================================
+
+The last three rows are the logic's side of tail_dac and amp_det, which are not
+yet in pll_analog. The loop deck ties amp_hi low and amp_lo high and leaves
+amp[5:0] and amp_en inside its cosimulation wrapper.
 
 3. Registers
 ============
@@ -100,7 +107,7 @@ describes the commands, states and gear changes in full.
 addr  name         fields                                                 access  reset
 ====  ===========  =====================================================  ======  ======
 0x0   CTRL         [0] enable, [1] warm start, [2] restart (reads 0)      rw      0x0000
-0x1   COARSE       [5:0] coarse code of a warm start                      rw      0x0020
+0x1   COARSE       [5:0] warm-start coarse, [13:8] DAC code, [14] hold    rw      0x2020
 0x2   INTEGRATOR   [15:0] integrator of a warm start, 8.8                 rw      0x8000
 0x3   GEAR         [1:0] gear of a warm start, 1 high, 2 middle, 3 low    rw      0x0001
 0x4   KP_HIGH      [15:0] high-gear proportional gain, 8.8 (16)           rw      0x1000

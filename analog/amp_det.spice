@@ -15,21 +15,23 @@
 xqdp   vdda   tankp  pk     vss   npn13G2  Nx=1
 xqdn   vdda   tankn  pk     vss   npn13G2  Nx=1
 
-* 0.5 pF against the 4 uA sink droops 8 mV a ns, so a falling amplitude is
-* followed within a reference cycle
+* 0.5 pF against the 9 uA sink (6 to 13 uA over the corners) droops more
+* than 10 mV a ns, so a falling amplitude is followed within a reference
+* cycle
 xchold pk     vss    cap_cmim  w=18u  l=18u
 
 * ------------------------------------------------------------------------------
 * Threshold string
 * ------------------------------------------------------------------------------
 
-* The thresholds are a fraction of V_BE plus a V_BE difference. xqm holds
-* V_BE across xr2, so the drops from pk to tlo and thi are 0.217 and 0.261
-* V_BE (CTAT). The replicas below run at a current density 60 to 130 times
-* lower than the detector's peak conduction, which adds a PTAT term of
-* Ut ln(ratio). The two cancel over temperature, with a sum of 0.25 and
-* 0.30 V. Only resistor ratios, device areas and mirror ratios enter, so
-* neither the bias current nor the sheet resistance sets the thresholds.
+* The thresholds are a fraction of V_BE plus a V_BE difference, so that they
+* hold over corners. xqm holds V_BE across xr2, so the drops from pk to tlo
+* and thi are 0.2125 and 0.2606 V_BE, falling with temperature. The
+* replicas below run about 40 and 60 times below the current density of the
+* detector's peak conduction, which adds Ut ln(ratio), rising with
+* temperature. The two cancel, with sums of 0.25 and 0.30 V. Only resistor
+* ratios, device areas and mirror ratios enter, so neither the bias current
+* nor the sheet resistance sets the thresholds.
 xr1a   pk     tlo    vss   rhigh  w=0.5u  l=11.05u
 xr1b   tlo    thi    vss   rhigh  w=0.5u  l=2.5u
 xqm    pk     thi    em     vss   npn13G2  Nx=1
@@ -39,8 +41,8 @@ xr2    thi    em     vss   rhigh  w=0.5u  l=52u
 * Replicas
 * ------------------------------------------------------------------------------
 
-* Followers from vdda, the tank's centre tap, at 2 uA each. Nx sets the
-* density ratio of each threshold and was trimmed in benches/amp_det.sp.
+* Followers from vdda, the tank's centre tap, at 2 uA each (1.2 to 3.2 uA
+* over the corners). Nx and the sink set each threshold's density ratio.
 xqrl   vdda   vdda   repl   vss   npn13G2  Nx=2
 xqrh   vdda   vdda   reph   vss   npn13G2  Nx=3
 
@@ -54,11 +56,11 @@ xctl   tlo    vss    cap_cmim  w=8u    l=8u
 xcth   thi    vss    cap_cmim  w=8u    l=8u
 
 * ------------------------------------------------------------------------------
-* Bias, 0.5 uA reference and its sinks
+* Bias, 0.6 uA reference and its sinks
 * ------------------------------------------------------------------------------
 
-* A long hv PMOS from vdda sets a rough reference. Its spread moves the
-* thresholds only through Ut ln(I) times 0.22.
+* A long hv PMOS from vdda sets a rough reference, 0.4 to 1.0 uA over the
+* corners. Its spread moves the thresholds only through Ut ln(I) times 0.2.
 xmbp   nbias  enhb   vdda   vdda  sg13_hv_pmos  w=0.3u  l=10u   ng=1
 +      ad=0.1p   as=0.1p   pd=1.28u   ps=1.28u
 xmbn   nbias  nbias  vss    vss   sg13_hv_nmos  w=1u    l=2u    ng=1
@@ -66,7 +68,7 @@ xmbn   nbias  nbias  vss    vss   sg13_hv_nmos  w=1u    l=2u    ng=1
 xmbo   nbias  enb    vss    vss   sg13_hv_nmos  w=0.3u  l=0.45u ng=1
 +      ad=0.1p   as=0.1p   pd=1.28u   ps=1.28u
 
-* detector 8 units, replicas 4 each
+* detector 16 units, replicas 3 each
 xmsd   em     nbias  vss    vss   sg13_hv_nmos  w=1u    l=2u    ng=1  m=16
 +      ad=0.34p  as=0.34p  pd=2.68u   ps=2.68u
 xmsl   repl   nbias  vss    vss   sg13_hv_nmos  w=1u    l=2u    ng=1  m=3
@@ -95,29 +97,19 @@ xmel3  enhb   enh    vdda   vdda  sg13_hv_pmos  w=0.3u  l=0.45u ng=1
 xmel4  enh    enhb   vdda   vdda  sg13_hv_pmos  w=0.3u  l=0.45u ng=1
 +      ad=0.1p   as=0.1p   pd=1.28u   ps=1.28u
 
-* clk gated by en, so a disabled detector draws no switching current
-xmgp1  clkn   clk    vdd    vdd   sg13_lv_pmos  w=0.5u  l=0.13u ng=1
+* clk inverter for the level shifter
+xmgip  clkn   clk    vdd    vdd   sg13_lv_pmos  w=0.5u  l=0.13u ng=1
 +      ad=0.17p  as=0.17p  pd=1.68u   ps=1.68u
-xmgp2  clkn   en     vdd    vdd   sg13_lv_pmos  w=0.5u  l=0.13u ng=1
-+      ad=0.17p  as=0.17p  pd=1.68u   ps=1.68u
-xmgn1  clkn   clk    gx     vss   sg13_lv_nmos  w=0.5u  l=0.13u ng=1
-+      ad=0.17p  as=0.17p  pd=1.68u   ps=1.68u
-xmgn2  gx     en     vss    vss   sg13_lv_nmos  w=0.5u  l=0.13u ng=1
-+      ad=0.17p  as=0.17p  pd=1.68u   ps=1.68u
-xmgip  clkg   clkn   vdd    vdd   sg13_lv_pmos  w=0.5u  l=0.13u ng=1
-+      ad=0.17p  as=0.17p  pd=1.68u   ps=1.68u
-xmgin  clkg   clkn   vss    vss   sg13_lv_nmos  w=0.3u  l=0.13u ng=1
+xmgin  clkn   clk    vss    vss   sg13_lv_nmos  w=0.3u  l=0.13u ng=1
 +      ad=0.1p   as=0.1p   pd=1.28u   ps=1.28u
 
-* The level shifter's drains swing 1.8 V and kick clkn and clkg through the
-* gate-drain capacitance. 6 fF each holds them within 40 mV of the rails.
+* The level shifter's drains swing 1.8 V and kick clkn through the
+* gate-drain capacitance. 6 fF holds it within 40 mV of the rails.
 xcclkn clkn   vss    cap_cmim  w=2u    l=2u
-xcclkg clkg   vss    cap_cmim  w=2u    l=2u
-xwgx   gx     vss    cparasitic c=0.5f
 
 * The pull-downs are three times the cross-coupled loads because their gates
 * see only 1.14 V at the slow corner
-xmcl1  ckhb   clkg   vss    vss   sg13_hv_nmos  w=1u    l=0.45u ng=1
+xmcl1  ckhb   clk    vss    vss   sg13_hv_nmos  w=1u    l=0.45u ng=1
 +      ad=0.34p  as=0.34p  pd=2.68u   ps=2.68u
 xmcl2  ckh    clkn   vss    vss   sg13_hv_nmos  w=1u    l=0.45u ng=1
 +      ad=0.34p  as=0.34p  pd=2.68u   ps=2.68u
@@ -126,10 +118,22 @@ xmcl3  ckhb   ckh    vdda   vdda  sg13_hv_pmos  w=0.3u  l=0.45u ng=1
 xmcl4  ckh    ckhb   vdda   vdda  sg13_hv_pmos  w=0.3u  l=0.45u ng=1
 +      ad=0.1p   as=0.1p   pd=1.28u   ps=1.28u
 
-* buffer onto both comparators
-xmcbp  clkh   ckhb   vdda   vdda  sg13_hv_pmos  w=1u    l=0.45u ng=1
+* The clock is gated by enh on vdda, so a disabled detector's comparators
+* rest in precharge. Gated on vdd, the stacked gate's inner node was kicked
+* 0.24 V below vss by en's edge, 1.44 V across a thin-oxide device.
+xmnp1  clkhn  ckh    vdda   vdda  sg13_hv_pmos  w=0.5u  l=0.45u ng=1
++      ad=0.17p  as=0.17p  pd=1.68u   ps=1.68u
+xmnp2  clkhn  enh    vdda   vdda  sg13_hv_pmos  w=0.5u  l=0.45u ng=1
++      ad=0.17p  as=0.17p  pd=1.68u   ps=1.68u
+xmnn1  clkhn  ckh    clkx   vss   sg13_hv_nmos  w=1u    l=0.45u ng=1
 +      ad=0.34p  as=0.34p  pd=2.68u   ps=2.68u
-xmcbn  clkh   ckhb   vss    vss   sg13_hv_nmos  w=0.5u  l=0.45u ng=1
+xmnn2  clkx   enh    vss    vss   sg13_hv_nmos  w=1u    l=0.45u ng=1
++      ad=0.34p  as=0.34p  pd=2.68u   ps=2.68u
+
+* buffer onto both comparators
+xmcbp  clkh   clkhn  vdda   vdda  sg13_hv_pmos  w=1u    l=0.45u ng=1
++      ad=0.34p  as=0.34p  pd=2.68u   ps=2.68u
+xmcbn  clkh   clkhn  vss    vss   sg13_hv_nmos  w=0.5u  l=0.45u ng=1
 +      ad=0.17p  as=0.17p  pd=1.68u   ps=1.68u
 
 * ------------------------------------------------------------------------------
@@ -153,8 +157,9 @@ xcmph  thi    inrh   clkh   amp_hi  enb  vdda  vdd  vss  amp_det_cmp
 * StrongARM, hv throughout
 * ------------------------------------------------------------------------------
 
-* The inputs sit at 0.95 to 1.3 V, which no thin-oxide gate may take, so the
-* latch runs on vdda. W*L of 1 um2 in the pair keeps its offset near 5 mV.
+* The inputs sit at 1.0 to 1.3 V, which no thin-oxide gate may take, so the
+* latch runs on vdda. The tail is starved, so that d1 and d2 fall over about
+* 1 ns and the input's imbalance builds before o1 and o2 part.
 xmt    tail   clkh   vss    vss   sg13_hv_nmos  w=0.5u  l=1u    ng=1
 +      ad=0.17p  as=0.17p  pd=1.68u   ps=1.68u
 xm1    d1     inp    tail   vss   sg13_hv_nmos  w=2u    l=0.5u  ng=1
@@ -220,18 +225,20 @@ xmrn   q      s2     vss    vss   sg13_hv_nmos  w=1u    l=0.45u ng=1
 +      ad=0.34p  as=0.34p  pd=2.68u   ps=2.68u
 
 * s1 and s2 swing 1.8 V and kick q and qb through the pull-downs' gate-drain
-* capacitance. 9 fF a node holds the kick within 40 mV of the rails.
-xcq    q      vss    cap_cmim  w=2.5u  l=2.5u
-xcqb   qb     vss    cap_cmim  w=2.5u  l=2.5u
+* capacitance. 18 fF a node holds the kick within 25 mV of the rails.
+xcq    q      vss    cap_cmim  w=3.5u  l=3.5u
+xcqb   qb     vss    cap_cmim  w=3.5u  l=3.5u
 xwox   ox     vss    cparasitic c=0.5f
 
 * ------------------------------------------------------------------------------
 * Output, low while disabled
 * ------------------------------------------------------------------------------
 
-xmop1  ox     qb     vdd    vdd   sg13_lv_pmos  w=1u    l=0.13u ng=1
+* enb's pmos sits at vdd, so that only the small pull-down couples its edge
+* into out
+xmop2  ox     enb    vdd    vdd   sg13_lv_pmos  w=1u    l=0.13u ng=1
 +      ad=0.34p  as=0.34p  pd=2.68u   ps=2.68u
-xmop2  out    enb    ox     vdd   sg13_lv_pmos  w=1u    l=0.13u ng=1
+xmop1  out    qb     ox     vdd   sg13_lv_pmos  w=1u    l=0.13u ng=1
 +      ad=0.34p  as=0.34p  pd=2.68u   ps=2.68u
 xmon1  out    qb     vss    vss   sg13_lv_nmos  w=0.5u  l=0.13u ng=1
 +      ad=0.17p  as=0.17p  pd=1.68u   ps=1.68u

@@ -12,10 +12,10 @@ vsup   vdd       0         {vdd}
 vmvdda vdda      vdda_det  0
 vmvdd  vdd       vdd_det   0
 
-* ref_clk at 125 MHz with 100 ps edges, first rising edge at 4 ns, and en
-* held high
+* ref_clk at 125 MHz with 100 ps edges, first rising edge at 4 ns. en falls
+* at 560 ns, after the ramp, for the off state.
 vclk   clk       0         pulse(0 {vdd} 4n 100p 100p 3.9n 8n)
-ven    en        0         {vdd}
+ven    en        0         pwl(0 {vdd} 560n {vdd} 560.1n 0)
 
 * ------------------------------------------------------------------------------
 * Tank
@@ -26,6 +26,7 @@ ven    en        0         {vdd}
 * amplitude holds 0.21 V for 40 ns while the detector settles, then ramps to
 * 0.34 V at 0.25 mV a ns, about 2 mV a reference cycle.
 .param ftank = 4.0g
+vftank ftank_ghz 0         {ftank/1g}
 vamp   amplitude 0         pwl(0 0.21 40n 0.21 560n 0.34)
 bsrcp  srcp      0         v = v(vdda) + v(amplitude)*sin(6.2831853*ftank*time)
 bsrcn  srcn      0         v = v(vdda) - v(amplitude)*sin(6.2831853*ftank*time)
@@ -40,9 +41,9 @@ vmtn   tankn     tankn_det 0
 
 xdut   tankp_det tankn_det clk en amp_hi amp_lo vdda_det vdd_det 0 amp_det
 
-* logic input pins, about 2 fF each
-camphi amp_hi    0         2f
-camplo amp_lo    0         2f
+* logic input pin and route, about 5 fF each
+camphi amp_hi    0         5f
+camplo amp_lo    0         5f
 
 * ------------------------------------------------------------------------------
 * Analysis
@@ -50,7 +51,7 @@ camplo amp_lo    0         2f
 
 * 20 ps is 12.5 steps a tank cycle. The thresholds of static runs at 5, 10 and
 * 20 ps agreed within 0.1 mV, and the run stays within its CPU minute.
-.tran 20p 560n 0 20p
+.tran 20p 600n 0 20p
 
 .control
 set num_threads=1
@@ -71,8 +72,9 @@ let lo_edge = 4n + 8n*floor((lo_rise - 4n)/8n)
 let hi_edge = 4n + 8n*floor((hi_rise - 4n)/8n)
 let lo_from = lo_edge - 1n
 let hi_from = hi_edge - 1n
-let swing_sin = (v(tankp) - v(vdda))*sin(6.2831853*4.0e9*time)
-let swing_cos = (v(tankp) - v(vdda))*cos(6.2831853*4.0e9*time)
+let omega = 6.2831853e9*v(ftank_ghz)[0]
+let swing_sin = (v(tankp) - v(vdda))*sin(omega*time)
+let swing_cos = (v(tankp) - v(vdda))*cos(omega*time)
 meas tran lo_sin avg swing_sin from=$&lo_from to=$&lo_edge
 meas tran lo_cos avg swing_cos from=$&lo_from to=$&lo_edge
 meas tran hi_sin avg swing_sin from=$&hi_from to=$&hi_edge
@@ -103,16 +105,24 @@ meas tran power_avg avg supply_power from=40n to=552n
 let power_mw = 1e3*power_avg
 print power_mw
 
-* Largest voltage across any two terminals of a thin-oxide device
+* Disabled: both outputs low and the supply current 40 ns after en falls
+meas tran off_lo find v(amp_lo) at=599n
+meas tran off_hi find v(amp_hi) at=599n
+meas tran off_vdda find i(vmvdda) at=599n
+meas tran off_vdd find i(vmvdd) at=599n
+let off_outputs_v = larger(abs(off_lo), abs(off_hi))
+let off_ua = 1e6*(abs(off_vdda) + abs(off_vdd))
+print off_outputs_v off_ua
+
+* Largest voltage across any two terminals of a thin-oxide device, en low
+* included
 let stress = 0
 let stress = larger(stress, vecmax(abs(v(amp_hi))))
 let stress = larger(stress, vecmax(abs(v(amp_lo))))
 let stress = larger(stress, vecmax(abs(v(clk))))
 let stress = larger(stress, vecmax(abs(v(en))))
-let stress = larger(stress, vecmax(abs(v(xdut.clkg))))
 let stress = larger(stress, vecmax(abs(v(xdut.clkn))))
 let stress = larger(stress, vecmax(abs(v(xdut.enb))))
-let stress = larger(stress, vecmax(abs(v(xdut.gx))))
 let stress = larger(stress, vecmax(abs(v(xdut.xcmph.q))))
 let stress = larger(stress, vecmax(abs(v(xdut.xcmph.qb))))
 let stress = larger(stress, vecmax(abs(v(xdut.xcmpl.q))))
@@ -127,12 +137,8 @@ let stress = larger(stress, vecmax(abs(v(amp_lo)-v(xdut.xcmpl.ox))))
 let stress = larger(stress, vecmax(abs(v(amp_lo)-v(xdut.xcmpl.qb))))
 let stress = larger(stress, vecmax(abs(v(clk)-v(vdd_det))))
 let stress = larger(stress, vecmax(abs(v(clk)-v(xdut.clkn))))
-let stress = larger(stress, vecmax(abs(v(clk)-v(xdut.gx))))
 let stress = larger(stress, vecmax(abs(v(en)-v(vdd_det))))
-let stress = larger(stress, vecmax(abs(v(en)-v(xdut.clkn))))
 let stress = larger(stress, vecmax(abs(v(en)-v(xdut.enb))))
-let stress = larger(stress, vecmax(abs(v(en)-v(xdut.gx))))
-let stress = larger(stress, vecmax(abs(v(vdd_det)-v(xdut.clkg))))
 let stress = larger(stress, vecmax(abs(v(vdd_det)-v(xdut.clkn))))
 let stress = larger(stress, vecmax(abs(v(vdd_det)-v(xdut.enb))))
 let stress = larger(stress, vecmax(abs(v(vdd_det)-v(xdut.xcmph.ox))))
@@ -141,8 +147,6 @@ let stress = larger(stress, vecmax(abs(v(vdd_det)-v(xdut.xcmph.qb))))
 let stress = larger(stress, vecmax(abs(v(vdd_det)-v(xdut.xcmpl.ox))))
 let stress = larger(stress, vecmax(abs(v(vdd_det)-v(xdut.xcmpl.q))))
 let stress = larger(stress, vecmax(abs(v(vdd_det)-v(xdut.xcmpl.qb))))
-let stress = larger(stress, vecmax(abs(v(xdut.clkg)-v(xdut.clkn))))
-let stress = larger(stress, vecmax(abs(v(xdut.clkn)-v(xdut.gx))))
 let stress = larger(stress, vecmax(abs(v(xdut.enb)-v(xdut.xcmph.ox))))
 let stress = larger(stress, vecmax(abs(v(xdut.enb)-v(xdut.xcmpl.ox))))
 let stress = larger(stress, vecmax(abs(v(xdut.xcmph.ox)-v(xdut.xcmph.qb))))

@@ -48,6 +48,8 @@ for corner in $crossings; do
         status=1
     fi
     run bias "$corner"
+    run amp_det "$corner"
+    run tail_dac "$corner"
     run spe "$corner"
     run hysteresis "$corner"
 done

@@ -145,6 +145,42 @@ ss_bcs    -0.6       -0.424   -0.425    -0.424   0.001
 ff_wcs    -4.5       -4.466   -4.466    -4.466   0.000
 ========= ========== ======== ========= ======== ==========
 
+3.5 Amplitude Calibration Cells
+-------------------------------
+
+The amp_det bench figures are listed in the table below: the two thresholds
+and the load on tankp (tankn is the same within 0.1 fF), the power in mW, and
+the largest thin-oxide stress in V. The runs were ``signoff sim
+benches/crossings.toml amp_det --corner X --samples 0 -j 1`` on the
+schematic cells of 02712b3.
+
+========= ====== ======= ====== ====== ======
+crossing  amp_lo amp_hi  load   power  stress
+========= ====== ======= ====== ====== ======
+slow_cold 0.2533 0.3041  5.36   0.043  1.182
+fast_hot  0.2492 0.2960  4.21   0.046  1.166
+tt_wcs    0.2569 0.3082  5.39   0.052  1.231
+tt_bcs    0.2513 0.3001  4.16   0.052  1.231
+ss_bcs    0.2431 0.2879  4.20   0.039  1.170
+ff_wcs    0.2569 0.3073  5.38   0.073  1.292
+========= ====== ======= ====== ====== ======
+
+The tail_dac bench figures from the same runs are listed in the table below:
+bias_gen's current in uA, the ratio of the output to it at codes 0 and 63,
+the smallest and largest step in percent of the current below it, the power
+at code 32 in mW, and the largest thin-oxide stress in V.
+
+========= ===== ====== ======= ========== ========= ===== ======
+crossing  input code 0 code 63 least step most step power stress
+========= ===== ====== ======= ========== ========= ===== ======
+slow_cold 184.1 0.332  1.312   1.19       4.79      0.328 1.166
+fast_hot  226.0 0.336  1.325   1.19       4.74      0.406 1.157
+tt_wcs    185.5 0.335  1.325   1.20       4.73      0.351 1.221
+tt_bcs    227.2 0.335  1.321   1.20       4.79      0.429 1.221
+ss_bcs    223.2 0.333  1.295   1.12       4.77      0.395 1.164
+ff_wcs    188.4 0.336  1.330   1.20       4.77      0.375 1.278
+========= ===== ====== ======= ========== ========= ===== ======
+
 4. Misses
 =========
 
@@ -158,8 +194,10 @@ every crossing except the following.
   low at the search's start of -15 ps (the spe offset there is -15.4 ps), so
   the detector_hysteresis row could not be judged there.
 
-The bias generator, cml_div2, cml_to_cmos and clk_buffer met every row at every
-crossing. The margin of the divider was taken in plain ngspice runs of the
+The bias generator, cml_div2, cml_to_cmos, clk_buffer, amp_det and tail_dac
+met every row at every crossing. The tail_dac power row is judged at tt only,
+where its 0.5 mW budget with amp_det is set, and tail_dac draws more where
+bias_gen's current is high (0.429 mW at tt_bcs). The margin of the divider was taken in plain ngspice runs of the
 duty deck, which are not part of any make target, with the tank amplitude set
 to 0.12, 0.15, 0.2 and 0.3 V at 3.4, 4.0 and 4.6 GHz at the three corners and
 the six crossings. cml_div2 divided in every case except 0.15 V at 4.6 GHz at

@@ -32,10 +32,10 @@ xchold pk     vss    cap_cmim  w=18u  l=18u
 * temperature. The two cancel, with sums of 0.25 and 0.30 V. Only resistor
 * ratios, device areas and mirror ratios enter, so neither the bias current
 * nor the sheet resistance sets the thresholds.
-xr1a   pk     tlo    vss   rhigh  w=0.5u  l=11.05u
-xr1b   tlo    thi    vss   rhigh  w=0.5u  l=2.5u
+xr1a   pk     tlo    vss   rhigh  w=1u    l=22.1u
+xr1b   tlo    thi    vss   rhigh  w=1u    l=5u
 xqm    pk     thi    em     vss   npn13G2  Nx=1
-xr2    thi    em     vss   rhigh  w=0.5u  l=52u
+xr2    thi    em     vss   rhigh  w=1u    l=104u
 
 * ------------------------------------------------------------------------------
 * Replicas
@@ -159,13 +159,16 @@ xcmph  thi    inrh   clkh   amp_hi  enb  vdda  vdd  vss  amp_det_cmp
 
 * The inputs sit at 1.0 to 1.3 V, which no thin-oxide gate may take, so the
 * latch runs on vdda. The tail is starved, so that d1 and d2 fall over about
-* 1 ns and the input's imbalance builds before o1 and o2 part.
+* 1 ns and the input's imbalance builds before o1 and o2 part. The pair's
+* mismatch sets most of the thresholds' spread: over ten samples at tt they
+* spread by about 11 mV sigma with a 2 by 0.5 um pair and about 6 mV with
+* 8 by 1 um, for 20 uW more at fast.
 xmt    tail   clkh   vss    vss   sg13_hv_nmos  w=0.5u  l=1u    ng=1
 +      ad=0.17p  as=0.17p  pd=1.68u   ps=1.68u
-xm1    d1     inp    tail   vss   sg13_hv_nmos  w=2u    l=0.5u  ng=1
-+      ad=0.68p  as=0.68p  pd=4.68u   ps=4.68u
-xm2    d2     inn    tail   vss   sg13_hv_nmos  w=2u    l=0.5u  ng=1
-+      ad=0.68p  as=0.68p  pd=4.68u   ps=4.68u
+xm1    d1     inp    tail   vss   sg13_hv_nmos  w=8u    l=1u    ng=1
++      ad=2.72p  as=2.72p  pd=16.68u  ps=16.68u
+xm2    d2     inn    tail   vss   sg13_hv_nmos  w=8u    l=1u    ng=1
++      ad=2.72p  as=2.72p  pd=16.68u  ps=16.68u
 xm3    o1     o2     d1     vss   sg13_hv_nmos  w=0.5u  l=0.45u ng=1
 +      ad=0.17p  as=0.17p  pd=1.68u   ps=1.68u
 xm4    o2     o1     d2     vss   sg13_hv_nmos  w=0.5u  l=0.45u ng=1

@@ -505,16 +505,16 @@ write {path}.raw v(xpll.tankp) v(xpll.tankn) v(xpll.fb) v(xpll.fbb)
 def find_codes(fitted=False):
     """Coarse band holding 4.000 GHz near mid fine range, the fine code for it, the steps and tail_dac's code.
 
-    tail_dac starts at the code that the amplitude at coarse 32 fine 128
-    asks for, and is then set where amp_det reads the tank inside its
-    window in the band that the first two runs point to, as the sequencer's
-    trim does. Every later run is at that code. With fitted, every run is one
+    tail_dac starts at the code that puts the tank in the middle of amp_det's
+    window (its thresholds from its own deck) at coarse 32 fine 128, and is
+    then set again in the band that the first two runs point to, as the
+    sequencer's trim does. Every later run is at that code. With fitted, every run is one
     that the behavioural DCO is fitted to, and one more run at the codes
     found anchors the fit there.
     """
     vdd = float(setting("SIGNOFF_VDD"))
-    found, _ = blocks.amplitude_run(COARSE_START, 128, blocks.AMPLITUDE_START, folder(), vdd, reads=False)
-    first = blocks.amplitude_guess(blocks.AMPLITUDE_START, found)
+    thresholds = blocks.measure_amp_det(folder())
+    first, first_runs = blocks.amplitude_code(COARSE_START, 128, folder(), vdd, thresholds)
     middle = characterise(COARSE_START, 128, first, "char_c32_f128", operating=True, seed=bias_seed(),
                           fitted=fitted)
     # Every later run starts its search from this point, which differs from
@@ -528,7 +528,8 @@ def find_codes(fitted=False):
     coarse = int(round(COARSE_START + (middle["frequency"] - F_TARGET) / coarse_step))
     coarse = min(63, max(0, coarse))
 
-    amplitude, amplitude_runs = blocks.amplitude_code(coarse, 128, folder(), vdd, start=first)
+    amplitude, amplitude_runs = blocks.amplitude_code(coarse, 128, folder(), vdd, thresholds, start=first)
+    amplitude_runs = first_runs + amplitude_runs
     points = {}
     if amplitude == first:
         points = {(COARSE_START, 128): middle["frequency"], (COARSE_START + 4, 128): f_next}
@@ -1098,7 +1099,7 @@ def main():
     print(f"fine_step_khz = {fit['fine_step'] / 1e3:.2f}")
     print(f"coarse_step_mhz = {fit['coarse_step'] / 1e6:.3f}")
     print(f"tank_amplitude_v = {fit['amplitude']:.3f}")
-    print("* tail_dac from the amplitude at coarse 32 fine 128, then amp_det's reads at the band: " +
+    print("* tail_dac for the middle of amp_det's window at coarse 32 fine 128, then at the band: " +
           ", ".join(f"{run['code']} {run['amplitude_v']:.3f} V" for run in fit["amplitude_runs"]))
     print(f"amplitude_code = {fit['amplitude_code']}")
     print(f"fb_edge_ps = {fit['fb_edge'] * 1e12:.1f}")

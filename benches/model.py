@@ -61,11 +61,16 @@ def main():
     show("tap_count", parameters.tap_count)
     show("tap_delay_ps", parameters.tap_delay_s * 1e12)
     amplitude = parameters.source["amplitude"]
-    print("* tail_dac guessed from the amplitude at coarse 32 fine 128 for the table, then read by amp_det at "
-          "the operating codes: " +
-          ", ".join(f"{run['code']} {run['amplitude_v']:.3f} V" for run in amplitude["runs"]))
-    show("amplitude_search_code", amplitude["search_code"])
+    print("* tuning table at tail_dac's mid code 32; tail_dac then set for the middle of amp_det's window at the "
+          "operating codes: " + ", ".join(f"{run['code']} {run['amplitude_v']:.3f} V" for run in amplitude["runs"]))
     show("amplitude_code", amplitude["code"])
+    print("* amp_det's thresholds from its bench deck; the plant's amplitude at code 32 and per code from the "
+          "runs at the operating codes (the stated step and push where one run sufficed)")
+    show("amp_lo_threshold_v", parameters.amp_low_v)
+    show("amp_hi_threshold_v", parameters.amp_high_v)
+    show("amp_mid_v", parameters.amp_mid_v)
+    show("amp_step_mv", parameters.amp_step_v * 1e3)
+    show("amp_push_khz", parameters.amp_push_hz / 1e3)
     print(f"* detector offset and hysteresis from the {detector['deck']}")
     show("detector_offset_ps", detector["offset_ps"])
     show("detector_hysteresis_ps", detector["hysteresis_ps"])
@@ -82,9 +87,9 @@ def main():
     show("fine_settle_share", response["settle_share"], 3)
     show("fine_settle_ns", response["settle_s"] * 1e9, 3)
     print(f"* DCO start {parameters.dco_start_s * 1e9:.0f} ns, stated")
-    print(f"* tank amplitude stated, not from block runs: {parameters.amp_mid_v:.3f} V at DAC code 32 and "
-          f"4.0 GHz, {parameters.amp_step_v * 1e3:.1f} mV a code, amp_det window {parameters.amp_low_v:.2f} to "
-          f"{parameters.amp_high_v:.2f} V; every cold start walks the DAC before its search")
+    print(f"* plant's tank amplitude from the runs above: {parameters.amp_mid_v:.3f} V at DAC code 32 and "
+          f"4.0 GHz, {parameters.amp_step_v * 1e3:.1f} mV a code, amp_det window {parameters.amp_low_v:.3f} to "
+          f"{parameters.amp_high_v:.3f} V; every cold start walks the DAC before its search")
 
     # ------------------------------------------------------------------------------
     # Cold starts, nominal banks first

@@ -51,23 +51,21 @@ STEP_SKIP   = 0.5e-9
 REF_JITTER  = 0.5e-12
 DCO_START   = 20e-9
 
-# Amplitude calibration's stand-in: tail_dac's code that the sequencer leaves
-# at the operating codes. One run at the start code gives the amplitude, the
-# code for the window's middle follows from tail_dac's I = I_in 0.016 (21 +
-# code) and A ~ I^1.15, and amp_det's own outputs then confirm it at the operating
-# codes, one code a run. Its hold and replica filters settle in about 20 ns,
-# so the two reads that must agree are the decisions at 26 and 34 ns.
+# Amplitude calibration's stand-in: tail_dac's code that the sequencer leaves.
+# Each run gives the tank amplitude 16 ns after a small kick, and the next
+# code follows from tail_dac's I = I_in 0.016 (21 + code) and A ~ I^1.15 until
+# the amplitude sits near the middle of the window that amp_det's own deck
+# measures. amp_det's outputs settle about 30 ns after the tank, too late for
+# runs this short, so they are read in the dco bench and not here.
 AMPLITUDE_LINES      = [f"amp{bit}" for bit in range(6)]
 AMPLITUDE_START      = 32
-AMPLITUDE_TARGET     = 0.275
-AMPLITUDE_GUESS_STOP = 16e-9
-AMPLITUDE_STOP       = 26e-9
-AMPLITUDE_SETTLE     = 12e-9
+AMPLITUDE_STOP       = 16e-9
 AMPLITUDE_KICK       = 2e-3
 AMPLITUDE_TAIL       = 2e-9
 AMPLITUDE_TRIES      = 4
 DAC_OFFSET           = 21
-REF_PERIOD       = 8e-9
+AMP_DECK             = ROOT / "benches/amp_det.sp"
+REF_PERIOD           = 8e-9
 
 RAMP_FIGURES    = ("flip_up_ps", "flip_down_ps", "offset_ps", "hysteresis_ps")
 FAILURE_MARKERS = ("error", "fatal")
@@ -220,73 +218,69 @@ def code_levels(coarse, fine, ports, vdd, amplitude=None):
 # ------------------------------------------------------------------------------
 
 def amplitude_deck(coarse, fine, amplitude, folder, vdd, name, stop):
-    # The tank grows from a small kick, so amp_det's hold follows it up and
-    # carries no overshoot of a preset start into its reads.
     body, ports = oscillator(with_dividers=False, preset=False)
     body += f"\n\n* tank start\nikick  tankn tankp pulse(0 {AMPLITUDE_KICK:g} 0 1p 1p 20p 1)"
     control = ["set num_threads=1", "option method=trap", "set filetype=binary"]
     for net, level in code_levels(coarse, fine, ports, vdd, amplitude).items():
         control.append(f"alter vset_{net} dc = {level:g}")
     control += [f"tran {MAX_STEP:g} {stop:g} 0 {MAX_STEP:g}",
-                f"write {folder / name}.raw v(tankp) v(tankn) v(amp_hi) v(amp_lo) v(ref_clk)"]
+                f"write {folder / name}.raw v(tankp) v(tankn)"]
     return "\n".join([f"* model bench, amplitude at coarse {coarse}, fine {fine}, tail_dac {amplitude}",
                       includes(), body, ".control", *control, ".endc", ".end", ""])
 
 
-def amplitude_run(coarse, fine, amplitude, folder, vdd, reads=True):
-    """Tank amplitude late in the run and, with reads, amp_det's last two reads as (amp_lo, amp_hi)."""
+def amplitude_run(coarse, fine, amplitude, folder, vdd):
+    """Tank amplitude and frequency at the end of a run that starts from a small kick."""
     name = f"amplitude_{coarse}_{fine}_{amplitude}"
-    stop = AMPLITUDE_STOP if reads else AMPLITUDE_GUESS_STOP
-    ngspice(amplitude_deck(coarse, fine, amplitude, folder, vdd, name, stop), name, folder)
+    ngspice(amplitude_deck(coarse, fine, amplitude, folder, vdd, name, AMPLITUDE_STOP), name, folder)
     try:
         waves = raw.read(folder / f"{name}.raw")
         t = waves["time"]
-        keep = t >= stop - AMPLITUDE_TAIL
-        diff = (waves["v(tankp)"] - waves["v(tankn)"])[keep]
-        if len(diff) < 100:
+        diff = waves["v(tankp)"] - waves["v(tankn)"]
+        keep = t >= AMPLITUDE_STOP - AMPLITUDE_TAIL
+        if np.count_nonzero(keep) < 100:
             raise ValueError("too few samples at the end of the run")
-        clock = edges.crossings(t, waves["v(ref_clk)"], vdd / 2, "rise")
+        frequency = edges.frequency(t, diff, 0.0, start=AMPLITUDE_STOP - AMPLITUDE_TAIL)
     except (ValueError, raw.RawError) as error:
         raise BlockError(f"amplitude run at tail_dac {amplitude}: {error}") from None
-    found = 0.25 * float(np.max(diff) - np.min(diff))
-    if not reads:
-        return found, []
-
-    # amp_det decides on a ref edge, and its outputs are read 3 ns later,
-    # well before the next edge at which the logic would sample them
-    got = []
-    for edge in clock[(clock > AMPLITUDE_SETTLE) & (clock < stop - 3e-9)][-2:]:
-        index = int(np.searchsorted(t, edge + 3e-9))
-        got.append((int(waves["v(amp_lo)"][index] > vdd / 2), int(waves["v(amp_hi)"][index] > vdd / 2)))
-    if len(got) < 2:
-        raise BlockError(f"amplitude run at tail_dac {amplitude}: fewer than two decisions of amp_det")
-    return found, got
+    return {"code": amplitude, "amplitude_v": 0.25 * float(np.max(diff[keep]) - np.min(diff[keep])),
+            "frequency_hz": frequency}
 
 
-def amplitude_guess(code, found):
-    """tail_dac code for the window's middle, from the amplitude at code."""
+def amplitude_guess(code, found, target):
+    """tail_dac code for the target amplitude, from the amplitude at code."""
     if found <= 0:
         raise BlockError(f"no tank with tail_dac {code}")
-    units = (DAC_OFFSET + code) * (AMPLITUDE_TARGET / found) ** (1 / 1.15)
+    units = (DAC_OFFSET + code) * (target / found) ** (1 / 1.15)
     return int(np.clip(round(units - DAC_OFFSET), 0, 63))
 
 
-def amplitude_code(coarse, fine, folder, vdd, start):
-    """tail_dac code at which amp_det reads the tank inside its window at these codes, and the runs it took."""
+def amplitude_code(coarse, fine, folder, vdd, thresholds, start=AMPLITUDE_START):
+    """tail_dac code that holds the tank inside amp_det's window at these codes, and the runs it took.
+
+    The window is amp_det's two thresholds from its own deck, and the code
+    aims at its middle, where the sequencer's walk lands.
+    """
     folder = Path(folder).resolve()
+    low, high = thresholds["amp_lo_v"], thresholds["amp_hi_v"]
+    target = 0.5 * (low + high)
     code, runs = start, []
     for _ in range(AMPLITUDE_TRIES):
-        found, reads = amplitude_run(coarse, fine, code, folder, vdd)
-        runs.append({"code": code, "amplitude_v": found, "reads": reads})
-        if reads[0] == reads[1] == (1, 0):
+        run = amplitude_run(coarse, fine, code, folder, vdd)
+        runs.append(run)
+        if low < run["amplitude_v"] < high and abs(run["amplitude_v"] - target) < 0.25 * (high - low):
             return code, runs
-        guess = amplitude_guess(code, found)
-        if guess == code:
-            guess = int(np.clip(code + (1 if found < AMPLITUDE_TARGET else -1), 0, 63))
+        guess = amplitude_guess(code, run["amplitude_v"], target)
+        if guess == code or any(earlier["code"] == guess for earlier in runs):
+            inside = [earlier for earlier in runs if low < earlier["amplitude_v"] < high]
+            if inside:
+                best = min(inside, key=lambda earlier: abs(earlier["amplitude_v"] - target))
+                return best["code"], runs
+            guess = int(np.clip(code + (1 if run["amplitude_v"] < target else -1), 0, 63))
         code = guess
-    raise BlockError(f"tail_dac found no code for amp_det's window at coarse {coarse}, fine {fine} "
-                     f"in {AMPLITUDE_TRIES} runs: " +
-                     ", ".join(f"{run['code']}: {run['amplitude_v']:.3f} V {run['reads']}" for run in runs))
+    raise BlockError(f"tail_dac found no code inside amp_det's window ({low:.3f} to {high:.3f} V) at coarse "
+                     f"{coarse}, fine {fine} in {AMPLITUDE_TRIES} runs: " +
+                     ", ".join(f"{run['code']}: {run['amplitude_v']:.3f} V" for run in runs))
 
 
 # ------------------------------------------------------------------------------
@@ -555,6 +549,44 @@ def measure_detector(folder):
     return figures
 
 
+def measure_amp_det(folder):
+    """amp_det's two thresholds (V of single-ended amplitude) from its own bench deck."""
+    if not AMP_DECK.is_file():
+        raise BlockError(f"missing {AMP_DECK}, the amp_det deck")
+    title, _, rest = AMP_DECK.read_text().partition("\n")
+    head = [f'.include "{setting("SIGNOFF_HEADER")}"', f'.include "{setting("SIGNOFF_NETLIST")}"']
+    text = ngspice("\n".join([title, *head, rest]), "amp_det", folder)
+    figures = {}
+    for name in ("amp_lo_v", "amp_hi_v"):
+        found = re.findall(rf"^\s*{name}\s*=\s*(\S+)", text, re.MULTILINE)
+        if len(found) != 1:
+            raise BlockError(f"the amp_det deck printed {name} {len(found)} times, expected once")
+        try:
+            figures[name] = float(found[0])
+        except ValueError:
+            raise BlockError(f"the amp_det deck printed {name} = {found[0]}, not a number") from None
+    return figures
+
+
+def amplitude_levels(runs):
+    """The plant's amplitude at DAC code 32 and per code, from the runs at the operating codes.
+
+    Two runs at different codes give the step and the DCO's push; with one,
+    the stated step and push stand.
+    """
+    defaults = Parameters.__dataclass_fields__
+    step = defaults["amp_step_v"].default
+    push = defaults["amp_push_hz"].default
+    low, high = min(runs, key=lambda run: run["code"]), max(runs, key=lambda run: run["code"])
+    if high["code"] != low["code"]:
+        span = high["code"] - low["code"]
+        step = (high["amplitude_v"] - low["amplitude_v"]) / span
+        push = (high["frequency_hz"] - low["frequency_hz"]) / span
+    final = runs[-1]
+    return {"amp_mid_v": final["amplitude_v"] - step * (final["code"] - 32), "amp_step_v": step,
+            "amp_push_hz": push}
+
+
 # ------------------------------------------------------------------------------
 # Whole set
 # ------------------------------------------------------------------------------
@@ -568,22 +600,24 @@ def measure(folder, target=4.0e9):
     # that a missing or garbled budget stops the bench before any block run.
     bank_due = budget.bank_due_s(setting("SIGNOFF_CORNER"))
 
-    # tail_dac as the sequencer leaves it: set for the window at the search's
-    # first codes for the table, then confirmed by amp_det at the operating codes
-    found, _ = amplitude_run(32, 128, AMPLITUDE_START, folder.resolve(), vdd, reads=False)
-    search_code = amplitude_guess(AMPLITUDE_START, found)
-    search_runs = [{"code": AMPLITUDE_START, "amplitude_v": found, "reads": []}]
-    table, table_miss, measured = measure_table(folder, vdd, search_code)
+    # The table runs at tail_dac's mid code, where the sequencer starts: its
+    # push, about 5 kHz a code, moves the table by far less than the table's
+    # own miss. tail_dac is then set at the operating codes for amp_det's
+    # window, as the sequencer's trim leaves it.
+    thresholds = measure_amp_det(folder)
+    table, table_miss, measured = measure_table(folder, vdd, AMPLITUDE_START)
     coarse = table.nearest_coarse(target)
     levels = np.array([table.frequency(coarse, code) for code in range(256)])
     fine = int(np.clip(np.argmin(np.abs(levels - target)), STEP_CODES // 2, 255 - STEP_CODES // 2))
-    amplitude, trim_runs = amplitude_code(coarse, fine, folder, vdd, start=search_code)
+    amplitude, trim_runs = amplitude_code(coarse, fine, folder, vdd, thresholds)
     dividers = measure_dividers(coarse, 128, folder, vdd, amplitude)
 
     # local step and settling at the fine code that the table gives for the target
     response = measure_fine_step(coarse, fine, folder, vdd, amplitude)
     tuning, ratio = localised(table, coarse, fine, response["fine_step_hz"])
     response.update(coarse=coarse, fine=fine, table_ratio=ratio)
+
+    levels = amplitude_levels(trim_runs)
 
     detector = measure_detector(folder)
     detector["deck"] = "hysteresis bench deck, fb at the fb-fbb crossing, ref at its pin behind the loop's driver and loads"
@@ -604,10 +638,10 @@ def measure(folder, target=4.0e9):
         dco_start_s=DCO_START,
         fine_settle_share=response["settle_share"],
         fine_settle_s=response["settle_s"],
+        amp_low_v=thresholds["amp_lo_v"], amp_high_v=thresholds["amp_hi_v"], **levels,
         source={"corner": setting("SIGNOFF_CORNER"), "table_miss_hz": table_miss,
                 "measured": {f"{c},{f}": value for (c, f), value in measured.items()},
                 "detector": detector, "fine_step": response,
-                "amplitude": {"search_code": search_code, "code": amplitude,
-                              "runs": search_runs + trim_runs}},
+                "amplitude": {"code": amplitude, "thresholds": thresholds, "runs": trim_runs}},
     ).check()
     return parameters

@@ -113,11 +113,13 @@ class Parameters:
     fine_settle_share: float = 0.0    # part of a fine code step that follows the gate bias
     fine_settle_s:     float = 0.0    # time constant of that part
 
-    # Tank amplitude, single-ended. These are stated values until the dco
-    # bench measures them, and the thresholds are to come from amp_det's bench.
+    # Tank amplitude, single-ended. The model bench sets the level, step,
+    # push and thresholds from its block runs and amp_det's deck; the power
+    # is stated from development runs of the dco deck at tt, where 4.38,
+    # 3.89 and 3.55 GHz gave 0.362, 0.278 and 0.227 V at one tail current.
     amp_mid_v:         float = 0.272  # at DAC code 32 with the tank at 4.0 GHz
     amp_step_v:        float = 0.015  # a DAC code
-    amp_power:         float = 1.0    # amplitude follows (f / 4.0 GHz) ** amp_power
+    amp_power:         float = 2.2    # amplitude follows (f / 4.0 GHz) ** amp_power
     amp_settle_s:      float = 20e-9  # first-order settling after a change
     amp_dead_v:        float = 0.10   # a tank held below this stops
     amp_low_v:         float = 0.25   # amp_lo threshold

@@ -149,26 +149,27 @@ ff_wcs    -4.5       -4.466   -4.466    -4.466   0.000
 -------------------------------
 
 The amp_det bench figures are listed in the table below: the two thresholds
-and the load on tankp (tankn is the same within 0.1 fF), the power in mW, and
-the largest thin-oxide stress in V. The runs were ``signoff sim
+in V and the load on tankp in fF (tankn is the same within 0.1 fF), the power
+in mW, and the largest thin-oxide stress in V. The runs were ``signoff sim
 benches/crossings.toml amp_det --corner X --samples 0 -j 1`` on the
-schematic cells of 02712b3.
+schematic cell of 3634387.
 
-========= ====== ======= ====== ====== ======
-crossing  amp_lo amp_hi  load   power  stress
-========= ====== ======= ====== ====== ======
-slow_cold 0.2533 0.3041  5.36   0.043  1.182
-fast_hot  0.2492 0.2960  4.21   0.046  1.166
-tt_wcs    0.2569 0.3082  5.39   0.052  1.231
-tt_bcs    0.2513 0.3001  4.16   0.052  1.231
-ss_bcs    0.2431 0.2879  4.20   0.039  1.170
-ff_wcs    0.2569 0.3073  5.38   0.073  1.292
-========= ====== ======= ====== ====== ======
+========= ====== ====== ==== ===== ======
+crossing  amp_lo amp_hi load power stress
+========= ====== ====== ==== ===== ======
+slow_cold 0.2512 0.3001 5.36 0.052 1.182
+fast_hot  0.2614 0.3062 4.21 0.061 1.166
+tt_wcs    0.2569 0.3062 5.39 0.067 1.231
+tt_bcs    0.2533 0.3001 4.16 0.068 1.231
+ss_bcs    0.2492 0.2920 4.20 0.051 1.170
+ff_wcs    0.2573 0.3021 5.38 0.091 1.292
+========= ====== ====== ==== ===== ======
 
-The tail_dac bench figures from the same runs are listed in the table below:
-bias_gen's current in uA, the ratio of the output to it at codes 0 and 63,
-the smallest and largest step in percent of the current below it, the power
-at code 32 in mW, and the largest thin-oxide stress in V.
+The tail_dac bench figures are listed in the table below, from the same
+command on the schematic cell of 943d154: bias_gen's current in uA, the ratio
+of the output to it at codes 0 and 63, the smallest and largest step in
+percent of the current below it, the power at code 32 in mW, and the largest
+thin-oxide stress in V.
 
 ========= ===== ====== ======= ========== ========= ===== ======
 crossing  input code 0 code 63 least step most step power stress

@@ -159,7 +159,9 @@ xcmph  thi    inrh   clkh   amp_hi  enb  vdda  vdd  vss  amp_det_cmp
 
 * The inputs sit at 1.0 to 1.3 V, which no thin-oxide gate may take, so the
 * latch runs on vdda. The tail is starved, so that d1 and d2 fall over about
-* 1 ns and the input's imbalance builds before o1 and o2 part. The pair's
+* 1 ns and the input's imbalance builds before o1 and o2 part. That and the
+* level shifter put the outputs 5.4 ns after clk at slow, against 3.4 ns at
+* tt. The pair's
 * mismatch sets most of the thresholds' spread: over ten samples at tt they
 * spread by about 11 mV sigma with a 2 by 0.5 um pair and about 6 mV with
 * 8 by 1 um, for 20 uW more at fast.
@@ -169,14 +171,14 @@ xm1    d1     inp    tail   vss   sg13_hv_nmos  w=8u    l=1u    ng=1
 +      ad=2.72p  as=2.72p  pd=16.68u  ps=16.68u
 xm2    d2     inn    tail   vss   sg13_hv_nmos  w=8u    l=1u    ng=1
 +      ad=2.72p  as=2.72p  pd=16.68u  ps=16.68u
-xm3    o1     o2     d1     vss   sg13_hv_nmos  w=0.5u  l=0.45u ng=1
-+      ad=0.17p  as=0.17p  pd=1.68u   ps=1.68u
-xm4    o2     o1     d2     vss   sg13_hv_nmos  w=0.5u  l=0.45u ng=1
-+      ad=0.17p  as=0.17p  pd=1.68u   ps=1.68u
-xm5    o1     o2     vdda   vdda  sg13_hv_pmos  w=0.5u  l=0.45u ng=1
-+      ad=0.17p  as=0.17p  pd=1.68u   ps=1.68u
-xm6    o2     o1     vdda   vdda  sg13_hv_pmos  w=0.5u  l=0.45u ng=1
-+      ad=0.17p  as=0.17p  pd=1.68u   ps=1.68u
+xm3    o1     o2     d1     vss   sg13_hv_nmos  w=1u    l=0.45u ng=1
++      ad=0.34p  as=0.34p  pd=2.68u   ps=2.68u
+xm4    o2     o1     d2     vss   sg13_hv_nmos  w=1u    l=0.45u ng=1
++      ad=0.34p  as=0.34p  pd=2.68u   ps=2.68u
+xm5    o1     o2     vdda   vdda  sg13_hv_pmos  w=1u    l=0.45u ng=1
++      ad=0.34p  as=0.34p  pd=2.68u   ps=2.68u
+xm6    o2     o1     vdda   vdda  sg13_hv_pmos  w=1u    l=0.45u ng=1
++      ad=0.34p  as=0.34p  pd=2.68u   ps=2.68u
 
 * precharge
 xmp1   o1     clkh   vdda   vdda  sg13_hv_pmos  w=0.3u  l=0.45u ng=1

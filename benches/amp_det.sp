@@ -49,8 +49,9 @@ camplo amp_lo    0         5f
 * Analysis
 * ------------------------------------------------------------------------------
 
-* 20 ps is 12.5 steps a tank cycle. The thresholds of static runs at 5, 10 and
-* 20 ps agreed within 0.1 mV, and the run stays within its CPU minute.
+* 20 ps is 12.5 steps a tank cycle. In static development runs at tt the
+* thresholds at 5, 10 and 20 ps agreed within 0.1 mV, and the run stays
+* within its CPU minute.
 .tran 20p 600n 0 20p
 
 .control
@@ -82,6 +83,11 @@ meas tran hi_cos avg swing_cos from=$&hi_from to=$&hi_edge
 let amp_lo_v = 2*sqrt(lo_sin^2 + lo_cos^2)
 let amp_hi_v = 2*sqrt(hi_sin^2 + hi_cos^2)
 print amp_lo_v amp_hi_v
+
+* Decision time, from the clk edge to the output's mid-rail, which the logic
+* samples at the next edge 8 ns later
+let decision_ns = 1e9*larger(lo_rise - lo_edge, hi_rise - hi_edge)
+print decision_ns
 
 * Tank load over the ramp, the current into each tank pin projected on the
 * pin's dv/dt, so conduction and the rectified DC fall out

@@ -45,8 +45,6 @@ xcref  ref       0         cap_cmim  w=30u  l=30u
 * Code sweep
 * ------------------------------------------------------------------------------
 
-* Gear, because trap rings on the code edges at this step
-.option method=gear
 .tran 0.5n 2100n 0 0.5n
 
 .control

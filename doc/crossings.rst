@@ -149,21 +149,21 @@ ff_wcs    -4.5       -4.466   -4.466    -4.466   0.000
 -------------------------------
 
 The amp_det bench figures are listed in the table below: the two thresholds
-in V and the load on tankp in fF (tankn is the same within 0.1 fF), the power
-in mW, and the largest thin-oxide stress in V. The runs were ``signoff sim
-benches/crossings.toml amp_det --corner X --samples 0 -j 1`` on the
-schematic cell of 3634387.
+in V, the decision time in ns, the load on tankp in fF (tankn is the same
+within 0.1 fF), the power in mW, and the largest thin-oxide stress in V. The
+runs were ``signoff sim benches/crossings.toml amp_det --corner X --samples 0
+-j 1`` on the schematic cell of f871c42.
 
-========= ====== ====== ==== ===== ======
-crossing  amp_lo amp_hi load power stress
-========= ====== ====== ==== ===== ======
-slow_cold 0.2512 0.3001 5.36 0.052 1.182
-fast_hot  0.2614 0.3062 4.21 0.061 1.166
-tt_wcs    0.2569 0.3062 5.39 0.067 1.231
-tt_bcs    0.2533 0.3001 4.16 0.068 1.231
-ss_bcs    0.2492 0.2920 4.20 0.051 1.170
-ff_wcs    0.2573 0.3021 5.38 0.091 1.292
-========= ====== ====== ==== ===== ======
+========= ====== ====== ======== ==== ===== ======
+crossing  amp_lo amp_hi decision load power stress
+========= ====== ====== ======== ==== ===== ======
+slow_cold 0.2492 0.3001 5.10     5.36 0.053 1.182
+fast_hot  0.2574 0.3042 4.47     4.21 0.062 1.166
+tt_wcs    0.2569 0.3062 3.43     5.39 0.069 1.231
+tt_bcs    0.2513 0.3001 3.80     4.15 0.069 1.231
+ss_bcs    0.2428 0.2899 5.93     4.20 0.052 1.169
+ff_wcs    0.2573 0.3021 2.36     5.38 0.093 1.292
+========= ====== ====== ======== ==== ===== ======
 
 The tail_dac bench figures are listed in the table below, from the same
 command on the schematic cell of 943d154: bias_gen's current in uA, the ratio

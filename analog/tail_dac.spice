@@ -20,9 +20,9 @@
 * ------------------------------------------------------------------------------
 
 * 0.8 uA a unit at tt, moderate inversion at 0.69 V. The diode's drain is
-* taken through a device like the branch switches, at the same four units a
-* finger, so that the diode and every branch drain sit at the same voltage.
-* With the diode's drain on its gate the top code ran 7% low.
+* taken through a device like the branch switches, at four units a finger,
+* so that the diode and the branch drains sit near the same voltage. With
+* the diode's drain on its gate the top code ran 7% low.
 xmdrn  ibias_in  vdd       ndiode  vss   sg13_hv_nmos  w=1u  l=0.45u  ng=1  m=63
 +      ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 xmin   ndiode    ibias_in  vss     vss   sg13_hv_nmos  w=1u  l=1u     ng=1  m=250
@@ -52,10 +52,9 @@ xmb4   nb4    ibias_in  vss   vss   sg13_hv_nmos  w=1u  l=1u  ng=1  m=16
 xmb5   nb5    ibias_in  vss   vss   sg13_hv_nmos  w=1u  l=1u  ng=1  m=32
 +      ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 
-* The code lines come straight from the 1.2 V logic. The switches are hv so
-* that their gates may face sumx and sum, which sit near 1 V on vdda, and
-* they need no level shifter because a 1.14 V gate turns them on. One
-* switch finger for every four units keeps the drop under 0.1 V.
+* The code lines come straight from the 1.2 V logic, and a 1.14 V gate turns
+* the hv switches on without a level shifter. They take at most four units a
+* finger, so that every branch drain sits near the input diode's.
 xms0   sumx   amp0   nb0   vss   sg13_hv_nmos  w=1u  l=0.45u  ng=1  m=1
 +      ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 xms1   sumx   amp1   nb1   vss   sg13_hv_nmos  w=1u  l=0.45u  ng=1  m=1
@@ -77,14 +76,16 @@ xms5   sumx   amp5   nb5   vss   sg13_hv_nmos  w=1u  l=0.45u  ng=1  m=8
 xmen   sum    en     sumx  vss   sg13_hv_nmos  w=1u  l=0.45u  ng=1  m=20
 +      ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 
-* 8 units in the diode hold its |V_GS| near 0.9 V at the top code, so its
-* drain stays within 0.1 V of the output's at dco_core's reference diode
+* 8 units in the diode hold its |V_GS| near 1.0 V at the top code, so its
+* drain stays within about 0.1 V of the output's at dco_core's reference
+* diode over the codes
 xmpd   sum        sum  vdda  vdda  sg13_hv_pmos  w=4u  l=1u  ng=1  m=8
 +      ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
 xmpo   ibias_out  sum  vdda  vdda  sg13_hv_pmos  w=4u  l=1u  ng=1  m=32
 +      ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
 
-* 0.5 pF filters the diode's noise, a 2 ns pole against the code's 128 ns
+* 0.5 pF filters the diode's noise, a pole of a few ns against the 128 ns
+* between code steps
 xcsum  sum    vdda   cap_cmim  w=18u  l=18u
 
 * ------------------------------------------------------------------------------
@@ -98,7 +99,7 @@ xmein  enb    en     vss   vss   sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
 +      ad=0.1p   as=0.1p   pd=1.28u  ps=1.28u
 
 * Level shifter to vdda. The mirror's gate must be pulled up when disabled,
-* because xcsum holds it on for microseconds once the sum is broken.
+* because xcsum holds it on long after the sum is broken.
 xmls1  enhb   en     vss   vss   sg13_hv_nmos  w=1u    l=0.45u  ng=1
 +      ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 xmls2  enh    enb    vss   vss   sg13_hv_nmos  w=1u    l=0.45u  ng=1

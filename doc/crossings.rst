@@ -166,7 +166,7 @@ ff_wcs    0.2573 0.3021 2.36     5.38 0.093 1.292
 ========= ====== ====== ======== ==== ===== ======
 
 The tail_dac bench figures are listed in the table below, from the same
-command on the schematic cell of 943d154: bias_gen's current in uA, the ratio
+command on the schematic cell of 835f8ff: bias_gen's current in uA, the ratio
 of the output to it at codes 0 and 63, the smallest and largest step in
 percent of the current below it, the power at code 32 in mW, and the largest
 thin-oxide stress in V.
@@ -174,12 +174,12 @@ thin-oxide stress in V.
 ========= ===== ====== ======= ========== ========= ===== ======
 crossing  input code 0 code 63 least step most step power stress
 ========= ===== ====== ======= ========== ========= ===== ======
-slow_cold 184.1 0.332  1.312   1.19       4.79      0.328 1.166
-fast_hot  226.0 0.336  1.325   1.19       4.74      0.406 1.157
-tt_wcs    185.5 0.335  1.325   1.20       4.73      0.351 1.221
-tt_bcs    227.2 0.335  1.321   1.20       4.79      0.429 1.221
-ss_bcs    223.2 0.333  1.295   1.12       4.77      0.395 1.164
-ff_wcs    188.4 0.336  1.330   1.20       4.77      0.375 1.278
+slow_cold 183.9 0.334  1.324   1.20       4.75      0.329 1.166
+fast_hot  226.1 0.337  1.335   1.20       4.71      0.409 1.158
+tt_wcs    185.5 0.336  1.333   1.20       4.71      0.353 1.222
+tt_bcs    227.2 0.336  1.332   1.20       4.75      0.432 1.222
+ss_bcs    223.3 0.334  1.310   1.15       4.73      0.399 1.165
+ff_wcs    188.2 0.337  1.338   1.20       4.74      0.375 1.279
 ========= ===== ====== ======= ========== ========= ===== ======
 
 4. Misses
@@ -198,7 +198,7 @@ every crossing except the following.
 The bias generator, cml_div2, cml_to_cmos, clk_buffer, amp_det and tail_dac
 met every row at every crossing. The tail_dac power row is judged at tt only,
 where its 0.5 mW budget with amp_det is set, and tail_dac draws more where
-bias_gen's current is high (0.429 mW at tt_bcs). The margin of the divider was taken in plain ngspice runs of the
+bias_gen's current is high (0.432 mW at tt_bcs). The margin of the divider was taken in plain ngspice runs of the
 duty deck, which are not part of any make target, with the tank amplitude set
 to 0.12, 0.15, 0.2 and 0.3 V at 3.4, 4.0 and 4.6 GHz at the three corners and
 the six crossings. cml_div2 divided in every case except 0.15 V at 4.6 GHz at

@@ -195,14 +195,14 @@ every crossing except the following.
   low at the search's start of -15 ps (the spe offset there is -15.4 ps), so
   the detector_hysteresis row could not be judged there.
 
-The bias generator, cml_div2, cml_to_cmos, clk_buffer, amp_det and tail_dac
-met every row at every crossing. The tail_dac power row is judged at tt only,
-where its 0.5 mW budget with amp_det is set, and tail_dac draws more where
-bias_gen's current is high (0.432 mW at tt_bcs). The margin of the divider was taken in plain ngspice runs of the
-duty deck, which are not part of any make target, with the tank amplitude set
-to 0.12, 0.15, 0.2 and 0.3 V at 3.4, 4.0 and 4.6 GHz at the three corners and
-the six crossings. cml_div2 divided in every case except 0.15 V at 4.6 GHz at
-slow_cold and 0.12 V at 3.4 GHz at ss_bcs.
+The bias generator, cml_div2, cml_to_cmos, clk_buffer, amp_det and tail_dac met
+every row at every crossing. The tail_dac power row is judged at tt only, where
+its 0.5 mW budget with amp_det is set, and tail_dac draws more where bias_gen's
+current is high (0.432 mW at tt_bcs). The margin of the divider was taken in
+plain ngspice runs of the duty deck, which are not part of any make target,
+with the tank amplitude set to 0.12, 0.15, 0.2 and 0.3 V at 3.4, 4.0 and 4.6
+GHz at the three corners and the six crossings. cml_div2 divided in every case
+except 0.15 V at 4.6 GHz at slow_cold and 0.12 V at 3.4 GHz at ss_bcs.
 
 5. Supply Ramps
 ===============

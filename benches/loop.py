@@ -247,7 +247,8 @@ def behavioural_fit(fit):
     """Tuning table of the corner, measured here, then fitted for the behavioural DCO."""
     table = folder() / "table"
     table.mkdir(exist_ok=True)
-    tuning, table_miss, measured = blocks.measure_table(table, float(setting("SIGNOFF_VDD")))
+    tuning, table_miss, measured = blocks.measure_table(table, float(setting("SIGNOFF_VDD")),
+                                                        fit["amplitude_code"])
     codes = (fit["coarse"], fit["fine"])
     if codes not in fit["points"]:
         raise BenchError(f"the characterisation has no run at the operating codes {codes}")
@@ -775,7 +776,7 @@ def model_gap(start, columns, gear, fit):
 
     # fine step and settling at the codes
     response = blocks.measure_fine_step(start["coarse"], int(round(start["integrator"])), folder(),
-                                        float(setting("SIGNOFF_VDD")))
+                                        float(setting("SIGNOFF_VDD")), start["amplitude"])
     parameters.update(fine_step=response["fine_step_hz"], fine_settle_share=response["settle_share"],
                       fine_settle_s=response["settle_s"], logic_delay_s=start["logic_delay"] + response["dead_s"])
     print(f"model_fine_step_khz = {response['fine_step_hz'] / 1e3:.2f}")

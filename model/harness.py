@@ -209,6 +209,13 @@ async def wait_until(time_s, origin_ps):
         await Timer(target - now, unit="ps")
 
 
+def window_code(parameters):
+    """Stored tail_dac code of a warm start: the plant's tank at the middle of amp_det's window."""
+    middle = 0.5 * (parameters["amp_low_v"] + parameters["amp_high_v"])
+    code = 32 + (middle - parameters["amp_mid_v"]) / parameters["amp_step_v"]
+    return int(min(63, max(0, round(code))))
+
+
 async def boot(driver, job, origin_ps, folder):
     """Replay the warm-start stimulus, as the transistor loop's d_source does."""
     sys.path.insert(0, str(ROOT / "benches"))
@@ -216,7 +223,7 @@ async def boot(driver, job, origin_ps, folder):
 
     path = Path(folder) / "warm.boot"
     options = {"coarse": job["coarse"], "integrator": job["integrator"], "gear": job["gear"],
-               "window": job["window"], **job.get("gains", {})}
+               "window": job["window"], "amplitude": window_code(job["parameters"]), **job.get("gains", {})}
     if job["band_step"] is not None:
         if "band_step" not in inspect.signature(stimulus.write_stimulus).parameters:
             raise HarnessError("warm_start.write_stimulus takes no band_step yet")

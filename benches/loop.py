@@ -506,22 +506,23 @@ write {path}.raw v(xpll.tankp) v(xpll.tankn) v(xpll.fb) v(xpll.fbb)
 def find_codes(fitted=False):
     """Coarse band holding 4.000 GHz near mid fine range, the fine code for it, the steps and tail_dac's code.
 
-    tail_dac starts at the code that puts the tank in the middle of amp_det's
-    window (its thresholds from its own deck) at coarse 32 fine 128, and is
-    then set again in the band that the first two runs point to, as the
-    sequencer's trim does. Every later run is at that code. With fitted, every run is one
-    that the behavioural DCO is fitted to, and one more run at the codes
-    found anchors the fit there.
+    The first two runs, at coarse 32 and 36 with tail_dac at its mid code,
+    point to the band. tail_dac is then set there for the middle of amp_det's
+    window (its thresholds from its own deck), as the sequencer's trim leaves
+    it, and every later run is at that code. The first run in the band gives
+    the operating point that presets the closed-loop runs. With fitted, every
+    run is one that the behavioural DCO is fitted to, and one more run at the
+    codes found anchors the fit there.
     """
     vdd = float(setting("SIGNOFF_VDD"))
     thresholds = blocks.measure_amp_det(folder())
-    first, first_runs = blocks.amplitude_code(COARSE_START, 128, folder(), vdd, thresholds)
-    middle = characterise(COARSE_START, 128, first, "char_c32_f128", operating=True, seed=bias_seed(),
-                          fitted=fitted)
+    middle = characterise(COARSE_START, 128, blocks.AMPLITUDE_START, "char_c32_f128", operating=True,
+                          seed=bias_seed(), fitted=fitted)
     # Every later run starts its search from this point, which differs from
-    # its own only in the bank nodes of the changed code bits.
+    # its own only in the bank nodes of the changed code bits and tail_dac.
     seed = "\n".join(f".nodeset v({name})={value:.6g}" for name, value in sorted(middle["operating"].items()))
-    f_next = characterise(COARSE_START + 4, 128, first, "char_c36_f128", seed=seed, fitted=fitted)["frequency"]
+    f_next = characterise(COARSE_START + 4, 128, blocks.AMPLITUDE_START, "char_c36_f128", seed=seed,
+                          fitted=fitted)["frequency"]
     coarse_step = (middle["frequency"] - f_next) / 4
     if coarse_step <= 0:
         raise BenchError(f"coarse bank is not monotonic: {middle['frequency']:.4e} Hz at 32, "
@@ -529,21 +530,19 @@ def find_codes(fitted=False):
     coarse = int(round(COARSE_START + (middle["frequency"] - F_TARGET) / coarse_step))
     coarse = min(63, max(0, coarse))
 
-    amplitude, amplitude_runs = blocks.amplitude_code(coarse, 128, folder(), vdd, thresholds, start=first)
-    amplitude_runs = first_runs + amplitude_runs
+    amplitude, amplitude_runs = blocks.amplitude_code(coarse, 128, folder(), vdd, thresholds)
     points = {}
-    if amplitude == first:
+    if amplitude == blocks.AMPLITUDE_START:
         points = {(COARSE_START, 128): middle["frequency"], (COARSE_START + 4, 128): f_next}
-    else:
-        # The operating point is the preset of the closed-loop runs, so it is taken at the code they use.
-        middle = characterise(COARSE_START, 128, amplitude, f"char_c32_f128_a{amplitude}", operating=True,
-                              seed=seed, fitted=fitted)
-        points[(COARSE_START, 128)] = middle["frequency"]
 
     best = None
     for attempt in range(SEARCH_TRIES):
         coarse = min(63, max(0, coarse))
-        low = characterise(coarse, 64, amplitude, f"char_c{coarse}_f64", seed=seed, fitted=fitted)
+        # The operating point is the preset of the closed-loop runs, so it is taken at their tail_dac code.
+        low = characterise(coarse, 64, amplitude, f"char_c{coarse}_f64", operating=attempt == 0, seed=seed,
+                           fitted=fitted)
+        if attempt == 0:
+            operating = low
         high = characterise(coarse, 192, amplitude, f"char_c{coarse}_f192", seed=seed, fitted=fitted)
         points.update({(coarse, 64): low["frequency"], (coarse, 192): high["frequency"]})
         fine_step = (low["frequency"] - high["frequency"]) / 128
@@ -554,9 +553,9 @@ def find_codes(fitted=False):
             best = {"coarse": coarse, "fine": fine, "fine_step": fine_step, "coarse_step": coarse_step,
                     "frequency": low["frequency"] - fine_step * (fine - 64),
                     "amplitude": 0.5 * (low["amplitude"] + high["amplitude"]),
-                    "fb_edge": middle["fb_edge"],
-                    "operating": middle["operating"],
-                    "amplitude_code": amplitude, "amplitude_start": first, "amplitude_runs": amplitude_runs,
+                    "fb_edge": operating["fb_edge"],
+                    "operating": operating["operating"],
+                    "amplitude_code": amplitude, "amplitude_runs": amplitude_runs,
                     "points": points}
         if 96 <= fine <= 160:
             break
@@ -1100,7 +1099,7 @@ def main():
     print(f"fine_step_khz = {fit['fine_step'] / 1e3:.2f}")
     print(f"coarse_step_mhz = {fit['coarse_step'] / 1e6:.3f}")
     print(f"tank_amplitude_v = {fit['amplitude']:.3f}")
-    print("* tail_dac for the middle of amp_det's window at coarse 32 fine 128, then at the band: " +
+    print("* tail_dac for the middle of amp_det's window in the band of the first two runs: " +
           ", ".join(f"{run['code']} {run['amplitude_v']:.3f} V" for run in fit["amplitude_runs"]))
     print(f"amplitude_code = {fit['amplitude_code']}")
     print(f"fb_edge_ps = {fit['fb_edge'] * 1e12:.1f}")

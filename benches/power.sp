@@ -7,6 +7,8 @@ supply power of each analog block, static codes near 4.0 GHz
 * with the loop deck's bank drivers and logic input cells on one more.
 .include $ROOT/analog/bias_gen.spice
 .include $ROOT/analog/dco_core.spice
+.include $ROOT/analog/tail_dac.spice
+.include $ROOT/analog/amp_det.spice
 .include $ROOT/analog/dco_coarse.spice
 .include $ROOT/analog/dco_fine.spice
 .include $ROOT/analog/coil.spice
@@ -36,28 +38,30 @@ vpins    vdd_pins    0  {vdd}
 vbench   vdd_bench   0  {vdd}
 
 * ------------------------------------------------------------------------------
-* Static codes, coarse 26 and fine 128
+* Static codes, coarse 23, fine 106 and tail_dac 18
 * ------------------------------------------------------------------------------
-* Coarse 26 with fine 128 is the code nearest 4.0 GHz in the tt tuning fit of
-* tests/cases/logic_tt.json. The drivers are the loop deck's kit buffers.
-vset_c0      c0_logic      0  0
+* Coarse 23 with fine 106 is the code for 4.0 GHz at tt in the model bench's
+* tuning table, and tail_dac 18 puts the tank in the middle of amp_det's window
+* there (model bench at tt, on the commit that adds the amplitude calibration).
+* The drivers are kit buffers.
+vset_c0      c0_logic      0  {vdd}
 vset_c1      c1_logic      0  {vdd}
-vset_c2      c2_logic      0  0
-vset_c3      c3_logic      0  {vdd}
+vset_c2      c2_logic      0  {vdd}
+vset_c3      c3_logic      0  0
 vset_c4      c4_logic      0  {vdd}
 vset_c5      c5_logic      0  0
 vset_fl0     fl0_logic     0  0
-vset_fl1     fl1_logic     0  0
+vset_fl1     fl1_logic     0  {vdd}
 vset_fl2     fl2_logic     0  0
-vset_fl3     fl3_logic     0  0
+vset_fl3     fl3_logic     0  {vdd}
 vset_fu1     fu1_logic     0  {vdd}
 vset_fu2     fu2_logic     0  {vdd}
 vset_fu3     fu3_logic     0  {vdd}
 vset_fu4     fu4_logic     0  {vdd}
 vset_fu5     fu5_logic     0  {vdd}
 vset_fu6     fu6_logic     0  {vdd}
-vset_fu7     fu7_logic     0  {vdd}
-vset_fu8     fu8_logic     0  {vdd}
+vset_fu7     fu7_logic     0  0
+vset_fu8     fu8_logic     0  0
 vset_fu9     fu9_logic     0  0
 vset_fu10    fu10_logic    0  0
 vset_fu11    fu11_logic    0  0
@@ -65,6 +69,13 @@ vset_fu12    fu12_logic    0  0
 vset_fu13    fu13_logic    0  0
 vset_fu14    fu14_logic    0  0
 vset_fu15    fu15_logic    0  0
+vset_amp0    amp0_logic    0  0
+vset_amp1    amp1_logic    0  {vdd}
+vset_amp2    amp2_logic    0  0
+vset_amp3    amp3_logic    0  0
+vset_amp4    amp4_logic    0  {vdd}
+vset_amp5    amp5_logic    0  0
+vset_amp_en  amp_en_logic  0  {vdd}
 vset_dco_en  dco_en_logic  0  {vdd}
 vset_bias_en bias_en_logic 0  {vdd}
 vset_div_rst div_rst_logic 0  0
@@ -95,6 +106,13 @@ xdrv_fu12    fu12    fu12_logic    vdd_pins  0  sg13g2_buf_1
 xdrv_fu13    fu13    fu13_logic    vdd_pins  0  sg13g2_buf_1
 xdrv_fu14    fu14    fu14_logic    vdd_pins  0  sg13g2_buf_1
 xdrv_fu15    fu15    fu15_logic    vdd_pins  0  sg13g2_buf_1
+xdrv_amp0    amp0    amp0_logic    vdd_pins  0  sg13g2_buf_1
+xdrv_amp1    amp1    amp1_logic    vdd_pins  0  sg13g2_buf_1
+xdrv_amp2    amp2    amp2_logic    vdd_pins  0  sg13g2_buf_1
+xdrv_amp3    amp3    amp3_logic    vdd_pins  0  sg13g2_buf_1
+xdrv_amp4    amp4    amp4_logic    vdd_pins  0  sg13g2_buf_1
+xdrv_amp5    amp5    amp5_logic    vdd_pins  0  sg13g2_buf_1
+xdrv_amp_en  amp_en  amp_en_logic  vdd_pins  0  sg13g2_buf_1
 xdrv_dco_en  dco_en  dco_en_logic  vdd_pins  0  sg13g2_buf_1
 xdrv_bias_en bias_en bias_en_logic vdd_pins  0  sg13g2_buf_1
 xdrv_div_rst div_rst div_rst_logic vdd_pins  0  sg13g2_buf_1
@@ -125,6 +143,13 @@ xw_fu12      fu12    0  cparasitic c=10f
 xw_fu13      fu13    0  cparasitic c=10f
 xw_fu14      fu14    0  cparasitic c=10f
 xw_fu15      fu15    0  cparasitic c=10f
+xw_amp0      amp0    0  cparasitic c=10f
+xw_amp1      amp1    0  cparasitic c=10f
+xw_amp2      amp2    0  cparasitic c=10f
+xw_amp3      amp3    0  cparasitic c=10f
+xw_amp4      amp4    0  cparasitic c=10f
+xw_amp5      amp5    0  cparasitic c=10f
+xw_amp_en    amp_en  0  cparasitic c=10f
 xw_dco_en    dco_en  0  cparasitic c=10f
 xw_bias_en   bias_en 0  cparasitic c=10f
 xw_div_rst   div_rst 0  cparasitic c=10f
@@ -152,7 +177,8 @@ xbias  bias_en ibias_dco ibias_cml ibias_conv vdda_bias vdd_bias 0 bias_gen
 
 xdco   tankp tankn c0 c1 c2 c3 c4 c5
 +      fl0 fl1 fl2 fl3 fu1 fu2 fu3 fu4 fu5 fu6 fu7 fu8 fu9 fu10 fu11 fu12 fu13 fu14 fu15
-+      dco_en ibias_dco vdda_core vdd_banks 0 dco
++      amp0 amp1 amp2 amp3 amp4 amp5 dco_en amp_en ref amp_hi amp_lo
++      ibias_dco vdda_core vdd_banks 0 dco
 
 xdiv2  tankp tankn divp divn ibias_cml vdd_div2 0 cml_div2
 xconv  divp divn clk2g ibias_conv vdd_conv 0 cml_to_cmos
@@ -170,6 +196,8 @@ xw_fb   fb        0  cparasitic c=10f
 xw_fbb  fbb       0  cparasitic c=10f
 xw_tapr tap       0  cparasitic c=10f
 xw_ref  ref       0  cparasitic c=10f
+xw_amph amp_hi    0  cparasitic c=10f
+xw_ampl amp_lo    0  cparasitic c=10f
 xw_dco  ibias_dco 0  cparasitic c=10f
 xw_cml  ibias_cml 0  cparasitic c=10f
 xw_conv ibias_conv 0 cparasitic c=10f

@@ -943,7 +943,7 @@ def settled_state(start, settle, first_early):
     replayed through the RTL from the same warm start.
     """
     boot = {"coarse": start["coarse"], "integrator": start["integrator"], "gear": "high",
-            "window": SHIFT_WINDOW, "band_step": BAND_STEP}
+            "window": SHIFT_WINDOW, "band_step": BAND_STEP, "amplitude": start["amplitude"]}
     found, acts, misses = matching_replay(boot, settle, "settle", first_early)
     if found is None:
         raise BenchError("no replay of the settling run's decisions matches its codes: " + "; ".join(misses))
@@ -959,7 +959,8 @@ def replayed_start(start, short, first_early):
     row's code in codes (None when no replay matches).
     """
     boot = {"coarse": start["coarse"], "integrator": start["integrator"], "gear": "low",
-            "window": SHIFT_WINDOW, "band_step": BAND_STEP, "residue": start["residue"]}
+            "window": SHIFT_WINDOW, "band_step": BAND_STEP, "residue": start["residue"],
+            "amplitude": start["amplitude"]}
     found, acts, misses = matching_replay(boot, short, "short", first_early)
     for miss in misses:
         print(f"* short run against the replay with {miss}")

@@ -223,7 +223,9 @@ async def boot(driver, job, origin_ps, folder):
 
     path = Path(folder) / "warm.boot"
     options = {"coarse": job["coarse"], "integrator": job["integrator"], "gear": job["gear"],
-               "window": job["window"], "amplitude": window_code(job["parameters"]), **job.get("gains", {})}
+               "window": job["window"], **job.get("gains", {})}
+    if "amplitude" not in options:
+        options["amplitude"] = window_code(job["parameters"]) if "parameters" in job else DAC_MID
     if job["band_step"] is not None:
         if "band_step" not in inspect.signature(stimulus.write_stimulus).parameters:
             raise HarnessError("warm_start.write_stimulus takes no band_step yet")

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .parameters import T_REF, Parameters
+from .parameters import DAC_MID, T_REF, Parameters
 from .plant import Plant
 
 ROOT = Path(__file__).resolve().parent.parent

@@ -5,6 +5,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -12,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from measure import edges, raw, spectrum  # noqa: E402
+from measure import edges, raw, spectrum, startup  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Run plan
@@ -30,6 +31,7 @@ FINE_LINES = [f"fl{k}" for k in range(4)] + [f"fu{k}" for k in range(1, 16)]
 
 # tank start, 36 mA for 20 ps
 KICK_AMPS = 36e-3
+KICK_WIDTH = 20e-12
 
 # bank inputs switch like a kit buffer driving the pins and their wiring
 EDGE = 50e-12
@@ -48,6 +50,19 @@ EDGE = 50e-12
 SWEEP_STOP = 3.0e-9
 EARLY_WINDOW = (0.45e-9, 1.08e-9)
 WINDOW = (2.2e-9, 3.0e-9)
+
+# Start-up is judged from a 1 mA kick, about 10 mV of tank, at a few codes
+# only. A window of 10 ns at every sweep code would take the bench well past
+# its 9 CPU-minutes a corner, so frequency keeps the short kicked windows
+# above. The divider's minimum is 0.2 V of tank, the least it divided at
+# 3.4 and 4.6 GHz at every corner and crossing (0.15 V failed at 4.6 GHz at
+# slow_cold).
+STARTUP_KICK_AMPS = 1e-3
+STARTUP_STOP = 10.5e-9
+LONG_STOP = 21e-9
+DIVIDER_MINIMUM = 0.2
+SEARCH_FINE = 128
+WEAKEST = 2
 
 # Centre run at the codes for 4.0 GHz, then a step of 16 fine codes whose
 # gate common-mode kick must settle within 5% in under 20 ns
@@ -230,10 +245,10 @@ def fine_levels(code):
     return bits(code, 4) + [1 if code >> 4 >= k else 0 for k in range(1, 16)]
 
 
-def deck(values, workdir, saved, kit_cells):
+def circuit(title, values, kit_cells, kick_amps):
     root = Path.cwd()
     lines = [
-        "* dco bench, band sweep and centre run",
+        f"* {title}",
         f".include {values['SIGNOFF_HEADER']}",
         f".include {values['SIGNOFF_NETLIST']}",
         *([f".include {kit_cells}"] if kit_cells else []),
@@ -261,11 +276,17 @@ def deck(values, workdir, saved, kit_cells):
         "xdco tankp tankn c0 c1 c2 c3 c4 c5 " + " ".join(FINE_LINES) + " en ibias vdda vdd 0 dco",
         f"{divider} " + " ".join(net or "0" for net in ports.values()) + " cml_div2",
         "",
-        "* A 20 ps current kick starts the tank near 0.3 V. A preset by .ic made",
-        "* the operating point fail at slow, where it forced the primary.",
-        f"ikick  tankn tankp pulse(0 {KICK_AMPS} 0 1p 1p 20p 1)",
+        "* A 20 ps current kick starts the tank. A preset by .ic made the",
+        "* operating point fail at slow, where it forced the primary.",
+        f"ikick  tankn tankp pulse(0 {kick_amps:g} 0 1p 1p {KICK_WIDTH:g} 1)",
         ".option method=trap",
         "",
+    ]
+    return lines
+
+
+def deck(values, workdir, saved, kit_cells):
+    lines = circuit("dco bench, band sweep and centre run", values, kit_cells, KICK_AMPS) + [
         ".control",
         "set num_threads=1",
         "set filetype=binary",
@@ -367,6 +388,34 @@ def deck(values, workdir, saved, kit_cells):
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def code_lines(values, coarse, fine):
+    """alter lines that hold the banks at one code for a whole run."""
+    vdd = values["vdd"]
+    lines = [f"alter vc{k} dc = {vdd if bit else 0}" for k, bit in enumerate(bits(coarse, 6))]
+    for line, level in zip(FINE_LINES, fine_levels(fine)):
+        level = vdd if level else 0
+        lines.append(f"alter @v{line}[pulse] = [ {level} {level} {CENTRE_STOP:g} {EDGE:g} {EDGE:g} 1 2 ]")
+    return lines
+
+
+def startup_deck(values, workdir, kit_cells, codes, stop, tag):
+    lines = circuit(f"dco bench, start-up from a small kick to {stop * 1e9:g} ns",
+                    values, kit_cells, STARTUP_KICK_AMPS)
+    lines += [".control", "set num_threads=1", "set filetype=binary", "save v(tankp) v(tankn)"]
+    for coarse, fine in codes:
+        lines.append("reset")
+        lines += code_lines(values, coarse, fine)
+        lines += [f"tran {MAX_STEP:g} {stop:g} 0 {MAX_STEP:g}",
+                  f"write {workdir / startup_raw(tag, coarse, fine)} v(tankp) v(tankn)",
+                  "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def startup_raw(tag, coarse, fine):
+    return f"{tag}_{coarse:02d}_{fine:03d}.raw"
 
 
 def header_value(text, name):
@@ -473,6 +522,87 @@ def read_raw(path):
         fail(str(error))
 
 
+# ------------------------------------------------------------------------------
+# Start-up
+# ------------------------------------------------------------------------------
+
+
+def startup_codes(amplitudes, centre_coarse):
+    """Codes judged from a small kick: the search's first code, both band ends,
+    the weakest fine code of the chosen band and the sweep's weakest codes."""
+    last = COARSE_CODES - 1
+    codes = [(32, SEARCH_FINE), (last, SEARCH_FINE), (last, FINE_TOP), (0, 0), (centre_coarse, FINE_TOP)]
+    ranked = sorted((amplitudes[code, column], code, fine)
+                    for code in range(COARSE_CODES) for column, fine in enumerate((0, FINE_TOP)))
+    codes += [(code, fine) for _, code, fine in ranked if (code, fine) not in codes][:WEAKEST]
+    return list(dict.fromkeys(codes))
+
+
+def judge_codes(values, workdir, kit_cells, codes, stop, tag):
+    run_deck(workdir, tag, startup_deck(values, workdir, kit_cells, codes, stop, tag))
+    verdicts = {}
+    for coarse, fine in codes:
+        path = workdir / startup_raw(tag, coarse, fine)
+        data = read_raw(path)
+        diff = vector(data, "tankp", path) - vector(data, "tankn", path)
+        try:
+            result = startup.judge(data["time"], diff, KICK_WIDTH, stop, DIVIDER_MINIMUM)
+        except startup.StartupError as error:
+            fail(f"start-up at coarse {coarse} fine {fine}: {error}")
+
+        # A dying tank has no final amplitude to compare, so its kick is
+        # held to a tenth of the divider's minimum instead.
+        limit = 0.1 * max(result.final, DIVIDER_MINIMUM)
+        if result.first >= limit:
+            fail(f"start-up at coarse {coarse} fine {fine}: the first cycle holds {result.first:.4f} V, "
+                 f"not under a tenth of {limit * 10:.4f} V")
+        verdicts[(coarse, fine)] = (result, stop)
+    return verdicts
+
+
+class Living:
+    """Judged codes by their verdict. Any other code is taken as not living when
+    the sweep shows it no stronger than a judged code that is not living,
+    because the tank's amplitude falls steadily along the sweep's order."""
+
+    def __init__(self, amplitudes, verdicts):
+        self.amplitudes = amplitudes
+        self.verdicts = verdicts
+        failing = [code for code, (result, _) in verdicts.items() if result.verdict != startup.LIVING]
+        self.threshold = max((self.strength(*code) for code in failing), default=-np.inf)
+
+    def strength(self, coarse, fine):
+        first, last = self.amplitudes[coarse]
+        return first + (last - first) * fine / FINE_TOP
+
+    def __call__(self, coarse, fine=None):
+        if fine is None:
+            coarse, fine = coarse
+        if (coarse, fine) in self.verdicts:
+            return self.verdicts[(coarse, fine)][0].verdict == startup.LIVING
+        return self.strength(coarse, fine) > self.threshold
+
+    def disagree(self):
+        return [code for code, (result, _) in sorted(self.verdicts.items())
+                if result.verdict == startup.LIVING and self.strength(*code) <= self.threshold]
+
+
+def run_deck(workdir, name, text):
+    deck_path = workdir / f"{name}.sp"
+    deck_path.write_text(text)
+    log_path = workdir / f"{name}.log"
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=workdir,
+                                stdout=log, stderr=subprocess.STDOUT)
+    log_text = log_path.read_text(errors="replace")
+    for marker in ("simulation(s) aborted", "Timestep too small", "fatal error", "no such vector"):
+        if marker.lower() in log_text.lower():
+            fail(f"ngspice reported '{marker}', see {log_path}")
+    if result.returncode != 0:
+        fail(f"ngspice exited with {result.returncode}, see {log_path}")
+    return log_text
+
+
 def main():
     values, workdir = environment()
     header_text = Path(values["SIGNOFF_HEADER"]).read_text()
@@ -487,18 +617,8 @@ def main():
         saved.update(n for n in nodes if n)
     saved = [f"v({n})" for n in sorted(saved)]
 
-    deck_path = workdir / "dco.sp"
-    deck_path.write_text(deck(values, workdir, saved, kit_cells))
+    log_text = run_deck(workdir, "dco", deck(values, workdir, saved, kit_cells))
     log_path = workdir / "dco.log"
-    with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=workdir,
-                                stdout=log, stderr=subprocess.STDOUT)
-    log_text = log_path.read_text(errors="replace")
-    for marker in ("simulation(s) aborted", "Timestep too small", "fatal error", "no such vector"):
-        if marker.lower() in log_text.lower():
-            fail(f"ngspice reported '{marker}', see {log_path}")
-    if result.returncode != 0:
-        fail(f"ngspice exited with {result.returncode}, see {log_path}")
     match = re.search(r"^centre_codes\s+(\S+)\s+(\S+)", log_text, re.MULTILINE)
     if not match:
         fail(f"the deck chose no centre codes, see {log_path}")
@@ -557,7 +677,28 @@ def main():
     # Bands c and c+1 overlap from the top of band c+1 down to the bottom of
     # band c, taken as a share of the mean fine range of the two.
     overlap = (high[1:] - low[:-1]) / (0.5 * (fine_range[1:] + fine_range[:-1])) * 100
-    worst_pair = int(np.argmin(overlap))
+
+    # start-up from a small kick, then one longer run for codes still growing
+    codes = startup_codes(amplitudes, centre_coarse)
+    verdicts = judge_codes(values, workdir, kit_cells, codes, STARTUP_STOP, "startup")
+    growing = [code for code, (result, _) in verdicts.items() if result.verdict == startup.UNSETTLED]
+    if growing:
+        verdicts.update(judge_codes(values, workdir, kit_cells, growing, LONG_STOP, "longer"))
+    living = Living(amplitudes, verdicts)
+
+    # band rows over living codes only
+    bottoms = [code for code in range(COARSE_CODES) if living(code, FINE_TOP)]
+    tops = [code for code in range(COARSE_CODES) if living(code, 0)]
+    whole = [code for code in range(COARSE_CODES) if living(code, 0) and living(code, FINE_TOP)]
+    pairs = [code for code in range(COARSE_CODES - 1) if code in whole and code + 1 in whole]
+    fmin = float(np.min(low[bottoms])) if bottoms else np.nan
+    fmax = float(np.max(high[tops])) if tops else np.nan
+    worst_pair = min(pairs, key=lambda code: overlap[code]) if pairs else None
+    least_overlap = float(overlap[worst_pair]) if pairs else np.nan
+    fine_step = fine_range[centre_coarse] / FINE_TOP if centre_coarse in whole else np.nan
+    search = [(code, SEARCH_FINE) for code in range(COARSE_CODES)]
+    search += [(centre_coarse, fine) for fine in range(FINE_TOP + 1)]
+    dead = sorted({code for code in search if not living(code)})
 
     # centre run, then the settle step
     path = workdir / "centre.raw"
@@ -595,11 +736,14 @@ def main():
     except ValueError as error:
         fail(f"settle step: {error}")
 
+    band = [
+        ("fmin_ghz", fmin / 1e9),
+        ("fmax_ghz", fmax / 1e9),
+        ("overlap_pct", least_overlap),
+        ("fine_step_khz", fine_step / 1e3),
+    ]
     figures = [
-        ("fmin_ghz", float(np.min(low)) / 1e9),
-        ("fmax_ghz", float(np.max(high)) / 1e9),
-        ("overlap_pct", float(overlap[worst_pair])),
-        ("fine_step_khz", fine_range[centre_coarse] / FINE_TOP / 1e3),
+        ("dead_codes", len(dead)),
         ("thd_pct", thd),
         ("vce_peak_v", vce[0]),
         ("vbc_peak_v", vbc[0]),
@@ -622,8 +766,30 @@ def main():
     for name, number in figures:
         if not np.isfinite(number):
             fail(f"figure {name} could not be measured")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = usage.ru_utime + usage.ru_stime
+
     print(f"* corner {values['SIGNOFF_CORNER']}, trap with {MAX_STEP * 1e12:g} ps maximum step")
-    print(f"* least overlap between coarse codes {worst_pair} and {worst_pair + 1}")
+    print(f"* ngspice CPU, user and system of every run, {cpu:.1f} s ({cpu / 60:.2f} min)")
+    print(f"* start-up from {STARTUP_KICK_AMPS * 1e3:g} mA for {KICK_WIDTH * 1e12:g} ps, "
+          f"living at or above {DIVIDER_MINIMUM:g} V and within {startup.CHANGE_BOUND * 100:g}% a ns "
+          f"over the last {startup.TAIL * 1e9:g} ns")
+    print("* coarse  fine  run ns  verdict    first V  final V  change %/ns")
+    for (coarse, fine), (result, stop) in sorted(verdicts.items()):
+        print(f"* {coarse:6d}  {fine:4d}  {stop * 1e9:6.1f}  {result.verdict:9s}  {result.first:7.4f}"
+              f"  {result.final:7.4f}  {result.change * 100:11.2f}")
+    judged_dead = [code for code in dead if code in verdicts]
+    print(f"* search codes not living: {len(judged_dead)} judged "
+          f"{' '.join(f'{c}/{f}' for c, f in judged_dead) or '(none)'}, "
+          f"{len(dead) - len(judged_dead)} weaker in the sweep than a judged code that is not living")
+    if living.threshold > -np.inf:
+        left = [f"{code}/{fine}" for code in range(COARSE_CODES) for fine in (0, FINE_TOP)
+                if not living(code, fine)]
+        print(f"* left out of the band rows: {' '.join(left)}")
+    for code, fine in living.disagree():
+        print(f"* coarse {code} fine {fine} lives, though the sweep shows it no stronger than a code that does not")
+    if worst_pair is not None:
+        print(f"* least overlap between coarse codes {worst_pair} and {worst_pair + 1}")
     print(f"* largest lv stress on {stress_where}")
     print(f"* largest V_CE on {vce[1]}, largest V_BC on {vbc[1]}")
     print(f"* settle step from fine {settle_from} to {settle_to} at coarse {centre_coarse}")
@@ -632,6 +798,11 @@ def main():
     for code in range(COARSE_CODES):
         print(f"* {code:4d}  {high[code] / 1e9:13.5f}  {low[code] / 1e9:15.5f}"
               f"  {amplitudes[code, 0]:11.4f}  {amplitudes[code, 1]:13.4f}")
+    for name, number in band:
+        if np.isfinite(number):
+            print(f"{name} = {number:.6g}")
+        else:
+            print(f"* {name} not measured, no living code to take it from")
     for name, number in figures:
         print(f"{name} = {number:.6g}")
 

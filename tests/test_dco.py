@@ -123,3 +123,40 @@ def test_settle_time_of_a_known_decay():
 def test_settle_time_fails_when_unsettled():
     with pytest.raises(ValueError):
         dco.settle_time(*settle_case(100e-9), 0.05)
+
+
+# ------------------------------------------------------------------------------
+# Start-up codes and living codes
+# ------------------------------------------------------------------------------
+
+def sweep_amplitudes():
+    # falls steadily from the high end of the band to the low end
+    fall = np.linspace(0.35, 0.12, 2 * dco.COARSE_CODES)
+    return fall.reshape(dco.COARSE_CODES, 2)
+
+
+def verdict(kind):
+    return (dco.startup.Startup(kind, "", 0.01, 0.3, 0.0, np.array([]), np.array([])), dco.STARTUP_STOP)
+
+
+def test_startup_codes_hold_the_search_start_and_both_ends():
+    codes = dco.startup_codes(sweep_amplitudes(), 22)
+    for code in [(32, 128), (63, 128), (63, 255), (0, 0), (22, 255)]:
+        assert code in codes
+    assert (62, 255) in codes and (63, 0) in codes
+    assert len(codes) == len(set(codes)) == 5 + dco.WEAKEST
+
+
+def test_codes_weaker_than_a_dead_code_are_not_living():
+    verdicts = {(0, 0): verdict("living"), (32, 128): verdict("unsettled"), (63, 255): verdict("dead")}
+    living = dco.Living(sweep_amplitudes(), verdicts)
+    assert living(0, 0) and living(31, 255)
+    assert not living(32, 128) and not living(40, 0) and not living(63, 255)
+    assert living.disagree() == []
+
+
+def test_judged_verdict_wins_over_the_sweep_order():
+    verdicts = {(10, 0): verdict("dead"), (40, 0): verdict("living")}
+    living = dco.Living(sweep_amplitudes(), verdicts)
+    assert living(40, 0) and not living(10, 0) and not living(11, 0)
+    assert living.disagree() == [(40, 0)]

@@ -561,26 +561,40 @@ def judge_codes(values, workdir, kit_cells, codes, stop, tag):
 
 
 class Living:
-    """Judged codes by their verdict. Any other code is taken as not living when
-    the sweep shows it no stronger than a judged code that is not living,
-    because the tank's amplitude falls steadily along the sweep's order."""
+    """Judged codes by their verdict. Any other code counts as living only when
+    the sweep shows it stronger than a judged code that lives and than every
+    judged code that does not, because the tank's amplitude falls steadily
+    along the sweep's order. Codes between the two are not shown living."""
 
     def __init__(self, amplitudes, verdicts):
         self.amplitudes = amplitudes
         self.verdicts = verdicts
-        failing = [code for code, (result, _) in verdicts.items() if result.verdict != startup.LIVING]
-        self.threshold = max((self.strength(*code) for code in failing), default=-np.inf)
+        strengths = {code: self.strength(*code) for code in verdicts}
+        self.weakest_living = min((strengths[code] for code, (result, _) in verdicts.items()
+                                   if result.verdict == startup.LIVING), default=np.inf)
+        self.threshold = max((strengths[code] for code, (result, _) in verdicts.items()
+                              if result.verdict != startup.LIVING), default=-np.inf)
 
     def strength(self, coarse, fine):
         first, last = self.amplitudes[coarse]
         return first + (last - first) * fine / FINE_TOP
 
-    def __call__(self, coarse, fine=None):
+    def reason(self, coarse, fine=None):
+        """None for a living code, else why it is not counted as living."""
         if fine is None:
             coarse, fine = coarse
         if (coarse, fine) in self.verdicts:
-            return self.verdicts[(coarse, fine)][0].verdict == startup.LIVING
-        return self.strength(coarse, fine) > self.threshold
+            result = self.verdicts[(coarse, fine)][0]
+            return None if result.verdict == startup.LIVING else f"judged {result.verdict}"
+        strength = self.strength(coarse, fine)
+        if strength <= self.threshold:
+            return "weaker than a judged code that is not living"
+        if strength < self.weakest_living:
+            return "not judged, and weaker than every judged code that lives"
+        return None
+
+    def __call__(self, coarse, fine=None):
+        return self.reason(coarse, fine) is None
 
     def disagree(self):
         return [code for code, (result, _) in sorted(self.verdicts.items())
@@ -778,14 +792,15 @@ def main():
     for (coarse, fine), (result, stop) in sorted(verdicts.items()):
         print(f"* {coarse:6d}  {fine:4d}  {stop * 1e9:6.1f}  {result.verdict:9s}  {result.first:7.4f}"
               f"  {result.final:7.4f}  {result.change * 100:11.2f}")
-    judged_dead = [code for code in dead if code in verdicts]
-    print(f"* search codes not living: {len(judged_dead)} judged "
-          f"{' '.join(f'{c}/{f}' for c, f in judged_dead) or '(none)'}, "
-          f"{len(dead) - len(judged_dead)} weaker in the sweep than a judged code that is not living")
-    if living.threshold > -np.inf:
-        left = [f"{code}/{fine}" for code in range(COARSE_CODES) for fine in (0, FINE_TOP)
-                if not living(code, fine)]
-        print(f"* left out of the band rows: {' '.join(left)}")
+    reasons = {}
+    for code in dead:
+        reasons.setdefault(living.reason(code), []).append(code)
+    for reason, codes in sorted(reasons.items()):
+        print(f"* search codes not living, {reason}: {len(codes)}, "
+              + " ".join(f"{coarse}/{fine}" for coarse, fine in codes))
+    left = [f"{code}/{fine}" for code in range(COARSE_CODES) for fine in (0, FINE_TOP) if not living(code, fine)]
+    if left:
+        print(f"* sweep codes left out of the band rows: {' '.join(left)}")
     for code, fine in living.disagree():
         print(f"* coarse {code} fine {fine} lives, though the sweep shows it no stronger than a code that does not")
     if worst_pair is not None:

@@ -148,11 +148,20 @@ def test_startup_codes_hold_the_search_start_and_both_ends():
 
 
 def test_codes_weaker_than_a_dead_code_are_not_living():
-    verdicts = {(0, 0): verdict("living"), (32, 128): verdict("unsettled"), (63, 255): verdict("dead")}
+    verdicts = {(0, 0): verdict("living"), (9, 255): verdict("living"),
+                (32, 128): verdict("unsettled"), (63, 255): verdict("dead")}
     living = dco.Living(sweep_amplitudes(), verdicts)
-    assert living(0, 0) and living(31, 255)
+    assert living(0, 0) and living(5, 0) and living(9, 255)
     assert not living(32, 128) and not living(40, 0) and not living(63, 255)
+    assert "weaker than a judged code" in living.reason(40, 0)
     assert living.disagree() == []
+
+
+def test_codes_between_living_and_dead_are_not_shown_living():
+    verdicts = {(9, 255): verdict("living"), (32, 128): verdict("unsettled")}
+    living = dco.Living(sweep_amplitudes(), verdicts)
+    assert living(9, 0) and not living(10, 0) and not living(31, 255)
+    assert "not judged" in living.reason(20, 0)
 
 
 def test_judged_verdict_wins_over_the_sweep_order():

@@ -64,6 +64,22 @@ DIVIDER_MINIMUM = 0.2
 SEARCH_FINE = 128
 WEAKEST = 2
 
+# Amplitude calibration as the sequencer runs it: DAC at mid code at the
+# search's first code, one code a step on two agreeing reads of amp_det. The
+# comparator fires on a rising ref edge and its outputs are read just before
+# the next. Each run gives the tank 16 ns from its small kick to settle before
+# the first compare.
+DAC_CODES = 64
+DAC_MID = 32
+CALIBRATION_STEPS = 32
+TRIM_STEPS = 4
+RAISE_STEPS = 4
+REF_PERIOD = 8e-9
+FIRST_COMPARE = 16e-9
+READS = 2
+READ_LEAD = 0.2e-9
+PUSH_STOP = 8e-9
+
 # Centre run at the codes for 4.0 GHz, then a step of 16 fine codes whose
 # gate common-mode kick must settle within 5% in under 20 ns
 CENTRE_STOP = 8e-9
@@ -73,12 +89,16 @@ SETTLE_STOP = 36e-9
 SETTLE_SHARE = 0.05
 
 DCO_CELLS = ("dco_core", "dco_coarse", "dco_fine")
+CALIBRATION_CELLS = ("tail_dac", "amp_det")
 LEAF_CELLS = DCO_CELLS + ("cml_div2", "bias_gen")
 LV_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 CELL_PREFIX = "sg13g2_"
 NPN_MODEL = "npn13g2"
 DCO_PORTS = ["tankp", "tankn", "c0", "c1", "c2", "c3", "c4", "c5", *FINE_LINES,
              "en", "ibias", "vdda", "vdd", "vss"]
+AMP_LINES = [f"amp{k}" for k in range(6)]
+CALIBRATED_PORTS = ["tankp", "tankn", "c0", "c1", "c2", "c3", "c4", "c5", *FINE_LINES, *AMP_LINES,
+                    "en", "clk", "amp_hi", "amp_lo", "ibias", "vdda", "vdd", "vss"]
 
 # the divider loads the tank as in pll_analog, and its lv devices see the
 # tank through its input MIMs
@@ -169,17 +189,25 @@ def devices(netlist_text, dco_text):
     parent = subcircuits(dco_text).get("dco")
     if parent is None:
         fail("analog/dco.spice holds no subcircuit dco")
+    if parent["ports"] not in (DCO_PORTS, CALIBRATED_PORTS):
+        fail(f"dco ports are {parent['ports']}, the bench expects {DCO_PORTS} or {CALIBRATED_PORTS}")
+    placed_cells = DCO_CELLS
+    if parent["ports"] == CALIBRATED_PORTS:
+        placed_cells += CALIBRATION_CELLS
+        for cell in CALIBRATION_CELLS:
+            if cell not in cells:
+                fail(f"cell {cell} of the calibrated dco is not in SIGNOFF_NETLIST")
 
     def top_name(node):
         if node in ("0", "vss"):
             return None
-        if node in DCO_PORTS:
+        if node in parent["ports"]:
             return node
         return f"xdco.{node}"
 
     placed = []
     for tokens in parent["instances"]:
-        cell = next((t for t in tokens[1:] if t in DCO_CELLS), None)
+        cell = next((t for t in tokens[1:] if t in placed_cells), None)
         if cell is None:
             continue
         nets = tokens[1:tokens.index(cell)]
@@ -245,7 +273,12 @@ def fine_levels(code):
     return bits(code, 4) + [1 if code >> 4 >= k else 0 for k in range(1, 16)]
 
 
-def circuit(title, values, kit_cells, kick_amps):
+def is_calibrated(dco_text):
+    parent = subcircuits(dco_text.lower()).get("dco")
+    return parent is not None and parent["ports"] == CALIBRATED_PORTS
+
+
+def circuit(title, values, kit_cells, kick_amps, calibrated=False):
     root = Path.cwd()
     lines = [
         f"* {title}",
@@ -270,10 +303,24 @@ def circuit(title, values, kit_cells, kick_amps):
     for line in FINE_LINES:
         lines.append(f"v{line:<6} in{line:<5} 0  pulse(0 0 {CENTRE_STOP} {EDGE} {EDGE} 1 2)")
         lines.append(f"r{line:<6} in{line:<5} {line:<5} {INPUT_OHMS}")
+    if calibrated:
+        lines += ["", "* DAC lines, ref clock and the logic's input pins on amp_hi and amp_lo"]
+        for line in AMP_LINES:
+            lines.append(f"v{line:<6} in{line:<5} 0  dc 0")
+            lines.append(f"r{line:<6} in{line:<5} {line:<5} {INPUT_OHMS}")
+        half = REF_PERIOD / 2 - EDGE
+        lines += [f"vclk   inclk  0  pulse(0 {values['vdd']} {FIRST_COMPARE:g} {EDGE:g} {EDGE:g} {half:g} {REF_PERIOD:g})",
+                  f"rclk   inclk  clk  {INPUT_OHMS}",
+                  "cahi   amp_hi 0  2f",
+                  "calo   amp_lo 0  2f"]
+        instance = ("xdco tankp tankn c0 c1 c2 c3 c4 c5 " + " ".join(FINE_LINES + AMP_LINES)
+                    + " en clk amp_hi amp_lo ibias vdda vdd 0 dco")
+    else:
+        instance = "xdco tankp tankn c0 c1 c2 c3 c4 c5 " + " ".join(FINE_LINES) + " en ibias vdda vdd 0 dco"
     divider, ports = DIVIDER
     lines += [
         "",
-        "xdco tankp tankn c0 c1 c2 c3 c4 c5 " + " ".join(FINE_LINES) + " en ibias vdda vdd 0 dco",
+        instance,
         f"{divider} " + " ".join(net or "0" for net in ports.values()) + " cml_div2",
         "",
         "* A 20 ps current kick starts the tank. A preset by .ic made the",
@@ -285,8 +332,19 @@ def circuit(title, values, kit_cells, kick_amps):
     return lines
 
 
-def deck(values, workdir, saved, kit_cells):
-    lines = circuit("dco bench, band sweep and centre run", values, kit_cells, KICK_AMPS) + [
+def dac_lines(values, dac):
+    if dac is None:
+        return []
+    if not 0 <= dac < DAC_CODES:
+        raise ValueError(f"DAC code {dac} outside 0..{DAC_CODES - 1}")
+    return [f"alter v{line} dc = {values['vdd'] if bit else 0}" for line, bit in zip(AMP_LINES, bits(dac, 6))]
+
+
+def deck(values, workdir, saved, kit_cells, dac=None, centre_band=None):
+    """Band sweep and centre run, or with centre_band (coarse code and its band
+    edges in Hz) the centre run alone."""
+    lines = circuit("dco bench, band sweep and centre run", values, kit_cells, KICK_AMPS,
+                    calibrated=dac is not None) + [
         ".control",
         "set num_threads=1",
         "set filetype=binary",
@@ -300,10 +358,14 @@ def deck(values, workdir, saved, kit_cells):
     # Band sweep, two runs a coarse code. Each run starts with reset because
     # a second tran after alter starts from stale charge states of the kit's
     # OSDI devices and the tank does not restart.
-    for code in range(COARSE_CODES):
+    if centre_band is not None:
+        lines += [f"set bestc = {centre_band[0]}", f"set besthi = {centre_band[1]:.9e}",
+                  f"set bestlo = {centre_band[2]:.9e}"]
+    for code in range(COARSE_CODES if centre_band is None else 0):
         for fine in (0, FINE_TOP):
             level = values["vdd"] if fine else 0
             lines.append("reset")
+            lines += dac_lines(values, dac)
             for k, bit in enumerate(bits(code, 6)):
                 lines.append(f"alter vc{k} dc = {values['vdd'] if bit else 0}")
             for line in FINE_LINES:
@@ -342,6 +404,7 @@ def deck(values, workdir, saved, kit_cells):
     # centre run: coarse code nearest 4.0 GHz, fine code by interpolation
     lines += [
         "reset",
+        *dac_lines(values, dac),
         "let cc = $bestc",
         "let fhi = $besthi",
         "let flo = $bestlo",
@@ -400,22 +463,24 @@ def code_lines(values, coarse, fine):
     return lines
 
 
-def startup_deck(values, workdir, kit_cells, codes, stop, tag):
-    lines = circuit(f"dco bench, start-up from a small kick to {stop * 1e9:g} ns",
-                    values, kit_cells, STARTUP_KICK_AMPS)
-    lines += [".control", "set num_threads=1", "set filetype=binary", "save v(tankp) v(tankn)"]
-    for coarse, fine in codes:
+def startup_deck(values, workdir, kit_cells, runs, stop, tag, kick_amps=STARTUP_KICK_AMPS):
+    """Runs of (coarse, fine, DAC code), the DAC code None without calibration."""
+    calibrated = any(dac is not None for _, _, dac in runs)
+    lines = circuit(f"dco bench, {tag} runs to {stop * 1e9:g} ns", values, kit_cells, kick_amps, calibrated)
+    saved = "v(tankp) v(tankn)" + (" v(amp_hi) v(amp_lo)" if calibrated else "")
+    lines += [".control", "set num_threads=1", "set filetype=binary", f"save {saved}"]
+    for coarse, fine, dac in runs:
         lines.append("reset")
-        lines += code_lines(values, coarse, fine)
+        lines += code_lines(values, coarse, fine) + dac_lines(values, dac)
         lines += [f"tran {MAX_STEP:g} {stop:g} 0 {MAX_STEP:g}",
-                  f"write {workdir / startup_raw(tag, coarse, fine)} v(tankp) v(tankn)",
+                  f"write {workdir / startup_raw(tag, coarse, fine, dac)} {saved}",
                   "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def startup_raw(tag, coarse, fine):
-    return f"{tag}_{coarse:02d}_{fine:03d}.raw"
+def startup_raw(tag, coarse, fine, dac=None):
+    return f"{tag}_{coarse:02d}_{fine:03d}" + ("" if dac is None else f"_dac{dac:02d}") + ".raw"
 
 
 def header_value(text, name):
@@ -538,12 +603,22 @@ def startup_codes(amplitudes, centre_coarse):
     return list(dict.fromkeys(codes))
 
 
-def judge_codes(values, workdir, kit_cells, codes, stop, tag):
-    run_deck(workdir, tag, startup_deck(values, workdir, kit_cells, codes, stop, tag))
-    verdicts = {}
-    for coarse, fine in codes:
-        path = workdir / startup_raw(tag, coarse, fine)
+def judge_codes(values, workdir, kit_cells, codes, stop, tag, dacs=None):
+    """Start-up verdicts of codes, each with its DAC code from dacs when calibrated.
+    Returns {code: (result, stop)} and, when calibrated, {code: amp_lo read}."""
+    dacs = dacs or {}
+    runs = [(coarse, fine, dacs.get((coarse, fine))) for coarse, fine in codes]
+    # amp_lo is read one ref period after the first compare, so a calibrated
+    # run lasts at least that long
+    if dacs:
+        stop = max(stop, FIRST_COMPARE + REF_PERIOD + 2 * READ_LEAD)
+    run_deck(workdir, tag, startup_deck(values, workdir, kit_cells, runs, stop, tag))
+    verdicts, lows = {}, {}
+    for coarse, fine, dac in runs:
+        path = workdir / startup_raw(tag, coarse, fine, dac)
         data = read_raw(path)
+        if dac is not None:
+            lows[(coarse, fine)] = amp_reads(data, path, values["vdd"], 1)[0][0]
         diff = vector(data, "tankp", path) - vector(data, "tankn", path)
         try:
             result = startup.judge(data["time"], diff, KICK_WIDTH, stop, DIVIDER_MINIMUM)
@@ -557,7 +632,7 @@ def judge_codes(values, workdir, kit_cells, codes, stop, tag):
             fail(f"start-up at coarse {coarse} fine {fine}: the first cycle holds {result.first:.4f} V, "
                  f"not under a tenth of {limit * 10:.4f} V")
         verdicts[(coarse, fine)] = (result, stop)
-    return verdicts
+    return (verdicts, lows) if dacs else verdicts
 
 
 class Living:
@@ -601,6 +676,86 @@ class Living:
                 if result.verdict == startup.LIVING and self.strength(*code) <= self.threshold]
 
 
+# ------------------------------------------------------------------------------
+# Amplitude calibration
+# ------------------------------------------------------------------------------
+
+
+def amp_reads(data, path, vdd, count):
+    """(amp_lo, amp_hi) as the logic samples them just before each ref edge
+    that follows a compare."""
+    time = data["time"]
+    reads = []
+    for k in range(1, count + 1):
+        moment = FIRST_COMPARE + k * REF_PERIOD - READ_LEAD
+        if time[-1] < moment:
+            fail(f"{path.name} ends at {time[-1]:g} s, before the read at {moment:g} s")
+        index = int(np.searchsorted(time, moment))
+        levels = []
+        for name in ("amp_lo", "amp_hi"):
+            level = float(vector(data, name, path)[index])
+            if 0.2 * vdd < level < 0.8 * vdd:
+                fail(f"{path.name}: {name} is {level:.3f} V at {moment:g} s, neither low nor high")
+            levels.append(int(level > 0.5 * vdd))
+        reads.append(tuple(levels))
+    return reads
+
+
+def walk(values, workdir, kit_cells, code, dac, steps, tag):
+    """Step the DAC one code a run, up while amp_lo is low and down while amp_hi
+    is high, until the window. Returns (DAC code, history, how it ended), the
+    end one of window, steps and rail."""
+    stop = FIRST_COMPARE + READS * REF_PERIOD
+    history = []
+    for step in range(steps + 1):
+        name = f"{tag}_{step:02d}"
+        run_deck(workdir, name, startup_deck(values, workdir, kit_cells, [(*code, dac)], stop, name))
+        path = workdir / startup_raw(name, *code, dac)
+        data = read_raw(path)
+        reads = amp_reads(data, path, values["vdd"], READS)
+        if len(set(reads)) != 1:
+            fail(f"{tag} at coarse {code[0]} fine {code[1]}: amp_det reads {reads} disagree at DAC code {dac}")
+        diff = vector(data, "tankp", path) - vector(data, "tankn", path)
+        try:
+            result = startup.judge(data["time"], diff, KICK_WIDTH, stop, DIVIDER_MINIMUM)
+        except startup.StartupError as error:
+            fail(f"{tag} at DAC code {dac}: {error}")
+        amp_lo, amp_hi = reads[0]
+        history.append((dac, amp_lo, amp_hi, result))
+        if amp_lo and not amp_hi:
+            return dac, history, "window"
+        if step == steps:
+            return dac, history, "steps"
+        target = dac + (1 if not amp_lo else -1)
+        if not 0 <= target < DAC_CODES:
+            return dac, history, "rail"
+        dac = target
+    return dac, history, "steps"
+
+
+def print_walk(tag, code, history, end):
+    print(f"* {tag} at coarse {code[0]} fine {code[1]}, ended at {end}")
+    for dac, amp_lo, amp_hi, result in history:
+        print(f"*   DAC {dac:2d}  amp_lo {amp_lo}  amp_hi {amp_hi}  tank {result.final:.4f} V {result.verdict}")
+
+
+def push(values, workdir, kit_cells, coarse, fine, dac):
+    """DCO frequency change for one DAC step up at one code, in Hz."""
+    lower = dac if dac < DAC_CODES - 1 else dac - 1
+    runs = [(coarse, fine, lower), (coarse, fine, lower + 1)]
+    run_deck(workdir, "push", startup_deck(values, workdir, kit_cells, runs, PUSH_STOP, "push", KICK_AMPS))
+    frequencies = []
+    for run in runs:
+        path = workdir / startup_raw("push", *run)
+        data = read_raw(path)
+        diff = vector(data, "tankp", path) - vector(data, "tankn", path)
+        try:
+            frequencies.append(edges.frequency(data["time"], diff, 0.0, *CENTRE_WINDOW))
+        except ValueError as error:
+            fail(f"DAC push at code {run[2]}: {error}")
+    return frequencies[1] - frequencies[0]
+
+
 def run_deck(workdir, name, text):
     deck_path = workdir / f"{name}.sp"
     deck_path.write_text(text)
@@ -631,7 +786,19 @@ def main():
         saved.update(n for n in nodes if n)
     saved = [f"v({n})" for n in sorted(saved)]
 
-    log_text = run_deck(workdir, "dco", deck(values, workdir, saved, kit_cells))
+    # amplitude calibration at the search's first code, as the sequencer runs it
+    dac = None
+    calibrated = is_calibrated(Path("analog/dco.spice").read_text())
+    if calibrated:
+        first = (32, SEARCH_FINE)
+        dac, history, end = walk(values, workdir, kit_cells, first, DAC_MID, CALIBRATION_STEPS, "calibration")
+        print_walk("calibration", first, history, end)
+        if end != "window":
+            print(f"* cal_fail: the calibration ended at DAC code {dac} by {end}")
+            fail(f"cal_fail: the calibration at coarse 32 fine 128 ended at DAC code {dac} "
+                 f"by {end}, outside the amp_det window")
+
+    log_text = run_deck(workdir, "dco", deck(values, workdir, saved, kit_cells, dac))
     log_path = workdir / "dco.log"
     match = re.search(r"^centre_codes\s+(\S+)\s+(\S+)", log_text, re.MULTILINE)
     if not match:
@@ -694,10 +861,32 @@ def main():
 
     # start-up from a small kick, then one longer run for codes still growing
     codes = startup_codes(amplitudes, centre_coarse)
-    verdicts = judge_codes(values, workdir, kit_cells, codes, STARTUP_STOP, "startup")
-    growing = [code for code, (result, _) in verdicts.items() if result.verdict == startup.UNSETTLED]
-    if growing:
-        verdicts.update(judge_codes(values, workdir, kit_cells, growing, LONG_STOP, "longer"))
+    if calibrated:
+        # A code that reads amp_lo low is judged again one DAC code up, at
+        # most four times, as the search does before it counts.
+        dacs = {code: dac for code in codes}
+        verdicts, lows = judge_codes(values, workdir, kit_cells, codes, STARTUP_STOP, "startup", dacs)
+        for attempt in range(RAISE_STEPS):
+            raised = [code for code in codes if not lows[code] and dacs[code] < DAC_CODES - 1]
+            if not raised:
+                break
+            for code in raised:
+                dacs[code] += 1
+            again, read = judge_codes(values, workdir, kit_cells, raised, STARTUP_STOP, f"raise{attempt + 1}",
+                                      {code: dacs[code] for code in raised})
+            verdicts.update(again)
+            lows.update(read)
+        growing = [code for code, (result, _) in verdicts.items() if result.verdict == startup.UNSETTLED]
+        if growing:
+            longer = max(LONG_STOP, 2 * max(verdicts[code][1] for code in growing))
+            verdicts.update(judge_codes(values, workdir, kit_cells, growing, longer, "longer",
+                                        {code: dacs[code] for code in growing})[0])
+    else:
+        dacs = {}
+        verdicts = judge_codes(values, workdir, kit_cells, codes, STARTUP_STOP, "startup")
+        growing = [code for code, (result, _) in verdicts.items() if result.verdict == startup.UNSETTLED]
+        if growing:
+            verdicts.update(judge_codes(values, workdir, kit_cells, growing, LONG_STOP, "longer"))
     living = Living(amplitudes, verdicts)
 
     # band rows over living codes only
@@ -713,6 +902,22 @@ def main():
     search = [(code, SEARCH_FINE) for code in range(COARSE_CODES)]
     search += [(centre_coarse, fine) for fine in range(FINE_TOP + 1)]
     dead = sorted({code for code in search if not living(code)})
+
+    # trim at the 4.0 GHz codes, the centre run again at the trimmed code, push
+    dac_figures = []
+    if calibrated:
+        centre = (centre_coarse, centre_fine)
+        trimmed, history, end = walk(values, workdir, kit_cells, centre, dac, TRIM_STEPS, "trim")
+        print_walk("trim", centre, history, end)
+        if end == "rail":
+            print(f"* cal_fail: the trim railed at DAC code {trimmed}")
+            fail(f"cal_fail: the trim at coarse {centre_coarse} fine {centre_fine} railed at DAC code {trimmed}")
+        if trimmed != dac:
+            band = (centre_coarse, high[centre_coarse], low[centre_coarse])
+            run_deck(workdir, "centre", deck(values, workdir, saved, kit_cells, trimmed, band))
+        dac_figures = [("dac_code", trimmed),
+                       ("dac_margin", min(trimmed, DAC_CODES - 1 - trimmed)),
+                       ("dac_push_khz", push(values, workdir, kit_cells, *centre, trimmed) / 1e3)]
 
     # centre run, then the settle step
     path = workdir / "centre.raw"
@@ -730,6 +935,9 @@ def main():
         fail(f"{path.name} lacks i(vdda)")
     power = -vdda * float(np.mean(data["i(vdda)"][keep]))
     peak_vce, peak_vbc = npn_peaks(data, path, npn, CENTRE_WINDOW[0])
+    centre_stress = worst_stress(data, path, lv, CENTRE_WINDOW[0])[0]
+    dac_figures += [("vce_centre_v", peak_vce[0]), ("vbc_centre_v", peak_vbc[0]),
+                    ("lv_stress_centre_v", centre_stress)]
     where = f"coarse {centre_coarse} fine {settle_from} to {settle_to}"
     vce = max(vce, (peak_vce[0], f"{peak_vce[1]} at {where}"))
     vbc = max(vbc, (peak_vbc[0], f"{peak_vbc[1]} at {where}"))
@@ -776,6 +984,7 @@ def main():
         ("vbc_start_v", start_vbc),
         ("fine_kick_mv", kick * 1e3),
         ("fine_settle_ns", settle * 1e9),
+        *dac_figures,
     ]
     for name, number in figures:
         if not np.isfinite(number):
@@ -788,10 +997,11 @@ def main():
     print(f"* start-up from {STARTUP_KICK_AMPS * 1e3:g} mA for {KICK_WIDTH * 1e12:g} ps, "
           f"living at or above {DIVIDER_MINIMUM:g} V and within {startup.CHANGE_BOUND * 100:g}% a ns "
           f"over the last {startup.TAIL * 1e9:g} ns")
-    print("* coarse  fine  run ns  verdict    first V  final V  change %/ns")
+    print("* coarse  fine  DAC  run ns  verdict    first V  final V  change %/ns")
     for (coarse, fine), (result, stop) in sorted(verdicts.items()):
-        print(f"* {coarse:6d}  {fine:4d}  {stop * 1e9:6.1f}  {result.verdict:9s}  {result.first:7.4f}"
-              f"  {result.final:7.4f}  {result.change * 100:11.2f}")
+        code = dacs.get((coarse, fine))
+        print(f"* {coarse:6d}  {fine:4d}  {'-' if code is None else code:>3}  {stop * 1e9:6.1f}  "
+              f"{result.verdict:9s}  {result.first:7.4f}  {result.final:7.4f}  {result.change * 100:11.2f}")
     reasons = {}
     for code in dead:
         reasons.setdefault(living.reason(code), []).append(code)

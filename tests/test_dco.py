@@ -169,3 +169,42 @@ def test_judged_verdict_wins_over_the_sweep_order():
     living = dco.Living(sweep_amplitudes(), verdicts)
     assert living(40, 0) and not living(10, 0) and not living(11, 0)
     assert living.disagree() == [(40, 0)]
+
+
+# ------------------------------------------------------------------------------
+# Calibrated parent
+# ------------------------------------------------------------------------------
+
+CALIBRATED_PARENT = (".subckt dco " + " ".join(dco.CALIBRATED_PORTS) + "\n"
+                     "xcore tankp tankn secp secn ctp cts en ibias_core vdda vss dco_core\n.ends\n")
+VALUES = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "vdd": 1.2}
+
+
+def test_calibrated_parent_is_recognised():
+    assert dco.is_calibrated(CALIBRATED_PARENT)
+    assert not dco.is_calibrated(netlist("dco"))
+
+
+def test_dac_lines_set_the_code():
+    lines = dco.dac_lines(VALUES, 37)
+    assert lines == [f"alter vamp{k} dc = {1.2 if (37 >> k) & 1 else 0}" for k in range(6)]
+    assert dco.dac_lines(VALUES, None) == []
+    with pytest.raises(ValueError):
+        dco.dac_lines(VALUES, 64)
+
+
+def test_calibration_deck_drives_the_dac_and_reads_amp_det(tmp_path):
+    text = dco.startup_deck(VALUES, tmp_path, None, [(32, 128, 33)], 32e-9, "calibration_00")
+    instance = next(line for line in text.splitlines() if line.startswith("xdco "))
+    assert instance.split()[1:-1] == [port if port != "vss" else "0" for port in dco.CALIBRATED_PORTS]
+    assert "alter vamp0 dc = 1.2" in text and "alter vamp5 dc = 1.2" in text
+    assert "alter vamp1 dc = 0" in text
+    assert "v(amp_hi) v(amp_lo)" in text
+    assert "calibration_00_32_128_dac33.raw" in text
+
+
+def test_centre_deck_alone_runs_no_sweep(tmp_path):
+    text = dco.deck(VALUES, tmp_path, ["v(tankp)", "v(tankn)"], None, 35, (9, 4.02e9, 3.97e9))
+    assert "band_" not in text
+    assert "set bestc = 9" in text
+    assert text.count("tran ") == 1

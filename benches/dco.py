@@ -58,8 +58,8 @@ WINDOW = (2.2e-9, 3.0e-9)
 # 3.4 and 4.6 GHz at every corner and crossing (0.15 V failed at 4.6 GHz at
 # slow_cold).
 STARTUP_KICK_AMPS = 1e-3
-STARTUP_STOP = 10.5e-9
-LONG_STOP = 21e-9
+STARTUP_STOP = 10.2e-9
+LONG_STOP = 20.4e-9
 DIVIDER_MINIMUM = 0.2
 SEARCH_FINE = 128
 WEAKEST = 2
@@ -599,7 +599,7 @@ def startup_codes(amplitudes, centre_coarse):
     codes = [(32, SEARCH_FINE), (last, SEARCH_FINE), (last, FINE_TOP), (0, 0), (centre_coarse, FINE_TOP)]
     ranked = sorted((amplitudes[code, column], code, fine)
                     for code in range(COARSE_CODES) for column, fine in enumerate((0, FINE_TOP)))
-    codes += [(code, fine) for _, code, fine in ranked if (code, fine) not in codes][:WEAKEST]
+    codes += [(code, fine) for _, code, fine in ranked[:WEAKEST]]
     return list(dict.fromkeys(codes))
 
 

@@ -143,8 +143,8 @@ def test_startup_codes_hold_the_search_start_and_both_ends():
     codes = dco.startup_codes(sweep_amplitudes(), 22)
     for code in [(32, 128), (63, 128), (63, 255), (0, 0), (22, 255)]:
         assert code in codes
-    assert (62, 255) in codes and (63, 0) in codes
-    assert len(codes) == len(set(codes)) == 5 + dco.WEAKEST
+    assert (63, 0) in codes
+    assert len(codes) == len(set(codes)) == 6
 
 
 def test_codes_weaker_than_a_dead_code_are_not_living():

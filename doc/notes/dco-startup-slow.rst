@@ -19,22 +19,21 @@ of the run and its change a ns over the last 2 ns.
 ====== ==== ====== ========= ========= ==============
 coarse fine run ns verdict   final (V) change (%/ns)
 ====== ==== ====== ========= ========= ==============
-0      0    21.0   living    0.2317    -0.00
-9      255  21.0   living    0.2013    -0.02
-32     128  21.0   unsettled 0.0827    +8.28
-61     255  10.5   dead      0.0020    -11.91
-62     255  10.5   dead      0.0020    -8.76
-63     128  10.5   dead      0.0019    -12.02
-63     255  10.5   dead      0.0019    -6.99
+0      0    20.4   living    0.2316    -0.06
+9      255  20.4   living    0.2014    +0.04
+32     128  20.4   unsettled 0.0791    +8.71
+62     255  10.2   dead      0.0019    -15.56
+63     128  10.2   dead      0.0018    -18.33
+63     255  10.2   dead      0.0019    -12.70
 ====== ==== ====== ========= ========= ==============
 
-Coarse 0 and coarse 9 (the 4.0 GHz band) were still growing at 10.5 ns and
+Coarse 0 and coarse 9 (the 4.0 GHz band) were still growing at 10.2 ns and
 were judged on their longer run. At tt every judged code settled within
-10.5 ns, at 0.248 to 0.349 V.
+10.2 ns, at 0.248 to 0.349 V.
 
-The figures come from ``signoff sim signoff/pll.toml dco --corner slow`` on
-commit 4af61b7 and ``--corner tt`` on commit f3a0b65, on the schematics of
-dco_core, dco_coarse, dco_fine and bias_gen with cml_div2 extracted.
+The figures come from ``signoff sim signoff/pll.toml dco --corner slow`` and
+``--corner tt`` on commit f0a5dc8, on the schematics of dco_core, dco_coarse,
+dco_fine and bias_gen with cml_div2 extracted.
 
 2. Judgement
 ============
@@ -44,18 +43,20 @@ each cycle) changes by less than 0.5% a ns over the last 2 ns of a run that
 ends at least 10 ns after the kick, and is at least 0.2 V. That is the least
 tank amplitude that cml_div2 divided at 3.4 and 4.6 GHz at every corner and
 crossing (Crossing Runs, section 3.3). A code still growing gets one run of
-21 ns and is not living if it still grows. The kick's first cycle must stay
+20.4 ns and is not living if it still grows. The kick's first cycle must stay
 under a tenth of the final amplitude, or of 0.2 V for a tank that dies.
 
 Start-up is judged at the search's first code (coarse 32, fine 128), both band
 ends (coarse 63 at fine 128 and 255, coarse 0 at fine 0), the lowest code of
-the chosen band and the two weakest codes of the sweep. A code not judged
-counts as living only when the sweep shows it stronger than a judged code that
-lives and than every judged code that does not, because the amplitude falls
-steadily with the code. The band rows are taken over living codes. At slow,
-coarse 10 to 31 at fine 128 lie between the weakest living code and the
-search's first code and are not shown living, so the 54 dead codes include
-them.
+the chosen band and the two weakest codes of the sweep, which at tt and slow
+are coarse 63 and 62 at fine 255. A code not judged counts as living only when
+the sweep shows it stronger than a judged code that lives and than every
+judged code that does not, because the amplitude falls steadily with the code
+(in the sweep at fine 0 and 255 it falls at every step of the coarse code at
+tt, and rises by at most 0.4 mV between neighbours at slow). The band rows are
+taken over living codes. At slow, coarse 10 to 31 at fine 128 lie between the
+weakest living code and the search's first code and are not shown living, so
+the 54 dead codes include them.
 
 3. Fix
 ======
@@ -72,6 +73,7 @@ A sweep run at tt took 2.5 s in its transient, of which 0.4 s was the
 operating point and about 90% the loading of the device models, 0.3 s in the
 reset that reloads the deck and 0.02 s writing its raw file (rusage in a
 development run of two sweep codes on commit 85b5e0c). The raw files are not
-where the time goes. The whole bench took 8.06 CPU-minutes at tt and 8.38 at
-slow in the runs above. The start-up runs alone took about 1 and 1.6
+where the time goes. The whole bench took 8.19 CPU-minutes at tt and 8.14 at
+slow in the runs above, and 9.02 at tt in the same command on commit b9ff13f
+while the machine was busier. The start-up runs alone took about 1 and 1.6
 CPU-minutes in development runs of their decks.

@@ -51,13 +51,14 @@ SWEEP_STOP = 3.0e-9
 EARLY_WINDOW = (0.45e-9, 1.08e-9)
 WINDOW = (2.2e-9, 3.0e-9)
 
-# Start-up is judged from a 1 mA kick, about 10 mV of tank, at a few codes
-# only. A window of 10 ns at every sweep code would take the bench well past
+# Start-up is judged from a 0.5 mA kick, a few mV of tank, at a few codes
+# only. At fast the first whole cycle after a 1 mA kick already held 9% of
+# the final amplitude, because the tank grows quickly there. A window of 10 ns at every sweep code would take the bench well past
 # its 9 CPU-minutes a corner, so frequency keeps the short kicked windows
 # above. The divider's minimum is 0.2 V of tank, the least it divided at
 # 3.4 and 4.6 GHz at every corner and crossing (0.15 V failed at 4.6 GHz at
 # slow_cold).
-STARTUP_KICK_AMPS = 1e-3
+STARTUP_KICK_AMPS = 0.5e-3
 STARTUP_STOP = 10.2e-9
 LONG_STOP = 20.4e-9
 DIVIDER_MINIMUM = 0.2

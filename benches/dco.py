@@ -341,9 +341,9 @@ def dac_lines(values, dac):
     return [f"alter v{line} dc = {values['vdd'] if bit else 0}" for line, bit in zip(AMP_LINES, bits(dac, 6))]
 
 
-def deck(values, workdir, saved, kit_cells, dac=None, centre_band=None):
-    """Band sweep and centre run, or with centre_band (coarse code and its band
-    edges in Hz) the centre run alone."""
+def deck(values, workdir, saved, kit_cells, dac=None, centre=None):
+    """Band sweep and centre run, or with centre (coarse and fine code) the
+    centre run alone at those codes."""
     lines = circuit("dco bench, band sweep and centre run", values, kit_cells, KICK_AMPS,
                     calibrated=dac is not None) + [
         ".control",
@@ -359,10 +359,7 @@ def deck(values, workdir, saved, kit_cells, dac=None, centre_band=None):
     # Band sweep, two runs a coarse code. Each run starts with reset because
     # a second tran after alter starts from stale charge states of the kit's
     # OSDI devices and the tank does not restart.
-    if centre_band is not None:
-        lines += [f"set bestc = {centre_band[0]}", f"set besthi = {centre_band[1]:.9e}",
-                  f"set bestlo = {centre_band[2]:.9e}"]
-    for code in range(COARSE_CODES if centre_band is None else 0):
+    for code in range(COARSE_CODES if centre is None else 0):
         for fine in (0, FINE_TOP):
             level = values["vdd"] if fine else 0
             lines.append("reset")
@@ -403,19 +400,23 @@ def deck(values, workdir, saved, kit_cells, dac=None, centre_band=None):
             lines.append("destroy all")
 
     # centre run: coarse code nearest 4.0 GHz, fine code by interpolation
+    lines += ["reset", *dac_lines(values, dac)]
+    if centre is None:
+        lines += [
+            "let cc = $bestc",
+            "let fhi = $besthi",
+            "let flo = $bestlo",
+            f"let fc = floor(0.5 + {FINE_TOP} * (fhi - {TARGET_HZ:g}) / (fhi - flo))",
+            "if fc < 0",
+            "  let fc = 0",
+            "end",
+            f"if fc > {FINE_TOP}",
+            f"  let fc = {FINE_TOP}",
+            "end",
+        ]
+    else:
+        lines += [f"let cc = {centre[0]}", f"let fc = {centre[1]}"]
     lines += [
-        "reset",
-        *dac_lines(values, dac),
-        "let cc = $bestc",
-        "let fhi = $besthi",
-        "let flo = $bestlo",
-        f"let fc = floor(0.5 + {FINE_TOP} * (fhi - {TARGET_HZ:g}) / (fhi - flo))",
-        "if fc < 0",
-        "  let fc = 0",
-        "end",
-        f"if fc > {FINE_TOP}",
-        f"  let fc = {FINE_TOP}",
-        "end",
         "echo centre_codes $&cc $&fc",
         "let rest = cc",
     ]
@@ -914,8 +915,7 @@ def main():
             print(f"* cal_fail: the trim railed at DAC code {trimmed}")
             fail(f"cal_fail: the trim at coarse {centre_coarse} fine {centre_fine} railed at DAC code {trimmed}")
         if trimmed != dac:
-            band = (centre_coarse, high[centre_coarse], low[centre_coarse])
-            run_deck(workdir, "centre", deck(values, workdir, saved, kit_cells, trimmed, band))
+            run_deck(workdir, "centre", deck(values, workdir, saved, kit_cells, trimmed, centre))
         dac_figures = [("dac_code", trimmed),
                        ("dac_margin", min(trimmed, DAC_CODES - 1 - trimmed)),
                        ("dac_push_khz", push(values, workdir, kit_cells, *centre, trimmed) / 1e3)]

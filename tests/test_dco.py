@@ -204,7 +204,7 @@ def test_calibration_deck_drives_the_dac_and_reads_amp_det(tmp_path):
 
 
 def test_centre_deck_alone_runs_no_sweep(tmp_path):
-    text = dco.deck(VALUES, tmp_path, ["v(tankp)", "v(tankn)"], None, 35, (9, 4.02e9, 3.97e9))
+    text = dco.deck(VALUES, tmp_path, ["v(tankp)", "v(tankn)"], None, 35, (9, 159))
     assert "band_" not in text
-    assert "set bestc = 9" in text
+    assert "let cc = 9" in text and "let fc = 159" in text and "$bestc" not in text
     assert text.count("tran ") == 1

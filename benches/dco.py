@@ -66,19 +66,22 @@ SEARCH_FINE = 128
 WEAKEST = 2
 
 # Amplitude calibration as the sequencer runs it: DAC at mid code at the
-# search's first code, one code a step on two agreeing reads of amp_det. The
-# comparator fires on a rising ref edge and its outputs are read just before
-# the next. Each run gives the tank 16 ns from its small kick to settle before
-# the first compare.
+# search's first code, one code a step on two agreeing reads of amp_det.
+# amp_det's hold and replica filters follow a tank that grows from a small
+# kick, and its decisions on ref edges from 12 ns on are good. Each decision
+# is read 3 ns after its edge, well before the logic samples it.
 DAC_CODES = 64
 DAC_MID = 32
 CALIBRATION_STEPS = 32
 TRIM_STEPS = 4
 RAISE_STEPS = 4
 REF_PERIOD = 8e-9
-FIRST_COMPARE = 16e-9
+FIRST_EDGE = 6e-9
+SETTLE = 12e-9
+READ_DELAY = 3e-9
 READS = 2
-READ_LEAD = 0.2e-9
+CALIBRATION_STOP = 26e-9
+CALIBRATION_KICK_AMPS = 2e-3
 PUSH_STOP = 8e-9
 
 # Centre run at the codes for 4.0 GHz, then a step of 16 fine codes whose
@@ -99,7 +102,7 @@ DCO_PORTS = ["tankp", "tankn", "c0", "c1", "c2", "c3", "c4", "c5", *FINE_LINES,
              "en", "ibias", "vdda", "vdd", "vss"]
 AMP_LINES = [f"amp{k}" for k in range(6)]
 CALIBRATED_PORTS = ["tankp", "tankn", "c0", "c1", "c2", "c3", "c4", "c5", *FINE_LINES, *AMP_LINES,
-                    "en", "clk", "amp_hi", "amp_lo", "ibias", "vdda", "vdd", "vss"]
+                    "en", "amp_en", "clk", "amp_hi", "amp_lo", "ibias", "vdda", "vdd", "vss"]
 
 # the divider loads the tank as in pll_analog, and its lv devices see the
 # tank through its input MIMs
@@ -232,8 +235,10 @@ def devices(netlist_text, dco_text):
             model, nodes = instance_nodes(device, is_lv)
             if model:
                 lv.append((name, [net(n) for n in nodes]))
+            # amp_det's followers take the tank on their bases by design, so
+            # the V_CE and V_BC rows hold the oscillator's own devices only
             model, nodes = instance_nodes(device, lambda t: t == NPN_MODEL)
-            if model:
+            if model and cell not in CALIBRATION_CELLS:
                 npn.append((name, [net(n) for n in nodes[:3]]))
     if not lv or len(npn) < 2:
         fail("found no lv devices or fewer than two npn13G2 in the leaf cells")
@@ -310,12 +315,12 @@ def circuit(title, values, kit_cells, kick_amps, calibrated=False):
             lines.append(f"v{line:<6} in{line:<5} 0  dc 0")
             lines.append(f"r{line:<6} in{line:<5} {line:<5} {INPUT_OHMS}")
         half = REF_PERIOD / 2 - EDGE
-        lines += [f"vclk   inclk  0  pulse(0 {values['vdd']} {FIRST_COMPARE:g} {EDGE:g} {EDGE:g} {half:g} {REF_PERIOD:g})",
+        lines += [f"vclk   inclk  0  pulse(0 {values['vdd']} {FIRST_EDGE:g} {EDGE:g} {EDGE:g} {half:g} {REF_PERIOD:g})",
                   f"rclk   inclk  clk  {INPUT_OHMS}",
                   "cahi   amp_hi 0  2f",
                   "calo   amp_lo 0  2f"]
         instance = ("xdco tankp tankn c0 c1 c2 c3 c4 c5 " + " ".join(FINE_LINES + AMP_LINES)
-                    + " en clk amp_hi amp_lo ibias vdda vdd 0 dco")
+                    + " en en clk amp_hi amp_lo ibias vdda vdd 0 dco")
     else:
         instance = "xdco tankp tankn c0 c1 c2 c3 c4 c5 " + " ".join(FINE_LINES) + " en ibias vdda vdd 0 dco"
     divider, ports = DIVIDER
@@ -610,17 +615,16 @@ def judge_codes(values, workdir, kit_cells, codes, stop, tag, dacs=None):
     Returns {code: (result, stop)} and, when calibrated, {code: amp_lo read}."""
     dacs = dacs or {}
     runs = [(coarse, fine, dacs.get((coarse, fine))) for coarse, fine in codes]
-    # amp_lo is read one ref period after the first compare, so a calibrated
-    # run lasts at least that long
+    # a calibrated run lasts until amp_lo's read of the first good decision
     if dacs:
-        stop = max(stop, FIRST_COMPARE + REF_PERIOD + 2 * READ_LEAD)
+        stop = max(stop, SETTLE + REF_PERIOD + READ_DELAY)
     run_deck(workdir, tag, startup_deck(values, workdir, kit_cells, runs, stop, tag))
     verdicts, lows = {}, {}
     for coarse, fine, dac in runs:
         path = workdir / startup_raw(tag, coarse, fine, dac)
         data = read_raw(path)
         if dac is not None:
-            lows[(coarse, fine)] = amp_reads(data, path, values["vdd"], 1)[0][0]
+            lows[(coarse, fine)] = amp_reads(data, path, values["vdd"], stop, 1)[0][0]
         diff = vector(data, "tankp", path) - vector(data, "tankn", path)
         try:
             result = startup.judge(data["time"], diff, KICK_WIDTH, stop, DIVIDER_MINIMUM)
@@ -683,15 +687,18 @@ class Living:
 # ------------------------------------------------------------------------------
 
 
-def amp_reads(data, path, vdd, count):
-    """(amp_lo, amp_hi) as the logic samples them just before each ref edge
-    that follows a compare."""
+def amp_reads(data, path, vdd, stop, count):
+    """(amp_lo, amp_hi) of the last count decisions on ref edges after SETTLE."""
     time = data["time"]
+    if time[-1] < stop - 1e-12:
+        fail(f"{path.name} ends at {time[-1]:g} s, short of its run's {stop:g} s")
+    decisions = FIRST_EDGE + REF_PERIOD * np.arange(int(stop / REF_PERIOD) + 1)
+    decisions = decisions[(decisions > SETTLE) & (decisions + READ_DELAY <= stop)][-count:]
+    if len(decisions) < count:
+        fail(f"{path.name} holds {len(decisions)} decisions of amp_det after {SETTLE:g} s, {count} are needed")
     reads = []
-    for k in range(1, count + 1):
-        moment = FIRST_COMPARE + k * REF_PERIOD - READ_LEAD
-        if time[-1] < moment:
-            fail(f"{path.name} ends at {time[-1]:g} s, before the read at {moment:g} s")
+    for edge in decisions:
+        moment = edge + READ_DELAY
         index = int(np.searchsorted(time, moment))
         levels = []
         for name in ("amp_lo", "amp_hi"):
@@ -707,14 +714,15 @@ def walk(values, workdir, kit_cells, code, dac, steps, tag):
     """Step the DAC one code a run, up while amp_lo is low and down while amp_hi
     is high, until the window. Returns (DAC code, history, how it ended), the
     end one of window, steps and rail."""
-    stop = FIRST_COMPARE + READS * REF_PERIOD
+    stop = CALIBRATION_STOP
     history = []
     for step in range(steps + 1):
         name = f"{tag}_{step:02d}"
-        run_deck(workdir, name, startup_deck(values, workdir, kit_cells, [(*code, dac)], stop, name))
+        run_deck(workdir, name, startup_deck(values, workdir, kit_cells, [(*code, dac)], stop, name,
+                                             CALIBRATION_KICK_AMPS))
         path = workdir / startup_raw(name, *code, dac)
         data = read_raw(path)
-        reads = amp_reads(data, path, values["vdd"], READS)
+        reads = amp_reads(data, path, values["vdd"], stop, READS)
         if len(set(reads)) != 1:
             fail(f"{tag} at coarse {code[0]} fine {code[1]}: amp_det reads {reads} disagree at DAC code {dac}")
         diff = vector(data, "tankp", path) - vector(data, "tankn", path)

@@ -194,9 +194,10 @@ def test_dac_lines_set_the_code():
 
 
 def test_calibration_deck_drives_the_dac_and_reads_amp_det(tmp_path):
-    text = dco.startup_deck(VALUES, tmp_path, None, [(32, 128, 33)], 32e-9, "calibration_00")
+    text = dco.startup_deck(VALUES, tmp_path, None, [(32, 128, 33)], 26e-9, "calibration_00")
     instance = next(line for line in text.splitlines() if line.startswith("xdco "))
-    assert instance.split()[1:-1] == [port if port != "vss" else "0" for port in dco.CALIBRATED_PORTS]
+    nets = {"vss": "0", "amp_en": "en"}
+    assert instance.split()[1:-1] == [nets.get(port, port) for port in dco.CALIBRATED_PORTS]
     assert "alter vamp0 dc = 1.2" in text and "alter vamp5 dc = 1.2" in text
     assert "alter vamp1 dc = 0" in text
     assert "v(amp_hi) v(amp_lo)" in text
@@ -208,3 +209,15 @@ def test_centre_deck_alone_runs_no_sweep(tmp_path):
     assert "band_" not in text
     assert "let cc = 9" in text and "let fc = 159" in text and "$bestc" not in text
     assert text.count("tran ") == 1
+
+
+def test_amp_reads_take_the_last_good_decisions(tmp_path):
+    time = np.arange(0, 26e-9, 5e-12)
+    # amp_lo rises after the decision at 14 ns, amp_hi stays low
+    data = {"time": time, "v(amp_lo)": np.where(time > 15e-9, 1.2, 0.0), "v(amp_hi)": np.zeros_like(time)}
+    reads = dco.amp_reads(data, tmp_path / "run.raw", 1.2, 26e-9, 2)
+    assert reads == [(1, 0), (1, 0)]
+    data["v(amp_lo)"] = np.where(time > 20e-9, 1.2, 0.0)
+    assert dco.amp_reads(data, tmp_path / "run.raw", 1.2, 26e-9, 2) == [(0, 0), (1, 0)]
+    with pytest.raises(SystemExit):
+        dco.amp_reads(data, tmp_path / "run.raw", 1.2, 18e-9, 2)

@@ -104,6 +104,9 @@ AMP_LINES = [f"amp{k}" for k in range(6)]
 CALIBRATED_PORTS = ["tankp", "tankn", "c0", "c1", "c2", "c3", "c4", "c5", *FINE_LINES, *AMP_LINES,
                     "en", "amp_en", "clk", "amp_hi", "amp_lo", "ibias", "vdda", "vdd", "vss"]
 
+# amp_det is enabled with the DCO, as the logic drives amp_en
+PORT_NETS = {"amp_en": "en", "vss": "0"}
+
 # the divider loads the tank as in pll_analog, and its lv devices see the
 # tank through its input MIMs
 DIVIDER = ("xdiv", {"inp": "tankp", "inn": "tankn", "outp": "divp", "outn": "divn",
@@ -206,7 +209,7 @@ def devices(netlist_text, dco_text):
         if node in ("0", "vss"):
             return None
         if node in parent["ports"]:
-            return node
+            return PORT_NETS.get(node, node)
         return f"xdco.{node}"
 
     placed = []
@@ -319,8 +322,7 @@ def circuit(title, values, kit_cells, kick_amps, calibrated=False):
                   f"rclk   inclk  clk  {INPUT_OHMS}",
                   "cahi   amp_hi 0  2f",
                   "calo   amp_lo 0  2f"]
-        instance = ("xdco tankp tankn c0 c1 c2 c3 c4 c5 " + " ".join(FINE_LINES + AMP_LINES)
-                    + " en en clk amp_hi amp_lo ibias vdda vdd 0 dco")
+        instance = "xdco " + " ".join(PORT_NETS.get(port, port) for port in CALIBRATED_PORTS) + " dco"
     else:
         instance = "xdco tankp tankn c0 c1 c2 c3 c4 c5 " + " ".join(FINE_LINES) + " en ibias vdda vdd 0 dco"
     divider, ports = DIVIDER

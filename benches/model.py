@@ -60,6 +60,12 @@ def main():
     show("fb_delay_ps", parameters.fb_delay_s * 1e12)
     show("tap_count", parameters.tap_count)
     show("tap_delay_ps", parameters.tap_delay_s * 1e12)
+    amplitude = parameters.source["amplitude"]
+    print("* tail_dac guessed from the amplitude at coarse 32 fine 128 for the table, then read by amp_det at "
+          "the operating codes: " +
+          ", ".join(f"{run['code']} {run['amplitude_v']:.3f} V" for run in amplitude["runs"]))
+    show("amplitude_search_code", amplitude["search_code"])
+    show("amplitude_code", amplitude["code"])
     print(f"* detector offset and hysteresis from the {detector['deck']}")
     show("detector_offset_ps", detector["offset_ps"])
     show("detector_hysteresis_ps", detector["hysteresis_ps"])
@@ -76,6 +82,9 @@ def main():
     show("fine_settle_share", response["settle_share"], 3)
     show("fine_settle_ns", response["settle_s"] * 1e9, 3)
     print(f"* DCO start {parameters.dco_start_s * 1e9:.0f} ns, stated")
+    print(f"* tank amplitude stated, not from block runs: {parameters.amp_mid_v:.3f} V at DAC code 32 and "
+          f"4.0 GHz, {parameters.amp_step_v * 1e3:.1f} mV a code, amp_det window {parameters.amp_low_v:.2f} to "
+          f"{parameters.amp_high_v:.2f} V; every cold start walks the DAC before its search")
 
     # ------------------------------------------------------------------------------
     # Cold starts, nominal banks first
@@ -117,7 +126,8 @@ def main():
     # ------------------------------------------------------------------------------
     fine = round(integrator)
     vdd = float(blocks.setting("SIGNOFF_VDD"))
-    runs = noise.device_runs(coarse, fine, tuning.frequency(coarse, fine), folder / "noise", vdd)
+    runs = noise.device_runs(coarse, fine, tuning.frequency(coarse, fine), folder / "noise", vdd,
+                             parameters.source["amplitude"]["code"])
     found = runs[0]
     spent["DCO noise runs"] = cpu_minutes()
     clock, replay = noise.measure_clock_path(found["amplitude"] / 2, found["frequency"], folder / "noise", vdd)
@@ -202,6 +212,12 @@ def main():
     show("pn_1mhz_dbc", estimate["pn_1mhz_dbc"])
     for group, value in estimate["pn_1mhz_by_group_dbc"].items():
         show(f"pn_{group}_dbc", value)
+
+    # The base network's RC corner is near 40 MHz, so its noise and cts's
+    # reach the bases over the whole loop band. Past a third of the total,
+    # cts is to be filtered or the base current cancelled.
+    share = 10 ** ((estimate["pn_1mhz_by_group_dbc"]["base"] - estimate["pn_1mhz_dbc"]) / 10) * 100
+    show("pn_base_share_pct", share)
     print(f"* jitter at the 2 GHz output over 10 kHz to 62.5 MHz through the linearised low gear "
           f"(kp {estimate['kp']:g}, ki {estimate['ki']:g}), its gain fitted to the transfer above "
           f"(rms miss {estimate['loop_miss']:.3f}); reference floor -150 dBc/Hz; edges that reach fb low-passed, "

@@ -81,24 +81,27 @@ TRANSFER_LIMIT      = 0.15
 FIXED_POINT_STEPS     = 20
 FIXED_POINT_TOLERANCE = 0.005
 
-# Device groups by instance in dco_core, then by block
+# Device groups by instance in dco_core, then by block. The base network is
+# the bases' RC coupling and the cts bias behind it; the stoppers are apart.
 CORE_GROUPS = {
     "pair": ("xq1", "xq2"),
     "tail": ("xqt1", "xqt2", "xqt3", "xqref", "xcbias", "xmoff"),
-    "base": ("xcbp", "xcbn", "xrbp", "xrbn", "xrsp", "xrsn", "xrtop", "xqvm", "xrvm1", "xrvm2", "xmen", "xccts"),
-    "tank": ("xrdamp",),
+    "base": ("xcbp", "xcbn", "xrbp", "xrbn", "xrtop", "xrx", "xqvm", "xrvm1", "xrvm2", "xmen", "xmenn",
+             "xrenp", "xccts"),
+    "stoppers": ("xrsp", "xrsn"),
 }
-BLOCK_GROUPS = {"xdco.xcoil": "tank", "xbias": "tail", "xdco.xcoarse": "loads", "xdco.xfine": "loads",
+BLOCK_GROUPS = {"xdco.xcoil": "tank", "xbias": "tail", "xdco.xdac": "tail", "xdco.xamp": "loads",
+                "xdco.xcoarse": "loads", "xdco.xfine": "loads",
                 "xdco.xwp": "loads", "xdco.xwn": "loads", "xdiv2": "loads", "xconv": "loads",
                 "xw_": "loads", "rdrv_": "loads"}
-GROUPS = ("pair", "tail", "base", "tank", "loads")
+GROUPS = ("pair", "tail", "base", "stoppers", "tank", "loads")
 
 # Sources that reach the tank as a common current which the pair steers to
 # one side or the other: the tail, its bias, and the base bias at cts. Their
 # differential transfer takes the sign of the base voltage difference.
 STEERED_CORE = ("xqt1", "xqt2", "xqt3", "xqref", "xcbias", "xmoff",
-                "xrtop", "xqvm", "xrvm1", "xrvm2", "xmen", "xccts")
-STEERED_BLOCKS = ("xbias",)
+                "xrtop", "xrx", "xqvm", "xrvm1", "xrvm2", "xmen", "xmenn", "xrenp", "xccts")
+STEERED_BLOCKS = ("xbias", "xdco.xdac")
 
 
 class NoiseError(RuntimeError):
@@ -129,7 +132,7 @@ def kick_source(times, amps):
     return "ikick  tankn tankp pwl(" + "\n+ ".join(rows) + ")"
 
 
-def isf_deck(kind, coarse, fine, times, step, stop, folder, vdd):
+def isf_deck(kind, coarse, fine, times, step, stop, folder, vdd, amplitude=None):
     body, ports = blocks.oscillator(with_dividers=False, preset=False, logic_pins=False, converter=False)
     saved = ["v(tankp)", "v(tankn)"]
     if kind == "reference":
@@ -138,7 +141,7 @@ def isf_deck(kind, coarse, fine, times, step, stop, folder, vdd):
     else:
         kicks = ["* charge kicks, differential into the tank", kick_source(times, KICK_AMPS)]
     control = ["set num_threads=1", "option method=trap", "set filetype=binary", "save " + " ".join(saved)]
-    for net, level in blocks.code_levels(coarse, fine, ports, vdd).items():
+    for net, level in blocks.code_levels(coarse, fine, ports, vdd, amplitude).items():
         control.append(f"alter vset_{net} dc = {level:g}")
     control += [f"tran {step:.6e} {stop:.6e} 0 {step:.6e}",
                 f"write {folder / f'isf_{kind}.raw'} " + " ".join(saved)]
@@ -174,12 +177,12 @@ def isf_plan(frequency):
     return step, times, times[-1] + END_CYCLES * period
 
 
-def measure_isf(coarse, fine, frequency, folder, vdd):
+def measure_isf(coarse, fine, frequency, folder, vdd, amplitude=None):
     """Gamma on a grid of BIAS_POINTS phases, q_max and the bias points, from two transients."""
     folder = Path(folder).resolve()
     step, times, stop = isf_plan(frequency)
     for kind in ("reference", "kicked"):
-        blocks.ngspice(isf_deck(kind, coarse, fine, times, step, stop, folder, vdd), f"isf_{kind}", folder)
+        blocks.ngspice(isf_deck(kind, coarse, fine, times, step, stop, folder, vdd, amplitude), f"isf_{kind}", folder)
     return read_isf(folder, times, stop)
 
 
@@ -258,7 +261,7 @@ def read_isf(folder, times, stop):
 # Device noise at bias points
 # ------------------------------------------------------------------------------
 
-def noise_deck(coarse, fine, points, folder, vdd):
+def noise_deck(coarse, fine, points, folder, vdd, amplitude=None):
     """One .noise run a bias point, with the tank, bases and tail held at the point's voltages.
 
     The tank nodes are held by sources whose currents are sensed, so the
@@ -283,7 +286,7 @@ def noise_deck(coarse, fine, points, folder, vdd):
 
     # KLU breaks .noise, so this run uses the sparse solver.
     control = ["set num_threads=1", "option sparse", "set sqrnoise", "set filetype=binary"]
-    for net, level in blocks.code_levels(coarse, fine, ports, vdd).items():
+    for net, level in blocks.code_levels(coarse, fine, ports, vdd, amplitude).items():
         control.append(f"alter vset_{net} dc = {level:g}")
     per_decade, start, stop = SWEEP
     for index, point in enumerate(points):
@@ -386,10 +389,10 @@ def group_of(device):
     raise NoiseError(f"device {device} belongs to no noise group")
 
 
-def measure_noise(coarse, fine, points, folder, vdd):
+def measure_noise(coarse, fine, points, folder, vdd, amplitude=None):
     """Frequencies and {device: densities (A^2/Hz), one row a bias point} of the differential tank current."""
     folder = Path(folder).resolve()
-    blocks.ngspice(noise_deck(coarse, fine, points, folder, vdd), "noise", folder)
+    blocks.ngspice(noise_deck(coarse, fine, points, folder, vdd, amplitude), "noise", folder)
     return read_noise_runs(folder, len(points))
 
 
@@ -489,12 +492,12 @@ def fit_transfer(frequency, magnitude, kp, ki):
 # Estimate
 # ------------------------------------------------------------------------------
 
-def device_runs(coarse, fine, frequency, folder, vdd):
+def device_runs(coarse, fine, frequency, folder, vdd, amplitude=None):
     """ISF and .noise runs of the DCO at the codes."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    found = measure_isf(coarse, fine, frequency, folder, vdd)
-    sweep, devices = measure_noise(coarse, fine, found["points"], folder, vdd)
+    found = measure_isf(coarse, fine, frequency, folder, vdd, amplitude)
+    sweep, devices = measure_noise(coarse, fine, found["points"], folder, vdd, amplitude)
     return found, sweep, devices
 
 

@@ -24,7 +24,7 @@ def netlist(*names):
 
 
 def leaf_netlist():
-    text = netlist("dco_core", "dco_coarse", "dco_fine", "bias_gen")
+    text = netlist("dco_core", "dco_coarse", "dco_fine", "bias_gen", "tail_dac", "amp_det")
     divider = (ROOT / "analog/cml_div2.spice").read_text().lower()
     return text + "\n" + re.sub(r";.*", "", divider)
 
@@ -59,7 +59,7 @@ def test_fine_bank_has_one_inverter_a_line():
 
 def test_dco_ports_match_the_bench():
     cell = dco.subcircuits(netlist("dco"))["dco"]
-    assert cell["ports"] == dco.DCO_PORTS
+    assert cell["ports"] == dco.CALIBRATED_PORTS
 
 
 def test_no_multiplier_on_own_subcircuits():
@@ -182,7 +182,8 @@ VALUES = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "v
 
 def test_calibrated_parent_is_recognised():
     assert dco.is_calibrated(CALIBRATED_PARENT)
-    assert not dco.is_calibrated(netlist("dco"))
+    assert dco.is_calibrated(netlist("dco"))
+    assert not dco.is_calibrated(CALIBRATED_PARENT.replace(" amp_en", ""))
 
 
 def test_dac_lines_set_the_code():

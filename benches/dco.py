@@ -69,7 +69,10 @@ WEAKEST = 2
 # search's first code, one code a step on two agreeing reads of amp_det.
 # amp_det's hold and replica filters follow a tank that grows from a small
 # kick, and its decisions on ref edges from 12 ns on are good. Each decision
-# is read 3 ns after its edge, well before the logic samples it.
+# is read 3 ns after its edge, well before the logic samples it. At tt the
+# decision at 14 ns still missed amp_hi on a tank steady since 6 ns, so a
+# step takes the last two of three decisions, and reads that disagree get
+# one run two ref periods longer, as the sequencer reads again.
 DAC_CODES = 64
 DAC_MID = 32
 CALIBRATION_STEPS = 32
@@ -80,7 +83,8 @@ FIRST_EDGE = 6e-9
 SETTLE = 12e-9
 READ_DELAY = 3e-9
 READS = 2
-CALIBRATION_STOP = 26e-9
+CALIBRATION_STOP = 34e-9
+CALIBRATION_MORE = 16e-9
 CALIBRATION_KICK_AMPS = 2e-3
 PUSH_STOP = 8e-9
 
@@ -617,9 +621,9 @@ def judge_codes(values, workdir, kit_cells, codes, stop, tag, dacs=None):
     Returns {code: (result, stop)} and, when calibrated, {code: amp_lo read}."""
     dacs = dacs or {}
     runs = [(coarse, fine, dacs.get((coarse, fine))) for coarse, fine in codes]
-    # a calibrated run lasts until amp_lo's read of the first good decision
+    # a calibrated run lasts until amp_lo's read of the second good decision
     if dacs:
-        stop = max(stop, SETTLE + REF_PERIOD + READ_DELAY)
+        stop = max(stop, FIRST_EDGE + 2 * REF_PERIOD + READ_DELAY + 2 * MAX_STEP)
     run_deck(workdir, tag, startup_deck(values, workdir, kit_cells, runs, stop, tag))
     verdicts, lows = {}, {}
     for coarse, fine, dac in runs:
@@ -716,17 +720,20 @@ def walk(values, workdir, kit_cells, code, dac, steps, tag):
     """Step the DAC one code a run, up while amp_lo is low and down while amp_hi
     is high, until the window. Returns (DAC code, history, how it ended), the
     end one of window, steps and rail."""
-    stop = CALIBRATION_STOP
     history = []
     for step in range(steps + 1):
-        name = f"{tag}_{step:02d}"
-        run_deck(workdir, name, startup_deck(values, workdir, kit_cells, [(*code, dac)], stop, name,
-                                             CALIBRATION_KICK_AMPS))
-        path = workdir / startup_raw(name, *code, dac)
-        data = read_raw(path)
-        reads = amp_reads(data, path, values["vdd"], stop, READS)
-        if len(set(reads)) != 1:
-            fail(f"{tag} at coarse {code[0]} fine {code[1]}: amp_det reads {reads} disagree at DAC code {dac}")
+        for stop in (CALIBRATION_STOP, CALIBRATION_STOP + CALIBRATION_MORE):
+            name = f"{tag}_{step:02d}"
+            run_deck(workdir, name, startup_deck(values, workdir, kit_cells, [(*code, dac)], stop, name,
+                                                 CALIBRATION_KICK_AMPS))
+            path = workdir / startup_raw(name, *code, dac)
+            data = read_raw(path)
+            reads = amp_reads(data, path, values["vdd"], stop, READS)
+            if len(set(reads)) == 1:
+                break
+        else:
+            fail(f"{tag} at coarse {code[0]} fine {code[1]}: amp_det's last reads {reads} still disagree "
+                 f"at DAC code {dac} after {stop * 1e9:g} ns")
         diff = vector(data, "tankp", path) - vector(data, "tankn", path)
         try:
             result = startup.judge(data["time"], diff, KICK_WIDTH, stop, DIVIDER_MINIMUM)

@@ -621,9 +621,11 @@ def judge_codes(values, workdir, kit_cells, codes, stop, tag, dacs=None):
     Returns {code: (result, stop)} and, when calibrated, {code: amp_lo read}."""
     dacs = dacs or {}
     runs = [(coarse, fine, dacs.get((coarse, fine))) for coarse, fine in codes]
-    # a calibrated run lasts until amp_lo's read of the second good decision
+    # A calibrated run lasts until amp_lo's read of the decision at 30 ns. At
+    # slow, from the small kick, the decision at 22 ns still read amp_lo low
+    # on a steady 0.31 V tank that the calibration runs had read high.
     if dacs:
-        stop = max(stop, FIRST_EDGE + 2 * REF_PERIOD + READ_DELAY + 2 * MAX_STEP)
+        stop = max(stop, FIRST_EDGE + 3 * REF_PERIOD + READ_DELAY + 2 * MAX_STEP)
     run_deck(workdir, tag, startup_deck(values, workdir, kit_cells, runs, stop, tag))
     verdicts, lows = {}, {}
     for coarse, fine, dac in runs:

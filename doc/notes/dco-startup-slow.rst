@@ -77,3 +77,62 @@ where the time goes. The whole bench took 8.19 CPU-minutes at tt and 8.14 at
 slow in the runs above, and 9.02 at tt in the same command on commit b9ff13f
 while the machine was busier. The start-up runs alone took about 1 and 1.6
 CPU-minutes in development runs of their decks.
+
+5. Calibrated DCO
+=================
+
+With tail_dac and amp_det in the dco parent, the bench calibrates as the
+sequencer does before it sweeps: DAC at mid code 32 at coarse 32 fine 128,
+one run a code from a 2 mA kick, the last two of three amp_det decisions
+(read 3 ns after the ref edges at 14, 22 and 30 ns), and one longer run when
+they disagree. The walks are listed in the table below, with the tank
+amplitude of the last run at each end.
+
+====== ========== ========== ============= ===============
+corner first code last code  tank at 32    tank at last
+====== ========== ========== ============= ===============
+tt     32         25         0.359 V       0.309 V
+slow   32         48         0.206 V       0.296 V
+====== ========== ========== ============= ===============
+
+Each code moved the tank by about 7 mV at tt and 6 mV at slow. In the DCO,
+amp_det cleared amp_hi only at 0.309 V at tt and set amp_lo only at 0.296 V
+at slow (it read low at 0.291 V), above its nominal 0.30 and 0.25 V. Its
+decision at 14 ns missed amp_hi at tt on a tank that had held 0.359 V since
+6 ns, so the first good decision lags a tank grown from a kick. At the
+4.0 GHz codes at tt (coarse 23, fine 102, DAC 25) amp_hi was still at
+0.264 V 3 ns after the edge at 22 ns, so the tank sat at its threshold. Such
+a read is taken at half vdd, as the logic's flop would take it. At slow the
+judged runs from the 0.5 mA kick read amp_lo low at DAC 48 at coarse 32
+fine 128 itself, and the search's raise took it to DAC 50.
+
+With the DCO calibrated at slow (DAC 48), every judged code lived, as the
+table below lists, so the tail DAC removes the failure of sections 1 to 3 at
+slow. The band sweep at that code gave 3.382 to 4.180 GHz with at least
+0.227 V of tank.
+
+====== ==== ==== ========= ========= ==============
+coarse fine DAC  verdict   final (V) change (%/ns)
+====== ==== ==== ========= ========= ==============
+0      0    48   living    0.4087    +0.04
+10     255  48   living    0.3638    +0.01
+32     128  48   living    0.2967    +0.10
+62     255  48   living    0.2183    +0.04
+63     128  48   living    0.2185    +0.04
+63     255  48   living    0.2163    +0.07
+====== ==== ==== ========= ========= ==============
+
+The judged runs, from the 0.5 mA kick, read amp_lo from the decision at
+22 ns, and it read low at coarse 32 fine 128 even at DAC 51 with 0.313 V of
+steady tank, while the calibration runs had read it high at 0.296 V. The
+bench then raised the DAC on amp_det's lag rather than on the tank, so a
+judged run now reads the decision at 30 ns (commit after b99f566, not yet
+run).
+
+The runs were ``signoff sim signoff/pll.toml dco --corner tt`` and
+``--corner slow`` on commit c92ad2b (schematic, cml_div2 extracted). The tt
+run stopped at the trim on the unresolved read, which commit b99f566 takes
+at half vdd. The slow run reached the bench's 30-minute limit during the
+raises, with 16 calibration steps of 34 ns and the sweep behind it, so the
+calibrated bench is far over its 9 CPU-minutes. Its figures above were read
+from its raw files with the bench's own judgement.

@@ -5,6 +5,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -12,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from measure import edges, raw, spectrum  # noqa: E402
+from measure import edges, raw, spectrum, startup  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Run plan
@@ -30,6 +31,7 @@ FINE_LINES = [f"fl{k}" for k in range(4)] + [f"fu{k}" for k in range(1, 16)]
 
 # tank start, 36 mA for 20 ps
 KICK_AMPS = 36e-3
+KICK_WIDTH = 20e-12
 
 # bank inputs switch like a kit buffer driving the pins and their wiring
 EDGE = 50e-12
@@ -49,6 +51,43 @@ SWEEP_STOP = 3.0e-9
 EARLY_WINDOW = (0.45e-9, 1.08e-9)
 WINDOW = (2.2e-9, 3.0e-9)
 
+# Start-up is judged from a 0.5 mA kick, a few mV of tank, at a few codes
+# only. At fast the first whole cycle after a 1 mA kick already held 9% of
+# the final amplitude, because the tank grows quickly there. A window of 10 ns at every sweep code would take the bench well past
+# its 9 CPU-minutes a corner, so frequency keeps the short kicked windows
+# above. The divider's minimum is 0.2 V of tank, the least it divided at
+# 3.4 and 4.6 GHz at every corner and crossing (0.15 V failed at 4.6 GHz at
+# slow_cold).
+STARTUP_KICK_AMPS = 0.5e-3
+STARTUP_STOP = 10.2e-9
+LONG_STOP = 20.4e-9
+DIVIDER_MINIMUM = 0.2
+SEARCH_FINE = 128
+WEAKEST = 2
+
+# Amplitude calibration as the sequencer runs it: DAC at mid code at the
+# search's first code, one code a step on two agreeing reads of amp_det.
+# amp_det's hold and replica filters follow a tank that grows from a small
+# kick, and its decisions on ref edges from 12 ns on are good. Each decision
+# is read 3 ns after its edge, well before the logic samples it. At tt the
+# decision at 14 ns still missed amp_hi on a tank steady since 6 ns, so a
+# step takes the last two of three decisions, and reads that disagree get
+# one run two ref periods longer, as the sequencer reads again.
+DAC_CODES = 64
+DAC_MID = 32
+CALIBRATION_STEPS = 32
+TRIM_STEPS = 4
+RAISE_STEPS = 4
+REF_PERIOD = 8e-9
+FIRST_EDGE = 6e-9
+SETTLE = 12e-9
+READ_DELAY = 3e-9
+READS = 2
+CALIBRATION_STOP = 34e-9
+CALIBRATION_MORE = 16e-9
+CALIBRATION_KICK_AMPS = 2e-3
+PUSH_STOP = 8e-9
+
 # Centre run at the codes for 4.0 GHz, then a step of 16 fine codes whose
 # gate common-mode kick must settle within 5% in under 20 ns
 CENTRE_STOP = 8e-9
@@ -58,12 +97,19 @@ SETTLE_STOP = 36e-9
 SETTLE_SHARE = 0.05
 
 DCO_CELLS = ("dco_core", "dco_coarse", "dco_fine")
+CALIBRATION_CELLS = ("tail_dac", "amp_det")
 LEAF_CELLS = DCO_CELLS + ("cml_div2", "bias_gen")
 LV_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 CELL_PREFIX = "sg13g2_"
 NPN_MODEL = "npn13g2"
 DCO_PORTS = ["tankp", "tankn", "c0", "c1", "c2", "c3", "c4", "c5", *FINE_LINES,
              "en", "ibias", "vdda", "vdd", "vss"]
+AMP_LINES = [f"amp{k}" for k in range(6)]
+CALIBRATED_PORTS = ["tankp", "tankn", "c0", "c1", "c2", "c3", "c4", "c5", *FINE_LINES, *AMP_LINES,
+                    "en", "amp_en", "clk", "amp_hi", "amp_lo", "ibias", "vdda", "vdd", "vss"]
+
+# amp_det is enabled with the DCO, as the logic drives amp_en
+PORT_NETS = {"amp_en": "en", "vss": "0"}
 
 # the divider loads the tank as in pll_analog, and its lv devices see the
 # tank through its input MIMs
@@ -154,17 +200,25 @@ def devices(netlist_text, dco_text):
     parent = subcircuits(dco_text).get("dco")
     if parent is None:
         fail("analog/dco.spice holds no subcircuit dco")
+    if parent["ports"] not in (DCO_PORTS, CALIBRATED_PORTS):
+        fail(f"dco ports are {parent['ports']}, the bench expects {DCO_PORTS} or {CALIBRATED_PORTS}")
+    placed_cells = DCO_CELLS
+    if parent["ports"] == CALIBRATED_PORTS:
+        placed_cells += CALIBRATION_CELLS
+        for cell in CALIBRATION_CELLS:
+            if cell not in cells:
+                fail(f"cell {cell} of the calibrated dco is not in SIGNOFF_NETLIST")
 
     def top_name(node):
         if node in ("0", "vss"):
             return None
-        if node in DCO_PORTS:
-            return node
+        if node in parent["ports"]:
+            return PORT_NETS.get(node, node)
         return f"xdco.{node}"
 
     placed = []
     for tokens in parent["instances"]:
-        cell = next((t for t in tokens[1:] if t in DCO_CELLS), None)
+        cell = next((t for t in tokens[1:] if t in placed_cells), None)
         if cell is None:
             continue
         nets = tokens[1:tokens.index(cell)]
@@ -188,8 +242,10 @@ def devices(netlist_text, dco_text):
             model, nodes = instance_nodes(device, is_lv)
             if model:
                 lv.append((name, [net(n) for n in nodes]))
+            # amp_det's followers take the tank on their bases by design, so
+            # the V_CE and V_BC rows hold the oscillator's own devices only
             model, nodes = instance_nodes(device, lambda t: t == NPN_MODEL)
-            if model:
+            if model and cell not in CALIBRATION_CELLS:
                 npn.append((name, [net(n) for n in nodes[:3]]))
     if not lv or len(npn) < 2:
         fail("found no lv devices or fewer than two npn13G2 in the leaf cells")
@@ -230,10 +286,15 @@ def fine_levels(code):
     return bits(code, 4) + [1 if code >> 4 >= k else 0 for k in range(1, 16)]
 
 
-def deck(values, workdir, saved, kit_cells):
+def is_calibrated(dco_text):
+    parent = subcircuits(dco_text.lower()).get("dco")
+    return parent is not None and parent["ports"] == CALIBRATED_PORTS
+
+
+def circuit(title, values, kit_cells, kick_amps, calibrated=False):
     root = Path.cwd()
     lines = [
-        "* dco bench, band sweep and centre run",
+        f"* {title}",
         f".include {values['SIGNOFF_HEADER']}",
         f".include {values['SIGNOFF_NETLIST']}",
         *([f".include {kit_cells}"] if kit_cells else []),
@@ -255,17 +316,47 @@ def deck(values, workdir, saved, kit_cells):
     for line in FINE_LINES:
         lines.append(f"v{line:<6} in{line:<5} 0  pulse(0 0 {CENTRE_STOP} {EDGE} {EDGE} 1 2)")
         lines.append(f"r{line:<6} in{line:<5} {line:<5} {INPUT_OHMS}")
+    if calibrated:
+        lines += ["", "* DAC lines, ref clock and the logic's input pins on amp_hi and amp_lo"]
+        for line in AMP_LINES:
+            lines.append(f"v{line:<6} in{line:<5} 0  dc 0")
+            lines.append(f"r{line:<6} in{line:<5} {line:<5} {INPUT_OHMS}")
+        half = REF_PERIOD / 2 - EDGE
+        lines += [f"vclk   inclk  0  pulse(0 {values['vdd']} {FIRST_EDGE:g} {EDGE:g} {EDGE:g} {half:g} {REF_PERIOD:g})",
+                  f"rclk   inclk  clk  {INPUT_OHMS}",
+                  "cahi   amp_hi 0  2f",
+                  "calo   amp_lo 0  2f"]
+        instance = "xdco " + " ".join(PORT_NETS.get(port, port) for port in CALIBRATED_PORTS) + " dco"
+    else:
+        instance = "xdco tankp tankn c0 c1 c2 c3 c4 c5 " + " ".join(FINE_LINES) + " en ibias vdda vdd 0 dco"
     divider, ports = DIVIDER
     lines += [
         "",
-        "xdco tankp tankn c0 c1 c2 c3 c4 c5 " + " ".join(FINE_LINES) + " en ibias vdda vdd 0 dco",
+        instance,
         f"{divider} " + " ".join(net or "0" for net in ports.values()) + " cml_div2",
         "",
-        "* A 20 ps current kick starts the tank near 0.3 V. A preset by .ic made",
-        "* the operating point fail at slow, where it forced the primary.",
-        f"ikick  tankn tankp pulse(0 {KICK_AMPS} 0 1p 1p 20p 1)",
+        "* A 20 ps current kick starts the tank. A preset by .ic made the",
+        "* operating point fail at slow, where it forced the primary.",
+        f"ikick  tankn tankp pulse(0 {kick_amps:g} 0 1p 1p {KICK_WIDTH:g} 1)",
         ".option method=trap",
         "",
+    ]
+    return lines
+
+
+def dac_lines(values, dac):
+    if dac is None:
+        return []
+    if not 0 <= dac < DAC_CODES:
+        raise ValueError(f"DAC code {dac} outside 0..{DAC_CODES - 1}")
+    return [f"alter v{line} dc = {values['vdd'] if bit else 0}" for line, bit in zip(AMP_LINES, bits(dac, 6))]
+
+
+def deck(values, workdir, saved, kit_cells, dac=None, centre=None):
+    """Band sweep and centre run, or with centre (coarse and fine code) the
+    centre run alone at those codes."""
+    lines = circuit("dco bench, band sweep and centre run", values, kit_cells, KICK_AMPS,
+                    calibrated=dac is not None) + [
         ".control",
         "set num_threads=1",
         "set filetype=binary",
@@ -279,10 +370,11 @@ def deck(values, workdir, saved, kit_cells):
     # Band sweep, two runs a coarse code. Each run starts with reset because
     # a second tran after alter starts from stale charge states of the kit's
     # OSDI devices and the tank does not restart.
-    for code in range(COARSE_CODES):
+    for code in range(COARSE_CODES if centre is None else 0):
         for fine in (0, FINE_TOP):
             level = values["vdd"] if fine else 0
             lines.append("reset")
+            lines += dac_lines(values, dac)
             for k, bit in enumerate(bits(code, 6)):
                 lines.append(f"alter vc{k} dc = {values['vdd'] if bit else 0}")
             for line in FINE_LINES:
@@ -319,18 +411,23 @@ def deck(values, workdir, saved, kit_cells):
             lines.append("destroy all")
 
     # centre run: coarse code nearest 4.0 GHz, fine code by interpolation
+    lines += ["reset", *dac_lines(values, dac)]
+    if centre is None:
+        lines += [
+            "let cc = $bestc",
+            "let fhi = $besthi",
+            "let flo = $bestlo",
+            f"let fc = floor(0.5 + {FINE_TOP} * (fhi - {TARGET_HZ:g}) / (fhi - flo))",
+            "if fc < 0",
+            "  let fc = 0",
+            "end",
+            f"if fc > {FINE_TOP}",
+            f"  let fc = {FINE_TOP}",
+            "end",
+        ]
+    else:
+        lines += [f"let cc = {centre[0]}", f"let fc = {centre[1]}"]
     lines += [
-        "reset",
-        "let cc = $bestc",
-        "let fhi = $besthi",
-        "let flo = $bestlo",
-        f"let fc = floor(0.5 + {FINE_TOP} * (fhi - {TARGET_HZ:g}) / (fhi - flo))",
-        "if fc < 0",
-        "  let fc = 0",
-        "end",
-        f"if fc > {FINE_TOP}",
-        f"  let fc = {FINE_TOP}",
-        "end",
         "echo centre_codes $&cc $&fc",
         "let rest = cc",
     ]
@@ -367,6 +464,36 @@ def deck(values, workdir, saved, kit_cells):
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def code_lines(values, coarse, fine):
+    """alter lines that hold the banks at one code for a whole run."""
+    vdd = values["vdd"]
+    lines = [f"alter vc{k} dc = {vdd if bit else 0}" for k, bit in enumerate(bits(coarse, 6))]
+    for line, level in zip(FINE_LINES, fine_levels(fine)):
+        level = vdd if level else 0
+        lines.append(f"alter @v{line}[pulse] = [ {level} {level} {CENTRE_STOP:g} {EDGE:g} {EDGE:g} 1 2 ]")
+    return lines
+
+
+def startup_deck(values, workdir, kit_cells, runs, stop, tag, kick_amps=STARTUP_KICK_AMPS):
+    """Runs of (coarse, fine, DAC code), the DAC code None without calibration."""
+    calibrated = any(dac is not None for _, _, dac in runs)
+    lines = circuit(f"dco bench, {tag} runs to {stop * 1e9:g} ns", values, kit_cells, kick_amps, calibrated)
+    saved = "v(tankp) v(tankn)" + (" v(amp_hi) v(amp_lo)" if calibrated else "")
+    lines += [".control", "set num_threads=1", "set filetype=binary", f"save {saved}"]
+    for coarse, fine, dac in runs:
+        lines.append("reset")
+        lines += code_lines(values, coarse, fine) + dac_lines(values, dac)
+        lines += [f"tran {MAX_STEP:g} {stop:g} 0 {MAX_STEP:g}",
+                  f"write {workdir / startup_raw(tag, coarse, fine, dac)} {saved}",
+                  "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def startup_raw(tag, coarse, fine, dac=None):
+    return f"{tag}_{coarse:02d}_{fine:03d}" + ("" if dac is None else f"_dac{dac:02d}") + ".raw"
 
 
 def header_value(text, name):
@@ -473,6 +600,203 @@ def read_raw(path):
         fail(str(error))
 
 
+# ------------------------------------------------------------------------------
+# Start-up
+# ------------------------------------------------------------------------------
+
+
+def startup_codes(amplitudes, centre_coarse):
+    """Codes judged from a small kick: the search's first code, both band ends,
+    the weakest fine code of the chosen band and the sweep's weakest codes."""
+    last = COARSE_CODES - 1
+    codes = [(32, SEARCH_FINE), (last, SEARCH_FINE), (last, FINE_TOP), (0, 0), (centre_coarse, FINE_TOP)]
+    ranked = sorted((amplitudes[code, column], code, fine)
+                    for code in range(COARSE_CODES) for column, fine in enumerate((0, FINE_TOP)))
+    codes += [(code, fine) for _, code, fine in ranked[:WEAKEST]]
+    return list(dict.fromkeys(codes))
+
+
+def judge_codes(values, workdir, kit_cells, codes, stop, tag, dacs=None):
+    """Start-up verdicts of codes, each with its DAC code from dacs when calibrated.
+    Returns {code: (result, stop)} and, when calibrated, {code: amp_lo read}."""
+    dacs = dacs or {}
+    runs = [(coarse, fine, dacs.get((coarse, fine))) for coarse, fine in codes]
+    # A calibrated run lasts until amp_lo's read of the decision at 30 ns. At
+    # slow, from the small kick, the decision at 22 ns still read amp_lo low
+    # on a steady 0.31 V tank that the calibration runs had read high.
+    if dacs:
+        stop = max(stop, FIRST_EDGE + 3 * REF_PERIOD + READ_DELAY + 2 * MAX_STEP)
+    run_deck(workdir, tag, startup_deck(values, workdir, kit_cells, runs, stop, tag))
+    verdicts, lows = {}, {}
+    for coarse, fine, dac in runs:
+        path = workdir / startup_raw(tag, coarse, fine, dac)
+        data = read_raw(path)
+        if dac is not None:
+            lows[(coarse, fine)] = amp_reads(data, path, values["vdd"], stop, 1)[0][0]
+        diff = vector(data, "tankp", path) - vector(data, "tankn", path)
+        try:
+            result = startup.judge(data["time"], diff, KICK_WIDTH, stop, DIVIDER_MINIMUM)
+        except startup.StartupError as error:
+            fail(f"start-up at coarse {coarse} fine {fine}: {error}")
+
+        # A dying tank has no final amplitude to compare, so its kick is
+        # held to a tenth of the divider's minimum instead.
+        limit = 0.1 * max(result.final, DIVIDER_MINIMUM)
+        if result.first >= limit:
+            fail(f"start-up at coarse {coarse} fine {fine}: the first cycle holds {result.first:.4f} V, "
+                 f"not under a tenth of {limit * 10:.4f} V")
+        verdicts[(coarse, fine)] = (result, stop)
+    return (verdicts, lows) if dacs else verdicts
+
+
+class Living:
+    """Judged codes by their verdict. Any other code counts as living only when
+    the sweep shows it stronger than a judged code that lives and than every
+    judged code that does not, because the tank's amplitude falls steadily
+    along the sweep's order. Codes between the two are not shown living."""
+
+    def __init__(self, amplitudes, verdicts):
+        self.amplitudes = amplitudes
+        self.verdicts = verdicts
+        strengths = {code: self.strength(*code) for code in verdicts}
+        self.weakest_living = min((strengths[code] for code, (result, _) in verdicts.items()
+                                   if result.verdict == startup.LIVING), default=np.inf)
+        self.threshold = max((strengths[code] for code, (result, _) in verdicts.items()
+                              if result.verdict != startup.LIVING), default=-np.inf)
+
+    def strength(self, coarse, fine):
+        first, last = self.amplitudes[coarse]
+        return first + (last - first) * fine / FINE_TOP
+
+    def reason(self, coarse, fine=None):
+        """None for a living code, else why it is not counted as living."""
+        if fine is None:
+            coarse, fine = coarse
+        if (coarse, fine) in self.verdicts:
+            result = self.verdicts[(coarse, fine)][0]
+            return None if result.verdict == startup.LIVING else f"judged {result.verdict}"
+        strength = self.strength(coarse, fine)
+        if strength <= self.threshold:
+            return "weaker than a judged code that is not living"
+        if strength < self.weakest_living:
+            return "not judged, and weaker than every judged code that lives"
+        return None
+
+    def __call__(self, coarse, fine=None):
+        return self.reason(coarse, fine) is None
+
+    def disagree(self):
+        return [code for code, (result, _) in sorted(self.verdicts.items())
+                if result.verdict == startup.LIVING and self.strength(*code) <= self.threshold]
+
+
+# ------------------------------------------------------------------------------
+# Amplitude calibration
+# ------------------------------------------------------------------------------
+
+
+def amp_reads(data, path, vdd, stop, count):
+    """(amp_lo, amp_hi) of the last count decisions on ref edges after SETTLE."""
+    time = data["time"]
+    if time[-1] < stop - 1e-12:
+        fail(f"{path.name} ends at {time[-1]:g} s, short of its run's {stop:g} s")
+    decisions = FIRST_EDGE + REF_PERIOD * np.arange(int(stop / REF_PERIOD) + 1)
+    decisions = decisions[(decisions > SETTLE) & (decisions + READ_DELAY <= stop)][-count:]
+    if len(decisions) < count:
+        fail(f"{path.name} holds {len(decisions)} decisions of amp_det after {SETTLE:g} s, {count} are needed")
+    reads = []
+    for edge in decisions:
+        moment = edge + READ_DELAY
+        index = int(np.searchsorted(time, moment))
+        # A tank right at a threshold leaves the comparator unresolved 3 ns
+        # after its edge. The read is taken at half vdd, as the logic's flop
+        # would take it, and said.
+        levels = []
+        for name in ("amp_lo", "amp_hi"):
+            level = float(vector(data, name, path)[index])
+            if 0.2 * vdd < level < 0.8 * vdd:
+                print(f"* {path.name}: {name} at {level:.3f} V {READ_DELAY * 1e9:g} ns after the edge at "
+                      f"{edge * 1e9:g} ns, read as {'high' if level > 0.5 * vdd else 'low'}")
+            levels.append(int(level > 0.5 * vdd))
+        reads.append(tuple(levels))
+    return reads
+
+
+def walk(values, workdir, kit_cells, code, dac, steps, tag):
+    """Step the DAC one code a run, up while amp_lo is low and down while amp_hi
+    is high, until the window. Returns (DAC code, history, how it ended), the
+    end one of window, steps and rail."""
+    history = []
+    for step in range(steps + 1):
+        for stop in (CALIBRATION_STOP, CALIBRATION_STOP + CALIBRATION_MORE):
+            name = f"{tag}_{step:02d}"
+            run_deck(workdir, name, startup_deck(values, workdir, kit_cells, [(*code, dac)], stop, name,
+                                                 CALIBRATION_KICK_AMPS))
+            path = workdir / startup_raw(name, *code, dac)
+            data = read_raw(path)
+            reads = amp_reads(data, path, values["vdd"], stop, READS)
+            if len(set(reads)) == 1:
+                break
+        else:
+            fail(f"{tag} at coarse {code[0]} fine {code[1]}: amp_det's last reads {reads} still disagree "
+                 f"at DAC code {dac} after {stop * 1e9:g} ns")
+        diff = vector(data, "tankp", path) - vector(data, "tankn", path)
+        try:
+            result = startup.judge(data["time"], diff, KICK_WIDTH, stop, DIVIDER_MINIMUM)
+        except startup.StartupError as error:
+            fail(f"{tag} at DAC code {dac}: {error}")
+        amp_lo, amp_hi = reads[0]
+        history.append((dac, amp_lo, amp_hi, result))
+        if amp_lo and not amp_hi:
+            return dac, history, "window"
+        if step == steps:
+            return dac, history, "steps"
+        target = dac + (1 if not amp_lo else -1)
+        if not 0 <= target < DAC_CODES:
+            return dac, history, "rail"
+        dac = target
+    return dac, history, "steps"
+
+
+def print_walk(tag, code, history, end):
+    print(f"* {tag} at coarse {code[0]} fine {code[1]}, ended at {end}")
+    for dac, amp_lo, amp_hi, result in history:
+        print(f"*   DAC {dac:2d}  amp_lo {amp_lo}  amp_hi {amp_hi}  tank {result.final:.4f} V {result.verdict}")
+
+
+def push(values, workdir, kit_cells, coarse, fine, dac):
+    """DCO frequency change for one DAC step up at one code, in Hz."""
+    lower = dac if dac < DAC_CODES - 1 else dac - 1
+    runs = [(coarse, fine, lower), (coarse, fine, lower + 1)]
+    run_deck(workdir, "push", startup_deck(values, workdir, kit_cells, runs, PUSH_STOP, "push", KICK_AMPS))
+    frequencies = []
+    for run in runs:
+        path = workdir / startup_raw("push", *run)
+        data = read_raw(path)
+        diff = vector(data, "tankp", path) - vector(data, "tankn", path)
+        try:
+            frequencies.append(edges.frequency(data["time"], diff, 0.0, *CENTRE_WINDOW))
+        except ValueError as error:
+            fail(f"DAC push at code {run[2]}: {error}")
+    return frequencies[1] - frequencies[0]
+
+
+def run_deck(workdir, name, text):
+    deck_path = workdir / f"{name}.sp"
+    deck_path.write_text(text)
+    log_path = workdir / f"{name}.log"
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=workdir,
+                                stdout=log, stderr=subprocess.STDOUT)
+    log_text = log_path.read_text(errors="replace")
+    for marker in ("simulation(s) aborted", "Timestep too small", "fatal error", "no such vector"):
+        if marker.lower() in log_text.lower():
+            fail(f"ngspice reported '{marker}', see {log_path}")
+    if result.returncode != 0:
+        fail(f"ngspice exited with {result.returncode}, see {log_path}")
+    return log_text
+
+
 def main():
     values, workdir = environment()
     header_text = Path(values["SIGNOFF_HEADER"]).read_text()
@@ -487,18 +811,20 @@ def main():
         saved.update(n for n in nodes if n)
     saved = [f"v({n})" for n in sorted(saved)]
 
-    deck_path = workdir / "dco.sp"
-    deck_path.write_text(deck(values, workdir, saved, kit_cells))
+    # amplitude calibration at the search's first code, as the sequencer runs it
+    dac = None
+    calibrated = is_calibrated(Path("analog/dco.spice").read_text())
+    if calibrated:
+        first = (32, SEARCH_FINE)
+        dac, history, end = walk(values, workdir, kit_cells, first, DAC_MID, CALIBRATION_STEPS, "calibration")
+        print_walk("calibration", first, history, end)
+        if end != "window":
+            print(f"* cal_fail: the calibration ended at DAC code {dac} by {end}")
+            fail(f"cal_fail: the calibration at coarse 32 fine 128 ended at DAC code {dac} "
+                 f"by {end}, outside the amp_det window")
+
+    log_text = run_deck(workdir, "dco", deck(values, workdir, saved, kit_cells, dac))
     log_path = workdir / "dco.log"
-    with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=workdir,
-                                stdout=log, stderr=subprocess.STDOUT)
-    log_text = log_path.read_text(errors="replace")
-    for marker in ("simulation(s) aborted", "Timestep too small", "fatal error", "no such vector"):
-        if marker.lower() in log_text.lower():
-            fail(f"ngspice reported '{marker}', see {log_path}")
-    if result.returncode != 0:
-        fail(f"ngspice exited with {result.returncode}, see {log_path}")
     match = re.search(r"^centre_codes\s+(\S+)\s+(\S+)", log_text, re.MULTILINE)
     if not match:
         fail(f"the deck chose no centre codes, see {log_path}")
@@ -557,7 +883,65 @@ def main():
     # Bands c and c+1 overlap from the top of band c+1 down to the bottom of
     # band c, taken as a share of the mean fine range of the two.
     overlap = (high[1:] - low[:-1]) / (0.5 * (fine_range[1:] + fine_range[:-1])) * 100
-    worst_pair = int(np.argmin(overlap))
+
+    # start-up from a small kick, then one longer run for codes still growing
+    codes = startup_codes(amplitudes, centre_coarse)
+    if calibrated:
+        # A code that reads amp_lo low is judged again one DAC code up, at
+        # most four times, as the search does before it counts.
+        dacs = {code: dac for code in codes}
+        verdicts, lows = judge_codes(values, workdir, kit_cells, codes, STARTUP_STOP, "startup", dacs)
+        for attempt in range(RAISE_STEPS):
+            raised = [code for code in codes if not lows[code] and dacs[code] < DAC_CODES - 1]
+            if not raised:
+                break
+            for code in raised:
+                dacs[code] += 1
+            again, read = judge_codes(values, workdir, kit_cells, raised, STARTUP_STOP, f"raise{attempt + 1}",
+                                      {code: dacs[code] for code in raised})
+            verdicts.update(again)
+            lows.update(read)
+        growing = [code for code, (result, _) in verdicts.items() if result.verdict == startup.UNSETTLED]
+        if growing:
+            longer = max(LONG_STOP, 2 * max(verdicts[code][1] for code in growing))
+            verdicts.update(judge_codes(values, workdir, kit_cells, growing, longer, "longer",
+                                        {code: dacs[code] for code in growing})[0])
+    else:
+        dacs = {}
+        verdicts = judge_codes(values, workdir, kit_cells, codes, STARTUP_STOP, "startup")
+        growing = [code for code, (result, _) in verdicts.items() if result.verdict == startup.UNSETTLED]
+        if growing:
+            verdicts.update(judge_codes(values, workdir, kit_cells, growing, LONG_STOP, "longer"))
+    living = Living(amplitudes, verdicts)
+
+    # band rows over living codes only
+    bottoms = [code for code in range(COARSE_CODES) if living(code, FINE_TOP)]
+    tops = [code for code in range(COARSE_CODES) if living(code, 0)]
+    whole = [code for code in range(COARSE_CODES) if living(code, 0) and living(code, FINE_TOP)]
+    pairs = [code for code in range(COARSE_CODES - 1) if code in whole and code + 1 in whole]
+    fmin = float(np.min(low[bottoms])) if bottoms else np.nan
+    fmax = float(np.max(high[tops])) if tops else np.nan
+    worst_pair = min(pairs, key=lambda code: overlap[code]) if pairs else None
+    least_overlap = float(overlap[worst_pair]) if pairs else np.nan
+    fine_step = fine_range[centre_coarse] / FINE_TOP if centre_coarse in whole else np.nan
+    search = [(code, SEARCH_FINE) for code in range(COARSE_CODES)]
+    search += [(centre_coarse, fine) for fine in range(FINE_TOP + 1)]
+    dead = sorted({code for code in search if not living(code)})
+
+    # trim at the 4.0 GHz codes, the centre run again at the trimmed code, push
+    dac_figures = []
+    if calibrated:
+        centre = (centre_coarse, centre_fine)
+        trimmed, history, end = walk(values, workdir, kit_cells, centre, dac, TRIM_STEPS, "trim")
+        print_walk("trim", centre, history, end)
+        if end == "rail":
+            print(f"* cal_fail: the trim railed at DAC code {trimmed}")
+            fail(f"cal_fail: the trim at coarse {centre_coarse} fine {centre_fine} railed at DAC code {trimmed}")
+        if trimmed != dac:
+            run_deck(workdir, "centre", deck(values, workdir, saved, kit_cells, trimmed, centre))
+        dac_figures = [("dac_code", trimmed),
+                       ("dac_margin", min(trimmed, DAC_CODES - 1 - trimmed)),
+                       ("dac_push_khz", push(values, workdir, kit_cells, *centre, trimmed) / 1e3)]
 
     # centre run, then the settle step
     path = workdir / "centre.raw"
@@ -575,6 +959,9 @@ def main():
         fail(f"{path.name} lacks i(vdda)")
     power = -vdda * float(np.mean(data["i(vdda)"][keep]))
     peak_vce, peak_vbc = npn_peaks(data, path, npn, CENTRE_WINDOW[0])
+    centre_stress = worst_stress(data, path, lv, CENTRE_WINDOW[0])[0]
+    dac_figures += [("vce_centre_v", peak_vce[0]), ("vbc_centre_v", peak_vbc[0]),
+                    ("lv_stress_centre_v", centre_stress)]
     where = f"coarse {centre_coarse} fine {settle_from} to {settle_to}"
     vce = max(vce, (peak_vce[0], f"{peak_vce[1]} at {where}"))
     vbc = max(vbc, (peak_vbc[0], f"{peak_vbc[1]} at {where}"))
@@ -595,11 +982,14 @@ def main():
     except ValueError as error:
         fail(f"settle step: {error}")
 
+    band = [
+        ("fmin_ghz", fmin / 1e9),
+        ("fmax_ghz", fmax / 1e9),
+        ("overlap_pct", least_overlap),
+        ("fine_step_khz", fine_step / 1e3),
+    ]
     figures = [
-        ("fmin_ghz", float(np.min(low)) / 1e9),
-        ("fmax_ghz", float(np.max(high)) / 1e9),
-        ("overlap_pct", float(overlap[worst_pair])),
-        ("fine_step_khz", fine_range[centre_coarse] / FINE_TOP / 1e3),
+        ("dead_codes", len(dead)),
         ("thd_pct", thd),
         ("vce_peak_v", vce[0]),
         ("vbc_peak_v", vbc[0]),
@@ -618,12 +1008,37 @@ def main():
         ("vbc_start_v", start_vbc),
         ("fine_kick_mv", kick * 1e3),
         ("fine_settle_ns", settle * 1e9),
+        *dac_figures,
     ]
     for name, number in figures:
         if not np.isfinite(number):
             fail(f"figure {name} could not be measured")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = usage.ru_utime + usage.ru_stime
+
     print(f"* corner {values['SIGNOFF_CORNER']}, trap with {MAX_STEP * 1e12:g} ps maximum step")
-    print(f"* least overlap between coarse codes {worst_pair} and {worst_pair + 1}")
+    print(f"* ngspice CPU, user and system of every run, {cpu:.1f} s ({cpu / 60:.2f} min)")
+    print(f"* start-up from {STARTUP_KICK_AMPS * 1e3:g} mA for {KICK_WIDTH * 1e12:g} ps, "
+          f"living at or above {DIVIDER_MINIMUM:g} V and within {startup.CHANGE_BOUND * 100:g}% a ns "
+          f"over the last {startup.TAIL * 1e9:g} ns")
+    print("* coarse  fine  DAC  run ns  verdict    first V  final V  change %/ns")
+    for (coarse, fine), (result, stop) in sorted(verdicts.items()):
+        code = dacs.get((coarse, fine))
+        print(f"* {coarse:6d}  {fine:4d}  {'-' if code is None else code:>3}  {stop * 1e9:6.1f}  "
+              f"{result.verdict:9s}  {result.first:7.4f}  {result.final:7.4f}  {result.change * 100:11.2f}")
+    reasons = {}
+    for code in dead:
+        reasons.setdefault(living.reason(code), []).append(code)
+    for reason, codes in sorted(reasons.items()):
+        print(f"* search codes not living, {reason}: {len(codes)}, "
+              + " ".join(f"{coarse}/{fine}" for coarse, fine in codes))
+    left = [f"{code}/{fine}" for code in range(COARSE_CODES) for fine in (0, FINE_TOP) if not living(code, fine)]
+    if left:
+        print(f"* sweep codes left out of the band rows: {' '.join(left)}")
+    for code, fine in living.disagree():
+        print(f"* coarse {code} fine {fine} lives, though the sweep shows it no stronger than a code that does not")
+    if worst_pair is not None:
+        print(f"* least overlap between coarse codes {worst_pair} and {worst_pair + 1}")
     print(f"* largest lv stress on {stress_where}")
     print(f"* largest V_CE on {vce[1]}, largest V_BC on {vbc[1]}")
     print(f"* settle step from fine {settle_from} to {settle_to} at coarse {centre_coarse}")
@@ -632,6 +1047,11 @@ def main():
     for code in range(COARSE_CODES):
         print(f"* {code:4d}  {high[code] / 1e9:13.5f}  {low[code] / 1e9:15.5f}"
               f"  {amplitudes[code, 0]:11.4f}  {amplitudes[code, 1]:13.4f}")
+    for name, number in band:
+        if np.isfinite(number):
+            print(f"{name} = {number:.6g}")
+        else:
+            print(f"* {name} not measured, no living code to take it from")
     for name, number in figures:
         print(f"{name} = {number:.6g}")
 

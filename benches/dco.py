@@ -14,6 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure import edges, raw, spectrum, startup  # noqa: E402
+from model import blocks  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Run plan
@@ -68,11 +69,16 @@ WEAKEST = 2
 # Amplitude calibration as the sequencer runs it: DAC at mid code at the
 # search's first code, one code a step on two agreeing reads of amp_det.
 # amp_det's hold and replica filters follow a tank that grows from a small
-# kick, and its decisions on ref edges from 12 ns on are good. Each decision
-# is read 3 ns after its edge, well before the logic samples it. At tt the
-# decision at 14 ns still missed amp_hi on a tank steady since 6 ns, so a
-# step takes the last two of three decisions, and reads that disagree get
-# one run two ref periods longer, as the sequencer reads again.
+# kick, but its decisions settle only about 30 ns after the kick (at slow the
+# decision at 22 ns still read amp_lo low on a steady 0.31 V tank), so a step
+# reads the decisions at 30 and 38 ns, 3 ns after each edge, and reads that
+# disagree get one run two ref periods longer, as the sequencer reads again.
+# A run a code would cost about 50 CPU-s, and a walk of 16 codes at slow
+# took the bench past its budget. After the first run the walk therefore
+# jumps to the code that the tank's amplitude asks for (tail_dac's current
+# goes as 21 + code, the amplitude about as the current to the power 1.15)
+# and steps one code a run from there: the reads of the codes it skips
+# follow from the amplitude, which rises with the code.
 DAC_CODES = 64
 DAC_MID = 32
 CALIBRATION_STEPS = 32
@@ -80,10 +86,10 @@ TRIM_STEPS = 4
 RAISE_STEPS = 4
 REF_PERIOD = 8e-9
 FIRST_EDGE = 6e-9
-SETTLE = 12e-9
+SETTLE = 26e-9
 READ_DELAY = 3e-9
 READS = 2
-CALIBRATION_STOP = 34e-9
+CALIBRATION_STOP = 42e-9
 CALIBRATION_MORE = 16e-9
 CALIBRATION_KICK_AMPS = 2e-3
 PUSH_STOP = 8e-9
@@ -616,23 +622,21 @@ def startup_codes(amplitudes, centre_coarse):
     return list(dict.fromkeys(codes))
 
 
-def judge_codes(values, workdir, kit_cells, codes, stop, tag, dacs=None):
+def judge_codes(values, workdir, kit_cells, codes, stop, tag, dacs=None, threshold=None):
     """Start-up verdicts of codes, each with its DAC code from dacs when calibrated.
-    Returns {code: (result, stop)} and, when calibrated, {code: amp_lo read}."""
+    Returns {code: (result, stop)} and, when calibrated, {code: amp_lo}.
+
+    amp_det's decisions settle about 30 ns after a kick, three times the
+    start-up run, so a calibrated code's amp_lo is its final amplitude held
+    to the threshold that amp_det's own deck measures at this corner.
+    """
     dacs = dacs or {}
     runs = [(coarse, fine, dacs.get((coarse, fine))) for coarse, fine in codes]
-    # A calibrated run lasts until amp_lo's read of the decision at 30 ns. At
-    # slow, from the small kick, the decision at 22 ns still read amp_lo low
-    # on a steady 0.31 V tank that the calibration runs had read high.
-    if dacs:
-        stop = max(stop, FIRST_EDGE + 3 * REF_PERIOD + READ_DELAY + 2 * MAX_STEP)
     run_deck(workdir, tag, startup_deck(values, workdir, kit_cells, runs, stop, tag))
     verdicts, lows = {}, {}
     for coarse, fine, dac in runs:
         path = workdir / startup_raw(tag, coarse, fine, dac)
         data = read_raw(path)
-        if dac is not None:
-            lows[(coarse, fine)] = amp_reads(data, path, values["vdd"], stop, 1)[0][0]
         diff = vector(data, "tankp", path) - vector(data, "tankn", path)
         try:
             result = startup.judge(data["time"], diff, KICK_WIDTH, stop, DIVIDER_MINIMUM)
@@ -646,6 +650,8 @@ def judge_codes(values, workdir, kit_cells, codes, stop, tag, dacs=None):
             fail(f"start-up at coarse {coarse} fine {fine}: the first cycle holds {result.first:.4f} V, "
                  f"not under a tenth of {limit * 10:.4f} V")
         verdicts[(coarse, fine)] = (result, stop)
+        if dac is not None:
+            lows[(coarse, fine)] = int(result.final > threshold)
     return (verdicts, lows) if dacs else verdicts
 
 
@@ -722,14 +728,16 @@ def amp_reads(data, path, vdd, stop, count):
     return reads
 
 
-def walk(values, workdir, kit_cells, code, dac, steps, tag):
-    """Step the DAC one code a run, up while amp_lo is low and down while amp_hi
-    is high, until the window. Returns (DAC code, history, how it ended), the
-    end one of window, steps and rail."""
+def walk(values, workdir, kit_cells, code, dac, steps, tag, thresholds):
+    """Step the DAC up while amp_lo is low and down while amp_hi is high,
+    until the window, jumping once after the first run to the code that the
+    amplitude asks for. Returns (DAC code, history, how it ended), the end one
+    of window, steps and rail. Steps counts the codes walked, jump included."""
     history = []
-    for step in range(steps + 1):
+    walked = 0
+    while True:
         for stop in (CALIBRATION_STOP, CALIBRATION_STOP + CALIBRATION_MORE):
-            name = f"{tag}_{step:02d}"
+            name = f"{tag}_{len(history):02d}"
             run_deck(workdir, name, startup_deck(values, workdir, kit_cells, [(*code, dac)], stop, name,
                                                  CALIBRATION_KICK_AMPS))
             path = workdir / startup_raw(name, *code, dac)
@@ -749,13 +757,22 @@ def walk(values, workdir, kit_cells, code, dac, steps, tag):
         history.append((dac, amp_lo, amp_hi, result))
         if amp_lo and not amp_hi:
             return dac, history, "window"
-        if step == steps:
+        if walked >= steps:
             return dac, history, "steps"
-        target = dac + (1 if not amp_lo else -1)
+        up = not amp_lo
+        target = dac + (1 if up else -1)
+        if len(history) == 1:
+            middle = 0.5 * (thresholds["amp_lo_v"] + thresholds["amp_hi_v"])
+            guess = blocks.amplitude_guess(dac, result.final, middle) if result.final > 0 else DAC_CODES - 1
+            if (guess > target) if up else (guess < target):
+                target = guess
         if not 0 <= target < DAC_CODES:
             return dac, history, "rail"
+        walked += abs(target - dac)
+        if walked > steps:
+            target = dac + (steps - walked + abs(target - dac)) * (1 if up else -1)
+            walked = steps
         dac = target
-    return dac, history, "steps"
 
 
 def print_walk(tag, code, history, end):
@@ -815,8 +832,15 @@ def main():
     dac = None
     calibrated = is_calibrated(Path("analog/dco.spice").read_text())
     if calibrated:
+        try:
+            thresholds = blocks.measure_amp_det(workdir)
+        except blocks.BlockError as error:
+            fail(str(error))
+        print(f"* amp_det's thresholds from its own deck: {thresholds['amp_lo_v']:.4f} and "
+              f"{thresholds['amp_hi_v']:.4f} V")
         first = (32, SEARCH_FINE)
-        dac, history, end = walk(values, workdir, kit_cells, first, DAC_MID, CALIBRATION_STEPS, "calibration")
+        dac, history, end = walk(values, workdir, kit_cells, first, DAC_MID, CALIBRATION_STEPS, "calibration",
+                                 thresholds)
         print_walk("calibration", first, history, end)
         if end != "window":
             print(f"* cal_fail: the calibration ended at DAC code {dac} by {end}")
@@ -890,7 +914,8 @@ def main():
         # A code that reads amp_lo low is judged again one DAC code up, at
         # most four times, as the search does before it counts.
         dacs = {code: dac for code in codes}
-        verdicts, lows = judge_codes(values, workdir, kit_cells, codes, STARTUP_STOP, "startup", dacs)
+        verdicts, lows = judge_codes(values, workdir, kit_cells, codes, STARTUP_STOP, "startup", dacs,
+                                     thresholds["amp_lo_v"])
         for attempt in range(RAISE_STEPS):
             raised = [code for code in codes if not lows[code] and dacs[code] < DAC_CODES - 1]
             if not raised:
@@ -898,14 +923,14 @@ def main():
             for code in raised:
                 dacs[code] += 1
             again, read = judge_codes(values, workdir, kit_cells, raised, STARTUP_STOP, f"raise{attempt + 1}",
-                                      {code: dacs[code] for code in raised})
+                                      {code: dacs[code] for code in raised}, thresholds["amp_lo_v"])
             verdicts.update(again)
             lows.update(read)
         growing = [code for code, (result, _) in verdicts.items() if result.verdict == startup.UNSETTLED]
         if growing:
             longer = max(LONG_STOP, 2 * max(verdicts[code][1] for code in growing))
             verdicts.update(judge_codes(values, workdir, kit_cells, growing, longer, "longer",
-                                        {code: dacs[code] for code in growing})[0])
+                                        {code: dacs[code] for code in growing}, thresholds["amp_lo_v"])[0])
     else:
         dacs = {}
         verdicts = judge_codes(values, workdir, kit_cells, codes, STARTUP_STOP, "startup")
@@ -932,7 +957,7 @@ def main():
     dac_figures = []
     if calibrated:
         centre = (centre_coarse, centre_fine)
-        trimmed, history, end = walk(values, workdir, kit_cells, centre, dac, TRIM_STEPS, "trim")
+        trimmed, history, end = walk(values, workdir, kit_cells, centre, dac, TRIM_STEPS, "trim", thresholds)
         print_walk("trim", centre, history, end)
         if end == "rail":
             print(f"* cal_fail: the trim railed at DAC code {trimmed}")

@@ -213,12 +213,12 @@ def test_centre_deck_alone_runs_no_sweep(tmp_path):
 
 
 def test_amp_reads_take_the_last_good_decisions(tmp_path):
-    time = np.arange(0, 26e-9, 5e-12)
-    # amp_lo rises after the decision at 14 ns, amp_hi stays low
-    data = {"time": time, "v(amp_lo)": np.where(time > 15e-9, 1.2, 0.0), "v(amp_hi)": np.zeros_like(time)}
-    reads = dco.amp_reads(data, tmp_path / "run.raw", 1.2, 26e-9, 2)
+    time = np.arange(0, 42.001e-9, 5e-12)
+    # decisions at 30 and 38 ns; amp_lo rises after the one at 30 ns, amp_hi stays low
+    data = {"time": time, "v(amp_lo)": np.where(time > 31e-9, 1.2, 0.0), "v(amp_hi)": np.zeros_like(time)}
+    reads = dco.amp_reads(data, tmp_path / "run.raw", 1.2, 42e-9, 2)
     assert reads == [(1, 0), (1, 0)]
-    data["v(amp_lo)"] = np.where(time > 20e-9, 1.2, 0.0)
-    assert dco.amp_reads(data, tmp_path / "run.raw", 1.2, 26e-9, 2) == [(0, 0), (1, 0)]
+    data["v(amp_lo)"] = np.where(time > 36e-9, 1.2, 0.0)
+    assert dco.amp_reads(data, tmp_path / "run.raw", 1.2, 42e-9, 2) == [(0, 0), (1, 0)]
     with pytest.raises(SystemExit):
-        dco.amp_reads(data, tmp_path / "run.raw", 1.2, 18e-9, 2)
+        dco.amp_reads(data, tmp_path / "run.raw", 1.2, 34e-9, 2)

@@ -452,6 +452,8 @@ def characterise(coarse, fine, amplitude, name, operating=False, seed="", fitted
     """
     path = folder() / name
     settle = CHAR_SETTLE_FITTED if fitted else CHAR_SETTLE
+    # ref runs at 125 MHz, as in the loop deck, because it clocks amp_det and
+    # the detector, whose edges cut the analog step as the bridges do below.
     # At fast the bridges cut the analog step near every crossing on their
     # inputs, and the trapezoidal rule's frequency error (about -0.13% at
     # 5 ps steps) falls with the step, so the loop deck's DCO ran 0.32 MHz
@@ -467,7 +469,7 @@ def characterise(coarse, fine, amplitude, name, operating=False, seed="", fitted
 {SUPPLIES}
 {static_codes(coarse, fine, amplitude)}
 {analog_top()}
-vref ref_pin 0 0
+vref ref_pin 0 pulse(0 {{vdd}} {T_REF / 2:.6e} {REF_EDGE:.3e} {REF_EDGE:.3e} {T_REF / 2 - REF_EDGE:.6e} {T_REF:.6e})
 {bridges}
 {seed}
 {tank_preset([])}

@@ -36,6 +36,75 @@ def show(name, value, digits=4):
     print(f"{name} = {value:.{digits}g}")
 
 
+def noise_figures(folder, parameters, coarse, fine, runs, edges_s, white, free, jitter, kp, ki, tones,
+                  reference, detector_noise, divider, bandwidth, reason):
+    """Decision jitter at its fixed point, the bandwidth and the noise estimate, printed."""
+    for run in range(TRANSFER_RUNS):
+        if run:
+            bandwidth, reason, tones = loop.transfer_at(parameters, jitter, folder / f"transfer_{run}")
+        gain, _ = noise.fit_transfer(*tones, kp, ki)
+        settled, dco = noise.fixed_point(white, free, gain, jitter, kp, ki)
+        print(f"* transfer run {run + 1} at {jitter * 1e12:.4f} ps: fitted gain {gain:.4g}, "
+              f"decision jitter {settled * 1e12:.4f} ps at its fixed point")
+        if abs(settled - jitter) <= TRANSFER_TOLERANCE * settled:
+            break
+        jitter = settled
+    else:
+        raise loop.LoopError(f"the decision jitter moved by more than {100 * TRANSFER_TOLERANCE:g}% "
+                             f"after {TRANSFER_RUNS} transfer runs")
+    (frequency, magnitude) = tones
+
+    print(f"* decision jitter at its fixed point: reference floor, the detector's own devices, the divider path "
+          f"to fb and the DCO through 1 - H of the transfer below, which was taken at {jitter * 1e12:.4f} ps")
+    show("decision_jitter_ps", settled * 1e12)
+    show("decision_jitter_reference_ps", reference * 1e12)
+    show("decision_jitter_detector_ps", detector_noise["jitter_s"] * 1e12)
+    show("decision_jitter_divider_ps", divider * 1e12)
+    show("decision_jitter_dco_ps", dco * 1e12)
+
+    print("* limit cycle from a noiseless low-gear run, bandwidth from the jitter transfer at the decision jitter")
+    print("* transfer " + " ".join(f"{tone / 1e6:.2f}:{value:.2f}" for tone, value in zip(frequency, magnitude)))
+
+    # A transfer that is no lowpass leaves the row unmeasured, so it fails.
+    if math.isnan(bandwidth):
+        print(f"* bandwidth_mhz not formed: {reason}")
+    else:
+        show("bandwidth_mhz", bandwidth / 1e6)
+
+    # ------------------------------------------------------------------------------
+    # Noise estimate, nominal banks
+    # ------------------------------------------------------------------------------
+    estimate = noise.combine(*runs, tones, edges_s, folder / "noise")
+    print("* phase noise and random jitter are estimates from the ISF and .noise of the schematic "
+          "(ngspice has no periodic noise analysis)")
+    print(f"* ISF from {estimate['kicks']} kicks of {estimate['kick_charge_c'] * 1e15:.1f} fC at coarse {coarse}, "
+          f"fine {fine}, {estimate['carrier_hz'] / 1e9:.4f} GHz; gamma_dc is the mean of Gamma (c0/2); q_max is "
+          f"C x V_peak with C = {estimate['capacitance_f'] * 1e15:.0f} fF from the frequency and the coil's primary")
+    show("isf_kicks", estimate["kicks"])
+    show("gamma_rms", estimate["gamma_rms"])
+    show("gamma_dc", estimate["gamma_dc"])
+    show("q_max_fc", estimate["q_max_c"] * 1e15)
+    print(f"* device noise at {estimate['bias_points']} bias points of the cycle, DCO at 1 MHz by source")
+    show("pn_1mhz_dbc", estimate["pn_1mhz_dbc"])
+    for group, value in estimate["pn_1mhz_by_group_dbc"].items():
+        show(f"pn_{group}_dbc", value)
+
+    # The base network's RC corner is near 40 MHz, so its noise and cts's
+    # reach the bases over the whole loop band. Past a third of the total,
+    # cts is to be filtered or the base current cancelled.
+    share = 10 ** ((estimate["pn_1mhz_by_group_dbc"]["base"] - estimate["pn_1mhz_dbc"]) / 10) * 100
+    show("pn_base_share_pct", share)
+    print(f"* jitter at the 2 GHz output over 10 kHz to 62.5 MHz through the linearised low gear "
+          f"(kp {estimate['kp']:g}, ki {estimate['ki']:g}), its gain fitted to the transfer above "
+          f"(rms miss {estimate['loop_miss']:.3f}); reference floor -150 dBc/Hz; edges that reach fb low-passed, "
+          f"those that reach clk_out white to 1 GHz, those on both paths with the loop's in-band correction")
+    show("rj_ps", estimate["rj_s"] * 1e12)
+    show("rj_dco_ps", estimate["rj_dco_s"] * 1e12)
+    for name, value in estimate["rj_by_source_s"].items():
+        show(f"rj_{name.removeprefix('dco_')}_ps", value * 1e12)
+    print(f"* dominant source at 1 MHz: {isf.dominant(estimate['pn_1mhz_by_group_dbc'])}")
+
+
 def main():
     folder = Path(blocks.setting("SIGNOFF_DIR"))
     corner = blocks.setting("SIGNOFF_CORNER")
@@ -166,73 +235,18 @@ def main():
 
     jitter = math.hypot(white, noise.per_cycle_dco(*runs))
     limit_cycle, bandwidth, reason, tones = loop.low_gear(parameters, jitter, folder / "low_gear")
-    for run in range(TRANSFER_RUNS):
-        if run:
-            bandwidth, reason, tones = loop.transfer_at(parameters, jitter, folder / f"transfer_{run}")
-        gain, _ = noise.fit_transfer(*tones, kp, ki)
-        settled, dco = noise.fixed_point(white, free, gain, jitter, kp, ki)
-        print(f"* transfer run {run + 1} at {jitter * 1e12:.4f} ps: fitted gain {gain:.4g}, "
-              f"decision jitter {settled * 1e12:.4f} ps at its fixed point")
-        if abs(settled - jitter) <= TRANSFER_TOLERANCE * settled:
-            break
-        jitter = settled
-    else:
-        raise loop.LoopError(f"the decision jitter moved by more than {100 * TRANSFER_TOLERANCE:g}% "
-                             f"after {TRANSFER_RUNS} transfer runs")
-    (frequency, magnitude) = tones
-    spent["low gear"] = cpu_minutes()
-
-    print(f"* decision jitter at its fixed point: reference floor, the detector's own devices, the divider path "
-          f"to fb and the DCO through 1 - H of the transfer below, which was taken at {jitter * 1e12:.4f} ps")
-    show("decision_jitter_ps", settled * 1e12)
-    show("decision_jitter_reference_ps", reference * 1e12)
-    show("decision_jitter_detector_ps", detector_noise["jitter_s"] * 1e12)
-    show("decision_jitter_divider_ps", divider * 1e12)
-    show("decision_jitter_dco_ps", dco * 1e12)
-
-    print("* limit cycle from a noiseless low-gear run, bandwidth from the jitter transfer at the decision jitter")
-    print("* transfer " + " ".join(f"{tone / 1e6:.2f}:{value:.2f}" for tone, value in zip(frequency, magnitude)))
     show("dj_pp_ps", limit_cycle * 1e12)
 
-    # A transfer that is no lowpass leaves the row unmeasured, so it fails.
-    if math.isnan(bandwidth):
-        print(f"* bandwidth_mhz not formed: {reason}")
-    else:
-        show("bandwidth_mhz", bandwidth / 1e6)
-
-    # ------------------------------------------------------------------------------
-    # Noise estimate, nominal banks
-    # ------------------------------------------------------------------------------
-    estimate = noise.combine(*runs, tones, edges_s, folder / "noise")
-    print("* phase noise and random jitter are estimates from the ISF and .noise of the schematic "
-          "(ngspice has no periodic noise analysis)")
-    print(f"* ISF from {estimate['kicks']} kicks of {estimate['kick_charge_c'] * 1e15:.1f} fC at coarse {coarse}, "
-          f"fine {fine}, {estimate['carrier_hz'] / 1e9:.4f} GHz; gamma_dc is the mean of Gamma (c0/2); q_max is "
-          f"C x V_peak with C = {estimate['capacitance_f'] * 1e15:.0f} fF from the frequency and the coil's primary")
-    show("isf_kicks", estimate["kicks"])
-    show("gamma_rms", estimate["gamma_rms"])
-    show("gamma_dc", estimate["gamma_dc"])
-    show("q_max_fc", estimate["q_max_c"] * 1e15)
-    print(f"* device noise at {estimate['bias_points']} bias points of the cycle, DCO at 1 MHz by source")
-    show("pn_1mhz_dbc", estimate["pn_1mhz_dbc"])
-    for group, value in estimate["pn_1mhz_by_group_dbc"].items():
-        show(f"pn_{group}_dbc", value)
-
-    # The base network's RC corner is near 40 MHz, so its noise and cts's
-    # reach the bases over the whole loop band. Past a third of the total,
-    # cts is to be filtered or the base current cancelled.
-    share = 10 ** ((estimate["pn_1mhz_by_group_dbc"]["base"] - estimate["pn_1mhz_dbc"]) / 10) * 100
-    show("pn_base_share_pct", share)
-    print(f"* jitter at the 2 GHz output over 10 kHz to 62.5 MHz through the linearised low gear "
-          f"(kp {estimate['kp']:g}, ki {estimate['ki']:g}), its gain fitted to the transfer above "
-          f"(rms miss {estimate['loop_miss']:.3f}); reference floor -150 dBc/Hz; edges that reach fb low-passed, "
-          f"those that reach clk_out white to 1 GHz, those on both paths with the loop's in-band correction")
-    show("rj_ps", estimate["rj_s"] * 1e12)
-    show("rj_dco_ps", estimate["rj_dco_s"] * 1e12)
-    for name, value in estimate["rj_by_source_s"].items():
-        show(f"rj_{name.removeprefix('dco_')}_ps", value * 1e12)
-    print(f"* dominant source at 1 MHz: {isf.dominant(estimate['pn_1mhz_by_group_dbc'])}")
-    spent["estimate"] = cpu_minutes()
+    # Past its fixed point the noise estimate has no figure to give, and the
+    # rows that rest on it are left unmeasured, so they fail. The figures
+    # above stand on their own runs.
+    try:
+        noise_figures(folder, parameters, coarse, fine, runs, edges_s, white, free, jitter, kp, ki, tones,
+                      reference, detector_noise, divider, bandwidth, reason)
+    except (noise.NoiseError, loop.LoopError) as error:
+        print(f"* noise estimate not formed: {error}; decision_jitter_ps, bandwidth_mhz, pn_1mhz_dbc and "
+              f"rj_ps are not given")
+    spent["noise estimate"] = cpu_minutes()
 
     # CPU by part
     marks = [0.0, *spent.values()]

@@ -916,12 +916,21 @@ def main():
         dacs = {code: dac for code in codes}
         verdicts, lows = judge_codes(values, workdir, kit_cells, codes, STARTUP_STOP, "startup", dacs,
                                      thresholds["amp_lo_v"])
+        # The first raise goes straight to the code that the amplitude asks
+        # for, within the four, and later ones one code a run: the codes
+        # skipped would read low, because the amplitude rises with the code.
+        start = dict(dacs)
         for attempt in range(RAISE_STEPS):
-            raised = [code for code in codes if not lows[code] and dacs[code] < DAC_CODES - 1]
+            raised = [code for code in codes if not lows[code] and dacs[code] < min(DAC_CODES - 1,
+                                                                                 start[code] + RAISE_STEPS)]
             if not raised:
                 break
             for code in raised:
-                dacs[code] += 1
+                step = 1
+                if attempt == 0 and verdicts[code][0].final > 0:
+                    step = blocks.amplitude_guess(dacs[code], verdicts[code][0].final, thresholds["amp_lo_v"])
+                    step = max(1, step + 1 - dacs[code])
+                dacs[code] = min(dacs[code] + step, start[code] + RAISE_STEPS, DAC_CODES - 1)
             again, read = judge_codes(values, workdir, kit_cells, raised, STARTUP_STOP, f"raise{attempt + 1}",
                                       {code: dacs[code] for code in raised}, thresholds["amp_lo_v"])
             verdicts.update(again)

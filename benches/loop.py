@@ -265,6 +265,10 @@ def behavioural_fit(fit):
     print(f"dco_outer_fit_miss_khz = {(outer['centre'] - dco['centre']) / 1e3:.1f}")
     print(f"dco_fit_step_khz = {dco['step'] / 1e3:.2f}")
     print(f"dco_fit_bank_scale = {dco['scale']:.4f}")
+    if worst is None and fit.get("checks"):
+        print(f"* the fit is checked against the first runs, at tail_dac's mid code {blocks.AMPLITUDE_START}")
+        worst = max(((point, fit_frequency(dco, *point) - value) for point, value in fit["checks"].items()),
+                    key=lambda item: abs(item[1]))
     if worst is None:
         raise BenchError("no characterisation run is left to check the DCO fit against")
     print(f"dco_fit_miss_khz = {worst[1] / 1e3:.1f}")
@@ -533,9 +537,9 @@ def find_codes(fitted=False):
     coarse = min(63, max(0, coarse))
 
     amplitude, amplitude_runs = blocks.amplitude_code(coarse, 128, folder(), vdd, thresholds)
-    points = {}
-    if amplitude == blocks.AMPLITUDE_START:
-        points = {(COARSE_START, 128): middle["frequency"], (COARSE_START + 4, 128): f_next}
+    # Runs at another tail_dac code only check the fit, since the DAC pushes the DCO.
+    first_runs = {(COARSE_START, 128): middle["frequency"], (COARSE_START + 4, 128): f_next}
+    points, checks = ({}, first_runs) if amplitude != blocks.AMPLITUDE_START else (dict(first_runs), {})
 
     best = None
     for attempt in range(SEARCH_TRIES):
@@ -558,7 +562,7 @@ def find_codes(fitted=False):
                     "fb_edge": operating["fb_edge"],
                     "operating": operating["operating"],
                     "amplitude_code": amplitude, "amplitude_runs": amplitude_runs,
-                    "points": points}
+                    "points": points, "checks": checks}
         if 96 <= fine <= 160:
             break
 
@@ -773,7 +777,7 @@ def model_gap(start, columns, gear, fit):
         raise BenchError(f"{len(measured)} cycles of phase-step response, fewer than {SHORT_CYCLES}")
     # The tuning points and the behavioural fit are keyed by code pairs, which
     # the model's JSON record cannot hold.
-    parameters = {key: value for key, value in fit.items() if key not in ("points", "dco")}
+    parameters = {key: value for key, value in fit.items() if key not in ("points", "checks", "dco")}
 
     # fine step and settling at the codes
     response = blocks.measure_fine_step(start["coarse"], int(round(start["integrator"])), folder(),

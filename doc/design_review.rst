@@ -859,3 +859,103 @@ Their rows and what covers them are listed in the table below.
        judgement, which the table gives 9 CPU-minutes a corner, is not built
        either (signoff/pending, dco_startup_judgement).
      - Covered: .ci/run CPU total; signoff/pending, ci_cpu_budget.
+
+9. Findings of the Amplitude Calibration
+========================================
+
+The DCO's tail current is now set by calibration, and the dco bench judges
+start-up, against findings E1, E2 and E11 of the review of the calibrated loop
+and P1, P4 and P5 of the review of the changed plan. Their rows and what covers
+them are listed in the table below. The figures come from development runs of
+``signoff sim`` on the schematic, each named by its commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 25 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - E1
+     - high
+     - At slow the DCO died at its lowest codes and was weak below
+       mid-band, and the dco bench hid it by reading a tank kicked with
+       36 mA for 3 ns.
+     - Fixed. Each judged code starts from a 0.5 mA, 20 ps kick and is read
+       over at least 10.2 ns; it lives when its envelope changes by less
+       than 0.5% a ns over the last 2 ns at or above the divider's 0.2 V
+       (measure/startup.py). The search's first code, both band ends and the
+       two weakest codes of the sweep are judged, and the band rows are taken
+       over living codes only. With bias_gen's flat current the bench found
+       54 search codes not living at slow (f0a5dc8); with calibration it
+       found none at tt (dead_codes 0, 3.539 to 4.363 GHz, overlap 67.9%,
+       on 5f74f0c).
+     - Covered: dco bench rows dead_codes, dco_low_end, dco_high_end and
+       band_overlap at every corner; tests/test_startup.py (a sine decaying
+       1% a ns is dead, a steady one lives, a growing one is unsettled, a
+       truncated record fails).
+   * - E2
+     - high
+     - One flat tail current could not hold the amplitude over band and
+       corners, the enable switch in the V_BE multiplier's return moved cts,
+       and the 830 ohm damping resistor cost an estimated 2.5 dB.
+     - Fixed. tail_dac sets dco_core's reference at ibias_in x 0.016 x
+       (21 + code), and amp_det reads the tank against 0.25 and 0.30 V. The
+       sequencer walks the DAC into the window before the search, reads
+       amp_lo in every count window and trims at the chosen band. The en
+       switch is a PMOS in the multiplier's feed, a feed resistor lifts cts
+       with part of vdda, and the damping resistor is removed. At 0.275 V
+       the limits hold at every corner and at both review crossings
+       (doc/notes/dco-calibrated-tail.rst). The dco bench's calibration at tt
+       lands at code 21 (0.302 V at the 4.0 GHz codes, V_CE 1.38 V and
+       V_BC 0.16 V there, 1.41 V and 0.23 V at worst over the band).
+     - Covered: dco bench rows dac_margin, vce_peak, vbc_peak and the
+       calibrated code's figures; logic bench cases amp_from_below,
+       amp_from_above, amp_dac_rails and tank_dies_in_search; model cold
+       start with the amplitude step (lock_time).
+   * - E11
+     - medium
+     - The base network's 42 MHz corner lets the noise of cts and of the
+       base resistors reach the bases across the jitter band.
+     - Not a fault at this point. The noise estimate prints the RC network
+       and cts apart from the base stoppers. At tt the network gives
+       -137.5 dBc/Hz at 1 MHz, 0.09% of the DCO's -106.9 dBc/Hz, well
+       under a third, so cts is not filtered. The stoppers are the largest
+       source (-110.3 dBc/Hz), then the tail (model bench, a development run of the
+       code of b5f9fd9).
+     - Covered: model bench figures pn_base_dbc, pn_stoppers_dbc and
+       pn_base_share_pct.
+   * - P1
+     - high
+     - A 5-bit DAC of 8 uA steps around 256 uA rails at slow.
+     - Fixed. The DAC is sized from the corners' needs (0.42 to 1.19 of
+       bias_gen's current), 6 bits with steps under 5% of the current. The
+       calibrated codes lie 9 or more codes from either end in the model and
+       loop benches at every corner (9 at fast, 18 to 21 at tt, 31 to 44 at
+       slow), and the dco bench prints the margin.
+     - Covered: tail_dac bench rows at every corner and crossing; dco
+       bench row dac_margin; logic bench case amp_read_chatter (two
+       agreeing reads).
+   * - P4
+     - high
+     - With the DAC frozen in lock, a die calibrated at one temperature end
+       can leave the window at the other.
+     - Partly fixed. amp_det stays on with the DCO, the DAC steps one code
+       when a read in lock is outside the window, the calibration lands in
+       the window's middle so the guard is the wider window, and a loss of
+       lock with amp_lo low restarts at step 1a. The crossing run that
+       calibrates at one end and runs at the other is not made
+       (signoff/pending, crossing_calibration).
+     - Covered: logic bench cases amp_drift_in_lock and loss_amp_low.
+   * - P5
+     - medium
+     - The search ignored amp_det, so a dead tank whose divider free-runs
+       read as a live band, and a trim after the fine set moved the DCO.
+     - Fixed. Every count window reads amp_lo and repeats with the DAC one
+       code up, at most four times, then sets cal_fail (tank dead); the trim
+       comes before the fine set's count; amp_det is on whenever the DCO is;
+       the stored band step is held within 25% of the bank's design step.
+     - Covered: logic bench cases tank_dies_in_search and trim_at_band,
+       band_step_stored; mutant 23.

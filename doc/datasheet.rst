@@ -201,10 +201,13 @@ transistor run in this way.
 The logic calibrates the tank amplitude after the DCO settle, walking its
 6-bit tail DAC code to the middle of amp_det's window, and reads amp_det at
 the end of every count of the search and once a lock window in lock (register
-map, section 7). The tail current DAC and the tank peak detector are not yet
-built, so the DCO runs at the flat tail current that bias_gen sets, the loop
-deck ties amp_det's levels inside the window, and the calibration is run only
-against the model's stated tank amplitude.
+map, section 7). tail_dac sets dco_core's mirror reference at ibias_in x
+0.016 x (21 + code), 0.34 to 1.34 times bias_gen's flat current, and amp_det
+compares the tank's peak with two thresholds near 0.25 and 0.30 V on every
+ref edge. The dco bench runs the same calibration with both cells on
+transistors, and the model and loop benches set the code where the tank sits
+in the middle of amp_det's window, the loop deck holding it as the warm start
+stores it.
 
 5. Results
 ==========
@@ -436,30 +439,31 @@ pin access point per cell pin (``doc/notes/flow-cpu.rst``).
 ========
 
 The supply power of each block at tt is listed in the table below, from run
-power a34e2a4, with cml_div2 and cml_to_cmos extracted and every other block
+power 61f0a34, with cml_div2 and cml_to_cmos extracted and every other block
 from its schematic. The deck holds the blocks and routes of
-``pll_analog.spice`` on supplies of their own, with the loop deck's bank
-drivers and logic input cells, at static codes (coarse 26, fine 128). The
-tank starts from a 40 fC kick, and the power is the mean over three
-reference periods from 33 ns, when the DCO runs at 3.948 GHz with a tank
-amplitude of 0.302 V that moves less than 0.001% over the window. bias_gen's
-figure includes the reference currents that it sends to the DCO mirror, the
-divider and the converter.
+``pll_analog.spice`` on supplies of their own, with kit buffers as bank
+drivers and the logic's input cells, at static codes (coarse 23, fine 106,
+tail_dac 18, the model bench's codes for 4.0 GHz at tt). The tank starts from
+a 40 fC kick, and the power is the mean over three reference periods from
+33 ns, when the DCO runs at 3.998 GHz with a tank amplitude of 0.280 V that
+moves less than 0.003% over the window. bias_gen's figure includes the
+reference currents that it sends to tail_dac, the divider and the converter.
+tail_dac and amp_det sit inside the DCO parent, on its vdda and vdd.
 
 ================================  ======  ============  ==========
 block                             supply  current (mA)  power (mW)
 ================================  ======  ============  ==========
-dco_core with coil                vdda    4.262         7.671
-bias_gen                          vdda    0.290         0.522
+dco_core, coil, tail_dac, amp_det vdda    2.882         5.188
+bias_gen                          vdda    0.291         0.524
 bias_gen                          vdd     0.235         0.282
-dco_coarse and dco_fine           vdd     0.470         0.564
-cml_div2                          vdd     3.114         3.737
-cml_to_cmos                       vdd     0.885         1.062
-clk_buffer into 200 fF            vdd     1.193         1.432
-tspc_div16                        vdd     0.088         0.106
+banks, tail_dac and amp_det       vdd     0.472         0.566
+cml_div2                          vdd     3.009         3.610
+cml_to_cmos                       vdd     0.892         1.070
+clk_buffer into 200 fF            vdd     1.211         1.453
+tspc_div16                        vdd     0.089         0.107
 bbpd                              vdd     0.012         0.015
 bank drivers and logic inputs     vdd     0.054         0.065
-analog half                                             15.456
+analog half                                             12.880
 logic at 125 MHz, flow at tt                             7.730
 ================================  ======  ============  ==========
 
@@ -535,7 +539,7 @@ item               original                         this design
 =================  ===============================  ===============================
 frequency          2.44 GHz, 10% tuning             4.0 GHz DCO, 3.536 to 4.352 GHz
                                                     at tt, 2 GHz output
-active pair        NMOS 12.6 um / 120 nm            npn13G2, Nx=2, 4 mA tail
+active pair        NMOS 12.6 um / 120 nm            npn13G2, Nx=2, 2.9 mA tail at tt
 supply             1 V                              1.8 V (vdda)
 base bias          80 Mohm, off chip                4 kohm rhigh, on die
 base coupling      2 pF                             0.94 pF cap_cmim, on die
@@ -544,12 +548,13 @@ tuning             A-MOS varactor, 1.9 to 2.4 pF    6-bit cap_cmim coarse bank,
                                                     8-bit lv gate fine bank
 bias point         bias voltage set for each        V_BE multiplier at the
                    frequency                        secondary centre tap
-core power         3.01 mW                          7.67 mW (run power a34e2a4)
+core power         3.01 mW                          5.19 mW with tail_dac and amp_det
+                                                    (run power 61f0a34)
 =================  ===============================  ===============================
 
 The pair is npn13G2, the kit's HBT, as the specification requires. With Nx=2
-each device carries 1.9 mA mean and 3.8 mA peak, near the 4.5 mA of its peak
-f_T, and the single-ended tank amplitude is held near 0.3 V so that V_CE stays
+each device carries 1.4 mA mean and 2.9 mA peak at tt, below the 4.5 mA of
+its peak f_T, and the single-ended tank amplitude is held near 0.28 V so that V_CE stays
 under the model's 1.6 V at the swing peak on the 1.8 V supply. The 80 Mohm bias
 resistors, which the thesis placed off chip, become rhigh and cap_cmim on
 die, so that the IP stands alone. The resistor is 4 kohm because the base
@@ -558,8 +563,9 @@ network's corner moves from near 1 kHz (80 Mohm, 2 pF) to near 42 MHz
 (4 kohm, 0.94 pF), so the noise of the centre-tap bias and of the base
 resistors reaches the bases across the whole 10 kHz to 62.5 MHz jitter band
 (design review finding E11). The noise estimate carries the base network as a
-source of its own, and it is the largest source of DCO phase noise at 1 MHz
-at every corner (section 5.3).
+source of its own, apart from the base stoppers. At tt it gives about 0.1% of
+the DCO's phase noise at 1 MHz, and the stoppers are the largest source
+(section 5.3).
 
 The varactor becomes a coarse bank of switched cap_cmim and a fine bank of
 switched lv gate capacitors, because a digital loop drives codes, not a
@@ -567,12 +573,13 @@ tuning voltage. The fine step is near 200 kHz, which sets a loop gain of
 0.4 ps a code in a reference period. The DCO runs at twice the output, so the
 CML divide-by-2 gives 50% duty whatever the tank waveform's symmetry. The
 thesis biased its bases from an adjustable voltage. Here the secondary centre
-tap is a V_BE multiplier at 1.68 V_BE, so the bases follow the pair's and the
-tail's V_BE over process and temperature, and the tail is a 21:1 mirror of
-bias_gen's temperature-flat 200 uA. An 830 ohm rppd across the tank, which
-the original does not have, holds the amplitude spread over the corners. With
-the fine bank's gate bias it takes the tank from the coil's 442 ohm to about
-250 ohm at 4.0 GHz, an estimated 2.5 dB of phase noise (a hand estimate).
+tap is a V_BE multiplier at 1.67 V_BE, lifted by a feed resistor that adds part
+of vdda, so the bases follow the pair's and the tail's V_BE over process and
+temperature and move with the collectors' supply. The tail is a 21:1 mirror
+of tail_dac's output, which the logic sets from amp_det so that the tank holds
+0.25 to 0.30 V at every corner. The earlier design needed an 830 ohm rppd
+across the tank to hold the amplitude spread of one flat current; with the
+calibration it is gone (doc/notes/dco-calibrated-tail.rst).
 
 The thesis gives the THD of its three topologies by FFT of the differential
 output in Chapter 3.6.1. With the same devices (Table 4) the plain LC

@@ -22,9 +22,10 @@ from measure import edges, raw, spectrum  # noqa: E402
 # Run plan
 # ------------------------------------------------------------------------------
 
-# 4.0 GHz codes of the dco bench at tt
-COARSE = 22
-FINE   = 126
+# 4.0 GHz codes and tail_dac code of the dco bench at tt (signoff sim on 5f74f0c)
+COARSE         = 23
+FINE           = 103
+AMPLITUDE_CODE = 21
 
 # 125 steps a cycle at 4.0 GHz. The interpolation onto the FFT grid then
 # adds harmonics near -100 dBc, and the bench prints that floor.
@@ -144,9 +145,16 @@ def deck(name, values, kit_cells, folder):
     for line, level in zip([f"c{k}" for k in range(6)] + dco.FINE_LINES, levels):
         lines.append(f"v{line:<6} in{line:<5} 0  dc {vdd if level else 0}")
         lines.append(f"r{line:<6} in{line:<5} {line:<5} {dco.INPUT_OHMS}")
+    lines += ["", f"* tail_dac at {AMPLITUDE_CODE}, the dco bench's calibrated code at tt, and amp_det's clock"]
+    for line, level in zip(dco.AMP_LINES, dco.bits(AMPLITUDE_CODE, 6)):
+        lines.append(f"v{line:<6} {line:<6} 0  dc {vdd if level else 0}")
+    lines += [f"vclk   clk    0  pulse(0 {vdd} {dco.FIRST_EDGE:g} {dco.EDGE:g} {dco.EDGE:g} "
+              f"{dco.REF_PERIOD / 2 - dco.EDGE:g} {dco.REF_PERIOD:g})",
+              "cahi   amp_hi 0  2f",
+              "calo   amp_lo 0  2f"]
     lines += [
         "",
-        f"xdco tankp tankn c0 c1 c2 c3 c4 c5 {' '.join(dco.FINE_LINES)} en ibias vdda vdd 0 {top}",
+        "xdco " + " ".join(dco.PORT_NETS.get(port, port) for port in dco.CALIBRATED_PORTS) + f" {top}",
         f"{divider} " + " ".join(net or "0" for net in ports.values()) + " cml_div2",
         "",
         "* small kick from the operating point",

@@ -134,7 +134,7 @@ def main():
           "operating codes: " + ", ".join(f"{run['code']} {run['amplitude_v']:.3f} V" for run in amplitude["runs"]))
     show("amplitude_code", amplitude["code"])
     print("* amp_det's thresholds from its bench deck; the plant's amplitude at code 32 and per code from the "
-          "runs at the operating codes (the stated step and push where one run sufficed)")
+          "runs at the operating codes (the stated step where one run sufficed), the push stated")
     show("amp_lo_threshold_v", parameters.amp_low_v)
     show("amp_hi_threshold_v", parameters.amp_high_v)
     show("amp_mid_v", parameters.amp_mid_v)

@@ -571,20 +571,17 @@ def measure_amp_det(folder):
 def amplitude_levels(runs):
     """The plant's amplitude at DAC code 32 and per code, from the runs at the operating codes.
 
-    Two runs at different codes give the step and the DCO's push; with one,
-    the stated step and push stand.
+    Two runs at different codes give the step; with one, the stated step
+    stands. The DCO's push a code is left at its stated value: over the two
+    ns that a run leaves for it, the frequency is not resolved to the few kHz
+    that one code moves it.
     """
-    defaults = Parameters.__dataclass_fields__
-    step = defaults["amp_step_v"].default
-    push = defaults["amp_push_hz"].default
+    step = Parameters.__dataclass_fields__["amp_step_v"].default
     low, high = min(runs, key=lambda run: run["code"]), max(runs, key=lambda run: run["code"])
     if high["code"] != low["code"]:
-        span = high["code"] - low["code"]
-        step = (high["amplitude_v"] - low["amplitude_v"]) / span
-        push = (high["frequency_hz"] - low["frequency_hz"]) / span
+        step = (high["amplitude_v"] - low["amplitude_v"]) / (high["code"] - low["code"])
     final = runs[-1]
-    return {"amp_mid_v": final["amplitude_v"] - step * (final["code"] - 32), "amp_step_v": step,
-            "amp_push_hz": push}
+    return {"amp_mid_v": final["amplitude_v"] - step * (final["code"] - 32), "amp_step_v": step}
 
 
 # ------------------------------------------------------------------------------

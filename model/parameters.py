@@ -113,10 +113,11 @@ class Parameters:
     fine_settle_share: float = 0.0    # part of a fine code step that follows the gate bias
     fine_settle_s:     float = 0.0    # time constant of that part
 
-    # Tank amplitude, single-ended. The model bench sets the level, step,
-    # push and thresholds from its block runs and amp_det's deck; the power
-    # is stated from development runs of the dco deck at tt, where 4.38,
-    # 3.89 and 3.55 GHz gave 0.362, 0.278 and 0.227 V at one tail current.
+    # Tank amplitude, single-ended. The model bench sets the level, step and
+    # thresholds from its block runs and amp_det's deck. The power is stated
+    # from development runs of the dco deck at tt, where 4.38, 3.89 and 3.55
+    # GHz gave 0.362, 0.278 and 0.227 V at one tail current, and the push from
+    # the dco bench's dac_push_khz at tt (signoff sim on 5f74f0c).
     amp_mid_v:         float = 0.272  # at DAC code 32 with the tank at 4.0 GHz
     amp_step_v:        float = 0.015  # a DAC code
     amp_power:         float = 2.2    # amplitude follows (f / 4.0 GHz) ** amp_power
@@ -124,7 +125,7 @@ class Parameters:
     amp_dead_v:        float = 0.10   # a tank held below this stops
     amp_low_v:         float = 0.25   # amp_lo threshold
     amp_high_v:        float = 0.30   # amp_hi threshold
-    amp_push_hz:       float = -20e3  # DCO frequency a DAC code above 32
+    amp_push_hz:       float = -1.6e3 # DCO frequency a DAC code above 32, the dco bench's at tt
     amp_drift_v_per_s: float = 0.0    # slow drift of the amplitude with time
     free_run_hz:       float = 1.86e9 # cml_div2 output with no tank swing
     source:            dict = field(default_factory=dict)

@@ -115,10 +115,14 @@ slow and fast Liberty corners within its run.
 | setup slack at slow, the project's margin (ns) | at least 0.5 | | 0.299 | | flow bench, missed |
 | flow CPU (minutes) | at most 10 | 6.80 | | | flow bench |
 
-The fast corner's V_BC leaves 0.5 mV of margin (0.29952 V), and the slow
-corner's band bottom has 0.12 V of tank amplitude, because one flat tail current serves
-every corner (`signoff/pending`, tail_dac). The crossing corners are in
-`doc/crossings.rst`, misses included.
+The DCO's tail current is set by the amplitude calibration: tail_dac scales
+bias_gen's flat current, amp_det reads the tank against 0.25 and 0.30 V, and
+the sequencer walks the DAC into that window before the band search, in every
+count of the search and in lock. The dco bench runs the calibration on
+transistors, judges start-up from a small kick at the codes where the tank is
+weakest, and takes the band over living codes only. The crossing corners are
+in `doc/crossings.rst`, misses included; the crossings have not been run with
+the calibrated DCO (`signoff/pending`, crossing_calibration).
 
 ### 2.1 Loop on Transistors
 

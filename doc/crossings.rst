@@ -60,6 +60,14 @@ run again once the divider and converter were drawn, as described there.
 3.1 DCO
 -------
 
+The table below comes from runs of the earlier DCO, with one flat tail current
+and the 830 ohm damping resistor. The dco bench with the amplitude calibration
+has not been run at the crossings, and neither has the run calibrated at one
+end of -40 to 125 C and run at the other (``signoff/pending``,
+crossing_calibration). At the two review crossings the calibrated core was
+run only with an ideal tail reference; those runs are in
+``doc/notes/dco-calibrated-tail.rst``.
+
 The dco bench figures at each crossing are listed in the table below, in GHz,
 percent, volts and nanoseconds. A is the single-ended tank amplitude, loaded
 by cml_div2, at the lowest code, the 4.0 GHz codes and the highest code.

@@ -560,3 +560,18 @@ reads the correction from it where it is kept. Judged so, the slow run
 passes with -0.016 code. The traces written before (the test cases from CI
 runs) have no such column and are still judged on their codes. The test
 case dithered_slow holds the slow trace with its integrator.
+
+With the Calibrated DCO
+=======================
+
+With tail_dac, amp_det and no damping resistor the ten transistor cycles fail
+again at slow: the transistor DCO runs 0.293 code below the behavioural DCO
+fitted to the same deck's runs (limit 0.25), every decision is early and the
+correction is zero (development run of signoff sim on 6d4bf4d, schematic).
+Clocking ref in the characterisation runs, as in the loop deck, left the
+figure unchanged. The tank's frequency falls about 80 kHz for each mV of
+amplitude at slow (4.009 GHz at 0.387 V against 4.000 GHz at 0.273 V while one
+characterisation run settles), so a fraction of a mV of amplitude between the
+fitted runs and the loop deck is enough. At fast the drift is +0.079 code, but
+the first decision does not oppose the 0.5 ps step (development run on
+61f0a34). Not yet fixed (signoff/pending, pll:spec:lock_on_transistors).

@@ -532,17 +532,23 @@ def ramp_deck_text():
 RAMP_DECK_PAUSES = ("doAnalyses: pause requested", "doAnalyses: Too many iterations without convergence")
 
 
-def measure_detector(folder):
-    text = ngspice(ramp_deck_text(), "bbpd_ramp", folder, expected=RAMP_DECK_PAUSES)
+def printed_figures(text, names, deck):
+    """{name: value} of figures that a deck prints once each as name = value."""
     figures = {}
-    for name in RAMP_FIGURES:
+    for name in names:
         found = re.findall(rf"^\s*{name}\s*=\s*(\S+)", text, re.MULTILINE)
         if len(found) != 1:
-            raise BlockError(f"the ramp deck printed {name} {len(found)} times, expected once")
+            raise BlockError(f"the {deck} deck printed {name} {len(found)} times, expected once")
         try:
             figures[name] = float(found[0])
         except ValueError:
-            raise BlockError(f"the ramp deck printed {name} = {found[0]}, not a number") from None
+            raise BlockError(f"the {deck} deck printed {name} = {found[0]}, not a number") from None
+    return figures
+
+
+def measure_detector(folder):
+    text = ngspice(ramp_deck_text(), "bbpd_ramp", folder, expected=RAMP_DECK_PAUSES)
+    figures = printed_figures(text, RAMP_FIGURES, "ramp")
     if abs(figures["flip_up_ps"] - figures["flip_down_ps"] - figures["hysteresis_ps"]) > 0.05 or \
             abs(0.5 * (figures["flip_up_ps"] + figures["flip_down_ps"]) - figures["offset_ps"]) > 0.05:
         raise BlockError(f"the ramp deck's figures do not agree with each other: {figures}")
@@ -556,16 +562,7 @@ def measure_amp_det(folder):
     title, _, rest = AMP_DECK.read_text().partition("\n")
     head = [f'.include "{setting("SIGNOFF_HEADER")}"', f'.include "{setting("SIGNOFF_NETLIST")}"']
     text = ngspice("\n".join([title, *head, rest]), "amp_det", folder)
-    figures = {}
-    for name in ("amp_lo_v", "amp_hi_v"):
-        found = re.findall(rf"^\s*{name}\s*=\s*(\S+)", text, re.MULTILINE)
-        if len(found) != 1:
-            raise BlockError(f"the amp_det deck printed {name} {len(found)} times, expected once")
-        try:
-            figures[name] = float(found[0])
-        except ValueError:
-            raise BlockError(f"the amp_det deck printed {name} = {found[0]}, not a number") from None
-    return figures
+    return printed_figures(text, ("amp_lo_v", "amp_hi_v"), "amp_det")
 
 
 def amplitude_levels(runs):

@@ -16,18 +16,20 @@ duty cycle of clk_out through cml_div2, cml_to_cmos and clk_buffer
 * ------------------------------------------------------------------------------
 
 * Single-ended tank amplitude (V) from the dco bench, loaded by cml_div2, at the
-* lowest code, the 4.0 GHz codes and the highest code. coil_q tells the
-* corners apart, fdco picks the band end, and a crossing sets alow, amid and
-* ahigh with --at from its own dco run.
+* lowest code, the 4.0 GHz codes and the highest code, with tail_dac at the
+* code that the bench's calibration sets (signoff sim on 5f74f0c at tt,
+* 280c34d at slow and f87a6e6 at fast). coil_q tells the corners apart, fdco
+* picks the band end, and a crossing sets alow, amid and ahigh with --at from
+* its own dco run.
 *
 *   corner   alow    amid    ahigh
-*   tt       0.250   0.305   0.348
-*   slow     0.120   0.204   0.239
-*   fast     0.337   0.369   0.433
+*   tt       0.235   0.302   0.367
+*   slow     0.225   0.340   0.407
+*   fast     0.240   0.270   0.353
 .param fdco  = 4.0g
-.param alow  = {coil_q < 10.5 ? 0.120 : (coil_q > 11.5 ? 0.337 : 0.250)}
-.param amid  = {coil_q < 10.5 ? 0.204 : (coil_q > 11.5 ? 0.369 : 0.305)}
-.param ahigh = {coil_q < 10.5 ? 0.239 : (coil_q > 11.5 ? 0.433 : 0.348)}
+.param alow  = {coil_q < 10.5 ? 0.225 : (coil_q > 11.5 ? 0.240 : 0.235)}
+.param amid  = {coil_q < 10.5 ? 0.340 : (coil_q > 11.5 ? 0.270 : 0.302)}
+.param ahigh = {coil_q < 10.5 ? 0.407 : (coil_q > 11.5 ? 0.353 : 0.367)}
 .param tlow  = {alow}
 .param tmid  = {amid}
 .param thigh = {ahigh}

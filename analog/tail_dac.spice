@@ -19,39 +19,41 @@
 * Input mirror, 250 units
 * ------------------------------------------------------------------------------
 
-* 0.8 uA a unit at tt, moderate inversion. Units of 2 by 2 um hold the
-* steps' mismatch: with 1 by 1 um, 3 of 20 samples at tt had a falling step. The diode's drain is
+* 0.8 uA a unit at tt, moderate inversion. Units of 2 by 2 um held the
+* steps' mismatch better (with 1 by 1 um, 3 of 20 samples at tt had a falling
+* step), but with them the loop deck's operating point did not converge at
+* tt, so the units stay 1 by 1 um. The diode's drain is
 * taken through a device like the branch switches, at four units a finger,
 * so that the diode and the branch drains sit near the same voltage. With
 * the diode's drain on its gate the top code ran 7% low.
 xmdrn  ibias_in  vdd       ndiode  vss   sg13_hv_nmos  w=1u  l=0.45u  ng=1  m=63
 +      ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
-xmin   ndiode    ibias_in  vss     vss   sg13_hv_nmos  w=2u  l=2u     ng=1  m=250
-+      ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+xmin   ndiode    ibias_in  vss     vss   sg13_hv_nmos  w=1u  l=1u     ng=1  m=250
++      ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 
 * ------------------------------------------------------------------------------
 * Branches
 * ------------------------------------------------------------------------------
 
 * fixed offset of 21 units, behind an always-on switch like the others
-xmoff  noff   ibias_in  vss   vss   sg13_hv_nmos  w=2u  l=2u  ng=1  m=21
-+      ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+xmoff  noff   ibias_in  vss   vss   sg13_hv_nmos  w=1u  l=1u  ng=1  m=21
++      ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 xmso   sumx   vdd    noff  vss   sg13_hv_nmos  w=1u  l=0.45u  ng=1  m=5
 +      ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 
 * binary units, each behind its own switch
-xmb0   nb0    ibias_in  vss   vss   sg13_hv_nmos  w=2u  l=2u  ng=1  m=1
-+      ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
-xmb1   nb1    ibias_in  vss   vss   sg13_hv_nmos  w=2u  l=2u  ng=1  m=2
-+      ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
-xmb2   nb2    ibias_in  vss   vss   sg13_hv_nmos  w=2u  l=2u  ng=1  m=4
-+      ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
-xmb3   nb3    ibias_in  vss   vss   sg13_hv_nmos  w=2u  l=2u  ng=1  m=8
-+      ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
-xmb4   nb4    ibias_in  vss   vss   sg13_hv_nmos  w=2u  l=2u  ng=1  m=16
-+      ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
-xmb5   nb5    ibias_in  vss   vss   sg13_hv_nmos  w=2u  l=2u  ng=1  m=32
-+      ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+xmb0   nb0    ibias_in  vss   vss   sg13_hv_nmos  w=1u  l=1u  ng=1  m=1
++      ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+xmb1   nb1    ibias_in  vss   vss   sg13_hv_nmos  w=1u  l=1u  ng=1  m=2
++      ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+xmb2   nb2    ibias_in  vss   vss   sg13_hv_nmos  w=1u  l=1u  ng=1  m=4
++      ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+xmb3   nb3    ibias_in  vss   vss   sg13_hv_nmos  w=1u  l=1u  ng=1  m=8
++      ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+xmb4   nb4    ibias_in  vss   vss   sg13_hv_nmos  w=1u  l=1u  ng=1  m=16
++      ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+xmb5   nb5    ibias_in  vss   vss   sg13_hv_nmos  w=1u  l=1u  ng=1  m=32
++      ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 
 * The code lines come straight from the 1.2 V logic, and a 1.14 V gate turns
 * the hv switches on without a level shifter. They take at most four units a

@@ -890,8 +890,9 @@ them are listed in the table below. The figures come from development runs of
        two weakest codes of the sweep are judged, and the band rows are taken
        over living codes only. With bias_gen's flat current the bench found
        54 search codes not living at slow (f0a5dc8); with calibration it
-       found none at tt (dead_codes 0, 3.539 to 4.363 GHz, overlap 67.9%,
-       on 5f74f0c).
+       finds none at tt, slow and fast, with bands of 3.539 to 4.363, 3.382
+       to 4.180 and 3.714 to 4.562 GHz and overlaps of 67.9, 59.9 and 74.0%
+       (clean-clone CI run on 2bfb200).
      - Covered: dco bench rows dead_codes, dco_low_end, dco_high_end and
        band_overlap at every corner; tests/test_startup.py (a sine decaying
        1% a ns is dead, a steady one lives, a growing one is unsettled, a
@@ -908,9 +909,13 @@ them are listed in the table below. The figures come from development runs of
        switch is a PMOS in the multiplier's feed, a feed resistor lifts cts
        with part of vdda, and the damping resistor is removed. At 0.275 V
        the limits hold at every corner and at both review crossings
-       (doc/notes/dco-calibrated-tail.rst). The dco bench's calibration at tt
-       lands at code 21 (0.302 V at the 4.0 GHz codes, V_CE 1.38 V and
-       V_BC 0.16 V there, 1.41 V and 0.23 V at worst over the band).
+       (doc/notes/dco-calibrated-tail.rst). In the clean-clone CI run on
+       2bfb200 the dco bench's calibration lands at codes 21, 43 and 9 at tt,
+       slow and fast, and the worst V_CE and V_BC over the band are 1.41,
+       1.53 and 1.41 V and 0.231, 0.256 and 0.244 V. At slow the trim's four
+       steps leave 0.340 V at the 4.0 GHz codes (signoff/pending,
+       dco_trim_reach). Power on the analog half at tt is 12.88 mW against
+       15.46 mW (run power 61f0a34).
      - Covered: dco bench rows dac_margin, vce_peak, vbc_peak and the
        calibrated code's figures; logic bench cases amp_from_below,
        amp_from_above, amp_dac_rails and tank_dies_in_search; model cold

@@ -592,7 +592,6 @@ LOGIC_OUTPUTS = ([f"c{bit}" for bit in range(5, -1, -1)] + [f"fl{bit}" for bit i
                  + ["dco_en", "bias_en", "div_rst", "lock", "cal_fail", "gear1", "gear0"])
 
 
-
 def input_bridges():
     """The logic's input bridges on ref, early, tap and amp_det's levels."""
     return """ain [ref_pin early tap amp_hi amp_lo] [ref_d early_d tap_d amp_hi_d amp_lo_d] logic_in

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import edges, raw
+from measure import edges, raw, startup
 
 from . import budget, pins
 from .parameters import Parameters, ParameterError, Tuning
@@ -230,21 +230,26 @@ def amplitude_deck(coarse, fine, amplitude, folder, vdd, name, stop):
 
 
 def amplitude_run(coarse, fine, amplitude, folder, vdd):
-    """Tank amplitude and frequency at the end of a run that starts from a small kick."""
-    name = f"amplitude_{coarse}_{fine}_{amplitude}"
-    ngspice(amplitude_deck(coarse, fine, amplitude, folder, vdd, name, AMPLITUDE_STOP), name, folder)
-    try:
-        waves = raw.read(folder / f"{name}.raw")
-        t = waves["time"]
-        diff = waves["v(tankp)"] - waves["v(tankn)"]
-        keep = t >= AMPLITUDE_STOP - AMPLITUDE_TAIL
-        if np.count_nonzero(keep) < 100:
-            raise ValueError("too few samples at the end of the run")
-        frequency = edges.frequency(t, diff, 0.0, start=AMPLITUDE_STOP - AMPLITUDE_TAIL)
-    except (ValueError, raw.RawError) as error:
-        raise BlockError(f"amplitude run at tail_dac {amplitude}: {error}") from None
-    return {"code": amplitude, "amplitude_v": 0.25 * float(np.max(diff[keep]) - np.min(diff[keep])),
-            "frequency_hz": frequency}
+    """Tank amplitude and frequency once the tank, started from a small kick, holds its amplitude.
+
+    A tank still growing at the end of the run gets one run twice as long;
+    one still growing then is an error, never a reading.
+    """
+    for stop in (AMPLITUDE_STOP, 2 * AMPLITUDE_STOP):
+        name = f"amplitude_{coarse}_{fine}_{amplitude}" + ("" if stop == AMPLITUDE_STOP else "_long")
+        ngspice(amplitude_deck(coarse, fine, amplitude, folder, vdd, name, stop), name, folder)
+        try:
+            waves = raw.read(folder / f"{name}.raw")
+            t = waves["time"]
+            diff = waves["v(tankp)"] - waves["v(tankn)"]
+            verdict = startup.judge(t, diff, 20e-12, stop, 0.0)
+            frequency = edges.frequency(t, diff, 0.0, start=stop - AMPLITUDE_TAIL)
+        except (ValueError, raw.RawError) as error:
+            raise BlockError(f"amplitude run at tail_dac {amplitude}: {error}") from None
+        if verdict.verdict != startup.UNSETTLED:
+            return {"code": amplitude, "amplitude_v": verdict.final, "frequency_hz": frequency}
+    raise BlockError(f"amplitude run at tail_dac {amplitude}, coarse {coarse}, fine {fine}: the tank is "
+                     f"{verdict.reason} after {stop * 1e9:g} ns")
 
 
 def amplitude_guess(code, found, target):

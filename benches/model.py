@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import isf  # noqa: E402
-from model import blocks, harness, loop, noise  # noqa: E402
+from model import blocks, harness, loop, noise, plant  # noqa: E402
 from model.parameters import ParameterError  # noqa: E402
 
 START_PHASES = [index / 8 for index in range(8)]
@@ -105,6 +105,12 @@ def noise_figures(folder, parameters, coarse, fine, runs, edges_s, white, free, 
     print(f"* dominant source at 1 MHz: {isf.dominant(estimate['pn_1mhz_by_group_dbc'])}")
 
 
+def window_codes(parameters, frequency):
+    """tail_dac codes whose held amplitude lies inside amp_det's window at a frequency."""
+    return [code for code in range(64)
+            if parameters.amp_low_v < plant.held_amplitude(parameters, frequency, code, 0.0) <= parameters.amp_high_v]
+
+
 def main():
     folder = Path(blocks.setting("SIGNOFF_DIR"))
     corner = blocks.setting("SIGNOFF_CORNER")
@@ -133,12 +139,22 @@ def main():
     print("* tuning table at tail_dac's mid code 32; tail_dac then set for the middle of amp_det's window at the "
           "operating codes: " + ", ".join(f"{run['code']} {run['amplitude_v']:.3f} V" for run in amplitude["runs"]))
     show("amplitude_code", amplitude["code"])
-    print("* amp_det's thresholds from its bench deck; the plant's amplitude at code 32 and per code from the "
-          "runs at the operating codes (the stated step where one run sufficed), the push stated")
+    print("* amp_det's thresholds from its bench deck; the plant's amplitude at code 32 and per code from two "
+          "codes at the operating codes, the push stated")
     show("amp_lo_threshold_v", parameters.amp_low_v)
     show("amp_hi_threshold_v", parameters.amp_high_v)
     show("amp_mid_v", parameters.amp_mid_v)
     show("amp_step_mv", parameters.amp_step_v * 1e3)
+    walk, other = amplitude["walk"], amplitude["other"]
+    print(f"* tail_dac {amplitude['code']} at coarse {walk['codes'][0]}, fine {walk['codes'][1]}: "
+          f"{walk['amplitude_v']:.3f} V at {walk['frequency_hz'] / 1e9:.4f} GHz; the power of frequency from the "
+          f"run at coarse {other['codes'][0]}, fine {other['codes'][1]} ({other['amplitude_v']:.3f} V at "
+          f"{other['frequency_hz'] / 1e9:.4f} GHz)")
+    show("amp_power", parameters.amp_power, 3)
+    for name, (at_coarse, at_fine) in (("walk", walk["codes"]), ("band", (coarse, round(integrator)))):
+        codes = window_codes(parameters, tuning.frequency(at_coarse, at_fine))
+        shown = f"{codes[0]} to {codes[-1]}" if codes else "none"
+        print(f"* plant's window at coarse {at_coarse}, fine {at_fine} ({name}): tail_dac codes {shown}")
     show("amp_push_khz", parameters.amp_push_hz / 1e3)
     print(f"* detector offset and hysteresis from the {detector['deck']}")
     show("detector_offset_ps", detector["offset_ps"])
@@ -157,7 +173,8 @@ def main():
     show("fine_settle_ns", response["settle_s"] * 1e9, 3)
     print(f"* DCO start {parameters.dco_start_s * 1e9:.0f} ns, stated")
     print(f"* plant's tank amplitude from the runs above: {parameters.amp_mid_v:.3f} V at DAC code 32 and "
-          f"4.0 GHz, {parameters.amp_step_v * 1e3:.1f} mV a code, amp_det window {parameters.amp_low_v:.3f} to "
+          f"4.0 GHz, {parameters.amp_step_v * 1e3:.1f} mV a code, as frequency to the power "
+          f"{parameters.amp_power:.2f}, amp_det window {parameters.amp_low_v:.3f} to "
           f"{parameters.amp_high_v:.3f} V; every cold start walks the DAC before its search")
 
     # ------------------------------------------------------------------------------
@@ -192,6 +209,7 @@ def main():
     else:
         print(f"* worst lock time at {where}")
         show("lock_time_us", worst * 1e6)
+    show("cold_failures", len(missing))
 
     spent["lock-time starts"] = cpu_minutes()
 

@@ -2,6 +2,7 @@
 # blocks.py    Block simulations that give the model its parameters
 # ==============================================================================
 
+import math
 import os
 import re
 import subprocess
@@ -12,7 +13,7 @@ import numpy as np
 from measure import edges, raw, startup
 
 from . import budget, pins
-from .parameters import Parameters, ParameterError, Tuning
+from .parameters import DAC_MID, F_CENTRE, Parameters, ParameterError, Tuning
 
 ROOT = Path(__file__).resolve().parent.parent
 RAMP_DECK = ROOT / "benches/bbpd_ramp.sp"
@@ -64,6 +65,16 @@ AMPLITUDE_KICK       = 2e-3
 AMPLITUDE_TAIL       = 2e-9
 AMPLITUDE_TRIES      = 4
 DAC_OFFSET           = 21
+
+# The plant's amplitude against frequency comes from the band's code run
+# again at the search's first codes, where the walk sets the DAC. Where those
+# lie within 3% of the band in frequency, the top of the band is used
+# instead, so that the power is not taken over a span the runs cannot
+# resolve. The step a code comes from a second code 4 away at the band.
+WALK_CODES = (32, 128)
+TOP_CODES  = (0, 128)
+NEAR_SHARE = 0.03
+STEP_SPAN  = 4
 AMP_DECK             = ROOT / "benches/amp_det.sp"
 REF_PERIOD           = 8e-9
 
@@ -570,20 +581,47 @@ def measure_amp_det(folder):
     return printed_figures(text, ("amp_lo_v", "amp_hi_v"), "amp_det")
 
 
-def amplitude_levels(runs):
-    """The plant's amplitude at DAC code 32 and per code, from the runs at the operating codes.
+def amplitude_levels(band, code, other):
+    """The plant's amplitude at DAC code 32 and 4.0 GHz, its step a code and its power of frequency.
 
-    Two runs at different codes give the step; with one, the stated step
-    stands. The DCO's push a code is left at its stated value: over the two
-    ns that a run leaves for it, the frequency is not resolved to the few kHz
-    that one code moves it.
+    A = (A_mid + step (code - 32)) (f / 4.0 GHz)^power, fitted to the band's
+    runs at two or more codes and to one run at another frequency at the
+    band's code. The DCO's push a code is left at its stated value: over the
+    two ns that a run leaves for it, the frequency is not resolved to the few
+    kHz that one code moves it.
     """
-    step = Parameters.__dataclass_fields__["amp_step_v"].default
-    low, high = min(runs, key=lambda run: run["code"]), max(runs, key=lambda run: run["code"])
-    if high["code"] != low["code"]:
-        step = (high["amplitude_v"] - low["amplitude_v"]) / (high["code"] - low["code"])
-    final = runs[-1]
-    return {"amp_mid_v": final["amplitude_v"] - step * (final["code"] - 32), "amp_step_v": step}
+    low, high = min(band, key=lambda run: run["code"]), max(band, key=lambda run: run["code"])
+    if high["code"] == low["code"]:
+        raise BlockError(f"the band's amplitude runs hold only tail_dac code {low['code']}, two are needed")
+    at_code = [run for run in band if run["code"] == code]
+    if not at_code:
+        raise BlockError(f"no band run at tail_dac code {code}")
+    centre = at_code[-1]
+    ratio = other["frequency_hz"] / centre["frequency_hz"]
+    if abs(math.log(ratio)) < 0.5 * math.log(1 + NEAR_SHARE):
+        raise BlockError(f"the amplitude runs at {other['frequency_hz'] / 1e9:.4f} and "
+                         f"{centre['frequency_hz'] / 1e9:.4f} GHz are too close to give a power of frequency")
+    power = math.log(other["amplitude_v"] / centre["amplitude_v"]) / math.log(ratio)
+    step = (high["amplitude_v"] - low["amplitude_v"]) / (high["code"] - low["code"])
+    scale = (F_CENTRE / centre["frequency_hz"]) ** power
+    return {"amp_mid_v": (centre["amplitude_v"] - step * (code - DAC_MID)) * scale,
+            "amp_step_v": step * scale, "amp_power": power}
+
+
+def amplitude_against_frequency(coarse, fine, code, runs, folder, vdd):
+    """The band's runs with a second code for the step, and the run at another frequency for the power."""
+    runs = list(runs)
+    if len({run["code"] for run in runs}) < 2:
+        other = code + STEP_SPAN if code + STEP_SPAN <= 63 else code - STEP_SPAN
+        runs.append(amplitude_run(coarse, fine, other, folder, vdd))
+    band = [run for run in runs if run["code"] == code][-1]
+    walk = amplitude_run(*WALK_CODES, code, folder, vdd)
+    walk["codes"] = WALK_CODES
+    if abs(walk["frequency_hz"] / band["frequency_hz"] - 1) >= NEAR_SHARE:
+        return runs, walk, walk
+    top = amplitude_run(*TOP_CODES, code, folder, vdd)
+    top["codes"] = TOP_CODES
+    return runs, walk, top
 
 
 # ------------------------------------------------------------------------------
@@ -616,7 +654,8 @@ def measure(folder, target=4.0e9):
     tuning, ratio = localised(table, coarse, fine, response["fine_step_hz"])
     response.update(coarse=coarse, fine=fine, table_ratio=ratio)
 
-    levels = amplitude_levels(trim_runs)
+    trim_runs, walk_run, other_run = amplitude_against_frequency(coarse, fine, amplitude, trim_runs, folder, vdd)
+    levels = amplitude_levels(trim_runs, amplitude, other_run)
 
     detector = measure_detector(folder)
     detector["deck"] = "hysteresis bench deck, fb at the fb-fbb crossing, ref at its pin behind the loop's driver and loads"
@@ -641,6 +680,7 @@ def measure(folder, target=4.0e9):
         source={"corner": setting("SIGNOFF_CORNER"), "table_miss_hz": table_miss,
                 "measured": {f"{c},{f}": value for (c, f), value in measured.items()},
                 "detector": detector, "fine_step": response,
-                "amplitude": {"code": amplitude, "thresholds": thresholds, "runs": trim_runs}},
+                "amplitude": {"code": amplitude, "thresholds": thresholds, "runs": trim_runs,
+                              "walk": walk_run, "other": other_run}},
     ).check()
     return parameters

@@ -113,11 +113,9 @@ class Parameters:
     fine_settle_share: float = 0.0    # part of a fine code step that follows the gate bias
     fine_settle_s:     float = 0.0    # time constant of that part
 
-    # Tank amplitude, single-ended. The model bench sets the level, step and
-    # thresholds from its block runs and amp_det's deck. The power is stated
-    # from development runs of the dco deck at tt, where 4.38, 3.89 and 3.55
-    # GHz gave 0.362, 0.278 and 0.227 V at one tail current, and the push from
-    # the dco bench's dac_push_khz at tt (signoff sim on 5f74f0c).
+    # Tank amplitude, single-ended. The model bench sets the level, step,
+    # power and thresholds from its block runs and amp_det's deck. The push is
+    # stated from the dco bench's dac_push_khz at tt (signoff sim on 5f74f0c).
     amp_mid_v:         float = 0.272  # at DAC code 32 with the tank at 4.0 GHz
     amp_step_v:        float = 0.015  # a DAC code
     amp_power:         float = 2.2    # amplitude follows (f / 4.0 GHz) ** amp_power
@@ -157,6 +155,8 @@ class Parameters:
         if not 0 < self.amp_dead_v < self.amp_low_v < self.amp_high_v < 1.0:
             raise ParameterError(f"amplitude levels {self.amp_dead_v}, {self.amp_low_v} and {self.amp_high_v} V "
                                  f"do not rise from dead to low to high within 1 V")
+        if not 0 < self.amp_power <= 12:
+            raise ParameterError(f"amplitude power of frequency {self.amp_power} is outside 0 .. 12")
         if not 0 < self.amp_step_v < 0.1 or not 0 < self.amp_settle_s < 1e-6 or abs(self.amp_push_hz) > 1e6:
             raise ParameterError(f"amplitude step {self.amp_step_v} V, settling {self.amp_settle_s} s or push "
                                  f"{self.amp_push_hz} Hz a code is out of range")

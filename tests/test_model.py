@@ -308,6 +308,34 @@ def test_local_step_keeps_the_frequency_at_the_codes():
     assert ratio == pytest.approx(1.1, rel=0.01)
 
 
+def amplitude_runs(mid, step, power, runs):
+    """Runs of blocks.amplitude_run from A = (mid + step (code - 32)) (f / 4 GHz)^power."""
+    return [{"code": code, "frequency_hz": frequency,
+             "amplitude_v": (mid + step * (code - 32)) * (frequency / F_DCO) ** power}
+            for code, frequency in runs]
+
+
+@pytest.mark.parametrize("band_hz, other_hz", [(4.01e9, 3.709e9), (3.99e9, 4.36e9)])
+def test_amplitude_levels_recover_step_and_power(band_hz, other_hz):
+    band = amplitude_runs(0.27, 0.006, 2.9, [(44, band_hz), (40, band_hz)])
+    other = amplitude_runs(0.27, 0.006, 2.9, [(40, other_hz)])[0]
+    levels = blocks.amplitude_levels(band, 40, other)
+    assert levels["amp_power"] == pytest.approx(2.9, rel=1e-9)
+    assert levels["amp_step_v"] == pytest.approx(0.006, rel=1e-9)
+    assert levels["amp_mid_v"] == pytest.approx(0.27, rel=1e-9)
+
+
+def test_amplitude_levels_need_two_codes_and_two_frequencies():
+    band = amplitude_runs(0.27, 0.006, 2.9, [(40, 4.0e9)])
+    with pytest.raises(blocks.BlockError, match="two are needed"):
+        blocks.amplitude_levels(band, 40, amplitude_runs(0.27, 0.006, 2.9, [(40, 3.7e9)])[0])
+    band = amplitude_runs(0.27, 0.006, 2.9, [(40, 4.0e9), (36, 4.0e9)])
+    with pytest.raises(blocks.BlockError, match="too close"):
+        blocks.amplitude_levels(band, 40, amplitude_runs(0.27, 0.006, 2.9, [(40, 4.02e9)])[0])
+    with pytest.raises(blocks.BlockError, match="no band run"):
+        blocks.amplitude_levels(band, 38, amplitude_runs(0.27, 0.006, 2.9, [(38, 3.7e9)])[0])
+
+
 def test_slew_and_first_zero():
     slew, zero = compare.slew_and_zero([30e-12, 22e-12, 14e-12, 6e-12, -2e-12, 3e-12])
     assert zero == 4

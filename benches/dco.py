@@ -78,11 +78,12 @@ WEAKEST = 2
 # jumps to the code that the tank's amplitude asks for (tail_dac's current
 # goes as 21 + code, the amplitude about as the current to the power 1.15)
 # and steps one code a run from there: the reads of the codes it skips
-# follow from the amplitude, which rises with the code.
+# follow from the amplitude, which rises with the code. At the 4.0 GHz codes
+# the same walk runs down from a tank above the window, while a tank below it
+# is raised at most four codes, as the search repeats a low count.
 DAC_CODES = 64
 DAC_MID = 32
 CALIBRATION_STEPS = 32
-TRIM_STEPS = 4
 RAISE_STEPS = 4
 REF_PERIOD = 8e-9
 FIRST_EDGE = 6e-9
@@ -728,11 +729,12 @@ def amp_reads(data, path, vdd, stop, count):
     return reads
 
 
-def walk(values, workdir, kit_cells, code, dac, steps, tag, thresholds):
+def walk(values, workdir, kit_cells, code, dac, steps, tag, thresholds, raises=None):
     """Step the DAC up while amp_lo is low and down while amp_hi is high,
     until the window, jumping once after the first run to the code that the
     amplitude asks for. Returns (DAC code, history, how it ended), the end one
-    of window, steps and rail. Steps counts the codes walked, jump included."""
+    of window, steps and rail. Steps counts the codes walked, jump included,
+    and raises, where given, bounds them instead on a walk up."""
     history = []
     walked = 0
     while True:
@@ -757,9 +759,11 @@ def walk(values, workdir, kit_cells, code, dac, steps, tag, thresholds):
         history.append((dac, amp_lo, amp_hi, result))
         if amp_lo and not amp_hi:
             return dac, history, "window"
+        up = not amp_lo
+        if len(history) == 1 and up and raises is not None:
+            steps = raises
         if walked >= steps:
             return dac, history, "steps"
-        up = not amp_lo
         target = dac + (1 if up else -1)
         if len(history) == 1:
             middle = 0.5 * (thresholds["amp_lo_v"] + thresholds["amp_hi_v"])
@@ -966,11 +970,13 @@ def main():
     dac_figures = []
     if calibrated:
         centre = (centre_coarse, centre_fine)
-        trimmed, history, end = walk(values, workdir, kit_cells, centre, dac, TRIM_STEPS, "trim", thresholds)
+        trimmed, history, end = walk(values, workdir, kit_cells, centre, dac, CALIBRATION_STEPS, "trim", thresholds,
+                                     RAISE_STEPS)
         print_walk("trim", centre, history, end)
-        if end == "rail":
-            print(f"* cal_fail: the trim railed at DAC code {trimmed}")
-            fail(f"cal_fail: the trim at coarse {centre_coarse} fine {centre_fine} railed at DAC code {trimmed}")
+        if end != "window":
+            print(f"* cal_fail: the trim ended at DAC code {trimmed} by {end}")
+            fail(f"cal_fail: the trim at coarse {centre_coarse} fine {centre_fine} ended at DAC code {trimmed} "
+                 f"by {end}, outside the amp_det window")
         if trimmed != dac:
             run_deck(workdir, "centre", deck(values, workdir, saved, kit_cells, trimmed, centre))
         dac_figures = [("dac_code", trimmed),

@@ -864,9 +864,9 @@ Their rows and what covers them are listed in the table below.
 ========================================
 
 The DCO's tail current is now set by calibration, and the dco bench judges
-start-up, against findings E1, E2 and E11 of the review of the calibrated loop
-and P1, P4 and P5 of the review of the changed plan. Their rows and what covers
-them are listed in the table below. The figures come from development runs of
+start-up, against findings E1, E2 and E11 of the review of the calibrated loop,
+P1, P4 and P5 of the review of the changed plan, and E15 of the cold start at
+slow. Their rows and what covers them are listed in the table below. The figures come from development runs of
 ``signoff sim`` on the schematic, each named by its commit.
 
 .. list-table::
@@ -964,3 +964,9 @@ them are listed in the table below. The figures come from development runs of
        the stored band step is held within 25% of the bank's design step.
      - Covered: logic bench cases tank_dies_in_search and trim_at_band,
        band_step_stored; mutant 23.
+   * - E15
+     - high
+     - At slow the band read ten codes above the window set at coarse 32,
+       so four trim steps left cold starts in state 12.
+     - Fixed. The calibration walk runs again at the band.
+     - Covered: model row cold_start_failures, logic case trim_at_band.

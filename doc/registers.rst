@@ -229,7 +229,7 @@ The state codes of STATUS are listed in the table below.
    * - 12
      - amplitude failed
      - cal_fail high until a stop or restart, after the DAC reached an end
-       with the window missed, or a trim before the fine set ran out of steps
+       with the window missed, in the calibration or at the chosen band
    * - 13
      - tank dead
      - cal_fail high until a stop or restart, after a count ended with the
@@ -362,16 +362,19 @@ outside it.
 
 During the search every count window ends with a read. A tank below the window
 raises the DAC one code and the count is repeated, because a dead tank leaves
-cml_div2 free-running near 1.86 GHz and its tap would count as a live band. A
-tank above the window at the count that would end the correction is trimmed
-down one code every 16 cycles while the search waits, and that count is then
-taken again, so that the fine set's count includes the DAC's push on the
-frequency. A loss of lock with the tank below the window restarts at the
-calibration at once, from the present code, and then runs the whole search.
+cml_div2 free-running near 1.86 GHz and its tap would count as a live band.
+The amplitude at one code rises about as the cube of the frequency, so at slow
+the band at 4.0 GHz reads several codes above the window found at coarse 32. A
+tank above the window at the count that would end the correction is walked to
+the middle of the window at that band, as in the calibration, while the search
+waits, and that count is then taken again, so that the fine set's count
+includes the DAC's push on the frequency. A loss of lock with the tank below
+the window restarts at the calibration at once, from the present code, and
+then runs the whole search.
 
 Setting the hold bit of COARSE stops every amplitude step. The calibration
 then ends at its first read with the code as written, and the search takes
-neither repeats nor trims for the amplitude. The search stores its band step
+neither repeats nor walks for the amplitude. The search stores its band step
 within 25% of the coarse bank's design step, 65 fine codes (13 MHz at
 4.0 GHz), so a count outside 48.75 to 81.25 codes is stored at the nearer
 bound. The limits are listed in the table below.
@@ -384,14 +387,14 @@ bound. The limits are listed in the table below.
      - value
    * - DAC code at DCO enable
      - 32
-   * - cycles between reads in calibration and trim
+   * - cycles between reads in calibration and at the band
      - 16
    * - calibration walk to the window
      - at most 32 steps, to an end of the DAC
    * - repeats of one count for a low tank
      - 4, the fifth low read sets state 13
-   * - trim steps before the fine set
-     - 4, a fifth sets state 12
+   * - walk at the band before the fine set
+     - to the middle of the window, state 12 past code 0
    * - guard read in lock
      - once a lock window, one step
    * - stored band step

@@ -77,7 +77,8 @@ module amp_control (
     // A walk that starts inside the window first steps down out of it, so
     // that both of its edges are found. A step past either end of the DAC
     // with the window missed is a calibration failure. A window that reaches
-    // an end ends the walk there.
+    // an end ends the walk there. The same walk runs again at the band that
+    // the search chose (the trim below).
     logic       entered;
     logic       crossing;
     logic       returning;
@@ -92,14 +93,16 @@ module amp_control (
     assign at_end    = up ? at_top : at_bottom;
 
     logic [3:0] tries_next;
-    logic       trim_step;
-    logic       trim_rails;
     logic       tries_out;
+    logic       trim_begin;
+    logic       stepping;
 
     logic       walk_up;
     logic       walk_down;
     logic       walk_done;
     logic       walk_rails;
+
+    assign stepping = walking || trimming;
 
     // Steps back on the way out need no read
     always_comb begin
@@ -107,7 +110,7 @@ module amp_control (
         walk_down  = 1'b0;
         walk_done  = 1'b0;
         walk_rails = 1'b0;
-        if (walking && tick) begin
+        if (stepping && tick) begin
             if (hold) begin
                 walk_done = 1'b1;
             end else if (returning) begin
@@ -133,7 +136,7 @@ module amp_control (
     end
 
     assign done   = walk_done;
-    assign railed = walk_rails || trim_rails;
+    assign railed = walk_rails;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -142,13 +145,13 @@ module amp_control (
             returning <= 1'b0;
             up        <= 1'b0;
             width     <= 4'd0;
-        end else if (begin_walk || walk_done) begin
+        end else if (begin_walk || walk_done || trim_begin) begin
             entered   <= 1'b0;
             crossing  <= 1'b0;
             returning <= 1'b0;
             up        <= 1'b0;
             width     <= 4'd0;
-        end else if (!walking) begin
+        end else if (!stepping) begin
             width     <= tries_next;
         end else if (tick && !hold) begin
             if (returning) begin
@@ -177,23 +180,26 @@ module amp_control (
 
     // Every count window ends with a read. A tank below the window raises the
     // DAC and repeats the window, because a dead tank's divider free-runs
-    // near 1.86 GHz and would count as a live band. A tank above the window
-    // at the count that would end the search is trimmed down with the walk's
-    // 16-cycle rule while the search waits, and that window is then counted
-    // again, so the DAC's push on the frequency is inside the fine set's
-    // count. Repeats and trim steps share the walk's width counter, at most
-    // four for one window.
+    // near 1.86 GHz and would count as a live band. The repeats use the
+    // walk's width counter, at most four for one window.
+    //
+    // The amplitude at one code rises about as the cube of the frequency, so
+    // at slow the band at 4.0 GHz reads about ten codes above the window that
+    // the walk found at coarse 32 (3.71 GHz). A tank above the window at the
+    // count that would end the search is therefore walked to the middle of
+    // the window at that band while the search waits, and that window is
+    // then counted again, so the DAC's push on the frequency is inside the
+    // fine set's count.
     assign tries_out  = width[2:0] == MAX_TRIES;
     assign again      = !hold && count_end && (below || (finishing && above));
     assign dead       = !hold && count_end && below && tries_out;
-    assign trim_step  = !hold && trimming && tick && above;
-    assign trim_rails = trim_step && (tries_out || at_bottom);
+    assign trim_begin = again && above;
 
     always_comb begin
         tries_next = width;
         if (count_end && !again)
             tries_next = 4'd0;
-        else if ((again && below) || trim_step)
+        else if (again && below)
             tries_next = width + 4'd1;
     end
 
@@ -204,9 +210,9 @@ module amp_control (
             trimming <= 1'b0;
         else if (!searching || hold)
             trimming <= 1'b0;
-        else if (again && above)
+        else if (trim_begin)
             trimming <= 1'b1;
-        else if (tick && agree && !above)
+        else if (walk_done)
             trimming <= 1'b0;
     end
 
@@ -221,7 +227,7 @@ module amp_control (
     logic step_down;
 
     assign step_up   = walk_up || (again && below && !at_top) || (guard && !hold && below && !at_top);
-    assign step_down = walk_down || (trim_step && !trim_rails) || (guard && !hold && above && !at_bottom);
+    assign step_down = walk_down || (guard && !hold && above && !at_bottom);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)

@@ -1104,9 +1104,11 @@ async def case_tank_dies(dut, parameters):
 
 
 async def case_trim_at_band(dut, parameters):
-    # Amplitude steep in frequency: centred at coarse 32 (3.92 GHz), the tank
-    # is above the window at the band of 4.0 GHz, so the last count is trimmed
-    steep = parameters.with_changes(amp_power=10.0)
+    # Amplitude steep in frequency with slow's 6 mV a code: centred at coarse
+    # 32 (3.92 GHz), the tank is six codes above the window at the band of
+    # 4.0 GHz, more than four trim steps would mend, so the last count waits
+    # for a walk to the middle of the window there
+    steep = parameters.with_changes(amp_power=10.0, amp_step_v=0.006)
     loop = Loop(dut, steep)
     record = watch_amplitude(loop)
     held = []
@@ -1115,11 +1117,16 @@ async def case_trim_at_band(dut, parameters):
     locked = await loop.run(LOCK_LIMIT, lambda outputs: outputs["lock"] == 1)
     search = [row for row in record if row[1] == STATE_SEARCH]
     trimmed = search[0][2] - search[-1][2] if search else 0
-    levels = loop.plant.amp_levels()
-    ok = locked is not None and 1 <= trimmed <= 4 and sum(held) > 0 and levels == (0, 1)
-    return ok, (f"DAC {search[0][2] if search else '-'} at the search's start, trimmed by {trimmed} codes over "
-                f"{sum(held)} held cycles, {'no lock' if locked is None else f'lock at cycle {locked}'} with "
-                f"amplitude {loop.plant.amplitude:.3f} V at coarse {loop.outputs['coarse']}")
+    # the count waits at the band's mid-scale fine code, which the walk sees
+    codes = window_codes(steep, loop.outputs["coarse"], 128)
+    middle = {codes[(len(codes) - 1) // 2], codes[len(codes) // 2]} if codes else set()
+    failed = any(row[3] for row in loop.history)
+    ok = (locked is not None and trimmed > 4 and sum(held) > 0 and loop.outputs["amp"] in middle
+          and not failed)
+    return ok, (f"DAC {search[0][2] if search else '-'} at the search's start, walked down {trimmed} codes over "
+                f"{sum(held)} held cycles to {loop.outputs['amp']} (window {codes[0] if codes else '-'} to "
+                f"{codes[-1] if codes else '-'} at coarse {loop.outputs['coarse']}, fine 128), "
+                f"{'no lock' if locked is None else f'lock at cycle {locked}'}, cal_fail {int(failed)}")
 
 
 async def case_amp_chatter(dut, parameters):

@@ -337,7 +337,12 @@ offset and hysteresis from the hysteresis bench's deck on the divider's own
 fb and fbb. The logic delay is the SDC's budget for the bank codes at the
 corner (`flow/constraint.sdc`, read by `model/budget.py`) plus the fine bank's
 dead time, and the local fine step and the bank's gate settling come from a
-step run at the operating code. The DCO start delay (20 ns) is still a
+step run at the operating code. The tank amplitude follows (A_32 + step x
+(code - 32)) x (f / 4.0 GHz)^power, with the step from amplitude runs at two
+tail_dac codes at the operating codes and the power from a run at coarse 32,
+fine 128, where the calibration walk sets the DAC (at coarse 0, fine 128 where
+that lies within 3% of the band's frequency). amp_det's thresholds come from
+its own deck. The DCO start delay (20 ns) is still a
 stated value. The model bench runs 24 cold starts (8 start phases, banks at 0.9,
 1.0 and 1.1 of their capacitance) and prints the worst lock time, the
 low-gear limit cycle at the output from a noiseless run and the low-gear

@@ -905,17 +905,16 @@ slow. Their rows and what covers them are listed in the table below. The figures
      - Fixed. tail_dac sets dco_core's reference at ibias_in x 0.016 x
        (21 + code), and amp_det reads the tank against 0.25 and 0.30 V. The
        sequencer walks the DAC into the window before the search, reads
-       amp_lo in every count window and trims at the chosen band. The en
+       amp_lo in every count window and walks it again at the chosen band
+       when the tank reads above the window there. The en
        switch is a PMOS in the multiplier's feed, a feed resistor lifts cts
        with part of vdda, and the damping resistor is removed. At 0.275 V
        the limits hold at every corner and at both review crossings
-       (doc/notes/dco-calibrated-tail.rst). In the clean-clone CI run on
-       2bfb200 the dco bench's calibration lands at codes 21, 43 and 9 at tt,
-       slow and fast, and the worst V_CE and V_BC over the band are 1.41,
-       1.53 and 1.41 V and 0.231, 0.256 and 0.244 V. At slow the trim's four
-       steps leave 0.340 V at the 4.0 GHz codes (signoff/pending,
-       dco_trim_reach). Power on the analog half at tt is 12.88 mW against
-       15.46 mW (run power 61f0a34).
+       (doc/notes/dco-calibrated-tail.rst). The dco bench's DAC codes at the
+       4.0 GHz codes are 18, 33 and 9 at tt, slow and fast, and the worst V_CE
+       and V_BC over the band are 1.42, 1.54 and 1.41 V and 0.241, 0.257 and
+       0.243 V (development runs on fd65751). Power on the analog half at tt
+       is 12.88 mW against 15.46 mW (run power 61f0a34).
      - Covered: dco bench rows dac_margin, vce_peak, vbc_peak and the
        calibrated code's figures; logic bench cases amp_from_below,
        amp_from_above, amp_dac_rails and tank_dies_in_search; model cold

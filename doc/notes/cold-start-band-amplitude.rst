@@ -38,6 +38,7 @@ With the walk at the band, the model bench's 24 cold starts lock at tt, slow
 and fast, worst 23.81, 25.33 and 21.01 us, and at the supply and temperature
 crossings slow_cold (ss, 1.14/1.71 V, -40 C) and fast_hot (ff, 1.14/1.71 V,
 125 C), worst 24.12 and 18.63 us (development runs of ``signoff sim`` on the
-logic of this fix, schematic, the crossings by ``--at`` on the slow and fast
-corners). At slow the walk at the band starts from code 47 or so and lands
-about 14 codes lower.
+logic and model of fd65751, schematic, the crossings by ``--at`` on the slow
+and fast corners). The dco bench at slow calibrates to code 48 at coarse 32,
+reads 0.367 V there at the 4.0 GHz codes, and walks to code 33 at 0.277 V
+(development run on fd65751).

@@ -51,7 +51,13 @@ Every figure below comes from the CI run of `signoff run signoff/pll.toml` on
 commit ad11942 (clean clone, empty HOME), at the three corners of the
 specification (tt: 1.20/1.80 V, 27 C; slow: ss, 1.14/1.71 V, 125 C, wcs; fast:
 ff, 1.26/1.89 V, -40 C, bcs), with 25 mismatch samples at tt where a row asks
-for them, unless the row names another run. Transistor figures come from the
+for them, unless the row names another run. That run predates the amplitude
+calibration. Rows that a later run of the calibrated design changed name that
+run: the clean-clone CI runs on 2bfb200 and 0541b71, and development runs
+outside CI on the files of commit fd65751 of the model bench at each corner
+(model fd65751), the dco bench at each corner (dco fd65751) and the flow,
+logic and reset benches (flow fd65751). A row that `signoff/pending` lists as
+failing is written as failing. Transistor figures come from the
 schematic netlists, except for cml_div2 and cml_to_cmos. Those two are drawn
 (section 6) and simulated as their extracted layout, devices and wiring
 capacitance, in every bench that holds them: the dco bench, where cml_div2
@@ -66,29 +72,29 @@ The specification rows and their results are listed in the table below.
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| lowest DCO frequency (GHz) | at most 3.90 | 3.536 | 3.385 | 3.710 | dco bench, extracted divider |
-| highest DCO frequency (GHz) | at least 4.10 | 4.352 | 4.170 | 4.551 | dco bench, extracted divider |
-| band overlap (% of the fine range) | at least 30 | 67.9 | 61.3 | 73.6 | dco bench, extracted divider |
-| fine step at 4.0 GHz (kHz) | near 200 | 224.2 | 204.4 | 245.4 | dco bench, extracted divider |
-| tank THD (%, stretch) | at most 2 | 1.08 | 0.40 | 1.40 | dco bench, extracted divider |
+| lowest DCO frequency (GHz) | at most 3.90 | 3.539 | 3.382 | 3.714 | dco bench, extracted divider, dco fd65751 |
+| highest DCO frequency (GHz) | at least 4.10 | 4.362 | 4.180 | 4.562 | dco bench, extracted divider, dco fd65751 |
+| band overlap (% of the fine range) | at least 30 | 67.8 | 59.9 | 74.0 | dco bench, extracted divider, dco fd65751 |
+| fine step at 4.0 GHz (kHz) | near 200 | 224.5 | 197.0 | 247.6 | dco bench, extracted divider, dco fd65751 |
+| tank THD (%, stretch) | at most 2 | 0.85 | 0.62 | 0.95 | dco bench, extracted divider, dco fd65751 |
 | static phase error (ps) | within 20 | -2.93 | 0.96 | -2.15 | spe bench, schematic, on the loop's edges |
 | static phase error, 3 sigma of 25 samples (ps) | within 20 | -8.16 to 1.83 | | | spe bench, schematic |
 | output duty (%) | 47 to 53 | 49.66 | 50.50 | 50.20 | duty bench, extracted divider and converter |
 | output duty, 3 sigma of 25 samples (%) | 47 to 53 | 48.33 to 50.70 | | | duty bench, extracted divider and converter |
-| lock time from reset (us) | at most 30 | 17.62 | 16.54 | 18.70 | model bench, model |
-| low-gear limit cycle at the output (ps pp) | at most 4 | 0.82 | 0.53 | 0.78 | model bench, model, noiseless run |
-| low-gear bandwidth (MHz) | at most 12.5 | 3.91 | 2.61 | 4.42 | model bench, model, at the estimate's decision jitter |
-| random jitter, 10 kHz to 62.5 MHz at the output (ps rms) | at most 1.5 | 0.354 | 0.660 | 0.295 | model bench, estimate, every source |
-| DCO phase noise at 1 MHz (dBc/Hz, stretch) | at most -110 | -105.4 | -101.3 | -107.1 | model bench, estimate, missed |
-| lock on transistors, typical | locked = 1 | 1 | | | loop bench, whole deck, extracted divider and converter |
-| lock on transistors, every corner | locked = 1 | 1 | 1 | 1 | loop bench, two-run form from lock at slow and fast |
-| model agreement, phase step (%) | at most 20 | 4.99 | 3.12 | 10.37 | loop bench, model against transistors |
-| total power, both supplies (mW) | at most 40 | 23.23 | | | loop bench's 15.50 mW of analog power with the logic's 7.73 mW from the flow bench |
-| logic bench failures | 0 | 0 of 26 cases | | | logic bench, RTL around the model |
-| unknown outputs after reset | 0 | 0 of 46 bits | | | reset bench, Icarus |
-| detailed-route violations of the logic | 0 | 0 | | | flow bench |
-| setup slack with a 5% derate (ns) | at least 0 | | 0.299 | 1.161 | flow bench |
-| hold slack with a 5% derate (ns) | at least 0 | | 0.221 | 0.065 | flow bench |
+| lock time from reset (us) | at most 30 | 23.81 | 25.33 | 21.01 | model bench, model, model fd65751 |
+| low-gear limit cycle at the output (ps pp) | at most 4 | 0.68 | 0.68 | 0.58 | model bench, model, noiseless run, model fd65751 |
+| low-gear bandwidth (MHz) | at most 12.5 | 4.17 | 3.58 | 4.63 | model bench, model, at the estimate's decision jitter, model fd65751 |
+| random jitter, 10 kHz to 62.5 MHz at the output (ps rms) | at most 1.5 | 0.298 | 0.387 | 0.276 | model bench, estimate, every source, model fd65751 |
+| DCO phase noise at 1 MHz (dBc/Hz, stretch) | at most -110 | -107.2 | -105.1 | -107.8 | model bench, estimate, missed, model fd65751 |
+| lock on transistors, typical | locked = 1 | 1 | | | loop bench, whole deck, extracted divider and converter, CI 0541b71 |
+| lock on transistors, every corner | locked = 1 | 1 | fails, see `signoff/pending` | fails, see `signoff/pending` | loop bench, two-run form from lock at slow and fast, CI 0541b71 at tt, CI 2bfb200 at slow and fast |
+| model agreement, phase step (%) | at most 20 | fails, see `signoff/pending` | 4.57 | fails, see `signoff/pending` | loop bench, model against transistors, CI 0541b71 at tt, CI 2bfb200 at slow and fast |
+| total power, both supplies (mW) | at most 40 | 20.74 | | | loop bench, analog power with the logic's 7.73 mW from the flow bench, CI 0541b71 |
+| logic bench failures | 0 | 0 of 35 cases | | | logic bench, RTL around the model, flow fd65751 |
+| unknown outputs after reset | 0 | 0 of 53 bits | | | reset bench, Icarus, flow fd65751 |
+| detailed-route violations of the logic | 0 | 0 | | | flow bench, flow fd65751 |
+| setup slack with a 5% derate (ns) | at least 0 | | 0.251 | 1.147 | flow bench, flow fd65751 |
+| hold slack with a 5% derate (ns) | at least 0 | | 0.213 | 0.059 | flow bench, flow fd65751 |
 
 The project's own rows, from the same run, are listed in the table below.
 They hold the repairs of the review of the first loop and the logic's own
@@ -98,45 +104,50 @@ slow and fast Liberty corners within its run.
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
 | detector hysteresis (ps) | within 0.5 | 0.00 | 0.00 | 0.00 | hysteresis bench, schematic |
-| tt loop's locked mean less the detector offset (ps) | within 0.5 | 0.03 | | | loop bench, whole deck |
-| peak V_CE, pair and tail, every searched code (V) | at most 1.6 | 1.434 | 1.267 | 1.547 | dco bench, extracted divider |
-| peak forward V_BC, pair and tail, every searched code (V) | at most 0.3 | 0.2035 | 0.0887 | 0.2995 | dco bench, extracted divider |
-| largest thin-oxide stress (V) | at most 1.32 | 1.231 | 1.166 | 1.294 | dco bench, extracted divider |
-| fine-bank gate settling after a 16-code step (ns) | at most 20 | 14.3 | 15.6 | 12.1 | dco bench, extracted divider |
-| tank amplitude at 4.0 GHz, lowest over the band (V) | stated | 0.307, 0.250 | 0.206, 0.119 | 0.372, 0.338 | dco bench, extracted divider |
-| ibias_dco (uA) | 172 to 231 | 201.5 | 180.7 | 227.6 | bias bench, schematic |
+| tt loop's locked mean less the detector offset (ps) | within 0.5 | fails, see `signoff/pending` | | | loop bench, whole deck, CI 0541b71 |
+| peak V_CE, pair and tail, every searched code (V) | at most 1.6 | 1.417 | 1.537 | 1.407 | dco bench, extracted divider, dco fd65751 |
+| peak forward V_BC, pair and tail, every searched code (V) | at most 0.3 | 0.241 | 0.257 | 0.243 | dco bench, extracted divider, dco fd65751 |
+| largest thin-oxide stress (V) | at most 1.32 | 1.229 | 1.169 | 1.289 | dco bench, extracted divider, dco fd65751 |
+| fine-bank gate settling after a 16-code step (ns) | at most 20 | 14.6 | 15.3 | 12.1 | dco bench, extracted divider, dco fd65751 |
+| tank amplitude at 4.0 GHz, lowest over the band (V) | stated | 0.278, 0.240 | 0.277, 0.227 | 0.269, 0.240 | dco bench, extracted divider, dco fd65751 |
+| ibias_dco (uA) | 172 to 231 | 201.5 | 180.7 | fails, see `signoff/pending` | bias bench, schematic, CI 2bfb200 at fast |
 | bias start after en (ns) | at most 250 | 109 | 142 | 80 | bias bench, schematic |
 | bias start, one supply after the other, worse order (ns) | at most 1200 | 814 | 851 | 755 | bias bench, schematic |
 | divider ratio at 3.4 and 4.6 GHz | 1.998 to 2.002 | 2.000 | 2.000 | 2.000 | duty bench, extracted divider and converter |
-| latest bank line after the ref edge at the pin (ns) | at most 2.0 (slow), 1.2 (fast) | | 1.501 | 0.639 | flow bench, routed logic |
-| flops of the routed logic | at most 350 | 465 | | | flow bench, missed |
-| standard-cell area of the routed logic (um2) | at most 40,000 | 102,659 | | | flow bench, missed |
-| logic power at tt, locked activity (mW) | at most 2.0 | 7.730 | | | flow bench, missed |
-| setup slack at slow, the project's margin (ns) | at least 0.5 | | 0.299 | | flow bench, missed |
-| flow CPU (minutes) | at most 10 | 6.80 | | | flow bench |
+| latest bank line after the ref edge at the pin (ns) | at most 2.0 (slow), 1.2 (fast) | | 1.549 | 0.653 | flow bench, routed logic, flow fd65751 |
+| flops of the routed logic | at most 350 | 485 | | | flow bench, missed, flow fd65751 |
+| standard-cell area of the routed logic (um2) | at most 40,000 | 108,035 | | | flow bench, missed, flow fd65751 |
+| logic power at tt, locked activity (mW) | at most 2.0 | 7.865 | | | flow bench, missed, flow fd65751 |
+| setup slack at slow, the project's margin (ns) | at least 0.5 | | 0.251 | | flow bench, missed, flow fd65751 |
+| flow CPU (minutes) | at most 10 | 7.2 | | | flow bench, flow fd65751 |
 
 The DCO's tail current is set by the amplitude calibration: tail_dac scales
 bias_gen's flat current, amp_det reads the tank against 0.25 and 0.30 V, and
-the sequencer walks the DAC into that window before the band search, in every
-count of the search and in lock. The dco bench runs the calibration on
-transistors, judges start-up from a small kick at the codes where the tank is
-weakest, and takes the band over living codes only. The crossing corners are
-in `doc/crossings.rst`, misses included; the crossings have not been run with
-the calibrated DCO (`signoff/pending`, crossing_calibration).
+the sequencer walks the DAC into that window before the band search, reads it
+in every count of the search, walks it again at the chosen band when the tank
+reads above the window there, and guards it in lock. The dco bench runs the
+calibration on transistors, judges start-up from a small kick at the codes
+where the tank is weakest, and takes the band over living codes only. The
+crossing corners are in `doc/crossings.rst`, misses included. The block
+benches have not been run there with the calibrated DCO (`signoff/pending`,
+crossing_calibration). The model bench's cold starts lock at slow_cold and
+fast_hot, worst 24.12 and 18.63 us (development runs on the logic and model
+of fd65751, `doc/notes/cold-start-band-amplitude.rst`).
 
 ### 2.1 Loop on Transistors
 
 At tt the whole transistor deck, with the extracted divider and converter,
 runs from a warm start in high gear at a 50 ps phase error, with the bank
-lines from the logic's pins at the SDC's 1.6 ns budget at tt. In run CI
-ad11942 it shifted to low gear at cycle 57 (the model predicted 45), and its
-first 32 cycles of low gear (57 to 88) passed the lock test, with a worst
-detector error of -3.33 ps (mean -3.00 ps, 0.03 ps from the detector
-offset), 56.2% early decisions and a fine span of one code. The run is paused
-at breakpoints and resumed in one ngspice process, and it stopped there, 13
-cycles before the bound of 101 that the model set for this start, in 26.68
-CPU-minutes. The figure below shows its detector error and fine code at each reference edge,
-with the change to low gear dashed and the judged window shaded. It was
+lines from the logic's pins at the SDC's 1.6 ns budget at tt. With the
+calibrated DCO, in run CI 0541b71, it shifted to low gear at cycle 53 and
+passed the lock test at cycle 84, but its locked mean lies 0.91 ps from the
+detector offset, which fails the project's 0.5 ps (`signoff/pending`,
+detector_offset_in_loop). The run is paused at breakpoints and resumed in one
+ngspice process, and it stops at its first locked window. The figure below
+is from run CI ad11942, before the calibration, where the deck shifted at
+cycle 57 and locked at cycle 88 with its mean 0.03 ps from the offset. It
+shows the detector error and fine code at each reference edge, with the
+change to low gear dashed and the judged window shaded. It was
 drawn by `doc/plots/lock_transient.py` from that run's `phase_error.txt` and
 lock_cycle (with the `plot` extra of the Python package installed).
 
@@ -148,24 +159,18 @@ tuning table, and dividers, converter and buffer that are smooth functions
 of that phase (`doc/notes/settle-fb-quantisation.rst`). Its behavioural DCO
 is fitted to characterisation runs that carry the logic's input bridges, read
 from 7 ns and include one at the operating codes
-(`doc/notes/short-run-from-lock.rst`). In run CI ad11942 (schematic settling
-models, extracted divider and converter in the transistor cycles, bank lines
-at 2.0 ns at slow and 1.2 ns at fast) the settling run reached low gear at
-cycle 52 at both corners, against the model's 46, and passed the lock test at
-cycle 83, within bounds of 102, with a worst error of 5.79 and 1.31 ps over
-its judged 32 cycles. Ten transistor cycles then run from that lock in low
-gear with a 0.5 ps step. They show 32 DCO cycles in every period, worst
-errors of 1.54 and -1.77 ps, 45.5% and 9.1% early decisions, a correction of
-the right sign in the replayed integrator and drifts of -0.201 and +0.212
-code from the behavioural DCO's, and pass at both corners. The high-gear run
-for model_gap pulls a 30 ps step to 7.17 ps (slow) and 6.71 ps (fast). The
-two-run corners took 15.47 and 15.50 CPU-minutes.
+(`doc/notes/short-run-from-lock.rst`). Ten transistor cycles then run from
+the settling run's lock in low gear with a 0.5 ps step. With the calibrated
+DCO the settling runs lock, but the ten cycles fail at both corners (run CI
+2bfb200): at slow every decision is early, and at fast the first decision
+does not oppose the step (`signoff/pending`, lock_on_transistors). Before
+the calibration, in run CI ad11942, they passed at both corners.
 
 The whole transistor deck, with the drawn blocks, was also run at slow and
-fast by `make loop-whole` (outside CI, on commit 0bb22ff), and it locks at
-both, as listed in the table below. It takes more than the 30 CPU-minutes a
-corner at which the specification lets the two-run form take its place, so
-CI runs the two-run form there.
+fast by `make loop-whole` (outside CI, on commit 0bb22ff, before the
+amplitude calibration), and it locks at both, as listed in the table below.
+It takes more than the 30 CPU-minutes a corner at which the specification
+lets the two-run form take its place, so CI runs the two-run form there.
 
 | corner | low gear from cycle | last 32 cycles (ps) | mean (ps) | early | fine span | model gap (%) | power (mW) | CPU-minutes |
 |---|---|---|---|---|---|---|---|---|
@@ -174,13 +179,10 @@ CI runs the two-run form there.
 
 The power column of those older runs holds the plan's 2.0 mW for the logic.
 
-The model's phase-step response is 4.99% of the step away from the
-transistors' at tt, 3.12% at slow and 10.37% at fast in run CI ad11942, with
-the detector offset on the loop's edges, the local fine step and bank
-settling measured at the operating code and the logic delay at the SDC's
-budget. The row had missed at tt and fast while the deck's kit buffers put
-their own delay after that budget (`doc/notes/model-agreement.rst`, six
-attempts).
+With the calibrated DCO the model's phase-step response is 4.57% of the
+step away from the transistors' at slow (run CI 2bfb200), and the row fails
+at tt (25.57%, run CI 0541b71) and at fast (49.01%, run CI 2bfb200), against
+20% (`signoff/pending`, model_agreement; `doc/notes/model-agreement.rst`).
 
 ## 3. Loop Bench
 

@@ -48,17 +48,12 @@ ref_clk ------>| bbpd     |--------->| pll_ctrl (logic)     |<--> cfg port, lock
 ## 2. Results
 
 Every figure below comes from the CI run of `signoff run signoff/pll.toml` on
-commit ad11942 (clean clone, empty HOME), at the three corners of the
+commit a227d05 (clean clone, empty HOME), at the three corners of the
 specification (tt: 1.20/1.80 V, 27 C; slow: ss, 1.14/1.71 V, 125 C, wcs; fast:
 ff, 1.26/1.89 V, -40 C, bcs), with 25 mismatch samples at tt where a row asks
-for them, unless the row names another run. That run predates the amplitude
-calibration. Rows that a later run of the calibrated design changed name that
-run: the clean-clone CI runs on 2bfb200 and 0541b71, and development runs
-outside CI on the files of commit fd65751 of the model bench at each corner
-(model fd65751), the dco bench at each corner (dco fd65751) and the flow,
-logic and reset benches (flow fd65751). A row that `signoff/pending` lists as
-failing is written as failing. Transistor figures come from the
-schematic netlists, except for cml_div2 and cml_to_cmos. Those two are drawn
+for them. A row that `signoff/pending` lists as failing is written as
+failing. Transistor figures come from the schematic netlists, except for
+cml_div2 and cml_to_cmos. Those two are drawn
 (section 6) and simulated as their extracted layout, devices and wiring
 capacitance, in every bench that holds them: the dco bench, where cml_div2
 loads the tank, and the duty, loop and model benches. signoff's table calls
@@ -72,29 +67,29 @@ The specification rows and their results are listed in the table below.
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| lowest DCO frequency (GHz) | at most 3.90 | 3.539 | 3.382 | 3.714 | dco bench, extracted divider, dco fd65751 |
-| highest DCO frequency (GHz) | at least 4.10 | 4.362 | 4.180 | 4.562 | dco bench, extracted divider, dco fd65751 |
-| band overlap (% of the fine range) | at least 30 | 67.8 | 59.9 | 74.0 | dco bench, extracted divider, dco fd65751 |
-| fine step at 4.0 GHz (kHz) | near 200 | 224.5 | 197.0 | 247.6 | dco bench, extracted divider, dco fd65751 |
-| tank THD (%, stretch) | at most 2 | 0.85 | 0.62 | 0.95 | dco bench, extracted divider, dco fd65751 |
+| lowest DCO frequency (GHz) | at most 3.90 | 3.539 | 3.382 | 3.714 | dco bench, extracted divider |
+| highest DCO frequency (GHz) | at least 4.10 | 4.362 | 4.180 | 4.562 | dco bench, extracted divider |
+| band overlap (% of the fine range) | at least 30 | 67.8 | 59.9 | 74.0 | dco bench, extracted divider |
+| fine step at 4.0 GHz (kHz) | near 200 | 224.5 | 197.0 | 247.6 | dco bench, extracted divider |
+| tank THD (%, stretch) | at most 2 | 0.85 | 0.62 | 0.95 | dco bench, extracted divider |
 | static phase error (ps) | within 20 | -2.93 | 0.96 | -2.15 | spe bench, schematic, on the loop's edges |
 | static phase error, 3 sigma of 25 samples (ps) | within 20 | -8.16 to 1.83 | | | spe bench, schematic |
-| output duty (%) | 47 to 53 | 49.66 | 50.50 | 50.20 | duty bench, extracted divider and converter |
-| output duty, 3 sigma of 25 samples (%) | 47 to 53 | 48.33 to 50.70 | | | duty bench, extracted divider and converter |
-| lock time from reset (us) | at most 30 | 23.81 | 25.33 | 21.01 | model bench, model, model fd65751 |
-| low-gear limit cycle at the output (ps pp) | at most 4 | 0.68 | 0.68 | 0.58 | model bench, model, noiseless run, model fd65751 |
-| low-gear bandwidth (MHz) | at most 12.5 | 4.17 | 3.58 | 4.63 | model bench, model, at the estimate's decision jitter, model fd65751 |
-| random jitter, 10 kHz to 62.5 MHz at the output (ps rms) | at most 1.5 | 0.298 | 0.387 | 0.276 | model bench, estimate, every source, model fd65751 |
-| DCO phase noise at 1 MHz (dBc/Hz, stretch) | at most -110 | -107.2 | -105.1 | -107.8 | model bench, estimate, missed, model fd65751 |
-| lock on transistors, typical | locked = 1 | 1 | | | loop bench, whole deck, extracted divider and converter, CI 0541b71 |
-| lock on transistors, every corner | locked = 1 | 1 | fails, see `signoff/pending` | fails, see `signoff/pending` | loop bench, two-run form from lock at slow and fast, CI 0541b71 at tt, CI 2bfb200 at slow and fast |
-| model agreement, phase step (%) | at most 20 | fails, see `signoff/pending` | 4.57 | fails, see `signoff/pending` | loop bench, model against transistors, CI 0541b71 at tt, CI 2bfb200 at slow and fast |
-| total power, both supplies (mW) | at most 40 | 20.74 | | | loop bench, analog power with the logic's 7.73 mW from the flow bench, CI 0541b71 |
-| logic bench failures | 0 | 0 of 35 cases | | | logic bench, RTL around the model, flow fd65751 |
-| unknown outputs after reset | 0 | 0 of 53 bits | | | reset bench, Icarus, flow fd65751 |
-| detailed-route violations of the logic | 0 | 0 | | | flow bench, flow fd65751 |
-| setup slack with a 5% derate (ns) | at least 0 | | 0.251 | 1.147 | flow bench, flow fd65751 |
-| hold slack with a 5% derate (ns) | at least 0 | | 0.213 | 0.059 | flow bench, flow fd65751 |
+| output duty (%) | 47 to 53 | 49.66 | 50.37 | 50.05 | duty bench, extracted divider and converter |
+| output duty, 3 sigma of 25 samples (%) | 47 to 53 | 48.30 to 50.97 | | | duty bench, extracted divider and converter |
+| lock time from reset (us) | at most 30 | 23.81 | 25.33 | 21.01 | model bench, model |
+| low-gear limit cycle at the output (ps pp) | at most 4 | 0.68 | 0.68 | 0.58 | model bench, model, noiseless run |
+| low-gear bandwidth (MHz) | at most 12.5 | 4.17 | 3.58 | 4.63 | model bench, model, at the estimate's decision jitter |
+| random jitter, 10 kHz to 62.5 MHz at the output (ps rms) | at most 1.5 | 0.298 | 0.387 | 0.276 | model bench, estimate, every source |
+| DCO phase noise at 1 MHz (dBc/Hz, stretch) | at most -110 | -107.2 | -105.1 | -107.8 | model bench, estimate, missed |
+| lock on transistors, typical | locked = 1 | 1 | | | loop bench, whole deck, extracted divider and converter |
+| lock on transistors, every corner | locked = 1 | 1 | fails, see `signoff/pending` | fails, see `signoff/pending` | loop bench, two-run form from lock at slow and fast |
+| model agreement, phase step (%) | at most 20 | fails, see `signoff/pending` | 4.51 | fails, see `signoff/pending` | loop bench, model against transistors |
+| total power, both supplies (mW) | at most 40 | 20.74 | | | loop bench, analog power with the logic's 7.73 mW from the flow bench |
+| logic bench failures | 0 | 0 of 35 cases | | | logic bench, RTL around the model |
+| unknown outputs after reset | 0 | 0 of 53 bits | | | reset bench, Icarus |
+| detailed-route violations of the logic | 0 | 0 | | | flow bench |
+| setup slack with a 5% derate (ns) | at least 0 | | 0.251 | 1.147 | flow bench |
+| hold slack with a 5% derate (ns) | at least 0 | | 0.213 | 0.059 | flow bench |
 
 The project's own rows, from the same run, are listed in the table below.
 They hold the repairs of the review of the first loop and the logic's own
@@ -104,22 +99,22 @@ slow and fast Liberty corners within its run.
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
 | detector hysteresis (ps) | within 0.5 | 0.00 | 0.00 | 0.00 | hysteresis bench, schematic |
-| tt loop's locked mean less the detector offset (ps) | within 0.5 | fails, see `signoff/pending` | | | loop bench, whole deck, CI 0541b71 |
-| peak V_CE, pair and tail, every searched code (V) | at most 1.6 | 1.417 | 1.537 | 1.407 | dco bench, extracted divider, dco fd65751 |
-| peak forward V_BC, pair and tail, every searched code (V) | at most 0.3 | 0.241 | 0.257 | 0.243 | dco bench, extracted divider, dco fd65751 |
-| largest thin-oxide stress (V) | at most 1.32 | 1.229 | 1.169 | 1.289 | dco bench, extracted divider, dco fd65751 |
-| fine-bank gate settling after a 16-code step (ns) | at most 20 | 14.6 | 15.3 | 12.1 | dco bench, extracted divider, dco fd65751 |
-| tank amplitude at 4.0 GHz, lowest over the band (V) | stated | 0.278, 0.240 | 0.277, 0.227 | 0.269, 0.240 | dco bench, extracted divider, dco fd65751 |
-| ibias_dco (uA) | 172 to 231 | 201.5 | 180.7 | fails, see `signoff/pending` | bias bench, schematic, CI 2bfb200 at fast |
+| tt loop's locked mean less the detector offset (ps) | within 0.5 | fails, see `signoff/pending` | | | loop bench, whole deck |
+| peak V_CE, pair and tail, every searched code (V) | at most 1.6 | 1.417 | 1.537 | 1.407 | dco bench, extracted divider |
+| peak forward V_BC, pair and tail, every searched code (V) | at most 0.3 | 0.241 | 0.257 | 0.243 | dco bench, extracted divider |
+| largest thin-oxide stress (V) | at most 1.32 | 1.229 | 1.169 | 1.289 | dco bench, extracted divider |
+| fine-bank gate settling after a 16-code step (ns) | at most 20 | 14.6 | 15.3 | 12.1 | dco bench, extracted divider |
+| tank amplitude at 4.0 GHz, lowest over the band (V) | stated | 0.278, 0.240 | 0.277, 0.227 | 0.269, 0.240 | dco bench, extracted divider |
+| ibias_dco (uA) | 172 to 231 | 204.0 | 182.4 | fails, see `signoff/pending` | bias bench, schematic |
 | bias start after en (ns) | at most 250 | 109 | 142 | 80 | bias bench, schematic |
 | bias start, one supply after the other, worse order (ns) | at most 1200 | 814 | 851 | 755 | bias bench, schematic |
 | divider ratio at 3.4 and 4.6 GHz | 1.998 to 2.002 | 2.000 | 2.000 | 2.000 | duty bench, extracted divider and converter |
-| latest bank line after the ref edge at the pin (ns) | at most 2.0 (slow), 1.2 (fast) | | 1.549 | 0.653 | flow bench, routed logic, flow fd65751 |
-| flops of the routed logic | at most 350 | 485 | | | flow bench, missed, flow fd65751 |
-| standard-cell area of the routed logic (um2) | at most 40,000 | 108,035 | | | flow bench, missed, flow fd65751 |
-| logic power at tt, locked activity (mW) | at most 2.0 | 7.865 | | | flow bench, missed, flow fd65751 |
-| setup slack at slow, the project's margin (ns) | at least 0.5 | | 0.251 | | flow bench, missed, flow fd65751 |
-| flow CPU (minutes) | at most 10 | 7.2 | | | flow bench, flow fd65751 |
+| latest bank line after the ref edge at the pin (ns) | at most 2.0 (slow), 1.2 (fast) | | 1.549 | 0.653 | flow bench, routed logic |
+| flops of the routed logic | at most 350 | 485 | | | flow bench, missed |
+| standard-cell area of the routed logic (um2) | at most 40,000 | 108,035 | | | flow bench, missed |
+| logic power at tt, locked activity (mW) | at most 2.0 | 7.865 | | | flow bench, missed |
+| setup slack at slow, the project's margin (ns) | at least 0.5 | | 0.251 | | flow bench, missed |
+| flow CPU (minutes) | at most 10 | 8.12 | | | flow bench |
 
 The DCO's tail current is set by the amplitude calibration: tail_dac scales
 bias_gen's flat current, amp_det reads the tank against 0.25 and 0.30 V, and
@@ -132,16 +127,17 @@ crossing corners are in `doc/crossings.rst`, misses included. The block
 benches have not been run there with the calibrated DCO (`signoff/pending`,
 crossing_calibration). The model bench's cold starts lock at slow_cold and
 fast_hot, worst 24.12 and 18.63 us (development runs on the logic and model
-of fd65751, `doc/notes/cold-start-band-amplitude.rst`).
+of fd65751, whose files the run on a227d05 shares,
+`doc/notes/cold-start-band-amplitude.rst`).
 
 ### 2.1 Loop on Transistors
 
 At tt the whole transistor deck, with the extracted divider and converter,
 runs from a warm start in high gear at a 50 ps phase error, with the bank
-lines from the logic's pins at the SDC's 1.6 ns budget at tt. With the
-calibrated DCO, in run CI 0541b71, it shifted to low gear at cycle 53 and
-passed the lock test at cycle 84, but its locked mean lies 0.91 ps from the
-detector offset, which fails the project's 0.5 ps (`signoff/pending`,
+lines from the logic's pins at the SDC's 1.6 ns budget at tt. It shifts to
+low gear at cycle 53 and passes the lock test at cycle 84, with a worst error
+of -2.49 ps, but its locked mean of -2.13 ps lies 0.91 ps from the detector
+offset, which fails the project's 0.5 ps (`signoff/pending`,
 detector_offset_in_loop). The run is paused at breakpoints and resumed in one
 ngspice process, and it stops at its first locked window. The figure below
 is from run CI ad11942, before the calibration, where the deck shifted at
@@ -160,11 +156,12 @@ of that phase (`doc/notes/settle-fb-quantisation.rst`). Its behavioural DCO
 is fitted to characterisation runs that carry the logic's input bridges, read
 from 7 ns and include one at the operating codes
 (`doc/notes/short-run-from-lock.rst`). Ten transistor cycles then run from
-the settling run's lock in low gear with a 0.5 ps step. With the calibrated
-DCO the settling runs lock, but the ten cycles fail at both corners (run CI
-2bfb200): at slow every decision is early, and at fast the first decision
-does not oppose the step (`signoff/pending`, lock_on_transistors). Before
-the calibration, in run CI ad11942, they passed at both corners.
+the settling run's lock in low gear with a 0.5 ps step. At slow the settling
+run locks at cycle 80, and every one of the ten cycles decides early, so the
+first decision does not oppose the step. At fast the bench stops at the
+operating point of a characterisation run (`signoff/pending`,
+lock_on_transistors). Before the calibration, in run CI ad11942, the ten
+cycles passed at both corners.
 
 The whole transistor deck, with the drawn blocks, was also run at slow and
 fast by `make loop-whole` (outside CI, on commit 0bb22ff, before the
@@ -179,10 +176,10 @@ lets the two-run form take its place, so CI runs the two-run form there.
 
 The power column of those older runs holds the plan's 2.0 mW for the logic.
 
-With the calibrated DCO the model's phase-step response is 4.57% of the
-step away from the transistors' at slow (run CI 2bfb200), and the row fails
-at tt (25.57%, run CI 0541b71) and at fast (49.01%, run CI 2bfb200), against
-20% (`signoff/pending`, model_agreement; `doc/notes/model-agreement.rst`).
+The model's phase-step response is 4.51% of the step away from the
+transistors' at slow, and the row fails at tt (25.57%) and at fast, where
+the bench gives no value, against 20% (`signoff/pending`, model_agreement;
+`doc/notes/model-agreement.rst`).
 
 ## 3. Loop Bench
 
@@ -305,25 +302,27 @@ reads it from a flop a cycle later. The middle gear's mean is divided
 serially, gains are a mantissa and a shift, and one decision window serves
 the shift and lock tests (`doc/notes/lean-middle-gear.rst`,
 `doc/notes/lean-logic-flow.rst`). The first logic missed setup at slow by
-0.986 ns in 163,047 um2 with 722 flops (CI 3fea5f2). In run CI ad11942 the
-logic routed with no violation in 102,659 um2 with 465 flops, met setup at
-slow (+0.299 ns) and fast (+1.161 ns) and hold at both, and put the bank
-lines 1.50 ns (slow) and 0.64 ns (fast) after the ref edge. The worst path at
+0.986 ns in 163,047 um2 with 722 flops (CI 3fea5f2). In run CI a227d05 the
+logic routed with no violation in 108,035 um2 with 485 flops, met setup at
+slow (+0.251 ns) and fast (+1.147 ns) and hold at both, and put the bank
+lines 1.55 ns (slow) and 0.65 ns (fast) after the ref edge. The worst path at
 slow is a bank output, whose clock tree takes 0.9 ns of the budget. The
 project's own budgets for flops (350), area (40,000 um2), power (2.0 mW)
 and setup margin (+0.5 ns) are missed and stand in `signoff/pending` with
 their attempts. Global routing leaves Metal2 to the pin vias, pin access
 keeps one access point per cell pin, and detailed routing reuses the stored
 access points, which cut the flow bench from 38.15 CPU-minutes in CI to 6.80
-in run CI ad11942, within its 10 (`doc/notes/flow-cpu.rst`).
+in run CI ad11942 (8.12 in run CI a227d05), within its 10
+(`doc/notes/flow-cpu.rst`).
 
 The routed logic's power comes from the routed netlist with its extracted
 wiring and the switching of a locked loop: the flow bench simulates
 `6_final.v` with the kit's cell models through lock under the logic bench's
 loop, checks that every port and flop follows the RTL, dumps 2,048 locked
-reference cycles and gives them to OpenSTA. Run CI ad11942 gives 6.24 mW at
-slow (1.08 V), 9.53 mW at fast (1.32 V) and 7.73 mW at tt (1.20 V), against
-12.19 mW at tt on the first logic. Nine
+reference cycles and gives them to OpenSTA. Run CI a227d05 gives 7.865 mW at
+tt (1.20 V). Run CI ad11942, before the calibration, gave 6.24 mW at slow
+(1.08 V), 9.53 mW at fast (1.32 V) and 7.73 mW at tt, against 12.19 mW at
+tt on the first logic. Nine
 tenths of it is the flops' clock pins and the clock tree. The simulation has
 no delays, so glitch power is not counted. The loop's power takes the tt
 figure of the flow (7.730 mW) in place of the plan's 2.0 mW. Most of the flow's CPU time is detailed
@@ -474,7 +473,14 @@ model bench reruns the noise estimate at every corner, and the wall time,
 45.3 minutes, is over the aim of 30 and just over 45
 (`signoff/pending`, ci_cpu_budget). The clean-clone run on commit 2fb0810,
 whose changes are text and the lock plot, gave the same figures and SIGNOFF
-lines in 2,516 s and 146.9 CPU-minutes (the tt loop 25.58).
+lines in 2,516 s and 146.9 CPU-minutes (the tt loop 25.58). With the
+amplitude calibration the clean-clone run on commit a227d05 took 5,884 s and
+334.9 CPU-minutes, with the same SIGNOFF lines and the three faults caught,
+while a development run of the dco bench shared the machine for its first 20
+minutes: the dco bench 28.9 to 31.6 CPU-minutes a corner, the model bench
+13.0 to 14.9 and its fault's reruns 14.6 to 17.2, the loop 52.3 at tt and
+32.0 at slow, and the flow 8.1. That is far over the budget and over 45
+minutes (`signoff/pending`, ci_cpu_budget).
 
 ## 8. Layout of the Repository
 

@@ -105,12 +105,6 @@ def noise_figures(folder, parameters, coarse, fine, runs, edges_s, white, free, 
     print(f"* dominant source at 1 MHz: {isf.dominant(estimate['pn_1mhz_by_group_dbc'])}")
 
 
-def window_codes(parameters, frequency):
-    """tail_dac codes whose held amplitude lies inside amp_det's window at a frequency."""
-    return [code for code in range(64)
-            if parameters.amp_low_v < plant.held_amplitude(parameters, frequency, code, 0.0) <= parameters.amp_high_v]
-
-
 def main():
     folder = Path(blocks.setting("SIGNOFF_DIR"))
     corner = blocks.setting("SIGNOFF_CORNER")
@@ -152,7 +146,7 @@ def main():
           f"{other['frequency_hz'] / 1e9:.4f} GHz)")
     show("amp_power", parameters.amp_power, 3)
     for name, (at_coarse, at_fine) in (("walk", walk["codes"]), ("band", (coarse, round(integrator)))):
-        codes = window_codes(parameters, tuning.frequency(at_coarse, at_fine))
+        codes = plant.window_codes(parameters, tuning.frequency(at_coarse, at_fine))
         shown = f"{codes[0]} to {codes[-1]}" if codes else "none"
         print(f"* plant's window at coarse {at_coarse}, fine {at_fine} ({name}): tail_dac codes {shown}")
     show("amp_push_khz", parameters.amp_push_hz / 1e3)

@@ -65,6 +65,8 @@ AMPLITUDE_KICK       = 2e-3
 AMPLITUDE_TAIL       = 2e-9
 AMPLITUDE_TRIES      = 4
 DAC_OFFSET           = 21
+AMP_DECK             = ROOT / "benches/amp_det.sp"
+REF_PERIOD           = 8e-9
 
 # The plant's amplitude against frequency comes from the band's code run
 # again at the search's first codes, where the walk sets the DAC. Where those
@@ -75,8 +77,6 @@ WALK_CODES = (32, 128)
 TOP_CODES  = (0, 128)
 NEAR_SHARE = 0.03
 STEP_SPAN  = 4
-AMP_DECK             = ROOT / "benches/amp_det.sp"
-REF_PERIOD           = 8e-9
 
 RAMP_FIGURES    = ("flip_up_ps", "flip_down_ps", "offset_ps", "hysteresis_ps")
 FAILURE_MARKERS = ("error", "fatal")

@@ -50,6 +50,12 @@ def held_amplitude(parameters, frequency, code, time):
     return level if level >= p.amp_dead_v else 0.0
 
 
+def window_codes(parameters, frequency):
+    """tail_dac codes whose held amplitude lies inside amp_det's window at a frequency."""
+    p = parameters
+    return [code for code in range(64) if p.amp_low_v < held_amplitude(p, frequency, code, 0.0) <= p.amp_high_v]
+
+
 # ------------------------------------------------------------------------------
 # Phase over one reference cycle
 # ------------------------------------------------------------------------------

@@ -14,7 +14,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from model.parameters import T_REF, Parameters  # noqa: E402
-from model.plant import Plant, held_amplitude  # noqa: E402
+from model.plant import Plant, window_codes as plant_window_codes  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Register map and codes
@@ -989,8 +989,7 @@ def window_codes(parameters, coarse=32, fine=128, frequency=None):
     """DAC codes whose held amplitude lies in amp_det's window at a band."""
     if frequency is None:
         frequency = parameters.tuning.frequency(coarse, fine)
-    return [code for code in range(64)
-            if parameters.amp_low_v < held_amplitude(parameters, frequency, code, 0.0) <= parameters.amp_high_v]
+    return plant_window_codes(parameters, frequency)
 
 
 def watch_amplitude(loop):

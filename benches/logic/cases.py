@@ -1105,7 +1105,7 @@ async def case_tank_dies(dut, parameters):
 async def case_trim_at_band(dut, parameters):
     # Amplitude steep in frequency with slow's 6 mV a code: centred at coarse
     # 32 (3.92 GHz), the tank is six codes above the window at the band of
-    # 4.0 GHz, more than four trim steps would mend, so the last count waits
+    # 4.0 GHz, more than four trim steps could mend, so the last count waits
     # for a walk to the middle of the window there
     steep = parameters.with_changes(amp_power=10.0, amp_step_v=0.006)
     loop = Loop(dut, steep)

@@ -479,8 +479,12 @@ amplitude calibration the clean-clone run on commit a227d05 took 5,884 s and
 while a development run of the dco bench shared the machine for its first 20
 minutes: the dco bench 28.9 to 31.6 CPU-minutes a corner, the model bench
 13.0 to 14.9 and its fault's reruns 14.6 to 17.2, the loop 52.3 at tt and
-32.0 at slow, and the flow 8.1. That is far over the budget and over 45
-minutes (`signoff/pending`, ci_cpu_budget).
+32.0 at slow, and the flow 8.1. The run on commit 0ab219d, alone on the
+machine, took 4,208 s and 255.0 CPU-minutes with the same SIGNOFF lines and
+faults: the dco bench 22.1 to 24.8 CPU-minutes a corner, the model bench 9.5
+to 11.0 and its fault's reruns 10.1 to 12.4, the loop 37.5 at tt and 25.1 at
+slow, and the flow 6.9. That is far over the budget and over 45 minutes
+(`signoff/pending`, ci_cpu_budget).
 
 ## 8. Layout of the Repository
 
